@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# ngspice prints these when a run is void even though it may exit 0
+FAILURE = re.compile(
+    r"(?im)^(?:error\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
+    r".*could not find a valid modelname.*|.*unknown subckt.*|.*no such vector.*|.*measure.*failed.*|"
+    r".*cosim.*(?:cannot|failed|error).*|.*mismatched xspice.*|.*i/o mismatch.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff asks for, from its environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"run by signoff only: {missing} is not set") from None
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one ngspice deck in batch mode, one thread, and return its log."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
+    failed = FAILURE.findall(log)
+    if failed:
+        raise SimulationError(f"{name}: {failed[0].strip()}; see {folder / name}.log")
+    return log
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as arrays, keyed by the names given in the wrdata order."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {table.shape[1]} columns, {len(names)} vectors expected")
+    waves = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = table[:, 2 * index + 1]
+    return waves
+
+
+def measures(log, names):
+    """Values printed by ngspice as 'name = value'; a missing or unparsed one fails."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not found:
+            raise SimulationError(f"no value for {name} in the ngspice log")
+        values[name] = float(found[-1])
+    return values

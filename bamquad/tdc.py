@@ -1,0 +1,285 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bamquad import spice
+from bamquad.waves import crossings
+
+T_OSC = 312.5e-12
+QUADRANT = T_OSC / 4
+CODES = 24
+
+# the reference walks 3 ps a cycle against the oscillator, over two oscillator periods
+WALK = 3e-12
+REF_PERIOD = 6 * T_OSC + WALK
+REF_HIGH = 1.3e-9
+CYCLES = 212
+FIRST_EDGE = 3e-9
+SKIP = 2
+
+# the bench reference runs at 532 MHz, so the vernier bits are read after the next
+# reference edge; the next measurement reaches its first arbiter 0.6 ns after that edge
+READ_QUADRANT = 1.3e-9
+READ_VERNIER = 2.45e-9
+
+QUADRANT_CODES = {(1, 0, 0, 1): 0, (1, 1, 0, 0): 1, (0, 1, 1, 0): 2, (0, 0, 1, 1): 3}
+PHASES = ("i", "q", "ib", "qb")
+OUTPUTS = ("q3", "q2", "q1", "q0") + tuple(f"v{k}" for k in range(CODES))
+
+
+class TdcError(ValueError):
+    pass
+
+
+def deck(corner):
+    """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input."""
+    vdd = corner["vdd"]
+    vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
+    loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
+                      for name in OUTPUTS)
+    stop = FIRST_EDGE + CYCLES * REF_PERIOD
+    probes = " ".join(f"v({name})" for name in ("ref",) + PHASES + OUTPUTS)
+    return f"""tdc ramp, corner {corner['name']}
+.include {corner['header']}
+.include {corner['netlist']}
+.include {Path('spice/tdc.spice').resolve()}
+
+vdd vdd 0 {vdd}
+vtdc vdd_tdc 0 {vdd}
+
+* reference, 100 ps edges from 50 ohm
+vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {REF_PERIOD})
+rref ref_source ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+
+* cml pairs as the tdc cmlbuf gives them: 0.6 v swing a side below vdd, 830 ohm loads
+vip ip_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 0)
+vin in_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 180)
+vqp qp_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 -90)
+vqn qn_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 90)
+rip ip_source ip 830
+rin in_source in 830
+rqp qp_source qp 830
+rqn qn_source qn 830
+xconvi ip in i ib vdd vdd 0 cml2cmos
+xconvq qp qn q qb vdd vdd 0 cml2cmos
+
+xtdc ref i ib q qb q3 q2 q1 q0 {vernier} vdd vdd_tdc 0 tdc
+
+* capture flop inputs, with a wire estimate
+{loads}
+
+.options method=trap klu
+.control
+tran 1p {stop} 0 {T_OSC / 50}
+rusage time
+wrdata tdc.dat {probes} i(vtdc)
+.endc
+.end
+"""
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise TdcError("no finite values to pick the worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def levels(value, vdd):
+    """Logic levels of samples: 1, 0, or -1 where the level is not within a fifth of a rail."""
+    value = np.asarray(value, float)
+    result = np.full(value.shape, -1)
+    result[value > 0.8 * vdd] = 1
+    result[value < 0.2 * vdd] = 0
+    return result
+
+
+def sample(time, waves, vdd):
+    """Quadrant bits, vernier count, bubbles, undecided levels and settling of each measurement."""
+    missing = [name for name in ("ref",) + OUTPUTS if name not in waves]
+    if missing:
+        raise TdcError(f"missing waves: {', '.join(missing)}")
+    edges = crossings(time, waves["ref"], vdd / 2, "rise")
+    edges = edges[SKIP:]
+    edges = edges[edges + READ_VERNIER < time[-1]]
+    if edges.size < 8:
+        raise TdcError(f"only {edges.size} reference edges to read")
+    quad = np.array([levels(np.interp(edges + READ_QUADRANT, time, waves[name]), vdd) for name in OUTPUTS[:4]]).T
+    bits = np.array([levels(np.interp(edges + READ_VERNIER, time, waves[f"v{k}"]), vdd) for k in range(CODES)]).T
+    settle = np.zeros(edges.size)
+    for name in OUTPUTS:
+        window = READ_QUADRANT if name in OUTPUTS[:4] else READ_VERNIER
+        changes = crossings(time, waves[name], vdd / 2, "both")
+        for index, edge in enumerate(edges):
+            inside = changes[(changes > edge) & (changes <= edge + window)]
+            if inside.size:
+                settle[index] = max(settle[index], inside[-1] - edge)
+    # a single undecided bit between the ones and the zeros is an arbiter still resolving a tie,
+    # and either value it settles to is a right code, so it is read as a zero and counted
+    count = (bits == 1).sum(axis=1)
+    edge = np.array([row[n] < 0 and np.all(row[:n] == 1) and np.all(row[n + 1:] == 0) if n < CODES else False
+                     for row, n in zip(bits, count)])
+    bits[edge, count[edge]] = 0
+    undecided = (quad < 0).any(axis=1) | (bits < 0).any(axis=1)
+    quadrant = np.array([QUADRANT_CODES.get(tuple(row), -1) for row in quad])
+    thermometer = np.array([np.array_equal(row, np.r_[np.ones(n), np.zeros(CODES - n)]) for row, n in zip(bits, count)])
+    return {"ref": edges, "quadrant": quadrant, "count": count, "bubble": ~thermometer & ~undecided,
+            "undecided": undecided, "tie": edge, "settle": settle}
+
+
+def boundaries(time, waves, vdd):
+    """Rising crossings of the four phases at the tdc pins, with the phase index 0 to 3."""
+    found = [(crossings(time, waves[name], vdd / 2, "rise"), index) for index, name in enumerate(PHASES)]
+    times = np.concatenate([edges for edges, _ in found])
+    index = np.concatenate([np.full(edges.size, k) for edges, k in found])
+    order = np.argsort(times)
+    return times[order], index[order]
+
+
+def stop_delays(ref, quadrant, edge_times, edge_index):
+    """Time from each reference edge to the boundary that ends its sampled quadrant.
+
+    The boundary is the next rising edge of phase quadrant + 1, taken in the one oscillator period
+    that the samples share: the circular mean of the first such delay centres that period.
+    """
+    ref, quadrant = np.asarray(ref, float), np.asarray(quadrant, int)
+    if ref.shape != quadrant.shape or ref.size == 0:
+        raise TdcError("reference edges and quadrants must be equal, non-empty arrays")
+    if np.any((quadrant < 0) | (quadrant > 3)):
+        raise TdcError("quadrants must be 0 to 3")
+    first = np.full(ref.size, np.nan)
+    for k in range(ref.size):
+        later = edge_times[(edge_index == (quadrant[k] + 1) % 4) & (edge_times > ref[k])]
+        if later.size:
+            first[k] = later[0] - ref[k]
+    if np.isnan(first).any():
+        raise TdcError("a reference edge has no later phase edge")
+    centre = T_OSC / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * first / T_OSC)))
+    return centre + (first - centre + T_OSC / 2) % T_OSC - T_OSC / 2
+
+
+def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
+    """Step, offset, codes a quadrant, seam gaps and monotonicity of the decoded phase.
+
+    Decoding follows the output contract: the reference sits (delay) before the boundary that
+    ends its quadrant, delay = step * count + offset, so its phase after the rising edge of i is
+    quadrant boundary minus that delay. offset_codes is the code read when that boundary is at
+    the sampling instant. The seam offsets that the logic removes are the median
+    decoding errors of each quadrant; seam_gap_ps is the largest step between neighbours. The
+    characteristic is monotonic when the decoded phase, less those offsets, never falls by more
+    than one step while the reference phase rises: a smaller fall at a seam is the rounding of a
+    seam offset to whole codes.
+    """
+    ref, quadrant, count = (np.asarray(a) for a in (ref, quadrant, count))
+    if not (ref.shape == quadrant.shape == count.shape) or ref.ndim != 1:
+        raise TdcError("reference edges, quadrants and counts must be equal one-dimensional arrays")
+    if np.any((count < 0) | (count > codes)):
+        raise TdcError(f"counts must lie in 0 to {codes}")
+    if np.unique(quadrant).size < 4:
+        raise TdcError("the ramp does not cover all four quadrants")
+    delay = stop_delays(ref, quadrant, edge_times, edge_index)
+
+    # the first and last code of a quadrant hold part of a step only, so the fit leaves them out
+    inside = (count > 0) & (count < codes)
+    full = inside.copy()
+    for k in range(4):
+        chosen = quadrant == k
+        full[chosen & ((count == count[chosen].min()) | (count == count[chosen].max()))] = False
+    if full.sum() < 8 or np.ptp(count[full]) < 2:
+        raise TdcError("too few unclipped vernier codes to fit a step")
+    step, offset = np.polyfit(count[full], delay[full], 1)
+    if step <= 0:
+        raise TdcError(f"vernier code falls as the delay grows (step {step * 1e12:.2f} ps)")
+
+    # phase of each reference edge after the rising edge of i, true and decoded
+    i_edges = edge_times[edge_index == 0]
+    before = np.searchsorted(i_edges, ref) - 1
+    if np.any(before < 0):
+        raise TdcError("a reference edge comes before the first edge of i")
+    true_phase = np.unwrap((ref - i_edges[before]) / T_OSC * 2 * np.pi) / (2 * np.pi) * T_OSC
+    decoded = (quadrant + 1) * QUADRANT - (step * count + offset)
+    error = (decoded - true_phase + T_OSC / 2) % T_OSC - T_OSC / 2
+
+    seam = np.array([np.median(error[quadrant == k]) for k in range(4)])
+    jumps = np.roll(seam, -1) - seam
+    corrected = true_phase + error - seam[quadrant]
+    residual = error - seam[quadrant]
+    outlier = np.abs(residual) > 2 * step
+    order = np.argsort(true_phase)
+    monotonic = bool(np.all(np.diff(corrected[order]) >= -step))
+
+    # a quadrant ends when its boundary reaches the sampling instant; the longest delay seen in a
+    # quadrant is one quadrant before that, as the sampler overlap only adds short delays
+    end_code = np.mean([(delay[quadrant == k].max() - QUADRANT - offset) / step for k in range(4)])
+
+    widths = []
+    for k in range(4):
+        chosen = (quadrant == k) & full
+        slope = np.polyfit(count[chosen], delay[chosen], 1)[0] if np.ptp(count[chosen]) >= 2 else np.nan
+        widths.append(QUADRANT / slope)
+    return {
+        "step_ps": step * 1e12,
+        "offset_codes": end_code,
+        "nq_codes": QUADRANT / step,
+        "nq_min": np.nanmin(widths),
+        "nq_max": np.nanmax(widths),
+        "range_quadrants": codes * step / QUADRANT,
+        "code_min": int(count.min()),
+        "code_max": int(count.max()),
+        "clipped": int(np.sum(~inside)),
+        "seam_gap_ps": worst(jumps) * 1e12,
+        "monotonic": int(monotonic),
+        "outliers": int(outlier.sum()),
+        "error_rms_ps": float(np.sqrt(np.mean(residual[~outlier] ** 2))) * 1e12,
+    }
+
+
+def power_at_reference(time, current, vdd, first_edge, ref_period, ref_rate=100e6):
+    """Supply power at ref_rate from a run at 1/ref_period: the idle part before the first edge,
+    plus the energy a reference cycle costs."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    idle = (time > 0.3 * first_edge) & (time < 0.95 * first_edge)
+    busy = time > first_edge
+    if idle.sum() < 2 or busy.sum() < 2:
+        raise TdcError("no idle or busy part to measure power in")
+    idle_power = -vdd * np.trapezoid(current[idle], time[idle]) / np.ptp(time[idle])
+    busy_power = -vdd * np.trapezoid(current[busy], time[busy]) / np.ptp(time[busy])
+    return idle_power + (busy_power - idle_power) * ref_period * ref_rate
+
+
+def figures(data, vdd):
+    time = data["time"]
+    found = sample(time, data, vdd)
+    edge_times, edge_index = boundaries(time, data, vdd)
+    good = (found["quadrant"] >= 0) & ~found["undecided"]
+    result = characteristic(found["ref"][good], found["quadrant"][good], found["count"][good], edge_times, edge_index)
+    result.update({
+        "samples": int(found["ref"].size),
+        "illegal_quadrants": int(np.sum(found["quadrant"] < 0)),
+        "undecided": int(found["undecided"].sum()),
+        "bubbles": int(found["bubble"].sum()),
+        "ties": int(found["tie"].sum()),
+        "settle_ns": float(found["settle"].max()) * 1e9,
+        "power_mw": power_at_reference(time, data["supply"], vdd, FIRST_EDGE, REF_PERIOD) * 1e3,
+    })
+    if result["illegal_quadrants"] or result["undecided"]:
+        result["monotonic"] = 0
+    return result
+
+
+def main():
+    corner = spice.corner()
+    log = spice.run(deck(corner), corner["folder"], "tdc", minutes=40)
+    data = spice.read_wrdata(corner["folder"] / "tdc.dat", ["ref", *PHASES, *OUTPUTS, "supply"])
+    result = figures(data, corner["vdd"])
+    result["cpu_s"] = spice.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic runs.
+
+Oscillator
+----------
+
+Thin-oxide pair over its voltage limit
+   At ff the thin-oxide pair reached 2.03 V drain to source, 2.19 V drain to gate and 2.31 V drain
+   to body at 0.69 V of single-ended swing. The pair is now ``nfet_g5v0d10v5``, 360 um wide, in the
+   same deep n-well.
+
+Deep n-well diode leaves the matrix singular
+   The kit's p-well to deep n-well diode carries a fixed series resistance of about 1 nohm, which
+   left ngspice's operating point off by microamps and stopped the transient with "timestep too
+   small". ``diode_pw2nd_05v5`` is used with ``rs_int`` set to 0.1 ohm through the instance format.
+   Its capacitance per area is about 3.5 times the true p-well to deep n-well value, so the body
+   load is pessimistic.
+
+``m`` dropped on fixed-width resistor wrappers
+   ngspice ignored ``m`` on the kit's ``res_xhigh_po_0p35`` style wrappers. The generic
+   ``res_xhigh_po`` and ``res_high_po`` with W and L are used wherever ``m`` is needed.
+
+Both quadrature modes held
+   With a coupling m under 0.25 the oscillator stayed in whichever mode it started in, even with
+   28 degrees of body lag. The gate share was cut to 0.75, the body is held about 0.15 V above the
+   tail by a level shift in the bias, and a 41 ohm ``xhigh_po`` resistor in each body path adds lag
+   whose temperature coefficient holds it over temperature. The mode started with Q leading still
+   survives at ff (listed in the pending list).
+
+No start-up at ss with every bank on
+   The small-signal loop gain was 0.85 to 0.9. The bias now holds gm across corners (thick-oxide
+   beta multiplier with an ``xhigh_po`` resistor, tail 1.31 times larger at ss), the pair is wider
+   and the body is forward biased.
+
+Coarse switch charge injection
+   The switch nodes jumped 0.1 to 0.2 V on a coarse step and recovered over about 5 ns, which
+   pulled the frequency by about 1 MHz. Pull-downs of 40 kohm a unit were added, and the osc bench
+   waits 7 ns after each coarse step.
+
+Bank size through a parameter
+   xschem cannot put parameters on the ``.subckt`` line of a top-level netlist. A ``.param units=1``
+   card inside each bank cell takes the instance's value, in ngspice and in the sign-off netlist.
+
+Fine span too small at ss
+   With five shunt units the fine span at ss was 1.21 coarse steps and the band overlap 0.177. Four
+   shunt units give 1.42 steps and 0.30.
+
+Bias does not start within the first cycles
+   Enabled from the off state, the beta multiplier takes 40 to 80 ns to start at tt and about
+   150 ns at ff, because its start-up device is released as soon as the mirror node moves. A
+   stronger start-up device left the multiplier stuck at a second operating point (vbn 0.70 V
+   instead of 0.99 V), so the original sizes were kept. The start-up is well inside the 1 us bias
+   wait of the sequencer. The loop bench presets the bias nodes to their operating point.
+
+Logic
+-----
+
+Verilator library named wrongly
+   ngspice's vlnggen names its library after the first ``.v`` file and skips ``.sv`` files, so it
+   wrote ``.so``. A ``.v`` copy of ``cosim_top`` is passed first.
+
+Ports wider than 32 bits read as zero
+   d_cosim's Verilator shim sets bits with an ``int`` shift, so a 40-bit port read all zeros. The
+   cosimulated top has four 32-bit input vectors and one output vector, and the build checks the
+   port order that vlnggen gives.
+
+Behavioural track and hold leaked
+   The two stages of the behavioural TDC's track and hold had overlapping gates, so samples read
+   about 120 ps late. Their gate levels no longer overlap.
+
+Signed ports unreadable in OpenSTA
+   OpenSTA failed to read ``input signed`` ports from the Yosys netlist. Every port is unsigned and
+   cast inside.
+
+Half-cycle path too long
+   The TDC outputs are captured on the falling reference edge and the fine code is applied at the
+   next rising edge. An unplaced estimate at ss_100C_1v60 with a 5 % derate gave about 35 ns for
+   that path. The datapath now takes its gain products from small tables, captures the TDC in
+   latches that are open while the reference is high, and keeps its adders in their own
+   hierarchy. It still misses by 3.55 ns on the sample path and 2.28 ns on the full-cycle loop
+   after resizing. The next step is a two-cycle datapath with the gains chosen again.
+
+Adders mapped as ripple chains, and a shared adder
+   Synthesis mapped adders for area because it cannot see their late inputs, and merged the
+   unwrap candidates into one adder behind a multiplexer. The adders sit in modules kept as
+   hierarchy and the candidates are chosen by AND-OR selects.
+
+Loop
+----
+
+Unsettled hold window
+   With alpha 22 and rho 0.48 a 110 ps phase step took about 77 reference cycles to settle under
+   10 ps, so a 60-cycle run ended with 10.9 ps of error while the error less its mean read 2.7 ps.
+   The gains moved to alpha 24.5 and rho 0.25 (1.94 MHz, 0.69 dB), which settle the same step in
+   about 20 cycles.
+
+Kit models load without their compatibility mode
+   Runs outside sign-off with the corner header but without ``set ngbehavior=hsa`` did not finish.
+   The project's ngspice runner writes that line into each run folder's start-up file.
+
+Transistor loop too slow
+   The whole transistor deck holds about 1,900 devices, of which the TDC holds about 1,030 (24
+   vernier stages). It simulates at about 8 s of CPU for each nanosecond, so 60 reference cycles
+   take about 90 minutes a corner, against 30. The TDC has to shrink before the loop bench can run
+   in sign-off.

@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from bamquad import osc, waves
+
+
+def test_overlap_of_two_bands_is_a_share_of_the_narrower():
+    # spans 30 and 40 MHz sharing 10 MHz
+    assert osc.band_overlaps([3.30e9, 3.28e9], [3.27e9, 3.24e9]) == pytest.approx([1 / 3])
+    # the narrower band second: spans 40 and 30 MHz sharing 20 MHz
+    assert osc.band_overlaps([3.30e9, 3.28e9], [3.26e9, 3.25e9]) == pytest.approx([2 / 3])
+
+
+def test_a_gap_between_bands_is_negative():
+    assert osc.band_overlaps([3.30e9, 3.25e9], [3.27e9, 3.22e9]) == pytest.approx([-2 / 3])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_overlap_is_found_in_either_order(order):
+    top = np.array([3.40, 3.38, 3.36, 3.34]) * 1e9
+    bottom = np.array([3.37, 3.35, 3.335, 3.31]) * 1e9
+    overlaps = osc.band_overlaps(top[::order], bottom[::order])
+    # pairs share 10, 10 and 5 MHz; the narrower bands span 30, 25 and 25 MHz
+    assert sorted(overlaps) == pytest.approx(sorted([10 / 30, 10 / 25, 5 / 25]))
+    assert overlaps.min() == pytest.approx(0.2)
+
+
+def test_garbled_band_edges_fail():
+    with pytest.raises(ValueError):
+        osc.band_overlaps([3.3e9, 3.2e9], [3.1e9])
+    with pytest.raises(ValueError):
+        osc.band_overlaps([3.3e9, np.nan], [3.2e9, 3.1e9])
+    with pytest.raises(ValueError):
+        osc.band_overlaps([3.3e9, 3.2e9], [3.31e9, 3.1e9])
+
+
+def test_fine_span_in_local_coarse_steps():
+    top = [3.30e9, 3.28e9, 3.25e9]
+    bottom = [3.27e9, 3.25e9, 3.22e9]
+    # steps of 20 and 30 MHz around code 1, a span of 30 MHz
+    assert osc.fine_span_steps(top, bottom, 1) == pytest.approx(1.2)
+    assert osc.fine_span_steps(top, bottom, 0) == pytest.approx(1.5)
+    assert osc.fine_span_steps(top, bottom, 2) == pytest.approx(1.0)
+
+
+def test_fine_span_fails_when_coarse_code_raises_frequency():
+    with pytest.raises(ValueError):
+        osc.fine_span_steps([3.25e9, 3.28e9, 3.30e9], [3.22e9, 3.25e9, 3.27e9], 1)
+
+
+def test_phasor_recovers_amplitude_and_phase():
+    time = np.arange(0, 5e-9, 2e-12)
+    frequency = 3.2e9
+    wave = 0.4 * np.cos(2 * np.pi * frequency * time - 0.3) + 0.7
+    value = osc.phasor(time, wave, frequency)
+    assert abs(value) == pytest.approx(0.4, rel=1e-3)
+    # a lagging wave has a negative angle
+    assert np.angle(value) == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_phasor_of_a_garbled_wave_fails():
+    time = np.arange(0, 1e-9, 1e-11)
+    with pytest.raises(waves.WaveformError):
+        osc.phasor(time, np.full_like(time, np.nan), 3.2e9)
+    with pytest.raises(waves.WaveformError):
+        osc.phasor(time[:4], time[:4], 3.2e9)
+
+
+def test_repeated_times_are_dropped_and_bad_tables_fail():
+    table = np.array([[0.0, 1.0], [1e-12, 2.0], [1e-12, 2.0], [2e-12, 3.0]])
+    assert osc.increasing(table)[:, 0] == pytest.approx([0.0, 1e-12, 2e-12])
+    with pytest.raises(waves.WaveformError):
+        osc.increasing(np.array([[0.0, np.nan], [1e-12, 1.0]]))
+    with pytest.raises(waves.WaveformError):
+        osc.increasing(np.zeros((1, 2)))
+
+
+def test_an_empty_window_fails():
+    time = np.arange(0, 1e-9, 1e-11)
+    with pytest.raises(waves.WaveformError):
+        osc.window(time, time, 2e-9, 3e-9)
+
+
+def pwl_points(line):
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def test_code_bits_reach_their_own_sources():
+    lines = osc.code_sources([(0.0, 0, 0), (10e-9, 16, 1)], 1.8)
+    sources = {line.split()[0]: pwl_points(line) for line in lines if line.startswith("v")}
+    assert sources["vc4"][-1] == pytest.approx((10e-9 + osc.EDGE, 1.8))
+    assert sources["vf0"][-1] == pytest.approx((10e-9 + osc.EDGE, 1.8))
+    for quiet in ("vc0", "vc3", "vf1", "vf5"):
+        assert all(volts == 0 for _, volts in sources[quiet])
+
+
+def test_sweep_visits_every_band_edge_in_time_order():
+    steps, stop = osc.schedule()
+    codes = {(coarse, fine) for coarse, fine, _, _ in steps}
+    assert all((code, 0) in codes and (code, osc.FINE_TOP) in codes for code in range(osc.COARSE_TOP + 1))
+    starts = [start for *_, start in steps]
+    assert starts == sorted(starts) and stop > starts[-1]
+
+
+def test_resonance_q_of_a_known_tank():
+    frequency = np.linspace(2.5e9, 3.9e9, 2001)
+    centre, q = 3.2e9, 9.0
+    detune = frequency / centre - centre / frequency
+    magnitude = 100 / np.sqrt(1 + (q * detune) ** 2)
+    assert osc.resonance_q(frequency, magnitude) == pytest.approx(q, rel=1e-2)
+
+
+def test_resonance_without_both_edges_fails():
+    frequency = np.linspace(3.0e9, 3.4e9, 101)
+    with pytest.raises(waves.WaveformError):
+        osc.resonance_q(frequency, frequency / 1e9)

@@ -1,0 +1,51 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from bamquad import spice
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+
+
+def test_measures_read_the_last_value():
+    log = "foo = 1.0\nbar = 2.5e-12\nfoo = 3.0\n"
+    assert spice.measures(log, ["foo", "bar"]) == {"foo": 3.0, "bar": 2.5e-12}
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.measures("foo = 1\n", ["bar"])
+
+
+def test_wrdata_columns(tmp_path):
+    table = np.array([[0, 1, 0, 5], [1e-9, 2, 1e-9, 6]])
+    np.savetxt(tmp_path / "w.txt", table)
+    waves = spice.read_wrdata(tmp_path / "w.txt", ["a", "b"])
+    assert list(waves["b"]) == [5, 6]
+
+
+def test_missing_or_garbled_wrdata_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "none.txt", ["a"])
+    (tmp_path / "bad.txt").write_text("0 1 x\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "bad.txt", ["a"])
+
+
+@needs_ngspice
+def test_failed_run_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path, "broken")
+
+
+@needs_ngspice
+def test_good_run_returns_its_log(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    log = spice.run(deck, tmp_path, "good")
+    assert "v(b) = 5.000000e-01" in log
+
+
+def test_cosim_port_mismatch_is_a_failure():
+    log = "Warning: mismatched XSPICE/co-simulator input counts: 3/4.\n"
+    assert spice.FAILURE.findall(log)

@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from bamquad import tdc
+
+T = tdc.T_OSC
+QUAD = tdc.QUADRANT
+
+
+def phase_edges(periods, shift=(0.0, 0.0, 0.0, 0.0)):
+    """Rising edges of i, q, ib, qb, each moved by its shift."""
+    times, index = [], []
+    for k in range(4):
+        edges = np.arange(periods) * T + k * QUAD + shift[k]
+        times.append(edges)
+        index.append(np.full(edges.size, k))
+    times, index = np.concatenate(times), np.concatenate(index)
+    order = np.argsort(times)
+    return times[order], index[order]
+
+
+def ramp(step=8e-12, codes=24, lag=250e-12, margin=3, shift=(0.0, 0.0, 0.0, 0.0), walk=3e-12, cycles=230):
+    """An ideal tdc: the sampler decides at ref + lag, the stop is the edge that ends that quadrant,
+    and the vernier reads margin codes when that edge comes at the sampling instant."""
+    offset = lag - margin * step
+    edge_times, edge_index = phase_edges(cycles + 8, shift)
+    ref = 2 * T + np.arange(cycles) * (T + walk)
+    quadrant, count = [], []
+    for t in ref:
+        last = edge_index[edge_times <= t + lag][-1]
+        stop = edge_times[(edge_index == (last + 1) % 4) & (edge_times > t + lag)][0]
+        quadrant.append(last)
+        count.append(int(np.clip(np.floor((stop - t - offset) / step + 0.5), 0, codes)))
+    return ref, np.array(quadrant), np.array(count), edge_times, edge_index
+
+
+def test_known_step_and_codes_per_quadrant():
+    result = tdc.characteristic(*ramp(step=8e-12), codes=24)
+    assert result["step_ps"] == pytest.approx(8.0, rel=0.02)
+    assert result["nq_codes"] == pytest.approx(QUAD / 8e-12, rel=0.02)
+    assert result["range_quadrants"] == pytest.approx(24 * 8e-12 / QUAD, rel=0.02)
+    assert result["monotonic"] == 1
+    assert abs(result["seam_gap_ps"]) < 3
+    assert result["offset_codes"] == pytest.approx(3, abs=0.5)
+    assert result["outliers"] == 0
+    assert result["error_rms_ps"] == pytest.approx(8 / np.sqrt(12), rel=0.25)
+
+
+def test_a_wrong_code_is_an_outlier():
+    ref, quadrant, count, edge_times, edge_index = ramp()
+    count = count.copy()
+    count[100] = (count[100] + 8) % 20
+    result = tdc.characteristic(ref, quadrant, count, edge_times, edge_index, codes=24)
+    assert result["outliers"] == 1
+    assert result["monotonic"] == 0
+
+
+def test_step_twice_as_large_is_seen():
+    result = tdc.characteristic(*ramp(step=16e-12), codes=24)
+    assert result["step_ps"] == pytest.approx(16.0, rel=0.02)
+
+
+def test_known_seam_gap():
+    # q rising 9 ps late widens quadrant 0: its codes decode 9 ps early
+    result = tdc.characteristic(*ramp(shift=(0.0, 9e-12, 0.0, 0.0)), codes=24)
+    assert abs(result["seam_gap_ps"]) == pytest.approx(9.0, abs=2.5)
+
+
+def test_swapped_phases_break_the_characteristic():
+    ref, quadrant, count, edge_times, edge_index = ramp()
+    swapped = np.choose(edge_index, [2, 1, 0, 3])
+    try:
+        result = tdc.characteristic(ref, quadrant, count, edge_times, swapped, codes=24)
+    except tdc.TdcError:
+        return
+    assert result["monotonic"] == 0 or abs(result["seam_gap_ps"]) > QUAD * 1e12 / 2
+
+
+def test_reversed_thermometer_raises():
+    ref, quadrant, count, edge_times, edge_index = ramp()
+    with pytest.raises(tdc.TdcError, match="falls"):
+        tdc.characteristic(ref, quadrant, 24 - count, edge_times, edge_index, codes=24)
+
+
+def test_clipped_codes_are_counted():
+    result = tdc.characteristic(*ramp(margin=-2), codes=24)
+    assert result["code_min"] == 0
+    assert result["clipped"] > 0
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -5.0, 1.0], -5.0), ([-5.0, 3.0, 1.0], -5.0), ([5.0, -3.0], 5.0)])
+def test_worst_keeps_sign_in_either_order(values, worst):
+    assert tdc.worst(values) == worst
+
+
+def test_garbled_inputs_raise():
+    ref, quadrant, count, edge_times, edge_index = ramp()
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(ref[:-1], quadrant, count, edge_times, edge_index)
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(ref, quadrant, count + 30, edge_times, edge_index, codes=24)
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(ref, np.where(quadrant == 2, 5, quadrant), count, edge_times, edge_index, codes=24)
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(ref[quadrant == 1], quadrant[quadrant == 1], count[quadrant == 1], edge_times, edge_index)
+    with pytest.raises(tdc.TdcError):
+        tdc.stop_delays(np.array([]), np.array([]), edge_times, edge_index)
+
+
+def square(time, edges, high, vdd):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + high)] = vdd
+    return value
+
+
+def test_sample_reads_the_contract():
+    vdd = 1.8
+    time = np.arange(0, 12 * tdc.REF_PERIOD, 1e-12)
+    edges = 1e-9 + np.arange(10) * tdc.REF_PERIOD
+    waves = {"ref": square(time, edges, 1e-9, vdd)}
+    codes = {"q3": 1, "q2": 1, "q1": 0, "q0": 0}
+    for name in tdc.OUTPUTS[:4]:
+        waves[name] = np.full(time.size, codes[name] * vdd)
+    for k in range(tdc.CODES):
+        waves[f"v{k}"] = np.full(time.size, vdd if k < 7 else 0.0)
+    waves["v10"] = np.full(time.size, vdd)
+    found = tdc.sample(time, waves, vdd)
+    assert np.all(found["quadrant"] == 1)
+    assert np.all(found["count"] == 8)
+    assert np.all(found["bubble"])
+    waves["v10"] = np.zeros(time.size)
+    waves["v7"] = np.full(time.size, 0.5 * vdd)
+    tie = tdc.sample(time, waves, vdd)
+    assert np.all(tie["tie"]) and not np.any(tie["undecided"])
+    assert np.all(tie["count"] == 7)
+    waves["v9"] = np.full(time.size, 0.5 * vdd)
+    assert np.all(tdc.sample(time, waves, vdd)["undecided"])
+    waves["v9"] = np.zeros(time.size)
+    waves["q2"] = np.full(time.size, 0.5 * vdd)
+    assert np.all(tdc.sample(time, waves, vdd)["undecided"])
+    del waves["v3"]
+    with pytest.raises(tdc.TdcError, match="v3"):
+        tdc.sample(time, waves, vdd)
+
+
+def test_power_scales_the_cycle_energy_to_the_reference():
+    vdd, first, period = 1.8, 3e-9, tdc.REF_PERIOD
+    time = np.linspace(0, 20e-9, 20001)
+    current = np.where(time > first, -2e-3, -1e-3)
+    power = tdc.power_at_reference(time, current, vdd, first, period)
+    assert power == pytest.approx(vdd * (1e-3 + 1e-3 * period * 100e6), rel=1e-3)
+    with pytest.raises(tdc.TdcError):
+        tdc.power_at_reference(time[:2], current[:2], vdd, first, period)
