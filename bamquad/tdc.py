@@ -120,14 +120,14 @@ def sample(time, waves, vdd):
     # a single undecided bit between the ones and the zeros is an arbiter still resolving a tie,
     # and either value it settles to is a right code, so it is read as a zero and counted
     count = (bits == 1).sum(axis=1)
-    edge = np.array([row[n] < 0 and np.all(row[:n] == 1) and np.all(row[n + 1:] == 0) if n < CODES else False
-                     for row, n in zip(bits, count)])
-    bits[edge, count[edge]] = 0
+    tie = np.array([row[n] < 0 and np.all(row[:n] == 1) and np.all(row[n + 1:] == 0) if n < CODES else False
+                    for row, n in zip(bits, count)])
+    bits[tie, count[tie]] = 0
     undecided = (quad < 0).any(axis=1) | (bits < 0).any(axis=1)
     quadrant = np.array([QUADRANT_CODES.get(tuple(row), -1) for row in quad])
     thermometer = np.array([np.array_equal(row, np.r_[np.ones(n), np.zeros(CODES - n)]) for row, n in zip(bits, count)])
     return {"ref": edges, "quadrant": quadrant, "count": count, "bubble": ~thermometer & ~undecided,
-            "undecided": undecided, "tie": edge, "settle": settle}
+            "undecided": undecided, "tie": tie, "settle": settle}
 
 
 def boundaries(time, waves, vdd):

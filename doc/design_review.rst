@@ -48,8 +48,8 @@ First review
      - high
      - The set point lies on a code boundary. Vernier step at most 10 ps.
      - Loop lock rows, tdc bench step, model jitter row.
-     - The logic places the set point on a boundary and the loop bench holds lock at tt. Model
-       jitter row not built yet (pending).
+     - The logic places the set point on a boundary. Loop lock rows and the model jitter row are
+       not met or not built yet (pending).
    * - 5
      - Band search cannot tell adjacent bands apart, and acquisition on a wrapped error slips cycles.
      - high
@@ -67,7 +67,8 @@ First review
      - medium
      - One cell a bank bit with ``m`` on kit devices, capture flops in the logic, a fixed run length.
      - loop bench, with its CPU time a corner in the README.
-     - Built. The CPU time at tt is in the README.
+     - Loop bench built. At about 1,900 devices the deck runs at about 12 s of CPU a nanosecond,
+       over the budget, so it stays out of sign-off until the deck is smaller (listed).
    * - 8
      - Relock assumed a 100 ps error only, but standby restarts the oscillator at any phase.
      - medium
@@ -115,7 +116,8 @@ Second review
      - A series resistor in each body path makes the body lag its tank, which favours the mode with
        Q lagging I. The osc bench starts the oscillator in both modes and prints the lag each time.
      - osc bench ``lag_start_lag_deg`` and ``lag_start_lead_deg``.
-     - STATUS_MODE
+     - Open. Started with Q leading, the oscillator turns to Q lagging at tt and ss but stays
+       with Q leading at ff (listed in the pending list).
    * - 2
      - When 3.2 GHz falls midway between two bands the nearest band needs a fine code 21 from
        mid-scale, outside the window of 32 plus or minus 20, so the search fails a healthy part.
@@ -149,7 +151,8 @@ Second review
        110 ps step in about 20 cycles. The loop bench also prints the drift between the halves of the
        hold window and the cycle after which the error stays under 10 ps.
      - loop bench ``settle_cycle`` and ``lock_drift_ps``; behavioural loop.
-     - STATUS_SETTLE
+     - Gains moved. The behavioural loop settles after 24 cycles and holds 2.6 ps against its set
+       point. The transistor loop has not run its 60 cycles yet (listed in the pending list).
    * - 6
      - A coarse hop during operation moves the frequency by 42 fine codes with no integrator
        correction, so the phase excursion reaches 1.4 oscillator cycles.
