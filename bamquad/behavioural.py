@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bamquad import spice, waves, zloop
+from bamquad import lockerror, spice, waves, zloop
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "cosim_top.so"
@@ -225,17 +225,6 @@ wrdata loop.txt v(ref) v(ip) v(in) v(theta) v(xosc.fcode) v(xosc.ccode)
 
 # measurement
 
-def phase_errors(edges, crossings):
-    """Time from each reference edge to the next rising crossing of I."""
-    edges, crossings = np.asarray(edges, float), np.asarray(crossings, float)
-    if edges.size == 0 or crossings.size == 0:
-        raise MeasurementError("no reference edges or no crossings of I")
-    index = np.searchsorted(crossings, edges, side="right")
-    if index[-1] >= crossings.size:
-        raise MeasurementError("the last reference edge has no crossing of I after it")
-    return crossings[index] - edges
-
-
 def wrap(delay, period):
     """delay folded into [-period/2, period/2)."""
     return (np.asarray(delay, float) + period / 2) % period - period / 2
@@ -289,7 +278,7 @@ def measure(record, loop, target):
         raise MeasurementError(f"{edges.size} reference edges, {loop.cycles} expected")
     edges = edges[:loop.cycles]
     swing = record["ip"] - record["in"]
-    errors = phase_errors(edges, waves.crossings(record["time"], swing, 0.0, "rise"))
+    errors = lockerror.cycle_errors(edges, waves.crossings(record["time"], swing, 0.0, "rise"))
     figures = loop_figures(errors * 1e12, target * 1e12, loop.tosc * 1e12)
     # the code in force during each cycle
     fine = sample_at(record["time"], record["fcode"], edges + 0.5 / loop.fref)
@@ -374,7 +363,7 @@ def main():
             "long_cpu_s": long_figures["cpu_s"],
         }
         extra.update(bang_bang(loop))
-    except (spice.SimulationError, MeasurementError, waves.WaveformError, zloop.LoopError) as error:
+    except (spice.SimulationError, MeasurementError, lockerror.LockError, waves.WaveformError, zloop.LoopError) as error:
         print(f"behavioural loop failed: {error}", file=sys.stderr)
         return 1
     for name, value in {**figures, **extra}.items():

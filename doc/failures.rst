@@ -54,6 +54,73 @@ Bias does not start within the first cycles
    instead of 0.99 V), so the original sizes were kept. The start-up is well inside the 1 us bias
    wait of the sequencer. The loop bench presets the bias nodes to their operating point.
 
+TDC
+---
+
+Stop flops deciding apart from the quadrant samplers
+   Flops clocked by the phases with the reference as data decide on their own, so wherever they and
+   the quadrant samplers disagree the result is a full quadrant wrong. The stop is now the boundary
+   that ends the quadrant the sampler itself decided, selected after a 15-inverter delay, and the
+   start passes through an identical gate and latch.
+
+StrongARM sampler on 3.2 GHz phases
+   Its input pair stays in the regeneration path, so decisions took 100 to 400 ps over about 10 ps
+   of input. The quadrant samplers are double-tail sense amplifiers with a threshold filter.
+
+Double-tail first stage bottomed out
+   It discharged before the latch was enabled and gave false decisions about 20 ps past a seam. The
+   tail is 2 um, the pair 1 um and the latch-enable inverter faster.
+
+Arbiter thresholds a stage apart
+   Arbiters comparing rails one inverter apart, or a rail against a 0.9 V reference, gave
+   alternating bubbles or all ones. Each arbiter compares consecutive nodes of the same rail.
+
+Stop latch could not be set
+   A NAND set-reset latch with the kit's weak PMOS missed 78 ps pulses. A dynamic latch with NMOS
+   pull-downs is used, with its keeper cut during precharge because at ff cold the keeper beat the
+   precharge and left the node at 0.56 V.
+
+Short pulses lost in long-channel chains
+   78 ps pulses did not survive inverters at L = 0.3 um, and a seven-stage window chain did not
+   recover within the reference low time at ss. Minimum-length inverters carry the pulses and the
+   window chain has five stages.
+
+Vernier range at ff
+   The step spreads 2.1 times between ss and ff, from transistor loading, so 16 codes could not
+   cover a quadrant plus the sampler overlap at ff. The vernier has 24 codes.
+
+Late sampler decision at tt
+   With a 13-inverter delay one read in 209 got no stop because the sampler decided too late. The
+   delay has 15 inverters.
+
+Buffers and divider
+-------------------
+
+CML load resistor ten times too large
+   The first load was ``res_high_po_0p35`` at L = 5.2 um, 5.7 kohm rather than 600 ohm, and the tail
+   went into triode. ``res_high_po_1p41`` at L = 2.4 um gives 830 ohm.
+
+CML gate bias without headroom and gate stress
+   At 1.05 V of gate bias the tail had no headroom, and a coupling capacitor far larger than the gate
+   let the gate peak at 2.09 V. The gate bias is 1.25 V, the pair 10 um and the coupling 14 fF (gate
+   peak 1.81 V).
+
+CML-to-CMOS duty cycle
+   AC-coupled self-biased inverters gave 41.8 % duty at ss, because the coupling centres the mean of
+   the CML waveform and its rise and fall differ. A differential pair now decides on the crossing,
+   followed by low-Vt self-biased stages, since a regular-Vt inverter at its trip point had no gain
+   at ss cold. A duty loop around the stages oscillated as a three-inverter ring and was removed, as
+   was a weak cross-coupled pair that latched at ss.
+
+Divider would not divide at ss
+   Clocking the CML tails through coupling capacitors left 0.07 V of clock at the tail gates with a
+   weak tank. Stacked clock pairs biased at 1.2 V, 35 fF of coupling and 3.4 kohm loads divide at
+   every corner and at the crossings.
+
+Balanced divider in a noiseless run
+   A symmetric CML latch started balanced and stayed so. The divider bench sets a start state on the
+   master latch.
+
 Logic
 -----
 
@@ -102,6 +169,6 @@ Kit models load without their compatibility mode
 
 Transistor loop too slow
    The whole transistor deck holds about 1,900 devices, of which the TDC holds about 1,030 (24
-   vernier stages). It simulates at about 8 s of CPU for each nanosecond, so 60 reference cycles
-   take about 90 minutes a corner, against 30. The TDC has to shrink before the loop bench can run
+   vernier stages). It simulates at about 12 s of CPU for each nanosecond, so 60 reference cycles
+   take over 2 hours a corner, against 30. The TDC has to shrink before the loop bench can run
    in sign-off.

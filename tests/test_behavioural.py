@@ -6,19 +6,6 @@ from bamquad import behavioural as bl
 TOSC = 312.5e-12
 
 
-def test_phase_errors_take_the_next_crossing():
-    edges = [0.0, 10.0, 20.0]
-    crossings = [-1.0, 0.2, 0.5, 10.3, 20.0, 20.25]
-    assert bl.phase_errors(edges, crossings) == pytest.approx([0.2, 0.3, 0.25])
-
-
-def test_phase_errors_need_a_crossing_after_the_last_edge():
-    with pytest.raises(bl.MeasurementError):
-        bl.phase_errors([0.0, 10.0], [0.2, 5.0])
-    with pytest.raises(bl.MeasurementError):
-        bl.phase_errors([], [1.0])
-
-
 def test_wrap():
     assert bl.wrap([0.0, 149.0, 160.0, -160.0, 312.5], 312.5) == pytest.approx([0, 149, -152.5, 152.5, 0])
 

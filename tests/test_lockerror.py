@@ -68,3 +68,9 @@ def test_garbled_input_fails():
         lockerror.summary(np.zeros(10))
     with pytest.raises(lockerror.LockError):
         lockerror.summary(np.full(40, np.nan))
+
+
+def test_a_crossing_at_the_edge_itself_is_not_taken():
+    reference = np.array([0.0, 10.0, 20.0])
+    oscillator = np.array([-1.0, 0.2, 0.5, 10.3, 20.0, 20.25])
+    assert lockerror.cycle_errors(reference, oscillator) == pytest.approx([0.2, 0.3, 0.25])

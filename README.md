@@ -19,21 +19,27 @@ closes the loop.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The
-sign-off configuration is `signoff/bamquad.toml`; rows not yet met or not yet built are listed in
-`signoff/pending`, which CI prints.
+Every figure below is from the schematic (no block is drawn yet), made by `signoff run
+signoff/bamquad.toml` through the osc and tdc benches at each corner. Rows not yet met or not yet built
+are listed in `signoff/pending`, which CI prints. Two rows are missed: the lowest frequency at ff is
+3.129 GHz against 3.12, and at ff the oscillator started with Q leading stays in that mode.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, every bank on (GHz) | OSC_LOW_TT | OSC_LOW_SS | OSC_LOW_FF | ≤ 3.12 | osc bench |
-| highest frequency, every bank off (GHz) | OSC_HIGH_TT | OSC_HIGH_SS | OSC_HIGH_FF | ≥ 3.28 | osc bench |
-| least coarse band overlap (band) | OSC_OVL_TT | OSC_OVL_SS | OSC_OVL_FF | ≥ 0.2 | osc bench |
-| least fine span (coarse steps) | OSC_SPAN_TT | OSC_SPAN_SS | OSC_SPAN_FF | ≥ 1.2 | osc bench |
-| fine step K_v (MHz) | OSC_KV_TT | OSC_KV_SS | OSC_KV_FF | | osc bench |
-| largest voltage across a core device (V) | OSC_STRESS_TT | OSC_STRESS_SS | OSC_STRESS_FF | | osc bench |
-| I-to-Q lag, started with Q leading (deg) | OSC_LEAD_TT | OSC_LEAD_SS | OSC_LEAD_FF | 90 | osc bench |
-| oscillator power (mW) | OSC_MW_TT | OSC_MW_SS | OSC_MW_FF | | osc bench |
-| mean vernier step (ps) | TDC_STEP_TT | TDC_STEP_SS | TDC_STEP_FF | ≤ 12 (stretch) | tdc bench |
+| lowest frequency, every bank on (GHz) | 2.879 | 2.654 | 3.129 | ≤ 3.12 | osc bench |
+| highest frequency, every bank off (GHz) | 3.533 | 3.350 | 3.732 | ≥ 3.28 | osc bench |
+| least coarse band overlap (band) | 0.362 | 0.328 | 0.395 | ≥ 0.2 | osc bench |
+| least fine span (coarse steps) | 1.56 | 1.49 | 1.62 | ≥ 1.2 | osc bench |
+| fine step K_v (MHz) | 0.445 | 0.420 | 0.448 | | osc bench |
+| largest voltage across a core device (V) | 1.44 | 1.27 | 1.75 | | osc bench |
+| I-to-Q lag, started with Q leading (deg) | 90.0 | 90.0 | 270.0 | 90 | osc bench |
+| oscillator power (mW) | 11.2 | 12.9 | 10.5 | | osc bench |
+| mean vernier step (ps) | 6.56 | 9.69 | 4.67 | ≤ 12 (stretch) | tdc bench |
+| vernier codes a quadrant, Nq | 11.9 | 8.06 | 16.8 | | tdc bench |
+| TDC outputs valid after ref (ns) | 2.30 | 2.41 | 2.03 | | tdc bench |
+| monotonic across the quadrant seams | yes | no (1 outlier) | yes | | tdc bench |
+
+Each osc bench run takes about 9 to 10 minutes of CPU a corner and each tdc bench run about 23 to 26.
 
 The behavioural loop (`make loop-behavioural`) closes the same logic through d_cosim around a
 behavioural oscillator, TDC and divider at tt, with K_v 0.38 MHz and a 10 ps TDC step. From a 109.5 ps
@@ -41,7 +47,16 @@ start it settles under 10 ps after 24 reference cycles and holds 2.3 ps (mean ov
 subtracted) or 2.6 ps (against the set point) over the last 30 of 60 cycles, in about 5 s of CPU.
 
 The transistor loop (`make loop`, the `loop` bench of `long/loop.toml`) has every analog block on
-transistors and the logic through d_cosim and Verilator. LOOP_STATUS
+transistors and the logic through d_cosim and Verilator. It finds the band and K_v with its own
+oscillator runs, presets the bias nodes, the codes and the set point, and runs 60 reference cycles.
+The deck holds about 1,900 devices, 1,030 of them in the TDC, and runs at about 12 s of CPU a
+nanosecond at tt, so 60 cycles take over 2 hours. That is over the 30 minutes a corner that sign-off
+allows, so the loop rows stay on the pending list until the TDC is smaller. A 12-cycle run at tt (25
+minutes of CPU) closed the loop: the fine code moved from its preset of 42 with the TDC's phase, but the
+oscillator lost its amplitude between 25 and 70 ns, so no lock figure was measured. A 60 ns run with
+the bias saved showed why: the preset bias nodes are pulled down while the logic holds the enable low
+before its first edge, vbn fell from 0.99 to 0.39 V and took about 40 ns to recover, and the
+oscillator decayed meanwhile and regrew only slowly after it.
 
 ## Blocks
 
