@@ -14,16 +14,17 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELLS = ROOT / "build" / "cells"
 
-# process, passive corner, vdd, temperature
+# process, passive corner, vdd, temperature, coil q
 CORNERS = {
-    "tt": ("tt", "typical", 1.8, 27),
-    "ss": ("ss", "high", 1.71, 125),
-    "ff": ("ff", "low", 1.89, -40),
-    # crossings that the supply and temperature ranges allow, run outside the three corners
-    "ss_cold": ("ss", "high", 1.71, -40),
-    "ff_hot_low": ("ff", "low", 1.71, 125),
-    "ss_passives_low": ("ss", "low", 1.71, 125),
-    "ff_passives_high": ("ff", "high", 1.89, -40),
+    "tt": ("tt", "typical", 1.8, 27, 11),
+    "ss": ("ss", "high", 1.71, 125, 10),
+    "ff": ("ff", "low", 1.89, -40, 12),
+    # crossings that the supply and temperature ranges allow, run outside the three corners;
+    # each takes the lowest coil q, where start-up margin is least
+    "ss_cold": ("ss", "high", 1.71, -40, 10),
+    "ff_hot_low": ("ff", "low", 1.71, 125, 10),
+    "ss_passives_low": ("ss", "low", 1.71, 125, 10),
+    "ff_passives_high": ("ff", "high", 1.89, -40, 10),
 }
 
 F_VCO = 3.2e9
@@ -40,7 +41,7 @@ CML2CMOS_STOP = 12e-9
 
 def header(corner):
     """Model cards of the corner's section of the kit library, with the passives moved to the corner."""
-    process, passives, vdd, temp = CORNERS[corner]
+    process, passives, vdd, temp, coil_q = CORNERS[corner]
     library = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
     found = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
     if not found:
@@ -57,7 +58,7 @@ def header(corner):
     if passives != "typical":
         text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
         text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
-    return f"{text}\n.temp {temp}\n.param vdd={vdd}\n"
+    return f"{text}\n.temp {temp}\n.param vdd={vdd}\n.param coil_q={coil_q}\n"
 
 
 def netlists(*cells):
