@@ -45,10 +45,6 @@ test: all
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# the transistor loop, too long for sign-off until the deck is smaller
-.PHONY: loop
-loop: all
-	signoff sim long/loop.toml loop --corner $(CORNER)
 
 signoff: all
 	signoff run $(CONFIG)

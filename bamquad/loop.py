@@ -1,43 +1,59 @@
 import argparse
-import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from bamquad import behavioural, lockerror, osc, spice, waves, zloop
+from bamquad import behavioural, lockerror, osc, spice, tdc, waves, zloop
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / name for name in ("qvco.spice", "lanes.spice", "divider.spice", "tdc.spice", "bamquad.spice")]
+BEHAVIOURAL = [ROOT / "spice" / "behavioural" / name for name in ("osc.spice", "div.spice")]
 LIBRARY = ROOT / "build" / "cosim" / "cosim_top.so"
 
 FREF = 100e6
 FOSC = 3.2e9
 TOSC = 1 / FOSC
+KV_NOMINAL = 0.38e6
 VERN_N = 24
 HOLD = 30
-ALPHA = 24.5
-RHO = 0.25
+LOCK_LIMIT = 10e-12
+MEAN_LIMIT = 3e-12
+DRIFT_LIMIT = 2e-12
+START_LEAST = 100e-12
+
+# settling run: at most this many reference cycles after the presets, judged by the stop rule
+SETTLE_CYCLES = 64
+SETTLE_PRESETS = 4
+
+# short run on transistors alone, started about this far from lock
+SHORT_CYCLES = 10
+SHORT_PRESETS = 4
+SHORT_START = 50e-12
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
 WINDOW = 3e-9
 PROBE_CODES = (0, 16, 31)
 
-# start-up: presets are held this many reference cycles while bias and oscillator settle
-PRESET_CYCLES = 4
 FIRST_EDGE = 0.3e-9
 REF_EDGE = 200e-12
 BRIDGE_DELAY = 1e-12
 LOGIC_DELAY = 100e-12
 DRIVER_EDGE = 50e-12
 STEPS_PER_CYCLE = 50
+# tdc outputs are read this long after their reference edge, inside their valid time
+TDC_READ = 4e-9
+# grid of the second record, which holds the slow signals
+SLOW_STEP = 250e-12
 
 CODE_NODES = "c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 t3 t2 t1 t0".split()
 ENABLE_NODES = "en_bias en_core en_lane en_tdc en_div".split()
 TDC_NODES = ["q3", "q2", "q1", "q0"] + [f"v{index}" for index in reversed(range(VERN_N))]
+FINE_NODES = [f"f{bit}" for bit in reversed(range(6))]
 
 
 class LoopError(RuntimeError):
@@ -49,12 +65,15 @@ class Start:
     coarse: int
     fine: int
     kv: float
-    nq: float = 7.8125
+    band_step: float = 16e6
+    frequency: float = FOSC
+    amplitude: float = 0.3
+    nq: float = 12.0
     seam: float = 0.0
+    step: float = 6.5e-12
     tail: int = osc.TAIL_CODE
     phase_set: float = 0.0
     bias: dict = field(default_factory=dict)
-    figures: dict = field(default_factory=dict)
 
 
 # decoding, as the logic does it
@@ -79,6 +98,13 @@ def decoded_phase(quad, vern, nq, seam):
     return (quadrant(quad[0], quad[1]) + 1) * nq - vernier_count(vern) - seam
 
 
+def boundary(point, nq, seam):
+    """The vernier code boundary nearest point (codes), where the count changes."""
+    quarter = int(np.floor((point + seam) / nq)) % 4
+    top = (quarter + 1) * nq - seam
+    return top - round(top - point - 0.5) - 0.5
+
+
 def set_point(phase_codes, nq, seam):
     """Set point on the mid-quadrant vernier boundary furthest from the start phase (codes).
 
@@ -94,6 +120,63 @@ def set_point(phase_codes, nq, seam):
         if best is None or distance > best[1]:
             best = (point, distance)
     return best
+
+
+def near_set_point(phase_codes, nq, seam, offset_codes):
+    """A set point on a code boundary offset_codes from the start phase, on the side further from a seam."""
+    cycle = 4 * nq
+    best = None
+    for sign in (1, -1):
+        point = boundary((phase_codes + sign * offset_codes) % cycle, nq, seam)
+        seam_gap = min(abs((point + seam) - nq * k) for k in range(5))
+        if best is None or seam_gap > best[1]:
+            best = (point, seam_gap)
+    return best[0]
+
+
+# lock figures
+
+def stop_rule(errors, logic_errors, hold=HOLD):
+    """First window of hold cycles that meets the stop rule, or None.
+
+    The lock phase is the window's mean phase error; every cycle in it lies within LOCK_LIMIT of
+    that, its two halves differ by at most DRIFT_LIMIT, and the logic's own mean error over it is
+    within MEAN_LIMIT of zero.
+    """
+    errors = np.asarray(errors, float)
+    logic_errors = np.asarray(logic_errors, float)
+    if errors.shape != logic_errors.shape or errors.ndim != 1:
+        raise LoopError("phase and logic errors must be equal lists")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(logic_errors)):
+        raise LoopError("an error is not a number")
+    for end in range(hold, errors.size + 1):
+        window = errors[end - hold:end]
+        lock = window.mean()
+        drift = window[hold // 2:].mean() - window[:hold // 2].mean()
+        mean = logic_errors[end - hold:end].mean()
+        if np.max(np.abs(window - lock)) < LOCK_LIMIT and abs(drift) <= DRIFT_LIMIT and abs(mean) <= MEAN_LIMIT:
+            return end
+    return None
+
+
+def lock_figures(errors, logic_errors, hold=HOLD):
+    """Start and lock figures of a settling run, in seconds; the errors are unwrapped around the lock phase."""
+    end = stop_rule(errors, logic_errors, hold)
+    if end is None:
+        raise LoopError(f"the stop rule was not met within {len(errors)} cycles")
+    errors = np.asarray(errors, float)
+    lock = errors[end - hold:end].mean()
+    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
+    window = relative[end - hold:end]
+    return {
+        "lock_error": float(np.max(np.abs(window))),
+        "start_error": float(abs(relative[0])),
+        "lock_phase": float(lock % TOSC),
+        "lock_drift": float(window[hold // 2:].mean() - window[:hold // 2].mean()),
+        "logic_mean_error": float(np.mean(logic_errors[end - hold:end])),
+        "settle_cycle": end - hold,
+        "relative": relative,
+    }
 
 
 # deck
@@ -117,7 +200,8 @@ def bias_point(corner):
 
 def logic_presets(start):
     nq16 = int(round(start.nq * 16))
-    gain_p, gain_i = zloop.fixed_gains(ALPHA * 0.38e6 / start.kv, RHO * 0.38e6 / start.kv, nq16 / 16)
+    scale = KV_NOMINAL / start.kv
+    gain_p, gain_i = zloop.fixed_gains(zloop.ALPHA * scale, zloop.RHO * scale, nq16 / 16)
     return {
         "preset_coarse": behavioural.fixed(start.coarse, 5, 0),
         "preset_fine": behavioural.fixed(start.fine, 6, 0),
@@ -131,7 +215,38 @@ def logic_presets(start):
     }
 
 
-def loop_deck(corner, start, cycles, record):
+def analog_part(corner, start, whole):
+    """The whole chip, or the settling run's tdc path around a behavioural oscillator and divider."""
+    vern = " ".join(f"v{index}" for index in reversed(range(VERN_N)))
+    if whole:
+        chip = " ".join(["ref_in", "ref"] + CODE_NODES + ENABLE_NODES + ["div_out"] + TDC_NODES
+                        + ["cki", "ckib", "ckq", "ckqb", "vdd", "0"])
+        return [f"xchip {chip} bamquad"], "xchip."
+    fcenter = start.frequency + start.kv * (start.fine - 32) + start.band_step * (start.coarse - 16)
+    fitted = (f"fnom={FOSC:g} fcenter={fcenter:.9g} kv={start.kv:.6g} kc={start.band_step:.6g} "
+              f"tzero={FIRST_EDGE:g} theta0=0 vdd={corner['vdd']:g} amp={start.amplitude:.4g}")
+    return [
+        "* oscillator and divider fitted to this corner's oscillator runs",
+        f"xosc ip in qp qn theta {' '.join(CODE_NODES[:11])} en_core 0 bosc {fitted}",
+        f"xdivider theta div_out 0 bdiv32 fnom={FOSC:g} tzero={FIRST_EDGE:g} vdd={corner['vdd']:g}",
+        "* bias, enables and the tdc path on transistors",
+        "xbias ben_bias vbn vb vbody vdd 0 bias_beta",
+        "xden_bias en_bias 0 0 vdd vdd ben_bias sky130_fd_sc_hd__buf_2",
+        "xden_tdc en_tdc 0 0 vdd vdd ben_tdc sky130_fd_sc_hd__buf_2",
+        "xden_div en_div 0 0 vdd vdd ben_div sky130_fd_sc_hd__buf_2",
+        f"xpath ref_in ref ip in qp qn vbn ben_tdc ben_div bip bin {' '.join(TDC_NODES)} vdd 0 tdc_path",
+        "* the divider's input stage as the i buffer's load: its coupling capacitor in series with its gates",
+        "cdivp bip 0 20f",
+        "cdivn bin 0 20f",
+    ], ""
+
+
+def loop_deck(corner, start, cycles, presets, whole):
+    """A closed-loop deck and the names of the vectors in its two records.
+
+    The first record holds the reference, the I tank and the fine code at every time point; the
+    second holds the tdc outputs on a grid of SLOW_STEP.
+    """
     vdd = corner["vdd"]
     period = 1 / FREF
     inputs = behavioural.vector_nodes(
@@ -144,60 +259,67 @@ def loop_deck(corner, start, cycles, record):
         {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias": "den_bias", "en_core": "den_core",
          "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
-    preset_end = FIRST_EDGE + (PRESET_CYCLES - 0.5) * period
-    stop = FIRST_EDGE + (PRESET_CYCLES + cycles) * period + 2 * TOSC
+    preset_end = FIRST_EDGE + (presets - 0.5) * period
+    stop = FIRST_EDGE + (presets + cycles) * period + 2 * TOSC
     step = TOSC / STEPS_PER_CYCLE
-    chip = " ".join(["ref_in", "ref"] + CODE_NODES + ENABLE_NODES + ["div_out"] + TDC_NODES
-                    + ["cki", "ckib", "ckq", "ckqb", "vdd", "0"])
-    digital_codes = " ".join(f"d{name}" for name in CODE_NODES + ENABLE_NODES)
-    analog_codes = " ".join(CODE_NODES + ENABLE_NODES)
+    part, prefix = analog_part(corner, start, whole)
+    fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"] + [f"v({node})" for node in FINE_NODES]
+    slow = [f"v({node})" for node in TDC_NODES]
+    digital = " ".join(f"d{name}" for name in CODE_NODES + ENABLE_NODES)
+    analog = " ".join(CODE_NODES + ENABLE_NODES)
+    bias = " ".join(f"v({prefix}{node})={value:.4f}" for node, value in start.bias.items())
     lines = [
-        f"* bamquad closed loop, {corner['name']}",
+        f"* bamquad closed loop, {'whole' if whole else 'settling'}, {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        *(f".include {level}" for level in LEVELS),
+        *(f".include {level}" for level in LEVELS + ([] if whole else BEHAVIOURAL)),
         f"vdd vdd 0 {vdd}",
-        "* reference from a 50 ohm source with slow edges",
+        "* reference from a 50 ohm source",
         f"vref refsource 0 pulse(0 {vdd} {FIRST_EDGE - REF_EDGE / 2:g} {REF_EDGE:g} {REF_EDGE:g} "
         f"{period / 2 - REF_EDGE:g} {period:g})",
         "rref refsource ref_in 50",
-        f"xchip {chip} bamquad",
-        "* reset released before the first edge; presets held while bias and oscillator start",
-        f"vreset reset 0 pwl(0 0 {FIRST_EDGE / 2:g} 0 {FIRST_EDGE / 2 + 20e-12:g} {vdd})",
+        *part,
+        "* out of reset from the start; presets held while bias and oscillator settle",
         f"vpreset preset 0 pwl(0 {vdd} {preset_end:g} {vdd} {preset_end + 20e-12:g} 0)",
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
-        *start_kicks(),
+        *start_kicks(prefix, whole),
         "* bridges",
-        "aclock [ref div_out reset preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
+        "aclock [ref div_out high preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
         f"atdc [{' '.join(TDC_NODES)}] [dq3 dq2 dq1 dq0 {' '.join(f'dv{i}' for i in reversed(range(VERN_N)))}] sense",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
-        f"adrive [{digital_codes}] [{analog_codes}] drive",
+        f"adrive [{digital}] [{analog}] drive",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:g} "
         f"fall_delay={BRIDGE_DELAY:g}",
         f'.model logic d_cosim simulation="{LIBRARY}" delay={LOGIC_DELAY:g}',
         f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1f "
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
-        "* bias nodes preset to their operating point, since the logic enables the bias only at its first edge",
-        *([".ic " + " ".join(f"v(xchip.{node})={value:.4f}" for node, value in start.bias.items())] if start.bias else []),
-        ".options method=trap",
+        "* bias nodes start at their operating point",
+        *([f".ic {bias}"] if bias else []),
+        ".options method=trap klu",
         ".control",
-        "save " + " ".join(record),
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        f"wrdata loop.txt {' '.join(record)}",
+        "save " + " ".join(fast + slow),
+        f"tran {SLOW_STEP:g} {stop:.6g} 0 {step:.4g}",
+        "rusage time",
+        "wrdata fast.txt " + " ".join(fast),
+        "linearize " + " ".join(slow),
+        "wrdata slow.txt " + " ".join(slow),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", len(fast), len(slow)
 
 
-def start_kicks():
+def start_kicks(prefix, whole):
     """Kicks that start the tanks in quadrature once the tail is on; a simulation needs them
-    where a chip has noise."""
+    where a chip has noise. The behavioural oscillator needs none."""
+    if not whole:
+        return []
     at = FIRST_EDGE + 2e-9
     second = at + 0.25 * TOSC
     lines = []
-    for name, (plus, minus), time in (("i", ("xchip.ip", "xchip.in"), at), ("q", ("xchip.qp", "xchip.qn"), second)):
+    for name, (plus, minus), time in (("i", (f"{prefix}ip", f"{prefix}in"), at),
+                                      ("q", (f"{prefix}qp", f"{prefix}qn"), second)):
         lines.append(f"ik{name} {minus} {plus} pwl(0 0 {time:.4g} 0 {time + 20e-12:.4g} {osc.KICK} "
                      f"{time + 60e-12:.4g} {osc.KICK} {time + 80e-12:.4g} 0)")
     return lines
@@ -211,7 +333,8 @@ def probe_deck(corner, levels, stop):
 
 
 def probe(corner, codes, name):
-    """Frequency at each (coarse, fine) of codes, from one oscillator run whose codes step in turn."""
+    """Frequency and single-ended amplitude at each (coarse, fine) of codes, from one oscillator run
+    whose codes step in turn."""
     levels, windows, now = [], [], osc.START
     for coarse, fine in codes:
         levels.append((now, coarse, fine))
@@ -224,7 +347,7 @@ def probe(corner, codes, name):
     found = {}
     for code, (begin, end) in zip(codes, windows):
         time, value = osc.window(table[:, 0], table[:, 1], begin, end)
-        found[code] = waves.frequency(time, value, 0.0, skip=0.0)
+        found[code] = (waves.frequency(time, value, 0.0, skip=0.0), np.ptp(value) / 4)
     return found
 
 
@@ -251,93 +374,176 @@ def choose_band(found, target=FOSC):
     return coarse, int(round(fine)), kv
 
 
+def band_step(found):
+    """Mean frequency step from one coarse code to the next at fine 16 and 48 (positive)."""
+    steps = [found[(coarse, fine)] - found[(coarse + 1, fine)]
+             for coarse, fine in found if (coarse + 1, fine) in found]
+    if not steps or min(steps) <= 0:
+        raise LoopError("coarse codes next to each other were not measured, or do not lower the frequency")
+    return float(np.mean(steps))
+
+
 def find_start(corner):
     first = probe(corner, [(code, 32) for code in PROBE_CODES], "loop_probe_coarse")
     codes = np.array(PROBE_CODES, float)
-    frequencies = np.array([first[(code, 32)] for code in PROBE_CODES])
+    frequencies = np.array([first[(code, 32)][0] for code in PROBE_CODES])
     guess = int(np.clip(np.round(np.interp(-FOSC, -frequencies, codes)), 1, 30))
     second = probe(corner, [(coarse, fine) for coarse in (guess - 1, guess, guess + 1) for fine in (16, 48)],
                    "loop_probe_fine")
-    coarse, fine, kv = choose_band(second)
-    return Start(coarse=coarse, fine=fine, kv=kv)
+    frequency = {code: value[0] for code, value in second.items()}
+    coarse, fine, kv = choose_band(frequency)
+    middle = (frequency[(coarse, 16)] + frequency[(coarse, 48)]) / 2
+    amplitude = (second[(coarse, 16)][1] + second[(coarse, 48)][1]) / 2
+    return Start(coarse=coarse, fine=fine, kv=kv, band_step=band_step(frequency),
+                 frequency=middle - kv * (fine - 32), amplitude=amplitude)
 
 
-def record_nodes():
-    return ["v(ref)", "v(xchip.ip)", "v(xchip.in)"] + [f"v(f{bit})" for bit in reversed(range(6))]
+def tdc_samples(corner, name, edges, vdd):
+    """Quadrant and vernier bits read TDC_READ after each reference edge, from the slow record."""
+    data = spice.read_wrdata(corner["folder"] / name, TDC_NODES)
+    bits = {node: np.interp(edges + TDC_READ, data["time"], data[node]) > vdd / 2 for node in TDC_NODES}
+    return [([bits[node][k] for node in ("q3", "q2", "q1", "q0")],
+             [bits[f"v{index}"][k] for index in range(VERN_N)]) for k in range(edges.size)]
 
 
-def prerun(corner, start):
-    """Run the start-up alone and decode the TDC's first sample, to place the set point."""
+def run_loop(corner, start, cycles, presets, whole, name):
+    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, CPU (s)."""
+    deck, _, _ = loop_deck(corner, start, cycles, presets, whole)
     folder = corner["folder"]
-    deck = loop_deck(corner, start, 0, ["v(ref)"] + [f"v({node})" for node in TDC_NODES])
-    deck = deck.replace("wrdata loop.txt", "wrdata prerun.txt")
-    spice.run(deck, folder, "loop_prerun", minutes=30)
-    names = ["ref"] + TDC_NODES
-    data = spice.read_wrdata(folder / "prerun.txt", names)
-    edges = waves.crossings(data["time"], data["ref"], corner["vdd"] / 2, "rise")
-    if edges.size < PRESET_CYCLES:
-        raise LoopError(f"{edges.size} reference edges in the start-up run, {PRESET_CYCLES} expected")
-    instant = edges[PRESET_CYCLES - 1] + 4e-9
-    bits = {name: int(np.interp(instant, data["time"], data[name]) > corner["vdd"] / 2) for name in TDC_NODES}
-    quad = [bits[name] for name in ("q3", "q2", "q1", "q0")]
-    vern = [bits[f"v{index}"] for index in range(VERN_N)]
-    return decoded_phase(quad, vern, start.nq, start.seam)
-
-
-def measure(corner, cycles):
-    data = spice.read_wrdata(corner["folder"] / "loop.txt", ["ref", "ip", "in", "f5", "f4", "f3", "f2", "f1", "f0"])
+    deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
+    log = spice.run(deck, folder, name, minutes=90)
+    names = ["ref", "ip", "in", "div_out"] + FINE_NODES
+    data = spice.read_wrdata(folder / f"{name}_fast.txt", names)
     time = data["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
     edges = waves.crossings(time, data["ref"][keep], corner["vdd"] / 2, "rise")
-    edges = edges[PRESET_CYCLES - 1:PRESET_CYCLES - 1 + cycles]
-    if edges.size < cycles:
-        raise LoopError(f"{edges.size} reference edges after the presets, {cycles} expected")
+    edges = edges[presets - 1:presets + cycles]
+    if edges.size < cycles + 1:
+        raise LoopError(f"{name}: {edges.size} reference edges from the last preset edge, {cycles + 1} expected")
     crossings = waves.crossings(time, data["ip"][keep] - data["in"][keep], 0.0, "rise")
     errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC)
-    result = lockerror.summary(errors, HOLD)
     fine = sum((np.interp(edges + 5e-9, time, data[f"f{bit}"][keep]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
-    return result, errors, fine
+    phases = np.array([decoded_phase(quad, vern, start.nq, start.seam)
+                       for quad, vern in tdc_samples(corner, f"{name}_slow.txt", edges, corner["vdd"])])
+    divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
+    counts = divider_counts(crossings, divider[divider >= edges[0]])
+    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "cpu": spice.cpu_seconds(log)}
+
+
+def first_phase(corner, start, presets, whole, name):
+    """The TDC's phase at the last preset edge, from a run of the presets alone."""
+    return run_loop(corner, start, 0, presets, whole, name)["phases"][0]
+
+
+def logic_errors(phases, start):
+    """The logic's phase error a cycle, in seconds, wrapped into half a cycle around the set point.
+
+    It is positive when the oscillator is ahead, so it is minus the error in the delay to I's edge.
+    """
+    cycle = 4 * start.nq
+    codes = (np.asarray(phases, float) - start.phase_set + cycle / 2) % cycle - cycle / 2
+    return codes * TOSC / cycle
+
+
+def divider_counts(crossings, divider_edges):
+    """Oscillator cycles in each divider period."""
+    crossings, divider_edges = np.asarray(crossings, float), np.asarray(divider_edges, float)
+    if divider_edges.size < 2:
+        raise LoopError("fewer than two divider edges")
+    return np.diff(np.searchsorted(crossings, divider_edges))
+
+
+def settling(corner, start):
+    start = Start(**{**start.__dict__})
+    phase = first_phase(corner, start, SETTLE_PRESETS, False, "settle_presets")
+    start.phase_set, distance = set_point(phase, start.nq, start.seam)
+    run = run_loop(corner, start, SETTLE_CYCLES, SETTLE_PRESETS, False, "settle")
+    return start, distance, run
+
+
+def short(corner, start):
+    start = Start(**{**start.__dict__})
+    phase = first_phase(corner, start, SHORT_PRESETS, True, "short_presets")
+    start.phase_set = near_set_point(phase, start.nq, start.seam, SHORT_START / start.step)
+    run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
+    return start, run
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=60)
-    arguments = parser.parse_args()
+    argparse.ArgumentParser().parse_args()
     corner = spice.corner()
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = find_start(corner)
     start.bias = bias_point(corner)
-    phase = prerun(corner, start)
-    start.phase_set, distance = set_point(phase, start.nq, start.seam)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(loop_deck(corner, start, arguments.cycles, record_nodes()), corner["folder"], "loop", minutes=90)
+    calibration = tdc.calibrate(corner)
+    start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step"]
+    with ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling, corner, start)
+        short_job = pool.submit(short, corner, start)
+        settle_start, distance, settle_run = settle_job.result()
+        short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result, errors, fine = measure(corner, arguments.cycles)
+
+    settle_logic = logic_errors(settle_run["phases"], settle_start)
+    try:
+        result = lock_figures(settle_run["errors"], settle_logic)
+    finally:
+        for index, (error, logic, code) in enumerate(zip(settle_run["errors"], settle_logic, settle_run["fine"])):
+            print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic * 1e12:7.2f} ps  fine {int(code):2d}",
+                  file=sys.stderr)
     figures = {
         "start_error_ps": result["start_error"] * 1e12,
         "lock_error_ps": result["lock_error"] * 1e12,
-        "lock_drift_ps": result["drift"] * 1e12,
+        "lock_drift_ps": result["lock_drift"] * 1e12,
+        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
         "settle_cycle": result["settle_cycle"],
         "preset_coarse": start.coarse,
         "preset_fine": start.fine,
         "kv_mhz": start.kv / 1e6,
+        "nq_codes": start.nq,
+        "seam_codes": start.seam,
+        "tdc_step_ps": start.step * 1e12,
         "set_distance_codes": distance,
-        "fine_hold_min": float(np.min(fine[-HOLD:])),
-        "fine_hold_max": float(np.max(fine[-HOLD:])),
-        "loop_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
+        "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
+        "settle_cpu_s": settle_run["cpu"],
     }
+    figures.update(short_figures(short_start, short_run))
+    figures["loop_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for index, (error, code) in enumerate(zip(errors, fine)):
-        print(f"cycle {index:3d}: {error * 1e12:8.2f} ps  fine {int(code):2d}", file=sys.stderr)
+    return 0
+
+
+def short_figures(start, run):
+    """Figures of the ten transistor cycles: the divider's count and the phase against the linear loop."""
+    errors = run["errors"]
+    logic = logic_errors(run["phases"], start)
+    # lock phase: where the logic's error would read zero, from the first cycle's reading
+    lock = errors[0] + logic[0]
+    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
+    predicted = relative[0] * zloop.step_response(start.kv, zloop.ALPHA * KV_NOMINAL / start.kv,
+                                                  zloop.RHO * KV_NOMINAL / start.kv, FREF, errors.size)
+    for index, (error, model, code) in enumerate(zip(relative, predicted, run["fine"])):
+        print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  linear {model * 1e12:8.2f} ps  fine {int(code):2d}",
+              file=sys.stderr)
+    return {
+        "short_start_ps": relative[0] * 1e12,
+        "short_end_ps": relative[-1] * 1e12,
+        "short_linear_gap_pct": 100 * float(np.max(np.abs(relative - predicted))) / abs(relative[0]),
+        "short_count_min": int(np.min(run["counts"])),
+        "short_count_max": int(np.max(run["counts"])),
+        "short_cpu_s": run["cpu"],
+    }
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (LoopError, spice.SimulationError, waves.WaveformError, lockerror.LockError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,9 @@ FAILURE = re.compile(
     r"(?im)^(?:error\b.*|.*\bfatal\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|"
     r".*could not find a valid modelname.*|.*unknown subckt.*|.*no such vector.*|.*measure.*failed.*|"
     r".*cosim.*(?:cannot|failed|error).*|.*mismatched xspice.*|.*i/o mismatch.*)$")
+
+
+CPU_LINE = "ngspice cpu seconds"
 
 
 class SimulationError(RuntimeError):
@@ -32,24 +36,47 @@ def corner():
 
 
 def run(deck, folder, name, minutes=30):
-    """Run one ngspice deck in batch mode, one thread, and return its log."""
+    """Run one ngspice deck in batch mode, one thread, and return its log.
+
+    The log ends with a line giving the run's own CPU time, which cpu_seconds() reads; it is taken
+    from the child's resource usage, so runs in parallel threads do not mix.
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    output = folder / f"{name}.out"
+    with open(output, "w") as sink:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=subprocess.STDOUT)
+        killed = threading.Event()
+
+        def stop():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = output.read_text(errors="replace") + f"\n{CPU_LINE} = {cpu:.3f}\n"
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}; see {folder / name}.log")
+    if killed.is_set():
+        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {folder / name}.log")
     failed = FAILURE.findall(log)
     if failed:
         raise SimulationError(f"{name}: {failed[0].strip()}; see {folder / name}.log")
     return log
+
+
+def cpu_seconds(log):
+    """CPU time of the ngspice run whose log this is."""
+    return measures(log, [CPU_LINE])[CPU_LINE]
 
 
 def read_wrdata(path, names):

@@ -52,17 +52,9 @@ xlkib ckib vdd vss lane_load
 xlkq ckq vdd vss lane_load
 xlkqb ckqb vdd vss lane_load
 
-* internal buffers; the q side drives a dummy divider input so that both tanks see one load
-xbufi ip in bip bin vbn ben_tdc vdd vss cmlbuf
-xbufq qp qn bqp bqn vbn ben_tdc vdd vss cmlbuf
-xcmosi bip bin pi pib ben_tdc vdd vss cml2cmos
-xcmosq bqp bqn pq pqb ben_tdc vdd vss cml2cmos
+* tdc path and divider
+xpath ref_in ref ip in qp qn vbn ben_tdc ben_div bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss tdc_path
 xdiv bip bin ben_div div_out vbn vdd vss divider
-xdummy bqp bqn ben_div dummy_p dummy_n vbn vdd vss div2_cml
-
-* reference and tdc
-xref ref_in ref vdd vss refbuf
-xtdc ref pi pib pq pqb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 ben_tdc vdd vss tdc
 .ends bamquad
 
 .subckt lane_load clock vdd vss
@@ -72,3 +64,15 @@ x3 clock vss vss vdd vdd y3 sky130_fd_sc_hd__inv_4
 x4 clock vss vss vdd vdd y4 sky130_fd_sc_hd__inv_4
 cwire clock vss 200f
 .ends lane_load
+
+* internal buffers, converters, reference buffer and tdc; the q side drives a dummy divider input
+* so that both tanks see one load
+.subckt tdc_path ref_in ref ip in qp qn vbn en_tdc en_div bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss
+xbufi ip in bip bin vbn en_tdc vdd vss cmlbuf
+xbufq qp qn bqp bqn vbn en_tdc vdd vss cmlbuf
+xcmosi bip bin pi pib en_tdc vdd vss cml2cmos
+xcmosq bqp bqn pq pqb en_tdc vdd vss cml2cmos
+xdummy bqp bqn en_div dummy_p dummy_n vbn vdd vss div2_cml
+xref ref_in ref vdd vss refbuf
+xtdc ref pi pib pq pqb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 en_tdc vdd vss tdc
+.ends tdc_path

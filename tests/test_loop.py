@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from bamquad import loop
@@ -51,3 +52,86 @@ def test_choose_band_fails_without_both_fine_codes_or_with_a_wrong_sign():
 def test_garbled_vernier_fails():
     with pytest.raises(loop.LoopError):
         loop.vernier_count([1, 2, 0])
+
+
+def test_boundary_lies_half_a_code_off_the_counts():
+    nq, seam = 11.9, -4.5
+    for point in (3.3, 14.0, 25.7, 40.1):
+        found = loop.boundary(point, nq, seam)
+        quarter = int((found + seam) // nq) % 4
+        below_top = (quarter + 1) * nq - seam - found - 0.5
+        assert below_top == pytest.approx(round(below_top), abs=1e-9)
+        assert abs(found - point) <= 0.5 + 1e-9
+
+
+def test_near_set_point_is_the_offset_away_on_either_side():
+    nq, seam = 12.0, 0.0
+    point = loop.near_set_point(18.2, nq, seam, 7.6)
+    assert abs(abs(point - 18.2) - 7.6) <= 0.5 + 1e-9
+
+
+def locked_run(lock_ps, start_ps, settle, cycles, offset_ps=0.0):
+    errors = np.full(cycles, lock_ps * 1e-12)
+    errors[:settle] += np.linspace(start_ps, 0, settle) * 1e-12
+    logic = np.full(cycles, offset_ps * 1e-12)
+    return errors, logic
+
+
+def test_stop_rule_finds_the_first_quiet_window():
+    errors, logic = locked_run(200.0, 120.0, 20, 60)
+    end = loop.stop_rule(errors, logic)
+    window = errors[end - loop.HOLD:end]
+    assert np.max(np.abs(window - window.mean())) < loop.LOCK_LIMIT
+    assert 20 <= end <= 60
+    figures = loop.lock_figures(errors, logic)
+    assert figures["start_error"] == pytest.approx(120e-12, abs=1e-12)
+    assert figures["lock_phase"] == pytest.approx(200e-12, abs=1e-12)
+    assert figures["lock_error"] < 10e-12
+
+
+def test_stop_rule_refuses_a_loop_held_off_its_set_point_or_drifting():
+    errors, logic = locked_run(200.0, 120.0, 20, 60, offset_ps=4.0)
+    assert loop.stop_rule(errors, logic) is None
+    with pytest.raises(loop.LoopError):
+        loop.lock_figures(errors, logic)
+    drifting = np.linspace(0, 60e-12, 60)
+    assert loop.stop_rule(drifting, np.zeros(60)) is None
+
+
+def test_start_error_is_unwrapped_around_the_lock_phase():
+    # lock 20 ps after the reference edge, start 100 ps late, which reads 280 ps short of a period
+    errors, logic = locked_run(20.0, 100.0, 20, 60)
+    figures = loop.lock_figures(errors, logic)
+    assert figures["start_error"] == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_stop_rule_fails_on_garbled_input():
+    with pytest.raises(loop.LoopError):
+        loop.stop_rule(np.zeros(40), np.zeros(39))
+    with pytest.raises(loop.LoopError):
+        loop.stop_rule(np.full(40, np.nan), np.zeros(40))
+
+
+def test_logic_error_is_minus_the_delay_error():
+    start = loop.Start(coarse=10, fine=30, kv=0.4e6, nq=12.0, phase_set=30.5)
+    # two codes above the set point: the oscillator is ahead by two steps
+    error = loop.logic_errors([32.5], start)[0]
+    assert error == pytest.approx(2 * loop.TOSC / 48)
+    wrapped = loop.logic_errors([30.5 + 47.0], start)[0]
+    assert wrapped == pytest.approx(-loop.TOSC / 48)
+
+
+def test_band_step_in_both_orders_and_a_missing_neighbour():
+    found = {(12, 16): 3.215e9, (13, 16): 3.199e9, (12, 48): 3.2e9, (13, 48): 3.182e9}
+    assert loop.band_step(found) == pytest.approx(17e6)
+    assert loop.band_step(dict(reversed(list(found.items())))) == pytest.approx(17e6)
+    with pytest.raises(loop.LoopError):
+        loop.band_step({(12, 16): 3.2e9, (14, 16): 3.17e9})
+
+
+def test_divider_counts_oscillator_cycles_between_divider_edges():
+    crossings = np.arange(0, 200) * 312.5e-12
+    divider = np.array([1, 33, 65, 97]) * 312.5e-12 - 1e-12
+    assert list(loop.divider_counts(crossings, divider)) == [32, 32, 32]
+    with pytest.raises(loop.LoopError):
+        loop.divider_counts(crossings, divider[:1])

@@ -1,11 +1,8 @@
-import shutil
-
 import numpy as np
 import pytest
 
 from bamquad import spice
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 
 
 def test_measures_read_the_last_value():
@@ -33,13 +30,11 @@ def test_missing_or_garbled_wrdata_fails(tmp_path):
         spice.read_wrdata(tmp_path / "bad.txt", ["a"])
 
 
-@needs_ngspice
 def test_failed_run_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path, "broken")
 
 
-@needs_ngspice
 def test_good_run_returns_its_log(tmp_path):
     deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     log = spice.run(deck, tmp_path, "good")
@@ -49,3 +44,13 @@ def test_good_run_returns_its_log(tmp_path):
 def test_cosim_port_mismatch_is_a_failure():
     log = "Warning: mismatched XSPICE/co-simulator input counts: 3/4.\n"
     assert spice.FAILURE.findall(log)
+
+
+def test_run_reports_its_own_cpu_time_and_a_failed_deck_fails(tmp_path):
+    deck = "cpu\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 100n\n.endc\n.end\n"
+    log = spice.run(deck, tmp_path, "cpu")
+    assert 0 <= spice.cpu_seconds(log) < 60
+    with pytest.raises(spice.SimulationError):
+        spice.run("broken\nx1 a 0 nosuchcell\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", tmp_path, "broken")
+    with pytest.raises(spice.SimulationError):
+        spice.cpu_seconds("no cpu line here")
