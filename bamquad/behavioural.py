@@ -15,6 +15,8 @@ VERN_N = 16
 VECTOR_BITS = 32
 HOLD_CYCLES = 30
 SETTLED_PS = 10.0
+MEAN_LIMIT_PS = 3.0
+HALVES_PS = 2.0
 
 
 class MeasurementError(ValueError):
@@ -34,11 +36,12 @@ class Loop:
     tdc_step: float = 10e-12
     tdc_offset: float = -15e-12
     set_quadrant: int = 1
+    dither_gain: float = 0.0
     start_cycles: float = 0.35
     coarse: int = 16
     fine: int = 33
     tail: int = 8
-    cycles: int = 60
+    cycles: int = 160
     first_edge: float = 1e-9
     preset_edges: int = 4
     edge_time: float = 30e-12
@@ -73,7 +76,7 @@ def fixed(value, bits, fraction=4, signed=False):
 
 
 def set_point(nq16, seam16, quadrant, tdc_step, tdc_offset, tosc):
-    """phase_set (codes, four fraction bits) on the vernier boundary nearest mid-quadrant, and the
+    """Vernier count whose boundary with the next count lies nearest mid-quadrant, and the
     oscillator phase (cycles) at which the TDC changes code there."""
     if quadrant not in range(4):
         raise MeasurementError(f"quadrant {quadrant} is not 0 to 3")
@@ -83,26 +86,25 @@ def set_point(nq16, seam16, quadrant, tdc_step, tdc_offset, tosc):
     count = int(round((top - 8 - middle) / 16))
     if count < 0:
         raise MeasurementError("set point falls before the first vernier code")
-    phase_set = top - 16 * count - 8
     boundary = (quadrant + 1) / 4 - (tdc_offset + (count + 1) * tdc_step) / tosc
-    return phase_set, boundary
+    return count, boundary
 
 
 def presets(loop):
     """Values for the logic's preset and calibration inputs."""
     nq16 = int(round(loop.nq * 16))
     seam16 = int(round(loop.tdc_offset / loop.tdc_step * 16))
-    phase_set, boundary = set_point(nq16, seam16, loop.set_quadrant, loop.tdc_step, loop.tdc_offset,
-                                    loop.tosc)
+    count, boundary = set_point(nq16, seam16, loop.set_quadrant, loop.tdc_step, loop.tdc_offset, loop.tosc)
     gain_p, gain_i = zloop.fixed_gains(loop.alpha, loop.rho, nq16 / 16)
     return {
         "preset_coarse": fixed(loop.coarse, 5, 0),
         "preset_fine": fixed(loop.fine, 6, 0),
         "preset_integral": fixed(loop.fine, 10),
         "preset_tail": fixed(loop.tail, 4, 0),
+        "preset_dither_gain": fixed(loop.dither_gain, 10, zloop.DITHER_FRACTION_BITS, signed=True),
         "cal_nq": fixed(nq16 / 16, 8),
-        "cal_seam": fixed(seam16 / 16, 8, signed=True),
-        "phase_set": fixed(phase_set / 16, 10),
+        "set_quadrant": fixed(loop.set_quadrant, 2, 0),
+        "set_count": fixed(count, 5, 0),
         "gain_p": gain_p,
         "gain_i": gain_i,
         "boundary": boundary,
@@ -116,12 +118,13 @@ INPUTS = {
               ("tdc_quad", 4, 4), ("tdc_vern", 8, VERN_N)],
     "d_in1": [("preset_coarse", 0, 5), ("preset_fine", 5, 6), ("preset_integral", 11, 10),
               ("preset_tail", 21, 4)],
-    "d_in2": [("cal_nq", 0, 8), ("cal_seam", 8, 8), ("phase_set", 16, 10)],
+    "d_in2": [("cal_nq", 0, 8), ("set_quadrant", 8, 2), ("set_count", 10, 5), ("preset_dither_gain", 15, 10)],
     "d_in3": [("gain_p", 0, 16), ("gain_i", 16, 16)],
 }
 OUTPUTS = {
     "d_out": [("coarse", 0, 5), ("fine", 5, 6), ("tail", 11, 4), ("en_bias", 15, 1), ("en_core", 16, 1),
-              ("en_lane", 17, 1), ("en_tdc", 18, 1), ("en_div", 19, 1), ("lock", 20, 1), ("status", 21, 4)],
+              ("en_lane", 17, 1), ("en_tdc", 18, 1), ("en_div", 19, 1), ("lock", 20, 1), ("status", 21, 4),
+              ("dither", 25, 4)],
 }
 
 
@@ -164,7 +167,7 @@ def deck(loop, library=LIBRARY):
     outputs = vector_nodes(
         OUTPUTS,
         {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias": "den_bias", "en_core": "den_core",
-         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst"},
+         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst", "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
 
     tzero = loop.first_edge + loop.edge_time / 2
@@ -172,8 +175,8 @@ def deck(loop, library=LIBRARY):
     period = 1 / loop.fref
     stop = loop.first_edge + loop.cycles * period + 2 * loop.tosc
     step = loop.tosc / loop.steps_per_cycle
-    # the logic takes its settings on the first preset edge and closes the loop on the fourth
-    # edge after it, so the preset is held over those edges
+    # the logic takes its settings on the first preset edge and waits four edges before the
+    # loop closes, so the preset is held over those edges
     preset_end = loop.first_edge + (loop.preset_edges - 0.5) * period
     vern = " ".join(f"tv{i}" for i in reversed(range(VERN_N)))
     dvern = " ".join(f"dv{i}" for i in reversed(range(VERN_N)))
@@ -239,6 +242,26 @@ def settle_cycles(deviation, limit=SETTLED_PS, tail=10):
     outside = np.nonzero(deviation >= limit)[0]
     first = 0 if outside.size == 0 else int(outside[-1] + 1)
     return first if deviation.size - first >= tail else deviation.size
+
+
+def stop_cycle(errors_ps, target_ps, period_ps, hold=HOLD_CYCLES, limit=SETTLED_PS, mean_limit=MEAN_LIMIT_PS,
+               halves=HALVES_PS):
+    """First cycle at which the last hold cycles meet the stop rule, or None.
+
+    The window's errors lie within limit of their own mean, its two halves' means differ by
+    at most halves, and its mean error against the set point is within mean_limit of zero.
+    """
+    errors_ps = np.asarray(errors_ps, float)
+    if errors_ps.ndim != 1 or errors_ps.size < hold or not np.all(np.isfinite(errors_ps)):
+        raise MeasurementError(f"need {hold} finite cycles or more, got {errors_ps.size}")
+    raw = wrap(errors_ps - target_ps, period_ps)
+    for end in range(hold, raw.size + 1):
+        window = raw[end - hold:end]
+        centre = window.mean()
+        if (np.max(np.abs(window - centre)) < limit and abs(centre) <= mean_limit
+                and abs(window[:hold // 2].mean() - window[hold // 2:].mean()) <= halves):
+            return end
+    return None
 
 
 def loop_figures(errors_ps, target_ps, period_ps, hold=HOLD_CYCLES):
@@ -342,25 +365,23 @@ def run(loop=None, folder=ROOT / "build" / "behavioural"):
 
 def main():
     loop = Loop()
-    long_loop = Loop(cycles=200)
     try:
-        figures, _ = run(loop)
-        long_figures, long_errors = run(long_loop, ROOT / "build" / "behavioural_long")
+        figures, errors = run(loop)
+        errors_ps = errors * 1e12
+        target_ps = (1 - presets(loop)["boundary"] % 1) * loop.tosc * 1e12
+        stop = stop_cycle(errors_ps, target_ps, loop.tosc * 1e12)
         bandwidth, peaking = zloop.response(loop.kv, loop.alpha, loop.rho, loop.fref)
-        linear = zloop.step_response(loop.kv, loop.alpha, loop.rho, loop.fref, long_loop.cycles)
-        locked = long_errors[-64:] * 1e12
+        linear = zloop.step_response(loop.kv, loop.alpha, loop.rho, loop.fref, loop.cycles)
+        locked = errors_ps[-64:]
         extra = {
+            "stop_cycle": -1 if stop is None else stop,
             "bandwidth_mhz": bandwidth / 1e6,
             "peaking_db": peaking,
+            "slowest_pole_cycles": zloop.slowest_time_constant(loop.kv, loop.alpha, loop.rho, loop.fref),
             "linear_overshoot_pct": -100 * linear.min(),
             "linear_settle_cycles": settle_cycles(linear * figures["start_error_ps"]),
-            "long_settle_cycles": long_figures["settle_cycles"],
-            "long_lock_error_raw_ps": long_figures["lock_error_raw_ps"],
-            "long_hold_offset_ps": long_figures["hold_offset_ps"],
-            "long_hold_peak_to_peak_ps": np.ptp(locked),
-            "long_hold_sigma_ps": long_figures["hold_sigma_ps"],
-            "long_limit_cycle_mhz": dominant_frequency(locked, loop.fref) / 1e6,
-            "long_cpu_s": long_figures["cpu_s"],
+            "hold_peak_to_peak_ps": np.ptp(locked),
+            "limit_cycle_mhz": dominant_frequency(locked, loop.fref) / 1e6,
         }
         extra.update(bang_bang(loop))
     except (spice.SimulationError, MeasurementError, lockerror.LockError, waves.WaveformError, zloop.LoopError) as error:
@@ -368,6 +389,9 @@ def main():
         return 1
     for name, value in {**figures, **extra}.items():
         print(f"{name} = {value:.6g}")
+    if stop is None:
+        print(f"behavioural loop failed: the stop rule was not met within {loop.cycles} cycles", file=sys.stderr)
+        return 1
     return 0
 
 

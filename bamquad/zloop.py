@@ -1,17 +1,20 @@
 """Sampled phase-domain loop: bandwidth, peaking, step response and the choice of the filter gains.
 
 Phases are in oscillator cycles on both sides (s·Φ_v = K_v·F), the sum in F = α·e + ρ·Σe includes
-the present sample, and F is applied one reference cycle after the TDC edge.
+the present sample, and F is applied LATENCY reference cycles after its TDC edge.
 """
 import numpy as np
 from scipy.optimize import brentq, fsolve, minimize_scalar
 
 GAIN_FRACTION_BITS = 14
 CAL_FRACTION_BITS = 4
+DITHER_FRACTION_BITS = 7
 
-# filter gains at K_v = 0.38 MHz: 1.93 MHz and 0.69 dB with one cycle of latency
-ALPHA = 24.5
-RHO = 0.25
+# the fine code leaves two edges after its TDC edge; filter gains at K_v = 0.38 MHz give
+# 1.91 MHz and 1.30 dB with that latency
+LATENCY = 2
+ALPHA = 20.5
+RHO = 0.35
 
 
 class LoopError(ValueError):
@@ -23,7 +26,7 @@ def _check(kv, alpha, rho, fref):
         raise LoopError(f"loop needs kv, alpha, fref > 0 and rho >= 0 (got {kv}, {alpha}, {rho}, {fref})")
 
 
-def open_loop(f, kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
+def open_loop(f, kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
     """Open-loop gain at frequencies f (Hz), from e back to the sampled phase."""
     _check(kv, alpha, rho, fref)
     z = np.exp(2j * np.pi * np.asarray(f, float) / fref)
@@ -32,23 +35,18 @@ def open_loop(f, kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
     return tdc_gain * filter_gain * oscillator * z ** -latency
 
 
-def closed_loop(f, kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
+def closed_loop(f, kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
     """Reference-to-output phase transfer at frequencies f (Hz)."""
     gain = open_loop(f, kv, alpha, rho, fref, latency, tdc_gain)
     return gain / (1 + gain)
 
 
-def is_stable(kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
+def is_stable(kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
     """True when every closed-loop pole lies inside the unit circle."""
-    _check(kv, alpha, rho, fref)
-    g = tdc_gain * kv / fref
-    # (z - 1)^2 z^latency + g ((alpha + rho) z - alpha) = 0
-    loop = np.polymul([1.0, -2.0, 1.0], np.r_[1.0, np.zeros(latency)])
-    poly = np.polyadd(loop, [g * (alpha + rho), -g * alpha])
-    return bool(np.all(np.abs(np.roots(poly)) < 1))
+    return bool(np.all(np.abs(poles(kv, alpha, rho, fref, latency, tdc_gain)) < 1))
 
 
-def response(kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
+def response(kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
     """Closed-loop -3 dB bandwidth (Hz) and peaking (dB) of the sampled loop."""
     if not is_stable(kv, alpha, rho, fref, latency, tdc_gain):
         raise LoopError("closed loop is unstable")
@@ -72,7 +70,23 @@ def response(kv, alpha, rho, fref, latency=1, tdc_gain=1.0):
     return bandwidth, peaking
 
 
-def step_response(kv, alpha, rho, fref, cycles, latency=1, tdc_gain=1.0):
+def poles(kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
+    """Closed-loop poles in the z-plane, roots of (z - 1)^2 z^latency + g ((alpha + rho) z - alpha)."""
+    _check(kv, alpha, rho, fref)
+    g = tdc_gain * kv / fref
+    loop = np.polymul([1.0, -2.0, 1.0], np.r_[1.0, np.zeros(latency)])
+    return np.roots(np.polyadd(loop, [g * (alpha + rho), -g * alpha]))
+
+
+def slowest_time_constant(kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
+    """Time constant, in reference cycles, of the closed-loop pole nearest the unit circle."""
+    radius = np.max(np.abs(poles(kv, alpha, rho, fref, latency, tdc_gain)))
+    if radius >= 1:
+        raise LoopError("closed loop is unstable")
+    return -1 / np.log(radius)
+
+
+def step_response(kv, alpha, rho, fref, cycles, latency=LATENCY, tdc_gain=1.0):
     """Phase error at each reference edge after a unit phase step at edge 0, in shares of the step."""
     _check(kv, alpha, rho, fref)
     if cycles < 1 or latency < 0:
@@ -90,7 +104,7 @@ def step_response(kv, alpha, rho, fref, cycles, latency=1, tdc_gain=1.0):
     return error
 
 
-def settle_cycles(kv, alpha, rho, fref, step, limit, cycles=2000, latency=1, tdc_gain=1.0):
+def settle_cycles(kv, alpha, rho, fref, step, limit, cycles=2000, latency=LATENCY, tdc_gain=1.0):
     """First reference edge from which the error after a phase step stays under limit (same units).
 
     The step is taken at edge 0; a step that has not settled within cycles fails.
@@ -115,7 +129,7 @@ def continuous_bandwidth(kv, alpha, rho, fref):
     return natural * np.sqrt(spread + np.sqrt(spread ** 2 + 1)) / (2 * np.pi)
 
 
-def gain_margin(kv, alpha, rho, fref, latency=1):
+def gain_margin(kv, alpha, rho, fref, latency=LATENCY):
     """Factor on the loop gain that makes the loop unstable, and the frequency (Hz) it then rings at."""
     _check(kv, alpha, rho, fref)
 
@@ -132,7 +146,7 @@ def gain_margin(kv, alpha, rho, fref, latency=1):
     return 1 / np.abs(open_loop(frequency, kv, alpha, rho, fref, latency)), frequency
 
 
-def gain_window(kv, alpha, rho, fref, band=(1.5e6, 2.5e6), peaking_max=2.0, latency=1):
+def gain_window(kv, alpha, rho, fref, band=(1.5e6, 2.5e6), peaking_max=2.0, latency=LATENCY):
     """Range of loop-gain factors over which bandwidth stays in band and peaking under peaking_max."""
     def inside(scale):
         try:
@@ -156,7 +170,7 @@ def gain_window(kv, alpha, rho, fref, band=(1.5e6, 2.5e6), peaking_max=2.0, late
     return edge(1.0, 1e-3, True), edge(1.0, 100.0, True)
 
 
-def choose_gains(kv, fref, bandwidth, peaking, latency=1, start=(ALPHA, RHO)):
+def choose_gains(kv, fref, bandwidth, peaking, latency=LATENCY, start=(ALPHA, RHO)):
     """alpha and rho that give the bandwidth (Hz) and peaking (dB) asked for."""
     if not (bandwidth > 0 and peaking > 0):
         raise LoopError("bandwidth and peaking must be positive")

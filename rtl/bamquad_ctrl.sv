@@ -1,78 +1,68 @@
 module bamquad_ctrl #(
     parameter int VERN_N      = 16,
-    parameter int ERROR_LIMIT = 16
+    parameter int ERROR_LIMIT = 16,
+    parameter int COUNT_W     = $clog2(VERN_N + 1)
 ) (
-    input  logic              clk_ref,
-    input  logic              rst_n,
+    input  logic               clk_ref,
+    input  logic               rst_n,
 
     // tdc and divider
-    input  logic [3:0]        tdc_quad,
-    input  logic [VERN_N-1:0] tdc_vern,
-    input  logic              div_out,
+    input  logic [3:0]         tdc_quad,
+    input  logic [VERN_N-1:0]  tdc_vern,
+    input  logic               div_out,
 
     // presets and calibration
-    input  logic              preset_load,
-    input  logic [4:0]        preset_coarse,
-    input  logic [5:0]        preset_fine,
-    input  logic [9:0]        preset_integral,
-    input  logic [3:0]        preset_tail,
-    input  logic [7:0]        cal_nq,
-    input  logic [7:0]        cal_seam,
-    input  logic [9:0]        phase_set,
-    input  logic [15:0]       gain_p,
-    input  logic [15:0]       gain_i,
+    input  logic               preset_load,
+    input  logic [4:0]         preset_coarse,
+    input  logic [5:0]         preset_fine,
+    input  logic [9:0]         preset_integral,
+    input  logic [3:0]         preset_tail,
+    input  logic [9:0]         preset_dither_gain,
+    input  logic [7:0]         cal_nq,
+    input  logic [1:0]         set_quadrant,
+    input  logic [COUNT_W-1:0] set_count,
+    input  logic [15:0]        gain_p,
+    input  logic [15:0]        gain_i,
 
     // register bus
-    input  logic [3:0]        reg_addr,
-    input  logic [7:0]        reg_wdata,
-    input  logic              reg_we,
-    output logic [7:0]        reg_rdata,
+    input  logic [3:0]         reg_addr,
+    input  logic [7:0]         reg_wdata,
+    input  logic               reg_we,
+    output logic [7:0]         reg_rdata,
 
-    // oscillator, bias and buffers
-    output logic [4:0]        coarse,
-    output logic [5:0]        fine,
-    output logic [3:0]        tail,
-    output logic              en_bias,
-    output logic              en_core,
-    output logic              en_lane,
-    output logic              en_tdc,
-    output logic              en_div,
-    output logic              lock,
-    output logic [3:0]        status
+    // oscillator, bias, buffers and dither
+    output logic [4:0]         coarse,
+    output logic [5:0]         fine,
+    output logic [3:0]         tail,
+    output logic               en_bias,
+    output logic               en_core,
+    output logic               en_lane,
+    output logic               en_tdc,
+    output logic               en_div,
+    output logic [3:0]         dither,
+    output logic               lock,
+    output logic [3:0]         status
 );
 
-    localparam int COUNT_W        = $clog2(VERN_N + 1);
-    localparam int FINE_SUM_W     = 27;
-    localparam int INTEGRAL_SUM_W = 26;
-    localparam int INTEGRAL_W     = 24;
+    localparam int OFFSET_W = 18;
+    localparam int DELAY_W  = 12;
 
-    logic [3:0]                         quad;
-    logic [VERN_N-1:0]                  vern;
-    logic [3:0]                         quadrant_onehot;
-    logic [COUNT_W-1:0]                 count;
-    logic [VERN_N-1:0]                  clean;
-    logic                               quad_valid, quad_fault;
-    logic                               running, settled, restart, update, clamped, at_rail;
-    logic [16:0]                        gain_total;
-    logic [15:0]                        gain_integral;
-    logic [7:0]                         nq, seam;
-    logic [9:0]                         set_point;
-    logic [4:0]                         choose;
-    logic                               limited;
-    logic [2:0][3:0]                    cycle_select;
-    logic [2:0]                         cycle_negative;
-    logic [INTEGRAL_W-1:0]              integral;
-    logic [4:0][FINE_SUM_W-1:0]         fine_candidate;
-    logic [4:0][INTEGRAL_SUM_W-1:0]     integral_candidate;
-
-    logic [3:0][FINE_SUM_W-1:0]         fine_quadrant;
-    logic [VERN_N:0][FINE_SUM_W-1:0]    fine_vernier;
-    logic [3:0][FINE_SUM_W-1:0]         fine_cycle;
-    logic [FINE_SUM_W-1:0]              fine_high, fine_low;
-    logic [3:0][INTEGRAL_SUM_W-1:0]     integral_quadrant;
-    logic [VERN_N:0][INTEGRAL_SUM_W-1:0] integral_vernier;
-    logic [3:0][INTEGRAL_SUM_W-1:0]     integral_cycle;
-    logic [INTEGRAL_SUM_W-1:0]          integral_high, integral_low;
+    logic [3:0]                 quad;
+    logic [VERN_N-1:0]          vern;
+    logic [3:0]                 quadrant_onehot;
+    logic [COUNT_W-1:0]         count, sample_count, count_set;
+    logic [VERN_N-1:0]          clean;
+    logic                       quad_valid, sample_valid, quad_fault;
+    logic                       preset_active, running, settled, restart, take, filter_update;
+    logic                       clamped, limited, at_rail, error_positive, error_negative;
+    logic [16:0]                gain_total;
+    logic [15:0]                gain_integral;
+    logic [7:0]                 nq;
+    logic [1:0]                 quadrant_set, quadrant;
+    logic signed [OFFSET_W-1:0] offset;
+    logic signed [9:0]          dither_gain;
+    logic signed [DELAY_W-1:0]  sample_delay;
+    logic                       sampled;
 
     // tdc
     tdc_capture #(.VERN_N(VERN_N)) capture (
@@ -85,74 +75,63 @@ module bamquad_ctrl #(
         .quadrant_onehot, .quad_valid, .clean, .count
     );
 
-    // settings and gain tables
-    loop_settings settings (
-        .clk_ref, .rst_n, .preset_load,
-        .gain_p, .gain_i, .cal_nq, .cal_seam, .phase_set,
-        .gain_total, .gain_integral, .nq, .seam, .set_point, .settled
-    );
-
-    gain_tables #(.VERN_N(VERN_N), .GAIN_W(17), .SUM_W(FINE_SUM_W), .ROUND(2 ** 17),
-                  .ERROR_LIMIT(ERROR_LIMIT)) fine_tables (
-        .gain(gain_total), .nq, .seam, .set_point,
-        .quadrant_term(fine_quadrant), .vernier_term(fine_vernier), .cycle_term(fine_cycle),
-        .high_term(fine_high), .low_term(fine_low)
-    );
-
-    gain_tables #(.VERN_N(VERN_N), .GAIN_W(16), .SUM_W(INTEGRAL_SUM_W), .ROUND(0),
-                  .ERROR_LIMIT(ERROR_LIMIT)) integral_tables (
-        .gain(gain_integral), .nq, .seam, .set_point,
-        .quadrant_term(integral_quadrant), .vernier_term(integral_vernier), .cycle_term(integral_cycle),
-        .high_term(integral_high), .low_term(integral_low)
-    );
-
-    // loop
-    assign update  = running && settled && !preset_load;
-    assign restart = preset_load || !settled;
-
-    phase_unwrap #(.VERN_N(VERN_N), .ERROR_LIMIT(ERROR_LIMIT)) unwrap (
-        .clk_ref, .rst_n, .restart, .update,
-        .quadrant_onehot, .clean, .count, .nq, .seam, .set_point,
-        .choose, .limited, .cycle_select, .cycle_negative
-    );
-
-    gain_path #(.VERN_N(VERN_N), .SUM_W(FINE_SUM_W), .INTEGRAL_W(INTEGRAL_W)) fine_path (
-        .integral, .quadrant_onehot, .clean, .cycle_select, .cycle_negative,
-        .quadrant_term(fine_quadrant), .vernier_term(fine_vernier), .cycle_term(fine_cycle),
-        .high_term(fine_high), .low_term(fine_low),
-        .candidate(fine_candidate)
-    );
-
-    gain_path #(.VERN_N(VERN_N), .SUM_W(INTEGRAL_SUM_W), .INTEGRAL_W(INTEGRAL_W)) integral_path (
-        .integral, .quadrant_onehot, .clean, .cycle_select, .cycle_negative,
-        .quadrant_term(integral_quadrant), .vernier_term(integral_vernier), .cycle_term(integral_cycle),
-        .high_term(integral_high), .low_term(integral_low),
-        .candidate(integral_candidate)
-    );
-
-    pi_filter #(.FINE_SUM_W(FINE_SUM_W), .INTEGRAL_SUM_W(INTEGRAL_SUM_W), .INTEGRAL_W(INTEGRAL_W)) filter (
-        .clk_ref, .rst_n,
-        .preset(preset_load), .update,
-        .preset_coarse, .preset_fine, .preset_integral,
-        .fine_candidate, .integral_candidate, .choose, .limited,
-        .integral, .coarse, .fine, .clamped, .at_rail
-    );
-
-    // sequencing and enables
+    // sequencing, enables and settings
     sequencer control (
         .clk_ref, .rst_n,
         .preset_load, .preset_tail,
-        .running, .tail,
+        .preset_active, .running, .tail,
         .en_bias, .en_core, .en_lane, .en_tdc, .en_div
+    );
+
+    loop_settings #(.COUNT_W(COUNT_W)) settings (
+        .clk_ref, .rst_n, .preset_active,
+        .gain_p, .gain_i, .cal_nq, .set_quadrant, .set_count,
+        .gain_total, .gain_integral, .nq, .quadrant_set, .count_set, .settled
+    );
+
+    // The TDC edge's sample is unwrapped at the next rising edge and filtered over the
+    // cycle after it, so its code leaves two edges after the TDC edge.
+    assign restart       = preset_active || !settled;
+    assign take          = running && !restart;
+    assign filter_update = sampled && !restart;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            sampled      <= 1'b0;
+            sample_valid <= 1'b0;
+        end else begin
+            sampled      <= take;
+            sample_valid <= quad_valid;
+        end
+    end
+
+    phase_unwrap #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W)) unwrap (
+        .clk_ref, .rst_n, .restart, .update(take),
+        .quadrant_onehot, .count, .nq, .quadrant_set, .count_set,
+        .quadrant, .sample_count, .offset
+    );
+
+    dither #(.GAIN_W(10)) dithering (
+        .clk_ref, .rst_n, .preset_active, .preset_gain(preset_dither_gain),
+        .track(filter_update && !limited), .error_positive, .error_negative,
+        .code(dither), .gain(dither_gain), .sample_delay
+    );
+
+    pi_filter #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .DELAY_W(DELAY_W), .ERROR_LIMIT(ERROR_LIMIT)) filter (
+        .clk_ref, .rst_n, .preset_active, .update(filter_update),
+        .preset_coarse, .preset_fine, .preset_integral,
+        .gain_total, .gain_integral, .nq, .quadrant_set, .count_set,
+        .quadrant, .sample_count, .offset, .sample_delay,
+        .coarse, .fine, .clamped, .limited, .at_rail, .error_positive, .error_negative
     );
 
     // status, with a sticky flag for quadrant samples that are not a valid pattern
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n)
             quad_fault <= 1'b0;
-        else if (preset_load)
+        else if (preset_active)
             quad_fault <= 1'b0;
-        else if (update && !quad_valid)
+        else if (filter_update && !sample_valid)
             quad_fault <= 1'b1;
     end
 
@@ -174,7 +153,7 @@ module bamquad_ctrl #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic reserved;
-    assign reserved = ^{div_out, reg_wdata, reg_we};
+    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain, clean};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

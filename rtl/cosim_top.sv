@@ -13,40 +13,41 @@ module cosim_top (
 
     logic [4:0] coarse;
     logic [5:0] fine;
-    logic [3:0] tail, status;
+    logic [3:0] tail, status, dither;
     logic       en_bias, en_core, en_lane, en_tdc, en_div, lock;
     logic [7:0] reg_rdata;
 
     bamquad_ctrl #(.VERN_N(VERN_N)) ctrl (
-        .clk_ref         (d_in0[0]),
-        .rst_n           (d_in0[1]),
-        .preset_load     (d_in0[2]),
-        .div_out         (d_in0[3]),
-        .tdc_quad        (d_in0[7:4]),
-        .tdc_vern        (d_in0[8 +: VERN_N]),
-        .preset_coarse   (d_in1[4:0]),
-        .preset_fine     (d_in1[10:5]),
-        .preset_integral (d_in1[20:11]),
-        .preset_tail     (d_in1[24:21]),
-        .cal_nq          (d_in2[7:0]),
-        .cal_seam        (d_in2[15:8]),
-        .phase_set       (d_in2[25:16]),
-        .gain_p          (d_in3[15:0]),
-        .gain_i          (d_in3[31:16]),
-        .reg_addr        (4'd0),
-        .reg_wdata       (8'd0),
-        .reg_we          (1'b0),
+        .clk_ref            (d_in0[0]),
+        .rst_n              (d_in0[1]),
+        .preset_load        (d_in0[2]),
+        .div_out            (d_in0[3]),
+        .tdc_quad           (d_in0[7:4]),
+        .tdc_vern           (d_in0[8 +: VERN_N]),
+        .preset_coarse      (d_in1[4:0]),
+        .preset_fine        (d_in1[10:5]),
+        .preset_integral    (d_in1[20:11]),
+        .preset_tail        (d_in1[24:21]),
+        .cal_nq             (d_in2[7:0]),
+        .set_quadrant       (d_in2[9:8]),
+        .set_count          (d_in2[14:10]),
+        .preset_dither_gain (d_in2[24:15]),
+        .gain_p             (d_in3[15:0]),
+        .gain_i             (d_in3[31:16]),
+        .reg_addr           (4'd0),
+        .reg_wdata          (8'd0),
+        .reg_we             (1'b0),
         .reg_rdata,
         .coarse, .fine, .tail,
         .en_bias, .en_core, .en_lane, .en_tdc, .en_div,
-        .lock, .status
+        .dither, .lock, .status
     );
 
-    assign d_out = {7'd0, status, lock, en_div, en_tdc, en_lane, en_core, en_bias, tail, fine, coarse};
+    assign d_out = {3'd0, dither, status, lock, en_div, en_tdc, en_lane, en_core, en_bias, tail, fine, coarse};
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
-    assign unused = ^{d_in1[31:25], d_in2[31:26], reg_rdata};
+    assign unused = ^{d_in1[31:25], d_in2[31:25], reg_rdata};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

@@ -92,12 +92,12 @@ def test_fixed_point_fields():
 
 
 def test_set_point_on_a_code_boundary():
-    phase_set, boundary = bl.set_point(125, -24, 1, 10e-12, -15e-12, TOSC)
-    assert phase_set == 186
+    # quadrant 1 of 125 sixteenths with a seam of -1.5 codes reads 274 - 16 c; mid-quadrant
+    # is 187.5, and the boundary of counts 5 and 6 lies at 186
+    count, boundary = bl.set_point(125, -24, 1, 10e-12, -15e-12, TOSC)
+    assert count == 5
     assert boundary == pytest.approx(0.356)
-    # the codes on either side read half a code above and below
-    top = 2 * 125 + 24
-    assert {top - 16 * 5 - phase_set, top - 16 * 6 - phase_set} == {8, -8}
+    assert bl.set_point(125, -24, 2, 10e-12, -15e-12, TOSC) == (5, pytest.approx(0.606))
     with pytest.raises(bl.MeasurementError):
         bl.set_point(125, -24, 4, 10e-12, -15e-12, TOSC)
 
@@ -105,10 +105,29 @@ def test_set_point_on_a_code_boundary():
 def test_presets_of_the_default_loop():
     values = bl.presets(bl.Loop())
     assert values["cal_nq"] == 125
-    assert values["cal_seam"] == 232
-    assert values["phase_set"] == 186
-    assert (values["gain_p"], values["gain_i"]) == (12845, 131)
+    assert (values["set_quadrant"], values["set_count"]) == (1, 5)
+    assert (values["gain_p"], values["gain_i"]) == (10748, 184)
     assert values["preset_integral"] == 33 * 16
+    assert values["preset_dither_gain"] == 0
+    assert bl.presets(bl.Loop(dither_gain=-0.5))["preset_dither_gain"] == 1024 - 64
+    with pytest.raises(bl.MeasurementError):
+        bl.presets(bl.Loop(dither_gain=4.0))
+
+
+def test_stop_rule_known_answer():
+    # 120 ps off, then 2 ps about the set point from cycle 20: the window of 30 closes at 50
+    target = 200.0
+    errors = np.full(80, target + 2.0)
+    errors[:20] = target + np.linspace(120, 40, 20)
+    errors[20:] += np.where(np.arange(60) % 2, 1.0, -1.0)
+    assert bl.stop_cycle(errors, target, 312.5) == 50
+    # the same hold 4 ps off the set point never meets the rule, nor a drift of 0.2 ps a
+    # cycle, whose halves differ by 3 ps
+    assert bl.stop_cycle(errors + 2.0, target, 312.5) is None
+    drift = np.r_[errors[:20], target + 0.2 * (np.arange(60) - 30)]
+    assert bl.stop_cycle(drift, target, 312.5) is None
+    with pytest.raises(bl.MeasurementError):
+        bl.stop_cycle(errors[:10], target, 312.5)
 
 
 def test_vector_nodes_msb_first():
@@ -136,6 +155,7 @@ def test_deck_wires_every_vector_bit():
     assert len(inputs.split("[")[1].split()) == 4 * 32
     assert len(outputs.split("]")[0].split()) == 32
     assert str(bl.LIBRARY) in text
+    assert "dd3" in outputs
 
 
 def test_measure_on_a_synthetic_record():

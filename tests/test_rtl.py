@@ -28,11 +28,13 @@ def simulate(bench, lines, folder):
     return [[int(word) for word in row] for row in rows]
 
 
-# reference model of the logic, bit for bit: the arithmetic written out plainly, with
-# multiplies, which the logic reaches through its gain tables
+# reference model of the logic, register for register: the arithmetic written out plainly
 
 SETTLE = 4
 OFFSET_LIMIT = 1 << 16
+LIMIT = 256
+SEED_A, TAPS_A = 0x2B5D, 0x6000
+SEED_B, TAPS_B = 0x1C3A7, 0x12000
 
 
 def signed(value, bits):
@@ -61,85 +63,158 @@ def bisect(clean):
     return base
 
 
-def decode(quad, vern, nq, seam):
+def decode(quad):
+    """Quadrant and validity of the I Q Ib Qb samples."""
     in_phase, quadrature, in_phase_bar, quadrature_bar = ((quad >> bit) & 1 for bit in (3, 2, 1, 0))
     quadrant = {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}[(in_phase, quadrature)]
-    phase = (quadrant + 1) * nq - 16 * bisect(clean_code(vern)) - signed(seam, 8)
-    return phase, in_phase != in_phase_bar and quadrature != quadrature_bar
+    return quadrant, in_phase != in_phase_bar and quadrature != quadrature_bar
+
+
+def lfsr_step(state, taps):
+    for _ in range(3):
+        state = (state >> 1) ^ (taps if state & 1 else 0)
+    return state
+
+
+def dither_codes(count):
+    """Dither codes leaving the logic after each edge from a reset or preset."""
+    a, b, codes = SEED_A, SEED_B, []
+    for _ in range(count):
+        a, b = lfsr_step(a, TAPS_A), lfsr_step(b, TAPS_B)
+        codes.append((a & 7) + (b & 7))
+    return codes
 
 
 @dataclass
 class Model:
+    pending: int = 0
+    enabled: int = 0
+    running: int = 0
+    tail: int = 8
+    settings: tuple = (0, 0, 0, 0, 0)
+    wait: int = SETTLE - 1
+    sampled: int = 0
+    sample_valid: int = 0
+    quadrant: int = 0
+    count: int = 0
+    offset: int = 0
+    lfsr: tuple = (SEED_A, SEED_B)
+    code: int = 0
+    codes: tuple = (0, 0)
+    delays: tuple = (0, 0, 0)
+    gain: int = 0
     coarse: int = 16
     fine: int = 32
     integral: int = 32 << FRAC
-    tail: int = 8
-    enabled: int = 0
-    running: int = 0
-    settings: tuple = (0, 0, 0, 0, 0)
-    wait: int = SETTLE - 1
-    last_phase: int = 0
-    offset: int = 0
+    residue: int = 0
     clamped: int = 0
     at_rail: int = 0
     quad_fault: int = 0
     captured: tuple = (0, 0)
+    preset_active: int = 0
 
     def edge(self, line):
-        reset, preset, _, _, coarse, fine, integral, tail, *given, _ = line
+        reset, preset, _, _, coarse, fine, integral, tail, dither_gain, *given, _ = line
         if not reset:
+            captured = self.captured
             self.__init__()
+            self.captured = captured
             return
-        nq, seam, phase_set, gain_p, gain_i = self.settings
+        nq, quadrant_set, count_set, gain_p, gain_i = self.settings
+        active = preset or self.pending
         settled = self.wait == 0
+        restart = active or not settled
+        take = self.running and not restart
+        update = self.sampled and not restart
 
-        # settings are taken during a preset when they change, and used SETTLE edges later
-        if preset and tuple(given) != self.settings:
+        # stage b: the sample unwrapped at the last edge
+        error = ((self.quadrant - quadrant_set) * nq + 16 * (count_set - self.count) + 8 + self.offset
+                 - self.delays[2])
+        limited = abs(error) > LIMIT
+        error = clamp(error, -LIMIT, LIMIT)
+        code_sum = (gain_p + gain_i) * error + self.integral + self.residue
+        fine_next = clamp(code_sum >> FRAC, 0, 63)
+        integral_next = clamp(self.integral + gain_i * error, 0, 63 << FRAC)
+
+        # stage a: the sample latched at the last edge
+        vern_quad, vern = self.captured
+        quadrant, valid = decode(vern_quad)
+        count = bisect(clean_code(vern))
+        turn = (quadrant - self.quadrant) % 4
+        forward = turn == 1 or (turn == 2 and count > self.count)
+        backward = turn == 3 or (turn == 2 and count <= self.count)
+        cycle = 4 * nq
+        offset = self.offset
+        if forward and quadrant < self.quadrant and offset + cycle < OFFSET_LIMIT:
+            offset += cycle
+        elif backward and quadrant > self.quadrant and offset - cycle >= -OFFSET_LIMIT:
+            offset -= cycle
+
+        # dither and its gain
+        a, b = (lfsr_step(self.lfsr[0], TAPS_A), lfsr_step(self.lfsr[1], TAPS_B))
+        code_next = (a & 7) + (b & 7)
+        delay_next = (code_next * self.gain + 4) >> 3
+        direction = (error > 0) - (error < 0)
+        direction *= (self.codes[1] > 7) - (self.codes[1] < 7)
+        track = update and not limited
+
+        # settings
+        if active:
             self.settings, self.wait = tuple(given), SETTLE - 1
         elif self.wait:
             self.wait -= 1
-        if preset or not settled:
-            self.last_phase, self.offset = phase_set, 0
-        if preset:
-            self.coarse, self.fine, self.tail = coarse, fine, tail
-            self.integral = min(integral, 63 * 16) << (FRAC - 4)
+
+        self.pending = preset
+        self.sampled = int(take)
+        self.sample_valid = int(valid)
+        if active:
             self.enabled = self.running = 1
-            self.clamped = self.at_rail = self.quad_fault = 0
-            return
-        if not (self.running and settled):
-            return
+            self.tail = tail
+        if restart:
+            self.quadrant, self.count, self.offset = given[1], given[2], 0
+        elif take:
+            self.quadrant, self.count, self.offset = quadrant, count, offset
+        if active:
+            self.lfsr = (SEED_A, SEED_B)
+            self.gain = signed(dither_gain, 10)
+        else:
+            self.lfsr = (a, b)
+            if track:
+                self.gain = clamp(self.gain + direction, -512, 511)
+        self.codes = (self.code, self.codes[0])
+        self.code = code_next
+        self.delays = (delay_next, self.delays[0], self.delays[1])
+        if active:
+            self.coarse, self.fine = coarse, fine
+            self.integral = min(integral, 63 * 16) << (FRAC - 4)
+            self.residue = self.clamped = self.at_rail = 0
+        elif update:
+            self.fine, self.integral = fine_next, integral_next
+            self.residue = code_sum & ((1 << FRAC) - 1)
+            self.clamped = int(limited)
+            self.at_rail = int(fine_next in (0, 63))
+        if active:
+            self.quad_fault = 0
+        elif update and not self.sample_valid_before:
+            self.quad_fault = 1
 
-        phase, valid = decode(*self.captured, nq, seam)
-        step = phase - self.last_phase
-        cycles = -1 if step >= 2 * nq else 1 if step < -2 * nq else 0
-        offset = self.offset + cycles * 4 * nq
-
-        error_full = phase + offset - phase_set
-        error = clamp(error_full, -256, 256)
-        integral_next = clamp(self.integral + error * gain_i, 0, 63 << FRAC)
-        rounded = (error * gain_p + integral_next + (1 << (FRAC - 1))) >> FRAC
-        fine_next = clamp(rounded, 0, 63)
-
-        self.last_phase = phase
-        if -OFFSET_LIMIT <= offset < OFFSET_LIMIT:
-            self.offset = offset
-        self.integral, self.fine = integral_next, fine_next
-        self.clamped = int(error != error_full)
-        self.at_rail = int(fine_next in (0, 63))
-        self.quad_fault |= int(not valid)
-
-    def outputs(self, address):
+    def outputs(self, line):
+        reset, preset, _, _, coarse, fine, _, tail = line[:8]
+        active = int(bool(reset and (preset or self.pending)))
+        coarse, fine, tail = (coarse, fine, tail) if active else (self.coarse, self.fine, self.tail)
+        enabled = int(bool(active or self.enabled))
         status = (self.quad_fault << 3) | (self.clamped << 2) | (self.at_rail << 1) | self.running
-        readback = {0: status, 1: self.coarse, 2: self.fine, 3: self.tail}.get(address, 0)
-        return [self.coarse, self.fine, self.tail, *[self.enabled] * 5, 0, status, readback]
+        readback = {0: status, 1: coarse, 2: fine, 3: tail}.get(line[-1], 0)
+        return [coarse, fine, tail, *[enabled] * 5, self.code, 0, status, readback, self.gain]
 
     def run(self, lines):
         rows = []
         for line in lines:
+            self.sample_valid_before = self.sample_valid
             self.edge(line)
             # the TDC sample of this edge, held from the falling edge to the next rising one
             self.captured = (line[2], line[3])
-            rows.append(self.outputs(line[13]))
+            rows.append(self.outputs(line))
         return rows
 
 
@@ -148,11 +223,12 @@ class Model:
 QUADRANT_CODES = [0b1001, 0b1100, 0b0110, 0b0011]
 
 
-def tdc_sample(phase, nq, seam, rng=None, bubble=0.0, bad=0.0):
-    """TDC code for an oscillator phase in vernier codes (four fraction bits), as the contract reads it."""
+def tdc_sample(phase, nq, rng=None, bubble=0.0, bad=0.0):
+    """TDC code for an oscillator phase in vernier codes (four fraction bits), as the contract
+    reads it with no seam: a sample in quadrant q at count c reads (q + 1) nq - 16 c."""
     phase %= 4 * nq
     quadrant = int(phase // nq)
-    count = clamp(int(np.floor(((quadrant + 1) * nq - phase - signed(seam, 8)) / 16)), 0, VERN_N)
+    count = clamp(int(np.floor(((quadrant + 1) * nq - phase) / 16)), 0, VERN_N)
     vern = (1 << count) - 1
     quad = QUADRANT_CODES[quadrant]
     if rng is not None:
@@ -163,18 +239,22 @@ def tdc_sample(phase, nq, seam, rng=None, bubble=0.0, bad=0.0):
     return quad, vern
 
 
-def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=512, tail=8, nq=128, seam=0,
-         phase_set=200, gain_p=16384, gain_i=4096, address=0):
-    return [reset, preset, quad, vern, coarse, fine, integral, tail, nq, seam & 0xFF, phase_set, gain_p, gain_i,
-            address]
+def set_phase(nq, quadrant_set, count_set):
+    return (quadrant_set + 1) * nq - 16 * count_set - 8
+
+
+def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=512, tail=8, dither_gain=0,
+         nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0):
+    return [reset, preset, quad, vern, coarse, fine, integral, tail, dither_gain & 0x3FF, nq, quadrant_set,
+            count_set, gain_p, gain_i, address]
 
 
 def random_settings(rng):
     nq = int(rng.integers(64, 256))
     return dict(
         coarse=int(rng.integers(0, 32)), fine=int(rng.integers(0, 64)), integral=int(rng.integers(0, 1024)),
-        tail=int(rng.integers(0, 16)), nq=nq, seam=int(rng.integers(-40, 40)),
-        phase_set=int(rng.integers(0, min(4 * nq, 1024))),
+        tail=int(rng.integers(0, 16)), dither_gain=int(rng.integers(-40, 80)), nq=nq,
+        quadrant_set=int(rng.integers(0, 4)), count_set=int(rng.integers(0, min(nq // 16, VERN_N) + 1)),
         gain_p=int(rng.choice([0, 65535, *rng.integers(1, 40000, 8)])),
         gain_i=int(rng.choice([0, 65535, *rng.integers(1, 2000, 8)])))
 
@@ -184,9 +264,9 @@ def random_lines(rng, cycles):
     settings = random_settings(rng)
     for cycle in range(cycles):
         reset = 0 if cycle == 0 or (left == 0 and rng.random() < 0.004) else 1
-        # presets of SETTLE edges or more, which bring new settings
+        # presets of SETTLE edges or more, which bring new settings, and a few short ones
         if reset and left == 0 and (cycle == 1 or rng.random() < 0.01):
-            left = SETTLE + int(rng.integers(0, 3))
+            left = SETTLE + int(rng.integers(-3, 3))
             settings = random_settings(rng)
             drift = rng.normal(0, 20)
         preset = int(left > 0)
@@ -195,14 +275,19 @@ def random_lines(rng, cycles):
         phase += drift + rng.normal(0, 6)
         if rng.random() < 0.02:
             phase += rng.uniform(-900, 900)
-        quad, vern = tdc_sample(phase, settings["nq"], settings["seam"], rng, bubble=0.1, bad=0.01)
+        quad, vern = tdc_sample(phase, settings["nq"], rng, bubble=0.1, bad=0.01)
         lines.append(line(reset, preset, quad, vern, address=int(rng.integers(0, 6)), **settings))
     return lines
 
 
 def start(sample=(0b1001, 0), **settings):
-    """Reset, then a preset of SETTLE edges whose last TDC sample the first update uses."""
-    return [line(reset=0, **settings)] + [line(1, 1, **settings)] * (SETTLE - 1) + [line(1, 1, *sample, **settings)]
+    """Reset and a preset, then the SETTLE edges that the loop waits after it; the last of
+    them is the TDC edge of the first sample that the loop takes."""
+    return ([line(reset=0, **settings)] + [line(1, 1, **settings)] * 2 + [line(1, 0, **settings)] * (SETTLE - 1)
+            + [line(1, 0, *sample, **settings)])
+
+
+FIRST = SETTLE + 2   # row of the first sample's TDC edge; its code leaves two rows later
 
 
 # tests
@@ -221,76 +306,96 @@ def test_model_and_logic_agree_on_random_runs(tmp_path):
     rows = check_against_model(lines, tmp_path)
     # the run covers the cases that matter
     fines = np.array([row[1] for row in rows])
-    status = np.array([row[9] for row in rows])
+    status = np.array([row[10] for row in rows])
+    gains = np.array([row[12] for row in rows])
     assert {0, 63} <= set(fines)
     assert np.any(status & 4) and np.any(status & 8)
     assert np.mean(status & 4 == 0) > 0.3
+    assert np.any(np.diff(gains) == 1) and np.any(np.diff(gains) == -1)
 
 
 def test_model_and_logic_agree_near_lock(tmp_path):
     # phases within a few codes of the set point, so nearly every sample is inside the clamp,
-    # with Nq, seam, set point and gains drawn anew at every preset
+    # with Nq, set point, dither gain and loop gains drawn anew at every preset
     rng = np.random.default_rng(7)
     lines = []
     for _ in range(40):
         settings = random_settings(rng)
-        set_phase = settings["phase_set"]
-        samples = [tdc_sample(set_phase + rng.normal(0, 40), settings["nq"], settings["seam"], rng, bubble=0.05)
-                   for _ in range(60)]
+        target = set_phase(settings["nq"], settings["quadrant_set"], settings["count_set"])
+        samples = [tdc_sample(target + rng.normal(0, 40), settings["nq"], rng, bubble=0.05) for _ in range(60)]
         lines += start(samples[0], **settings)[1:] + [line(1, 0, *sample, **settings) for sample in samples[1:]]
     rows = check_against_model([line(reset=0)] + lines, tmp_path)
-    assert np.mean([row[9] & 4 == 0 for row in rows]) > 0.8
+    assert np.mean([row[10] & 4 == 0 for row in rows]) > 0.8
 
 
-def test_known_answer_and_sign(tmp_path):
-    # nq 8 codes, seam 0, set point 12.5 codes; kp 1.0 and ki 0.25 fine code a vernier code;
-    # samples of 13 codes (e +0.5) twice, then 11 codes (e -1.5), each used at the next edge
-    run = start((0b1100, 0b111), fine=32, integral=32 * 16)
-    run += [line(quad=0b1100, vern=0b111), line(quad=0b1100, vern=0b11111), line(), line()]
+def test_known_answer_sign_and_latency(tmp_path):
+    # nq 8 codes, set point 13.5 codes (quadrant 1, count 2); kp 1.0 and ki 0.25 fine code a
+    # vernier code; samples of 14 codes (e +0.5) twice, then 12 codes (e -1.5). F carries its
+    # fraction through the sigma-delta, and each code leaves two edges after its sample.
+    sample_plus, sample_minus = (0b1100, 0b11), (0b1100, 0b1111)
+    run = start(sample_plus, fine=32, integral=32 * 16)
+    run += [line(1, 0, *sample_plus), line(1, 0, *sample_minus), line(), line(), line()]
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[4] == 32
-    assert got[5] == 33   # round(0.5 + 32.125)
-    assert got[6] == 33   # round(0.5 + 32.25)
-    assert got[7] == 30   # round(-1.5 + 31.875)
+    assert got[FIRST:FIRST + 2] == [32, 32]
+    assert got[FIRST + 2] == 32   # 0.625 + 32 = 32.625, residue 0.625
+    assert got[FIRST + 3] == 33   # 0.625 + 32.125 + 0.625 = 33.375, residue 0.375
+    assert got[FIRST + 4] == 30   # -1.875 + 32.25 + 0.375 = 30.75
+
+
+def test_sigma_delta_keeps_the_fraction(tmp_path):
+    # no gain and an integral of 40.25 codes: the code is 41 one edge in four, so its mean
+    # over the run is 40.25 where rounding would hold 40
+    settings = dict(gain_p=0, gain_i=0, fine=40, integral=40 * 16 + 4)
+    target = set_phase(128, 1, 2)
+    run = start(tdc_sample(target, 128), **settings) + [line(1, 0, **settings)] * 40
+    got = [row[1] for row in check_against_model(run, tmp_path)]
+    assert set(got[FIRST + 2:]) == {40, 41}
+    assert np.mean(got[FIRST + 2:FIRST + 38]) == pytest.approx(40.25)
 
 
 def test_short_preset_waits_for_the_settings(tmp_path):
-    # new settings on a one-edge preset: the code holds for SETTLE edges, then the first
-    # update takes the sample of the edge before it
+    # new settings on a one-edge preset: the preset holds to the next edge, the loop waits
+    # SETTLE edges after that, and its first code (40 + 1.25 * 1.5) leaves two edges after
+    # the first sample taken
     settings = dict(fine=40, integral=40 * 16)
     run = [line(reset=0, **settings), line(1, 1, **settings)]
-    run += [line(1, 0, 0b1100, 0b111, **settings)] * 5
+    run += [line(1, 0, 0b1100, 0b1, **settings)] * 8
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[1:5] == [40] * 4
-    assert got[5] == 41   # round(0.5 + 40.125)
+    assert got[1:7] == [40] * 6
+    assert got[7] == 41
 
 
 def test_settings_change_only_with_a_preset(tmp_path):
     # a new gain outside a preset is not taken: kp stays 1.0, not 4.0
-    run = start((0b1100, 0b11111), fine=32, integral=32 * 16, gain_i=0)
-    run += [line(1, 0, 0b1100, 0b11111, fine=32, integral=32 * 16, gain_i=0, gain_p=65535)] * 3
+    run = start((0b1100, 0b111), fine=32, integral=32 * 16, gain_i=0)
+    run += [line(1, 0, 0b1100, 0b111, fine=32, integral=32 * 16, gain_i=0, gain_p=65535)] * 4
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[5:] == [31, 31, 31]   # round(-1.5 + 32)
+    # -0.5 + 32 alternates between 31 and 32 through the sigma-delta; kp 4.0 would give 30
+    assert got[FIRST + 2:] == [31, 32, 31]
 
 
 def test_preset_integral_above_the_rail_is_held(tmp_path):
     # a preset of 63.94 codes is taken as 63: with ki 1.5 and an error of -0.5 codes the
-    # integral becomes 62.25 codes, and the code 62 (the earlier logic clamped 63.19 to 63)
-    settings = dict(fine=63, integral=1023, gain_p=0, gain_i=24576, phase_set=216)
-    run = start((0b1100, 0b111), **settings) + [line(1, 0, **settings)]
+    # integral becomes 62.25 codes, and the code 62
+    settings = dict(fine=63, integral=1023, gain_p=0, gain_i=24576)
+    run = start((0b1100, 0b111), **settings) + [line(1, 0, **settings)] * 2
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[5] == 62
+    assert got[FIRST + 2] == 62
 
 
 def test_unwrap_carries_across_the_cycle(tmp_path):
     # the phase runs on by 3 codes a cycle through the end of the 32-code cycle; e must keep
-    # growing by 3 codes, which kp 1.0 turns into 3 fine codes
-    settings = dict(phase_set=0, gain_p=16384, gain_i=0, fine=20, integral=20 * 16)
-    run = start(tdc_sample(26 * 16, 128, 0), **settings)
-    run += [line(1, 0, *tdc_sample((29 + 3 * k) * 16, 128, 0), **settings) for k in range(6)]
+    # growing by 3 codes, which kp 2.0 turns into 6 fine codes
+    settings = dict(quadrant_set=3, count_set=3, gain_p=32768, gain_i=0, fine=20, integral=20 * 16)
+    base = set_phase(128, 3, 3)
+    samples = [tdc_sample(base + (1 + 3 * k) * 16 + 8, 128) for k in range(8)]
+    run = start(samples[0], **settings) + [line(1, 0, *sample, **settings) for sample in samples[1:]]
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[5] == 14
-    assert np.all(np.diff(got[5:]) == 3)
+    # the dither gain's LMS walks by 1/128 code from zero meanwhile, which can take a
+    # sixteenth of a code off e
+    assert got[FIRST + 2] == 23   # e of 1.5 codes
+    assert np.all(np.abs(np.diff(got[FIRST + 2:]) - 6) <= 1)
+    assert got[-1] == 20 + 2 * 16
 
 
 def test_unwrap_offset_limit(tmp_path):
@@ -298,37 +403,95 @@ def test_unwrap_offset_limit(tmp_path):
     # sixteenths, 64.25 cycles at Nq 255/16, then the phase returns at the same rate; the
     # error stays clamped until the unwrapped phase, short of the cycles beyond the limit,
     # crosses the set point 64.25 / 0.4 = 160 samples after the turn
-    settings = dict(phase_set=500, nq=255, gain_p=4000, gain_i=100, fine=32, integral=32 * 16)
-    phases = np.r_[np.arange(200) * 0.4, 80 - np.arange(200) * 0.4] * 4 * 255 + 500
-    samples = [tdc_sample(phase, 255, 0) for phase in phases]
+    settings = dict(nq=255, quadrant_set=1, count_set=8, gain_p=4000, gain_i=100, fine=32, integral=32 * 16)
+    phases = np.r_[np.arange(200) * 0.4, 80 - np.arange(200) * 0.4] * 4 * 255 + set_phase(255, 1, 8)
+    samples = [tdc_sample(phase, 255) for phase in phases]
     run = start(samples[0], **settings) + [line(1, 0, *sample, **settings) for sample in samples[1:]]
     rows = check_against_model(run, tmp_path)
-    clamped = np.array([row[9] & 4 for row in rows[5:]]) > 0
+    clamped = np.array([row[10] & 4 for row in rows[FIRST + 2:]]) > 0
     assert list(np.nonzero(~clamped)[0]) == [0, 360]
 
 
 def test_error_clamp_and_rails(tmp_path):
     # a ramp past 16 codes of error is clamped and rails the code; a ramp down rails it low
-    settings = dict(phase_set=0, gain_p=65535, gain_i=0)
-    run = start(tdc_sample(12 * 16, 128, 0), **settings)
-    run += [line(1, 0, *tdc_sample(codes * 16, 128, 0), **settings) for codes in (15, 18, 21)]
-    run += [line(1, 0, *tdc_sample(codes * 16, 128, 0), **settings) for codes in (9, -3, -15, -27, -39)]
+    settings = dict(quadrant_set=0, count_set=0, gain_p=65535, gain_i=0)
+    base = set_phase(128, 0, 0)
+    run = start(tdc_sample(base + 12 * 16, 128), **settings)
+    run += [line(1, 0, *tdc_sample(base + codes * 16, 128), **settings) for codes in (15, 18, 21)]
+    run += [line(1, 0, *tdc_sample(base + codes * 16, 128), **settings) for codes in (9, -3, -15, -27, -39)]
+    run += [line(1, 0, **settings)] * 2
     rows = check_against_model(run, tmp_path)
-    top = rows[8]
-    assert top[1] == 63 and top[9] & 0b0110 == 0b0110
-    assert rows[5][9] & 0b0100 == 0
-    assert rows[-1][1] == 0 and rows[-1][9] & 0b0110 == 0b0110
+    top = rows[FIRST + 4]
+    assert top[1] == 63 and top[10] & 0b0110 == 0b0110
+    assert rows[FIRST + 3][10] & 0b0100 == 0
+    assert rows[-1][1] == 0 and rows[-1][10] & 0b0110 == 0b0110
 
 
 def test_integrator_clamps_and_recovers(tmp_path):
-    # a long positive error rails the integrator; it comes off the rail on the first negative sample
-    ahead = tdc_sample(4 * 16, 128, 0)
-    behind = tdc_sample(-4 * 16, 128, 0)
-    settings = dict(phase_set=0, gain_p=0, gain_i=16384)
-    run = start(ahead, **settings) + [line(1, 0, *ahead, **settings)] * 20 + [line(1, 0, *behind, **settings)] * 3
+    # a long positive error rails the integrator; it comes off the rail on the first negative
+    # sample; errors of 4.5 and -3.5 codes with ki 2.0
+    base = set_phase(128, 1, 2)
+    ahead = tdc_sample(base + 4 * 16 + 8, 128)
+    behind = tdc_sample(base - 4 * 16 + 8, 128)
+    settings = dict(gain_p=0, gain_i=32768)
+    run = start(ahead, **settings) + [line(1, 0, *ahead, **settings)] * 20 + [line(1, 0, *behind, **settings)] * 4
     fines = [row[1] for row in check_against_model(run, tmp_path)]
-    assert fines[5] == 36 and max(fines) == 63
-    assert fines[-1] == 63 - 2 * 4
+    assert fines[FIRST + 2] == 41 and max(fines) == 63
+    assert abs(fines[-1] - (63 - 2 * 7)) <= 1
+
+
+def test_dither_codes_are_triangular():
+    codes = np.array(dither_codes(32767 * 4))
+    counts = np.bincount(codes, minlength=15) / codes.size
+    assert codes.min() == 0 and codes.max() == 14
+    assert counts == pytest.approx(np.r_[np.arange(1, 9), np.arange(7, 0, -1)] / 64, abs=0.002)
+    # successive codes are uncorrelated
+    centred = codes - codes.mean()
+    assert abs(np.mean(centred[1:] * centred[:-1])) / codes.var() < 0.01
+
+
+def test_dither_gain_tracks_the_delay(tmp_path):
+    # the TDC's reference is delayed by 0.75 code a dither step, so a sample reads the phase
+    # plus 0.75 d codes; the phase stands in for a loop that holds the mean error at zero.
+    # With no loop gain the LMS brings g_d from its preset of 0 to 96/128 and holds it there,
+    # and with no delay it holds g_d near 0
+    rng = np.random.default_rng(11)
+    target = set_phase(128, 1, 2)
+    results = []
+    for delay in (0.75, 0.0):
+        settings = dict(gain_p=0, gain_i=0, dither_gain=0)
+        model, rows = Model(), []
+        run = start(tdc_sample(target, 128), **settings)
+        for stimulus in run:
+            rows += model.run([stimulus])
+        for _ in range(1500):
+            # the code that delays this edge left on the edge before
+            code, gain = rows[-1][8], rows[-1][12] / 128
+            phase = target - 8 + 16 * (delay * (code - 7) + 7 * gain) + rng.normal(0, 8)
+            run.append(line(1, 0, *tdc_sample(phase, 128), **settings))
+            rows += model.run(run[-1:])
+        got = check_against_model(run, tmp_path)
+        results.append(np.array([row[12] for row in got[-500:]]))
+    assert results[0].mean() == pytest.approx(96, abs=6)
+    assert abs(results[1].mean()) < 4 and np.abs(results[1]).max() <= 16
+
+
+def test_preset_is_a_running_state(tmp_path):
+    # enables and codes follow the presets from time zero with no edge and no reset, and the
+    # release hands over with no change on any of them until the first code the loop makes,
+    # two edges after the TDC edge of its sample
+    binary = tmp_path / "preset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "tb_preset.sv"), *map(str, RTL)],
+                   check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    rows = [line.split() for line in done.stdout.splitlines()]
+    start_row = [row for row in rows if row[0] == "start"]
+    changes = [row for row in rows if row[0] == "change"]
+    assert start_row == [["start", "0.500", "31", "21", "42", "11"]]
+    # released at 67 ns: the preset holds to the edge at 75 and the loop waits to 105, whose
+    # sample is unwrapped at 115; its code, 42 - 0.625 = 41.375, leaves at 125
+    assert changes[0] == ["change", "125.000", "31", "21", "41", "11"]
+    assert all(row[2] == "31" and row[3] == "21" and row[5] == "11" for row in changes)
 
 
 def test_decode_sweep_with_bubbles(tmp_path):
@@ -346,14 +509,14 @@ def test_decode_sweep_with_bubbles(tmp_path):
     for (quad, vern), (onehot, valid, clean, count) in zip(lines, got):
         want_clean = clean_code(vern)
         assert onehot == quadrant_bits[((quad >> 3) & 1, (quad >> 2) & 1)], bin(quad)
-        assert bool(valid) == decode(quad, vern, 125, 0)[1]
+        assert bool(valid) == decode(quad)[1]
         assert clean == sum(bit << i for i, bit in enumerate(want_clean)), bin(vern)
         assert count == bisect(want_clean), bin(vern)
-    # a single bubble reads as the clean code, and quadrant 1 at code 5 gives 2 nq - 5 - seam
-    assert decode(0b1100, 0b11111, 125, 232)[0] == 250 - 80 + 24
-    assert decode(0b1100, 0b11011, 125, 232)[0] == decode(0b1100, 0b11111, 125, 232)[0]
-    assert decode(0b1100, 0b10011111, 125, 232)[0] == decode(0b1100, 0b11111, 125, 232)[0]
-    assert not decode(0b1111, 0, 125, 232)[1]
+    # a single bubble reads as the clean code
+    assert bisect(clean_code(0b11011)) == bisect(clean_code(0b11111)) == 5
+    assert bisect(clean_code(0b10011111)) == 5
+    assert decode(0b1100) == (1, True)
+    assert not decode(0b1111)[1]
 
 
 def test_count_of_a_code_with_a_hole():
@@ -374,4 +537,4 @@ def test_reset_leaves_no_output_unknown(tmp_path):
     counts = dict(line.split(maxsplit=1) for line in done.stdout.splitlines() if line.startswith(("before", "after")))
     # the check sees unknowns before the reset, so a clean result after it means something
     assert int(counts["before"].split()[0]) > 0
-    assert counts["after"] == "0 of 33"
+    assert counts["after"] == "0 of 37"
