@@ -14,14 +14,12 @@ set_output_delay -clock ref -min 0.0 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs] [get_ports clk_ref]]
 set_load 0.005 [all_outputs]
 
-# The gain tables and bounds are combinational from the settings registers, which change
-# only during a preset. After a change the loop waits 4 edges (loop_settings): the fine
-# code, the integral and their flags take nothing from the settings for 4 cycles, and the
-# unwrap state for 3 (it takes the set point on the restart edges in between).
-set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.seam* settings.set_point*}]
-set products [get_cells {filter.fine* filter.integral* filter.clamped* filter.at_rail*}]
-set unwrap   [get_cells {unwrap.*}]
-set_multicycle_path -setup 4 -from $settings -to $products
-set_multicycle_path -hold 3 -from $settings -to $products
-set_multicycle_path -setup 3 -from $settings -to $unwrap
-set_multicycle_path -hold 2 -from $settings -to $unwrap
+# The settings registers change only on preset edges, and the loop waits 4 edges after the
+# last of them (loop_settings): the unwrapped offset and the gain products of a sample first
+# move on the 4th edge after it, and the filter and the dither gain on the 5th. The product
+# of the dither delay is taken on every edge and first used from the 3rd. The unwrap takes
+# the set point on the edges in between, a single-cycle path.
+set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.quadrant_set* settings.count_set*}]
+set products [get_cells {filter.* unwrap.offset* dithering.gain* total_terms.* integral_terms.*}]
+set_multicycle_path -setup 3 -from $settings -to $products
+set_multicycle_path -hold 2 -from $settings -to $products

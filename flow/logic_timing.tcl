@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set latches  [all_registers -level_sensitive]
-set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.seam* settings.set_point*}]
+set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.quadrant_set* settings.count_set*}]
 set flops    [delete_from_list [all_registers -edge_triggered] $settings]
 set tdc      [get_ports {tdc_quad[*] tdc_vern[*]}]
 set inputs   [delete_from_list [all_inputs] [concat [get_ports clk_ref] $tdc]]
@@ -44,7 +44,7 @@ show "tdc to latch close (falling edge)" \
     [expr ($half * 1e-9 - [$path margin] - [$path data_arrival_time]) * 1e9] \
     [get_full_name [get_property $path endpoint]]
 
-group "sample: latches to code registers" max -from $latches -to $flops
+group "sample: latches to unwrap registers" max -from $latches -to $flops
 group "full cycle: registers"              max -from $flops -to $flops
 group "settings (multicycle)"              max -from $settings
 group "other inputs"                       max -from $inputs

@@ -10,14 +10,15 @@ module dither #(
     input  logic                     error_negative,
     output logic [3:0]               code,
     output logic signed [GAIN_W-1:0] gain,
-    output logic signed [GAIN_W+1:0] sample_delay
+    output logic signed [GAIN_W+1:0] delay_ahead
 );
 
     // Two LFSRs, each stepped three times a cycle, give two fresh 3-bit codes whose sum
     // d (0 to 14) is triangular. d leaves on the edge before the TDC edge it delays, so a
     // sample carries the code registered one edge earlier. g_d holds the delay of one dither
     // step in vernier codes with seven fraction bits, and d g_d is rounded to sixteenths of
-    // a code for the phase.
+    // a code for the phase, one edge ahead of the TDC edge it belongs to. The LMS decision
+    // is registered and moves g_d one edge after the filter.
     localparam logic [14:0] SEED_A = 15'h2b5d;
     localparam logic [16:0] SEED_B = 17'h1c3a7;
     localparam logic [14:0] TAPS_A = 15'h6000;
@@ -31,8 +32,8 @@ module dither #(
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [GAIN_W+4:0]  product;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [GAIN_W+1:0]  delay_next, delay_ahead, delay_sampled;
-    logic                      code_high, code_low;
+    logic signed [GAIN_W+1:0]  delay_next;
+    logic                      code_high, code_low, raise, lower;
 
     always_comb begin
         next_a = lfsr_a;
@@ -59,10 +60,12 @@ module dither #(
             code_sampled  <= '0;
             sample_code   <= '0;
             delay_ahead   <= '0;
-            delay_sampled <= '0;
-            sample_delay  <= '0;
-            gain         <= '0;
+            raise         <= 1'b0;
+            lower         <= 1'b0;
+            gain          <= '0;
         end else begin
+            raise <= track && ((error_positive && code_high) || (error_negative && code_low));
+            lower <= track && ((error_positive && code_low) || (error_negative && code_high));
             if (preset_active) begin
                 lfsr_a <= SEED_A;
                 lfsr_b <= SEED_B;
@@ -70,17 +73,15 @@ module dither #(
             end else begin
                 lfsr_a <= next_a;
                 lfsr_b <= next_b;
-                if (track && ((error_positive && code_high) || (error_negative && code_low)) && gain != GAIN_MAX)
+                if (raise && gain != GAIN_MAX)
                     gain <= gain + 1'b1;
-                else if (track && ((error_positive && code_low) || (error_negative && code_high)) && gain != GAIN_MIN)
+                else if (lower && gain != GAIN_MIN)
                     gain <= gain - 1'b1;
             end
             code          <= code_next;
             code_sampled  <= code;
             sample_code   <= code_sampled;
             delay_ahead   <= delay_next;
-            delay_sampled <= delay_ahead;
-            sample_delay  <= delay_sampled;
         end
     end
 

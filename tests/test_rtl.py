@@ -103,6 +103,7 @@ class Model:
     codes: tuple = (0, 0)
     delays: tuple = (0, 0, 0)
     gain: int = 0
+    lms: int = 0
     coarse: int = 16
     fine: int = 32
     integral: int = 32 << FRAC
@@ -179,8 +180,8 @@ class Model:
             self.gain = signed(dither_gain, 10)
         else:
             self.lfsr = (a, b)
-            if track:
-                self.gain = clamp(self.gain + direction, -512, 511)
+            self.gain = clamp(self.gain + self.lms, -512, 511)
+        self.lms = direction if track else 0
         self.codes = (self.code, self.codes[0])
         self.code = code_next
         self.delays = (delay_next, self.delays[0], self.delays[1])
