@@ -15,11 +15,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [delete_from_list [all_inputs]
 set_load 0.005 [all_outputs]
 
 # The settings registers change only on preset edges, and the loop waits 4 edges after the
-# last of them (loop_settings): the unwrapped offset and the gain products of a sample first
-# move on the 4th edge after it, and the filter and the dither gain on the 5th. The product
-# of the dither delay is taken on every edge and first used from the 3rd. The unwrap takes
-# the set point on the edges in between, a single-cycle path.
+# last of them (loop_settings): the unwrapped offset first moves on the 4th edge after it,
+# and the filter and the LMS decision on the 5th. The unwrap takes the set point on the
+# edges in between, a single-cycle path.
 set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.quadrant_set* settings.count_set*}]
-set products [get_cells {filter.* unwrap.offset* dithering.gain* total_terms.* integral_terms.*}]
-set_multicycle_path -setup 3 -from $settings -to $products
-set_multicycle_path -hold 2 -from $settings -to $products
+set products [get_cells {filter.* unwrap.offset* dithering.gain* dithering.raise* dithering.lower*}]
+set_multicycle_path -setup 4 -from $settings -to $products
+set_multicycle_path -hold 3 -from $settings -to $products

@@ -46,8 +46,6 @@ module bamquad_ctrl #(
 
     localparam int OFFSET_W = 18;
     localparam int DELAY_W  = 12;
-    localparam int BASE_W   = 14;
-    localparam int SUM_W    = 28;
 
     logic [3:0]                 quad;
     logic [VERN_N-1:0]          vern;
@@ -63,14 +61,8 @@ module bamquad_ctrl #(
     logic [1:0]                 quadrant_set, quadrant;
     logic signed [OFFSET_W-1:0] offset;
     logic signed [9:0]          dither_gain;
-    logic signed [DELAY_W-1:0]  delay_ahead;
-    logic                       sampled, take_up, take_down;
-    logic signed [BASE_W-1:0]   error_base;
-    logic [3:0][SUM_W-1:0]      total_quadrant, integral_quadrant;
-    logic [VERN_N:0][SUM_W-1:0] total_count_term, integral_count_term;
-    logic [SUM_W-1:0]           total_base_term, total_cycle, total_limit, total_base, total_offset, total_count;
-    logic [SUM_W-1:0]           integral_base_term, integral_cycle, integral_limit;
-    logic [SUM_W-1:0]           integral_base, integral_offset, integral_count;
+    logic signed [DELAY_W-1:0]  sample_delay;
+    logic                       sampled;
 
     // tdc
     tdc_capture #(.VERN_N(VERN_N)) capture (
@@ -116,54 +108,20 @@ module bamquad_ctrl #(
     phase_unwrap #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W)) unwrap (
         .clk_ref, .rst_n, .restart, .update(take),
         .quadrant_onehot, .count, .nq, .quadrant_set, .count_set,
-        .quadrant, .sample_count, .offset, .take_up, .take_down
+        .quadrant, .sample_count, .offset
     );
-
-    // gain products
-    gain_tables #(.VERN_N(VERN_N), .GAIN_W(17), .COUNT_W(COUNT_W), .SUM_W(SUM_W)) total_tables (
-        .gain(gain_total), .nq, .quadrant_set, .count_set,
-        .quadrant_term(total_quadrant), .base_term(total_base_term), .cycle_term(total_cycle),
-        .limit_term(total_limit), .count_term(total_count_term)
-    );
-
-    gain_tables #(.VERN_N(VERN_N), .GAIN_W(16), .COUNT_W(COUNT_W), .SUM_W(SUM_W)) integral_tables (
-        .gain(gain_integral), .nq, .quadrant_set, .count_set,
-        .quadrant_term(integral_quadrant), .base_term(integral_base_term), .cycle_term(integral_cycle),
-        .limit_term(integral_limit), .count_term(integral_count_term)
-    );
-
-    sample_terms #(.VERN_N(VERN_N), .DELAY_W(DELAY_W), .BASE_W(BASE_W), .SUM_W(SUM_W)) total_terms (
-        .clk_ref, .restart, .update(take),
-        .quadrant_onehot, .clean, .take_up, .take_down, .nq, .quadrant_set, .count_set, .delay_ahead,
-        .quadrant_term(total_quadrant), .base_term(total_base_term), .cycle_term(total_cycle),
-        .count_term(total_count_term), .gain(gain_total),
-        .error_base, .product_base(total_base), .product_offset(total_offset), .product_count(total_count)
-    );
-
-    /* verilator lint_off PINCONNECTEMPTY */
-    sample_terms #(.VERN_N(VERN_N), .DELAY_W(DELAY_W), .BASE_W(BASE_W), .SUM_W(SUM_W)) integral_terms (
-        .clk_ref, .restart, .update(take),
-        .quadrant_onehot, .clean, .take_up, .take_down, .nq, .quadrant_set, .count_set, .delay_ahead,
-        .quadrant_term(integral_quadrant), .base_term(integral_base_term), .cycle_term(integral_cycle),
-        .count_term(integral_count_term), .gain({1'b0, gain_integral}),
-        .error_base(), .product_base(integral_base), .product_offset(integral_offset),
-        .product_count(integral_count)
-    );
-    /* verilator lint_on PINCONNECTEMPTY */
 
     dither #(.GAIN_W(10)) dithering (
         .clk_ref, .rst_n, .preset_active, .preset_gain(preset_dither_gain),
         .track(filter_update && !limited), .error_positive, .error_negative,
-        .code(dither), .gain(dither_gain), .delay_ahead
+        .code(dither), .gain(dither_gain), .sample_delay
     );
 
-    pi_filter #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .BASE_W(BASE_W), .SUM_W(SUM_W),
-                .ERROR_LIMIT(ERROR_LIMIT)) filter (
+    pi_filter #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .DELAY_W(DELAY_W), .ERROR_LIMIT(ERROR_LIMIT)) filter (
         .clk_ref, .rst_n, .preset_active, .update(filter_update),
         .preset_coarse, .preset_fine, .preset_integral,
-        .sample_count, .offset, .error_base,
-        .total_base, .total_offset, .total_count, .total_limit,
-        .integral_base, .integral_offset, .integral_count, .integral_limit,
+        .gain_total, .gain_integral, .nq, .quadrant_set, .count_set,
+        .quadrant, .sample_count, .offset, .sample_delay,
         .coarse, .fine, .clamped, .limited, .at_rail, .error_positive, .error_negative
     );
 
@@ -195,7 +153,7 @@ module bamquad_ctrl #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic reserved;
-    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain, quadrant};
+    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain, clean};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

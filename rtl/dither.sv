@@ -10,15 +10,15 @@ module dither #(
     input  logic                     error_negative,
     output logic [3:0]               code,
     output logic signed [GAIN_W-1:0] gain,
-    output logic signed [GAIN_W+1:0] delay_ahead
+    output logic signed [GAIN_W+1:0] sample_delay
 );
 
     // Two LFSRs, each stepped three times a cycle, give two fresh 3-bit codes whose sum
     // d (0 to 14) is triangular. d leaves on the edge before the TDC edge it delays, so a
     // sample carries the code registered one edge earlier. g_d holds the delay of one dither
     // step in vernier codes with seven fraction bits, and d g_d is rounded to sixteenths of
-    // a code for the phase, one edge ahead of the TDC edge it belongs to. The LMS decision
-    // is registered and moves g_d one edge after the filter.
+    // a code for the phase. The LMS decision is registered and moves g_d one edge after the
+    // filter, off the filter's path.
     localparam logic [14:0] SEED_A = 15'h2b5d;
     localparam logic [16:0] SEED_B = 17'h1c3a7;
     localparam logic [14:0] TAPS_A = 15'h6000;
@@ -32,7 +32,7 @@ module dither #(
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [GAIN_W+4:0]  product;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [GAIN_W+1:0]  delay_next;
+    logic signed [GAIN_W+1:0]  delay_next, delay_ahead, delay_sampled;
     logic                      code_high, code_low, raise, lower;
 
     always_comb begin
@@ -60,6 +60,8 @@ module dither #(
             code_sampled  <= '0;
             sample_code   <= '0;
             delay_ahead   <= '0;
+            delay_sampled <= '0;
+            sample_delay  <= '0;
             raise         <= 1'b0;
             lower         <= 1'b0;
             gain          <= '0;
@@ -82,6 +84,8 @@ module dither #(
             code_sampled  <= code;
             sample_code   <= code_sampled;
             delay_ahead   <= delay_next;
+            delay_sampled <= delay_ahead;
+            sample_delay  <= delay_sampled;
         end
     end
 

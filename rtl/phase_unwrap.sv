@@ -15,9 +15,7 @@ module phase_unwrap #(
     input  logic [COUNT_W-1:0]         count_set,
     output logic [1:0]                 quadrant,
     output logic [COUNT_W-1:0]         sample_count,
-    output logic signed [OFFSET_W-1:0] offset,
-    output logic                       take_up,
-    output logic                       take_down
+    output logic signed [OFFSET_W-1:0] offset
 );
 
     // Phases are in vernier codes with four fraction bits, (q+1) nq - 16 c - seam for a
@@ -43,8 +41,6 @@ module phase_unwrap #(
     assign cycle       = $signed({{(OFFSET_W-10){1'b0}}, nq, 2'b00});
     assign offset_up   = offset + cycle;
     assign offset_down = offset - cycle;
-    assign take_up     = step_up && offset_up <= OFFSET_MAX;
-    assign take_down   = step_down && offset_down >= OFFSET_MIN;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -58,9 +54,9 @@ module phase_unwrap #(
         end else if (update) begin
             quadrant     <= sample_quadrant;
             sample_count <= count;
-            if (take_up)
+            if (step_up && offset_up <= OFFSET_MAX)
                 offset <= offset_up;
-            else if (take_down)
+            else if (step_down && offset_down >= OFFSET_MIN)
                 offset <= offset_down;
         end
     end
