@@ -26,8 +26,8 @@ DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
 
 # settling run: at most this many reference cycles after the presets, judged by the stop rule
-SETTLE_CYCLES = 64
-SETTLE_PRESETS = 4
+SETTLE_CYCLES = 96
+SETTLE_PRESETS = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
@@ -71,9 +71,22 @@ class Start:
     nq: float = 12.0
     seam: float = 0.0
     step: float = 6.5e-12
+    dither_gain: float = 0.0
+    integral_offset: float = 0.0
     tail: int = osc.TAIL_CODE
-    phase_set: float = 0.0
+    set_quadrant: int = 0
+    set_count: int = 0
     bias: dict = field(default_factory=dict)
+
+    @property
+    def nq_logic(self):
+        """Nq as the logic holds it, with four fraction bits."""
+        return round(self.nq * 16) / 16
+
+    @property
+    def phase_set(self):
+        """The set point in the logic's codes: the boundary below count set_count of quadrant set_quadrant."""
+        return (self.set_quadrant + 1) * self.nq_logic - self.set_count - 0.5
 
 
 # decoding, as the logic does it
@@ -99,14 +112,20 @@ def decoded_phase(quad, vern, nq, seam):
 
 
 def boundary(point, nq, seam):
-    """The vernier code boundary nearest point (codes), where the count changes."""
-    quarter = int(np.floor((point + seam) / nq)) % 4
+    """The vernier code boundary nearest point (codes) as (quadrant, count): the count changes from
+    count to count + 1 there, at (quadrant + 1) nq - seam - count - 0.5."""
+    quarter = int(np.floor(point / nq)) % 4
     top = (quarter + 1) * nq - seam
-    return top - round(top - point - 0.5) - 0.5
+    return quarter, max(int(round(top - point % (4 * nq) - 0.5)), 0)
+
+
+def boundary_phase(quarter, count, nq, seam):
+    return (quarter + 1) * nq - seam - count - 0.5
 
 
 def set_point(phase_codes, nq, seam):
-    """Set point on the mid-quadrant vernier boundary furthest from the start phase (codes).
+    """Set point on the mid-quadrant vernier boundary furthest from the start phase (codes), as
+    (quadrant, count, distance in codes).
 
     Four set points lie a quadrant apart, so the furthest is at least 3/8 of a cycle away.
     """
@@ -115,23 +134,25 @@ def set_point(phase_codes, nq, seam):
     for quarter in range(4):
         top = (quarter + 1) * nq - seam
         count = int(round(top - 0.5 - (quarter + 0.5) * nq))
-        point = top - count - 0.5
+        point = boundary_phase(quarter, count, nq, seam)
         distance = abs((phase_codes - point + cycle / 2) % cycle - cycle / 2)
-        if best is None or distance > best[1]:
-            best = (point, distance)
+        if best is None or distance > best[2]:
+            best = (quarter, count, distance)
     return best
 
 
 def near_set_point(phase_codes, nq, seam, offset_codes):
-    """A set point on a code boundary offset_codes from the start phase, on the side further from a seam."""
+    """Set point (quadrant, count) on a code boundary offset_codes from the start phase, on the side
+    further from a seam."""
     cycle = 4 * nq
     best = None
     for sign in (1, -1):
-        point = boundary((phase_codes + sign * offset_codes) % cycle, nq, seam)
-        seam_gap = min(abs((point + seam) - nq * k) for k in range(5))
-        if best is None or seam_gap > best[1]:
-            best = (point, seam_gap)
-    return best[0]
+        quarter, count = boundary((phase_codes + sign * offset_codes) % cycle, nq, seam)
+        point = boundary_phase(quarter, count, nq, seam)
+        seam_gap = min(abs(point - nq * k) for k in range(5))
+        if best is None or seam_gap > best[2]:
+            best = (quarter, count, seam_gap)
+    return best[:2]
 
 
 # lock figures
@@ -198,18 +219,42 @@ def bias_point(corner):
     return {node: values[f"v({name})"] for node, name in zip(BIAS_NODES, names)}
 
 
-def logic_presets(start):
-    nq16 = int(round(start.nq * 16))
+def gains(start):
+    """Filter gains scaled by the measured K_v, so that the loop gain is the nominal one."""
     scale = KV_NOMINAL / start.kv
-    gain_p, gain_i = zloop.fixed_gains(zloop.ALPHA * scale, zloop.RHO * scale, nq16 / 16)
+    return zloop.ALPHA * scale, zloop.RHO * scale
+
+
+def integrator_offset(start, start_cycles, cycles=SETTLE_CYCLES):
+    """Integrator start, in fine codes off the lock code, with which the linear loop from a phase
+    error of start_cycles meets the stop rule soonest, and that cycle.
+
+    A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over
+    3 ps for about 140 cycles; the right integrator start leaves that pole almost unexcited.
+    """
+    alpha, rho = gains(start)
+    best = None
+    for ratio in np.linspace(-8, 8, 161):
+        errors = start_cycles * TOSC * zloop.step_response(start.kv, alpha, rho, FREF, cycles, integral=ratio)
+        end = stop_rule(errors, errors)
+        if end is not None and (best is None or end < best[1]):
+            best = (ratio * start_cycles, end)
+    if best is None:
+        raise LoopError(f"the linear loop meets the stop rule within {cycles} cycles for no integrator start")
+    return best
+
+
+def logic_presets(start):
+    gain_p, gain_i = zloop.fixed_gains(*gains(start), start.nq_logic)
     return {
         "preset_coarse": behavioural.fixed(start.coarse, 5, 0),
         "preset_fine": behavioural.fixed(start.fine, 6, 0),
-        "preset_integral": behavioural.fixed(start.fine, 10),
+        "preset_integral": behavioural.fixed(start.fine + start.integral_offset, 10),
         "preset_tail": behavioural.fixed(start.tail, 4, 0),
-        "cal_nq": behavioural.fixed(nq16 / 16, 8),
-        "cal_seam": behavioural.fixed(start.seam, 8, signed=True),
-        "phase_set": behavioural.fixed(start.phase_set, 10),
+        "cal_nq": behavioural.fixed(start.nq_logic, 8),
+        "set_quadrant": behavioural.fixed(start.set_quadrant, 2, 0),
+        "set_count": behavioural.fixed(start.set_count, 5, 0),
+        "preset_dither_gain": behavioural.fixed(start.dither_gain, 10, zloop.DITHER_FRACTION_BITS, signed=True),
         "gain_p": gain_p,
         "gain_i": gain_i,
     }
@@ -257,7 +302,8 @@ def loop_deck(corner, start, cycles, presets, whole):
     outputs = behavioural.vector_nodes(
         behavioural.OUTPUTS,
         {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias": "den_bias", "en_core": "den_core",
-         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst"},
+         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst",
+         "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
     stop = FIRST_EDGE + (presets + cycles) * period + 2 * TOSC
@@ -425,7 +471,7 @@ def run_loop(corner, start, cycles, presets, whole, name):
     errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC)
     fine = sum((np.interp(edges + 5e-9, time, data[f"f{bit}"][keep]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
-    phases = np.array([decoded_phase(quad, vern, start.nq, start.seam)
+    phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0)
                        for quad, vern in tdc_samples(corner, f"{name}_slow.txt", edges, corner["vdd"])])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]])
@@ -442,7 +488,7 @@ def logic_errors(phases, start):
 
     It is positive when the oscillator is ahead, so it is minus the error in the delay to I's edge.
     """
-    cycle = 4 * start.nq
+    cycle = 4 * start.nq_logic
     codes = (np.asarray(phases, float) - start.phase_set + cycle / 2) % cycle - cycle / 2
     return codes * TOSC / cycle
 
@@ -458,15 +504,18 @@ def divider_counts(crossings, divider_edges):
 def settling(corner, start):
     start = Start(**{**start.__dict__})
     phase = first_phase(corner, start, SETTLE_PRESETS, False, "settle_presets")
-    start.phase_set, distance = set_point(phase, start.nq, start.seam)
+    start.set_quadrant, start.set_count, distance = set_point(phase - start.seam, start.nq, start.seam)
+    start_cycles = logic_errors([phase], start)[0] / TOSC
+    start.integral_offset, expected = integrator_offset(start, start_cycles)
     run = run_loop(corner, start, SETTLE_CYCLES, SETTLE_PRESETS, False, "settle")
-    return start, distance, run
+    return start, distance, expected, run
 
 
 def short(corner, start):
     start = Start(**{**start.__dict__})
     phase = first_phase(corner, start, SHORT_PRESETS, True, "short_presets")
-    start.phase_set = near_set_point(phase, start.nq, start.seam, SHORT_START / start.step)
+    start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
+                                                         SHORT_START / start.step)
     run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
     return start, run
 
@@ -484,7 +533,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
         short_job = pool.submit(short, corner, start)
-        settle_start, distance, settle_run = settle_job.result()
+        settle_start, distance, expected, settle_run = settle_job.result()
         short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -508,6 +557,8 @@ def main():
         "seam_codes": start.seam,
         "tdc_step_ps": start.step * 1e12,
         "set_distance_codes": distance,
+        "integral_offset_codes": settle_start.integral_offset,
+        "linear_stop_cycle": expected,
         "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "settle_cpu_s": settle_run["cpu"],
@@ -526,8 +577,7 @@ def short_figures(start, run):
     # lock phase: where the logic's error would read zero, from the first cycle's reading
     lock = errors[0] + logic[0]
     relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
-    predicted = relative[0] * zloop.step_response(start.kv, zloop.ALPHA * KV_NOMINAL / start.kv,
-                                                  zloop.RHO * KV_NOMINAL / start.kv, FREF, errors.size)
+    predicted = relative[0] * zloop.step_response(start.kv, *gains(start), FREF, errors.size)
     for index, (error, model, code) in enumerate(zip(relative, predicted, run["fine"])):
         print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  linear {model * 1e12:8.2f} ps  fine {int(code):2d}",
               file=sys.stderr)

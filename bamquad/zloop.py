@@ -86,8 +86,11 @@ def slowest_time_constant(kv, alpha, rho, fref, latency=LATENCY, tdc_gain=1.0):
     return -1 / np.log(radius)
 
 
-def step_response(kv, alpha, rho, fref, cycles, latency=LATENCY, tdc_gain=1.0):
-    """Phase error at each reference edge after a unit phase step at edge 0, in shares of the step."""
+def step_response(kv, alpha, rho, fref, cycles, latency=LATENCY, tdc_gain=1.0, integral=0.0):
+    """Phase error at each reference edge after a unit phase step at edge 0, in shares of the step.
+
+    integral is the integrator's start, in fine codes a cycle of step, off its lock value.
+    """
     _check(kv, alpha, rho, fref)
     if cycles < 1 or latency < 0:
         raise LoopError("need at least one cycle and a latency of zero or more")
@@ -95,7 +98,6 @@ def step_response(kv, alpha, rho, fref, cycles, latency=LATENCY, tdc_gain=1.0):
     error = np.zeros(cycles)
     error[0] = 1.0
     codes = np.zeros(cycles + latency)
-    integral = 0.0
     for k in range(cycles - 1):
         integral += rho * error[k]
         codes[k + latency] = alpha * error[k] + integral

@@ -25,10 +25,10 @@ def test_decoded_phase_moves_down_with_the_count():
 def test_set_point_is_a_boundary_at_least_three_eighths_away():
     nq, seam = 11.9, -4.5
     for phase in (0.0, 5.3, 17.0, 30.2, 44.9):
-        point, distance = loop.set_point(phase, nq, seam)
-        quarter = int(point // nq) % 4
-        codes_below_top = (quarter + 1) * nq - seam - point - 0.5
-        assert codes_below_top == pytest.approx(round(codes_below_top), abs=1e-9)
+        quarter, count, distance = loop.set_point(phase, nq, seam)
+        point = loop.boundary_phase(quarter, count, nq, seam)
+        assert count >= 0
+        assert abs(point - (quarter + 0.5) * nq) <= 0.5 + 1e-9
         assert distance >= 3 / 8 * 4 * nq - 1.0
 
 
@@ -57,17 +57,25 @@ def test_garbled_vernier_fails():
 def test_boundary_lies_half_a_code_off_the_counts():
     nq, seam = 11.9, -4.5
     for point in (3.3, 14.0, 25.7, 40.1):
-        found = loop.boundary(point, nq, seam)
-        quarter = int((found + seam) // nq) % 4
-        below_top = (quarter + 1) * nq - seam - found - 0.5
-        assert below_top == pytest.approx(round(below_top), abs=1e-9)
+        quarter, count = loop.boundary(point, nq, seam)
+        found = loop.boundary_phase(quarter, count, nq, seam)
         assert abs(found - point) <= 0.5 + 1e-9
 
 
 def test_near_set_point_is_the_offset_away_on_either_side():
     nq, seam = 12.0, 0.0
-    point = loop.near_set_point(18.2, nq, seam, 7.6)
+    quarter, count = loop.near_set_point(18.2, nq, seam, 7.6)
+    point = loop.boundary_phase(quarter, count, nq, seam)
     assert abs(abs(point - 18.2) - 7.6) <= 0.5 + 1e-9
+
+
+def test_logic_presets_fill_every_logic_input():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9, set_quadrant=2, set_count=5)
+    values = loop.logic_presets(start)
+    signals = {"clk_ref", "rst_n", "preset_load", "div_out", "tdc_quad", "tdc_vern"}
+    fields = {name for layout in loop.INPUTS.values() for name, _, _ in layout}
+    assert fields - signals == set(values)
+    assert start.phase_set == pytest.approx(3 * 11.875 - 5.5)
 
 
 def locked_run(lock_ps, start_ps, settle, cycles, offset_ps=0.0):
@@ -113,7 +121,8 @@ def test_stop_rule_fails_on_garbled_input():
 
 
 def test_logic_error_is_minus_the_delay_error():
-    start = loop.Start(coarse=10, fine=30, kv=0.4e6, nq=12.0, phase_set=30.5)
+    start = loop.Start(coarse=10, fine=30, kv=0.4e6, nq=12.0, set_quadrant=2, set_count=5)
+    assert start.phase_set == pytest.approx(30.5)
     # two codes above the set point: the oscillator is ahead by two steps
     error = loop.logic_errors([32.5], start)[0]
     assert error == pytest.approx(2 * loop.TOSC / 48)
@@ -135,3 +144,13 @@ def test_divider_counts_oscillator_cycles_between_divider_edges():
     assert list(loop.divider_counts(crossings, divider)) == [32, 32, 32]
     with pytest.raises(loop.LoopError):
         loop.divider_counts(crossings, divider[:1])
+
+
+def test_integrator_offset_opposes_the_start_and_shortens_the_settling():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
+    ahead, ahead_cycle = loop.integrator_offset(start, 0.4)
+    behind, behind_cycle = loop.integrator_offset(start, -0.4)
+    assert ahead < 0 < behind
+    assert ahead == pytest.approx(-behind)
+    plain = 0.4 * loop.TOSC * loop.zloop.step_response(start.kv, *loop.gains(start), loop.FREF, 400)
+    assert ahead_cycle < loop.stop_rule(plain, plain) - 30

@@ -192,3 +192,11 @@ def test_bad_loop_parameters():
         zloop.response(-0.38e6, 22, 0.48, FREF)
     with pytest.raises(zloop.LoopError):
         zloop.response(0.38e6, 22, -0.48, FREF)
+
+
+def test_an_integrator_start_moves_the_step_response_by_its_own_response():
+    plain = zloop.step_response(0.38e6, 20.5, 0.35, 100e6, 200)
+    offset = zloop.step_response(0.38e6, 20.5, 0.35, 100e6, 200, integral=-4.0)
+    # the integrator start lowers the code, so the phase runs ahead and the error falls more slowly at first
+    assert offset[3] > plain[3]
+    assert np.max(np.abs(offset[120:])) < np.max(np.abs(plain[120:]))
