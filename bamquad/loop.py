@@ -289,8 +289,8 @@ def analog_part(corner, start, whole):
 def loop_deck(corner, start, cycles, presets, whole):
     """A closed-loop deck and the names of the vectors in its two records.
 
-    The first record holds the reference, the I tank and the fine code at every time point; the
-    second holds the tdc outputs on a grid of SLOW_STEP.
+    The first record holds the reference, the I tank and the divider at every time point; the
+    second holds the tdc outputs and the fine code on a grid of SLOW_STEP.
     """
     vdd = corner["vdd"]
     period = 1 / FREF
@@ -309,8 +309,8 @@ def loop_deck(corner, start, cycles, presets, whole):
     stop = FIRST_EDGE + (presets + cycles) * period + 2 * TOSC
     step = TOSC / STEPS_PER_CYCLE
     part, prefix = analog_part(corner, start, whole)
-    fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"] + [f"v({node})" for node in FINE_NODES]
-    slow = [f"v({node})" for node in TDC_NODES]
+    fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
+    slow = [f"v({node})" for node in TDC_NODES + FINE_NODES]
     digital = " ".join(f"d{name}" for name in CODE_NODES + ENABLE_NODES)
     analog = " ".join(CODE_NODES + ENABLE_NODES)
     bias = " ".join(f"v({prefix}{node})={value:.4f}" for node, value in start.bias.items())
@@ -444,9 +444,13 @@ def find_start(corner):
                  frequency=middle - kv * (fine - 32), amplitude=amplitude)
 
 
-def tdc_samples(corner, name, edges, vdd):
+def tdc_samples(data, edges, vdd):
     """Quadrant and vernier bits read TDC_READ after each reference edge, from the slow record."""
-    data = spice.read_wrdata(corner["folder"] / name, TDC_NODES)
+    missing = [node for node in TDC_NODES if node not in data]
+    if missing:
+        raise LoopError(f"the slow record lacks {', '.join(missing)}")
+    if edges.size and edges[-1] + TDC_READ > data["time"][-1]:
+        raise LoopError("the record ends before the last TDC read")
     bits = {node: np.interp(edges + TDC_READ, data["time"], data[node]) > vdd / 2 for node in TDC_NODES}
     return [([bits[node][k] for node in ("q3", "q2", "q1", "q0")],
              [bits[f"v{index}"][k] for index in range(VERN_N)]) for k in range(edges.size)]
@@ -458,8 +462,8 @@ def run_loop(corner, start, cycles, presets, whole, name):
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
     log = spice.run(deck, folder, name, minutes=90)
-    names = ["ref", "ip", "in", "div_out"] + FINE_NODES
-    data = spice.read_wrdata(folder / f"{name}_fast.txt", names)
+    data = spice.read_wrdata(folder / f"{name}_fast.txt", ["ref", "ip", "in", "div_out"])
+    slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES)
     time = data["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
@@ -469,10 +473,10 @@ def run_loop(corner, start, cycles, presets, whole, name):
         raise LoopError(f"{name}: {edges.size} reference edges from the last preset edge, {cycles + 1} expected")
     crossings = waves.crossings(time, data["ip"][keep] - data["in"][keep], 0.0, "rise")
     errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC)
-    fine = sum((np.interp(edges + 5e-9, time, data[f"f{bit}"][keep]) > corner["vdd"] / 2) * 2 ** bit
+    fine = sum((np.interp(edges + 5e-9, slow["time"], slow[f"f{bit}"]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
     phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0)
-                       for quad, vern in tdc_samples(corner, f"{name}_slow.txt", edges, corner["vdd"])])
+                       for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]])
     return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "cpu": spice.cpu_seconds(log)}

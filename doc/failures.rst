@@ -142,12 +142,23 @@ Signed ports unreadable in OpenSTA
    cast inside.
 
 Half-cycle path too long
-   The TDC outputs are captured on the falling reference edge and the fine code is applied at the
-   next rising edge. An unplaced estimate at ss_100C_1v60 with a 5 % derate gave about 35 ns for
-   that path. The datapath now takes its gain products from small tables, captures the TDC in
-   latches that are open while the reference is high, and keeps its adders in their own
-   hierarchy. It still misses by 3.55 ns on the sample path and 2.28 ns on the full-cycle loop
-   after resizing. The next step is a two-cycle datapath with the gains chosen again.
+   The first datapath captured the TDC on the falling reference edge and applied the fine code at
+   the next rising edge. The unplaced estimate at ss_100C_1v60 missed by 3.55 ns on the sample
+   path. The filter now takes two cycles from TDC edge to fine code, with alpha 20.5 and rho 0.35.
+
+Gain products from settings tables made timing worse
+   Precomputing the gain products into tables and first-stage registers put the offset product's
+   adder after the late step decision, and the clamp decision gated the final sum. At ss the
+   sample path missed by 3.7 ns and the full cycle by 4.9 ns, at 96,000 um2. The change was
+   reverted.
+
+LMS update at the end of the filter path
+   The sign-sign update of the dither gain sat behind the filter sum and missed by 4.0 ns at ss.
+   Its decision is registered, so the gain moves one edge later.
+
+Settings wait unknown without a reset
+   In Icarus with no reset the settings' settle counter stayed unknown and the loop never started.
+   Every preset edge now loads the settings and restarts the wait.
 
 Adders mapped as ripple chains, and a shared adder
    Synthesis mapped adders for area because it cannot see their late inputs, and merged the
@@ -169,6 +180,23 @@ Kit models load without their compatibility mode
 
 Transistor loop too slow
    The whole transistor deck holds about 1,900 devices, of which the TDC holds about 1,030 (24
-   vernier stages). It simulates at about 12 s of CPU for each nanosecond, so 60 reference cycles
-   take over 2 hours a corner, against 30. The TDC has to shrink before the loop bench can run
-   in sign-off.
+   vernier stages). With the step held at 6.25 ps (50 steps an oscillator cycle) every device is
+   evaluated at every time point, so the CPU follows the device count. Measured at tt over 12 ns
+   with KLU: 8.0 s of CPU a simulated nanosecond for the whole deck, 3.7 without the TDC, 2.6
+   without the TDC and the lanes, and 1.1 for the oscillator with its bias and code drivers alone.
+   Holding the TDC's phases still cut the whole deck only to 6.8 s, so gating the phases to a window
+   saves power but little CPU. The loop bench runs the settling run with a behavioural oscillator
+   and divider and ten cycles on transistors alone, and the vernier arbiters are made lighter.
+
+Phase step leaves a slow tail
+   With alpha 20.5 and rho 0.35 the slowest closed-loop pole has a time constant of 42 cycles. A
+   pure phase step of 110 ps overshoots to about 14 % and decays with that pole, so the logic's mean
+   error stays over 3 ps and the behavioural loop met the stop rule only at cycle 141. At the
+   transistor path's cost that is over an hour of CPU. The loop bench presets the integrator off its
+   lock value by the amount that leaves the slow pole almost unexcited in the linear loop (about
+   1 to 2 codes against a 100 to 150 ps start), which meets the stop rule near cycle 70.
+
+Divider input stage on a behavioural oscillator
+   In the settling run the divider's CML input stage on the I buffer, driven through the buffer by
+   the behavioural oscillator, stopped ngspice at 0.64 ns with a time step too small. The stage is
+   replaced by its input capacitance estimate, since the divider is behavioural in that run.

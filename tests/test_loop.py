@@ -154,3 +154,20 @@ def test_integrator_offset_opposes_the_start_and_shortens_the_settling():
     assert ahead == pytest.approx(-behind)
     plain = 0.4 * loop.TOSC * loop.zloop.step_response(start.kv, *loop.gains(start), loop.FREF, 400)
     assert ahead_cycle < loop.stop_rule(plain, plain) - 30
+
+
+def test_tdc_samples_read_each_cycle_after_its_edge():
+    time = np.arange(0, 30e-9, 0.25e-9)
+    data = {"time": time}
+    for node in loop.TDC_NODES:
+        data[node] = np.zeros_like(time)
+    # cycle 1 (edge at 10 ns) reads quadrant 1 (I Q = 1 1) and a count of 3
+    late = (time > 12e-9) & (time < 20e-9)
+    for node in ("q3", "q2", "v0", "v1", "v2"):
+        data[node][late] = 1.8
+    samples = loop.tdc_samples(data, np.array([0.0, 10e-9]), 1.8)
+    assert loop.decoded_phase(*samples[1], 12.0, 0.0) == pytest.approx(2 * 12 - 3)
+    assert loop.vernier_count(samples[0][1]) == 0
+    del data["v5"]
+    with pytest.raises(loop.LoopError):
+        loop.tdc_samples(data, np.array([0.0]), 1.8)
