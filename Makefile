@@ -49,6 +49,11 @@ bench-%: all
 signoff: all
 	signoff run $(CONFIG)
 
+# the loop bench at the corners that CI's budget leaves out, one after the other
+.PHONY: loop-corners
+loop-corners: all
+	for corner in ss ff; do LOOP_EVERY_CORNER=1 signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
+
 # closed loop with behavioural oscillator, TDC and divider around the logic
 .PHONY: loop-behavioural
 loop-behavioural: cosim

@@ -1,4 +1,5 @@
 import argparse
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,9 @@ LOCK_LIMIT = 10e-12
 MEAN_LIMIT = 3e-12
 DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
+
+# corners that sign-off runs the loop at; the others run through make loop-corners
+SIGNOFF_CORNERS = ("tt",)
 
 # settling run: at most this many reference cycles after the presets, judged by the stop rule
 SETTLE_CYCLES = 96
@@ -472,13 +476,13 @@ def run_loop(corner, start, cycles, presets, whole, name):
     if edges.size < cycles + 1:
         raise LoopError(f"{name}: {edges.size} reference edges from the last preset edge, {cycles + 1} expected")
     crossings = waves.crossings(time, data["ip"][keep] - data["in"][keep], 0.0, "rise")
-    errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC)
+    errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC) if cycles else np.zeros(0)
     fine = sum((np.interp(edges + 5e-9, slow["time"], slow[f"f{bit}"]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
     phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0)
                        for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
-    counts = divider_counts(crossings, divider[divider >= edges[0]])
+    counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
     return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "cpu": spice.cpu_seconds(log)}
 
 
@@ -527,6 +531,9 @@ def short(corner, start):
 def main():
     argparse.ArgumentParser().parse_args()
     corner = spice.corner()
+    if corner["name"] not in SIGNOFF_CORNERS and os.environ.get("LOOP_EVERY_CORNER") != "1":
+        raise LoopError(f"the loop runs at {corner['name']} only through make loop-corners, since CI's "
+                        f"CPU budget holds the run at {', '.join(SIGNOFF_CORNERS)} alone")
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
