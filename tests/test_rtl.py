@@ -6,16 +6,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bamquad.control import (QUADRANT_CODES, SETTLE, VERN_N, Control, Settings, bisect, clamp, clean_code, decode,
+                             dither_codes)
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RTL = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "cosim_top.sv")
-VERN_N = 16
-FRAC = 18
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+def icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise AssertionError("Icarus Verilog (iverilog, vvp) is not installed")
 
 
 def simulate(bench, lines, folder):
+    icarus()
     stimulus = folder / "stimulus.txt"
     stimulus.write_text("".join(" ".join(str(int(value)) for value in line) + "\n" for line in lines))
     binary = folder / "bench.vvp"
@@ -28,200 +33,23 @@ def simulate(bench, lines, folder):
     return [[int(word) for word in row] for row in rows]
 
 
-# reference model of the logic, register for register: the arithmetic written out plainly
+# the logic's copy, run on the bench's stimulus lines
 
-SETTLE = 4
-OFFSET_LIMIT = 1 << 16
-LIMIT = 256
-SEED_A, TAPS_A = 0x2B5D, 0x6000
-SEED_B, TAPS_B = 0x1C3A7, 0x12000
+FIELDS = ["preset_coarse", "preset_fine", "preset_integral", "preset_tail", "preset_dither_gain", "cal_nq",
+          "set_quadrant", "set_count", "gain_p", "gain_i"]
 
 
-def signed(value, bits):
-    value &= (1 << bits) - 1
-    return value - (1 << bits) if value >> (bits - 1) else value
-
-
-def clamp(value, low, high):
-    return max(low, min(high, value))
-
-
-def clean_code(vern):
-    """Bubble-corrected vernier code: the majority of each code and its two neighbours."""
-    padded = [1] + [(vern >> i) & 1 for i in range(VERN_N)] + [0]
-    return [int(padded[i] + padded[i + 1] + padded[i + 2] >= 2) for i in range(VERN_N)]
-
-
-def bisect(clean):
-    """Count of a cleaned code found by bisection, as the logic's mux trees find it."""
-    base, span = 0, 1 << VERN_N.bit_length()
-    while span > 1:
-        split = base + span // 2
-        if split <= VERN_N and clean[split - 1]:
-            base = split
-        span //= 2
-    return base
-
-
-def decode(quad):
-    """Quadrant and validity of the I Q Ib Qb samples."""
-    in_phase, quadrature, in_phase_bar, quadrature_bar = ((quad >> bit) & 1 for bit in (3, 2, 1, 0))
-    quadrant = {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}[(in_phase, quadrature)]
-    return quadrant, in_phase != in_phase_bar and quadrature != quadrature_bar
-
-
-def lfsr_step(state, taps):
-    for _ in range(3):
-        state = (state >> 1) ^ (taps if state & 1 else 0)
-    return state
-
-
-def dither_codes(count):
-    """Dither codes leaving the logic after each edge from a reset or preset."""
-    a, b, codes = SEED_A, SEED_B, []
-    for _ in range(count):
-        a, b = lfsr_step(a, TAPS_A), lfsr_step(b, TAPS_B)
-        codes.append((a & 7) + (b & 7))
-    return codes
-
-
-@dataclass
-class Model:
-    pending: int = 0
-    enabled: int = 0
-    running: int = 0
-    tail: int = 8
-    settings: tuple = (0, 0, 0, 0, 0)
-    wait: int = SETTLE - 1
-    sampled: int = 0
-    sample_valid: int = 0
-    quadrant: int = 0
-    count: int = 0
-    offset: int = 0
-    lfsr: tuple = (SEED_A, SEED_B)
-    code: int = 0
-    codes: tuple = (0, 0)
-    delays: tuple = (0, 0, 0)
-    gain: int = 0
-    lms: int = 0
-    coarse: int = 16
-    fine: int = 32
-    integral: int = 32 << FRAC
-    residue: int = 0
-    clamped: int = 0
-    at_rail: int = 0
-    quad_fault: int = 0
-    captured: tuple = (0, 0)
-    preset_active: int = 0
-
-    def edge(self, line):
-        reset, preset, _, _, coarse, fine, integral, tail, dither_gain, *given, _ = line
-        if not reset:
-            captured = self.captured
-            self.__init__()
-            self.captured = captured
-            return
-        nq, quadrant_set, count_set, gain_p, gain_i = self.settings
-        active = preset or self.pending
-        settled = self.wait == 0
-        restart = active or not settled
-        take = self.running and not restart
-        update = self.sampled and not restart
-
-        # stage b: the sample unwrapped at the last edge
-        error = ((self.quadrant - quadrant_set) * nq + 16 * (count_set - self.count) + 8 + self.offset
-                 - self.delays[2])
-        limited = abs(error) > LIMIT
-        error = clamp(error, -LIMIT, LIMIT)
-        code_sum = (gain_p + gain_i) * error + self.integral + self.residue
-        fine_next = clamp(code_sum >> FRAC, 0, 63)
-        integral_next = clamp(self.integral + gain_i * error, 0, 63 << FRAC)
-
-        # stage a: the sample latched at the last edge
-        vern_quad, vern = self.captured
-        quadrant, valid = decode(vern_quad)
-        count = bisect(clean_code(vern))
-        turn = (quadrant - self.quadrant) % 4
-        forward = turn == 1 or (turn == 2 and count > self.count)
-        backward = turn == 3 or (turn == 2 and count <= self.count)
-        cycle = 4 * nq
-        offset = self.offset
-        if forward and quadrant < self.quadrant and offset + cycle < OFFSET_LIMIT:
-            offset += cycle
-        elif backward and quadrant > self.quadrant and offset - cycle >= -OFFSET_LIMIT:
-            offset -= cycle
-
-        # dither and its gain
-        a, b = (lfsr_step(self.lfsr[0], TAPS_A), lfsr_step(self.lfsr[1], TAPS_B))
-        code_next = (a & 7) + (b & 7)
-        delay_next = (code_next * self.gain + 4) >> 3
-        direction = (error > 0) - (error < 0)
-        direction *= (self.codes[1] > 7) - (self.codes[1] < 7)
-        track = update and not limited
-
-        # settings
-        if active:
-            self.settings, self.wait = tuple(given), SETTLE - 1
-        elif self.wait:
-            self.wait -= 1
-
-        self.pending = preset
-        self.sampled = int(take)
-        self.sample_valid = int(valid)
-        if active:
-            self.enabled = self.running = 1
-            self.tail = tail
-        if restart:
-            self.quadrant, self.count, self.offset = given[1], given[2], 0
-        elif take:
-            self.quadrant, self.count, self.offset = quadrant, count, offset
-        if active:
-            self.lfsr = (SEED_A, SEED_B)
-            self.gain = signed(dither_gain, 10)
-        else:
-            self.lfsr = (a, b)
-            self.gain = clamp(self.gain + self.lms, -512, 511)
-        self.lms = direction if track else 0
-        self.codes = (self.code, self.codes[0])
-        self.code = code_next
-        self.delays = (delay_next, self.delays[0], self.delays[1])
-        if active:
-            self.coarse, self.fine = coarse, fine
-            self.integral = min(integral, 63 * 16) << (FRAC - 4)
-            self.residue = self.clamped = self.at_rail = 0
-        elif update:
-            self.fine, self.integral = fine_next, integral_next
-            self.residue = code_sum & ((1 << FRAC) - 1)
-            self.clamped = int(limited)
-            self.at_rail = int(fine_next in (0, 63))
-        if active:
-            self.quad_fault = 0
-        elif update and not self.sample_valid_before:
-            self.quad_fault = 1
-
-    def outputs(self, line):
-        reset, preset, _, _, coarse, fine, _, tail = line[:8]
-        active = int(bool(reset and (preset or self.pending)))
-        coarse, fine, tail = (coarse, fine, tail) if active else (self.coarse, self.fine, self.tail)
-        enabled = int(bool(active or self.enabled))
-        status = (self.quad_fault << 3) | (self.clamped << 2) | (self.at_rail << 1) | self.running
-        readback = {0: status, 1: coarse, 2: fine, 3: tail}.get(line[-1], 0)
-        return [coarse, fine, tail, *[enabled] * 5, self.code, 0, status, readback, self.gain]
-
+class Model(Control):
     def run(self, lines):
         rows = []
-        for line in lines:
-            self.sample_valid_before = self.sample_valid
-            self.edge(line)
-            # the TDC sample of this edge, held from the falling edge to the next rising one
-            self.captured = (line[2], line[3])
-            rows.append(self.outputs(line))
+        for reset, preset, quad, vern, *given, address in lines:
+            outputs = self.cycle((quad, vern), Settings(**dict(zip(FIELDS, given))), preset, reset, address)
+            rows.append(outputs.row() + [self.state.dither_gain])
         return rows
 
 
 # stimulus
 
-QUADRANT_CODES = [0b1001, 0b1100, 0b0110, 0b0011]
 
 
 def tdc_sample(phase, nq, rng=None, bubble=0.0, bad=0.0):
@@ -482,6 +310,7 @@ def test_preset_is_a_running_state(tmp_path):
     # release hands over with no change on any of them until the first code the loop makes,
     # two edges after the TDC edge of its sample
     binary = tmp_path / "preset.vvp"
+    icarus()
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "tb_preset.sv"), *map(str, RTL)],
                    check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
@@ -532,6 +361,7 @@ def test_count_of_a_code_with_a_hole():
 
 def test_reset_leaves_no_output_unknown(tmp_path):
     binary = tmp_path / "reset.vvp"
+    icarus()
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "tb_reset.sv"), *map(str, RTL)],
                    check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
