@@ -65,12 +65,14 @@ logic-timing: $(RTL) flow/logic_synth.tcl flow/logic_resize.tcl flow/logic_timin
 	OUT=$(LOGIC_TIMING) yosys -q -c flow/logic_synth.tcl -l $(LOGIC_TIMING)/synth.log > /dev/null
 	OUT=$(LOGIC_TIMING) openroad -no_splash -exit flow/logic_resize.tcl > $(LOGIC_TIMING)/resize.log 2>&1
 	@echo "unplaced: no wires and an ideal clock; 5 % derate; period 10 ns, sample valid 2 ns after the rising edge"
-	@for corner in $(LOGIC_CORNERS); do \
-	  NETLIST=$(LOGIC_TIMING)/bamquad_ctrl.v LABEL=mapped CORNER=$$corner sta -no_splash -exit flow/logic_timing.tcl || exit 1; \
-	  NETLIST=$(LOGIC_TIMING)/bamquad_ctrl_resized.v LABEL=resized CORNER=$$corner sta -no_splash -exit flow/logic_timing.tcl || exit 1; \
-	done
-	@grep -h "Chip area for top module" $(LOGIC_TIMING)/cells.txt | sed 's/^ */mapped area: /'
-	@grep -h "^Design area" $(LOGIC_TIMING)/resize.log | sed 's/^/resized: /'
+	@status=0; for corner in $(LOGIC_CORNERS); do \
+	  NETLIST=$(LOGIC_TIMING)/bamquad_ctrl.v LABEL=mapped CORNER=$$corner sta -no_splash -exit flow/logic_timing.tcl; \
+	  NETLIST=$(LOGIC_TIMING)/bamquad_ctrl_resized.v LABEL=resized CORNER=$$corner sta -no_splash -exit flow/logic_timing.tcl \
+	    || status=1; \
+	done; \
+	grep -h "Chip area for top module" $(LOGIC_TIMING)/cells.txt | sed 's/^ */mapped area: /'; \
+	grep -h "^Design area" $(LOGIC_TIMING)/resize.log | sed 's/^/resized: /'; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ FRAC = 18
 SETTLE = 4
 OFFSET_LIMIT = 1 << 16
 ERROR_LIMIT = 256
+INTEGRAL_MAX = (1 << (FRAC + 6)) - 1
 DITHER_GAIN_BITS = 10
 SEED_A, TAPS_A = 0x2B5D, 0x6000
 SEED_B, TAPS_B = 0x1C3A7, 0x12000
@@ -141,9 +142,9 @@ class State:
     integral: int = 32 << FRAC
     residue: int = 0
     clamped: int = 0
-    at_rail: int = 0
     quad_fault: int = 0
     error: int = 0
+    hold: tuple = (0, 0)
 
 
 RESET_SETTINGS = Settings(preset_coarse=0, preset_fine=0, preset_integral=0, preset_tail=0, preset_dither_gain=0,
@@ -178,10 +179,13 @@ class Control:
             raise ControlError(f"tdc sample {sample!r} does not fit 4 and {VERN_N} bits")
         if not isinstance(settings, Settings):
             raise ControlError("settings must be a Settings")
-        if rst_n:
-            self._edge(settings, int(bool(preset_load)))
+        if not rst_n:
+            self.state = State(settings=RESET_SETTINGS, hold=(1, 1))
+        elif self.state.hold[0]:
+            # registers leave reset two edges after rst_n rises
+            self.state.hold = (self.state.hold[1], 0)
         else:
-            self.state = State(settings=RESET_SETTINGS)
+            self._edge(settings, int(bool(preset_load)))
         # the sample of this edge, held from the falling edge to the next rising one
         self.captured = (quad, vern)
         return self._outputs(settings, int(bool(preset_load)), int(bool(rst_n)), reg_addr)
@@ -203,7 +207,7 @@ class Control:
         error = clamp(error, -ERROR_LIMIT, ERROR_LIMIT)
         code_sum = (held.gain_p + held.gain_i) * error + s.integral + s.residue
         fine_next = clamp(code_sum >> FRAC, 0, 63)
-        integral_next = clamp(s.integral + held.gain_i * error, 0, 63 << FRAC)
+        integral_next = clamp(s.integral + held.gain_i * error, 0, INTEGRAL_MAX)
 
         # stage a: the sample latched at the last edge
         quad, vern = self.captured
@@ -255,13 +259,12 @@ class Control:
         s.delays = (delay_next, s.delays[0], s.delays[1])
         if active:
             s.coarse, s.fine = given.preset_coarse, given.preset_fine
-            s.integral = min(given.preset_integral, 63 * 16) << (FRAC - 4)
-            s.residue = s.clamped = s.at_rail = 0
+            s.integral = given.preset_integral << (FRAC - 4)
+            s.residue = s.clamped = 0
         elif update:
             s.fine, s.integral = fine_next, integral_next
             s.residue = code_sum & ((1 << FRAC) - 1)
             s.clamped = int(limited)
-            s.at_rail = int(fine_next in (0, 63))
             s.error = error
         if active:
             s.quad_fault = 0
@@ -276,7 +279,8 @@ class Control:
         else:
             coarse, fine, tail = s.coarse, s.fine, s.tail
         enabled = int(bool(active or s.enabled))
-        status = (s.quad_fault << 3) | (s.clamped << 2) | (s.at_rail << 1) | s.running
+        at_rail = int(s.fine in (0, 63))
+        status = (s.quad_fault << 3) | (s.clamped << 2) | (at_rail << 1) | s.running
         readback = {0: status, 1: coarse, 2: fine, 3: tail}.get(reg_addr, 0)
         return Outputs(coarse, fine, tail, enabled, enabled, enabled, enabled, enabled, s.code, 0, status, readback)
 

@@ -19,6 +19,10 @@ set_load 0.005 [all_outputs]
 # and the filter and the LMS decision on the 5th. The unwrap takes the set point on the
 # edges in between, a single-cycle path.
 set settings [get_cells {settings.gain_p_held* settings.gain_integral* settings.nq* settings.quadrant_set* settings.count_set*}]
-set products [get_cells {filter.* unwrap.offset* dithering.gain* dithering.raise* dithering.lower*}]
+set products [get_cells {filter.* unwrap.offset* unwrap.relative* unwrap.error* unwrap.limited* unwrap.negative* unwrap.single* unwrap.double* dithering.gain* dithering.raise* dithering.lower*}]
 set_multicycle_path -setup 4 -from $settings -to $products
 set_multicycle_path -hold 3 -from $settings -to $products
+
+# rst_n is asynchronous to the reference: it sets the release flops at once, and they
+# release the reset two edges after it rises, so its timing to them is not checked
+set_false_path -from [get_ports rst_n] -to [get_cells releasing.hold*]

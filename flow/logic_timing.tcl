@@ -17,9 +17,12 @@ set inputs   [delete_from_list [all_inputs] [concat [get_ports clk_ref] $tdc]]
 set half     [expr [get_property [get_clocks ref] period] / 2]
 set report   [file rootname $::env(NETLIST)]_$corner.paths
 
+set worst 0.0
+
 proc show {group slack endpoint} {
-    global corner label
+    global corner label worst
     puts [format "%-8s %-13s %-36s %8.3f ns  %s" $label $corner $group $slack $endpoint]
+    set worst [expr min($worst, $slack)]
 }
 
 # worst path of a group, with its report kept beside the netlist
@@ -50,3 +53,9 @@ group "settings (multicycle)"              max -from $settings
 group "other inputs"                       max -from $inputs
 group "outputs"                            max -to [all_outputs]
 group "hold"                               min
+
+# the resized netlist is the estimate; the mapped one is shown beside it
+if {$label == "resized" && $worst < 0} {
+    puts [format "resized  %-13s fails by %.3f ns" $corner [expr -$worst]]
+    exit 1
+}

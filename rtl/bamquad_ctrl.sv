@@ -47,10 +47,11 @@ module bamquad_ctrl #(
     localparam int OFFSET_W = 18;
     localparam int DELAY_W  = 12;
 
+    logic                       reset;
     logic [3:0]                 quad;
     logic [VERN_N-1:0]          vern;
     logic [3:0]                 quadrant_onehot;
-    logic [COUNT_W-1:0]         count, sample_count, count_set;
+    logic [COUNT_W-1:0]         count, count_set;
     logic [VERN_N-1:0]          clean;
     logic                       quad_valid, sample_valid, quad_fault;
     logic                       preset_active, running, settled, restart, take, filter_update;
@@ -58,11 +59,15 @@ module bamquad_ctrl #(
     logic [16:0]                gain_total;
     logic [15:0]                gain_integral;
     logic [7:0]                 nq;
-    logic [1:0]                 quadrant_set, quadrant;
-    logic signed [OFFSET_W-1:0] offset;
+    logic [1:0]                 quadrant_set;
+    logic signed [9:0]          error;
+    logic [4:0]                 negative, single, double;
+    logic [5:0]                 fine_held;
     logic signed [9:0]          dither_gain;
-    logic signed [DELAY_W-1:0]  sample_delay;
+    logic signed [DELAY_W-1:0]  delay_ahead;
     logic                       sampled;
+
+    reset_sync releasing (.clk_ref, .rst_n, .reset);
 
     // tdc
     tdc_capture #(.VERN_N(VERN_N)) capture (
@@ -77,14 +82,14 @@ module bamquad_ctrl #(
 
     // sequencing, enables and settings
     sequencer control (
-        .clk_ref, .rst_n,
+        .clk_ref, .rst_n, .reset,
         .preset_load, .preset_tail,
         .preset_active, .running, .tail,
         .en_bias, .en_core, .en_lane, .en_tdc, .en_div
     );
 
     loop_settings #(.COUNT_W(COUNT_W)) settings (
-        .clk_ref, .rst_n, .preset_active,
+        .clk_ref, .reset, .preset_active,
         .gain_p, .gain_i, .cal_nq, .set_quadrant, .set_count,
         .gain_total, .gain_integral, .nq, .quadrant_set, .count_set, .settled
     );
@@ -95,8 +100,8 @@ module bamquad_ctrl #(
     assign take          = running && !restart;
     assign filter_update = sampled && !restart;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset) begin
             sampled      <= 1'b0;
             sample_valid <= 1'b0;
         end else begin
@@ -105,29 +110,34 @@ module bamquad_ctrl #(
         end
     end
 
-    phase_unwrap #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W)) unwrap (
-        .clk_ref, .rst_n, .restart, .update(take),
-        .quadrant_onehot, .count, .nq, .quadrant_set, .count_set,
-        .quadrant, .sample_count, .offset
+    phase_unwrap #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .DELAY_W(DELAY_W), .VERN_N(VERN_N),
+                   .LIMIT(16 * ERROR_LIMIT)) unwrap (
+        .clk_ref, .reset, .restart, .update(take),
+        .quadrant_onehot, .clean, .count, .nq, .quadrant_set, .count_set, .delay_ahead,
+        .error, .limited, .negative, .single, .double
     );
+
+    assign error_positive = error > 0;
+    assign error_negative = error < 0;
 
     dither #(.GAIN_W(10)) dithering (
-        .clk_ref, .rst_n, .preset_active, .preset_gain(preset_dither_gain),
+        .clk_ref, .reset, .preset_active, .preset_gain(preset_dither_gain),
         .track(filter_update && !limited), .error_positive, .error_negative,
-        .code(dither), .gain(dither_gain), .sample_delay
+        .code(dither), .gain(dither_gain), .delay_ahead
     );
 
-    pi_filter #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .DELAY_W(DELAY_W), .ERROR_LIMIT(ERROR_LIMIT)) filter (
-        .clk_ref, .rst_n, .preset_active, .update(filter_update),
+    pi_filter filter (
+        .clk_ref, .reset, .preset_active, .update(filter_update),
         .preset_coarse, .preset_fine, .preset_integral,
-        .gain_total, .gain_integral, .nq, .quadrant_set, .count_set,
-        .quadrant, .sample_count, .offset, .sample_delay,
-        .coarse, .fine, .clamped, .limited, .at_rail, .error_positive, .error_negative
+        .gain_total, .gain_integral, .negative, .single, .double, .limited,
+        .coarse, .fine, .fine_held, .clamped
     );
+
+    assign at_rail = fine_held == 6'd0 || fine_held == 6'd63;
 
     // status, with a sticky flag for quadrant samples that are not a valid pattern
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset)
             quad_fault <= 1'b0;
         else if (preset_active)
             quad_fault <= 1'b0;
@@ -153,7 +163,7 @@ module bamquad_ctrl #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic reserved;
-    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain, clean};
+    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

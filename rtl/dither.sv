@@ -2,7 +2,7 @@ module dither #(
     parameter int GAIN_W = 10
 ) (
     input  logic                     clk_ref,
-    input  logic                     rst_n,
+    input  logic                     reset,
     input  logic                     preset_active,
     input  logic signed [GAIN_W-1:0] preset_gain,
     input  logic                     track,
@@ -10,15 +10,15 @@ module dither #(
     input  logic                     error_negative,
     output logic [3:0]               code,
     output logic signed [GAIN_W-1:0] gain,
-    output logic signed [GAIN_W+1:0] sample_delay
+    output logic signed [GAIN_W+1:0] delay_ahead
 );
 
     // Two LFSRs, each stepped three times a cycle, give two fresh 3-bit codes whose sum
     // d (0 to 14) is triangular. d leaves on the edge before the TDC edge it delays, so a
     // sample carries the code registered one edge earlier. g_d holds the delay of one dither
     // step in vernier codes with seven fraction bits, and d g_d is rounded to sixteenths of
-    // a code for the phase. The LMS decision is registered and moves g_d one edge after the
-    // filter, off the filter's path.
+    // a code for the phase; delay_ahead is that of the next sample to be unwrapped. The LMS
+    // decision is registered and moves g_d one edge after the filter, off the filter's path.
     localparam logic [14:0] SEED_A = 15'h2b5d;
     localparam logic [16:0] SEED_B = 17'h1c3a7;
     localparam logic [14:0] TAPS_A = 15'h6000;
@@ -32,7 +32,7 @@ module dither #(
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [GAIN_W+4:0]  product;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [GAIN_W+1:0]  delay_next, delay_ahead, delay_sampled;
+    logic signed [GAIN_W+1:0]  delay_next;
     logic                      code_high, code_low, raise, lower;
 
     always_comb begin
@@ -52,16 +52,14 @@ module dither #(
     assign code_high = sample_code > 4'd7;
     assign code_low  = sample_code < 4'd7;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset) begin
             lfsr_a       <= SEED_A;
             lfsr_b       <= SEED_B;
             code          <= '0;
             code_sampled  <= '0;
             sample_code   <= '0;
             delay_ahead   <= '0;
-            delay_sampled <= '0;
-            sample_delay  <= '0;
             raise         <= 1'b0;
             lower         <= 1'b0;
             gain          <= '0;
@@ -84,8 +82,6 @@ module dither #(
             code_sampled  <= code;
             sample_code   <= code_sampled;
             delay_ahead   <= delay_next;
-            delay_sampled <= delay_ahead;
-            sample_delay  <= delay_sampled;
         end
     end
 

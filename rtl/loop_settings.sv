@@ -3,7 +3,7 @@ module loop_settings #(
     parameter int COUNT_W       = 5
 ) (
     input  logic               clk_ref,
-    input  logic               rst_n,
+    input  logic               reset,
     input  logic               preset_active,
     input  logic [15:0]        gain_p,
     input  logic [15:0]        gain_i,
@@ -29,8 +29,8 @@ module loop_settings #(
     // reset before it still starts from known values.
     assign gain_total = 17'(gain_p_held) + 17'(gain_integral);
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset) begin
             wait_count    <= WAIT_W'(SETTLE_CYCLES - 1);
             gain_p_held   <= '0;
             gain_integral <= '0;

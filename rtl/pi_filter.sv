@@ -1,107 +1,106 @@
 module pi_filter #(
-    parameter int COUNT_W     = 5,
-    parameter int OFFSET_W    = 18,
-    parameter int DELAY_W     = 12,
-    parameter int ERROR_LIMIT = 16
+    parameter int FRAC = 18
 ) (
-    input  logic                       clk_ref,
-    input  logic                       rst_n,
-    input  logic                       preset_active,
-    input  logic                       update,
-    input  logic [4:0]                 preset_coarse,
-    input  logic [5:0]                 preset_fine,
-    input  logic [9:0]                 preset_integral,
-    input  logic [16:0]                gain_total,
-    input  logic [15:0]                gain_integral,
-    input  logic [7:0]                 nq,
-    input  logic [1:0]                 quadrant_set,
-    input  logic [COUNT_W-1:0]         count_set,
-    input  logic [1:0]                 quadrant,
-    input  logic [COUNT_W-1:0]         sample_count,
-    input  logic signed [OFFSET_W-1:0] offset,
-    input  logic signed [DELAY_W-1:0]  sample_delay,
-    output logic [4:0]                 coarse,
-    output logic [5:0]                 fine,
-    output logic                       clamped,
-    output logic                       limited,
-    output logic                       at_rail,
-    output logic                       error_positive,
-    output logic                       error_negative
+    input  logic              clk_ref,
+    input  logic              reset,
+    input  logic              preset_active,
+    input  logic              update,
+    input  logic [4:0]        preset_coarse,
+    input  logic [5:0]        preset_fine,
+    input  logic [9:0]        preset_integral,
+    input  logic [16:0]       gain_total,
+    input  logic [15:0]       gain_integral,
+    input  logic [4:0]        negative,
+    input  logic [4:0]        single,
+    input  logic [4:0]        double,
+    input  logic              limited,
+    output logic [4:0]        coarse,
+    output logic [5:0]        fine,
+    output logic [5:0]        fine_held,
+    output logic              clamped
 );
 
-    // Sums carry eighteen fraction bits of a fine code. F = alpha e + rho sum(e) is formed
-    // as (gain_p + gain_i) e + the last integral, which equals gain_p e + the new integral
+    // Sums carry FRAC fraction bits of a fine code. F = alpha e + rho sum(e) is formed as
+    // (gain_p + gain_i) e + the last integral, which equals gain_p e + the new integral
     // whenever that stays within its rails and rounds to the same code otherwise, since both
     // terms then share the sign of e. F keeps its fraction: a first-order sigma-delta adds
     // the last residue and passes the integer part on as the code.
-    localparam int FRAC       = 18;
     localparam int INTEGRAL_W = FRAC + 6;
-    localparam int ERROR_W    = OFFSET_W + 2;
     localparam int SUM_W      = FRAC + 10;
-    localparam int LIMIT      = 16 * ERROR_LIMIT;
-    localparam logic [INTEGRAL_W-1:0] INTEGRAL_MAX = INTEGRAL_W'(63) << FRAC;
+    localparam logic [INTEGRAL_W-1:0] INTEGRAL_MAX = '1;
     localparam logic [4:0]            COARSE_MID   = 5'd16;
     localparam logic [5:0]            FINE_MID     = 6'd32;
 
-    logic signed [11:0]          quadrant_base [4];
-    logic signed [ERROR_W-1:0]   error_full;
-    logic signed [10:0]          error;
-    logic signed [SUM_W-1:0]     code_sum, integral_sum;
-    logic [4:0]                  coarse_held;
-    logic [5:0]                  fine_held, fine_next;
-    logic [INTEGRAL_W-1:0]       integral, integral_next, preset_held;
-    logic [FRAC-1:0]             residue;
+    logic [4:0]              coarse_held;
+    logic [INTEGRAL_W-1:0]   integral, integral_next, preset_held;
+    logic [FRAC-1:0]         residue;
+    logic [5:0]              fine_next;
+    logic [4:0][SUM_W-1:0]   total_rows, integral_rows;
+    logic [SUM_W-1:0]        total_ones, integral_ones, code_save, code_carry, integral_save, integral_carry;
+    logic [FRAC:0]           code_low, integral_low;
+    logic [1:0][9:0]         code_high, integral_high;
+    logic [1:0][5:0]         fine_choice;
+    logic [1:0]              under, over;
+    logic [5:0]              integral_whole;
 
-    // error in sixteenths of a code against the set point, which sits 8 below the phase
-    // read at its own quadrant and count
-    always_comb begin
-        for (int q = 0; q < 4; q++)
-            quadrant_base[q] = (12'(q) - 12'(quadrant_set)) * $signed({4'd0, nq})
-                             + $signed(12'({count_set, 4'd0})) + 12'sd8;
+    // radix-4 Booth rows of the error from the unwrap, and one tree of full adders a sum
+    booth_product #(.WIDTH(17), .OUT_W(SUM_W)) total_product (
+        .multiplicand(gain_total), .negative, .single, .double, .rows(total_rows), .ones(total_ones)
+    );
+
+    booth_product #(.WIDTH(16), .OUT_W(SUM_W)) integral_product (
+        .multiplicand(gain_integral), .negative, .single, .double, .rows(integral_rows), .ones(integral_ones)
+    );
+
+    carry_save #(.ROWS(8), .WIDTH(SUM_W)) code_tree (
+        .rows({total_rows, total_ones, SUM_W'(integral), SUM_W'(residue)}), .sum(code_save), .carry(code_carry)
+    );
+
+    carry_save #(.ROWS(7), .WIDTH(SUM_W)) integral_tree (
+        .rows({integral_rows, integral_ones, SUM_W'(integral)}), .sum(integral_save), .carry(integral_carry)
+    );
+
+    // Carry select at the binary point: the integer parts and their rails are formed for
+    // both carries out of the fraction, which then picks one.
+    assign code_low         = {1'b0, code_save[FRAC-1:0]} + {1'b0, code_carry[FRAC-1:0]};
+    assign integral_low     = {1'b0, integral_save[FRAC-1:0]} + {1'b0, integral_carry[FRAC-1:0]};
+    assign code_high[0]     = code_save[SUM_W-1:FRAC] + code_carry[SUM_W-1:FRAC];
+    assign code_high[1]     = code_save[SUM_W-1:FRAC] + code_carry[SUM_W-1:FRAC] + 10'd1;
+    assign integral_high[0] = integral_save[SUM_W-1:FRAC] + integral_carry[SUM_W-1:FRAC];
+    assign integral_high[1] = integral_save[SUM_W-1:FRAC] + integral_carry[SUM_W-1:FRAC] + 10'd1;
+
+    // the integral rails just short of 64 codes, where only the bits above it need a look
+    for (genvar c = 0; c < 2; c++) begin : rails
+        assign fine_choice[c] = code_high[c][9] ? 6'd0 : code_high[c][8:6] != '0 ? 6'd63 : code_high[c][5:0];
+        assign under[c]       = integral_high[c][9];
+        assign over[c]        = integral_high[c][8:6] != '0;
     end
 
-    assign error_full = ERROR_W'(quadrant_base[quadrant]) - ERROR_W'($signed({1'b0, sample_count, 4'd0}))
-                      + ERROR_W'(offset) - ERROR_W'(sample_delay);
-    assign limited    = error_full > ERROR_W'(LIMIT) || error_full < -ERROR_W'(LIMIT);
-    assign error      = error_full > ERROR_W'(LIMIT) ? 11'(LIMIT)
-                      : error_full < -ERROR_W'(LIMIT) ? -11'(LIMIT) : error_full[10:0];
+    assign fine_next      = fine_choice[code_low[FRAC]];
+    assign integral_whole = integral_low[FRAC] ? integral_high[1][5:0] : integral_high[0][5:0];
+    assign integral_next  = under[integral_low[FRAC]] ? '0 : over[integral_low[FRAC]] ? INTEGRAL_MAX
+                          : {integral_whole[5:0], integral_low[FRAC-1:0]};
 
-    assign error_positive = error > 0;
-    assign error_negative = error < 0;
+    assign preset_held = INTEGRAL_W'(preset_integral) << (FRAC - 4);
 
-    assign code_sum     = $signed({1'b0, gain_total}) * error + $signed({4'd0, integral})
-                        + $signed({10'd0, residue});
-    assign integral_sum = $signed({1'b0, gain_integral}) * error + $signed({4'd0, integral});
-
-    assign fine_next     = code_sum < 0 ? 6'd0 : code_sum >= (SUM_W'(64) << FRAC) ? 6'd63 : code_sum[FRAC+5:FRAC];
-    assign integral_next = integral_sum < 0 ? '0 : integral_sum > $signed({4'd0, INTEGRAL_MAX}) ? INTEGRAL_MAX
-                         : integral_sum[INTEGRAL_W-1:0];
-
-    // a preset above 63 codes is held at 63
-    assign preset_held = (preset_integral > 10'(63 * 16)) ? INTEGRAL_MAX
-                       : INTEGRAL_W'(preset_integral) << (FRAC - 4);
-
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset) begin
             coarse_held <= COARSE_MID;
             fine_held   <= FINE_MID;
             integral    <= INTEGRAL_W'(FINE_MID) << FRAC;
             residue     <= '0;
             clamped     <= 1'b0;
-            at_rail     <= 1'b0;
         end else if (preset_active) begin
             coarse_held <= preset_coarse;
             fine_held   <= preset_fine;
             integral    <= preset_held;
             residue     <= '0;
             clamped     <= 1'b0;
-            at_rail     <= 1'b0;
         end else if (update) begin
             fine_held <= fine_next;
             integral  <= integral_next;
-            residue   <= code_sum[FRAC-1:0];
+            residue   <= code_low[FRAC-1:0];
             clamped   <= limited;
-            at_rail   <= fine_next == 6'd0 || fine_next == 6'd63;
         end
     end
 

@@ -1,6 +1,7 @@
 module sequencer (
     input  logic       clk_ref,
     input  logic       rst_n,
+    input  logic       reset,
     input  logic       preset_load,
     input  logic [3:0] preset_tail,
     output logic       preset_active,
@@ -19,11 +20,12 @@ module sequencer (
     // A preset is a running state: the enables and codes follow the preset inputs while
     // preset_load is high, before any clock edge. The registers take the presets at every
     // edge of the preset and at the first edge after it, so that the outputs hand over from
-    // the inputs to registers that already hold the same values.
+    // the inputs to registers that already hold the same values. rst_n gates the preset
+    // directly, so that a reset wins at once; the registers leave reset two edges after it.
     assign preset_active = rst_n && (preset_load || pending);
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or posedge reset) begin
+        if (reset) begin
             pending   <= 1'b0;
             enabled   <= 1'b0;
             running   <= 1'b0;

@@ -5,12 +5,14 @@ from bamquad import control, zloop
 from bamquad.control import SETTLE, Control, ControlError, Settings, tdc_sample
 
 IDLE = (0b1001, 0)
+RELEASE = 2
 
 
 def preset_start(model, settings, sample=IDLE, edges=2):
-    """A reset, a preset over edges, then the SETTLE edges the loop waits; the last of them
-    takes its first sample."""
+    """A reset and its release, a preset over edges, then the SETTLE edges the loop waits;
+    the last of them takes its first sample."""
     rows = [model.cycle(IDLE, settings, rst_n=False)]
+    rows += [model.cycle(IDLE, settings) for _ in range(RELEASE)]
     rows += [model.cycle(IDLE, settings, preset_load=True) for _ in range(edges)]
     rows += [model.cycle(IDLE, settings) for _ in range(SETTLE - 1)]
     rows.append(model.cycle(sample, settings))
@@ -41,7 +43,7 @@ def test_inverted_sign_would_show():
     assert results[0] > 32 > results[1]
 
 
-def test_preset_outputs_before_any_edge_logic():
+def test_preset_outputs_before_any_edge():
     settings = Settings(preset_coarse=21, preset_fine=42, preset_tail=11)
     model = Control()
     out = model.cycle(IDLE, settings, preset_load=True)
@@ -56,6 +58,8 @@ def test_dither_codes_sum_two_lfsrs():
     model = Control()
     settings = Settings()
     model.cycle(IDLE, settings, rst_n=False)
+    held = [model.cycle(IDLE, settings).dither for _ in range(RELEASE)]
+    assert held == [0] * RELEASE
     assert [model.cycle(IDLE, settings).dither for _ in range(4)] == codes
 
 
@@ -93,7 +97,6 @@ def test_closed_loop_settles_on_the_set_point():
     target = (settings.set_quadrant + 1) * nq16 - 16 * settings.set_count - 8
     phase = target + 0.3 * 4 * nq16
     model, fine, errors = Control(), 32, []
-    model.cycle(IDLE, settings, rst_n=False)
     for edge in range(300):
         out = model.cycle(tdc_sample(phase, nq16), settings, preset_load=edge < 2)
         errors.append((phase - target + 2 * nq16) % (4 * nq16) - 2 * nq16)

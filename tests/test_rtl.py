@@ -1,5 +1,7 @@
+import importlib.util
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -109,14 +111,18 @@ def random_lines(rng, cycles):
     return lines
 
 
+RELEASE = 2   # edges the registers stay in reset after rst_n rises
+
+
 def start(sample=(0b1001, 0), **settings):
-    """Reset and a preset, then the SETTLE edges that the loop waits after it; the last of
-    them is the TDC edge of the first sample that the loop takes."""
-    return ([line(reset=0, **settings)] + [line(1, 1, **settings)] * 2 + [line(1, 0, **settings)] * (SETTLE - 1)
+    """Reset, its release and a preset, then the SETTLE edges that the loop waits after it;
+    the last of them is the TDC edge of the first sample that the loop takes."""
+    return ([line(reset=0, **settings)] + [line(1, 0, **settings)] * RELEASE + [line(1, 1, **settings)] * 2
+            + [line(1, 0, **settings)] * (SETTLE - 1)
             + [line(1, 0, *sample, **settings)])
 
 
-FIRST = SETTLE + 2   # row of the first sample's TDC edge; its code leaves two rows later
+FIRST = RELEASE + SETTLE + 2   # row of the first sample's TDC edge; its code leaves two rows later
 
 
 # tests
@@ -153,7 +159,7 @@ def test_model_and_logic_agree_near_lock(tmp_path):
         target = set_phase(settings["nq"], settings["quadrant_set"], settings["count_set"])
         samples = [tdc_sample(target + rng.normal(0, 40), settings["nq"], rng, bubble=0.05) for _ in range(60)]
         lines += start(samples[0], **settings)[1:] + [line(1, 0, *sample, **settings) for sample in samples[1:]]
-    rows = check_against_model([line(reset=0)] + lines, tmp_path)
+    rows = check_against_model([line(reset=0)] + [line()] * RELEASE + lines, tmp_path)
     assert np.mean([row[10] & 4 == 0 for row in rows]) > 0.8
 
 
@@ -187,11 +193,11 @@ def test_short_preset_waits_for_the_settings(tmp_path):
     # SETTLE edges after that, and its first code (40 + 1.25 * 1.5) leaves two edges after
     # the first sample taken
     settings = dict(fine=40, integral=40 * 16)
-    run = [line(reset=0, **settings), line(1, 1, **settings)]
+    run = [line(reset=0, **settings)] + [line(1, 0, **settings)] * RELEASE + [line(1, 1, **settings)]
     run += [line(1, 0, 0b1100, 0b1, **settings)] * 8
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[1:7] == [40] * 6
-    assert got[7] == 41
+    assert got[RELEASE + 1:RELEASE + 7] == [40] * 6
+    assert got[RELEASE + 7] == 41
 
 
 def test_settings_change_only_with_a_preset(tmp_path):
@@ -203,13 +209,13 @@ def test_settings_change_only_with_a_preset(tmp_path):
     assert got[FIRST + 2:] == [31, 32, 31]
 
 
-def test_preset_integral_above_the_rail_is_held(tmp_path):
-    # a preset of 63.94 codes is taken as 63: with ki 1.5 and an error of -0.5 codes the
-    # integral becomes 62.25 codes, and the code 62
+def test_preset_integral_is_taken_whole(tmp_path):
+    # a preset of 63.9375 codes is taken as it is: with ki 1.5 and errors of -0.5 codes the
+    # code is 63.1875, then 62.4375 with the residue of 0.1875, so 63 and 62
     settings = dict(fine=63, integral=1023, gain_p=0, gain_i=24576)
-    run = start((0b1100, 0b111), **settings) + [line(1, 0, **settings)] * 2
+    run = start((0b1100, 0b111), **settings) + [line(1, 0, 0b1100, 0b111, **settings)] + [line(1, 0, **settings)] * 2
     got = [row[1] for row in check_against_model(run, tmp_path)]
-    assert got[FIRST + 2] == 62
+    assert got[FIRST + 2:FIRST + 4] == [63, 62]
 
 
 def test_unwrap_carries_across_the_cycle(tmp_path):
@@ -359,13 +365,35 @@ def test_count_of_a_code_with_a_hole():
     assert bisect(clean_code(0)) == 0
 
 
-def test_reset_leaves_no_output_unknown(tmp_path):
-    binary = tmp_path / "reset.vvp"
-    icarus()
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(CASES / "tb_reset.sv"), *map(str, RTL)],
-                   check=True, capture_output=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
-    counts = dict(line.split(maxsplit=1) for line in done.stdout.splitlines() if line.startswith(("before", "after")))
-    # the check sees unknowns before the reset, so a clean result after it means something
-    assert int(counts["before"].split()[0]) > 0
-    assert counts["after"] == "0 of 37"
+def reset_check():
+    spec = importlib.util.spec_from_file_location("reset_check", ROOT / "flow" / "reset_check.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_reset_leaves_no_output_unknown():
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "reset_check.py")], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    found = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert found == {"unknown_outputs": "0", "reset_checked_bits": "157"}
+
+
+def test_reset_check_catches_a_register_without_reset(tmp_path):
+    # the filter's coarse code held without its reset value reads unknown after a reset
+    broken = tmp_path / "pi_filter.sv"
+    text = (ROOT / "rtl" / "pi_filter.sv").read_text()
+    assert "coarse_held <= COARSE_MID;" in text
+    broken.write_text(text.replace("coarse_held <= COARSE_MID;", ""))
+    sources = [broken if path.name == "pi_filter.sv" else path for path in RTL]
+    result = reset_check().run(sources)
+    assert result["unknown_outputs"] == 5 + 5
+    assert result["reset_checked_bits"] == 157
+
+
+def test_reset_check_needs_its_figures():
+    check = reset_check()
+    with pytest.raises(check.ResetCheckError):
+        check.figures("unknown_outputs = 0\n")
+    assert check.figures("unknown_before_reset = 3\nunknown_outputs = 1\nreset_checked_bits = 40\n") == {
+        "unknown_before_reset": 3, "unknown_outputs": 1, "reset_checked_bits": 40}
