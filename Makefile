@@ -49,10 +49,10 @@ bench-%: all
 signoff: all
 	signoff run $(CONFIG)
 
-# the loop bench at the corners that CI's budget leaves out, one after the other
-.PHONY: loop-corners
-loop-corners: all
-	for corner in ss ff; do LOOP_EVERY_CORNER=1 signoff sim $(CONFIG) loop --corner $$corner || exit 1; done
+# the loop bench, longer than CI's budget allows: make loop CORNER=ss
+.PHONY: loop
+loop: all
+	signoff sim long/loop.toml loop --corner $(CORNER)
 
 # closed loop with behavioural oscillator, TDC and divider around the logic
 .PHONY: loop-behavioural

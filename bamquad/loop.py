@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,9 +24,6 @@ LOCK_LIMIT = 10e-12
 MEAN_LIMIT = 3e-12
 DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
-
-# corners that sign-off runs the loop at; the others run through make loop-corners
-SIGNOFF_CORNERS = ("tt",)
 
 # settling run: at most this many reference cycles after the presets, judged by the stop rule
 SETTLE_CYCLES = 96
@@ -465,7 +461,7 @@ def run_loop(corner, start, cycles, presets, whole, name):
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
-    log = spice.run(deck, folder, name, minutes=90)
+    log = spice.run(deck, folder, name, minutes=240)
     data = spice.read_wrdata(folder / f"{name}_fast.txt", ["ref", "ip", "in", "div_out"])
     slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES)
     time = data["time"]
@@ -531,9 +527,6 @@ def short(corner, start):
 def main():
     argparse.ArgumentParser().parse_args()
     corner = spice.corner()
-    if corner["name"] not in SIGNOFF_CORNERS and os.environ.get("LOOP_EVERY_CORNER") != "1":
-        raise LoopError(f"the loop runs at {corner['name']} only through make loop-corners, since CI's "
-                        f"CPU budget holds the run at {', '.join(SIGNOFF_CORNERS)} alone")
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
