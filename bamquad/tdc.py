@@ -1,3 +1,4 @@
+import resource
 import sys
 from pathlib import Path
 
@@ -10,13 +11,22 @@ T_OSC = 312.5e-12
 QUADRANT = T_OSC / 4
 CODES = 24
 
-# the reference walks 3 ps a cycle against the oscillator, over two oscillator periods
-WALK = 3e-12
+# the reference walks against the oscillator by a little over one period, so that every seam is
+# crossed once; the walk is no multiple of any corner's step
+CYCLES = 54
+WALK = 1.1 * T_OSC / (CYCLES - 2)
 REF_PERIOD = 6 * T_OSC + WALK
 REF_HIGH = 1.3e-9
-CYCLES = 212
 FIRST_EDGE = 3e-9
 SKIP = 2
+
+# the calibration ramp: four or five codes a quadrant, enough for one step and one seam offset
+CALIBRATION_CYCLES = 22
+CALIBRATION_WALK = 1.05 * T_OSC / (CALIBRATION_CYCLES - 2)
+
+# the logic's Nq and seam fields: eight bits with four fraction bits, the seam signed
+NQ_MAX = 255 / 16
+SEAM_MIN, SEAM_MAX = -128 / 16, 127 / 16
 
 # the bench reference runs at 532 MHz, so the vernier bits are read after the next
 # reference edge; the next measurement reaches its first arbiter 0.6 ns after that edge
@@ -32,13 +42,19 @@ class TdcError(ValueError):
     pass
 
 
-def deck(corner):
+def dither_codes(cycles):
+    """Dither codes, one a cycle, spread over 0 to 14 and unrelated to the ramp."""
+    return (7 * np.arange(cycles) + 3) % 15
+
+
+def deck(corner, cycles=CYCLES, walk=WALK, name="tdc"):
     """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input."""
     vdd = corner["vdd"]
+    ref_period = 6 * T_OSC + walk
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
                       for name in OUTPUTS)
-    stop = FIRST_EDGE + CYCLES * REF_PERIOD
+    stop = FIRST_EDGE + cycles * ref_period
     probes = " ".join(f"v({name})" for name in ("ref",) + PHASES + OUTPUTS)
     return f"""tdc ramp, corner {corner['name']}
 .include {corner['header']}
@@ -47,11 +63,12 @@ def deck(corner):
 
 vdd vdd 0 {vdd}
 vtdc vdd_tdc 0 {vdd}
+vbuf vdd_buf 0 {vdd}
 
 * reference, 100 ps edges from 50 ohm
-vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {REF_PERIOD})
+vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {ref_period})
 rref ref_source ref_in 50
-xrefbuf ref_in ref vdd 0 refbuf
+xrefbuf ref_in ref vdd_buf 0 refbuf
 
 * cml pairs as the tdc cmlbuf gives them: 0.6 v swing a side below vdd, 830 ohm loads
 vip ip_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 0)
@@ -74,7 +91,7 @@ xtdc ref i ib q qb q3 q2 q1 q0 {vernier} vdd vdd_tdc 0 tdc
 .control
 tran 1p {stop} 0 {T_OSC / 50}
 rusage time
-wrdata tdc.dat {probes} i(vtdc)
+wrdata {name}.dat {probes} i(vtdc) i(vbuf)
 .endc
 .end
 """
@@ -161,7 +178,7 @@ def stop_delays(ref, quadrant, edge_times, edge_index):
     return centre + (first - centre + T_OSC / 2) % T_OSC - T_OSC / 2
 
 
-def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
+def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, dither=None):
     """Step, offset, codes a quadrant, seam gaps and monotonicity of the decoded phase.
 
     Decoding follows the output contract: the reference sits (delay) before the boundary that
@@ -172,6 +189,9 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
     characteristic is monotonic when the decoded phase, less those offsets, never falls by more
     than one step while the reference phase rises: a smaller fall at a seam is the rounding of a
     seam offset to whole codes.
+
+    With dither codes d, the tdc's own reference comes d delta late, so the delay is fitted as
+    step * count + delta * d + offset and every figure after the fit refers to code 0.
     """
     ref, quadrant, count = (np.asarray(a) for a in (ref, quadrant, count))
     if not (ref.shape == quadrant.shape == count.shape) or ref.ndim != 1:
@@ -190,7 +210,19 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
         full[chosen & ((count == count[chosen].min()) | (count == count[chosen].max()))] = False
     if full.sum() < 8 or np.ptp(count[full]) < 2:
         raise TdcError("too few unclipped vernier codes to fit a step")
-    step, offset = np.polyfit(count[full], delay[full], 1)
+    if dither is None:
+        step, offset = np.polyfit(count[full], delay[full], 1)
+        delta = 0.0
+    else:
+        dither = np.asarray(dither, float)
+        if dither.shape != ref.shape or np.any((dither < 0) | (dither > 14)):
+            raise TdcError("dither codes must be one a reference edge, 0 to 14")
+        if np.ptp(dither[full]) < 7:
+            raise TdcError("the dither codes do not spread over half their range")
+        design = np.column_stack([count[full], dither[full], np.ones(full.sum())])
+        (step, delta, offset), *_ = np.linalg.lstsq(design, delay[full], rcond=None)
+        delay = delay - delta * dither
+        ref = ref + delta * dither
     if step <= 0:
         raise TdcError(f"vernier code falls as the delay grows (step {step * 1e12:.2f} ps)")
 
@@ -211,16 +243,17 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
     order = np.argsort(true_phase)
     monotonic = bool(np.all(np.diff(corrected[order]) >= -step))
 
-    # a quadrant ends when its boundary reaches the sampling instant; the longest delay seen in a
-    # quadrant is one quadrant before that, as the sampler overlap only adds short delays
-    end_code = np.mean([(delay[quadrant == k].max() - QUADRANT - offset) / step for k in range(4)])
+    # a quadrant ends when its boundary reaches the sampling instant, half a quadrant below the
+    # middle of the delays it holds; the middle does not lean on how close the ramp came to either seam
+    end_code = np.mean([((delay[quadrant == k].min() + delay[quadrant == k].max() - QUADRANT) / 2 - offset) / step
+                        for k in range(4)])
 
     widths = []
     for k in range(4):
         chosen = (quadrant == k) & full
         slope = np.polyfit(count[chosen], delay[chosen], 1)[0] if np.ptp(count[chosen]) >= 2 else np.nan
         widths.append(QUADRANT / slope)
-    return {
+    result = {
         "step_ps": step * 1e12,
         "offset_codes": end_code,
         "nq_codes": QUADRANT / step,
@@ -235,6 +268,10 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES):
         "outliers": int(outlier.sum()),
         "error_rms_ps": float(np.sqrt(np.mean(residual[~outlier] ** 2))) * 1e12,
     }
+    if dither is not None:
+        result["delta_codes"] = delta / step
+        result["dither_span_steps"] = 7 * delta / step
+    return result
 
 
 def power_at_reference(time, current, vdd, first_edge, ref_period, ref_rate=100e6):
@@ -250,12 +287,39 @@ def power_at_reference(time, current, vdd, first_edge, ref_period, ref_rate=100e
     return idle_power + (busy_power - idle_power) * ref_period * ref_rate
 
 
-def figures(data, vdd):
+def logic_settings(result):
+    """Nq and seam offset as the logic's presets take them, in codes with four fraction bits.
+
+    The logic decodes (q + 1) Nq - r - seam, which reaches (q + 1) Nq at the end of quadrant q only
+    when the seam offset is minus the code read there.
+    """
+    if not (np.isfinite(result["nq_codes"]) and np.isfinite(result["offset_codes"])):
+        raise TdcError("no finite Nq or seam offset")
+    nq = round(result["nq_codes"] * 16) / 16
+    seam = round(-result["offset_codes"] * 16) / 16
+    if not 0 < nq <= NQ_MAX:
+        raise TdcError(f"Nq {result['nq_codes']:.2f} does not fit the logic's field (up to {NQ_MAX})")
+    if not SEAM_MIN <= seam <= SEAM_MAX:
+        raise TdcError(f"seam offset {seam:.2f} does not fit the logic's field ({SEAM_MIN} to {SEAM_MAX})")
+    return {"nq": nq, "seam": seam, "step_ps": result["step_ps"]}
+
+
+def cycle_codes(ref, codes, ref_period=REF_PERIOD):
+    """The dither code each reference edge met, from its cycle number."""
+    cycle = np.round((np.asarray(ref) - FIRST_EDGE) / ref_period).astype(int)
+    if np.any(cycle < 0) or np.any(cycle >= len(codes)):
+        raise TdcError("a reference edge lies outside the dither sequence")
+    return np.asarray(codes)[cycle]
+
+
+def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
     time = data["time"]
     found = sample(time, data, vdd)
     edge_times, edge_index = boundaries(time, data, vdd)
     good = (found["quadrant"] >= 0) & ~found["undecided"]
-    result = characteristic(found["ref"][good], found["quadrant"][good], found["count"][good], edge_times, edge_index)
+    codes = None if dither is None else cycle_codes(found["ref"][good], dither, ref_period)
+    result = characteristic(found["ref"][good], found["quadrant"][good], found["count"][good], edge_times, edge_index,
+                            dither=codes)
     result.update({
         "samples": int(found["ref"].size),
         "illegal_quadrants": int(np.sum(found["quadrant"] < 0)),
@@ -263,19 +327,38 @@ def figures(data, vdd):
         "bubbles": int(found["bubble"].sum()),
         "ties": int(found["tie"].sum()),
         "settle_ns": float(found["settle"].max()) * 1e9,
-        "power_mw": power_at_reference(time, data["supply"], vdd, FIRST_EDGE, REF_PERIOD) * 1e3,
+        "power_mw": power_at_reference(time, data["supply"], vdd, FIRST_EDGE, ref_period) * 1e3,
+        "refbuf_mw": power_at_reference(time, data["buffer"], vdd, FIRST_EDGE, ref_period) * 1e3,
     })
     if result["illegal_quadrants"] or result["undecided"]:
         result["monotonic"] = 0
     return result
 
 
+def ramp(corner, cycles, walk, name):
+    """Run one ramp at the corner and return its figures and the CPU time it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck(corner, cycles, walk, name), corner["folder"], name, minutes=40)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
+    result = figures(data, corner["vdd"], 6 * T_OSC + walk)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result, cpu
+
+
+def calibrate(corner):
+    """Nq, the seam offset and the mean step at the corner, from a short ramp in its folder."""
+    result, cpu = ramp(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, "tdc_calibrate")
+    settings = logic_settings(result)
+    settings["cpu_s"] = cpu
+    return settings
+
+
 def main():
     corner = spice.corner()
-    log = spice.run(deck(corner), corner["folder"], "tdc", minutes=40)
-    data = spice.read_wrdata(corner["folder"] / "tdc.dat", ["ref", *PHASES, *OUTPUTS, "supply"])
-    result = figures(data, corner["vdd"])
-    result["cpu_s"] = spice.measures(log, ["Total analysis time (seconds)"])["Total analysis time (seconds)"]
+    result, cpu = ramp(corner, CYCLES, WALK, "tdc")
+    result["seam_codes"] = -result["offset_codes"]
+    result["tdc_cpu_s"] = cpu
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

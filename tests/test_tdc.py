@@ -19,14 +19,17 @@ def phase_edges(periods, shift=(0.0, 0.0, 0.0, 0.0)):
     return times[order], index[order]
 
 
-def ramp(step=8e-12, codes=24, lag=250e-12, margin=3, shift=(0.0, 0.0, 0.0, 0.0), walk=3e-12, cycles=230):
+def ramp(step=8e-12, codes=24, lag=250e-12, margin=3, shift=(0.0, 0.0, 0.0, 0.0), walk=3e-12, cycles=230,
+         delta=0.0, dither=None):
     """An ideal tdc: the sampler decides at ref + lag, the stop is the edge that ends that quadrant,
-    and the vernier reads margin codes when that edge comes at the sampling instant."""
+    and the vernier reads margin codes when that edge comes at the sampling instant. With dither
+    codes, the tdc's own reference comes code * delta late."""
     offset = lag - margin * step
     edge_times, edge_index = phase_edges(cycles + 8, shift)
     ref = 2 * T + np.arange(cycles) * (T + walk)
+    late = np.zeros(cycles) if dither is None else np.asarray(dither) * delta
     quadrant, count = [], []
-    for t in ref:
+    for t in ref + late:
         last = edge_index[edge_times <= t + lag][-1]
         stop = edge_times[(edge_index == (last + 1) % 4) & (edge_times > t + lag)][0]
         quadrant.append(last)
@@ -152,3 +155,74 @@ def test_power_scales_the_cycle_energy_to_the_reference():
     assert power == pytest.approx(vdd * (1e-3 + 1e-3 * period * 100e6), rel=1e-3)
     with pytest.raises(tdc.TdcError):
         tdc.power_at_reference(time[:2], current[:2], vdd, first, period)
+
+
+def test_logic_settings_take_nq_and_minus_the_end_code():
+    result = tdc.characteristic(*ramp(step=8e-12, margin=3), codes=24)
+    settings = tdc.logic_settings(result)
+    assert settings["nq"] == pytest.approx(QUAD / 8e-12, abs=0.25)
+    assert settings["seam"] == pytest.approx(-3, abs=0.4)
+    assert settings["nq"] * 16 == int(settings["nq"] * 16)
+    assert settings["seam"] * 16 == int(settings["seam"] * 16)
+    assert settings["step_ps"] == pytest.approx(8.0, rel=0.02)
+
+
+def test_logic_settings_follow_a_later_start():
+    early = tdc.logic_settings(tdc.characteristic(*ramp(margin=2), codes=24))
+    late = tdc.logic_settings(tdc.characteristic(*ramp(margin=6), codes=24))
+    assert late["seam"] - early["seam"] == pytest.approx(-4, abs=0.5)
+
+
+def test_a_short_coarse_ramp_keeps_the_end_code():
+    # the calibration ramp: a few samples a quadrant, the walk two steps long
+    result = tdc.characteristic(*ramp(step=8e-12, margin=4, walk=14.7e-12, cycles=24), codes=24)
+    assert result["offset_codes"] == pytest.approx(4, abs=0.5)
+    assert result["step_ps"] == pytest.approx(8.0, rel=0.08)
+
+
+def test_logic_settings_refuse_what_the_logic_cannot_hold():
+    result = tdc.characteristic(*ramp(step=4e-12, margin=3), codes=24)
+    with pytest.raises(tdc.TdcError, match="Nq"):
+        tdc.logic_settings(result)
+    result = tdc.characteristic(*ramp(step=8e-12, margin=3), codes=24)
+    with pytest.raises(tdc.TdcError, match="seam"):
+        tdc.logic_settings(dict(result, offset_codes=9.0))
+    with pytest.raises(tdc.TdcError):
+        tdc.logic_settings(dict(result, nq_codes=float("nan")))
+
+
+def test_dither_delay_is_fitted_in_codes():
+    dither = tdc.dither_codes(230)
+    result = tdc.characteristic(*ramp(step=8e-12, delta=1.2e-12, dither=dither), codes=24, dither=dither)
+    assert result["delta_codes"] == pytest.approx(0.15, abs=0.02)
+    assert result["dither_span_steps"] == pytest.approx(1.05, abs=0.1)
+    assert result["step_ps"] == pytest.approx(8.0, rel=0.02)
+    assert result["monotonic"] == 1
+    assert result["offset_codes"] == pytest.approx(3, abs=0.5)
+
+
+def test_dither_twice_as_large_and_reversed_are_seen():
+    dither = tdc.dither_codes(230)
+    double = tdc.characteristic(*ramp(step=8e-12, delta=2.4e-12, dither=dither), codes=24, dither=dither)
+    assert double["delta_codes"] == pytest.approx(0.30, abs=0.03)
+    early = tdc.characteristic(*ramp(step=8e-12, delta=-1.2e-12, dither=dither), codes=24, dither=dither)
+    assert early["delta_codes"] == pytest.approx(-0.15, abs=0.02)
+
+
+def test_dither_codes_must_fit_the_edges():
+    dither = tdc.dither_codes(230)
+    arrays = ramp(delta=1.2e-12, dither=dither)
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(*arrays, codes=24, dither=dither[:-1])
+    with pytest.raises(tdc.TdcError):
+        tdc.characteristic(*arrays, codes=24, dither=dither + 1)
+    with pytest.raises(tdc.TdcError, match="spread"):
+        tdc.characteristic(*arrays, codes=24, dither=np.zeros(230))
+
+
+def test_cycle_codes_follow_the_reference_edges():
+    codes = tdc.dither_codes(10)
+    edges = tdc.FIRST_EDGE + 100e-12 + np.array([2, 3, 7]) * tdc.REF_PERIOD
+    assert list(tdc.cycle_codes(edges, codes)) == [codes[2], codes[3], codes[7]]
+    with pytest.raises(tdc.TdcError):
+        tdc.cycle_codes(edges + 5 * tdc.REF_PERIOD, codes)
