@@ -533,7 +533,7 @@ def main():
     start = find_start(corner)
     start.bias = bias_point(corner)
     calibration = tdc.calibrate(corner)
-    start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step"]
+    start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
         short_job = pool.submit(short, corner, start)
