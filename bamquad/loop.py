@@ -31,7 +31,7 @@ SETTLE_PRESETS = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
-SHORT_PRESETS = 4
+SHORT_PRESETS = 8
 SHORT_START = 50e-12
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
