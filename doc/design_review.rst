@@ -161,3 +161,142 @@ Second review
        measured during calibration, and the hop is taken before the rail.
      - Logic bench slow-drift case.
      - Not built yet (pending). The first loop makes no hop.
+
+Review of the first loop
+------------------------
+
+The first loop's cells, levels, benches, logic and notes were read, and the figures were measured on
+its schematics with the project's own deck builders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - The transistor loop deck is too slow to lock in sign-off. 6 ns of it took 96 s of CPU at tt,
+       33 s without the TDC.
+     - high
+     - Phases reach the TDC only in a window around the reference edge, transient decks use KLU, and
+       the specification's two runs serve where a corner still takes over 30 minutes.
+     - Loop bench with its CPU time a run.
+     - KLU in every transient deck. Measured here, the CPU follows the device count at the pinned
+       step, so holding the phases still cut the whole deck only from 8.0 to 6.8 s a nanosecond.
+       The loop bench runs the two runs, but the settling run still takes over an hour at tt, so
+       it is a long target and the loop rows are pending with its figures.
+   * - R2
+     - A preset start drops the bias while the logic holds its enables low until its first edge.
+     - high
+     - A preset load is a running state, and the loop bench presets Nq, the seam offset and the
+       dither gain from its own TDC run.
+     - Icarus preset test, loop bench.
+     - Built. Enables, codes and integrator follow the presets from time zero, and the loop bench
+       takes Nq and the seam from the TDC's calibration run at the corner.
+   * - R3
+     - The body coupling network spends half the tank's Q, and at ss the amplitude with every bank
+       on is 0.29 V.
+     - high
+     - Loaded Q at least 0.8 of the coil's, row ``osc_amplitude`` at least 0.4 V.
+     - osc bench ``tank_q`` and ``amp_low_v`` at every corner.
+     - See the osc bench figures and the pending list.
+   * - R4
+     - The mode with Q leading survives at ff.
+     - high
+     - A coupling phase shift that selects Q lagging I everywhere.
+     - Row ``osc_mode`` at every corner, the crossings, the quad bench.
+     - See the osc bench figures and the pending list.
+   * - R5
+     - Power over the row. The analog deck drew 55.5 mW at tt.
+     - high
+     - Budget re-cut at 43 mW, lighter or gated TDC converters, less core current.
+     - Power row at tt.
+     - Power bench built. It reads 58.6 mW at tt with the logic's estimate (pending).
+   * - R6
+     - The low band edge misses at ff (3.1285 GHz against 3.12).
+     - medium
+     - A little more bank capacitance.
+     - Row ``osc_low_edge``.
+     - See the osc bench figures and the pending list.
+   * - R7
+     - The half-cycle datapath misses timing by 3.55 ns at ss.
+     - high
+     - Two cycles from TDC edge to fine code, with the gains chosen again in the z-domain loop.
+     - Flow setup row, model bandwidth row.
+     - Two-cycle datapath built with alpha 20.5 and rho 0.35. The unplaced estimate still misses at
+       ss (pending).
+   * - R8
+     - In lock the TDC is a bang-bang detector, which gave 4.6 to 7.4 MHz of bandwidth.
+     - high
+     - Permanent subtractive dither through ``ref_dtc``, g_d by sign-sign LMS, bandwidth from the
+       model in lock.
+     - Model bandwidth and peaking rows.
+     - The logic's dither and LMS are built and tested in Icarus. ``ref_dtc`` and the model rows
+       are listed in the pending list where not met.
+   * - R9
+     - The coil's Q was 11 at every corner.
+     - medium
+     - Corner parameter ``coil_q``: 10 at ss, 11 at tt, 12 at ff.
+     - osc rows at ss.
+     - Built. ``coil_pi`` takes its series resistance from ``coil_q``.
+   * - R10
+     - TDC outputs settle 2.03 to 2.41 ns after the reference edge against 2 ns.
+     - medium
+     - Falling-edge capture, and separate minimum and maximum input delays for the flow.
+     - Flow slack rows, tdc bench.
+     - Falling-edge capture built. The flow is not built yet (pending).
+
+Review of the second plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - V1
+     - Rounding of the fine code sets the small-signal bandwidth, 0.62 MHz at 2 ps of modulation.
+     - high
+     - F keeps its fraction through a first-order sigma-delta at the reference rate.
+     - Model bandwidth row at 2 to 10 ps of modulation.
+     - Sigma-delta built and tested in Icarus against the bit-exact copy.
+   * - V2
+     - Eight uniform dither levels put two thresholds on one point, and g_d was too coarse.
+     - high
+     - Triangular dither from two summed LFSR codes through a 4-bit ``ref_dtc``, g_d with seven
+       fraction bits.
+     - tdc bench delta figure, model bandwidth row, loop drift figure.
+     - Logic side built (triangular to within 0.002, g_d tracks a 0.75-code delay to 96/128 plus
+       or minus 6). ``ref_dtc`` is listed where not built.
+   * - V3
+     - The integrator was too slow, so an inverted one passed the loop rows.
+     - high
+     - alpha 20.5 and rho 0.35, the stop rule also needs the logic's mean error within 3 ps, and
+       the integrator is preset from the band search's residual.
+     - Loop bench stop rule, integrator-sign fault, model cold-lock row.
+     - Gains and stop rule built. With that pole a pure phase step needs about 140 cycles to meet
+       the stop rule (behavioural loop: 141), so the loop bench presets the integrator against the
+       slow pole (about 70 cycles in the linear loop).
+   * - V4
+     - The split run saves little, and its ten cycles judge the code, not the phase.
+     - high
+     - The lanes stay out of the settling run, the gated deck is measured first, and the ten cycles
+       start 50 ps from lock and are judged on the phase.
+     - Loop bench at every corner, CPU time printed.
+     - Built as described, with the ten cycles compared with the linear loop until the model's
+       trajectory is wired in.
+   * - V5
+     - The phase error wraps at the reference edge.
+     - medium
+     - Each cycle's error is unwrapped into half a period around the lock phase.
+     - Loop bench measurement tests.
+     - Built and tested.
