@@ -186,7 +186,15 @@ Transistor loop too slow
    without the TDC and the lanes, and 1.1 for the oscillator with its bias and code drivers alone.
    Holding the TDC's phases still cut the whole deck only to 6.8 s, so gating the phases to a window
    saves power but little CPU. The loop bench runs the settling run with a behavioural oscillator
-   and divider and ten cycles on transistors alone, and the vernier arbiters are made lighter.
+   and divider and ten cycles on transistors alone.
+
+Lighter arbiter saved little
+   A 9-transistor arbiter (the sense amplifier without its pair-drain precharge and NAND latch, with
+   a resistor across the pair's drains) had no measurable dead band and no memory of its last
+   decision, where saff's threshold moved 6 to 13 ps with it. In the TDC it cut the deck's CPU by
+   only 7 to 18 %, moved the shared threshold by about 2 codes and the step at tt from 6.56 to
+   5.9 ps, and its outputs precharge when the stop rails fall, which the tdc bench's timing does not
+   allow. It was not adopted.
 
 Phase step leaves a slow tail
    With alpha 20.5 and rho 0.35 the slowest closed-loop pole has a time constant of 42 cycles. A
