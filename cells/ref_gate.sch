@@ -7,12 +7,11 @@ E {}
 C {devices/ipin.sym} -200 40 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -200 120 0 0 {name=p3 lab=win}
-C {devices/opin.sym} -200 160 0 0 {name=p4 lab=open}
-C {devices/opin.sym} -200 200 0 0 {name=p5 lab=sclk}
-C {devices/opin.sym} -200 240 0 0 {name=p6 lab=sdel}
-C {devices/opin.sym} -200 280 0 0 {name=p7 lab=tail}
-C {devices/iopin.sym} -200 320 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -200 360 0 0 {name=p9 lab=vss}
+C {devices/opin.sym} -200 160 0 0 {name=p4 lab=sclk}
+C {devices/opin.sym} -200 200 0 0 {name=p5 lab=sdel}
+C {devices/opin.sym} -200 240 0 0 {name=p6 lab=tail}
+C {devices/iopin.sym} -200 280 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 320 0 0 {name=p8 lab=vss}
 T {gates the reference, fanout 3} 30 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Ep0
 W=2.0
@@ -715,7 +714,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -20 2100 0 0 {name=lX3pg lab=x2}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=lX3pt lab=vdd}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=lX3pb lab=vdd}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=lX3ps lab=x3}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=lX3ps lab=sdel}
 T {start offset, keeps the vernier codes off zero} 430 2030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=X3n
 W=1.26
@@ -732,13 +731,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 2100 0 0 {name=lX3ng lab=x2}
-C {devices/lab_pin.sym} 420 2070 0 1 {name=lX3nt lab=x3}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=lX3nt lab=sdel}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=lX3nb lab=vss}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=lX3ns lab=vss}
-T {two more at longer l for the phase gates' delay, so a quadrant still ends near code 3} 830 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=X4p
-W=2.52
-L=0.3
+T {ends the start pulse like a quadrant pulse} 830 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=T0p
+W=0.84
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -750,14 +749,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 2100 0 0 {name=lX4pg lab=x3}
-C {devices/lab_pin.sym} 820 2070 0 1 {name=lX4pt lab=vdd}
-C {devices/lab_pin.sym} 820 2100 0 1 {name=lX4pb lab=vdd}
-C {devices/lab_pin.sym} 820 2130 0 1 {name=lX4ps lab=x4}
-T {two more at longer l for the phase gates' delay, so a quadrant still ends near code 3} 1230 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=X4n
-W=1.26
-L=0.3
+C {devices/lab_pin.sym} 780 2100 0 0 {name=lT0pg lab=sdel}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=lT0pt lab=vdd}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=lT0pb lab=vdd}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=lT0ps lab=t0}
+T {ends the start pulse like a quadrant pulse} 1230 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=T0n
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -769,14 +768,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 2100 0 0 {name=lX4ng lab=x3}
-C {devices/lab_pin.sym} 1220 2070 0 1 {name=lX4nt lab=x4}
-C {devices/lab_pin.sym} 1220 2100 0 1 {name=lX4nb lab=vss}
-C {devices/lab_pin.sym} 1220 2130 0 1 {name=lX4ns lab=vss}
-T {two more at longer l for the phase gates' delay, so a quadrant still ends near code 3} 1630 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=X5p
-W=2.52
-L=0.2
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=lT0ng lab=sdel}
+C {devices/lab_pin.sym} 1220 2070 0 1 {name=lT0nt lab=t0}
+C {devices/lab_pin.sym} 1220 2100 0 1 {name=lT0nb lab=vss}
+C {devices/lab_pin.sym} 1220 2130 0 1 {name=lT0ns lab=vss}
+T {ends the start pulse like a quadrant pulse} 1630 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2100 0 0 {name=T1p
+W=0.84
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -788,14 +787,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 2100 0 0 {name=lX5pg lab=x4}
-C {devices/lab_pin.sym} 1620 2070 0 1 {name=lX5pt lab=vdd}
-C {devices/lab_pin.sym} 1620 2100 0 1 {name=lX5pb lab=vdd}
-C {devices/lab_pin.sym} 1620 2130 0 1 {name=lX5ps lab=sdel}
-T {two more at longer l for the phase gates' delay, so a quadrant still ends near code 3} 2030 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=X5n
-W=1.26
-L=0.2
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=lT1pg lab=t0}
+C {devices/lab_pin.sym} 1620 2070 0 1 {name=lT1pt lab=vdd}
+C {devices/lab_pin.sym} 1620 2100 0 1 {name=lT1pb lab=vdd}
+C {devices/lab_pin.sym} 1620 2130 0 1 {name=lT1ps lab=t1}
+T {ends the start pulse like a quadrant pulse} 2030 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=T1n
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -807,12 +806,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 2100 0 0 {name=lX5ng lab=x4}
-C {devices/lab_pin.sym} 2020 2070 0 1 {name=lX5nt lab=sdel}
-C {devices/lab_pin.sym} 2020 2100 0 1 {name=lX5nb lab=vss}
-C {devices/lab_pin.sym} 2020 2130 0 1 {name=lX5ns lab=vss}
+C {devices/lab_pin.sym} 1980 2100 0 0 {name=lT1ng lab=t0}
+C {devices/lab_pin.sym} 2020 2070 0 1 {name=lT1nt lab=t1}
+C {devices/lab_pin.sym} 2020 2100 0 1 {name=lT1nb lab=vss}
+C {devices/lab_pin.sym} 2020 2130 0 1 {name=lT1ns lab=vss}
 T {ends the start pulse like a quadrant pulse} 30 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=T0p
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=T2p
 W=0.84
 L=0.15
 nf=1
@@ -826,12 +825,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 2400 0 0 {name=lT0pg lab=sdel}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=lT0pt lab=vdd}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=lT0pb lab=vdd}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=lT0ps lab=t0}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=lT2pg lab=t1}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=lT2pt lab=vdd}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=lT2pb lab=vdd}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=lT2ps lab=tail}
 T {ends the start pulse like a quadrant pulse} 430 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=T0n
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=T2n
 W=0.42
 L=0.15
 nf=1
@@ -845,197 +844,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2400 0 0 {name=lT0ng lab=sdel}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=lT0nt lab=t0}
-C {devices/lab_pin.sym} 420 2400 0 1 {name=lT0nb lab=vss}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=lT0ns lab=vss}
-T {ends the start pulse like a quadrant pulse} 830 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=T1p
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=lT1pg lab=t0}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=lT1pt lab=vdd}
-C {devices/lab_pin.sym} 820 2400 0 1 {name=lT1pb lab=vdd}
-C {devices/lab_pin.sym} 820 2430 0 1 {name=lT1ps lab=t1}
-T {ends the start pulse like a quadrant pulse} 1230 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=T1n
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=lT1ng lab=t0}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=lT1nt lab=t1}
-C {devices/lab_pin.sym} 1220 2400 0 1 {name=lT1nb lab=vss}
-C {devices/lab_pin.sym} 1220 2430 0 1 {name=lT1ns lab=vss}
-T {ends the start pulse like a quadrant pulse} 1630 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=T2p
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 2400 0 0 {name=lT2pg lab=t1}
-C {devices/lab_pin.sym} 1620 2370 0 1 {name=lT2pt lab=vdd}
-C {devices/lab_pin.sym} 1620 2400 0 1 {name=lT2pb lab=vdd}
-C {devices/lab_pin.sym} 1620 2430 0 1 {name=lT2ps lab=tail}
-T {ends the start pulse like a quadrant pulse} 2030 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=T2n
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=lT2ng lab=t1}
-C {devices/lab_pin.sym} 2020 2370 0 1 {name=lT2nt lab=tail}
-C {devices/lab_pin.sym} 2020 2400 0 1 {name=lT2nb lab=vss}
-C {devices/lab_pin.sym} 2020 2430 0 1 {name=lT2ns lab=vss}
-T {phase window, shut by the window chain or by en} 30 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=Op0
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=lOp0g lab=en}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=lOp0t lab=vdd}
-C {devices/lab_pin.sym} 20 2700 0 1 {name=lOp0b lab=vdd}
-C {devices/lab_pin.sym} 20 2730 0 1 {name=lOp0s lab=openb}
-T {phase window, shut by the window chain or by en} 430 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=Op1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 2700 0 0 {name=lOp1g lab=late}
-C {devices/lab_pin.sym} 420 2670 0 1 {name=lOp1t lab=vdd}
-C {devices/lab_pin.sym} 420 2700 0 1 {name=lOp1b lab=vdd}
-C {devices/lab_pin.sym} 420 2730 0 1 {name=lOp1s lab=openb}
-T {phase window, shut by the window chain or by en} 830 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=On0
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=lOn0g lab=late}
-C {devices/lab_pin.sym} 820 2670 0 1 {name=lOn0t lab=openb}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=lOn0b lab=vss}
-C {devices/lab_pin.sym} 820 2730 0 1 {name=lOn0s lab=Os0}
-T {phase window, shut by the window chain or by en} 1230 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=On1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 2700 0 0 {name=lOn1g lab=en}
-C {devices/lab_pin.sym} 1220 2670 0 1 {name=lOn1t lab=Os0}
-C {devices/lab_pin.sym} 1220 2700 0 1 {name=lOn1b lab=vss}
-C {devices/lab_pin.sym} 1220 2730 0 1 {name=lOn1s lab=vss}
-T {four gate inputs and wire; only the shutting edge is timed} 1630 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=Opd
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 2700 0 0 {name=lOpdg lab=openb}
-C {devices/lab_pin.sym} 1620 2670 0 1 {name=lOpdt lab=vdd}
-C {devices/lab_pin.sym} 1620 2700 0 1 {name=lOpdb lab=vdd}
-C {devices/lab_pin.sym} 1620 2730 0 1 {name=lOpds lab=open}
-T {four gate inputs and wire; only the shutting edge is timed} 2030 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2700 0 0 {name=Ond
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 2700 0 0 {name=lOndg lab=openb}
-C {devices/lab_pin.sym} 2020 2670 0 1 {name=lOndt lab=open}
-C {devices/lab_pin.sym} 2020 2700 0 1 {name=lOndb lab=vss}
-C {devices/lab_pin.sym} 2020 2730 0 1 {name=lOnds lab=vss}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=lT2ng lab=t1}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=lT2nt lab=tail}
+C {devices/lab_pin.sym} 420 2400 0 1 {name=lT2nb lab=vss}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=lT2ns lab=vss}

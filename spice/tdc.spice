@@ -1,30 +1,15 @@
 .subckt tdc ref i ib q qb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 en vdd vss
-xref ref en win open sclk sdel tail vdd vss ref_gate
-
-* phase gates
-* the phases pass only from the reference edge until the window shuts, so nothing below
-* moves between measurements
-xpi i ref open gi vdd vss phase_gate
-xpq q ref open gq vdd vss phase_gate
-xpib ib ref open gib vdd vss phase_gate
-xpqb qb ref open gqb vdd vss phase_gate
-
-* wire estimates: gated phases across the samplers and edge gates
-cwire_gi gi vss 5f
-cwire_gq gq vss 5f
-cwire_gib gib vss 5f
-cwire_gqb gqb vss 5f
-cwire_open open vss 5f
+xref ref en win sclk sdel tail vdd vss ref_gate
 
 * quadrant samplers
-xsi sclk gi gib q3 q1 hi li vdd vss quad_sampler
-xsq sclk gq gqb q2 q0 hq lq vdd vss quad_sampler
+xsi sclk i ib q3 q1 hi li vdd vss quad_sampler
+xsq sclk q qb q2 q0 hq lq vdd vss quad_sampler
 
 * stop: the boundary that ends the sampled quadrant, i after q3, q after q0, ib after q1, qb after q2
-xgi gi gqb win li lq h0 vdd vss edge_gate
-xgq gq gi win hi lq h1 vdd vss edge_gate
-xgib gib gq win hi hq h2 vdd vss edge_gate
-xgqb gqb gib win li hq h3 vdd vss edge_gate
+xgi i qb win li lq h0 vdd vss edge_gate
+xgq q i win hi lq h1 vdd vss edge_gate
+xgib ib q win hi hq h2 vdd vss edge_gate
+xgqb qb ib win li hq h3 vdd vss edge_gate
 xstop h0 h1 h2 h3 sclk t0 tb0 vdd vss edge_latch
 
 * start: the same gate and latch, fed from the sampler clock
