@@ -26,6 +26,9 @@ COARSE_TOP = 2 ** COARSE_BITS - 1
 FINE_TOP = 2 ** FINE_BITS - 1
 MID_COARSE = 16
 KV_CODES = (16, 48)
+TANK_POINTS = 281
+TANK_LOW = 2.6e9
+TANK_HIGH = 4.0e9
 
 # core devices: name, drain, gate, source, body
 DEVICES = [
@@ -119,39 +122,57 @@ def resonance_q(frequency, magnitude):
     return frequency[peak] / (edge_high - edge_low)
 
 
-def tank_deck(corner, frequency):
-    """A tank with every bank switch on beside a bare coil, each driven by an ac current at frequency."""
+def tank_deck(corner):
+    """Both tanks at mid code with the coupling network and the buffers, cores off, beside a bare coil.
+
+    The bias runs and the tail mirrors' gates are held at ground, so the pair carries no current.
+    """
     vdd = corner["vdd"]
-    banks = [f"xc{k} ip in vsw 0 bank_coarse_bit units={2 ** k}" for k in range(COARSE_BITS)]
-    banks += [f"xf{k} ip in vsw 0 bank_fine_bit units={2 ** k}" for k in range(FINE_BITS)]
+    codes = [("c", bit, MID_COARSE >> bit & 1) for bit in range(COARSE_BITS)]
+    codes += [("f", bit, (FINE_TOP + 1) // 2 >> bit & 1) for bit in range(FINE_BITS)]
     return "\n".join([
         f"* tank q, {corner['name']}",
         f".include {corner['header']}",
         f".include {corner['netlist']}",
-        f"vdd vdd 0 {vdd}",
-        f"vsw vsw 0 {vdd}",
-        "xl ip in vdd coil_pi",
-        *banks,
+        f".include {QVCO}",
+        f"vosc vosc 0 {vdd}",
+        *(f"v{kind}{bit} {kind}{bit} 0 {on * vdd}" for kind, bit, on in codes),
+        "xbias vosc vbn vb vbody vosc 0 bias_beta",
+        "xtail 0 0 0 0 0 tail_i tail_q vosc 0 tail_dac",
+        "x1 ip in qp qn c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 tail_i tail_q vb vbody vosc 0 qvco",
+        "xbli ip in lip lin vbn vosc vosc 0 cmlbuf",
+        "xbii ip in iip iin vbn vosc vosc 0 cmlbuf",
+        "xblq qp qn lqp lqn vbn vosc vosc 0 cmlbuf",
+        "xbiq qp qn iqp iqn vbn vosc vosc 0 cmlbuf",
+        *(f"c{node} {node} 0 20f" for node in ("lip", "lin", "iip", "iin", "lqp", "lqn", "iqp", "iqn")),
         "iac in ip dc 0 ac 1",
-        "xbare cp cn vdd coil_pi",
+        "xbare cp cn vosc coil_pi",
         "ibare cn cp dc 0 ac 1",
         ".control",
-        f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-        "let tank_g = real(1/(v(ip)-v(in)))",
-        "let coil_b = imag(1/(v(cp)-v(cn)))",
-        "print tank_g coil_b",
+        f"ac lin {TANK_POINTS} {TANK_LOW:.6g} {TANK_HIGH:.6g}",
+        "let tank_z = mag(v(ip)-v(in))",
+        "let coil_y = 1/(v(cp)-v(cn))",
+        "let coil_q = abs(imag(coil_y))/real(coil_y)",
+        "wrdata tank.txt tank_z coil_q",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def run_tank(corner, frequency):
-    """Q of the coil with every bank switch on, at the lowest band: the coil's susceptance over their loss."""
-    log = spice.run(tank_deck(corner, frequency), corner["folder"], "osc_tank", minutes=5)
-    values = spice.measures(log, ["tank_g", "coil_b"])
-    if values["tank_g"] <= 0:
-        raise spice.SimulationError("the tank shows no loss")
-    return abs(values["coil_b"]) / values["tank_g"]
+def tank_figures(frequency, impedance, coil_q):
+    """Loaded Q of the tank and its share of the bare coil's Q at the tank's peak."""
+    frequency, coil_q = np.asarray(frequency, float), np.asarray(coil_q, float)
+    if coil_q.shape != frequency.shape or not np.all(np.isfinite(coil_q)) or np.any(coil_q <= 0):
+        raise waves.WaveformError("the bare coil's Q must be a positive finite list as long as the sweep")
+    loaded = resonance_q(frequency, impedance)
+    peak = frequency[int(np.argmax(impedance))]
+    return loaded, loaded / float(np.interp(peak, frequency, coil_q))
+
+
+def run_tank(corner):
+    spice.run(tank_deck(corner), corner["folder"], "osc_tank", minutes=5)
+    data = spice.read_wrdata(corner["folder"] / "tank.txt", ["tank_z", "coil_q"])
+    return tank_figures(data["time"], data["tank_z"], data["coil_q"])
 
 
 # stimulus
@@ -220,7 +241,7 @@ def deck(corner, levels, lagging, stop, save):
         *(f"c{node} {node} 0 20f" for node in ("lip", "lin", "iip", "iin", "lqp", "lqn", "iqp", "iqn")),
         *code_sources(levels, vdd),
         *kicks(lagging, period),
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         *(f"save {vector}" for vector in save),
         f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
@@ -286,10 +307,11 @@ def lag_degrees(time, i, q, start, stop):
 
 def sweep_figures(steps, log, table):
     time, vi, vq = table[:, 0], table[:, 1], table[:, 2]
-    found, lags = {}, []
+    found, amplitudes, lags = {}, {}, []
     for coarse, fine, settle, start in steps:
         t, v = window(time, vi, start + settle, start + settle + WINDOW)
         found[(coarse, fine)] = waves.frequency(t, v, 0.0, skip=0.0)
+        amplitudes[(coarse, fine)] = abs(phasor(t, v, found[(coarse, fine)]))
         lags.append(lag_degrees(time, vi, vq, start + settle, start + settle + WINDOW))
     top = np.array([found[(code, 0)] for code in range(COARSE_TOP + 1)])
     bottom = np.array([found[(code, FINE_TOP)] for code in range(COARSE_TOP + 1)])
@@ -303,6 +325,8 @@ def sweep_figures(steps, log, table):
     return {
         "f_low_ghz": found[(COARSE_TOP, FINE_TOP)] / 1e9,
         "f_high_ghz": found[(0, 0)] / 1e9,
+        "amp_low_v": amplitudes[(COARSE_TOP, FINE_TOP)],
+        "amp_high_v": amplitudes[(0, 0)],
         "overlap_min": float(np.min(band_overlaps(top, bottom))),
         "fine_span_steps": float(min(spans)),
         "kv_mhz": (found[(MID_COARSE, low)] - found[(MID_COARSE, high)]) / (high - low) / 1e6,
@@ -350,8 +374,8 @@ def main():
     figures, found = sweep_figures(steps, log, table)
     figures["osc_mw"] = -spice.measures(log, ["sweep_iosc"])["sweep_iosc"] * corner["vdd"] * 1e3
     figures.update(mode_figures(mode_table))
-    figures["tank_q"] = run_tank(corner, figures["f_low_ghz"] * 1e9)
-    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["tank_q"], figures["tank_q_share"] = run_tank(corner)
+    figures["osc_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for (coarse, fine), value in sorted(found.items()):

@@ -115,3 +115,52 @@ def test_resonance_without_both_edges_fails():
     frequency = np.linspace(3.0e9, 3.4e9, 101)
     with pytest.raises(waves.WaveformError):
         osc.resonance_q(frequency, frequency / 1e9)
+
+
+def known_tank(centre=3.2e9, q=9.0):
+    frequency = np.linspace(2.6e9, 4.0e9, 281)
+    detune = frequency / centre - centre / frequency
+    return frequency, 300 / np.sqrt(1 + (q * detune) ** 2)
+
+
+def test_tank_q_is_a_share_of_the_coil_q_at_the_peak():
+    frequency, impedance = known_tank(3.2e9, 9.0)
+    # the coil's q rises with frequency, 12 at the tank's peak
+    coil_q = 12 * frequency / 3.2e9
+    loaded, share = osc.tank_figures(frequency, impedance, coil_q)
+    assert loaded == pytest.approx(9.0, rel=1e-2)
+    assert share == pytest.approx(0.75, rel=1e-2)
+
+
+def test_tank_share_follows_the_peak_not_the_sweep_ends():
+    frequency, impedance = known_tank(3.5e9, 9.0)
+    coil_q = 12 * frequency / 3.2e9
+    _, share = osc.tank_figures(frequency, impedance, coil_q)
+    assert share == pytest.approx(9.0 / (12 * 3.5 / 3.2), rel=1e-2)
+
+
+def test_garbled_coil_q_fails():
+    frequency, impedance = known_tank()
+    with pytest.raises(waves.WaveformError):
+        osc.tank_figures(frequency, impedance, np.full_like(frequency, np.nan))
+    with pytest.raises(waves.WaveformError):
+        osc.tank_figures(frequency, impedance, -np.ones_like(frequency))
+    with pytest.raises(waves.WaveformError):
+        osc.tank_figures(frequency, impedance, np.ones(10))
+
+
+def test_tank_deck_keeps_the_cores_off_and_the_code_at_mid():
+    corner = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    lines = osc.tank_deck(corner).splitlines()
+    tail = next(line for line in lines if line.startswith("xtail"))
+    # every tail bit low and the mirror gate on ground
+    assert tail.split()[1:6] == ["0"] * 5
+    sources = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith(("vc", "vf"))}
+    assert sources["vc4"] == 1.8 and sources["vf5"] == 1.8
+    assert all(value == 0 for name, value in sources.items() if name not in ("vc4", "vf5"))
+
+
+def test_bench_decks_use_klu():
+    corner = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    lines = osc.deck(corner, [(0.0, 16, 32)], True, 10e-9, ["v(ip)"])
+    assert any(line.startswith(".options") and "klu" in line.split() for line in lines)
