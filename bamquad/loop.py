@@ -162,7 +162,8 @@ def stop_rule(errors, logic_errors, hold=HOLD):
 
     The lock phase is the window's mean phase error; every cycle in it lies within LOCK_LIMIT of
     that, its two halves differ by at most DRIFT_LIMIT, and the logic's own mean error over it is
-    within MEAN_LIMIT of zero.
+    within MEAN_LIMIT of zero. Every logic error in it must also lie within LOCK_LIMIT, since a TDC
+    that reads alternate quadrants gives a mean near zero while the loop sits off its set point.
     """
     errors = np.asarray(errors, float)
     logic_errors = np.asarray(logic_errors, float)
@@ -174,8 +175,9 @@ def stop_rule(errors, logic_errors, hold=HOLD):
         window = errors[end - hold:end]
         lock = window.mean()
         drift = window[hold // 2:].mean() - window[:hold // 2].mean()
-        mean = logic_errors[end - hold:end].mean()
-        if np.max(np.abs(window - lock)) < LOCK_LIMIT and abs(drift) <= DRIFT_LIMIT and abs(mean) <= MEAN_LIMIT:
+        logic = logic_errors[end - hold:end]
+        if (np.max(np.abs(window - lock)) < LOCK_LIMIT and abs(drift) <= DRIFT_LIMIT
+                and abs(logic.mean()) <= MEAN_LIMIT and np.max(np.abs(logic)) < LOCK_LIMIT):
             return end
     return None
 
@@ -195,6 +197,7 @@ def lock_figures(errors, logic_errors, hold=HOLD):
         "lock_phase": float(lock % TOSC),
         "lock_drift": float(window[hold // 2:].mean() - window[:hold // 2].mean()),
         "logic_mean_error": float(np.mean(logic_errors[end - hold:end])),
+        "logic_peak_error": float(np.max(np.abs(logic_errors[end - hold:end]))),
         "settle_cycle": end - hold,
         "relative": relative,
     }
@@ -553,6 +556,7 @@ def main():
         "lock_error_ps": result["lock_error"] * 1e12,
         "lock_drift_ps": result["lock_drift"] * 1e12,
         "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
+        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
         "settle_cycle": result["settle_cycle"],
         "preset_coarse": start.coarse,
         "preset_fine": start.fine,

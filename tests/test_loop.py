@@ -171,3 +171,10 @@ def test_tdc_samples_read_each_cycle_after_its_edge():
     del data["v5"]
     with pytest.raises(loop.LoopError):
         loop.tdc_samples(data, np.array([0.0]), 1.8)
+
+
+def test_stop_rule_refuses_a_tdc_that_reads_alternate_quadrants():
+    errors, _ = locked_run(170.0, 60.0, 10, 60)
+    flipping = np.where(np.arange(60) % 2, 40.6e-12, -39.0e-12)
+    assert abs(flipping[-30:].mean()) <= loop.MEAN_LIMIT
+    assert loop.stop_rule(errors, flipping) is None
