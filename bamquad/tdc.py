@@ -24,6 +24,10 @@ SKIP = 2
 CALIBRATION_CYCLES = 22
 CALIBRATION_WALK = 1.05 * T_OSC / (CALIBRATION_CYCLES - 2)
 
+# dither codes change while the reference is low
+DITHER_BITS = 4
+DITHER_EDGE = 50e-12
+
 # the logic's Nq and seam fields: eight bits with four fraction bits, the seam signed
 NQ_MAX = 255 / 16
 SEAM_MIN, SEAM_MAX = -128 / 16, 127 / 16
@@ -47,10 +51,26 @@ def dither_codes(cycles):
     return (7 * np.arange(cycles) + 3) % 15
 
 
+def dither_sources(codes, vdd, ref_period):
+    """One pwl source a dither bit, through 100 ohm, holding each cycle's code from the falling
+    reference edge before it."""
+    lines = []
+    for bit in reversed(range(DITHER_BITS)):
+        levels = (np.asarray(codes) >> bit) & 1
+        points = [f"0 {levels[0] * vdd}"]
+        for k in range(1, len(levels)):
+            start = FIRST_EDGE + (k - 1) * ref_period + REF_HIGH + 200e-12
+            points.append(f"{start:.6e} {levels[k - 1] * vdd} {start + DITHER_EDGE:.6e} {levels[k] * vdd}")
+        lines.append(f"vdither{bit} dither_source{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rdither{bit} dither_source{bit} dither{bit} 100")
+    return "\n".join(lines)
+
+
 def deck(corner, cycles=CYCLES, walk=WALK, name="tdc"):
     """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input."""
     vdd = corner["vdd"]
     ref_period = 6 * T_OSC + walk
+    dither = dither_sources(dither_codes(cycles), vdd, ref_period)
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
                       for name in OUTPUTS)
@@ -70,6 +90,9 @@ vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {ref
 rref ref_source ref_in 50
 xrefbuf ref_in ref vdd_buf 0 refbuf
 
+* dither code
+{dither}
+
 * cml pairs as the tdc cmlbuf gives them: 0.6 v swing a side below vdd, 830 ohm loads
 vip ip_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 0)
 vin in_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 180)
@@ -82,7 +105,7 @@ rqn qn_source qn 830
 xconvi ip in i ib vdd vdd 0 cml2cmos
 xconvq qp qn q qb vdd vdd 0 cml2cmos
 
-xtdc ref i ib q qb q3 q2 q1 q0 {vernier} vdd vdd_tdc 0 tdc
+xtdc ref i ib q qb q3 q2 q1 q0 {vernier} dither3 dither2 dither1 dither0 vdd vdd_tdc 0 tdc
 
 * capture flop inputs, with a wire estimate
 {loads}
@@ -341,7 +364,7 @@ def ramp(corner, cycles, walk, name):
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name, minutes=40)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
-    result = figures(data, corner["vdd"], 6 * T_OSC + walk)
+    result = figures(data, corner["vdd"], 6 * T_OSC + walk, dither_codes(cycles))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
 
@@ -350,6 +373,7 @@ def calibrate(corner):
     """Nq, the seam offset and the mean step at the corner, from a short ramp in its folder."""
     result, cpu = ramp(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, "tdc_calibrate")
     settings = logic_settings(result)
+    settings["delta_codes"] = result["delta_codes"]
     settings["cpu_s"] = cpu
     return settings
 

@@ -1,5 +1,10 @@
-.subckt tdc ref i ib q qb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 en vdd vss
-xref ref en win sclk sdel tail vdd vss ref_gate
+.subckt tdc ref i ib q qb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 dither3 dither2 dither1 dither0 en vdd vss
+
+* dither delay: the samplers, the start and the windows take the reference d delta late, the
+* logic's clock does not
+xdtc ref dither3 dither2 dither1 dither0 refd vdd vss ref_dtc
+cwire_refd refd vss 5f
+xref refd en win sclk sdel tail vdd vss ref_gate
 
 * quadrant samplers
 xsi sclk i ib q3 q1 hi li vdd vss quad_sampler

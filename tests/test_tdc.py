@@ -226,3 +226,21 @@ def test_cycle_codes_follow_the_reference_edges():
     assert list(tdc.cycle_codes(edges, codes)) == [codes[2], codes[3], codes[7]]
     with pytest.raises(tdc.TdcError):
         tdc.cycle_codes(edges + 5 * tdc.REF_PERIOD, codes)
+
+
+def test_dither_sources_hold_each_code_from_the_falling_edge_before():
+    vdd, period = 1.8, tdc.REF_PERIOD
+    lines = tdc.dither_sources([5, 10, 0], vdd, period).splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vdither")}
+    assert set(sources) == {"vdither3", "vdither2", "vdither1", "vdither0"}
+
+    def levels(name):
+        numbers = [float(x) for x in sources[name].split("pwl(")[1].rstrip(")").split()]
+        return numbers[1::2], numbers[0::2]
+
+    values, times = levels("vdither0")
+    assert values == [vdd, vdd, 0.0, 0.0, 0.0]
+    assert times[1] == pytest.approx(tdc.FIRST_EDGE + tdc.REF_HIGH + 200e-12)
+    assert times[3] == pytest.approx(tdc.FIRST_EDGE + period + tdc.REF_HIGH + 200e-12)
+    assert levels("vdither1")[0] == [0.0, 0.0, vdd, vdd, 0.0]
+    assert levels("vdither3")[0] == [0.0, 0.0, vdd, vdd, 0.0]
