@@ -74,5 +74,6 @@ xcmosi bip bin pi pib en_tdc vdd vss cml2cmos
 xcmosq bqp bqn pq pqb en_tdc vdd vss cml2cmos
 xdummy bqp bqn en_div dummy_p dummy_n vbn vdd vss div2_cml
 xref ref_in ref vdd vss refbuf
-xtdc ref pi pib pq pqb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 en_tdc vdd vss tdc
+* the dither delay sits at code 0 until the top carries the logic's dither code
+xtdc ref pi pib pq pqb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vss vss vss vss en_tdc vdd vss tdc
 .ends tdc_path
