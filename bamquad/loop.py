@@ -345,7 +345,7 @@ def loop_deck(corner, start, cycles, presets, whole):
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         "* bias nodes start at their operating point",
         *([f".ic {bias}"] if bias else []),
-        ".options method=trap klu",
+        ".options method=trap klu bypass=1",
         ".control",
         "save " + " ".join(fast + slow),
         f"tran {SLOW_STEP:g} {stop:.6g} 0 {step:.4g}",

@@ -110,7 +110,7 @@ xtdc ref i ib q qb q3 q2 q1 q0 {vernier} dither3 dither2 dither1 dither0 vdd vdd
 * capture flop inputs, with a wire estimate
 {loads}
 
-.options method=trap klu
+.options method=trap klu bypass=1
 .control
 tran 1p {stop} 0 {T_OSC / 50}
 rusage time
