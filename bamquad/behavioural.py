@@ -102,7 +102,7 @@ def presets(loop):
         "preset_integral": fixed(loop.fine, 10),
         "preset_tail": fixed(loop.tail, 4, 0),
         "preset_dither_gain": fixed(loop.dither_gain, 10, zloop.DITHER_FRACTION_BITS, signed=True),
-        "cal_nq": fixed(nq16 / 16, 8),
+        "cal_nq": fixed(nq16 / 16, 9),
         "set_quadrant": fixed(loop.set_quadrant, 2, 0),
         "set_count": fixed(count, 5, 0),
         "gain_p": gain_p,
@@ -118,7 +118,7 @@ INPUTS = {
               ("tdc_quad", 4, 4), ("tdc_vern", 8, VERN_N)],
     "d_in1": [("preset_coarse", 0, 5), ("preset_fine", 5, 6), ("preset_integral", 11, 10),
               ("preset_tail", 21, 4)],
-    "d_in2": [("cal_nq", 0, 8), ("set_quadrant", 8, 2), ("set_count", 10, 5), ("preset_dither_gain", 15, 10)],
+    "d_in2": [("cal_nq", 0, 9), ("set_quadrant", 9, 2), ("set_count", 11, 5), ("preset_dither_gain", 16, 10)],
     "d_in3": [("gain_p", 0, 16), ("gain_i", 16, 16)],
 }
 OUTPUTS = {

@@ -14,6 +14,7 @@ OFFSET_LIMIT = 1 << 16
 ERROR_LIMIT = 256
 INTEGRAL_MAX = (1 << (FRAC + 6)) - 1
 DITHER_GAIN_BITS = 10
+NQ_BITS = 9   # Nq in sixteenths of a vernier code, up to 31.94 codes: ff reads 16.7 to 17.1
 SEED_A, TAPS_A = 0x2B5D, 0x6000
 SEED_B, TAPS_B = 0x1C3A7, 0x12000
 QUADRANT_CODES = (0b1001, 0b1100, 0b0110, 0b0011)
@@ -39,7 +40,7 @@ class Settings:
 
     def __post_init__(self):
         widths = dict(preset_coarse=5, preset_fine=6, preset_integral=10, preset_tail=4,
-                      preset_dither_gain=DITHER_GAIN_BITS, cal_nq=8, set_quadrant=2,
+                      preset_dither_gain=DITHER_GAIN_BITS, cal_nq=NQ_BITS, set_quadrant=2,
                       set_count=VERN_N.bit_length(), gain_p=16, gain_i=16)
         for name, bits in widths.items():
             value = getattr(self, name)

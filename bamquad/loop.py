@@ -254,7 +254,7 @@ def logic_presets(start):
         "preset_fine": behavioural.fixed(start.fine, 6, 0),
         "preset_integral": behavioural.fixed(start.fine + start.integral_offset, 10),
         "preset_tail": behavioural.fixed(start.tail, 4, 0),
-        "cal_nq": behavioural.fixed(start.nq_logic, 8),
+        "cal_nq": behavioural.fixed(start.nq_logic, 9),
         "set_quadrant": behavioural.fixed(start.set_quadrant, 2, 0),
         "set_count": behavioural.fixed(start.set_count, 5, 0),
         "preset_dither_gain": behavioural.fixed(start.dither_gain, 10, zloop.DITHER_FRACTION_BITS, signed=True),

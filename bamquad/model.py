@@ -70,8 +70,8 @@ class Parameters:
             raise ModelError(f"vernier step must be positive (got {self.step})")
         if not 0 <= self.delta < self.step * 2:
             raise ModelError(f"dither step {self.delta} must lie between 0 and two vernier steps")
-        if self.nq_logic * 16 > 255:
-            raise ModelError(f"Nq {self.nq:.2f} does not fit the logic's 8-bit field")
+        if self.nq_logic * 16 > 511:
+            raise ModelError(f"Nq {self.nq:.2f} does not fit the logic's 9-bit field")
 
     @property
     def nq(self):

@@ -28,8 +28,9 @@ CALIBRATION_WALK = 1.05 * T_OSC / (CALIBRATION_CYCLES - 2)
 DITHER_BITS = 4
 DITHER_EDGE = 50e-12
 
-# the logic's Nq and seam fields: eight bits with four fraction bits, the seam signed
-NQ_MAX = 255 / 16
+# the logic's Nq and seam fields: Nq nine bits and the seam eight, four fraction bits each,
+# the seam signed
+NQ_MAX = 511 / 16
 SEAM_MIN, SEAM_MAX = -128 / 16, 127 / 16
 
 # the bench reference runs at 532 MHz, so the vernier bits are read after the next

@@ -18,7 +18,7 @@ module bamquad_ctrl #(
     input  logic [9:0]         preset_integral,
     input  logic [3:0]         preset_tail,
     input  logic [9:0]         preset_dither_gain,
-    input  logic [7:0]         cal_nq,
+    input  logic [8:0]         cal_nq,
     input  logic [1:0]         set_quadrant,
     input  logic [COUNT_W-1:0] set_count,
     input  logic [15:0]        gain_p,
@@ -58,7 +58,7 @@ module bamquad_ctrl #(
     logic                       clamped, limited, at_rail, error_positive, error_negative;
     logic [16:0]                gain_total;
     logic [15:0]                gain_integral;
-    logic [7:0]                 nq;
+    logic [8:0]                 nq;
     logic [1:0]                 quadrant_set;
     logic signed [9:0]          error;
     logic [4:0]                 negative, single, double;

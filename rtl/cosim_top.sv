@@ -28,10 +28,10 @@ module cosim_top (
         .preset_fine        (d_in1[10:5]),
         .preset_integral    (d_in1[20:11]),
         .preset_tail        (d_in1[24:21]),
-        .cal_nq             (d_in2[7:0]),
-        .set_quadrant       (d_in2[9:8]),
-        .set_count          (d_in2[14:10]),
-        .preset_dither_gain (d_in2[24:15]),
+        .cal_nq             (d_in2[8:0]),
+        .set_quadrant       (d_in2[10:9]),
+        .set_count          (d_in2[15:11]),
+        .preset_dither_gain (d_in2[25:16]),
         .gain_p             (d_in3[15:0]),
         .gain_i             (d_in3[31:16]),
         .reg_addr           (4'd0),
@@ -47,7 +47,7 @@ module cosim_top (
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
-    assign unused = ^{d_in1[31:25], d_in2[31:25], reg_rdata};
+    assign unused = ^{d_in1[31:25], d_in2[31:26], reg_rdata};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

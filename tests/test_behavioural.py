@@ -171,3 +171,30 @@ def test_measure_on_a_synthetic_record():
     assert figures["start_error_ps"] == pytest.approx(0.34 * TOSC * 1e12, abs=1.0)
     assert figures["lock_error_raw_ps"] < 1.0
     assert fine[5] == 33.0
+
+
+def test_inputs_follow_the_cosim_port_map():
+    # every field of the d_cosim vectors sits where cosim_top.sv wires it, Nq in d_in2[8:0]
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "cosim_top.sv").read_text()
+    wired = {}
+    for name, port, high, low in re.findall(r"\.(\w+)\s*\((d_in\d)\[(\d+)(?::(\d+))?\]\)", text):
+        low = int(low) if low else int(high)
+        wired[name] = (port, low, int(high) - low + 1)
+    vern = re.search(r"\.tdc_vern\s*\((d_in\d)\[(\d+) \+: VERN_N\]\)", text)
+    wired["tdc_vern"] = (vern.group(1), int(vern.group(2)), bl.VERN_N)
+    mapped = {name: (port, low, width) for port, fields in bl.INPUTS.items() for name, low, width in fields}
+    assert mapped == wired
+    assert mapped["cal_nq"] == ("d_in2", 0, 9)
+    assert mapped["preset_dither_gain"] == ("d_in2", 16, 10)
+
+
+def test_presets_hold_the_nq_of_ff():
+    # 17.1 vernier codes a quadrant, 274 sixteenths, past an 8-bit field's 15.94
+    assert bl.fixed(17.1, 9) == 274
+    assert bl.fixed(511 / 16, 9) == 511
+    with pytest.raises(bl.MeasurementError):
+        bl.fixed(17.1, 8)
+    with pytest.raises(bl.MeasurementError):
+        bl.fixed(32.0, 9)

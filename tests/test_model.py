@@ -53,6 +53,13 @@ def test_parameters_refuse_garbled_values():
         parameters(delta=3 * STEP)
 
 
+def test_parameters_take_the_nq_of_ff_and_refuse_a_wider_one():
+    # ff's 17.1 codes a quadrant fit the logic's 9-bit field; 32 codes do not
+    assert parameters(step=model.TOSC / 4 / 17.1).nq_logic == pytest.approx(17.125)
+    with pytest.raises(model.ModelError, match="9-bit"):
+        parameters(step=model.TOSC / 4 / 32.0)
+
+
 # loop
 
 def test_step_response_follows_the_z_domain_loop():

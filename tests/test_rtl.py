@@ -81,7 +81,7 @@ def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=51
 
 
 def random_settings(rng):
-    nq = int(rng.integers(64, 256))
+    nq = int(rng.integers(64, 512))
     return dict(
         coarse=int(rng.integers(0, 32)), fine=int(rng.integers(0, 64)), integral=int(rng.integers(0, 1024)),
         tail=int(rng.integers(0, 16)), dither_gain=int(rng.integers(-40, 80)), nq=nq,
@@ -245,6 +245,45 @@ def test_unwrap_offset_limit(tmp_path):
     rows = check_against_model(run, tmp_path)
     clamped = np.array([row[10] & 4 for row in rows[FIRST + 2:]]) > 0
     assert list(np.nonzero(~clamped)[0]) == [0, 360]
+
+
+def test_unwrap_offset_limit_at_the_largest_nq(tmp_path):
+    # Nq 511 sixteenths: a slip of 0.2 cycle a sample (under a quadrant, so the unwrap never
+    # has to guess the way) runs the offset into its limit of 2^16 sixteenths, 32.06 cycles,
+    # then returns; the logic saturates the offset less the dither delay, and must clamp the
+    # error exactly as the unsaturated sum does, until the unwrapped phase, short of the
+    # cycles beyond the limit, crosses the set point 32.06 / 0.2 = 160 samples after the turn
+    settings = dict(nq=511, quadrant_set=2, count_set=3, gain_p=4000, gain_i=100, fine=32, integral=32 * 16)
+    phases = np.r_[np.arange(200) * 0.2, 40 - np.arange(200) * 0.2] * 4 * 511 + set_phase(511, 2, 3)
+    samples = [tdc_sample(phase, 511) for phase in phases]
+    run = start(samples[0], **settings) + [line(1, 0, *sample, **settings) for sample in samples[1:]]
+    rows = check_against_model(run, tmp_path)
+    clamped = np.array([row[10] & 4 for row in rows[FIRST + 2:]]) > 0
+    # the bench's 16-code vernier reads only half of a 31.9-code quadrant, so the samples
+    # next to the crossing read up to a few codes off and one of them may also fall inside
+    unclamped = list(np.nonzero(~clamped)[0])
+    assert unclamped[0] == 0 and 360 in unclamped and set(unclamped[1:]) <= {359, 360, 361}
+
+
+def test_nq_of_17_1_codes_cycle_by_cycle(tmp_path):
+    # ff's quadrant of 17.1 vernier codes (274 sixteenths), past the old 8-bit field: a lock
+    # run with bubbles and a run that slips through several whole cycles either way, with
+    # each set quadrant, in the logic and its copy edge for edge
+    rng = np.random.default_rng(171)
+    nq = 274
+    assert nq > 255 and round(17.1 * 16) == nq
+    lines = [line(reset=0, nq=nq)] + [line(nq=nq)] * RELEASE
+    for quadrant_set in range(4):
+        settings = dict(nq=nq, quadrant_set=quadrant_set, count_set=8, gain_p=10748, gain_i=184,
+                        fine=33, integral=33 * 16, dither_gain=int(rng.integers(-20, 60)))
+        target = set_phase(nq, quadrant_set, 8)
+        walk = target + np.cumsum(rng.normal(0, 12, 80))
+        slip = target + np.r_[np.arange(40), 40 - np.arange(40)] * 0.31 * 4 * nq
+        samples = [tdc_sample(phase, nq, rng, bubble=0.05) for phase in np.r_[walk, slip]]
+        lines += start(samples[0], **settings)[1:] + [line(1, 0, *sample, **settings) for sample in samples[1:]]
+    rows = check_against_model(lines, tmp_path)
+    status = np.array([row[10] for row in rows])
+    assert np.mean(status & 4 == 0) > 0.4 and np.any(status & 4)
 
 
 def test_error_clamp_and_rails(tmp_path):

@@ -181,7 +181,10 @@ def test_a_short_coarse_ramp_keeps_the_end_code():
 
 
 def test_logic_settings_refuse_what_the_logic_cannot_hold():
+    # Nq 19.5 codes fits the 9-bit field, up to 31.94; 39 codes does not
     result = tdc.characteristic(*ramp(step=4e-12, margin=3), codes=24)
+    assert tdc.logic_settings(result)["nq"] == pytest.approx(QUAD / 4e-12, abs=0.25)
+    result = tdc.characteristic(*ramp(step=2e-12, codes=48, margin=3), codes=48)
     with pytest.raises(tdc.TdcError, match="Nq"):
         tdc.logic_settings(result)
     result = tdc.characteristic(*ramp(step=8e-12, margin=3), codes=24)

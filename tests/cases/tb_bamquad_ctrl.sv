@@ -8,7 +8,8 @@ module tb_bamquad_ctrl;
     logic [4:0]  preset_coarse = '0, set_count = '0;
     logic [5:0]  preset_fine = '0;
     logic [9:0]  preset_integral = '0, preset_dither_gain = '0;
-    logic [7:0]  cal_nq = '0, reg_wdata = '0;
+    logic [8:0]  cal_nq = '0;
+    logic [7:0]  reg_wdata = '0;
     logic [1:0]  set_quadrant = '0;
 
     logic [7:0]  reg_rdata;
@@ -43,7 +44,7 @@ module tb_bamquad_ctrl;
             preset_integral    = integral_in[9:0];
             preset_tail        = tail_in[3:0];
             preset_dither_gain = dither_in[9:0];
-            cal_nq             = nq_in[7:0];
+            cal_nq             = nq_in[8:0];
             set_quadrant       = quadrant_in[1:0];
             set_count          = count_in[4:0];
             gain_p             = gain_p_in[15:0];

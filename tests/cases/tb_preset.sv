@@ -8,7 +8,8 @@ module tb_preset;
     logic [4:0]  preset_coarse = 5'd21, set_count = 5'd2;
     logic [5:0]  preset_fine = 6'd42;
     logic [9:0]  preset_integral = 10'd672, preset_dither_gain = 10'd0;
-    logic [7:0]  cal_nq = 8'd128, reg_wdata = 8'd0;
+    logic [8:0]  cal_nq = 9'd128;
+    logic [7:0]  reg_wdata = 8'd0;
     logic [1:0]  set_quadrant = 2'd1;
 
     logic [7:0]  reg_rdata;

@@ -11,7 +11,8 @@ module tb_reset;
     logic [4:0]  preset_coarse, set_count;
     logic [5:0]  preset_fine;
     logic [9:0]  preset_integral, preset_dither_gain;
-    logic [7:0]  cal_nq, reg_wdata;
+    logic [8:0]  cal_nq;
+    logic [7:0]  reg_wdata;
     logic [1:0]  set_quadrant;
 
     logic [7:0]  reg_rdata;
