@@ -345,7 +345,9 @@ def loop_deck(corner, start, cycles, presets, whole):
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         "* bias nodes start at their operating point",
         *([f".ic {bias}"] if bias else []),
-        ".options method=trap klu bypass=1",
+        # device bypass only where the oscillator is behavioural: it freezes a device whose
+        # terminals move less than the tolerances, so a transistor tank could not grow from its kick
+        ".options method=trap klu" + ("" if whole else " bypass=1"),
         ".control",
         "save " + " ".join(fast + slow),
         f"tran {SLOW_STEP:g} {stop:.6g} 0 {step:.4g}",

@@ -241,7 +241,7 @@ def deck(corner, levels, lagging, stop, save):
         *(f"c{node} {node} 0 20f" for node in ("lip", "lin", "iip", "iin", "lqp", "lqn", "iqp", "iqn")),
         *code_sources(levels, vdd),
         *kicks(lagging, period),
-        ".options method=trap klu bypass=1",
+        ".options method=trap klu",
         ".control",
         *(f"save {vector}" for vector in save),
         f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",

@@ -51,7 +51,7 @@ def deck(corner, lanes=True):
         *loads,
         "xflop_div div_out 0 0 vdd vdd nc_div sky130_fd_sc_hd__buf_2",
         *loop.start_kicks("xchip.", True),
-        ".options method=trap klu bypass=1",
+        ".options method=trap klu",
         ".control",
         "save i(vdd) v(xchip.ip) v(xchip.in)",
         f"tran {loop.TOSC / loop.STEPS_PER_CYCLE:.4g} {STOP:g} 0 {loop.TOSC / loop.STEPS_PER_CYCLE:.4g}",
