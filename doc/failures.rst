@@ -188,6 +188,15 @@ Transistor loop too slow
    saves power but little CPU. The loop bench runs the settling run with a behavioural oscillator
    and divider and ten cycles on transistors alone.
 
+Device bypass froze the oscillator's start
+   ngspice evaluates every device at every time point unless its bypass option is set, which keeps a
+   device's last currents while its terminals move less than the tolerances. With bypass the TDC
+   bench at tt took 200 s of CPU instead of 291 s with the same step, Nq and seam, but the model
+   bench's oscillator probe at ss stayed at 0.4 mV for 24 ns after its kick, where without bypass it
+   reached 0.39 V: the pair's currents did not follow the tank's first millivolts. Bypass is kept to
+   the TDC bench and the loop's settling run, whose oscillator is behavioural, and a test keeps it
+   out of every deck with a transistor tank.
+
 Lighter arbiter saved little
    A 9-transistor arbiter (the sense amplifier without its pair-drain precharge and NAND latch, with
    a resistor across the pair's drains) had no measurable dead band and no memory of its last
