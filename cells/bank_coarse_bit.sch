@@ -10,14 +10,14 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=sw}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vss}
 C {devices/param.sym} -400 -520 0 0 {name=s1 value="units=1"}
 T {size of the bit in unit cells, passed from the instance} -400 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units*9' spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units*9' spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 lab=a}
-T {9 1.5x1.5 um units a side} 60 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units*9' spiceprefix=X}
+T {9 1.53x1.53 um units a side: 1.53 um puts every bank on at 3.08 ghz at ff} 60 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units*9' spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l3 lab=n}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l4 lab=b}
-T {9 1.5x1.5 um units a side} 460 -250 0 0 0.2 0.2 {}
+T {9 1.53x1.53 um units a side} 460 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=M1
 W=17
 L=0.15

@@ -10,14 +10,14 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=sw}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vss}
 C {devices/param.sym} -400 -520 0 0 {name=s1 value="units=1"}
 T {size of the bit in unit cells, passed from the instance} -400 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units' spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units' spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l1 lab=p}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 lab=a}
-T {one 1.5x1.5 um unit to the tank} 60 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units' spiceprefix=X}
+T {one 1.53x1.53 um unit to the tank} 60 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units' spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l3 lab=n}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l4 lab=b}
-T {one 1.5x1.5 um unit to the tank} 460 -250 0 0 0.2 0.2 {}
+T {one 1.53x1.53 um unit to the tank} 460 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=M1
 W=5
 L=0.15
@@ -74,11 +74,11 @@ C {devices/lab_pin.sym} 400 270 0 1 {name=l16 lab=b}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l18 lab=vss}
 T {dc path} 460 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=C3 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units*4' spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=C3 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units*4' spiceprefix=X}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l19 lab=a}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l20 lab=vss}
 T {4 units shunt: step is a unit over 5} 860 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C4 model=cap_mim_m3_1 W=1.5 L=1.5 MF='units*4' spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C4 model=cap_mim_m3_1 W=1.53 L=1.53 MF='units*4' spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -230 0 1 {name=l21 lab=b}
 C {devices/lab_pin.sym} 1100 -170 0 1 {name=l22 lab=vss}
 T {4 units shunt} 1160 -250 0 0 0.2 0.2 {}

@@ -32,10 +32,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vtail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=w1}
 T {thick oxide: drain peaks near vdd plus swing; 360 um at 3.5 uA/um for start-up gm} 60 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -230 0 1 {name=l5 lab=tn}
 C {devices/lab_pin.sym} -200 -170 0 1 {name=l6 lab=g1}
-T {cb 1.9 pF: gate keeps 0.75 of the swing, so body coupling reaches 0.27} -140 -250 0 0 0.2 0.2 {}
+T {cb 2.4 pF: gate keeps 0.8 of the swing for start-up gm at ss, while body coupling stays at 0.24} -140 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -200 200 0 0 {name=R1
 L=1.75
 model=res_xhigh_po_0p35
@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 300 -230 0 1 {name=l10 lab=bp}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l11 lab=x1}
 T {body coupling 1.9 pF keeps 0.7 of the other tank} 360 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R3
-W=30 L=0.5
+W=26 L=0.5
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l12 lab=x1}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l13 lab=w1}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=vss}
-T {41 ohm: body lags its tank by 15 deg, so only q-lags-i survives; xhigh tc holds it over temperature} 360 -50 0 0 0.2 0.2 {}
+T {48 ohm: body lags its tank by 17 deg at ff to 27 at ss; q-lags-i is the only survivor at tt and ss, not yet at ff} 360 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 200 0 0 {name=R5
 L=3.5
 model=res_xhigh_po_0p35
@@ -96,10 +96,10 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l21 lab=g2}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l22 lab=vtail}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l23 lab=w2}
 T {thick oxide: drain peaks near vdd plus swing; 360 um at 3.5 uA/um for start-up gm} 960 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C2 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l24 lab=tp}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l25 lab=g2}
-T {cb 1.9 pF: gate keeps 0.75 of the swing, so body coupling reaches 0.27} 760 -250 0 0 0.2 0.2 {}
+T {cb 2.4 pF: gate keeps 0.8 of the swing for start-up gm at ss, while body coupling stays at 0.24} 760 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 200 0 0 {name=R2
 L=1.75
 model=res_xhigh_po_0p35
@@ -114,14 +114,14 @@ C {devices/lab_pin.sym} 1200 -230 0 1 {name=l29 lab=bn}
 C {devices/lab_pin.sym} 1200 -170 0 1 {name=l30 lab=x2}
 T {body coupling 1.9 pF keeps 0.7 of the other tank} 1260 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1200 0 0 0 {name=R4
-W=30 L=0.5
+W=26 L=0.5
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l31 lab=x2}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l32 lab=w2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l33 lab=vss}
-T {41 ohm: body lags its tank by 15 deg, so only q-lags-i survives; xhigh tc holds it over temperature} 1260 -50 0 0 0.2 0.2 {}
+T {48 ohm: body lags its tank by 17 deg at ff to 27 at ss; q-lags-i is the only survivor at tt and ss, not yet at ff} 1260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 200 0 0 {name=R6
 L=3.5
 model=res_xhigh_po_0p35
