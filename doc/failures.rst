@@ -29,6 +29,30 @@ Both quadrature modes held
    whose temperature coefficient holds it over temperature. The mode started with Q leading still
    survives at ff (listed in the pending list).
 
+Mode selection against tank Q
+   In every osc bench run the surviving mode followed s = m sin(body lag): it needs about 0.09 to
+   0.10 at tt and 0.12 at ff, where the network has 0.07 (m 0.234, 17 degrees). A 77 ohm body
+   resistor, a deep n-well tied to the other tank's opposite phase, or a forward body bias from a
+   low-Vt level shifter each selected the mode at ff, but cost so much tank Q (share 0.46 to 0.49)
+   or, at ss and 125 C, so much body diode current that ss stopped oscillating with every bank on
+   (0.03 to 0.04 V). The body network's loss for a given s scales with the body capacitance, so the
+   0.8 share of the design review needs about five times less of it a unit of gmb. Not fixed: the
+   committed network keeps the mode at tt and ss only.
+
+Gate share against the mode
+   A 6 pF gate coupling capacitor with a 300 um pair raised the amplitude at ss with every bank on
+   to 0.35 V but cut m to 0.20 to 0.22, and tt kept the mode started with Q leading. The committed
+   sizes are 2.4 pF and a 48 ohm body resistor (0.206 V at ss, listed in the pending list).
+
+Low edge at ff
+   Every bank on gave 3.129 GHz at ff, about 0.3 % of capacitance short. The unit MIM side went
+   from 1.50 to 1.53 um, giving 3.077 GHz with the bank ratios unchanged.
+
+Kit p-well to deep n-well diode in the transient
+   The kit's true junction model (3.5 times less capacitance) raised the tank Q share at ff from
+   0.567 to 0.666 in the small-signal run, but its fixed series resistance of about 1 nohm stops the
+   transient with "timestep too small", so the ``pw2nd_05v5`` diode with ``rs_int`` stays.
+
 No start-up at ss with every bank on
    The small-signal loop gain was 0.85 to 0.9. The bias now holds gm across corners (thick-oxide
    beta multiplier with an ``xhigh_po`` resistor, tail 1.31 times larger at ss), the pair is wider
