@@ -5,7 +5,9 @@ and the register bus are the inputs in force at that edge, sample is the TDC's (
 taken at it, and the result is the outputs from that edge to the next. The sample is captured
 after the edge and reaches the codes two edges later.
 """
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
+
+import numpy as np
 
 VERN_N = 16
 FRAC = 18
@@ -119,21 +121,110 @@ def dither_codes(count):
     return codes
 
 
+# sequencer states
+OFF, BIAS, CAL, LOOP, HOLD, STANDBY, WAKE, FAIL = range(8)
+BIAS_WAIT = 100
+# band search steps and windows
+S_IDLE, S_SAR, S_LOW, S_HIGH, S_KV24, S_KV40, S_NORM, S_FINISH = range(8)
+SAR_WINDOW, WINDOW, GUARD = 400, 200, 4
+# tdc_norm stages and the gain numerators
+N_IDLE, N_NQ, N_MULTIPLY, N_CHECK, N_FINE, N_STEP, N_GAIN_P, N_GAIN_I = range(8)
+GAIN_P_NUM, GAIN_I_NUM = 64694109, 1104535   # alpha 20.5 and rho 0.35 at K_v 0.38 MHz, see tdc_norm
+# lock detection
+LOCK_WINDOW, STREAK, LOSS = 400, 64, 16
+THRESHOLD_RESET, WAKE_RESET = 32, 20
+T_BITS = 21
+DIV_BITS = 12
+QUOTIENT_BITS = 16
+HOP_STAY, HOP_UP, HOP_DOWN = 0, 1, -1
+
+
 @dataclass
 class State:
+    # sequencer
     pending: int = 0
-    enabled: int = 0
-    running: int = 0
+    seq: int = OFF
+    timer: int = 0
+    cal_start: int = 0
     tail: int = 8
-    settings: Settings = field(default_factory=Settings)
+    # registers
+    mode: int = 0
+    threshold: int = THRESHOLD_RESET
+    wake_wait: int = WAKE_RESET
+    # loop settings
+    gain_p: int = 0
+    gain_i: int = 0
+    nq: int = 0
+    quadrant_set: int = 0
+    count_set: int = 0
     wait: int = SETTLE - 1
+    # divider count, in the reference domain after its two flops
+    div: int = 0
+    near: int = 0
+    far: int = 0
+    # phase slope
+    last_quadrant: int = 0
+    last_count: int = 0
+    first: int = 0
+    primed: int = 0
+    turns: int = 0
+    # band search
+    step: int = S_IDLE
+    search_timer: int = 0
+    counting: int = 0
+    bit: int = 0
+    code: int = 0
+    base: int = 0
+    slope_clear: int = 0
+    norm_clear: int = 0
+    norm_start: int = 0
+    has_high: int = 0
+    windows: tuple = ((0, 0),) * 4
+    code_load: int = 0
+    code_coarse: int = 16
+    code_fine: int = 32
+    code_integral: int = 512
+    band: int = 16
+    cal_done: int = 0
+    cal_failed: int = 0
+    # tdc_norm and its divider
+    stage: int = 0
+    window: int = 0
+    mul_bit: int = 0
+    product: int = 0
+    phases: tuple = (0, 0, 0, 0)
+    samples: int = 0
+    hits: int = 0
+    div_start: int = 0
+    norm_done: int = 0
+    norm_failed: int = 0
+    norm_nq: int = 0
+    fine16: int = 0
+    step16: int = 0
+    norm_gain_p: int = 0
+    norm_gain_i: int = 0
+    remainder: int = 0
+    divisor: int = 0
+    left: int = 0
+    busy: int = 0
+    overflow: int = 0
+    quotient: int = 0
+    div_done: int = 0
+    # lock detection
+    lock_timer: int = 0
+    lock_base: int = 0
+    under: int = 0
+    over: int = 0
+    count_ok: int = 0
+    lock: int = 0
+    # loop
     sampled: int = 0
     sample_valid: int = 0
     quadrant: int = 0
     count: int = 0
     offset: int = 0
     lfsr: tuple = (SEED_A, SEED_B)
-    code: int = 0
+    code_dither: int = 0
     codes: tuple = (0, 0)
     delays: tuple = (0, 0, 0)
     dither_gain: int = 0
@@ -143,20 +234,18 @@ class State:
     integral: int = 32 << FRAC
     residue: int = 0
     clamped: int = 0
+    hopped: int = HOP_STAY
+    hop_step: int = 0
     quad_fault: int = 0
     error: int = 0
     hold: tuple = (0, 0)
-
-
-RESET_SETTINGS = Settings(preset_coarse=0, preset_fine=0, preset_integral=0, preset_tail=0, preset_dither_gain=0,
-                          cal_nq=0, set_quadrant=0, set_count=0, gain_p=0, gain_i=0)
 
 
 class Control:
     """The logic, register for register."""
 
     def __init__(self):
-        self.state = State(settings=RESET_SETTINGS)
+        self.state = State()
         self.captured = (0, 0)
 
     @property
@@ -174,41 +263,53 @@ class Control:
         """Clamped error of the last filter update, in vernier codes."""
         return self.state.error / 16
 
-    def cycle(self, sample, settings=Settings(), preset_load=False, rst_n=True, reg_addr=0):
+    def cycle(self, sample, settings=Settings(), preset_load=False, rst_n=True, reg_addr=0, div_edges=0,
+              reg_we=False, reg_wdata=0):
+        """One rising edge; div_edges counts div_out's rising edges since the last one, and
+        reg_we, reg_addr and reg_wdata are the register bus in force at the edge."""
         quad, vern = sample
         if not (0 <= quad < 16 and 0 <= vern < 1 << VERN_N):
             raise ControlError(f"tdc sample {sample!r} does not fit 4 and {VERN_N} bits")
         if not isinstance(settings, Settings):
             raise ControlError("settings must be a Settings")
+        if not (isinstance(div_edges, (int, np.integer)) and 0 <= div_edges < 8):
+            raise ControlError(f"div_edges = {div_edges!r} is not 0 to 7 edges in a reference cycle")
+        if not (0 <= reg_addr < 16 and 0 <= reg_wdata < 256):
+            raise ControlError(f"register address {reg_addr!r} or data {reg_wdata!r} does not fit 4 and 8 bits")
         if not rst_n:
-            self.state = State(settings=RESET_SETTINGS, hold=(1, 1))
+            self.state = State(hold=(1, 1))
         elif self.state.hold[0]:
             # registers leave reset two edges after rst_n rises
             self.state.hold = (self.state.hold[1], 0)
         else:
-            self._edge(settings, int(bool(preset_load)))
+            self._edge(settings, int(bool(preset_load)), int(div_edges), int(bool(reg_we)), reg_addr, reg_wdata)
         # the sample of this edge, held from the falling edge to the next rising one
         self.captured = (quad, vern)
         return self._outputs(settings, int(bool(preset_load)), int(bool(rst_n)), reg_addr)
 
-    def _edge(self, given, preset):
+    def _edge(self, given, preset, div_edges, we, addr, wdata):
         s = self.state
-        held = s.settings
-        nq, quadrant_set, count_set = held.cal_nq, held.set_quadrant, held.set_count
+        old = State(**vars(s))
+        nq, quadrant_set, count_set = s.nq, s.quadrant_set, s.count_set
         active = preset or s.pending
         settled = s.wait == 0
-        restart = active or not settled
-        take = s.running and not restart
+        running = s.seq == LOOP
+        restart = active or not settled or not running
+        take = not restart
         update = s.sampled and not restart
-        sample_valid_before = s.sample_valid
+        div_total = s.far
 
-        # stage b: the sample unwrapped at the last edge
+        # stage b: the sample unwrapped at the last edge, and a coarse hop from the integrator
         error = ((s.quadrant - quadrant_set) * nq + 16 * (count_set - s.count) + 8 + s.offset - s.delays[2])
         limited = abs(error) > ERROR_LIMIT
         error = clamp(error, -ERROR_LIMIT, ERROR_LIMIT)
-        code_sum = (held.gain_p + held.gain_i) * error + s.integral + s.residue
+        top = s.integral >> (FRAC + 3)
+        hop_up = update and top == 7 and s.hopped != HOP_UP and s.coarse != 31 and s.hop_step != 0
+        hop_down = update and top == 0 and s.hopped != HOP_DOWN and s.coarse != 0 and s.hop_step != 0
+        shift = -(s.hop_step << (FRAC - 4)) if hop_up else (s.hop_step << (FRAC - 4)) if hop_down else 0
+        code_sum = (s.gain_p + s.gain_i) * error + s.integral + s.residue + shift
         fine_next = clamp(code_sum >> FRAC, 0, 63)
-        integral_next = clamp(s.integral + held.gain_i * error, 0, INTEGRAL_MAX)
+        integral_next = clamp(s.integral + s.gain_i * error + shift, 0, INTEGRAL_MAX)
 
         # stage a: the sample latched at the last edge
         quad, vern = self.captured
@@ -231,46 +332,304 @@ class Control:
         direction = (error > 0) - (error < 0)
         direction *= (s.codes[1] > 7) - (s.codes[1] < 7)
         track = update and not limited
+        settings_load = active or s.cal_done
 
-        # settings
-        if active:
-            s.settings, s.wait = given, SETTLE - 1
-        elif s.wait:
-            s.wait -= 1
+        # the calibration's blocks, the lock and the sequencer, each from the registers
+        # before this edge (old)
+        moved, slope = self._phase_slope(old, quadrant, valid, count)
+        use_high = self._norm_choice(old)[1]
+        changes = [slope, self._band_search(old, active, div_total, use_high),
+                   self._tdc_norm(old, moved, count, given.set_count), self._divider(old),
+                   self._lock_detect(old, running and not active, update, error, div_total),
+                   self._sequencer(old, given, active, preset, we and addr == 3, wdata)]
+        for values in changes:
+            for name, value in values.items():
+                setattr(s, name, value)
+        if we and addr == 0:
+            s.mode = wdata & 3
+        elif we and addr == 9:
+            s.threshold = wdata
+        elif we and addr == 10:
+            s.wake_wait = wdata
+        s.div = (old.div + div_edges) % (1 << DIV_BITS)
+        s.near, s.far = s.div, old.near
 
-        s.pending = preset
+        # settings: a preset's from the ports, a calibration's own
+        if settings_load:
+            own = not active
+            s.gain_p = old.norm_gain_p if own else given.gain_p
+            s.gain_i = old.norm_gain_i if own else given.gain_i
+            s.nq = old.norm_nq if own else given.cal_nq
+            s.quadrant_set, s.count_set = given.set_quadrant, given.set_count
+            s.wait = SETTLE - 1
+        elif old.wait:
+            s.wait = old.wait - 1
+
         s.sampled = int(take)
         s.sample_valid = int(valid)
-        if active:
-            s.enabled = s.running = 1
-            s.tail = given.preset_tail
         if restart:
-            s.quadrant, s.count, s.offset = given.set_quadrant, given.set_count, 0
+            s.quadrant, s.count, s.offset = quadrant_set, count_set, 0
         elif take:
             s.quadrant, s.count, s.offset = quadrant, count, offset
-        if active:
+        if settings_load:
             s.lfsr = (SEED_A, SEED_B)
             s.dither_gain = signed(given.preset_dither_gain, DITHER_GAIN_BITS)
         else:
             s.lfsr = (a, b)
-            s.dither_gain = clamp(s.dither_gain + s.lms, -512, 511)
+            s.dither_gain = clamp(old.dither_gain + old.lms, -512, 511)
         s.lms = direction if track else 0
-        s.codes = (s.code, s.codes[0])
-        s.code = code_next
-        s.delays = (delay_next, s.delays[0], s.delays[1])
-        if active:
-            s.coarse, s.fine = given.preset_coarse, given.preset_fine
-            s.integral = given.preset_integral << (FRAC - 4)
+        s.codes = (old.code_dither, old.codes[0])
+        s.code_dither = code_next
+        s.delays = (delay_next, old.delays[0], old.delays[1])
+
+        # the filter: a load from a preset or the band search, else its update
+        if old.cal_done:
+            s.hop_step = old.step16
+        if active or old.code_load:
+            if active:
+                s.coarse, s.fine, integral = given.preset_coarse, given.preset_fine, given.preset_integral
+            else:
+                s.coarse, s.fine, integral = old.code_coarse, old.code_fine, old.code_integral
+            s.integral = integral << (FRAC - 4)
             s.residue = s.clamped = 0
+            s.hopped = HOP_STAY
         elif update:
             s.fine, s.integral = fine_next, integral_next
             s.residue = code_sum & ((1 << FRAC) - 1)
             s.clamped = int(limited)
             s.error = error
+            if hop_up:
+                s.coarse = old.coarse + 1
+                s.hopped = HOP_STAY if old.hopped == HOP_DOWN else HOP_UP
+            elif hop_down:
+                s.coarse = old.coarse - 1
+                s.hopped = HOP_STAY if old.hopped == HOP_UP else HOP_DOWN
         if active:
             s.quad_fault = 0
-        elif update and not sample_valid_before:
+        elif update and not old.sample_valid:
             s.quad_fault = 1
+
+    # blocks of the calibration, lock and sequence: each returns the registers it changes
+
+    @staticmethod
+    def _phase_slope(s, quadrant, valid, count):
+        """Turns and first count of the calibration's TDC window, and whether this sample moved."""
+        turn = (quadrant - s.last_quadrant) % 4
+        passed = {1: 1, 3: -1, 2: 2 if count > s.last_count else -2}.get(turn, 0)
+        moved = int(s.counting and valid and s.primed and (turn != 0 or count != s.last_count))
+        if s.slope_clear:
+            return moved, dict(last_quadrant=quadrant, last_count=count, first=count, primed=int(valid), turns=0)
+        if s.counting and valid:
+            n = dict(last_quadrant=quadrant, last_count=count, primed=1)
+            if not s.primed:
+                n["first"] = count
+            else:
+                n["turns"] = signed(s.turns + passed, 11)
+            return moved, n
+        return moved, {}
+
+    @staticmethod
+    def _band_search(s, abort, div_total, use_high):
+        n = dict(slope_clear=0, norm_clear=0, norm_start=0, code_load=0, cal_done=0, cal_failed=0)
+        counted = (div_total - s.base) % (1 << DIV_BITS)
+        window_end = s.counting and s.search_timer == 0
+        codes = 16 * (s.first - s.last_count)
+        if abort:
+            n.update(step=S_IDLE, counting=0)
+            return n
+        if s.cal_start:
+            n.update(step=S_SAR, bit=4, code=0, counting=0, search_timer=GUARD - 1, norm_clear=1, code_load=1,
+                     code_coarse=16, code_fine=32, code_integral=512)
+            return n
+        if s.step == S_IDLE:
+            return n
+        if s.search_timer:
+            n["search_timer"] = s.search_timer - 1
+        if not s.counting and s.search_timer == 0 and s.step not in (S_NORM, S_FINISH):
+            # guard over: the window opens on this edge's count and phase
+            n.update(counting=1, base=div_total, slope_clear=1,
+                     search_timer=(SAR_WINDOW if s.step == S_SAR else WINDOW) - 1)
+        if window_end:
+            n.update(counting=0, search_timer=GUARD - 1)
+        window = {S_LOW: 0, S_HIGH: 1, S_KV24: 2, S_KV40: 3}.get(s.step)
+        if window is not None and window_end:
+            n["windows"] = s.windows[:window] + ((s.turns, codes),) + s.windows[window + 1:]
+        if s.step == S_SAR and window_end:
+            n["code_load"] = 1
+            kept = s.code | (1 << s.bit) if counted >= SAR_WINDOW else s.code
+            if s.bit == 0:
+                n.update(step=S_LOW, code=kept, code_coarse=kept)
+            else:
+                n.update(bit=s.bit - 1, code=kept, code_coarse=kept | (1 << (s.bit - 1)))
+        elif s.step == S_LOW and window_end:
+            n.update(has_high=int(s.code != 31), code_load=1)
+            if s.code != 31:
+                n.update(step=S_HIGH, code_coarse=s.code + 1)
+            else:
+                n.update(step=S_KV24, code_fine=24)
+            if (s.code == 31 and counted >= WINDOW + 2) or (s.code == 0 and counted <= WINDOW - 2):
+                n.update(step=S_IDLE, cal_failed=1, code_load=0)
+        elif s.step == S_HIGH and window_end:
+            n.update(step=S_KV24, code_load=1, code_coarse=s.code, code_fine=24)
+        elif s.step == S_KV24 and window_end:
+            n.update(step=S_KV40, code_load=1, code_fine=40)
+        elif s.step == S_KV40 and window_end:
+            n.update(step=S_NORM, norm_start=1)
+        elif s.step == S_NORM and s.norm_done:
+            n["step"] = S_IDLE if s.norm_failed else S_FINISH
+            if s.norm_failed:
+                n["cal_failed"] = 1
+        elif s.step == S_FINISH:
+            n.update(step=S_IDLE, cal_done=1, code_load=1, code_coarse=s.code + use_high, code_fine=s.fine16 >> 4,
+                     code_integral=s.fine16, band=s.code + use_high)
+        return n
+
+    @staticmethod
+    def _norm_choice(s):
+        """tdc_norm's slope, nearer band and its residue from the window phases."""
+        low, high, t24, t40 = s.phases
+        slope = signed(t24 - t40, 22)
+        use_high = int(bool(s.has_high and abs(high) < abs(low)))
+        chosen = high if use_high else low
+        return slope, use_high, chosen, low - high
+
+    @staticmethod
+    def _tdc_norm(s, moved, count, count_set):
+        n = dict(div_start=0, norm_done=0)
+        if s.norm_clear:
+            n.update(stage=N_IDLE, samples=0, hits=0, norm_failed=0)
+            return n
+        if s.counting and s.step != S_SAR and moved and s.samples != (1 << 12) - 1:
+            n["samples"] = s.samples + 1
+            n["hits"] = s.hits + int(count_set - 2 <= count <= count_set + 1)
+        slope, use_high, chosen, band_step = Control._norm_choice(s)
+        done, quotient = s.div_done, s.quotient
+        if s.stage == N_IDLE and s.norm_start:
+            n.update(stage=N_NQ, div_start=1)
+        elif s.stage == N_NQ and done:
+            n.update(norm_nq=quotient & 511, stage=N_MULTIPLY, window=0, mul_bit=0, product=0)
+            if s.hits == 0 or quotient > 511 or quotient < 32:
+                n.update(norm_failed=1, norm_done=1, stage=N_IDLE)
+        elif s.stage == N_MULTIPLY:
+            turns, codes = s.windows[s.window]
+            if s.mul_bit == 9:
+                phases = list(s.phases)
+                phases[s.window] = signed(s.product + codes, 21)
+                n.update(phases=tuple(phases), product=0, mul_bit=0, window=(s.window + 1) % 4)
+                if s.window == 3:
+                    n["stage"] = N_CHECK
+            else:
+                if (s.norm_nq >> s.mul_bit) & 1:
+                    n["product"] = signed(s.product + (turns << s.mul_bit), 21)
+                n["mul_bit"] = s.mul_bit + 1
+        elif s.stage == N_CHECK:
+            if slope <= 0:
+                n.update(norm_failed=1, norm_done=1, stage=N_IDLE)
+            else:
+                n.update(stage=N_FINE, div_start=1)
+        elif s.stage == N_FINE and done:
+            n["fine16"] = ((512 - quotient) if chosen < 0 else (512 + quotient)) & 1023
+            if quotient > (512 if chosen < 0 else 496):
+                n.update(norm_failed=1, norm_done=1, stage=N_IDLE)
+            else:
+                n.update(stage=N_STEP, div_start=1)
+        elif s.stage == N_STEP and done:
+            n.update(step16=quotient if (s.has_high and band_step > 0 and quotient < 4096) else 0,
+                     stage=N_GAIN_P, div_start=1)
+        elif s.stage == N_GAIN_P and done:
+            n.update(norm_gain_p=quotient, stage=N_GAIN_I, div_start=1)
+        elif s.stage == N_GAIN_I and done:
+            n.update(norm_gain_i=quotient, stage=N_IDLE, norm_done=1)
+        return n
+
+    @staticmethod
+    def _divider(s):
+        if s.div_start:
+            slope, use_high, chosen, band_step = Control._norm_choice(s)
+            if s.stage == N_NQ:
+                dividend, divisor = s.samples << 6, s.hits
+            else:
+                dividend = {N_FINE: abs(chosen) << 8, N_STEP: band_step << 8,
+                            N_GAIN_P: GAIN_P_NUM}.get(s.stage, GAIN_I_NUM)
+                divisor = slope
+            dividend %= 1 << 28
+            divisor %= 1 << 22
+            return dict(remainder=dividend, divisor=divisor, left=QUOTIENT_BITS, busy=1,
+                        overflow=int(dividend >> QUOTIENT_BITS >= divisor), quotient=0, div_done=0)
+        if s.busy:
+            shifted = s.divisor << (s.left - 1)
+            n, quotient = dict(left=s.left - 1), s.quotient
+            if s.remainder >= shifted:
+                n["remainder"] = s.remainder - shifted
+                quotient |= 1 << (s.left - 1)
+            if s.left == 1:
+                n.update(busy=0, div_done=1)
+                if s.overflow:
+                    quotient = (1 << QUOTIENT_BITS) - 1
+            n["quotient"] = quotient
+            return n
+        return dict(div_done=0)
+
+    @staticmethod
+    def _lock_detect(s, enable, update, error, div_total):
+        if not enable:
+            return dict(lock_timer=LOCK_WINDOW - 1, lock_base=div_total, under=0, over=0, count_ok=0, lock=0)
+        n = {}
+        counted = (div_total - s.lock_base) % (1 << DIV_BITS)
+        in_range = LOCK_WINDOW - 1 <= counted <= LOCK_WINDOW + 1
+        if s.lock_timer == 0:
+            n.update(lock_timer=LOCK_WINDOW - 1, lock_base=div_total, count_ok=int(in_range))
+        else:
+            n["lock_timer"] = s.lock_timer - 1
+        if update:
+            if abs(error) <= s.threshold:
+                n["over"] = 0
+                if s.under != STREAK:
+                    n["under"] = s.under + 1
+            else:
+                n["under"] = 0
+                if s.over != LOSS:
+                    n["over"] = s.over + 1
+        if s.over == LOSS or (s.lock_timer == 0 and not in_range):
+            n["lock"] = 0
+        elif s.under == STREAK and s.count_ok:
+            n["lock"] = 1
+        return n
+
+    @staticmethod
+    def _sequencer(s, given, active, preset, tail_write, wdata):
+        n = dict(pending=preset, cal_start=0)
+        if s.timer:
+            n["timer"] = s.timer - 1
+        if active:
+            n.update(seq=LOOP, tail=given.preset_tail)
+            return n
+        if tail_write:
+            n["tail"] = wdata & 15
+        if s.seq == OFF:
+            n.update(seq=BIAS, timer=BIAS_WAIT - 1)
+        elif s.seq == BIAS and s.timer == 0:
+            n.update(seq=CAL, cal_start=1)
+        elif s.seq == CAL:
+            if s.cal_failed:
+                n["seq"] = FAIL
+            elif s.cal_done:
+                n["seq"] = LOOP
+        elif s.seq == LOOP:
+            if s.mode == 1:
+                n["seq"] = HOLD
+            elif s.mode == 2:
+                n["seq"] = STANDBY
+        elif s.seq == HOLD:
+            if s.mode == 2:
+                n["seq"] = STANDBY
+            elif s.mode != 1:
+                n["seq"] = LOOP
+        elif s.seq == STANDBY and s.mode != 2:
+            n.update(seq=WAKE, timer=s.wake_wait)
+        elif s.seq == WAKE and s.timer == 0:
+            n["seq"] = HOLD if s.mode == 1 else LOOP
+        return n
 
     def _outputs(self, given, preset, rst_n, reg_addr):
         s = self.state
@@ -279,11 +638,21 @@ class Control:
             coarse, fine, tail = given.preset_coarse, given.preset_fine, given.preset_tail
         else:
             coarse, fine, tail = s.coarse, s.fine, s.tail
-        enabled = int(bool(active or s.enabled))
+        all_on = int(bool(active or s.seq in (CAL, LOOP, HOLD, WAKE)))
+        en_bias = int(bool(active or s.seq != OFF))
+        en_lane = int(bool(active or s.seq in (LOOP, HOLD, WAKE)))
+        running = int(s.seq == LOOP)
         at_rail = int(s.fine in (0, 63))
-        status = (s.quad_fault << 3) | (s.clamped << 2) | (at_rail << 1) | s.running
-        readback = {0: status, 1: coarse, 2: fine, 3: tail}.get(reg_addr, 0)
-        return Outputs(coarse, fine, tail, enabled, enabled, enabled, enabled, enabled, s.code, 0, status, readback)
+        status = (s.quad_fault << 3) | (s.clamped << 2) | (at_rail << 1) | running
+        slope = self._norm_choice(s)[0] % (1 << 22)
+        readback = {0: (s.mode << 6) | (int(s.seq == FAIL) << 5) | (s.lock << 4) | status,
+                    1: coarse, 2: fine, 3: tail, 4: s.nq >> 1, 5: (slope >> 8) & 255, 6: s.gain_p >> 8,
+                    7: (s.gain_i >> 4) & 255, 8: (s.dither_gain % 1024) >> 2, 9: s.threshold, 10: s.wake_wait,
+                    11: s.seq, 12: s.hop_step >> 4, 13: s.band}.get(reg_addr, 0)
+        # no dither while the calibration reads the TDC
+        dither = 0 if s.step != S_IDLE else s.code_dither
+        return Outputs(coarse, fine, tail, en_bias, all_on, en_lane, all_on, all_on, dither, s.lock,
+                       status, readback)
 
 
 def tdc_sample(phase, nq16):

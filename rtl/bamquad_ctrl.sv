@@ -57,7 +57,7 @@ module bamquad_ctrl #(
     logic                       preset_active, running, settled, restart, take, filter_update;
     logic                       clamped, limited, at_rail, error_positive, error_negative;
     logic [16:0]                gain_total;
-    logic [15:0]                gain_integral;
+    logic [15:0]                gain_proportional, gain_integral;
     logic [8:0]                 nq;
     logic [1:0]                 quadrant_set;
     logic signed [9:0]          error;
@@ -66,6 +66,27 @@ module bamquad_ctrl #(
     logic signed [9:0]          dither_gain;
     logic signed [DELAY_W-1:0]  delay_ahead;
     logic                       sampled;
+
+    // calibration, lock and registers
+    logic [2:0]                 state;
+    logic [1:0]                 mode, sample_quadrant;
+    logic                       cal_start, cal_active, cal_done, cal_failed, tail_write, settings_load;
+    logic [7:0]                 threshold, wake_wait;
+    logic [11:0]                div_total, step, norm_step;
+    logic signed [10:0]         turns;
+    logic signed [9:0]          codes;
+    logic [3:0][10:0]           window_turns;
+    logic [3:0][9:0]            window_codes;
+    logic signed [21:0]         slope;
+    logic                       moved, histogram, slope_clear, slope_enable, norm_clear, norm_start;
+    logic                       use_high, has_high, norm_done, norm_failed;
+    logic [8:0]                 norm_nq;
+    logic [9:0]                 norm_fine, code_integral;
+    logic [15:0]                norm_gain_p, norm_gain_i;
+    logic                       code_load, filter_load;
+    logic [4:0]                 code_coarse, band;
+    logic [5:0]                 code_fine;
+    logic [3:0]                 dither_code;
 
     reset_sync releasing (.clk_ref, .rst_n, .reset);
 
@@ -83,21 +104,54 @@ module bamquad_ctrl #(
     // sequencing, enables and settings
     sequencer control (
         .clk_ref, .rst_n, .reset,
-        .preset_load, .preset_tail,
-        .preset_active, .running, .tail,
+        .preset_load, .preset_tail, .mode, .tail_write, .tail_data(reg_wdata[3:0]), .wake_wait,
+        .cal_done, .cal_failed,
+        .preset_active, .cal_start, .running, .state, .tail,
         .en_bias, .en_core, .en_lane, .en_tdc, .en_div
     );
 
+    // a preset takes the ports' settings; a calibration its own Nq and gains
+    assign settings_load = preset_active || cal_done;
+
     loop_settings #(.COUNT_W(COUNT_W)) settings (
-        .clk_ref, .reset, .preset_active,
-        .gain_p, .gain_i, .cal_nq, .set_quadrant, .set_count,
-        .gain_total, .gain_integral, .nq, .quadrant_set, .count_set, .settled
+        .clk_ref, .reset, .load(settings_load), .own(!preset_active),
+        .gain_p, .gain_i, .cal_nq, .own_gain_p(norm_gain_p), .own_gain_i(norm_gain_i), .own_nq(norm_nq),
+        .set_quadrant, .set_count,
+        .gain_total, .gain_proportional, .gain_integral, .nq, .quadrant_set, .count_set, .settled
+    );
+
+    // band search and normalisation
+    div_count counting (.clk_ref, .reset, .div_out, .total(div_total));
+
+    assign sample_quadrant = {quadrant_onehot[3] | quadrant_onehot[2], quadrant_onehot[3] | quadrant_onehot[1]};
+
+    phase_slope #(.COUNT_W(COUNT_W)) slope_meter (
+        .clk_ref, .reset, .clear(slope_clear), .enable(slope_enable), .valid(quad_valid),
+        .quadrant(sample_quadrant), .count, .moved, .turns, .codes
+    );
+
+    band_search search (
+        .clk_ref, .reset, .start(cal_start), .abort(preset_active), .div_total, .turns, .codes,
+        .norm_done, .norm_failed, .use_high, .norm_fine,
+        .active(cal_active), .histogram, .slope_clear, .slope_enable, .norm_clear, .norm_start,
+        .has_high, .window_turns, .window_codes,
+        .code_load, .code_coarse, .code_fine, .code_integral, .band,
+        .done(cal_done), .failed(cal_failed)
+    );
+
+    tdc_norm #(.COUNT_W(COUNT_W)) norm (
+        .clk_ref, .reset, .clear(norm_clear), .histogram, .moved, .count,
+        .count_set(set_count), .start(norm_start), .has_high, .turns(window_turns), .codes(window_codes),
+        .done(norm_done), .failed(norm_failed), .use_high, .nq(norm_nq), .fine16(norm_fine), .step16(norm_step),
+        .gain_p(norm_gain_p), .gain_i(norm_gain_i), .slope
     );
 
     // The TDC edge's sample is unwrapped at the next rising edge and filtered over the
-    // cycle after it, so its code leaves two edges after the TDC edge.
-    assign restart       = preset_active || !settled;
-    assign take          = running && !restart;
+    // cycle after it, so its code leaves two edges after the TDC edge. The loop restarts
+    // outside its running state, so that its first sample after a hold, a wake or a
+    // calibration is unwrapped against the set point.
+    assign restart       = preset_active || !settled || !running;
+    assign take          = !restart;
     assign filter_update = sampled && !restart;
 
     always_ff @(posedge clk_ref or posedge reset) begin
@@ -121,16 +175,27 @@ module bamquad_ctrl #(
     assign error_negative = error < 0;
 
     dither #(.GAIN_W(10)) dithering (
-        .clk_ref, .reset, .preset_active, .preset_gain(preset_dither_gain),
+        .clk_ref, .reset, .preset_active(settings_load), .preset_gain(preset_dither_gain),
         .track(filter_update && !limited), .error_positive, .error_negative,
-        .code(dither), .gain(dither_gain), .delay_ahead
+        .code(dither_code), .gain(dither_gain), .delay_ahead
     );
+
+    // no dither while the calibration reads the TDC, whose windows and code density want
+    // the phase alone; the loop's settling edges after it cover the dither's pipeline
+    assign dither = cal_active ? 4'd0 : dither_code;
+
+    assign filter_load = preset_active || code_load;
 
     pi_filter filter (
         .clk_ref, .reset, .preset_active, .update(filter_update),
-        .preset_coarse, .preset_fine, .preset_integral,
+        .preset_coarse, .preset_fine,
+        .load(filter_load),
+        .load_coarse(preset_active ? preset_coarse : code_coarse),
+        .load_fine(preset_active ? preset_fine : code_fine),
+        .load_integral(preset_active ? preset_integral : code_integral),
+        .step_load(cal_done), .step_value(norm_step),
         .gain_total, .gain_integral, .negative, .single, .double, .limited,
-        .coarse, .fine, .fine_held, .clamped
+        .coarse, .fine, .fine_held, .clamped, .step
     );
 
     assign at_rail = fine_held == 6'd0 || fine_held == 6'd63;
@@ -147,23 +212,18 @@ module bamquad_ctrl #(
 
     assign status = {quad_fault, clamped, at_rail, running};
 
-    // lock detection and the register block are not in this version: lock stays low,
-    // and the bus reads back status and codes and ignores writes
-    assign lock = 1'b0;
+    lock_detect locking (
+        .clk_ref, .reset, .enable(running && !preset_active), .update(filter_update), .error, .threshold,
+        .div_total, .lock
+    );
 
-    always_comb begin
-        case (reg_addr)
-            4'd0:    reg_rdata = {4'd0, status};
-            4'd1:    reg_rdata = {3'd0, coarse};
-            4'd2:    reg_rdata = {2'd0, fine};
-            4'd3:    reg_rdata = {4'd0, tail};
-            default: reg_rdata = 8'd0;
-        endcase
-    end
+    regs registers (
+        .clk_ref, .reset, .addr(reg_addr), .wdata(reg_wdata), .we(reg_we),
+        .status, .lock, .failed(state == 3'd7), .state, .coarse, .fine, .tail, .nq,
+        .slope(slope), .gain_p(gain_proportional), .gain_i(gain_integral),
+        .dither_gain(dither_gain), .step16(step), .band,
+        .mode, .tail_write, .threshold, .wake_wait, .rdata(reg_rdata)
+    );
 
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic reserved;
-    assign reserved = ^{div_out, reg_wdata, reg_we, dither_gain};
-    /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

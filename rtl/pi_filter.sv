@@ -7,7 +7,12 @@ module pi_filter #(
     input  logic              update,
     input  logic [4:0]        preset_coarse,
     input  logic [5:0]        preset_fine,
-    input  logic [9:0]        preset_integral,
+    input  logic              load,
+    input  logic [4:0]        load_coarse,
+    input  logic [5:0]        load_fine,
+    input  logic [9:0]        load_integral,
+    input  logic              step_load,
+    input  logic [11:0]       step_value,
     input  logic [16:0]       gain_total,
     input  logic [15:0]       gain_integral,
     input  logic [4:0]        negative,
@@ -17,7 +22,8 @@ module pi_filter #(
     output logic [4:0]        coarse,
     output logic [5:0]        fine,
     output logic [5:0]        fine_held,
-    output logic              clamped
+    output logic              clamped,
+    output logic [11:0]       step
 );
 
     // Sums carry FRAC fraction bits of a fine code. F = alpha e + rho sum(e) is formed as
@@ -42,6 +48,23 @@ module pi_filter #(
     logic [1:0][5:0]         fine_choice;
     logic [1:0]              under, over;
     logic [5:0]              integral_whole;
+    logic [1:0]              hopped;
+    logic                    hop_up, hop_down;
+    logic [SUM_W-1:0]        shift;
+
+    // A coarse hop, one band up when the integrator reaches 56 codes and down when it falls
+    // under 8, before either rail, shifts the integrator and this cycle's code by the
+    // measured coarse step (fine codes with four fraction bits) in the same cycle as the
+    // band moves, so the frequency does not jump. The decision is taken from registers, and
+    // the shift enters both sums as one more row, where it adds no adder level. Hops stay
+    // within one band of the searched one; with no measured step there are none.
+    localparam logic [1:0] STAY = 2'b00, UP = 2'b01, DOWN = 2'b11;
+
+    assign hop_up   = update && integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b111 && hopped != UP
+                   && coarse_held != 5'd31 && step != '0;
+    assign hop_down = update && integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b000 && hopped != DOWN
+                   && coarse_held != 5'd0 && step != '0;
+    assign shift    = hop_up ? -(SUM_W'(step) << (FRAC - 4)) : hop_down ? SUM_W'(step) << (FRAC - 4) : '0;
 
     // radix-4 Booth rows of the error from the unwrap, and one tree of full adders a sum
     booth_product #(.WIDTH(17), .OUT_W(SUM_W)) total_product (
@@ -52,12 +75,12 @@ module pi_filter #(
         .multiplicand(gain_integral), .negative, .single, .double, .rows(integral_rows), .ones(integral_ones)
     );
 
-    carry_save #(.ROWS(8), .WIDTH(SUM_W)) code_tree (
-        .rows({total_rows, total_ones, SUM_W'(integral), SUM_W'(residue)}), .sum(code_save), .carry(code_carry)
+    carry_save #(.ROWS(9), .WIDTH(SUM_W)) code_tree (
+        .rows({total_rows, total_ones, SUM_W'(integral), SUM_W'(residue), shift}), .sum(code_save), .carry(code_carry)
     );
 
-    carry_save #(.ROWS(7), .WIDTH(SUM_W)) integral_tree (
-        .rows({integral_rows, integral_ones, SUM_W'(integral)}), .sum(integral_save), .carry(integral_carry)
+    carry_save #(.ROWS(8), .WIDTH(SUM_W)) integral_tree (
+        .rows({integral_rows, integral_ones, SUM_W'(integral), shift}), .sum(integral_save), .carry(integral_carry)
     );
 
     // Carry select at the binary point: the integer parts and their rails are formed for
@@ -81,7 +104,7 @@ module pi_filter #(
     assign integral_next  = under[integral_low[FRAC]] ? '0 : over[integral_low[FRAC]] ? INTEGRAL_MAX
                           : {integral_whole[5:0], integral_low[FRAC-1:0]};
 
-    assign preset_held = INTEGRAL_W'(preset_integral) << (FRAC - 4);
+    assign preset_held = INTEGRAL_W'(load_integral) << (FRAC - 4);
 
     always_ff @(posedge clk_ref or posedge reset) begin
         if (reset) begin
@@ -90,17 +113,31 @@ module pi_filter #(
             integral    <= INTEGRAL_W'(FINE_MID) << FRAC;
             residue     <= '0;
             clamped     <= 1'b0;
-        end else if (preset_active) begin
-            coarse_held <= preset_coarse;
-            fine_held   <= preset_fine;
-            integral    <= preset_held;
-            residue     <= '0;
-            clamped     <= 1'b0;
-        end else if (update) begin
-            fine_held <= fine_next;
-            integral  <= integral_next;
-            residue   <= code_low[FRAC-1:0];
-            clamped   <= limited;
+            hopped      <= STAY;
+            step        <= '0;
+        end else begin
+            if (step_load)
+                step <= step_value;
+            if (load) begin
+                coarse_held <= load_coarse;
+                fine_held   <= load_fine;
+                integral    <= preset_held;
+                residue     <= '0;
+                clamped     <= 1'b0;
+                hopped      <= STAY;
+            end else if (update) begin
+                fine_held <= fine_next;
+                integral  <= integral_next;
+                residue   <= code_low[FRAC-1:0];
+                clamped   <= limited;
+                if (hop_up) begin
+                    coarse_held <= coarse_held + 1'b1;
+                    hopped      <= hopped == DOWN ? STAY : UP;
+                end else if (hop_down) begin
+                    coarse_held <= coarse_held - 1'b1;
+                    hopped      <= hopped == UP ? STAY : DOWN;
+                end
+            end
         end
     end
 

@@ -44,8 +44,9 @@ FIELDS = ["preset_coarse", "preset_fine", "preset_integral", "preset_tail", "pre
 class Model(Control):
     def run(self, lines):
         rows = []
-        for reset, preset, quad, vern, *given, address in lines:
-            outputs = self.cycle((quad, vern), Settings(**dict(zip(FIELDS, given))), preset, reset, address)
+        for reset, preset, quad, vern, *given, address, div_edges, we, wdata in lines:
+            outputs = self.cycle((quad, vern), Settings(**dict(zip(FIELDS, given))), preset, reset, address,
+                                 div_edges, we, wdata)
             rows.append(outputs.row() + [self.state.dither_gain])
         return rows
 
@@ -75,9 +76,9 @@ def set_phase(nq, quadrant_set, count_set):
 
 
 def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=512, tail=8, dither_gain=0,
-         nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0):
+         nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0, div_edges=0, we=0, wdata=0):
     return [reset, preset, quad, vern, coarse, fine, integral, tail, dither_gain & 0x3FF, nq, quadrant_set,
-            count_set, gain_p, gain_i, address]
+            count_set, gain_p, gain_i, address, div_edges, we, wdata]
 
 
 def random_settings(rng):

@@ -22,7 +22,7 @@ module tb_bamquad_ctrl;
 
     integer file, count;
     integer reset_in, preset_in, quad_in, vern_in, coarse_in, fine_in, integral_in, tail_in, dither_in;
-    integer nq_in, quadrant_in, count_in, gain_p_in, gain_i_in, addr_in;
+    integer nq_in, quadrant_in, count_in, gain_p_in, gain_i_in, addr_in, div_in, we_in, wdata_in;
 
     // one line a cycle: controls for the coming rising edge and the TDC sample taken at it
     initial begin
@@ -30,13 +30,19 @@ module tb_bamquad_ctrl;
         if (file == 0)
             $fatal(1, "no stimulus file");
         forever begin
-            count = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
+            count = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
                             reset_in, preset_in, quad_in, vern_in, coarse_in, fine_in, integral_in,
-                            tail_in, dither_in, nq_in, quadrant_in, count_in, gain_p_in, gain_i_in, addr_in);
-            if (count != 15)
+                            tail_in, dither_in, nq_in, quadrant_in, count_in, gain_p_in, gain_i_in, addr_in,
+                            div_in, we_in, wdata_in);
+            if (count != 18)
                 break;
 
-            #3;
+            // div_out's rising edges of this cycle, all before the coming edge
+            repeat (div_in) begin
+                #0.2 div_out = 1'b1;
+                #0.2 div_out = 1'b0;
+            end
+            #(3 - 0.4 * div_in);
             rst_n              = reset_in[0];
             preset_load        = preset_in[0];
             preset_coarse      = coarse_in[4:0];
@@ -50,6 +56,8 @@ module tb_bamquad_ctrl;
             gain_p             = gain_p_in[15:0];
             gain_i             = gain_i_in[15:0];
             reg_addr           = addr_in[3:0];
+            reg_we             = we_in[0];
+            reg_wdata          = wdata_in[7:0];
 
             #2 clk_ref = 1'b1;
             #2;
