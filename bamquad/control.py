@@ -163,6 +163,7 @@ class State:
     near: int = 0
     far: int = 0
     # phase slope
+    slope_sample: tuple = (0, 0, 0)
     last_quadrant: int = 0
     last_count: int = 0
     first: int = 0
@@ -339,7 +340,7 @@ class Control:
         moved, slope = self._phase_slope(old, quadrant, valid, count)
         use_high = self._norm_choice(old)[1]
         changes = [slope, self._band_search(old, active, div_total, use_high),
-                   self._tdc_norm(old, moved, count, given.set_count), self._divider(old),
+                   self._tdc_norm(old, moved, old.slope_sample[2], given.set_count), self._divider(old),
                    self._lock_detect(old, running and not active, update, error, div_total),
                    self._sequencer(old, given, active, preset, we and addr == 3, wdata)]
         for values in changes:
@@ -413,20 +414,22 @@ class Control:
 
     @staticmethod
     def _phase_slope(s, quadrant, valid, count):
-        """Turns and first count of the calibration's TDC window, and whether this sample moved."""
-        turn = (quadrant - s.last_quadrant) % 4
-        passed = {1: 1, 3: -1, 2: 2 if count > s.last_count else -2}.get(turn, 0)
-        moved = int(s.counting and valid and s.primed and (turn != 0 or count != s.last_count))
+        """The calibration window's turns and first count, from the sample registered at the
+        last edge, and whether that sample moved; the sample of this edge is registered."""
+        q, v, c = s.slope_sample
+        turn = (q - s.last_quadrant) % 4
+        passed = {1: 1, 3: -1, 2: 2 if c > s.last_count else -2}.get(turn, 0)
+        moved = int(s.counting and v and s.primed and (turn != 0 or c != s.last_count))
+        n = dict(slope_sample=(quadrant, int(valid), count))
         if s.slope_clear:
-            return moved, dict(last_quadrant=quadrant, last_count=count, first=count, primed=int(valid), turns=0)
-        if s.counting and valid:
-            n = dict(last_quadrant=quadrant, last_count=count, primed=1)
+            n.update(last_quadrant=q, last_count=c, first=c, primed=v, turns=0)
+        elif s.counting and v:
+            n.update(last_quadrant=q, last_count=c, primed=1)
             if not s.primed:
-                n["first"] = count
+                n["first"] = c
             else:
                 n["turns"] = signed(s.turns + passed, 11)
-            return moved, n
-        return moved, {}
+        return moved, n
 
     @staticmethod
     def _band_search(s, abort, div_total, use_high):

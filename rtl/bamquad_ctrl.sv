@@ -87,6 +87,7 @@ module bamquad_ctrl #(
     logic [4:0]                 code_coarse, band;
     logic [5:0]                 code_fine;
     logic [3:0]                 dither_code;
+    logic [COUNT_W-1:0]         slope_count;
 
     reset_sync releasing (.clk_ref, .rst_n, .reset);
 
@@ -127,7 +128,7 @@ module bamquad_ctrl #(
 
     phase_slope #(.COUNT_W(COUNT_W)) slope_meter (
         .clk_ref, .reset, .clear(slope_clear), .enable(slope_enable), .valid(quad_valid),
-        .quadrant(sample_quadrant), .count, .moved, .turns, .codes
+        .quadrant(sample_quadrant), .count, .sample_count(slope_count), .moved, .turns, .codes
     );
 
     band_search search (
@@ -140,7 +141,7 @@ module bamquad_ctrl #(
     );
 
     tdc_norm #(.COUNT_W(COUNT_W)) norm (
-        .clk_ref, .reset, .clear(norm_clear), .histogram, .moved, .count,
+        .clk_ref, .reset, .clear(norm_clear), .histogram, .moved, .count(slope_count),
         .count_set(set_count), .start(norm_start), .has_high, .turns(window_turns), .codes(window_codes),
         .done(norm_done), .failed(norm_failed), .use_high, .nq(norm_nq), .fine16(norm_fine), .step16(norm_step),
         .gain_p(norm_gain_p), .gain_i(norm_gain_i), .slope

@@ -49,22 +49,24 @@ module pi_filter #(
     logic [1:0]              under, over;
     logic [5:0]              integral_whole;
     logic [1:0]              hopped;
-    logic                    hop_up, hop_down;
+    logic                    hop_up, hop_down, up_row, down_row, step_on;
     logic [SUM_W-1:0]        shift;
+    logic signed [12:0]      step_negative;
 
     // A coarse hop, one band up when the integrator reaches 56 codes and down when it falls
     // under 8, before either rail, shifts the integrator and this cycle's code by the
     // measured coarse step (fine codes with four fraction bits) in the same cycle as the
-    // band moves, so the frequency does not jump. The decision is taken from registers, and
-    // the shift enters both sums as one more row, where it adds no adder level. Hops stay
+    // band moves, so the frequency does not jump. The shift row comes from registers alone,
+    // the step and its negative held since the calibration, and enters both sums as one more
+    // row, where it adds no adder level; the update gates only the registers. Hops stay
     // within one band of the searched one; with no measured step there are none.
     localparam logic [1:0] STAY = 2'b00, UP = 2'b01, DOWN = 2'b11;
 
-    assign hop_up   = update && integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b111 && hopped != UP
-                   && coarse_held != 5'd31 && step != '0;
-    assign hop_down = update && integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b000 && hopped != DOWN
-                   && coarse_held != 5'd0 && step != '0;
-    assign shift    = hop_up ? -(SUM_W'(step) << (FRAC - 4)) : hop_down ? SUM_W'(step) << (FRAC - 4) : '0;
+    assign up_row   = integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b111 && hopped != UP && coarse_held != 5'd31 && step_on;
+    assign down_row = integral[INTEGRAL_W-1:INTEGRAL_W-3] == 3'b000 && hopped != DOWN && coarse_held != 5'd0 && step_on;
+    assign hop_up   = update && up_row;
+    assign hop_down = update && down_row;
+    assign shift    = up_row ? SUM_W'(step_negative) << (FRAC - 4) : down_row ? SUM_W'(step) << (FRAC - 4) : '0;
 
     // radix-4 Booth rows of the error from the unwrap, and one tree of full adders a sum
     booth_product #(.WIDTH(17), .OUT_W(SUM_W)) total_product (
@@ -113,11 +115,16 @@ module pi_filter #(
             integral    <= INTEGRAL_W'(FINE_MID) << FRAC;
             residue     <= '0;
             clamped     <= 1'b0;
-            hopped      <= STAY;
-            step        <= '0;
+            hopped        <= STAY;
+            step          <= '0;
+            step_negative <= '0;
+            step_on       <= 1'b0;
         end else begin
-            if (step_load)
-                step <= step_value;
+            if (step_load) begin
+                step          <= step_value;
+                step_negative <= -$signed({1'b0, step_value});
+                step_on       <= step_value != '0;
+            end
             if (load) begin
                 coarse_held <= load_coarse;
                 fine_held   <= load_fine;

@@ -135,3 +135,118 @@ def test_no_lock_at_31_or_33():
         _, rows = logic_plant.run(plant, settings, 1500, events, logic=logic)
         assert not any(row.lock for row in rows)
         assert logic.state.under == control.STREAK or logic.state.over > 0
+
+
+# hops, modes and loss of lock
+
+def test_slow_drift_hops_a_band_and_keeps_lock(tmp_path):
+    # band 14 locked at fine 48, then the tank drifts up 2 kHz a reference cycle: the
+    # integrator reaches 56 codes, the band moves up one and the code drops by the measured
+    # step (35.7 codes) in the same cycle, with lock held throughout
+    p = parameters(lock=48)
+    lines, rows, logic = cold(p, cycles=6000, events={3700: dict(drift=2e3)})
+    coarse = np.array([row.coarse for row in rows])
+    fine = np.array([row.fine for row in rows])
+    hops = np.nonzero(np.diff(coarse[3600:]))[0] + 3601
+    assert len(hops) == 1 and coarse[hops[0] - 1] == 14 and coarse[hops[0]] == 15
+    assert fine[hops[0] - 1] - fine[hops[0]] == pytest.approx(logic.state.hop_step / 16, abs=2)
+    assert all(row.lock for row in rows[3600:])
+    against_rtl(lines, tmp_path)
+
+
+def standby_events(wake_edge, restart):
+    return {3800: dict(reg_we=True, reg_addr=0, reg_wdata=2), wake_edge: dict(reg_we=True, reg_addr=0, reg_wdata=0,
+                                                                               restart=restart)}
+
+
+@pytest.mark.parametrize("restart", [-0.5, -0.25, 0.0, 0.25, 0.49])
+def test_standby_relock_from_any_restart_phase(restart):
+    # standby stops the oscillator with the codes and integrator kept; it restarts at any phase
+    # within half a cycle, plus the 100 ps step, and relocks with the same band
+    p = parameters()
+    step = 100e-12 / model.TOSC
+    lines, rows, logic = cold(p, cycles=5200, events=standby_events(4100, restart + step))
+    standby = rows[3810]
+    assert standby.en_bias and not standby.en_core and not standby.en_tdc and not standby.en_div
+    assert (standby.coarse, abs(standby.fine - rows[3790].fine) <= 1) == (14, True)
+    wake = first(rows[4100:], lambda row: row.status & 1)
+    assert wake == logic.state.wake_wait + 2
+    relocked = first(rows[4100:], lambda row: row.lock)
+    assert relocked is not None and relocked * model.TREF < 10e-6
+    assert rows[-1].coarse == 14 and rows[-1].lock
+
+
+def test_standby_relock_in_rtl(tmp_path):
+    lines, rows, logic = cold(parameters(), cycles=4700, events=standby_events(4100, 0.4 + 100e-12 / model.TOSC))
+    against_rtl(lines, tmp_path)
+
+
+def test_hold_freezes_the_codes(tmp_path):
+    # hold from edge 3800 to 4000 while the tank drifts: the codes stay, the loop then
+    # picks up from the set point
+    p = parameters()
+    events = {3800: dict(reg_we=True, reg_addr=0, reg_wdata=1), 3850: dict(offset_hz=0.5e6),
+              4000: dict(reg_we=True, reg_addr=0, reg_wdata=0)}
+    lines, rows, logic = cold(p, cycles=4500, events=events)
+    held = {(row.coarse, row.fine) for row in rows[3802:4000]}
+    assert len(held) == 1 and not any(row.status & 1 for row in rows[3802:4000])
+    assert all(row.en_core and row.en_lane for row in rows[3802:4000])
+    assert rows[3805].reg_rdata >> 6 == 1
+    assert rows[-1].lock
+    against_rtl(lines, tmp_path)
+
+
+def test_loss_of_lock_and_relock(tmp_path):
+    # a phase step of a third of a cycle holds the error over the threshold for more than 16
+    # updates: lock drops, then returns after the loop has settled for 64 updates
+    p = parameters()
+    lines, rows, logic = cold(p, cycles=4600, events={3900: dict(restart=0.33)})
+    assert rows[3899].lock
+    lost = first(rows[3900:], lambda row: not row.lock)
+    assert lost is not None and 16 <= lost <= 40
+    back = first(rows[3900 + lost:], lambda row: row.lock)
+    assert back is not None and back >= 64
+    against_rtl(lines, tmp_path)
+
+
+def test_preset_start_skips_the_calibration(tmp_path):
+    # a preset from reset with lock codes, held past the two edges that the registers stay in
+    # reset: every enable on from the first edge, straight to the loop with the ports' Nq and
+    # gains, lock within 10 us
+    p = parameters()
+    alpha, rho = p.gains()
+    settings = port_settings(p, preset_coarse=14, preset_fine=30, preset_integral=485, preset_tail=11,
+                             gain_p=int(round(alpha / (4 * p.nq_logic) * 2 ** 14)),
+                             gain_i=int(round(rho / (4 * p.nq_logic) * 2 ** 14)))
+    logic = control.Control()
+    events = {0: dict(preset_load=True), 4: dict(preset_load=False)}
+    lines, rows = logic_plant.run(logic_plant.Plant(p, divider=3.3, phase=0.2), settings, 1200, events, logic=logic)
+    assert all(row.en_bias and row.en_core and row.en_tdc and row.en_div and row.en_lane for row in rows)
+    assert all(row.coarse == 14 and row.tail == 11 for row in rows)
+    assert logic.state.nq == settings.cal_nq
+    locked = first(rows, lambda row: row.lock)
+    assert locked is not None and locked * model.TREF < 10e-6
+    against_rtl(lines, tmp_path)
+
+
+def test_bubble_codes_and_a_skewed_quadrant():
+    # a bubble in every seventh code and quadrant 1 wider by 1 % of a cycle (3.6 degrees):
+    # Nq stays within 5 % and the loop locks
+    p = parameters()
+    _, rows, logic = cold(p, bubble_every=7, skew=0.01)
+    assert abs(logic.state.nq - 16 * p.nq) <= 0.05 * 16 * p.nq
+    assert logic.state.band == 14 and rows[-1].lock
+
+
+def test_register_writes_and_readback(tmp_path):
+    p = parameters()
+    events = {3900: dict(reg_we=True, reg_addr=3, reg_wdata=13), 3901: dict(reg_addr=9, reg_we=True, reg_wdata=5),
+              3902: dict(reg_addr=4), 3903: dict(reg_addr=13), 3904: dict(reg_addr=11), 3905: dict(reg_addr=1),
+              3906: dict(reg_addr=0)}
+    lines, rows, logic = cold(p, cycles=3910, events=events)
+    assert rows[3900].tail == 13 and logic.state.threshold == 5
+    assert rows[3902].reg_rdata == logic.state.nq >> 1
+    assert rows[3903].reg_rdata == 14 and rows[3904].reg_rdata == control.LOOP
+    assert rows[3905].reg_rdata == rows[3905].coarse
+    assert rows[3906].reg_rdata & 0x3F == (rows[3906].lock << 4) | rows[3906].status
+    against_rtl(lines, tmp_path)
