@@ -193,6 +193,8 @@ class State:
     window: int = 0
     mul_bit: int = 0
     product: int = 0
+    multiplicand: int = 0
+    multiplier: int = 0
     phases: tuple = (0, 0, 0, 0)
     samples: int = 0
     hits: int = 0
@@ -209,6 +211,7 @@ class State:
     left: int = 0
     busy: int = 0
     overflow: int = 0
+    check: int = 0
     quotient: int = 0
     div_done: int = 0
     # lock detection
@@ -510,21 +513,25 @@ class Control:
         if s.stage == N_IDLE and s.norm_start:
             n.update(stage=N_NQ, div_start=1)
         elif s.stage == N_NQ and done:
-            n.update(norm_nq=quotient & 511, stage=N_MULTIPLY, window=0, mul_bit=0, product=0)
+            n.update(norm_nq=quotient & 511, stage=N_MULTIPLY, window=0, mul_bit=0, product=0,
+                     multiplicand=s.windows[0][0], multiplier=quotient & 511)
             if s.hits == 0 or quotient > 511 or quotient < 32:
                 n.update(norm_failed=1, norm_done=1, stage=N_IDLE)
         elif s.stage == N_MULTIPLY:
-            turns, codes = s.windows[s.window]
+            codes = s.windows[s.window][1]
             if s.mul_bit == 9:
                 phases = list(s.phases)
                 phases[s.window] = signed(s.product + codes, 21)
-                n.update(phases=tuple(phases), product=0, mul_bit=0, window=(s.window + 1) % 4)
+                following = (s.window + 1) % 4
+                n.update(phases=tuple(phases), product=0, mul_bit=0, window=following,
+                         multiplicand=s.windows[following][0], multiplier=s.norm_nq)
                 if s.window == 3:
                     n["stage"] = N_CHECK
             else:
-                if (s.norm_nq >> s.mul_bit) & 1:
-                    n["product"] = signed(s.product + (turns << s.mul_bit), 21)
-                n["mul_bit"] = s.mul_bit + 1
+                if s.multiplier & 1:
+                    n["product"] = signed(s.product + s.multiplicand, 21)
+                n.update(multiplicand=signed(s.multiplicand << 1, 21), multiplier=s.multiplier >> 1,
+                         mul_bit=s.mul_bit + 1)
         elif s.stage == N_CHECK:
             if slope <= 0:
                 n.update(norm_failed=1, norm_done=1, stage=N_IDLE)
@@ -557,14 +564,16 @@ class Control:
                 divisor = slope
             dividend %= 1 << 28
             divisor %= 1 << 22
-            return dict(remainder=dividend, divisor=divisor, left=QUOTIENT_BITS, busy=1,
-                        overflow=int(dividend >> QUOTIENT_BITS >= divisor), quotient=0, div_done=0)
+            return dict(remainder=dividend, divisor=divisor, left=QUOTIENT_BITS, busy=1, check=1, quotient=0,
+                        div_done=0)
+        if s.check:
+            return dict(overflow=int(s.remainder >> QUOTIENT_BITS >= s.divisor), check=0)
         if s.busy:
-            shifted = s.divisor << (s.left - 1)
-            n, quotient = dict(left=s.left - 1), s.quotient
-            if s.remainder >= shifted:
-                n["remainder"] = s.remainder - shifted
-                quotient |= 1 << (s.left - 1)
+            aligned = s.divisor << (QUOTIENT_BITS - 1)
+            fits = int(s.remainder >= aligned)
+            width = 22 + QUOTIENT_BITS
+            n = dict(left=s.left - 1, remainder=((s.remainder - aligned * fits) << 1) % (1 << width))
+            quotient = ((s.quotient << 1) | fits) % (1 << QUOTIENT_BITS)
             if s.left == 1:
                 n.update(busy=0, div_done=1)
                 if s.overflow:

@@ -14,7 +14,8 @@ read_liberty -overwrite -setattr liberty_cell -lib $liberty
 
 set sources [lsort [glob rtl/*.sv]]
 set sources [lsearch -all -inline -not $sources rtl/cosim_top.sv]
-read_verilog -sv {*}$sources
+# read_slang: read_verilog -sv was found to mis-read this RTL
+read_slang -j 1 --top bamquad_ctrl {*}$sources
 hierarchy -check -top bamquad_ctrl
 
 synth -flatten -run :fine -noabc -extra-map $lcu

@@ -13,19 +13,21 @@ module divider #(
 );
 
     // Restoring division, one quotient bit an edge from the top, so that the calibration's
-    // few divisions cost one subtractor between them. A quotient too wide for its field,
-    // a zero divisor among them, saturates to all ones. done marks the edge after the last
-    // bit, QUOTIENT_W + 1 edges after start.
-    localparam int WIDE = DIVIDEND_W + QUOTIENT_W;
+    // few divisions share one subtractor. The divisor stands at a fixed place, QUOTIENT_W - 1
+    // bits up, and the remainder moves up a bit an edge, so no shifter is needed. A quotient
+    // too wide for its field, a zero divisor among them, saturates to all ones; that check
+    // takes the first edge after start, from the registered operands. done marks the edge
+    // after the last bit, QUOTIENT_W + 2 edges after start.
+    localparam int WIDE   = DIVISOR_W + QUOTIENT_W;
     localparam int STEP_W = $clog2(QUOTIENT_W + 1);
 
-    logic [DIVIDEND_W-1:0] remainder;
-    logic [DIVISOR_W-1:0]  held;
-    logic [STEP_W-1:0]     left;
-    logic                  busy, overflow;
-    logic [WIDE-1:0]       shifted;
+    logic [WIDE-1:0]      remainder, aligned;
+    logic [DIVISOR_W-1:0] held;
+    logic [STEP_W-1:0]    left;
+    logic                 busy, overflow, check, fits;
 
-    assign shifted = WIDE'(held) << (left - 1'b1);
+    assign aligned = WIDE'(held) << (QUOTIENT_W - 1);
+    assign fits    = remainder >= aligned;
 
     always_ff @(posedge clk_ref or posedge reset) begin
         if (reset) begin
@@ -34,22 +36,25 @@ module divider #(
             left      <= '0;
             busy      <= 1'b0;
             overflow  <= 1'b0;
+            check     <= 1'b0;
             quotient  <= '0;
             done      <= 1'b0;
         end else if (start) begin
-            remainder <= dividend;
+            remainder <= WIDE'(dividend);
             held      <= divisor;
             left      <= STEP_W'(QUOTIENT_W);
             busy      <= 1'b1;
-            overflow  <= (WIDE'(dividend) >> QUOTIENT_W) >= WIDE'(divisor);
+            check     <= 1'b1;
             quotient  <= '0;
             done      <= 1'b0;
+        end else if (check) begin
+            overflow <= (remainder >> QUOTIENT_W) >= WIDE'(held);
+            check    <= 1'b0;
         end else if (busy) begin
-            if (WIDE'(remainder) >= shifted) begin
-                remainder <= DIVIDEND_W'(WIDE'(remainder) - shifted);
-                quotient  <= quotient | (QUOTIENT_W'(1) << (left - 1'b1));
-            end
-            left <= left - 1'b1;
+            // once the quotient fits its field the remainder stays under twice the divisor's place
+            remainder <= (fits ? remainder - aligned : remainder) << 1;
+            quotient  <= {quotient[QUOTIENT_W-2:0], fits};
+            left      <= left - 1'b1;
             if (left == STEP_W'(1)) begin
                 busy <= 1'b0;
                 done <= 1'b1;

@@ -39,7 +39,7 @@ module phase_unwrap #(
     localparam int ERROR_W = OFFSET_W + 2;
     localparam logic signed [OFFSET_W-1:0] OFFSET_MAX = OFFSET_W'(2 ** 16 - 1);
     localparam logic signed [OFFSET_W-1:0] OFFSET_MIN = -OFFSET_W'(2 ** 16);
-    localparam int RELATIVE_W = 14;
+    localparam int RELATIVE_W = 13;
 
     logic [1:0]                 quadrant, sample_quadrant, turn;
     logic [COUNT_W-1:0]         sample_count;
@@ -51,9 +51,9 @@ module phase_unwrap #(
     logic signed [12:0]         base_down [4];
     logic signed [ERROR_W-1:0]    relative_stay, relative_up, relative_down;
     logic signed [RELATIVE_W-1:0] relative, near_relative_stay, near_relative_up, near_relative_down;
-    logic signed [14:0]         ahead [4];
-    logic signed [14:0]         moved_up [4];
-    logic signed [14:0]         moved_down [4];
+    logic signed [13:0]         ahead [4];
+    logic signed [13:0]         moved_up [4];
+    logic signed [13:0]         moved_down [4];
     logic signed [10:0]         near_stay [4];
     logic signed [10:0]         near_up [4];
     logic signed [10:0]         near_down [4];
@@ -75,17 +75,19 @@ module phase_unwrap #(
             saturate = value[RELATIVE_W-1:0];
     endfunction
 
-    function automatic logic [10:0] near(input logic [14:0] value);
-        near = (value[14:10] == '0 || value[14:10] == '1) ? value[10:0] : {value[14], {10{!value[14]}}};
+    function automatic logic [10:0] near(input logic [13:0] value);
+        near = (value[13:10] == '0 || value[13:10] == '1) ? value[10:0] : {value[13], {10{!value[13]}}};
     endfunction
 
     // early: each quadrant's error before the count, with and without a step of the
     // offset, which goes up for a quadrant below the last one and down for one above it.
     // relative holds the offset less the sample's dither delay, formed a cycle ahead for
-    // each outcome of the step so that it leaves a register, and saturated to fourteen bits,
-    // beyond which no quadrant's base brings the sum back within reach of the clamp: at Nq
-    // 511 sixteenths a base spans -3577 to 4081, and 8191 - 3577 leaves 4614, over the
-    // 256 + 16 VERN_N that the count can take off.
+    // each outcome of the step so that it leaves a register, and saturated to thirteen bits,
+    // beyond which no quadrant's base brings the sum back within reach of the clamp. At Nq
+    // 511 sixteenths the bases that can be picked span -1533 to 2037 without a step, 511 to
+    // 3570 stepped up (only below the last quadrant) and -3066 to -7 stepped down (only
+    // above it): 4095 - 3066 leaves 1029 and -4096 + 3570 leaves -526, beyond the clamp
+    // of 256 with the count's 16 VERN_N on top, and the sums stay within fourteen bits.
     assign cycle        = $signed({{(OFFSET_W-11){1'b0}}, nq, 2'b00});
     assign offset_up    = offset + cycle;
     assign offset_down  = offset - cycle;
@@ -102,13 +104,13 @@ module phase_unwrap #(
     always_comb begin
         for (int q = 0; q < 4; q++) begin
             // at Nq 511: base -1533 to 1533 + 16 * 31 + 8 = 2037 in twelve bits, and the
-            // moved bases -3577 to 4081 in thirteen; the sums with relative in fifteen
+            // moved bases -3577 to 4081 in thirteen; the sums with relative in fourteen
             base[q]       = (12'(q) - 12'(quadrant_set)) * $signed({3'd0, nq}) + $signed(12'({count_set, 4'd8}));
             base_up[q]    = 13'(base[q]) + $signed({2'd0, nq, 2'b00});
             base_down[q]  = 13'(base[q]) - $signed({2'd0, nq, 2'b00});
-            ahead[q]      = 15'(base[q]) + 15'(relative);
-            moved_up[q]   = 15'(base_up[q]) + 15'(relative);
-            moved_down[q] = 15'(base_down[q]) + 15'(relative);
+            ahead[q]      = 14'(base[q]) + 14'(relative);
+            moved_up[q]   = 14'(base_up[q]) + 14'(relative);
+            moved_down[q] = 14'(base_down[q]) + 14'(relative);
         end
     end
 

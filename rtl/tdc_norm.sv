@@ -55,7 +55,8 @@ module tdc_norm #(
     logic [15:0]          quotient;
     logic [1:0]           window;
     logic [3:0]           bit_index;
-    logic signed [20:0]   product;
+    logic signed [20:0]   product, multiplicand;
+    logic [8:0]           multiplier;
     logic signed [20:0]   phase [4];
     logic signed [21:0]   chosen, band_step, magnitude;
 
@@ -95,6 +96,8 @@ module tdc_norm #(
             window    <= '0;
             bit_index <= '0;
             product   <= '0;
+            multiplicand <= '0;
+            multiplier   <= '0;
             for (int w = 0; w < 4; w++)
                 phase[w] <= '0;
             nq        <= '0;
@@ -121,11 +124,13 @@ module tdc_norm #(
                         div_start <= 1'b1;
                     end
                     NQ: if (div_done) begin
-                        nq        <= 9'(quotient);
-                        stage     <= MULTIPLY;
-                        window    <= '0;
-                        bit_index <= '0;
-                        product   <= '0;
+                        nq           <= 9'(quotient);
+                        stage        <= MULTIPLY;
+                        window       <= '0;
+                        bit_index    <= '0;
+                        product      <= '0;
+                        multiplicand <= 21'($signed(turns[0]));
+                        multiplier   <= 9'(quotient);
                         // under two codes a quadrant, or past the field, is no TDC
                         if (hits == '0 || quotient > 16'd511 || quotient < 16'd32) begin
                             failed <= 1'b1;
@@ -134,18 +139,22 @@ module tdc_norm #(
                         end
                     end
                     MULTIPLY: begin
-                        // turns times Nq, a bit of Nq an edge, then the codes on top
+                        // turns times Nq, a bit of Nq an edge from the bottom, then the codes on top
                         if (bit_index == 4'd9) begin
                             phase[window] <= product + 21'($signed(codes[window]));
                             product       <= '0;
                             bit_index     <= '0;
                             window        <= window + 1'b1;
+                            multiplicand  <= 21'($signed(turns[window + 1'b1]));
+                            multiplier    <= nq;
                             if (window == 2'd3)
                                 stage <= CHECK;
                         end else begin
-                            if (nq[bit_index])
-                                product <= product + (21'($signed(turns[window])) <<< bit_index);
-                            bit_index <= bit_index + 1'b1;
+                            if (multiplier[0])
+                                product <= product + multiplicand;
+                            multiplicand <= multiplicand <<< 1;
+                            multiplier   <= multiplier >> 1;
+                            bit_index    <= bit_index + 1'b1;
                         end
                     end
                     CHECK: begin

@@ -437,3 +437,28 @@ def test_reset_check_needs_its_figures():
         check.figures("unknown_outputs = 0\n")
     assert check.figures("unknown_before_reset = 3\nunknown_outputs = 1\nreset_checked_bits = 40\n") == {
         "unknown_before_reset": 3, "unknown_outputs": 1, "reset_checked_bits": 40}
+
+
+def test_model_and_logic_agree_with_the_divider_and_the_bus(tmp_path):
+    # cold starts through the calibration with div_out edges near one a cycle, register
+    # writes to every writable address (mode, tail, threshold, wake wait), reads at every
+    # address, and now and then a reset or a preset
+    rng = np.random.default_rng(31)
+    for run_index in range(2):
+        lines, phase, drift = [], 0.0, rng.normal(0, 30)
+        settings = random_settings(rng)
+        settings["count_set"] = max(settings["count_set"], 2)
+        for cycle in range(5000):
+            reset = 0 if cycle == 0 or rng.random() < 0.0003 else 1
+            preset = int(rng.random() < 0.0005)
+            phase += drift + rng.normal(0, 4)
+            quad, vern = tdc_sample(phase, settings["nq"], rng, bubble=0.05, bad=0.005)
+            div_edges = int(rng.choice([0, 1, 2], p=[0.004, 0.991, 0.005]))
+            we = int(rng.random() < 0.003)
+            address = int(rng.choice([0, 3, 9, 10])) if we else int(rng.integers(0, 16))
+            wdata = int(rng.integers(0, 3)) if address == 0 else int(rng.integers(0, 256))
+            lines.append(line(reset, preset, quad, vern, address=address, div_edges=div_edges, we=we, wdata=wdata,
+                              **settings))
+        rows = check_against_model(lines, tmp_path)
+        states = {row[11] for row, stimulus in zip(rows, lines) if stimulus[14] == 11}
+        assert len(states) >= 3, states
