@@ -1,0 +1,101 @@
+"""The logic bench: its cases on control.py, its checks on known records, its results reader,
+and the integrator-sign fault on a patched copy of the RTL."""
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bamquad import logic_cases, model
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "flow" / "logic_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_corner_tanks_pass_through_the_band_edges():
+    for corner, (low, high, kv, step, _) in logic_cases.CORNERS.items():
+        p = logic_cases.corner_parameters(corner)
+        assert p.frequency(0, 0) == pytest.approx(high * 1e9, rel=1e-9)
+        assert p.frequency(31, 63) == pytest.approx(low * 1e9, rel=1e-9)
+        assert p.step == pytest.approx(step * 1e-12)
+        assert float(p.kv(p.band(), p.lock_code(p.band()))) == pytest.approx(kv * 1e6, rel=0.002)
+    with pytest.raises(logic_cases.CaseError):
+        logic_cases.corner_parameters("fs")
+
+
+def test_every_case_passes_on_the_model_and_the_bench_holds_the_required_ones():
+    found = logic_cases.cases()
+    names = [case.name for case in found]
+    assert len(names) == len(set(names)) >= 8
+    assert {"band_search_fails_low", "band_search_fails_high", "preset_start", "hold", "loss_of_lock",
+            "bubble_code", "skewed_quadrant", "slow_drift_hop", "midway_between_bands"} <= set(names)
+    assert sum(name.startswith("standby_relock") for name in names) == 5
+    assert {f"cold_lock_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
+    for case in found:
+        failures, _ = logic_cases.run_on_model(case)
+        assert failures == [], case.name
+
+
+def record_of(name):
+    case = next(case for case in logic_cases.cases() if case.name == name)
+    return logic_cases.run_on_model(case)[1]
+
+
+def test_checks_refuse_the_wrong_outcome():
+    # a cold lock judged as a failed search and a failed search judged as a lock both fail,
+    # as does a relock check on a run with no standby
+    locked, failed = record_of("cold_lock_tt"), record_of("band_search_fails_high")
+    assert logic_cases.fail_check(locked)
+    assert logic_cases.cold_lock_check(failed) == ["never locked"]
+    assert logic_cases.relock_check(locked)
+    assert logic_cases.hop_check(locked)
+
+
+def test_settled_reads_the_error_in_picoseconds():
+    # 6.56 ps codes: 25 sixteenths is 10.25 ps, 24 is 9.84 ps; the error must stay under for
+    # the last 30 edges
+    p = logic_cases.corner_parameters("tt")
+    record = logic_cases.Record(p, errors=[40, -25, 24, -3] + [0] * 40)
+    assert record.settled(0) == 2
+    assert logic_cases.Record(p, errors=[0] * 40 + [25]).settled(0) is None
+    assert logic_cases.Record(p, errors=[30, -30] + [2] * 40).settled(0) == 2
+
+
+def test_results_reader(tmp_path):
+    reader = bench()
+    good = tmp_path / "good.xml"
+    good.write_text('<testsuites><testsuite><testcase name="logic_case/name=0"/>'
+                    '<testcase name="logic_case/name=1"><failure message="x"/></testcase>'
+                    '<testcase name="logic_case/name=2"><error message="y"/></testcase></testsuite></testsuites>')
+    assert reader.results(good) == (3, ["logic_case/name=1", "logic_case/name=2"])
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites/>")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text("<testsuites><testcase")
+    for path in (empty, garbled, tmp_path / "missing.xml"):
+        with pytest.raises(reader.BenchError):
+            reader.results(path)
+
+
+def test_integrator_sign_fault_fails_the_bench(tmp_path):
+    # the deliberate test bug on a copy of the RTL: the cold lock case that passes on the
+    # clean RTL fails on the patched one
+    patch = ROOT / "tests" / "faults" / "integrator_sign.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    assert (copy / "rtl" / "pi_filter.sv").read_text() != (ROOT / "rtl" / "pi_filter.sv").read_text()
+    reader = bench()
+    clean = reader.run_cases(["cold_lock_tt"], build=tmp_path / "clean")
+    broken = reader.run_cases(["cold_lock_tt"], rtl=copy / "rtl", build=tmp_path / "broken")
+    assert clean == (1, [])
+    assert broken == (1, ["cold_lock_tt"])
