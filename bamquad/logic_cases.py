@@ -265,6 +265,16 @@ def loss_check(record):
     return failures
 
 
+def ratio_check(record):
+    # the loop is held open at its preset codes while the oscillator runs a reference
+    # frequency away, so the phase stands still and the error stays small
+    failures = []
+    expect(failures, not any(row["lock"] for row in record.rows), "false lock off N = 32")
+    small = np.abs(np.array(record.errors[100:], float)) <= 32
+    expect(failures, small.mean() > 0.9, "the error was not small, so the count went untested")
+    return failures
+
+
 def cases():
     tt = corner_parameters("tt")
     step = 100e-12 / model.TOSC
@@ -296,4 +306,12 @@ def cases():
                       {3800: dict(reg_we=1, reg_addr=0, reg_wdata=1), 3850: dict(offset_hz=0.5e6),
                        4000: dict(reg_we=1, reg_addr=0, reg_wdata=0)}))
     found.append(Case("loss_of_lock", tt, port_settings(tt), 4600, loss_check, {3900: dict(restart=0.33)}))
+    # the oscillator at exactly 31 or 33 reference periods a cycle, its phase on the lock phase
+    fine = int(round(tt.lock_code(band)))
+    open_loop = port_settings(tt, preset_coarse=band, preset_fine=fine, preset_integral=16 * fine, gain_p=0, gain_i=0)
+    for ratio in (31, 33):
+        offset = ratio * model.FREF - float(tt.frequency(band, fine))
+        found.append(Case(f"no_lock_at_n{ratio}", tt, open_loop, 1500, ratio_check,
+                          {0: dict(preset_load=1), 4: dict(preset_load=0)},
+                          dict(offset_hz=offset, phase=model.lock_phase(tt))))
     return found

@@ -36,7 +36,8 @@ def test_every_case_passes_on_the_model_and_the_bench_holds_the_required_ones():
     names = [case.name for case in found]
     assert len(names) == len(set(names)) >= 8
     assert {"band_search_fails_low", "band_search_fails_high", "preset_start", "hold", "loss_of_lock",
-            "bubble_code", "skewed_quadrant", "slow_drift_hop", "midway_between_bands"} <= set(names)
+            "bubble_code", "skewed_quadrant", "slow_drift_hop", "midway_between_bands", "no_lock_at_n31",
+            "no_lock_at_n33"} <= set(names)
     assert sum(name.startswith("standby_relock") for name in names) == 5
     assert {f"cold_lock_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
     for case in found:
@@ -99,3 +100,23 @@ def test_integrator_sign_fault_fails_the_bench(tmp_path):
     broken = reader.run_cases(["cold_lock_tt"], rtl=copy / "rtl", build=tmp_path / "broken")
     assert clean == (1, [])
     assert broken == (1, ["cold_lock_tt"])
+
+
+def test_ratio_cases_need_the_count(monkeypatch):
+    # with the count's test taken out of the lock detector, the loop held at N = 31 locks,
+    # and the case says so
+    from dataclasses import replace
+
+    from bamquad import control
+
+    original = control.Control._lock_detect
+
+    def without_count(s, enable, update, error, div_total):
+        changes = original(replace(s, count_ok=1, lock_timer=max(s.lock_timer, 1)), enable, update, error, div_total)
+        changes.pop("count_ok", None)
+        return changes
+
+    case = next(case for case in logic_cases.cases() if case.name == "no_lock_at_n31")
+    assert logic_cases.run_on_model(case)[0] == []
+    monkeypatch.setattr(control.Control, "_lock_detect", staticmethod(without_count))
+    assert logic_cases.run_on_model(case)[0] == ["false lock off N = 32"]
