@@ -6,9 +6,11 @@ that turns the record of a run into a list of failures (empty when the case pass
 same cases run on control.py (Runner with Control) and on the RTL in Icarus through cocotb
 (flow/logic_bench_tests.py), so a case judges the logic and not its copy.
 
-Corners take the tank from the osc bench's band edges and fine step and the TDC step from the
-tdc bench, schematic figures at each corner: lowest frequency with every bank on, highest with
-every bank off, K_v, and the vernier step.
+Corners take the tank from the osc bench and the TDC step from the tdc bench, schematic
+figures at each corner: the highest frequency with every bank off, K_v, and the least fine span
+in coarse steps, which sets the band step near 3.2 GHz (a tank linear in f^-2 through the
+lowest frequency as well would make the bands 40 % too wide there, since the banks are not);
+and the vernier step and 7 delta.
 """
 from dataclasses import dataclass, field
 
@@ -22,10 +24,10 @@ RELOCK_S = 2e-6                # relock from standby after a 100 ps step within 
 LOCK_PS = 10.0                 # phase error under 10 ps, the same rows
 STANDBY_EDGE, WAKE_EDGE = 3800, 4100
 CORNERS = {
-    # f_low (GHz, every bank on), f_high (every bank off), K_v (MHz), vernier step (ps), 7 delta (steps)
-    "tt": (2.879, 3.533, 0.445, 6.56, 0.96),
-    "ss": (2.654, 3.350, 0.420, 9.69, 0.71),
-    "ff": (3.129, 3.732, 0.448, 4.67, 0.98),
+    # f_high (GHz, every bank off), K_v (MHz), fine span (coarse steps), vernier step (ps), 7 delta (steps)
+    "tt": (3.533, 0.445, 1.56, 6.56, 0.96),
+    "ss": (3.350, 0.420, 1.49, 9.69, 0.71),
+    "ff": (3.732, 0.448, 1.62, 4.67, 0.98),
 }
 
 
@@ -34,13 +36,14 @@ class CaseError(ValueError):
 
 
 def corner_parameters(corner):
-    """Tank f^-2 = a + b coarse + c fine through both band edges with the corner's K_v at 3.2 GHz."""
+    """Tank f^-2 = a + b coarse + c fine through the highest frequency, with the corner's K_v at
+    3.2 GHz and a coarse step of 64 / span fine codes."""
     if corner not in CORNERS:
         raise CaseError(f"no corner {corner!r}")
-    low, high, kv, step, seven_delta = CORNERS[corner]
+    high, kv, span, step, seven_delta = CORNERS[corner]
     c = 2 * kv * 1e6 / model.FOSC ** 3
     a = (high * 1e9) ** -2
-    b = ((low * 1e9) ** -2 - a - 63 * c) / 31
+    b = c * 64 / span
     return model.Parameters(name=corner, tank=(a, b, c), step=step * 1e-12, delta=seven_delta * step * 1e-12 / 7)
 
 
@@ -64,11 +67,17 @@ def port_settings(p, **given):
 @dataclass
 class Record:
     """What a run left: the outputs after each edge, the logic's error (sixteenths of a code)
-    and the final state figures that a check may need."""
+    and the oscillator's phase at each edge (cycles)."""
     parameters: model.Parameters
     rows: list = field(default_factory=list)
     errors: list = field(default_factory=list)
     phases: list = field(default_factory=list)
+
+    def phase_error_ps(self):
+        """The oscillator's phase error at each edge against the lock phase, where the logic's
+        error averaged over the dither codes is zero, within half a cycle."""
+        lock = model.lock_phase(self.parameters)
+        return model.wrapped((np.asarray(self.phases, float) - lock) * model.TOSC) * 1e12
 
     def column(self, name):
         return np.array([row[name] for row in self.rows])
@@ -77,8 +86,9 @@ class Record:
         return next((edge for edge in range(start, len(self.rows)) if test(self.rows[edge])), None)
 
     def settled(self, start, limit_ps=LOCK_PS):
-        """Edges from start until the logic's error stays under limit_ps for good."""
-        error = np.abs(np.array(self.errors[start:], float)) / 16 * self.parameters.step * 1e12
+        """Edges from start until the oscillator's phase error stays under limit_ps for good
+        (over at least the last 30 edges), or None."""
+        error = np.abs(self.phase_error_ps()[start:])
         over = np.nonzero(error >= limit_ps)[0]
         if error.size == 0 or (over.size and over[-1] >= error.size - 30):
             return None

@@ -21,12 +21,15 @@ def bench():
 
 
 def test_corner_tanks_pass_through_the_band_edges():
-    for corner, (low, high, kv, step, _) in logic_cases.CORNERS.items():
+    for corner, (high, kv, span, step, _) in logic_cases.CORNERS.items():
         p = logic_cases.corner_parameters(corner)
+        band = p.band()
         assert p.frequency(0, 0) == pytest.approx(high * 1e9, rel=1e-9)
-        assert p.frequency(31, 63) == pytest.approx(low * 1e9, rel=1e-9)
+        assert p.lock_code(band) - p.lock_code(band + 1) == pytest.approx(64 / span, rel=1e-6)
         assert p.step == pytest.approx(step * 1e-12)
-        assert float(p.kv(p.band(), p.lock_code(p.band()))) == pytest.approx(kv * 1e6, rel=0.002)
+        assert float(p.kv(band, p.lock_code(band))) == pytest.approx(kv * 1e6, rel=0.002)
+        # 3.2 GHz lies within the bands, with every bank on below it
+        assert p.frequency(31, 63) < model.FOSC < p.frequency(0, 0)
     with pytest.raises(logic_cases.CaseError):
         logic_cases.corner_parameters("fs")
 
@@ -60,14 +63,17 @@ def test_checks_refuse_the_wrong_outcome():
     assert logic_cases.hop_check(locked)
 
 
-def test_settled_reads_the_error_in_picoseconds():
-    # 6.56 ps codes: 25 sixteenths is 10.25 ps, 24 is 9.84 ps; the error must stay under for
-    # the last 30 edges
+def test_settled_reads_the_phase_error_in_picoseconds():
+    # 3.2 GHz: 0.032 cycle is 10 ps; the error must stay under it for the last 30 edges, and a
+    # phase a whole cycle away is no error
     p = logic_cases.corner_parameters("tt")
-    record = logic_cases.Record(p, errors=[40, -25, 24, -3] + [0] * 40)
+    lock = model.lock_phase(p)
+    near, over = 0.0315, 0.0325
+    record = logic_cases.Record(p, phases=list(lock + np.r_[0.2, -over, near + 3, -near, np.zeros(40)]))
     assert record.settled(0) == 2
-    assert logic_cases.Record(p, errors=[0] * 40 + [25]).settled(0) is None
-    assert logic_cases.Record(p, errors=[30, -30] + [2] * 40).settled(0) == 2
+    assert record.phase_error_ps()[1] == pytest.approx(-over * 312.5, rel=1e-6)
+    assert logic_cases.Record(p, phases=list(lock + np.r_[np.zeros(40), over])).settled(0) is None
+    assert logic_cases.Record(p, phases=list(lock + np.r_[-over, over, np.zeros(40)])).settled(1) == 1
 
 
 def test_results_reader(tmp_path):
