@@ -85,6 +85,13 @@ def test_garbled_inputs_fail():
         model.cycle(IDLE, settings={"gain_p": 1})
     with pytest.raises(ControlError):
         tdc_sample(0, 0)
+    # the divider's edges, the register bus and Nq's nine bits
+    for bad in (dict(div_edges=-1), dict(div_edges=8), dict(div_edges=1.5), dict(reg_wdata=256), dict(reg_addr=16)):
+        with pytest.raises(ControlError):
+            model.cycle(IDLE, **bad)
+    assert Settings(cal_nq=511).cal_nq == 511
+    with pytest.raises(ControlError):
+        Settings(cal_nq=512)
 
 
 def test_closed_loop_settles_on_the_set_point():

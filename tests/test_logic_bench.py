@@ -126,3 +126,47 @@ def test_ratio_cases_need_the_count(monkeypatch):
     assert logic_cases.run_on_model(case)[0] == []
     monkeypatch.setattr(control.Control, "_lock_detect", staticmethod(without_count))
     assert logic_cases.run_on_model(case)[0] == ["false lock off N = 32"]
+
+
+def test_plant_and_run_refuse_garbled_input():
+    from bamquad import logic_plant
+
+    p = logic_cases.corner_parameters("tt")
+    plant = logic_plant.Plant(p)
+    for codes in ((32, 0, 0), (0, 64, 0), (0, 0, 16), (-1, 0, 0)):
+        with pytest.raises(logic_plant.PlantError):
+            plant.advance(*codes)
+    with pytest.raises(logic_plant.PlantError):
+        logic_plant.Plant(p, skew=0.2)
+    with pytest.raises(logic_plant.PlantError):
+        logic_plant.Plant("tt")
+    case = logic_cases.cases()[0]
+    run = logic_cases.Run(case)
+    with pytest.raises(logic_cases.CaseError):
+        run.inputs()
+    with pytest.raises(logic_cases.CaseError):
+        run.take({"coarse": 1}, 0, initial=True)
+    bad = logic_cases.Case("bad", p, case.settings, 10, logic_cases.cold_lock_check, {2: dict(mode=1)})
+    run = logic_cases.Run(bad)
+    run.take({name: 0 for name in logic_cases.Run.FIELDS}, 0, initial=True)
+    with pytest.raises(logic_cases.CaseError):
+        for _ in range(3):
+            run.inputs()
+            run.take({name: 0 for name in logic_cases.Run.FIELDS}, 0)
+
+
+def test_plant_counts_divider_edges_and_reads_the_tdc():
+    # 3.2 GHz exactly: one div_out edge a reference cycle whatever the divider's offset, and a
+    # phase held still reads the same code every edge
+    from bamquad import logic_plant
+
+    p = logic_cases.band_parameters(32.0, 14)
+    plant = logic_plant.Plant(p, divider=7.5, phase=0.3)
+    reads = [plant.advance(14, 32, 0) for _ in range(20)]
+    assert {edges for edges, _ in reads} == {1}
+    assert len({sample for _, sample in reads}) == 1
+    assert reads[0][1] == tuple(int(x) for x in model.tdc_read(0.3, p))
+    # 100 MHz fast, 3.3 GHz: 33 oscillator cycles a reference cycle, so 33 edges in 32 cycles
+    plant = logic_plant.Plant(p, offset_hz=model.FREF)
+    total = sum(plant.advance(14, 32, 0)[0] for _ in range(32))
+    assert total == 33
