@@ -26,3 +26,9 @@ set_multicycle_path -hold 3 -from $settings -to $products
 # rst_n is asynchronous to the reference: it sets the release flops at once, and they
 # release the reset two edges after it rises, so its timing to them is not checked
 set_false_path -from [get_ports rst_n] -to [get_cells releasing.hold*]
+
+# div_out clocks the divider's own counter (div_count): 100 MHz in lock, up to about
+# 130 MHz at the highest band. Its count crosses into the reference domain in Gray code
+# through two flops, so the domains are asynchronous to each other.
+create_clock -name div -period 7.5 [get_ports div_out]
+set_clock_groups -asynchronous -group ref -group div
