@@ -44,8 +44,9 @@ FIELDS = ["preset_coarse", "preset_fine", "preset_integral", "preset_tail", "pre
 class Model(Control):
     def run(self, lines):
         rows = []
-        for reset, preset, quad, vern, *given, address in lines:
-            outputs = self.cycle((quad, vern), Settings(**dict(zip(FIELDS, given))), preset, reset, address)
+        for reset, preset, quad, vern, *given, address, div_edges, we, wdata in lines:
+            outputs = self.cycle((quad, vern), Settings(**dict(zip(FIELDS, given))), preset, reset, address,
+                                 div_edges, we, wdata)
             rows.append(outputs.row() + [self.state.dither_gain])
         return rows
 
@@ -75,9 +76,9 @@ def set_phase(nq, quadrant_set, count_set):
 
 
 def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=512, tail=8, dither_gain=0,
-         nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0):
+         nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0, div_edges=0, we=0, wdata=0):
     return [reset, preset, quad, vern, coarse, fine, integral, tail, dither_gain & 0x3FF, nq, quadrant_set,
-            count_set, gain_p, gain_i, address]
+            count_set, gain_p, gain_i, address, div_edges, we, wdata]
 
 
 def random_settings(rng):
@@ -436,3 +437,28 @@ def test_reset_check_needs_its_figures():
         check.figures("unknown_outputs = 0\n")
     assert check.figures("unknown_before_reset = 3\nunknown_outputs = 1\nreset_checked_bits = 40\n") == {
         "unknown_before_reset": 3, "unknown_outputs": 1, "reset_checked_bits": 40}
+
+
+def test_model_and_logic_agree_with_the_divider_and_the_bus(tmp_path):
+    # cold starts through the calibration with div_out edges near one a cycle, register
+    # writes to every writable address (mode, tail, threshold, wake wait), reads at every
+    # address, and now and then a reset or a preset
+    rng = np.random.default_rng(31)
+    for run_index in range(2):
+        lines, phase, drift = [], 0.0, rng.normal(0, 30)
+        settings = random_settings(rng)
+        settings["count_set"] = max(settings["count_set"], 2)
+        for cycle in range(5000):
+            reset = 0 if cycle == 0 or rng.random() < 0.0003 else 1
+            preset = int(rng.random() < 0.0005)
+            phase += drift + rng.normal(0, 4)
+            quad, vern = tdc_sample(phase, settings["nq"], rng, bubble=0.05, bad=0.005)
+            div_edges = int(rng.choice([0, 1, 2], p=[0.004, 0.991, 0.005]))
+            we = int(rng.random() < 0.003)
+            address = int(rng.choice([0, 3, 9, 10])) if we else int(rng.integers(0, 16))
+            wdata = int(rng.integers(0, 3)) if address == 0 else int(rng.integers(0, 256))
+            lines.append(line(reset, preset, quad, vern, address=address, div_edges=div_edges, we=we, wdata=wdata,
+                              **settings))
+        rows = check_against_model(lines, tmp_path)
+        states = {row[11] for row, stimulus in zip(rows, lines) if stimulus[14] == 11}
+        assert len(states) >= 3, states
