@@ -147,6 +147,13 @@ def delays(time, first, second, level_first, level_second, edge):
     return np.asarray(found)
 
 
+def charging_power(time, current, vdd):
+    """Supply power spent charging a load, from the current into it: only the inflow is drawn from
+    the supply, since the outflow of each falling edge goes to ground."""
+    time, current = _checked(time, current)
+    return vdd * np.trapezoid(np.clip(current, 0, None), time) / np.ptp(time)
+
+
 def cycle_counts(time, fast, slow, level_fast, level_slow):
     """Rising edges of fast in each whole cycle of slow, from one rising edge of slow to the next."""
     time, fast = _checked(time, fast)
@@ -235,7 +242,9 @@ def cml2cmos_deck(corner):
                     standard=True) + tank(vdd) + tank(vdd, LOW_AMPLITUDE, name="w") + f"""
 vdut vdd_dut 0 {vdd}
 xbuf tp tn bp bn vbn en vdd 0 cmlbuf
-x1 bp bn o ob en vdd_dut 0 cml2cmos
+x1 bp bn o_drive ob_drive en vdd_dut 0 cml2cmos
+vload1 o_drive o 0
+vload2 ob_drive ob 0
 {lane_load("o", 1)}
 {lane_load("ob", 2)}
 
@@ -245,7 +254,7 @@ x2 wbp wbn weak weakb en vdd 0 cml2cmos
 {lane_load("weakb", 4)}
 .control
 tran 1p {CML2CMOS_STOP} 0 2p
-wrdata cml2cmos.dat v(o) v(ob) v(weak) v(weakb) i(vdut) v(bp,bn)
+wrdata cml2cmos.dat v(o) v(ob) v(weak) v(weakb) i(vdut) v(bp,bn) i(vload1) i(vload2)
 .endc
 .end
 """
@@ -266,7 +275,8 @@ def converter_figures(time, outputs, vdd, prefix):
 
 def cml2cmos_figures(log, folder, corner):
     vdd = CORNERS[corner][2]
-    data = spice.read_wrdata(folder / "cml2cmos.dat", ["o", "ob", "weak", "weakb", "supply", "input"])
+    data = spice.read_wrdata(folder / "cml2cmos.dat",
+                             ["o", "ob", "weak", "weakb", "supply", "input", "load", "loadb"])
     stop = CML2CMOS_STOP
     start = stop - 7 / F_VCO
     keep = data["time"] >= start
@@ -274,6 +284,9 @@ def cml2cmos_figures(log, folder, corner):
     figures = converter_figures(time, (data["o"][keep], data["ob"][keep]), vdd, "cml2cmos")
     figures.update(converter_figures(time, (data["weak"][keep], data["weakb"][keep]), vdd, "cml2cmos_weak"))
     figures["cml2cmos_mw"] = -vdd * np.trapezoid(data["supply"][keep], time) / (stop - start) * 1e3
+
+    # the share of that power which only charges the lane load, which no converter can avoid
+    figures["cml2cmos_load_mw"] = sum(charging_power(time, data[name][keep], vdd) for name in ("load", "loadb")) * 1e3
 
     # o follows ip, so its rising edge comes one converter delay after ip crosses in
     delay = delays(time, data["input"][keep], data["o"][keep], 0.0, 0.5 * vdd, "rise")

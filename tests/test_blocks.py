@@ -92,6 +92,25 @@ def test_rising_and_falling_delays_apart():
     assert fall == pytest.approx(70e-12, abs=0.5e-12)
 
 
+# load power
+
+def test_charging_power_of_a_known_capacitor():
+    period, capacitance = 312.5e-12, 231e-15
+    time, value = trapezoid(period, 140e-12, rise=30e-12, fall=45e-12, cycles=4, delay=0.0)
+    current = capacitance * np.gradient(value, time)
+    power = blocks.charging_power(time, current, 1.8)
+    assert power == pytest.approx(capacitance * 1.8 ** 2 / period, rel=0.01)
+
+
+def test_charging_power_counts_the_inflow_only():
+    # 2 fC in and 1 fC out each nanosecond: only the inflow comes from the supply
+    time = np.arange(0, 4e-9, 1e-12)
+    phase = time % 1e-9
+    current = np.where(phase < 100e-12, 20e-6, 0.0) - np.where((phase >= 500e-12) & (phase < 600e-12), 10e-6, 0.0)
+    assert blocks.charging_power(time, current, 1.8) == pytest.approx(1.8 * 2e-15 / 1e-9, rel=0.01)
+    assert blocks.charging_power(time, -current, 1.8) == pytest.approx(1.8 * 1e-15 / 1e-9, rel=0.01)
+
+
 # division
 
 def test_count_of_32_per_output_cycle():
@@ -116,6 +135,7 @@ def test_count_catches_a_divide_by_16():
     lambda t, v: blocks.edge_times(t, v, 0.36, 1.44),
     lambda t, v: blocks.duty_cycles(t, v, 0.9),
     lambda t, v: blocks.cycle_counts(t, v, v, 0.9, 0.9),
+    lambda t, v: blocks.charging_power(t, v, 1.8),
 ])
 def test_not_a_number_fails(measure):
     time, value = trapezoid(1e-9, 0.5e-9, rise=20e-12, fall=20e-12, cycles=3)
@@ -170,6 +190,38 @@ def test_divider_figures_from_a_cut_file_fail(tmp_path):
     (tmp_path / "divider.dat").write_text("0 1.8 0 1.8\n1e-12 1.8 1e-12\n")
     with pytest.raises(spice.SimulationError):
         blocks.divider_figures("", tmp_path, "tt")
+
+
+def test_cml2cmos_figures_from_a_run_file(tmp_path):
+    period, capacitance = 1 / blocks.F_VCO, 240e-15
+    time = np.arange(0, blocks.CML2CMOS_STOP, 0.5e-12)
+    _, out = trapezoid(period, 0.55 * period, rise=30e-12, fall=40e-12, delay=100e-12, time=time)
+    _, outb = trapezoid(period, 0.45 * period, rise=30e-12, fall=40e-12, delay=100e-12 + 0.55 * period, time=time)
+    _, weak = trapezoid(period, 0.5 * period, rise=45e-12, fall=45e-12, delay=100e-12, time=time)
+    # the input crosses zero 120 ps ahead of the output's rising crossing
+    crossing = 100e-12 + 15e-12 - 120e-12
+    cml = 0.5 * np.sin(2 * np.pi * blocks.F_VCO * (time - crossing))
+    supply = np.full(time.size, -5e-3)
+    load = capacitance * np.gradient(out, time)
+    # the complement carries half the load, so that the two load columns cannot pass for one another
+    loadb = 0.5 * capacitance * np.gradient(outb, time)
+    write_wrdata(tmp_path / "cml2cmos.dat", time, out, outb, weak, 1.8 - weak, supply, cml, load, loadb)
+    figures = blocks.cml2cmos_figures("", tmp_path, "tt")
+    assert figures["cml2cmos_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["cml2cmos_load_mw"] == pytest.approx(1.5 * capacitance * 1.8 ** 2 / period * 1e3, rel=0.02)
+    assert figures["cml2cmos_rise_ps"] == pytest.approx(18, abs=0.3)
+    assert figures["cml2cmos_fall_ps"] == pytest.approx(24, abs=0.3)
+    assert figures["cml2cmos_duty_pct"] == pytest.approx(55 + 0.5 * (40 - 30) / (period * 1e12) * 100, abs=0.1)
+    assert figures["cml2cmos_dutyb_pct"] == pytest.approx(45 + 0.5 * (40 - 30) / (period * 1e12) * 100, abs=0.1)
+    assert figures["cml2cmos_delay_ps"] == pytest.approx(120, abs=0.5)
+
+
+def test_cml2cmos_figures_without_the_load_columns_fail(tmp_path):
+    time = np.arange(0, blocks.CML2CMOS_STOP, 1e-12)
+    _, out = trapezoid(1 / blocks.F_VCO, 0.5 / blocks.F_VCO, rise=30e-12, fall=30e-12, time=time)
+    write_wrdata(tmp_path / "cml2cmos.dat", time, out, 1.8 - out, out, 1.8 - out, np.full(time.size, -5e-3), out - 0.9)
+    with pytest.raises(spice.SimulationError):
+        blocks.cml2cmos_figures("", tmp_path, "tt")
 
 
 def test_missing_run_file_fails(tmp_path):
