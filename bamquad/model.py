@@ -520,6 +520,24 @@ def worst_relock(parameters, phases=RELOCK_PHASES):
 
 # bench
 
+COLD_CYCLES = 6000
+
+
+def cold_lock(parameters, cycles=COLD_CYCLES):
+    """Time (s) from reset release to a phase error under LOCK_LIMIT for good, with the logic's
+    bit-exact copy going through its bias wait, band search, normalisation and acquisition around
+    the noiseless phase-domain oscillator and TDC; and the band it chose."""
+    from bamquad import logic_cases
+
+    case = logic_cases.Case("cold_lock", parameters, logic_cases.port_settings(parameters), cycles,
+                            logic_cases.cold_lock_check)
+    failures, record = logic_cases.run_on_model(case)
+    settled = record.settled(0, limit_ps=LOCK_LIMIT * 1e12)
+    if settled is None:
+        raise ModelError(f"no cold lock within {cycles} reference cycles: {'; '.join(failures)}")
+    return settled * TREF, int(record.rows[-1]["coarse"])
+
+
 def corner_parameters(corner, quality):
     """Parameters of the loop from this corner's block runs, with the runs' own figures."""
     from bamquad import model_blocks as blocks, osc
@@ -607,6 +625,7 @@ def main():
         print(f"modulation {MODULATION * 1e12:.0f} ps at {f / 1e6:6.3f} MHz: {value:6.2f} dB", file=sys.stderr)
     gain = fitted_gain(parameters, frequencies, level)
     relock_time, relock_phase = worst_relock(parameters)
+    cold_time, cold_band = cold_lock(parameters)
     frequency, spectra, jitter = jitter_by_source(parameters, gain)
     write_spectra(corner["folder"] / "phase_noise.npz", frequency, spectra, parameters)
 
@@ -618,6 +637,8 @@ def main():
         "peaking_db": peaking,
         "loop_gain_fit": gain,
         "relock_us": relock_time * 1e6,
+        "cold_lock_us": cold_time * 1e6,
+        "cold_lock_band": cold_band,
         "relock_worst_phase_cycles": float(relock_phase),
         "jitter_ps": jitter["total"] * 1e12,
         **{f"jitter_{name.replace(' ', '_').replace('-', '_')}_ps": value * 1e12
@@ -639,10 +660,12 @@ def write_spectra(path, frequency, spectra, parameters):
 
 
 if __name__ == "__main__":
-    from bamquad import spice
+    # run the imported module, so that the logic's cases, which import bamquad.model, share its
+    # classes with this run
+    from bamquad import model as bench, spice
 
     try:
-        sys.exit(main())
-    except (ModelError, spice.SimulationError, ValueError, KeyError, RuntimeError) as error:
+        sys.exit(bench.main())
+    except (bench.ModelError, spice.SimulationError, ValueError, KeyError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -372,3 +372,19 @@ def test_roughness_of_a_smooth_and_a_rough_sensitivity():
     assert blocks.roughness(phase, rough) > 0.5
     with pytest.raises(blocks.BlockError):
         blocks.roughness(phase[:5], smooth[:5])
+
+
+def test_cold_lock_runs_the_logic_from_reset():
+    from bamquad import logic_cases
+
+    time, band = model.cold_lock(logic_cases.corner_parameters("tt"))
+    # bias wait 1 us, five 4 us search windows, normalisation and acquisition: between 20 and 50 us
+    assert 20e-6 < time < 50e-6
+    assert 0 <= band <= 31
+
+
+def test_cold_lock_that_cannot_succeed_fails():
+    from bamquad import logic_cases
+
+    with pytest.raises(model.ModelError):
+        model.cold_lock(logic_cases.band_parameters(32, 36), cycles=3600)
