@@ -40,6 +40,8 @@ READ_VERNIER = 2.45e-9
 QUADRANT_CODES = {(1, 0, 0, 1): 0, (1, 1, 0, 0): 1, (0, 1, 1, 0): 2, (0, 0, 1, 1): 3}
 PHASES = ("i", "q", "ib", "qb")
 OUTPUTS = ("q3", "q2", "q1", "q0") + tuple(f"v{k}" for k in range(CODES))
+# the tdc's delayed reference, probed inside it, gives the dither delay without the vernier
+INTERNAL = ("xtdc.refd",)
 
 
 class TdcError(ValueError):
@@ -76,6 +78,7 @@ def deck(corner, cycles=CYCLES, walk=WALK, name="tdc"):
                       for name in OUTPUTS)
     stop = FIRST_EDGE + cycles * ref_period
     probes = " ".join(f"v({name})" for name in ("ref",) + PHASES + OUTPUTS)
+    probes_after = " ".join(f"v({node})" for node in INTERNAL)
     return f"""tdc ramp, corner {corner['name']}
 .include {corner['header']}
 .include {corner['netlist']}
@@ -114,7 +117,7 @@ xtdc ref i ib q qb q3 q2 q1 q0 {vernier} dither3 dither2 dither1 dither0 vdd vdd
 .control
 tran 1p {stop} 0 {T_OSC / 50}
 rusage time
-wrdata {name}.dat {probes} i(vtdc) i(vbuf)
+wrdata {name}.dat {probes} i(vtdc) i(vbuf) {probes_after}
 .endc
 .end
 """
@@ -297,6 +300,26 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
     return result
 
 
+def dither_delay(time, ref, refd, codes, vdd, ref_period=REF_PERIOD):
+    """Delay of the tdc's own reference a dither code, from a straight line through the delay
+    from each bench reference edge to the next rising edge of refd against its cycle's code."""
+    edges = crossings(time, ref, vdd / 2, "rise")
+    edges = edges[edges > FIRST_EDGE - ref_period / 4][SKIP:]
+    delayed = crossings(time, refd, vdd / 2, "rise")
+    if edges.size < 8 or delayed.size < 8:
+        raise TdcError("too few reference edges to fit the dither delay")
+    later = np.searchsorted(delayed, edges)
+    keep = later < delayed.size
+    delay = delayed[later[keep]] - edges[keep]
+    if np.any(delay > ref_period / 2):
+        raise TdcError("a delayed reference edge is missing")
+    code = cycle_codes(edges[keep], codes, ref_period)
+    if np.ptp(code) < 7:
+        raise TdcError("the dither codes do not spread over half their range")
+    slope, _ = np.polyfit(code, delay, 1)
+    return float(slope)
+
+
 def power_at_reference(time, current, vdd, first_edge, ref_period, ref_rate=100e6):
     """Supply power at ref_rate from a run at 1/ref_period: the idle part before the first edge,
     plus the energy a reference cycle costs."""
@@ -355,6 +378,10 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
     })
     if result["illegal_quadrants"] or result["undecided"]:
         result["monotonic"] = 0
+    if dither is not None and "refd" in data:
+        delta = dither_delay(time, data["ref"], data["refd"], dither, vdd, ref_period)
+        result["delta_direct_ps"] = delta * 1e12
+        result["dither_span_direct_steps"] = 7 * delta / (result["step_ps"] * 1e-12)
     return result
 
 
@@ -363,7 +390,7 @@ def ramp(corner, cycles, walk, name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name, minutes=40)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
+    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd"])
     result = figures(data, corner["vdd"], 6 * T_OSC + walk, dither_codes(cycles))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
@@ -383,6 +410,8 @@ def main():
     result, cpu = ramp(corner, CYCLES, WALK, "tdc")
     result["seam_codes"] = -result["offset_codes"]
     result["tdc_cpu_s"] = cpu
+    # the whole deck (reference buffer, two converters and the tdc) a simulated nanosecond
+    result["cpu_s_per_ns"] = cpu / ((FIRST_EDGE + CYCLES * REF_PERIOD) * 1e9)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

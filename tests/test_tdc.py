@@ -244,3 +244,34 @@ def test_dither_sources_hold_each_code_from_the_falling_edge_before():
     assert times[3] == pytest.approx(tdc.FIRST_EDGE + period + tdc.REF_HIGH + 200e-12)
     assert levels("vdither1")[0] == [0.0, 0.0, vdd, vdd, 0.0]
     assert levels("vdither3")[0] == [0.0, 0.0, vdd, vdd, 0.0]
+
+
+def delayed_reference(delta, cycles=30, base=80e-12, vdd=1.8, drop=None):
+    """Bench reference and the tdc's delayed reference for the bench's dither codes."""
+    codes = tdc.dither_codes(cycles)
+    time = np.arange(0, tdc.FIRST_EDGE + cycles * tdc.REF_PERIOD, 1e-12)
+    edges = tdc.FIRST_EDGE + np.arange(cycles) * tdc.REF_PERIOD
+    late = edges + base + delta * codes
+    if drop is not None:
+        late = np.delete(late, drop)
+    return time, square(time, edges, tdc.REF_HIGH, vdd), square(time, late, tdc.REF_HIGH, vdd), codes
+
+
+def test_dither_delay_reads_a_known_delta():
+    time, ref, refd, codes = delayed_reference(1.2e-12)
+    assert tdc.dither_delay(time, ref, refd, codes, 1.8) == pytest.approx(1.2e-12, rel=0.02)
+    time, ref, refd, codes = delayed_reference(2.4e-12)
+    assert tdc.dither_delay(time, ref, refd, codes, 1.8) == pytest.approx(2.4e-12, rel=0.02)
+    time, ref, refd, codes = delayed_reference(-1.2e-12)
+    assert tdc.dither_delay(time, ref, refd, codes, 1.8) == pytest.approx(-1.2e-12, rel=0.02)
+
+
+def test_dither_delay_refuses_missing_edges_and_codes():
+    time, ref, refd, codes = delayed_reference(1.2e-12, drop=10)
+    with pytest.raises(tdc.TdcError, match="missing"):
+        tdc.dither_delay(time, ref, refd, codes, 1.8)
+    time, ref, refd, codes = delayed_reference(1.2e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.dither_delay(time, ref, np.zeros_like(refd), codes, 1.8)
+    with pytest.raises(tdc.TdcError, match="spread"):
+        tdc.dither_delay(time, ref, refd, np.zeros_like(codes), 1.8)
