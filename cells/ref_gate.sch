@@ -4,25 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 40 0 0 {name=p1 lab=early}
-C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=ref}
-C {devices/ipin.sym} -200 120 0 0 {name=p3 lab=en}
-C {devices/ipin.sym} -200 160 0 0 {name=p4 lab=stopb}
-C {devices/ipin.sym} -200 200 0 0 {name=p5 lab=startb}
-C {devices/ipin.sym} -200 240 0 0 {name=p6 lab=i}
-C {devices/ipin.sym} -200 280 0 0 {name=p7 lab=q}
-C {devices/ipin.sym} -200 320 0 0 {name=p8 lab=ib}
-C {devices/ipin.sym} -200 360 0 0 {name=p9 lab=qb}
-C {devices/opin.sym} -200 400 0 0 {name=p10 lab=gi}
-C {devices/opin.sym} -200 440 0 0 {name=p11 lab=gq}
-C {devices/opin.sym} -200 480 0 0 {name=p12 lab=gib}
-C {devices/opin.sym} -200 520 0 0 {name=p13 lab=gqb}
-C {devices/opin.sym} -200 560 0 0 {name=p14 lab=win}
-C {devices/opin.sym} -200 600 0 0 {name=p15 lab=sclk}
-C {devices/opin.sym} -200 640 0 0 {name=p16 lab=sdel}
-C {devices/opin.sym} -200 680 0 0 {name=p17 lab=tail}
-C {devices/iopin.sym} -200 720 0 0 {name=p18 lab=vdd}
-C {devices/iopin.sym} -200 760 0 0 {name=p19 lab=vss}
+C {devices/ipin.sym} -200 40 0 0 {name=p1 lab=ref}
+C {devices/ipin.sym} -200 80 0 0 {name=p2 lab=en}
+C {devices/opin.sym} -200 120 0 0 {name=p3 lab=win}
+C {devices/opin.sym} -200 160 0 0 {name=p4 lab=sclk}
+C {devices/opin.sym} -200 200 0 0 {name=p5 lab=sdel}
+C {devices/opin.sym} -200 240 0 0 {name=p6 lab=tail}
+C {devices/iopin.sym} -200 280 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 320 0 0 {name=p8 lab=vss}
 T {gates the reference, fanout 3} 30 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Ep0
 W=2.0
@@ -555,7 +544,7 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=lWn1g lab=late}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=lWn1t lab=Ws0}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=lWn1b lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=lWn1s lab=vss}
-T {drives four edge gates} 1630 1430 0 0 0.2 0.2 {}
+T {drives four phase gates} 1630 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=Wp
 W=2.0
 L=0.15
@@ -574,7 +563,7 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=lWpg lab=winb}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=lWpt lab=vdd}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=lWpb lab=vdd}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=lWps lab=win}
-T {drives four edge gates} 2030 1430 0 0 0.2 0.2 {}
+T {drives four phase gates} 2030 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=Wn
 W=1.0
 L=0.15
@@ -859,649 +848,3 @@ C {devices/lab_pin.sym} 380 2400 0 0 {name=lT2ng lab=t1}
 C {devices/lab_pin.sym} 420 2370 0 1 {name=lT2nt lab=tail}
 C {devices/lab_pin.sym} 420 2400 0 1 {name=lT2nb lab=vss}
 C {devices/lab_pin.sym} 420 2430 0 1 {name=lT2ns lab=vss}
-T {phase window, opened by the undelayed reference} 830 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=Op0
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=lOp0g lab=early}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=lOp0t lab=vdd}
-C {devices/lab_pin.sym} 820 2400 0 1 {name=lOp0b lab=vdd}
-C {devices/lab_pin.sym} 820 2430 0 1 {name=lOp0s lab=openb}
-T {phase window, kept shut while the tdc is off} 1230 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=Op1
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=lOp1g lab=en}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=lOp1t lab=vdd}
-C {devices/lab_pin.sym} 1220 2400 0 1 {name=lOp1b lab=vdd}
-C {devices/lab_pin.sym} 1220 2430 0 1 {name=lOp1s lab=openb}
-T {phase window, shut once the stop latch has fired} 1630 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=Op2
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 2400 0 0 {name=lOp2g lab=stopb}
-C {devices/lab_pin.sym} 1620 2370 0 1 {name=lOp2t lab=vdd}
-C {devices/lab_pin.sym} 1620 2400 0 1 {name=lOp2b lab=vdd}
-C {devices/lab_pin.sym} 1620 2430 0 1 {name=lOp2s lab=openb}
-T {three in series; the stop input nearest the output shuts the window quickly} 2030 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=On0
-W=2.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=lOn0g lab=stopb}
-C {devices/lab_pin.sym} 2020 2370 0 1 {name=lOn0t lab=openb}
-C {devices/lab_pin.sym} 2020 2400 0 1 {name=lOn0b lab=vss}
-C {devices/lab_pin.sym} 2020 2430 0 1 {name=lOn0s lab=Os0}
-T {three in series} 30 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=On1
-W=2.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=lOn1g lab=early}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=lOn1t lab=Os0}
-C {devices/lab_pin.sym} 20 2700 0 1 {name=lOn1b lab=vss}
-C {devices/lab_pin.sym} 20 2730 0 1 {name=lOn1s lab=Os1}
-T {three in series} 430 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=On2
-W=2.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 2700 0 0 {name=lOn2g lab=en}
-C {devices/lab_pin.sym} 420 2670 0 1 {name=lOn2t lab=Os1}
-C {devices/lab_pin.sym} 420 2700 0 1 {name=lOn2b lab=vss}
-C {devices/lab_pin.sym} 420 2730 0 1 {name=lOn2s lab=vss}
-T {drives four phase gates} 830 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2700 0 0 {name=Op
-W=4.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=lOpg lab=openb}
-C {devices/lab_pin.sym} 820 2670 0 1 {name=lOpt lab=vdd}
-C {devices/lab_pin.sym} 820 2700 0 1 {name=lOpb lab=vdd}
-C {devices/lab_pin.sym} 820 2730 0 1 {name=lOps lab=open}
-T {drives four phase gates} 1230 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=On
-W=2.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 2700 0 0 {name=lOng lab=openb}
-C {devices/lab_pin.sym} 1220 2670 0 1 {name=lOnt lab=open}
-C {devices/lab_pin.sym} 1220 2700 0 1 {name=lOnb lab=vss}
-C {devices/lab_pin.sym} 1220 2730 0 1 {name=lOns lab=vss}
-T {dummy: the window's stop input load, matched on the start rail} 1630 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2700 0 0 {name=Dp
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 2700 0 0 {name=lDpg lab=startb}
-C {devices/lab_pin.sym} 1620 2670 0 1 {name=lDpt lab=vdd}
-C {devices/lab_pin.sym} 1620 2700 0 1 {name=lDpb lab=vdd}
-C {devices/lab_pin.sym} 1620 2730 0 1 {name=lDps lab=vdd}
-T {dummy: the window's stop input load, matched on the start rail} 2030 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2700 0 0 {name=Dn
-W=2.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 2700 0 0 {name=lDng lab=startb}
-C {devices/lab_pin.sym} 2020 2670 0 1 {name=lDnt lab=vss}
-C {devices/lab_pin.sym} 2020 2700 0 1 {name=lDnb lab=vss}
-C {devices/lab_pin.sym} 2020 2730 0 1 {name=lDns lab=vss}
-T {passes i only while the window is open} 30 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=Gip0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 3000 0 0 {name=lGip0g lab=i}
-C {devices/lab_pin.sym} 20 2970 0 1 {name=lGip0t lab=vdd}
-C {devices/lab_pin.sym} 20 3000 0 1 {name=lGip0b lab=vdd}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=lGip0s lab=xi}
-T {passes i only while the window is open} 430 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=Gip1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 3000 0 0 {name=lGip1g lab=open}
-C {devices/lab_pin.sym} 420 2970 0 1 {name=lGip1t lab=vdd}
-C {devices/lab_pin.sym} 420 3000 0 1 {name=lGip1b lab=vdd}
-C {devices/lab_pin.sym} 420 3030 0 1 {name=lGip1s lab=xi}
-T {i nearest the output, so the stack below is already low at its edge} 830 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=Gin0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 3000 0 0 {name=lGin0g lab=i}
-C {devices/lab_pin.sym} 820 2970 0 1 {name=lGin0t lab=xi}
-C {devices/lab_pin.sym} 820 3000 0 1 {name=lGin0b lab=vss}
-C {devices/lab_pin.sym} 820 3030 0 1 {name=lGin0s lab=Gis}
-T {as wide as the phase nmos} 1230 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=Gin1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 3000 0 0 {name=lGin1g lab=open}
-C {devices/lab_pin.sym} 1220 2970 0 1 {name=lGin1t lab=Gis}
-C {devices/lab_pin.sym} 1220 3000 0 1 {name=lGin1b lab=vss}
-C {devices/lab_pin.sym} 1220 3030 0 1 {name=lGin1s lab=vss}
-T {drives a sampler input, two edge gates and wire} 1630 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=Hip
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 3000 0 0 {name=lHipg lab=xi}
-C {devices/lab_pin.sym} 1620 2970 0 1 {name=lHipt lab=vdd}
-C {devices/lab_pin.sym} 1620 3000 0 1 {name=lHipb lab=vdd}
-C {devices/lab_pin.sym} 1620 3030 0 1 {name=lHips lab=gi}
-T {drives a sampler input, two edge gates and wire} 2030 2930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3000 0 0 {name=Hin
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 3000 0 0 {name=lHing lab=xi}
-C {devices/lab_pin.sym} 2020 2970 0 1 {name=lHint lab=gi}
-C {devices/lab_pin.sym} 2020 3000 0 1 {name=lHinb lab=vss}
-C {devices/lab_pin.sym} 2020 3030 0 1 {name=lHins lab=vss}
-T {passes q only while the window is open} 30 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=Gqp0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 3300 0 0 {name=lGqp0g lab=q}
-C {devices/lab_pin.sym} 20 3270 0 1 {name=lGqp0t lab=vdd}
-C {devices/lab_pin.sym} 20 3300 0 1 {name=lGqp0b lab=vdd}
-C {devices/lab_pin.sym} 20 3330 0 1 {name=lGqp0s lab=xq}
-T {passes q only while the window is open} 430 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3300 0 0 {name=Gqp1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 3300 0 0 {name=lGqp1g lab=open}
-C {devices/lab_pin.sym} 420 3270 0 1 {name=lGqp1t lab=vdd}
-C {devices/lab_pin.sym} 420 3300 0 1 {name=lGqp1b lab=vdd}
-C {devices/lab_pin.sym} 420 3330 0 1 {name=lGqp1s lab=xq}
-T {q nearest the output, so the stack below is already low at its edge} 830 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=Gqn0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 3300 0 0 {name=lGqn0g lab=q}
-C {devices/lab_pin.sym} 820 3270 0 1 {name=lGqn0t lab=xq}
-C {devices/lab_pin.sym} 820 3300 0 1 {name=lGqn0b lab=vss}
-C {devices/lab_pin.sym} 820 3330 0 1 {name=lGqn0s lab=Gqs}
-T {as wide as the phase nmos} 1230 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3300 0 0 {name=Gqn1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 3300 0 0 {name=lGqn1g lab=open}
-C {devices/lab_pin.sym} 1220 3270 0 1 {name=lGqn1t lab=Gqs}
-C {devices/lab_pin.sym} 1220 3300 0 1 {name=lGqn1b lab=vss}
-C {devices/lab_pin.sym} 1220 3330 0 1 {name=lGqn1s lab=vss}
-T {drives a sampler input, two edge gates and wire} 1630 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3300 0 0 {name=Hqp
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 3300 0 0 {name=lHqpg lab=xq}
-C {devices/lab_pin.sym} 1620 3270 0 1 {name=lHqpt lab=vdd}
-C {devices/lab_pin.sym} 1620 3300 0 1 {name=lHqpb lab=vdd}
-C {devices/lab_pin.sym} 1620 3330 0 1 {name=lHqps lab=gq}
-T {drives a sampler input, two edge gates and wire} 2030 3230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3300 0 0 {name=Hqn
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 3300 0 0 {name=lHqng lab=xq}
-C {devices/lab_pin.sym} 2020 3270 0 1 {name=lHqnt lab=gq}
-C {devices/lab_pin.sym} 2020 3300 0 1 {name=lHqnb lab=vss}
-C {devices/lab_pin.sym} 2020 3330 0 1 {name=lHqns lab=vss}
-T {passes ib only while the window is open} 30 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=Gibp0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=lGibp0g lab=ib}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=lGibp0t lab=vdd}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=lGibp0b lab=vdd}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=lGibp0s lab=xib}
-T {passes ib only while the window is open} 430 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3600 0 0 {name=Gibp1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 3600 0 0 {name=lGibp1g lab=open}
-C {devices/lab_pin.sym} 420 3570 0 1 {name=lGibp1t lab=vdd}
-C {devices/lab_pin.sym} 420 3600 0 1 {name=lGibp1b lab=vdd}
-C {devices/lab_pin.sym} 420 3630 0 1 {name=lGibp1s lab=xib}
-T {ib nearest the output, so the stack below is already low at its edge} 830 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=Gibn0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 3600 0 0 {name=lGibn0g lab=ib}
-C {devices/lab_pin.sym} 820 3570 0 1 {name=lGibn0t lab=xib}
-C {devices/lab_pin.sym} 820 3600 0 1 {name=lGibn0b lab=vss}
-C {devices/lab_pin.sym} 820 3630 0 1 {name=lGibn0s lab=Gibs}
-T {as wide as the phase nmos} 1230 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3600 0 0 {name=Gibn1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 3600 0 0 {name=lGibn1g lab=open}
-C {devices/lab_pin.sym} 1220 3570 0 1 {name=lGibn1t lab=Gibs}
-C {devices/lab_pin.sym} 1220 3600 0 1 {name=lGibn1b lab=vss}
-C {devices/lab_pin.sym} 1220 3630 0 1 {name=lGibn1s lab=vss}
-T {drives a sampler input, two edge gates and wire} 1630 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3600 0 0 {name=Hibp
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 3600 0 0 {name=lHibpg lab=xib}
-C {devices/lab_pin.sym} 1620 3570 0 1 {name=lHibpt lab=vdd}
-C {devices/lab_pin.sym} 1620 3600 0 1 {name=lHibpb lab=vdd}
-C {devices/lab_pin.sym} 1620 3630 0 1 {name=lHibps lab=gib}
-T {drives a sampler input, two edge gates and wire} 2030 3530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3600 0 0 {name=Hibn
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 3600 0 0 {name=lHibng lab=xib}
-C {devices/lab_pin.sym} 2020 3570 0 1 {name=lHibnt lab=gib}
-C {devices/lab_pin.sym} 2020 3600 0 1 {name=lHibnb lab=vss}
-C {devices/lab_pin.sym} 2020 3630 0 1 {name=lHibns lab=vss}
-T {passes qb only while the window is open} 30 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3900 0 0 {name=Gqbp0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -20 3900 0 0 {name=lGqbp0g lab=qb}
-C {devices/lab_pin.sym} 20 3870 0 1 {name=lGqbp0t lab=vdd}
-C {devices/lab_pin.sym} 20 3900 0 1 {name=lGqbp0b lab=vdd}
-C {devices/lab_pin.sym} 20 3930 0 1 {name=lGqbp0s lab=xqb}
-T {passes qb only while the window is open} 430 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3900 0 0 {name=Gqbp1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 3900 0 0 {name=lGqbp1g lab=open}
-C {devices/lab_pin.sym} 420 3870 0 1 {name=lGqbp1t lab=vdd}
-C {devices/lab_pin.sym} 420 3900 0 1 {name=lGqbp1b lab=vdd}
-C {devices/lab_pin.sym} 420 3930 0 1 {name=lGqbp1s lab=xqb}
-T {qb nearest the output, so the stack below is already low at its edge} 830 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3900 0 0 {name=Gqbn0
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 3900 0 0 {name=lGqbn0g lab=qb}
-C {devices/lab_pin.sym} 820 3870 0 1 {name=lGqbn0t lab=xqb}
-C {devices/lab_pin.sym} 820 3900 0 1 {name=lGqbn0b lab=vss}
-C {devices/lab_pin.sym} 820 3930 0 1 {name=lGqbn0s lab=Gqbs}
-T {as wide as the phase nmos} 1230 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3900 0 0 {name=Gqbn1
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 3900 0 0 {name=lGqbn1g lab=open}
-C {devices/lab_pin.sym} 1220 3870 0 1 {name=lGqbn1t lab=Gqbs}
-C {devices/lab_pin.sym} 1220 3900 0 1 {name=lGqbn1b lab=vss}
-C {devices/lab_pin.sym} 1220 3930 0 1 {name=lGqbn1s lab=vss}
-T {drives a sampler input, two edge gates and wire} 1630 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3900 0 0 {name=Hqbp
-W=3.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 3900 0 0 {name=lHqbpg lab=xqb}
-C {devices/lab_pin.sym} 1620 3870 0 1 {name=lHqbpt lab=vdd}
-C {devices/lab_pin.sym} 1620 3900 0 1 {name=lHqbpb lab=vdd}
-C {devices/lab_pin.sym} 1620 3930 0 1 {name=lHqbps lab=gqb}
-T {drives a sampler input, two edge gates and wire} 2030 3830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3900 0 0 {name=Hqbn
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 3900 0 0 {name=lHqbng lab=xqb}
-C {devices/lab_pin.sym} 2020 3870 0 1 {name=lHqbnt lab=gqb}
-C {devices/lab_pin.sym} 2020 3900 0 1 {name=lHqbnb lab=vss}
-C {devices/lab_pin.sym} 2020 3930 0 1 {name=lHqbns lab=vss}

@@ -4,25 +4,17 @@
 * logic's clock does not
 xdtc ref dither3 dither2 dither1 dither0 refd vdd vss ref_dtc
 cwire_refd refd vss 5f
-* phase window: the phases reach the samplers and edge gates only from the undelayed reference edge
-* until the stop latch has fired, so nothing below follows the oscillator between measurements
-xref ref refd en tb0 sb0 i q ib qb gi gq gib gqb win sclk sdel tail vdd vss ref_gate
-
-* wire estimates: gated phases across the samplers and edge gates
-cwire_gi gi vss 5f
-cwire_gq gq vss 5f
-cwire_gib gib vss 5f
-cwire_gqb gqb vss 5f
+xref refd en win sclk sdel tail vdd vss ref_gate
 
 * quadrant samplers
-xsi sclk gi gib q3 q1 hi li vdd vss quad_sampler
-xsq sclk gq gqb q2 q0 hq lq vdd vss quad_sampler
+xsi sclk i ib q3 q1 hi li vdd vss quad_sampler
+xsq sclk q qb q2 q0 hq lq vdd vss quad_sampler
 
 * stop: the boundary that ends the sampled quadrant, i after q3, q after q0, ib after q1, qb after q2
-xgi gi gqb win li lq h0 vdd vss edge_gate
-xgq gq gi win hi lq h1 vdd vss edge_gate
-xgib gib gq win hi hq h2 vdd vss edge_gate
-xgqb gqb gib win li hq h3 vdd vss edge_gate
+xgi i qb win li lq h0 vdd vss edge_gate
+xgq q i win hi lq h1 vdd vss edge_gate
+xgib ib q win hi hq h2 vdd vss edge_gate
+xgqb qb ib win li hq h3 vdd vss edge_gate
 xstop h0 h1 h2 h3 sclk t0 tb0 vdd vss edge_latch
 
 * start: the same gate and latch, fed from the sampler clock
