@@ -117,8 +117,32 @@ Late sampler decision at tt
    With a 13-inverter delay one read in 209 got no stop because the sampler decided too late. The
    delay has 15 inverters.
 
+Dither delay short at ss on the bench's fit
+   With pmos-only loads the seven dither units gave 1.08, 1.19 and 1.00 vernier steps at tt, ss and
+   ff read at the TDC's delayed reference, while the bench's ramp fit read 0.96, 0.71 and 0.98: the
+   pmos share moves with threshold, and the vernier's paired codes bias the fit. Each unit is now a
+   pmos and an nmos load with opposite corner trends (direct 1.35, 1.19, 1.26; fit 1.15, 0.93,
+   1.38), and the bench prints the direct figure beside the fit. The fit at ss is still listed.
+
+Phase window saved no CPU
+   Phases gated from the reference edge until the stop latch fires worked at tt and ff, but the ss
+   step fit read 12.93 ps, the gated, ungated and disabled TDC decks took the same time points with
+   1.4 % fewer iterations gated, and the TDC drew 0.67 mW against 0.52. It was taken out.
+
 Buffers and divider
 -------------------
+
+Lane converter over its budget
+   A 50 ps rise at ss and cold (1.71 V) into four inv_4 inputs and 200 fF needs an output pmos of at
+   least 60 um; its gate charge and the lane load's own 5.09 mW already make 8.0 mW a converter at
+   tt before any predriver. Resized drivers, a lighter input stage, a low-Vt predriver and a scaled
+   chain gave 8.8 to 10.7 mW but rose in 50 to 61 ps at ss and cold. Not fixed; the converter stays
+   at 11.2 mW and the power row is listed.
+
+Light converter ahead of the TDC
+   cml2cmos_lite ahead of the TDC takes about 3 mW for both instead of 12.8 and held tt, but moved
+   the ss step from 8.64 to 10.65 ps, because the ss readings depend on where the phases fall
+   against the reference. Not adopted.
 
 CML load resistor ten times too large
    The first load was ``res_high_po_0p35`` at L = 5.2 um, 5.7 kohm rather than 600 ohm, and the tail
@@ -147,6 +171,27 @@ Balanced divider in a noiseless run
 
 Logic
 -----
+
+Nq from the search windows
+   Counted over the band search's binary-search windows, Nq came out 4 to 26 % off: fast sweeps
+   alias and near-still phases pile on a few codes. tdc_norm counts only samples that land on a new
+   code, over four TDC windows near 3.2 GHz with the dither held off (within 1.6 %).
+
+Hop on the loop's critical path
+   Gating the coarse hop by the filter update put the preset input and the state decode ahead of
+   the sum trees, and the step's negation added a 28-bit carry chain (ss 4.56 ns short). The shift
+   row now comes from registers only, the step and its negative held, and the update gates only
+   the registers.
+
+Divider overflow on the operand path
+   The calibration divider's overflow check sat on the operand path (full cycle 2.14 ns short at
+   ss). It is checked from the registered operands the edge after start, and the barrel shifters
+   gave way to a fixed divisor place and a shift-and-add multiplier.
+
+Corner tanks in the logic bench
+   A straight line in 1/f^2 through both band edges made the bands 40 % too wide near 3.2 GHz and
+   the ss cases railed; the band step now comes from the least fine span. The logic's own error
+   cannot show 10 ps at ss (9.69 ps codes), so the cases judge the oscillator's phase.
 
 Verilator library named wrongly
    ngspice's vlnggen names its library after the first ``.v`` file and skips ``.sv`` files, so it
