@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bamquad import control, logic_plant, model
+from bamquad.logic_cases import port_settings
 from test_model import parameters
 from test_rtl import Model, line, simulate
 
@@ -31,14 +32,6 @@ def against_rtl(lines, tmp_path):
     for edge, (want, have) in enumerate(zip(expected, got)):
         assert have == want, f"edge {edge}: logic {have}, model {want}"
     return got[1:]
-
-
-def port_settings(p, **given):
-    quarter, count = model.set_point(p)
-    values = dict(set_quadrant=quarter, set_count=count, preset_dither_gain=int(round(p.delta / p.step * 128)),
-                  cal_nq=int(round(p.nq * 16)))
-    values.update(given)
-    return control.Settings(**values)
 
 
 def cold(p, cycles=4200, events=None, **plant):
