@@ -203,40 +203,44 @@ its schematics with the project's own deck builders.
      - high
      - Loaded Q at least 0.8 of the coil's, row ``osc_amplitude`` at least 0.4 V.
      - osc bench ``tank_q`` and ``amp_low_v`` at every corner.
-     - See the osc bench figures and the pending list.
+     - Not met: tank Q share 0.537, 0.545, 0.551 at tt, ss, ff and 0.206 V at ss with every bank
+       on after three attempts (pending list).
    * - R4
      - The mode with Q leading survives at ff.
      - high
      - A coupling phase shift that selects Q lagging I everywhere.
      - Row ``osc_mode`` at every corner, the crossings, the quad bench.
-     - See the osc bench figures and the pending list.
+     - Not met at ff (270 degrees; tt and ss 90) after three attempts: selecting the mode at ff
+       costs more tank Q than ss can spare (pending list, design failures).
    * - R5
      - Power over the row. The analog deck drew 55.5 mW at tt.
      - high
      - Budget re-cut at 43 mW, lighter or gated TDC converters, less core current.
      - Power row at tt.
-     - Power bench built. It reads 58.6 mW at tt with the logic's estimate (pending).
+     - Power bench built. It reads 58.7 mW at tt with the logic's estimate; the lane converters
+       cannot reach their budget with 50 ps edges at ss and cold (pending).
    * - R6
      - The low band edge misses at ff (3.1285 GHz against 3.12).
      - medium
      - A little more bank capacitance.
      - Row ``osc_low_edge``.
-     - See the osc bench figures and the pending list.
+     - Met: 3.077 GHz at ff with a 1.53 um unit MIM.
    * - R7
      - The half-cycle datapath misses timing by 3.55 ns at ss.
      - high
      - Two cycles from TDC edge to fine code, with the gains chosen again in the z-domain loop.
      - Flow setup row, model bandwidth row.
      - Two-cycle datapath built with alpha 20.5 and rho 0.35. The unplaced estimate still misses at
-       ss (pending).
+       ss, by 2.50 ns with the complete logic (pending).
    * - R8
      - In lock the TDC is a bang-bang detector, which gave 4.6 to 7.4 MHz of bandwidth.
      - high
      - Permanent subtractive dither through ``ref_dtc``, g_d by sign-sign LMS, bandwidth from the
        model in lock.
      - Model bandwidth and peaking rows.
-     - The logic's dither and LMS are built and tested in Icarus. ``ref_dtc`` and the model rows
-       are listed in the pending list where not met.
+     - Built: dither, LMS and ``ref_dtc``; the model in lock with noise, quantisers, sigma-delta
+       and dither gives 1.93 to 1.96 MHz and 1.47 to 1.57 dB at the three corners. The top level
+       still holds the dither code at 0 (pending).
    * - R9
      - The coil's Q was 11 at every corner.
      - medium
@@ -268,7 +272,8 @@ Review of the second plan
      - high
      - F keeps its fraction through a first-order sigma-delta at the reference rate.
      - Model bandwidth row at 2 to 10 ps of modulation.
-     - Sigma-delta built and tested in Icarus against the bit-exact copy.
+     - Built and tested in Icarus against the bit-exact copy; model bandwidth met at every corner
+       at 5 ps of modulation.
    * - V2
      - Eight uniform dither levels put two thresholds on one point, and g_d was too coarse.
      - high
@@ -276,13 +281,15 @@ Review of the second plan
        fraction bits.
      - tdc bench delta figure, model bandwidth row, loop drift figure.
      - Logic side built (triangular to within 0.002, g_d tracks a 0.75-code delay to 96/128 plus
-       or minus 6). ``ref_dtc`` is listed where not built.
+       or minus 6). ``ref_dtc`` gives 7 delta of 1.35, 1.19, 1.26 steps read directly, but the
+       bench's fit reads 0.93 at ss (pending).
    * - V3
      - The integrator was too slow, so an inverted one passed the loop rows.
      - high
      - alpha 20.5 and rho 0.35, the stop rule also needs the logic's mean error within 3 ps, and
        the integrator is preset from the band search's residual.
-     - Loop bench stop rule, integrator-sign fault, model cold-lock row.
+     - Loop bench stop rule, integrator-sign fault (caught by the logic bench), model cold-lock
+       row (met).
      - Gains and stop rule built. With that pole a pure phase step needs about 140 cycles to meet
        the stop rule (behavioural loop: 141), so the loop bench presets the integrator against the
        slow pole (about 70 cycles in the linear loop).
