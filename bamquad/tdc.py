@@ -369,12 +369,66 @@ def ramp(corner, cycles, walk, name):
     return result, cpu
 
 
+def decode_fit(ref, quadrant, count, edge_times, edge_index, dither, codes=CODES):
+    """Nq, the code read at each quadrant's end, the step and the dither delay that fit the logic's
+    decode (q + 1) Nq - r - seam best over a ramp.
+
+    In a simulation the delay from each reference edge to the boundary that ends its quadrant is
+    exact, while the vernier count carries the TDC's rounding and its uneven codes, so the count is
+    fitted on the delay and the dither code, r = (delay - delta d) / step + c, over every unclipped
+    read. That least-squares Nq is the one that keeps the decoded phase nearest a straight line over
+    the cycle. The end code is the fitted count at the sampling instant, which lies half a quadrant
+    below the middle of the delays each quadrant holds.
+    """
+    ref, quadrant, count, dither = (np.asarray(a) for a in (ref, quadrant, count, dither))
+    if not (ref.shape == quadrant.shape == count.shape == dither.shape) or ref.ndim != 1:
+        raise TdcError("reference edges, quadrants, counts and dither codes must be equal one-dimensional arrays")
+    if np.any((count < 0) | (count > codes)) or np.any((dither < 0) | (dither > 14)):
+        raise TdcError(f"counts must lie in 0 to {codes} and dither codes in 0 to 14")
+    if np.unique(quadrant).size < 4:
+        raise TdcError("the ramp does not cover all four quadrants")
+    delay = stop_delays(ref, quadrant, edge_times, edge_index)
+    inside = (count > 0) & (count < codes)
+    if inside.sum() < 8 or np.ptp(count[inside]) < 4:
+        raise TdcError("too few unclipped vernier codes to fit a step")
+    if np.ptp(dither[inside]) < 7:
+        raise TdcError("the dither codes do not spread over half their range")
+    design = np.column_stack([delay[inside], dither[inside], np.ones(inside.sum())])
+    (slope, per_code, constant), *_ = np.linalg.lstsq(design, count[inside].astype(float), rcond=None)
+    if slope <= 0:
+        raise TdcError("vernier code falls as the delay grows")
+    step = 1 / slope
+    delta = -per_code * step
+    delay = delay - delta * dither
+    lag = np.mean([(delay[quadrant == k].min() + delay[quadrant == k].max() - QUADRANT) / 2 for k in range(4)])
+    return {"nq_codes": QUADRANT * slope, "offset_codes": slope * lag + constant, "step_ps": step * 1e12,
+            "delta_codes": delta / step, "reads": int(inside.sum())}
+
+
 def calibrate(corner):
-    """Nq, the seam offset and the mean step at the corner, from a short ramp in its folder."""
-    result, cpu = ramp(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, "tdc_calibrate")
+    """Nq, the seam offset, the mean step and the dither delay at the corner, from a short ramp in
+    its folder, fitted as decode_fit() does."""
+    name = "tdc_calibrate"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
+    settings = calibration_settings(data, corner["vdd"])
+    settings["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return settings
+
+
+def calibration_settings(data, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_WALK):
+    """The logic's Nq and seam, the step and delta from the calibration ramp's waves."""
+    found = sample(data["time"], data, vdd)
+    edge_times, edge_index = boundaries(data["time"], data, vdd)
+    good = (found["quadrant"] >= 0) & ~found["undecided"]
+    ref = found["ref"][good]
+    result = decode_fit(ref, found["quadrant"][good], found["count"][good], edge_times, edge_index,
+                        cycle_codes(ref, dither_codes(cycles), 6 * T_OSC + walk))
     settings = logic_settings(result)
     settings["delta_codes"] = result["delta_codes"]
-    settings["cpu_s"] = cpu
+    settings["reads"] = result["reads"]
     return settings
 
 
