@@ -33,6 +33,11 @@ SETTLE_PRESETS = 2
 SHORT_CYCLES = 10
 SHORT_PRESETS = 8
 SHORT_START = 50e-12
+# the whole deck's frequency at the preset code is taken over this many reference cycles before
+# the last preset edge
+FREQUENCY_CYCLES = 2
+# the start kicks come this long after the first reference edge
+KICK_AT = 2e-9
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
@@ -289,6 +294,15 @@ def analog_part(corner, start, whole):
     ], ""
 
 
+def run_length(cycles, presets):
+    """Simulated time of a closed-loop run (s), as loop_deck() sets its stop."""
+    return FIRST_EDGE + (presets + cycles) / FREF + 2 * TOSC
+
+
+def cpu_between(before, after):
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def loop_deck(corner, start, cycles, presets, whole):
     """A closed-loop deck and the names of the vectors in its two records.
 
@@ -309,7 +323,7 @@ def loop_deck(corner, start, cycles, presets, whole):
          "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
-    stop = FIRST_EDGE + (presets + cycles) * period + 2 * TOSC
+    stop = run_length(cycles, presets)
     step = TOSC / STEPS_PER_CYCLE
     part, prefix = analog_part(corner, start, whole)
     fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
@@ -364,7 +378,7 @@ def start_kicks(prefix, whole):
     where a chip has noise. The behavioural oscillator needs none."""
     if not whole:
         return []
-    at = FIRST_EDGE + 2e-9
+    at = FIRST_EDGE + KICK_AT
     second = at + 0.25 * TOSC
     lines = []
     for name, (plus, minus), time in (("i", (f"{prefix}ip", f"{prefix}in"), at),
@@ -460,7 +474,8 @@ def tdc_samples(data, edges, vdd):
 
 
 def run_loop(corner, start, cycles, presets, whole, name):
-    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, CPU (s)."""
+    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, the
+    oscillator's frequency in each reference cycle up to the last preset edge (Hz) and CPU (s)."""
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
@@ -470,8 +485,8 @@ def run_loop(corner, start, cycles, presets, whole, name):
     time = data["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
-    edges = waves.crossings(time, data["ref"][keep], corner["vdd"] / 2, "rise")
-    edges = edges[presets - 1:presets + cycles]
+    all_edges = waves.crossings(time, data["ref"][keep], corner["vdd"] / 2, "rise")
+    edges = all_edges[presets - 1:presets + cycles]
     if edges.size < cycles + 1:
         raise LoopError(f"{name}: {edges.size} reference edges from the last preset edge, {cycles + 1} expected")
     crossings = waves.crossings(time, data["ip"][keep] - data["in"][keep], 0.0, "rise")
@@ -482,12 +497,42 @@ def run_loop(corner, start, cycles, presets, whole, name):
                        for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
-    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "cpu": spice.cpu_seconds(log)}
+    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "edges": edges,
+            "frequencies": cycle_frequencies(crossings, all_edges[:presets]), "cpu": spice.cpu_seconds(log)}
 
 
-def first_phase(corner, start, presets, whole, name):
-    """The TDC's phase at the last preset edge, from a run of the presets alone."""
-    return run_loop(corner, start, 0, presets, whole, name)["phases"][0]
+def cycle_frequencies(crossings, edges):
+    """The oscillator's mean frequency between each pair of neighbouring reference edges (Hz), from
+    its first and last rising crossing there; nan where it crossed fewer than twice."""
+    crossings, edges = np.asarray(crossings, float), np.asarray(edges, float)
+    if edges.ndim != 1 or np.any(np.diff(edges) <= 0) or np.any(np.diff(crossings) <= 0):
+        raise LoopError("edges and crossings must be increasing lists")
+    result = np.full(max(edges.size - 1, 0), np.nan)
+    for k in range(edges.size - 1):
+        inside = crossings[(crossings >= edges[k]) & (crossings < edges[k + 1])]
+        if inside.size >= 2:
+            result[k] = (inside.size - 1) / (inside[-1] - inside[0])
+    return result
+
+
+def whole_deck_code(start, frequencies, cycles=FREQUENCY_CYCLES):
+    """The fractional fine code at which the whole deck runs at FOSC, from its frequencies in the last
+    reference cycles of a run at start.fine; a higher code lowers the frequency by start.kv a code."""
+    last = np.asarray(frequencies, float)[-cycles:]
+    if last.size < cycles or not np.all(np.isfinite(last)):
+        raise LoopError(f"the whole deck's frequency is not known over its last {cycles} preset cycles")
+    code = start.fine + (float(np.mean(last)) - FOSC) / start.kv
+    if not 0 <= code <= 63:
+        raise LoopError(f"the whole deck needs fine code {code:.1f} for {FOSC / 1e9:g} GHz")
+    return code
+
+
+def moved_phase(phase, start, fine, elapsed):
+    """The TDC's phase (codes) at the last preset edge after the preset fine code moves from
+    start.fine to fine: the oscillator then runs start.kv a code slower for elapsed seconds, and its
+    edges come later, which reads as an earlier phase of the reference."""
+    shift_cycles = -start.kv * (fine - start.fine) * elapsed
+    return phase + 4 * start.nq * shift_cycles
 
 
 def logic_errors(phases, start):
@@ -510,20 +555,38 @@ def divider_counts(crossings, divider_edges):
 
 def settling(corner, start):
     start = Start(**{**start.__dict__})
-    phase = first_phase(corner, start, SETTLE_PRESETS, False, "settle_presets")
+    first = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
+    phase = first["phases"][0]
     start.set_quadrant, start.set_count, distance = set_point(phase - start.seam, start.nq, start.seam)
     start_cycles = logic_errors([phase], start)[0] / TOSC
     start.integral_offset, expected = integrator_offset(start, start_cycles)
     run = run_loop(corner, start, SETTLE_CYCLES, SETTLE_PRESETS, False, "settle")
+    run["presets_cpu"] = first["cpu"]
     return start, distance, expected, run
 
 
 def short(corner, start):
+    """Ten cycles on transistors alone, started SHORT_START from lock at the code where the whole
+    deck runs at FOSC.
+
+    The behavioural fit's code leaves the whole deck's oscillator a few MHz off, which moves the
+    phase by tens of ps in ten cycles, so a first run of the presets at that code measures the
+    frequency; the fine code and the integrator are then preset to the code that puts it on FOSC,
+    and the phase at the last preset edge moves by the frequency step over the time since the kicks.
+    """
     start = Start(**{**start.__dict__})
-    phase = first_phase(corner, start, SHORT_PRESETS, True, "short_presets")
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "short_presets")
+    exact = whole_deck_code(start, first["frequencies"])
+    fine = int(round(exact))
+    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
+    phase = moved_phase(first["phases"][0], start, fine, elapsed)
+    start.fine, start.integral_offset = fine, exact - fine
     start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                          SHORT_START / start.step)
     run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
+    run["probe_frequencies"] = first["frequencies"]
+    run["presets_cpu"] = first["cpu"]
+    run["whole_code"] = exact
     return start, run
 
 
@@ -533,9 +596,12 @@ def main():
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = find_start(corner)
-    start.bias = bias_point(corner)
-    calibration = tdc.calibrate(corner)
+    with ThreadPoolExecutor(2) as pool:
+        calibration_job = pool.submit(tdc.calibrate, corner)
+        start = find_start(corner)
+        start.bias = bias_point(corner)
+        calibration = calibration_job.result()
+    probes = resource.getrusage(resource.RUSAGE_CHILDREN)
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
@@ -570,12 +636,35 @@ def main():
         "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "settle_cpu_s": settle_run["cpu"],
+        "settle_presets_cpu_s": settle_run["presets_cpu"],
+        "settle_cpu_per_ns": settle_run["cpu"] / (run_length(SETTLE_CYCLES, SETTLE_PRESETS) * 1e9),
+        "calibrate_cpu_s": calibration["cpu_s"],
+        "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
     }
     figures.update(short_figures(short_start, short_run))
-    figures["loop_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    write_records(corner["folder"] / RECORDS, corner, settle_start, settle_run, settle_logic, result,
+                  short_start, short_run)
+    figures["loop_cpu_s"] = cpu_between(before, after)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+RECORDS = "loop_records.npz"
+
+
+def write_records(path, corner, settle_start, settle_run, settle_logic, result, short_start, short_run):
+    """The per-cycle records of both runs, for the lock transient's plot."""
+    np.savez(path, corner=corner["name"], settle_errors=settle_run["errors"], settle_logic=settle_logic,
+             settle_fine=settle_run["fine"], settle_relative=result["relative"],
+             settle_cycle=result["settle_cycle"], lock_phase=result["lock_phase"],
+             settle_cpu=settle_run["cpu"], settle_integral_offset=settle_start.integral_offset,
+             short_errors=short_run["errors"], short_phases=short_run["phases"], short_fine=short_run["fine"],
+             short_cpu=short_run["cpu"], short_whole_code=short_run["whole_code"],
+             short_probe_frequencies=short_run["probe_frequencies"],
+             short_frequencies=short_run["frequencies"], short_set=(short_start.set_quadrant, short_start.set_count),
+             kv=short_start.kv, nq=short_start.nq, seam=short_start.seam, step=short_start.step,
+             coarse=short_start.coarse, fine=short_start.fine)
 
 
 def short_figures(start, run):
@@ -596,6 +685,11 @@ def short_figures(start, run):
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],
+        "short_presets_cpu_s": run["presets_cpu"],
+        "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, SHORT_PRESETS) * 1e9),
+        "short_whole_code": run["whole_code"],
+        "short_presets_frequency_mhz": float(np.mean(run["probe_frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
     }
 
 

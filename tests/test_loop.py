@@ -178,3 +178,31 @@ def test_stop_rule_refuses_a_tdc_that_reads_alternate_quadrants():
     flipping = np.where(np.arange(60) % 2, 40.6e-12, -39.0e-12)
     assert abs(flipping[-30:].mean()) <= loop.MEAN_LIMIT
     assert loop.stop_rule(errors, flipping) is None
+
+
+def test_cycle_frequencies_count_crossings_between_reference_edges():
+    crossings = np.arange(1, 96) * (1 / 3.203e9)
+    edges = np.array([0.0, 10e-9, 20e-9, 30e-9, 40e-9])
+    found = loop.cycle_frequencies(crossings, edges)
+    assert found[:3] == pytest.approx([3.203e9] * 3, rel=1e-6)
+    assert np.isnan(found[3])
+    with pytest.raises(loop.LoopError):
+        loop.cycle_frequencies(crossings, edges[::-1])
+
+
+def test_whole_deck_code_moves_the_code_up_for_a_fast_oscillator():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6)
+    assert loop.whole_deck_code(start, [np.nan, 3.1e9, 3.2012e9, 3.2012e9]) == pytest.approx(33.0)
+    assert loop.whole_deck_code(start, [3.3e9, 3.1984e9, 3.1984e9]) == pytest.approx(26.0)
+    with pytest.raises(loop.LoopError):
+        loop.whole_deck_code(start, [3.2e9, np.nan])
+    with pytest.raises(loop.LoopError):
+        loop.whole_deck_code(start, [3.2e9 + 40 * 0.4e6] * 2)
+
+
+def test_moved_phase_falls_when_the_code_slows_the_oscillator():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=12.0)
+    # three codes up: 1.2 MHz slower over 50 ns is 0.06 cycles, 2.88 codes of 48 a cycle
+    assert loop.moved_phase(20.0, start, 33, 50e-9) == pytest.approx(20.0 - 2.88)
+    assert loop.moved_phase(20.0, start, 27, 50e-9) == pytest.approx(20.0 + 2.88)
+    assert loop.moved_phase(20.0, start, 30, 50e-9) == 20.0
