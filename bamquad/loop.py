@@ -1,5 +1,6 @@
 import argparse
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bamquad import behavioural, lockerror, osc, spice, tdc, waves, zloop
+from bamquad import behavioural, lockerror, model, osc, spice, tdc, waves, zloop
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / name for name in ("qvco.spice", "lanes.spice", "divider.spice", "tdc.spice", "bamquad.spice")]
@@ -617,6 +618,13 @@ def main():
         for index, (error, logic, code) in enumerate(zip(settle_run["errors"], settle_logic, settle_run["fine"])):
             print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic * 1e12:7.2f} ps  fine {int(code):2d}",
                   file=sys.stderr)
+    end = result["settle_cycle"] + HOLD
+    settle_model = model_errors(settle_start, behavioural_code(settle_start), result["relative"][0], end - 1,
+                                SETTLE_PRESETS)
+    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], settle_model)):
+        print(f"settling cycle {index:3d} against lock: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
+              file=sys.stderr)
+    settle_gap = model_gap(result["relative"][:end], settle_model)
     figures = {
         "start_error_ps": result["start_error"] * 1e12,
         "lock_error_ps": result["lock_error"] * 1e12,
@@ -642,6 +650,10 @@ def main():
         "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
     }
     figures.update(short_figures(short_start, short_run))
+    figures["settle_model_gap_pct"] = 100 * settle_gap
+    # the worse of the two runs against the model: the whole deck's ten cycles and the settling run
+    figures["model_error_pct"] = max(figures["short_model_gap_pct"], figures["settle_model_gap_pct"])
+    settle_run["model"] = settle_model
     write_records(corner["folder"] / RECORDS, corner, settle_start, settle_run, settle_logic, result,
                   short_start, short_run)
     figures["loop_cpu_s"] = cpu_between(before, after)
@@ -650,12 +662,80 @@ def main():
     return 0
 
 
+def short_relative(errors, logic):
+    """A short run's errors against its lock phase, which is where the logic's error reads zero:
+    the circular mean over the run of each cycle's error plus the logic's error."""
+    errors, logic = np.asarray(errors, float), np.asarray(logic, float)
+    if errors.shape != logic.shape or errors.size == 0:
+        raise LoopError("phase and logic errors must be equal, non-empty lists")
+    lock = TOSC / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * (errors + logic) / TOSC)))
+    return (errors - lock + TOSC / 2) % TOSC - TOSC / 2
+
+
+def behavioural_code(start):
+    """The fractional fine code at which the settling run's fitted oscillator runs at FOSC."""
+    return start.fine + (start.frequency - FOSC) / start.kv
+
+
+def model_errors(start, code, start_error, cycles, presets):
+    """The phase-domain model's error at each edge from the last preset edge on (s), for a run at
+    this start whose oscillator sits on FOSC at the fractional fine code code, and whose error at the
+    last preset edge is start_error.
+
+    The model holds the run's K_v, band step, vernier step and seam, its presets and gains, and the
+    bit-exact logic; its dither delay is zero, as the top holds the dither code at 0. Its own set
+    point and lock phase stand for the run's, since only the error against lock is compared.
+    """
+    c = 2 * start.kv / FOSC ** 3
+    b = 2 * start.band_step / FOSC ** 3
+    a = FOSC ** -2 - b * start.coarse - c * code
+    parameters = model.Parameters(name="loop", tank=(a, b, c), step=start.step, offset=-start.seam, delta=0.0,
+                                  kv_logic=start.kv)
+    settings = model.settings(parameters, start.coarse, start.fine, start.fine + start.integral_offset,
+                              dither_gain=0.0)
+    lock = model.lock_phase(parameters, gain_codes=0.0)
+    run = model.Loop(parameters, settings, 0.0)
+    run.edge(reset=True)
+    for _ in range(max(presets, 4) - 1):
+        run.edge(preset=True)
+        run.advance()
+    run.phase = lock - start_error / TOSC
+    errors = np.empty(cycles + 1)
+    for k in range(cycles + 1):
+        errors[k] = (lock - run.phase) * TOSC
+        run.edge(preset=(k == 0))
+        run.advance()
+    return errors
+
+
+def model_gap(relative, predicted):
+    """Largest gap between a run's error and the model's, as a share of the run's first error."""
+    relative, predicted = np.asarray(relative, float), np.asarray(predicted, float)
+    if relative.shape != predicted.shape or relative.size < 2 or not np.all(np.isfinite(relative)):
+        raise LoopError("the run and the model need equal lists of finite errors")
+    if abs(relative[0]) < LOCK_LIMIT:
+        raise LoopError("the run starts too near lock to compare its step response")
+    return float(np.max(np.abs(relative - predicted)) / abs(relative[0]))
+
+
 RECORDS = "loop_records.npz"
+
+
+def run_label(corner):
+    """The run's name for its records: the make target and the commit it ran at."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"make loop CORNER={corner['name']}, outside git"
+    return f"make loop CORNER={corner['name']} at {commit}{' with local changes' if changed else ''}"
 
 
 def write_records(path, corner, settle_start, settle_run, settle_logic, result, short_start, short_run):
     """The per-cycle records of both runs, for the lock transient's plot."""
-    np.savez(path, corner=corner["name"], settle_errors=settle_run["errors"], settle_logic=settle_logic,
+    np.savez(path, corner=corner["name"], run=run_label(corner), settle_errors=settle_run["errors"], settle_logic=settle_logic,
              settle_fine=settle_run["fine"], settle_relative=result["relative"],
              settle_cycle=result["settle_cycle"], lock_phase=result["lock_phase"],
              settle_cpu=settle_run["cpu"], settle_integral_offset=settle_start.integral_offset,
@@ -664,24 +744,26 @@ def write_records(path, corner, settle_start, settle_run, settle_logic, result, 
              short_probe_frequencies=short_run["probe_frequencies"],
              short_frequencies=short_run["frequencies"], short_set=(short_start.set_quadrant, short_start.set_count),
              kv=short_start.kv, nq=short_start.nq, seam=short_start.seam, step=short_start.step,
-             coarse=short_start.coarse, fine=short_start.fine)
+             coarse=short_start.coarse, fine=short_start.fine, settle_model=settle_run["model"],
+             short_relative=short_run["relative"], short_model=short_run["model"])
 
 
 def short_figures(start, run):
-    """Figures of the ten transistor cycles: the divider's count and the phase against the linear loop."""
+    """Figures of the ten transistor cycles: the divider's count and the phase against the model's
+    trajectory from the same start."""
     errors = run["errors"]
     logic = logic_errors(run["phases"], start)
-    # lock phase: where the logic's error would read zero, from the first cycle's reading
-    lock = errors[0] + logic[0]
-    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
-    predicted = relative[0] * zloop.step_response(start.kv, *gains(start), FREF, errors.size)
-    for index, (error, model, code) in enumerate(zip(relative, predicted, run["fine"])):
-        print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  linear {model * 1e12:8.2f} ps  fine {int(code):2d}",
-              file=sys.stderr)
+    relative = short_relative(errors, logic)
+    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
+    run["relative"], run["model"] = relative, predicted
+    for index, (error, trajectory, code) in enumerate(zip(relative, predicted, run["fine"])):
+        print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps  "
+              f"logic {logic[index] * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
     return {
         "short_start_ps": relative[0] * 1e12,
         "short_end_ps": relative[-1] * 1e12,
-        "short_linear_gap_pct": 100 * float(np.max(np.abs(relative - predicted))) / abs(relative[0]),
+        "short_model_end_ps": predicted[-1] * 1e12,
+        "short_model_gap_pct": 100 * model_gap(relative, predicted),
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],

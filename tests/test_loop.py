@@ -206,3 +206,36 @@ def test_moved_phase_falls_when_the_code_slows_the_oscillator():
     assert loop.moved_phase(20.0, start, 33, 50e-9) == pytest.approx(20.0 - 2.88)
     assert loop.moved_phase(20.0, start, 27, 50e-9) == pytest.approx(20.0 + 2.88)
     assert loop.moved_phase(20.0, start, 30, 50e-9) == 20.0
+
+
+def test_model_errors_hold_through_the_wait_then_fall_toward_lock():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    ahead = loop.model_errors(start, 30.0, 50e-12, 30, 8)
+    behind = loop.model_errors(start, 30.0, -50e-12, 30, 8)
+    assert ahead[0] == pytest.approx(50e-12)
+    # the logic waits four edges after the presets and applies a code two edges after its sample
+    assert np.all(ahead[:7] == ahead[0])
+    assert 0 < ahead[12] < 40e-12 and -40e-12 < behind[12] < 0
+    assert abs(ahead[-1]) < 10e-12 and abs(behind[-1]) < 10e-12
+    # a loop whose oscillator sits a code off its lock code drifts through the wait
+    off = loop.model_errors(start, 31.0, 50e-12, 30, 8)
+    assert off[6] != pytest.approx(off[0], abs=1e-12)
+
+
+def test_model_gap_is_the_largest_gap_over_the_start():
+    assert loop.model_gap([50e-12, 30e-12, 10e-12], [50e-12, 35e-12, 8e-12]) == pytest.approx(0.1)
+    assert loop.model_gap([-50e-12, -30e-12], [-50e-12, -20e-12]) == pytest.approx(0.2)
+    with pytest.raises(loop.LoopError):
+        loop.model_gap([5e-12, 1e-12], [5e-12, 1e-12])
+    with pytest.raises(loop.LoopError):
+        loop.model_gap([50e-12, 1e-12], [50e-12])
+
+
+def test_short_relative_takes_the_lock_where_the_logic_reads_zero():
+    lock = 120e-12
+    errors = lock + np.array([50, 40, 30]) * 1e-12
+    logic = -np.array([50, 40, 30]) * 1e-12 + np.array([2, -2, 0]) * 1e-12
+    assert loop.short_relative(errors, logic) * 1e12 == pytest.approx([50, 40, 30], abs=0.01)
+    # across a cycle boundary the lock phase wraps, not the errors
+    wrapped = loop.short_relative(errors + loop.TOSC - 150e-12, logic)
+    assert wrapped * 1e12 == pytest.approx([50, 40, 30], abs=0.01)
