@@ -26,9 +26,15 @@ MEAN_LIMIT = 3e-12
 DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
 
-# settling run: at most this many reference cycles after the presets, judged by the stop rule
+# settling run: at most this many reference cycles after the presets, judged by the stop rule;
+# it runs SETTLE_MARGIN cycles past the end of the model's first window that meets the stop rule
 SETTLE_CYCLES = 96
+SETTLE_MARGIN = 14
 SETTLE_PRESETS = 2
+# the settling run starts this far from its set point, which leaves room for the lock phase to sit
+# a few ps from the set point's boundary; set points lie within MID_SPAN codes of mid-quadrant
+SETTLE_START = 118e-12
+MID_SPAN = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
@@ -129,22 +135,27 @@ def boundary_phase(quarter, count, nq, seam):
     return (quarter + 1) * nq - seam - count - 0.5
 
 
-def set_point(phase_codes, nq, seam):
-    """Set point on the mid-quadrant vernier boundary furthest from the start phase (codes), as
-    (quadrant, count, distance in codes).
+def start_set_point(phase_codes, nq, seam, least_codes, span=MID_SPAN):
+    """Set point on a vernier boundary within span codes of a quadrant's middle whose distance from
+    the start phase (codes) is the least that reaches least_codes, as (quadrant, count, distance);
+    where none reaches it, the furthest.
 
-    Four set points lie a quadrant apart, so the furthest is at least 3/8 of a cycle away.
+    A start just over the bench's least start settles soonest, and the middle of a quadrant keeps
+    the lock away from the seams, where the TDC can read the neighbouring quadrant.
     """
     cycle = 4 * nq
-    best = None
+    candidates = []
     for quarter in range(4):
         top = (quarter + 1) * nq - seam
-        count = int(round(top - 0.5 - (quarter + 0.5) * nq))
-        point = boundary_phase(quarter, count, nq, seam)
-        distance = abs((phase_codes - point + cycle / 2) % cycle - cycle / 2)
-        if best is None or distance > best[2]:
-            best = (quarter, count, distance)
-    return best
+        middle = int(round(top - 0.5 - (quarter + 0.5) * nq))
+        for count in range(middle - span, middle + span + 1):
+            point = boundary_phase(quarter, count, nq, seam)
+            distance = abs((phase_codes - point + cycle / 2) % cycle - cycle / 2)
+            candidates.append((quarter, count, distance))
+    reaching = [c for c in candidates if c[2] >= least_codes]
+    if reaching:
+        return min(reaching, key=lambda c: c[2])
+    return max(candidates, key=lambda c: c[2])
 
 
 def near_set_point(phase_codes, nq, seam, offset_codes):
@@ -234,22 +245,26 @@ def gains(start):
     return zloop.ALPHA * scale, zloop.RHO * scale
 
 
-def integrator_offset(start, start_cycles, cycles=SETTLE_CYCLES):
-    """Integrator start, in fine codes off the lock code, with which the linear loop from a phase
-    error of start_cycles meets the stop rule soonest, and that cycle.
+def settle_plan(start, code, start_error, cycles=SETTLE_CYCLES):
+    """Integrator preset, in fine codes off start.fine, with which the phase-domain model from a
+    phase error of start_error (s, positive for a late oscillator) meets the stop rule soonest, and
+    that cycle (the end of its window, counted from the last preset edge).
 
-    A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over
-    3 ps for about 140 cycles; the right integrator start leaves that pole almost unexcited.
+    A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over 3 ps
+    for about 140 cycles; the right integrator start leaves that pole almost unexcited. The model
+    holds the logic's wait after the presets, its latency and its whole fine codes.
     """
-    alpha, rho = gains(start)
     best = None
-    for ratio in np.linspace(-8, 8, 161):
-        errors = start_cycles * TOSC * zloop.step_response(start.kv, alpha, rho, FREF, cycles, integral=ratio)
+    for offset in np.arange(-6, 6 + 1 / 32, 1 / 16):
+        trial = Start(**{**start.__dict__, "integral_offset": float(offset)})
+        if not 0 <= trial.fine + offset <= 63:
+            continue
+        errors = model_errors(trial, code, start_error, cycles, SETTLE_PRESETS)
         end = stop_rule(errors, errors)
         if end is not None and (best is None or end < best[1]):
-            best = (ratio * start_cycles, end)
+            best = (float(offset), end)
     if best is None:
-        raise LoopError(f"the linear loop meets the stop rule within {cycles} cycles for no integrator start")
+        raise LoopError(f"the model meets the stop rule within {cycles} cycles for no integrator preset")
     return best
 
 
@@ -558,11 +573,14 @@ def settling(corner, start):
     start = Start(**{**start.__dict__})
     first = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
     phase = first["phases"][0]
-    start.set_quadrant, start.set_count, distance = set_point(phase - start.seam, start.nq, start.seam)
-    start_cycles = logic_errors([phase], start)[0] / TOSC
-    start.integral_offset, expected = integrator_offset(start, start_cycles)
-    run = run_loop(corner, start, SETTLE_CYCLES, SETTLE_PRESETS, False, "settle")
+    least = SETTLE_START / (TOSC / (4 * start.nq))
+    start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
+    start_error = -logic_errors([phase], start)[0]
+    start.integral_offset, expected = settle_plan(start, behavioural_code(start), start_error)
+    cycles = min(SETTLE_CYCLES, expected + SETTLE_MARGIN)
+    run = run_loop(corner, start, cycles, SETTLE_PRESETS, False, "settle")
     run["presets_cpu"] = first["cpu"]
+    run["cycles"] = cycles
     return start, distance, expected, run
 
 
@@ -640,12 +658,13 @@ def main():
         "tdc_step_ps": start.step * 1e12,
         "set_distance_codes": distance,
         "integral_offset_codes": settle_start.integral_offset,
-        "linear_stop_cycle": expected,
+        "model_stop_cycle": expected,
+        "settle_cycles_run": settle_run["cycles"],
         "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
         "settle_cpu_s": settle_run["cpu"],
         "settle_presets_cpu_s": settle_run["presets_cpu"],
-        "settle_cpu_per_ns": settle_run["cpu"] / (run_length(SETTLE_CYCLES, SETTLE_PRESETS) * 1e9),
+        "settle_cpu_per_ns": settle_run["cpu"] / (run_length(settle_run["cycles"], SETTLE_PRESETS) * 1e9),
         "calibrate_cpu_s": calibration["cpu_s"],
         "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
     }

@@ -22,14 +22,18 @@ def test_decoded_phase_moves_down_with_the_count():
     assert late == pytest.approx(2 * nq - 4)
 
 
-def test_set_point_is_a_boundary_at_least_three_eighths_away():
-    nq, seam = 11.9, -4.5
+def test_start_set_point_is_the_nearest_mid_quadrant_boundary_past_the_least_start():
+    nq, seam = 11.375, -4.25
+    cycle = 4 * nq
     for phase in (0.0, 5.3, 17.0, 30.2, 44.9):
-        quarter, count, distance = loop.set_point(phase, nq, seam)
+        quarter, count, distance = loop.start_set_point(phase, nq, seam, 17.0)
         point = loop.boundary_phase(quarter, count, nq, seam)
-        assert count >= 0
-        assert abs(point - (quarter + 0.5) * nq) <= 0.5 + 1e-9
-        assert distance >= 3 / 8 * 4 * nq - 1.0
+        assert abs(point - (quarter + 0.5) * nq) <= loop.MID_SPAN + 0.5 + 1e-9
+        assert distance == pytest.approx(abs((phase - point + cycle / 2) % cycle - cycle / 2))
+        # boundaries lie a code apart within a quadrant, with a gap of nq - 2 MID_SPAN between quadrants
+        assert 17.0 <= distance < 17.0 + nq - 2 * loop.MID_SPAN
+    # no boundary reaches half a cycle and a bit, so the furthest is taken
+    assert loop.start_set_point(3.0, nq, seam, 40.0)[2] < 2 * nq + 0.5
 
 
 def test_choose_band_takes_the_fine_code_nearest_mid_scale_in_both_orders():
@@ -146,14 +150,20 @@ def test_divider_counts_oscillator_cycles_between_divider_edges():
         loop.divider_counts(crossings, divider[:1])
 
 
-def test_integrator_offset_opposes_the_start_and_shortens_the_settling():
-    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
-    ahead, ahead_cycle = loop.integrator_offset(start, 0.4)
-    behind, behind_cycle = loop.integrator_offset(start, -0.4)
-    assert ahead < 0 < behind
-    assert ahead == pytest.approx(-behind)
-    plain = 0.4 * loop.TOSC * loop.zloop.step_response(start.kv, *loop.gains(start), loop.FREF, 400)
-    assert ahead_cycle < loop.stop_rule(plain, plain) - 30
+def test_settle_plan_opposes_the_start_and_shortens_the_settling():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    late, late_end = loop.settle_plan(start, 30.0, 120e-12)
+    early, early_end = loop.settle_plan(start, 30.0, -120e-12)
+    # a late oscillator is sped up by lower codes, which wind the integrator below lock: its start
+    # above lock leaves the slow pole unexcited
+    assert late > 0 > early
+    plain = loop.model_errors(start, 30.0, 120e-12, loop.SETTLE_CYCLES, loop.SETTLE_PRESETS)
+    plain_end = loop.stop_rule(plain, plain)
+    assert plain_end is None or late_end < plain_end - 15
+    assert late_end < 75 and early_end < 75
+    # a lock code half a code up moves the preset with it
+    shifted, _ = loop.settle_plan(start, 30.5, 120e-12)
+    assert shifted == pytest.approx(late + 0.5, abs=0.25)
 
 
 def test_tdc_samples_read_each_cycle_after_its_edge():
