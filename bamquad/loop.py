@@ -57,6 +57,8 @@ BRIDGE_DELAY = 1e-12
 LOGIC_DELAY = 100e-12
 DRIVER_EDGE = 50e-12
 STEPS_PER_CYCLE = 50
+# per-cycle records of both runs, in the run folder, for make loop-plot
+RECORDS = "loop_records.npz"
 # tdc outputs are read this long after their reference edge, inside their valid time
 TDC_READ = 4e-9
 # grid of the second record, which holds the slow signals
@@ -629,56 +631,78 @@ def main():
         short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    settle_logic = logic_errors(settle_run["phases"], settle_start)
-    try:
-        result = lock_figures(settle_run["errors"], settle_logic)
-    finally:
-        for index, (error, logic, code) in enumerate(zip(settle_run["errors"], settle_logic, settle_run["fine"])):
-            print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic * 1e12:7.2f} ps  fine {int(code):2d}",
-                  file=sys.stderr)
-    end = result["settle_cycle"] + HOLD
-    settle_model = model_errors(settle_start, behavioural_code(settle_start), result["relative"][0], end - 1,
-                                SETTLE_PRESETS)
-    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], settle_model)):
-        print(f"settling cycle {index:3d} against lock: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
-              file=sys.stderr)
-    settle_gap = model_gap(result["relative"][:end], settle_model)
     figures = {
-        "start_error_ps": result["start_error"] * 1e12,
-        "lock_error_ps": result["lock_error"] * 1e12,
-        "lock_drift_ps": result["lock_drift"] * 1e12,
-        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
-        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
-        "settle_cycle": result["settle_cycle"],
         "preset_coarse": start.coarse,
         "preset_fine": start.fine,
         "kv_mhz": start.kv / 1e6,
         "nq_codes": start.nq,
         "seam_codes": start.seam,
         "tdc_step_ps": start.step * 1e12,
-        "set_distance_codes": distance,
-        "integral_offset_codes": settle_start.integral_offset,
-        "model_stop_cycle": expected,
-        "settle_cycles_run": settle_run["cycles"],
-        "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
-        "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
+        "calibrate_cpu_s": calibration["cpu_s"],
+        "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
         "settle_cpu_s": settle_run["cpu"],
         "settle_presets_cpu_s": settle_run["presets_cpu"],
         "settle_cpu_per_ns": settle_run["cpu"] / (run_length(settle_run["cycles"], SETTLE_PRESETS) * 1e9),
-        "calibrate_cpu_s": calibration["cpu_s"],
-        "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
+        "settle_cycles_run": settle_run["cycles"],
+        "set_distance_codes": distance,
+        "integral_offset_codes": settle_start.integral_offset,
+        "model_stop_cycle": expected,
+        "loop_cpu_s": cpu_between(before, after),
     }
-    figures.update(short_figures(short_start, short_run))
-    figures["settle_model_gap_pct"] = 100 * settle_gap
-    # the worse of the two runs against the model: the whole deck's ten cycles and the settling run
-    figures["model_error_pct"] = max(figures["short_model_gap_pct"], figures["settle_model_gap_pct"])
-    settle_run["model"] = settle_model
-    write_records(corner["folder"] / RECORDS, corner, settle_start, settle_run, settle_logic, result,
-                  short_start, short_run)
-    figures["loop_cpu_s"] = cpu_between(before, after)
+    records = {"corner": corner["name"], "run": run_label(corner), "settle_errors": settle_run["errors"],
+               "settle_fine": settle_run["fine"], "short_errors": short_run["errors"],
+               "short_phases": short_run["phases"], "short_fine": short_run["fine"],
+               "short_frequencies": short_run["frequencies"], "short_probe_frequencies": short_run["probe_frequencies"],
+               "short_whole_code": short_run["whole_code"], "kv": start.kv, "nq": start.nq, "step": start.step}
+    failures = []
+    try:
+        figures.update(settle_figures(settle_start, settle_run, records))
+    except (LoopError, model.ModelError) as error:
+        failures.append(f"settling run: {error}")
+    try:
+        figures.update(short_figures(short_start, short_run))
+        records.update(short_relative=short_run["relative"], short_model=short_run["model"])
+    except (LoopError, model.ModelError) as error:
+        failures.append(f"short run: {error}")
+    if "settle_model_gap_pct" in figures and "short_model_gap_pct" in figures:
+        # the worse of the two runs against the model: the whole deck's ten cycles and the settling run
+        figures["model_error_pct"] = max(figures["short_model_gap_pct"], figures["settle_model_gap_pct"])
+    np.savez(corner["folder"] / RECORDS, **records)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise LoopError("; ".join(failures))
     return 0
+
+
+def settle_figures(start, run, records):
+    """Lock, start and model figures of the settling run; its per-cycle records go into records."""
+    logic = logic_errors(run["phases"], start)
+    records["settle_logic"] = logic
+    try:
+        result = lock_figures(run["errors"], logic)
+    finally:
+        for index, (error, logic_error, code) in enumerate(zip(run["errors"], logic, run["fine"])):
+            print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
+                  f"fine {int(code):2d}", file=sys.stderr)
+    end = result["settle_cycle"] + HOLD
+    predicted = model_errors(start, behavioural_code(start), result["relative"][0], end - 1, SETTLE_PRESETS)
+    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], predicted)):
+        print(f"settling cycle {index:3d} against lock: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
+              file=sys.stderr)
+    records.update(settle_relative=result["relative"], settle_model=predicted, settle_cycle=result["settle_cycle"],
+                   lock_phase=result["lock_phase"])
+    return {
+        "start_error_ps": result["start_error"] * 1e12,
+        "lock_error_ps": result["lock_error"] * 1e12,
+        "lock_drift_ps": result["lock_drift"] * 1e12,
+        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
+        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
+        "settle_cycle": result["settle_cycle"],
+        "fine_hold_min": float(np.min(run["fine"][result["settle_cycle"]:][:HOLD])),
+        "fine_hold_max": float(np.max(run["fine"][result["settle_cycle"]:][:HOLD])),
+        "settle_model_gap_pct": 100 * model_gap(result["relative"][:end], predicted),
+    }
 
 
 def short_relative(errors, logic):
@@ -737,9 +761,6 @@ def model_gap(relative, predicted):
     return float(np.max(np.abs(relative - predicted)) / abs(relative[0]))
 
 
-RECORDS = "loop_records.npz"
-
-
 def run_label(corner):
     """The run's name for its records: the make target and the commit it ran at."""
     try:
@@ -750,21 +771,6 @@ def run_label(corner):
     except (OSError, subprocess.CalledProcessError):
         return f"make loop CORNER={corner['name']}, outside git"
     return f"make loop CORNER={corner['name']} at {commit}{' with local changes' if changed else ''}"
-
-
-def write_records(path, corner, settle_start, settle_run, settle_logic, result, short_start, short_run):
-    """The per-cycle records of both runs, for the lock transient's plot."""
-    np.savez(path, corner=corner["name"], run=run_label(corner), settle_errors=settle_run["errors"], settle_logic=settle_logic,
-             settle_fine=settle_run["fine"], settle_relative=result["relative"],
-             settle_cycle=result["settle_cycle"], lock_phase=result["lock_phase"],
-             settle_cpu=settle_run["cpu"], settle_integral_offset=settle_start.integral_offset,
-             short_errors=short_run["errors"], short_phases=short_run["phases"], short_fine=short_run["fine"],
-             short_cpu=short_run["cpu"], short_whole_code=short_run["whole_code"],
-             short_probe_frequencies=short_run["probe_frequencies"],
-             short_frequencies=short_run["frequencies"], short_set=(short_start.set_quadrant, short_start.set_count),
-             kv=short_start.kv, nq=short_start.nq, seam=short_start.seam, step=short_start.step,
-             coarse=short_start.coarse, fine=short_start.fine, settle_model=settle_run["model"],
-             short_relative=short_run["relative"], short_model=short_run["model"])
 
 
 def short_figures(start, run):
