@@ -29,7 +29,7 @@ START_LEAST = 100e-12
 # settling run: at most this many reference cycles after the presets, judged by the stop rule;
 # it runs SETTLE_MARGIN cycles past the end of the model's first window that meets the stop rule
 SETTLE_CYCLES = 96
-SETTLE_MARGIN = 14
+SETTLE_MARGIN = 8
 SETTLE_PRESETS = 2
 # the settling run starts this far from its set point, which leaves room for the lock phase to sit
 # a few ps from the set point's boundary; set points lie within MID_SPAN codes of mid-quadrant
@@ -43,6 +43,8 @@ SHORT_START = 50e-12
 # the whole deck's frequency at the preset code is taken over this many reference cycles before
 # the last preset edge
 FREQUENCY_CYCLES = 2
+# the whole deck's frequency drift after its presets is carried on shrinking by at least this a cycle
+DRIFT_RATIO = 0.95
 # the start kicks come this long after the first reference edge
 KICK_AT = 2e-9
 
@@ -622,7 +624,8 @@ def main():
         start = find_start(corner)
         start.bias = bias_point(corner)
         calibration = calibration_job.result()
-    probes = resource.getrusage(resource.RUSAGE_CHILDREN)
+    probe_cpu = sum(spice.cpu_seconds((corner["folder"] / f"{name}.log").read_text())
+                    for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"))
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
@@ -639,7 +642,7 @@ def main():
         "seam_codes": start.seam,
         "tdc_step_ps": start.step * 1e12,
         "calibrate_cpu_s": calibration["cpu_s"],
-        "probes_cpu_s": cpu_between(before, probes) - calibration["cpu_s"],
+        "probes_cpu_s": probe_cpu,
         "settle_cpu_s": settle_run["cpu"],
         "settle_presets_cpu_s": settle_run["presets_cpu"],
         "settle_cpu_per_ns": settle_run["cpu"] / (run_length(settle_run["cycles"], SETTLE_PRESETS) * 1e9),
@@ -661,7 +664,8 @@ def main():
         failures.append(f"settling run: {error}")
     try:
         figures.update(short_figures(short_start, short_run))
-        records.update(short_relative=short_run["relative"], short_model=short_run["model"])
+        records.update(short_relative=short_run["relative"], short_model=short_run["model"],
+                       short_plain_model=short_run["plain_model"], short_excess=short_run["excess"])
     except (LoopError, model.ModelError) as error:
         failures.append(f"short run: {error}")
     if "settle_model_gap_pct" in figures and "short_model_gap_pct" in figures:
@@ -720,10 +724,11 @@ def behavioural_code(start):
     return start.fine + (start.frequency - FOSC) / start.kv
 
 
-def model_errors(start, code, start_error, cycles, presets):
+def model_errors(start, code, start_error, cycles, presets, excess=None):
     """The phase-domain model's error at each edge from the last preset edge on (s), for a run at
     this start whose oscillator sits on FOSC at the fractional fine code code, and whose error at the
-    last preset edge is start_error.
+    last preset edge is start_error; excess is the oscillator's frequency over the model's at the
+    same code in each reference cycle from that edge (Hz), zero where not given.
 
     The model holds the run's K_v, band step, vernier step and seam, its presets and gains, and the
     bit-exact logic; its dither delay is zero, as the top holds the dither code at 0. Its own set
@@ -743,12 +748,36 @@ def model_errors(start, code, start_error, cycles, presets):
         run.edge(preset=True)
         run.advance()
     run.phase = lock - start_error / TOSC
+    excess = np.zeros(cycles + 1) if excess is None else np.asarray(excess, float)
+    if excess.size < cycles or not np.all(np.isfinite(excess)):
+        raise LoopError(f"{excess.size} frequency excesses for {cycles} cycles")
     errors = np.empty(cycles + 1)
     for k in range(cycles + 1):
         errors[k] = (lock - run.phase) * TOSC
         run.edge(preset=(k == 0))
-        run.advance()
+        run.advance(excess[k] / FREF if k < excess.size else 0.0)
     return errors
+
+
+def drift_excess(frequencies, start, code, cycles):
+    """The whole deck's frequency over the model's at the preset code in each of cycles reference
+    cycles after the last preset edge (Hz), extrapolated from its frequencies in the preset cycles
+    before that edge.
+
+    The whole deck's oscillator still drifts after its presets, because the logic's enables come up
+    one d_cosim delay after the start and the preset bias recovers from that over about 100 ns. The
+    last rise from one preset cycle to the next is carried on, shrinking by the mean ratio of the
+    last two rises (at most DRIFT_RATIO), so the model meets the same drift; nothing after the last
+    preset edge enters it.
+    """
+    frequencies = np.asarray(frequencies, float)[-3:]
+    if frequencies.size < 3 or not np.all(np.isfinite(frequencies)):
+        raise LoopError("the drift needs the frequencies of the last three preset cycles")
+    rises = np.diff(frequencies)
+    ratio = float(np.clip(rises[1] / rises[0], 0.0, DRIFT_RATIO)) if rises[0] != 0 else 0.0
+    steps = rises[1] * ratio ** np.arange(1, cycles + 1)
+    model_frequency = FOSC - start.kv * (start.fine - code)
+    return frequencies[-1] + np.cumsum(steps) - model_frequency
 
 
 def model_gap(relative, predicted):
@@ -779,8 +808,10 @@ def short_figures(start, run):
     errors = run["errors"]
     logic = logic_errors(run["phases"], start)
     relative = short_relative(errors, logic)
-    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
-    run["relative"], run["model"] = relative, predicted
+    plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
+    excess = drift_excess(run["frequencies"], start, run["whole_code"], errors.size)
+    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS, excess)
+    run["relative"], run["model"], run["plain_model"], run["excess"] = relative, predicted, plain, excess
     for index, (error, trajectory, code) in enumerate(zip(relative, predicted, run["fine"])):
         print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps  "
               f"logic {logic[index] * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
@@ -789,6 +820,8 @@ def short_figures(start, run):
         "short_end_ps": relative[-1] * 1e12,
         "short_model_end_ps": predicted[-1] * 1e12,
         "short_model_gap_pct": 100 * model_gap(relative, predicted),
+        "short_plain_model_gap_pct": 100 * model_gap(relative, plain),
+        "short_drift_mhz": float(excess[-1]) / 1e6,
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],

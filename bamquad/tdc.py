@@ -409,12 +409,11 @@ def calibrate(corner):
     """Nq, the seam offset, the mean step and the dither delay at the corner, from a short ramp in
     its folder, fitted as decode_fit() does."""
     name = "tdc_calibrate"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
     settings = calibration_settings(data, corner["vdd"])
-    settings["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # the run's own CPU time, which runs in other threads do not add to
+    settings["cpu_s"] = spice.cpu_seconds(log)
     return settings
 
 

@@ -249,3 +249,27 @@ def test_short_relative_takes_the_lock_where_the_logic_reads_zero():
     # across a cycle boundary the lock phase wraps, not the errors
     wrapped = loop.short_relative(errors + loop.TOSC - 150e-12, logic)
     assert wrapped * 1e12 == pytest.approx([50, 40, 30], abs=0.01)
+
+
+def test_drift_excess_carries_the_last_rise_on_shrinking():
+    start = loop.Start(coarse=13, fine=30, kv=0.5e6)
+    # rises of 0.8 and 0.6 MHz: the next rises are 0.45, 0.3375, ...; the model sits on FOSC at code 30
+    excess = loop.drift_excess([3199.0e6, 3199.8e6, 3200.4e6], start, 30.0, 3)
+    assert excess / 1e6 == pytest.approx([0.4 + 0.45, 0.4 + 0.45 + 0.3375, 0.4 + 0.45 + 0.3375 + 0.253125])
+    # a falling frequency is carried on falling, and a rise that grows is held at DRIFT_RATIO
+    assert loop.drift_excess([3201.0e6, 3200.5e6, 3200.0e6], start, 30.0, 2)[1] < -0.5e6
+    growing = loop.drift_excess([3199.0e6, 3199.5e6, 3200.5e6], start, 30.0, 1)
+    assert growing[0] == pytest.approx(0.5e6 + 1e6 * loop.DRIFT_RATIO)
+    # the model's frequency at the preset code is taken off: a lock code half a code below
+    assert loop.drift_excess([3200e6] * 3, start, 29.5, 2) == pytest.approx([0.25e6, 0.25e6])
+    with pytest.raises(loop.LoopError):
+        loop.drift_excess([3200e6, np.nan, 3200e6], start, 30.0, 2)
+
+
+def test_model_errors_follow_a_frequency_excess():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    # 1 MHz fast for six cycles of waiting and latency: 0.06 cycles ahead, 18.75 ps earlier
+    errors = loop.model_errors(start, 30.0, 0.0, 10, 8, np.full(11, 1e6))
+    assert errors[6] == pytest.approx(-18.75e-12, abs=0.2e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_errors(start, 30.0, 0.0, 10, 8, np.full(5, 1e6))
