@@ -618,6 +618,8 @@ def main():
     corner = spice.corner()
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
+    # the commit is taken before the runs, so that one made while they run does not name them
+    label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner)
@@ -652,7 +654,7 @@ def main():
         "model_stop_cycle": expected,
         "loop_cpu_s": cpu_between(before, after),
     }
-    records = {"corner": corner["name"], "run": run_label(corner), "settle_errors": settle_run["errors"],
+    records = {"corner": corner["name"], "run": label, "settle_errors": settle_run["errors"],
                "settle_fine": settle_run["fine"], "short_errors": short_run["errors"],
                "short_phases": short_run["phases"], "short_fine": short_run["fine"],
                "short_frequencies": short_run["frequencies"], "short_probe_frequencies": short_run["probe_frequencies"],
