@@ -1,5 +1,6 @@
 import argparse
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bamquad import behavioural, lockerror, osc, spice, tdc, waves, zloop
+from bamquad import behavioural, lockerror, model, osc, spice, tdc, waves, zloop
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / name for name in ("qvco.spice", "lanes.spice", "divider.spice", "tdc.spice", "bamquad.spice")]
@@ -25,14 +26,27 @@ MEAN_LIMIT = 3e-12
 DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
 
-# settling run: at most this many reference cycles after the presets, judged by the stop rule
+# settling run: at most this many reference cycles after the presets, judged by the stop rule;
+# it runs SETTLE_MARGIN cycles past the end of the model's first window that meets the stop rule
 SETTLE_CYCLES = 96
+SETTLE_MARGIN = 8
 SETTLE_PRESETS = 2
+# the settling run starts this far from its set point, which leaves room for the lock phase to sit
+# a few ps from the set point's boundary; set points lie within MID_SPAN codes of mid-quadrant
+SETTLE_START = 118e-12
+MID_SPAN = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
 SHORT_PRESETS = 8
 SHORT_START = 50e-12
+# the whole deck's frequency at the preset code is taken over this many reference cycles before
+# the last preset edge
+FREQUENCY_CYCLES = 2
+# the whole deck's frequency drift after its presets is carried on shrinking by at least this a cycle
+DRIFT_RATIO = 0.95
+# the start kicks come this long after the first reference edge
+KICK_AT = 2e-9
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
@@ -45,6 +59,8 @@ BRIDGE_DELAY = 1e-12
 LOGIC_DELAY = 100e-12
 DRIVER_EDGE = 50e-12
 STEPS_PER_CYCLE = 50
+# per-cycle records of both runs, in the run folder, for make loop-plot
+RECORDS = "loop_records.npz"
 # tdc outputs are read this long after their reference edge, inside their valid time
 TDC_READ = 4e-9
 # grid of the second record, which holds the slow signals
@@ -123,22 +139,27 @@ def boundary_phase(quarter, count, nq, seam):
     return (quarter + 1) * nq - seam - count - 0.5
 
 
-def set_point(phase_codes, nq, seam):
-    """Set point on the mid-quadrant vernier boundary furthest from the start phase (codes), as
-    (quadrant, count, distance in codes).
+def start_set_point(phase_codes, nq, seam, least_codes, span=MID_SPAN):
+    """Set point on a vernier boundary within span codes of a quadrant's middle whose distance from
+    the start phase (codes) is the least that reaches least_codes, as (quadrant, count, distance);
+    where none reaches it, the furthest.
 
-    Four set points lie a quadrant apart, so the furthest is at least 3/8 of a cycle away.
+    A start just over the bench's least start settles soonest, and the middle of a quadrant keeps
+    the lock away from the seams, where the TDC can read the neighbouring quadrant.
     """
     cycle = 4 * nq
-    best = None
+    candidates = []
     for quarter in range(4):
         top = (quarter + 1) * nq - seam
-        count = int(round(top - 0.5 - (quarter + 0.5) * nq))
-        point = boundary_phase(quarter, count, nq, seam)
-        distance = abs((phase_codes - point + cycle / 2) % cycle - cycle / 2)
-        if best is None or distance > best[2]:
-            best = (quarter, count, distance)
-    return best
+        middle = int(round(top - 0.5 - (quarter + 0.5) * nq))
+        for count in range(middle - span, middle + span + 1):
+            point = boundary_phase(quarter, count, nq, seam)
+            distance = abs((phase_codes - point + cycle / 2) % cycle - cycle / 2)
+            candidates.append((quarter, count, distance))
+    reaching = [c for c in candidates if c[2] >= least_codes]
+    if reaching:
+        return min(reaching, key=lambda c: c[2])
+    return max(candidates, key=lambda c: c[2])
 
 
 def near_set_point(phase_codes, nq, seam, offset_codes):
@@ -228,22 +249,26 @@ def gains(start):
     return zloop.ALPHA * scale, zloop.RHO * scale
 
 
-def integrator_offset(start, start_cycles, cycles=SETTLE_CYCLES):
-    """Integrator start, in fine codes off the lock code, with which the linear loop from a phase
-    error of start_cycles meets the stop rule soonest, and that cycle.
+def settle_plan(start, code, start_error, cycles=SETTLE_CYCLES):
+    """Integrator preset, in fine codes off start.fine, with which the phase-domain model from a
+    phase error of start_error (s, positive for a late oscillator) meets the stop rule soonest, and
+    that cycle (the end of its window, counted from the last preset edge).
 
-    A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over
-    3 ps for about 140 cycles; the right integrator start leaves that pole almost unexcited.
+    A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over 3 ps
+    for about 140 cycles; the right integrator start leaves that pole almost unexcited. The model
+    holds the logic's wait after the presets, its latency and its whole fine codes.
     """
-    alpha, rho = gains(start)
     best = None
-    for ratio in np.linspace(-8, 8, 161):
-        errors = start_cycles * TOSC * zloop.step_response(start.kv, alpha, rho, FREF, cycles, integral=ratio)
+    for offset in np.arange(-6, 6 + 1 / 32, 1 / 16):
+        trial = Start(**{**start.__dict__, "integral_offset": float(offset)})
+        if not 0 <= trial.fine + offset <= 63:
+            continue
+        errors = model_errors(trial, code, start_error, cycles, SETTLE_PRESETS)
         end = stop_rule(errors, errors)
         if end is not None and (best is None or end < best[1]):
-            best = (ratio * start_cycles, end)
+            best = (float(offset), end)
     if best is None:
-        raise LoopError(f"the linear loop meets the stop rule within {cycles} cycles for no integrator start")
+        raise LoopError(f"the model meets the stop rule within {cycles} cycles for no integrator preset")
     return best
 
 
@@ -289,6 +314,15 @@ def analog_part(corner, start, whole):
     ], ""
 
 
+def run_length(cycles, presets):
+    """Simulated time of a closed-loop run (s), as loop_deck() sets its stop."""
+    return FIRST_EDGE + (presets + cycles) / FREF + 2 * TOSC
+
+
+def cpu_between(before, after):
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def loop_deck(corner, start, cycles, presets, whole):
     """A closed-loop deck and the names of the vectors in its two records.
 
@@ -309,7 +343,7 @@ def loop_deck(corner, start, cycles, presets, whole):
          "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
-    stop = FIRST_EDGE + (presets + cycles) * period + 2 * TOSC
+    stop = run_length(cycles, presets)
     step = TOSC / STEPS_PER_CYCLE
     part, prefix = analog_part(corner, start, whole)
     fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
@@ -366,7 +400,7 @@ def start_kicks(prefix, whole):
     where a chip has noise. The behavioural oscillator needs none."""
     if not whole:
         return []
-    at = FIRST_EDGE + 2e-9
+    at = FIRST_EDGE + KICK_AT
     second = at + 0.25 * TOSC
     lines = []
     for name, (plus, minus), time in (("i", (f"{prefix}ip", f"{prefix}in"), at),
@@ -462,7 +496,8 @@ def tdc_samples(data, edges, vdd):
 
 
 def run_loop(corner, start, cycles, presets, whole, name):
-    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, CPU (s)."""
+    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, the
+    oscillator's frequency in each reference cycle up to the last preset edge (Hz) and CPU (s)."""
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
@@ -472,8 +507,8 @@ def run_loop(corner, start, cycles, presets, whole, name):
     time = data["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
-    edges = waves.crossings(time, data["ref"][keep], corner["vdd"] / 2, "rise")
-    edges = edges[presets - 1:presets + cycles]
+    all_edges = waves.crossings(time, data["ref"][keep], corner["vdd"] / 2, "rise")
+    edges = all_edges[presets - 1:presets + cycles]
     if edges.size < cycles + 1:
         raise LoopError(f"{name}: {edges.size} reference edges from the last preset edge, {cycles + 1} expected")
     crossings = waves.crossings(time, data["ip"][keep] - data["in"][keep], 0.0, "rise")
@@ -484,12 +519,42 @@ def run_loop(corner, start, cycles, presets, whole, name):
                        for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
-    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "cpu": spice.cpu_seconds(log)}
+    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "edges": edges,
+            "frequencies": cycle_frequencies(crossings, all_edges[:presets]), "cpu": spice.cpu_seconds(log)}
 
 
-def first_phase(corner, start, presets, whole, name):
-    """The TDC's phase at the last preset edge, from a run of the presets alone."""
-    return run_loop(corner, start, 0, presets, whole, name)["phases"][0]
+def cycle_frequencies(crossings, edges):
+    """The oscillator's mean frequency between each pair of neighbouring reference edges (Hz), from
+    its first and last rising crossing there; nan where it crossed fewer than twice."""
+    crossings, edges = np.asarray(crossings, float), np.asarray(edges, float)
+    if edges.ndim != 1 or np.any(np.diff(edges) <= 0) or np.any(np.diff(crossings) <= 0):
+        raise LoopError("edges and crossings must be increasing lists")
+    result = np.full(max(edges.size - 1, 0), np.nan)
+    for k in range(edges.size - 1):
+        inside = crossings[(crossings >= edges[k]) & (crossings < edges[k + 1])]
+        if inside.size >= 2:
+            result[k] = (inside.size - 1) / (inside[-1] - inside[0])
+    return result
+
+
+def whole_deck_code(start, frequencies, cycles=FREQUENCY_CYCLES):
+    """The fractional fine code at which the whole deck runs at FOSC, from its frequencies in the last
+    reference cycles of a run at start.fine; a higher code lowers the frequency by start.kv a code."""
+    last = np.asarray(frequencies, float)[-cycles:]
+    if last.size < cycles or not np.all(np.isfinite(last)):
+        raise LoopError(f"the whole deck's frequency is not known over its last {cycles} preset cycles")
+    code = start.fine + (float(np.mean(last)) - FOSC) / start.kv
+    if not 0 <= code <= 63:
+        raise LoopError(f"the whole deck needs fine code {code:.1f} for {FOSC / 1e9:g} GHz")
+    return code
+
+
+def moved_phase(phase, start, fine, elapsed):
+    """The TDC's phase (codes) at the last preset edge after the preset fine code moves from
+    start.fine to fine: the oscillator then runs start.kv a code slower for elapsed seconds, and its
+    edges come later, which reads as an earlier phase of the reference."""
+    shift_cycles = -start.kv * (fine - start.fine) * elapsed
+    return phase + 4 * start.nq * shift_cycles
 
 
 def logic_errors(phases, start):
@@ -512,20 +577,41 @@ def divider_counts(crossings, divider_edges):
 
 def settling(corner, start):
     start = Start(**{**start.__dict__})
-    phase = first_phase(corner, start, SETTLE_PRESETS, False, "settle_presets")
-    start.set_quadrant, start.set_count, distance = set_point(phase - start.seam, start.nq, start.seam)
-    start_cycles = logic_errors([phase], start)[0] / TOSC
-    start.integral_offset, expected = integrator_offset(start, start_cycles)
-    run = run_loop(corner, start, SETTLE_CYCLES, SETTLE_PRESETS, False, "settle")
+    first = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
+    phase = first["phases"][0]
+    least = SETTLE_START / (TOSC / (4 * start.nq))
+    start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
+    start_error = -logic_errors([phase], start)[0]
+    start.integral_offset, expected = settle_plan(start, behavioural_code(start), start_error)
+    cycles = min(SETTLE_CYCLES, expected + SETTLE_MARGIN)
+    run = run_loop(corner, start, cycles, SETTLE_PRESETS, False, "settle")
+    run["presets_cpu"] = first["cpu"]
+    run["cycles"] = cycles
     return start, distance, expected, run
 
 
 def short(corner, start):
+    """Ten cycles on transistors alone, started SHORT_START from lock at the code where the whole
+    deck runs at FOSC.
+
+    The behavioural fit's code leaves the whole deck's oscillator a few MHz off, which moves the
+    phase by tens of ps in ten cycles, so a first run of the presets at that code measures the
+    frequency; the fine code and the integrator are then preset to the code that puts it on FOSC,
+    and the phase at the last preset edge moves by the frequency step over the time since the kicks.
+    """
     start = Start(**{**start.__dict__})
-    phase = first_phase(corner, start, SHORT_PRESETS, True, "short_presets")
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "short_presets")
+    exact = whole_deck_code(start, first["frequencies"])
+    fine = int(round(exact))
+    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
+    phase = moved_phase(first["phases"][0], start, fine, elapsed)
+    start.fine, start.integral_offset = fine, exact - fine
     start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                          SHORT_START / start.step)
     run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
+    run["probe_frequencies"] = first["frequencies"]
+    run["presets_cpu"] = first["cpu"]
+    run["whole_code"] = exact
     return start, run
 
 
@@ -534,10 +620,16 @@ def main():
     corner = spice.corner()
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
+    # the commit is taken before the runs, so that one made while they run does not name them
+    label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = find_start(corner)
-    start.bias = bias_point(corner)
-    calibration = tdc.calibrate(corner)
+    with ThreadPoolExecutor(2) as pool:
+        calibration_job = pool.submit(tdc.calibrate, corner)
+        start = find_start(corner)
+        start.bias = bias_point(corner)
+        calibration = calibration_job.result()
+    probe_cpu = sum(spice.cpu_seconds((corner["folder"] / f"{name}.log").read_text())
+                    for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"))
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
@@ -546,58 +638,202 @@ def main():
         short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    settle_logic = logic_errors(settle_run["phases"], settle_start)
-    try:
-        result = lock_figures(settle_run["errors"], settle_logic)
-    finally:
-        for index, (error, logic, code) in enumerate(zip(settle_run["errors"], settle_logic, settle_run["fine"])):
-            print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic * 1e12:7.2f} ps  fine {int(code):2d}",
-                  file=sys.stderr)
     figures = {
-        "start_error_ps": result["start_error"] * 1e12,
-        "lock_error_ps": result["lock_error"] * 1e12,
-        "lock_drift_ps": result["lock_drift"] * 1e12,
-        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
-        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
-        "settle_cycle": result["settle_cycle"],
         "preset_coarse": start.coarse,
         "preset_fine": start.fine,
         "kv_mhz": start.kv / 1e6,
         "nq_codes": start.nq,
         "seam_codes": start.seam,
         "tdc_step_ps": start.step * 1e12,
+        "calibrate_cpu_s": calibration["cpu_s"],
+        "probes_cpu_s": probe_cpu,
+        "settle_cpu_s": settle_run["cpu"],
+        "settle_presets_cpu_s": settle_run["presets_cpu"],
+        "settle_cpu_per_ns": settle_run["cpu"] / (run_length(settle_run["cycles"], SETTLE_PRESETS) * 1e9),
+        "settle_cycles_run": settle_run["cycles"],
         "set_distance_codes": distance,
         "integral_offset_codes": settle_start.integral_offset,
-        "linear_stop_cycle": expected,
-        "fine_hold_min": float(np.min(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
-        "fine_hold_max": float(np.max(settle_run["fine"][result["settle_cycle"]:][:HOLD])),
-        "settle_cpu_s": settle_run["cpu"],
+        "model_stop_cycle": expected,
+        "loop_cpu_s": cpu_between(before, after),
     }
-    figures.update(short_figures(short_start, short_run))
-    figures["loop_cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    records = {"corner": corner["name"], "run": label, "settle_errors": settle_run["errors"],
+               "settle_fine": settle_run["fine"], "short_errors": short_run["errors"],
+               "short_phases": short_run["phases"], "short_fine": short_run["fine"],
+               "short_frequencies": short_run["frequencies"], "short_probe_frequencies": short_run["probe_frequencies"],
+               "short_whole_code": short_run["whole_code"], "kv": start.kv, "nq": start.nq, "step": start.step}
+    failures = []
+    try:
+        figures.update(settle_figures(settle_start, settle_run, records))
+    except (LoopError, model.ModelError) as error:
+        failures.append(f"settling run: {error}")
+    try:
+        figures.update(short_figures(short_start, short_run))
+        records.update(short_relative=short_run["relative"], short_model=short_run["model"],
+                       short_plain_model=short_run["plain_model"], short_excess=short_run["excess"])
+    except (LoopError, model.ModelError) as error:
+        failures.append(f"short run: {error}")
+    if "settle_model_gap_pct" in figures and "short_model_gap_pct" in figures:
+        # the worse of the two runs against the model: the whole deck's ten cycles and the settling run
+        figures["model_error_pct"] = max(figures["short_model_gap_pct"], figures["settle_model_gap_pct"])
+    np.savez(corner["folder"] / RECORDS, **records)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise LoopError("; ".join(failures))
     return 0
 
 
+def settle_figures(start, run, records):
+    """Lock, start and model figures of the settling run; its per-cycle records go into records."""
+    logic = logic_errors(run["phases"], start)
+    records["settle_logic"] = logic
+    try:
+        result = lock_figures(run["errors"], logic)
+    finally:
+        for index, (error, logic_error, code) in enumerate(zip(run["errors"], logic, run["fine"])):
+            print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
+                  f"fine {int(code):2d}", file=sys.stderr)
+    end = result["settle_cycle"] + HOLD
+    predicted = model_errors(start, behavioural_code(start), result["relative"][0], end - 1, SETTLE_PRESETS)
+    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], predicted)):
+        print(f"settling cycle {index:3d} against lock: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
+              file=sys.stderr)
+    records.update(settle_relative=result["relative"], settle_model=predicted, settle_cycle=result["settle_cycle"],
+                   lock_phase=result["lock_phase"])
+    return {
+        "start_error_ps": result["start_error"] * 1e12,
+        "lock_error_ps": result["lock_error"] * 1e12,
+        "lock_drift_ps": result["lock_drift"] * 1e12,
+        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
+        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
+        "settle_cycle": result["settle_cycle"],
+        "fine_hold_min": float(np.min(run["fine"][result["settle_cycle"]:][:HOLD])),
+        "fine_hold_max": float(np.max(run["fine"][result["settle_cycle"]:][:HOLD])),
+        "settle_model_gap_pct": 100 * model_gap(result["relative"][:end], predicted),
+    }
+
+
+def short_relative(errors, logic):
+    """A short run's errors against its lock phase, which is where the logic's error reads zero:
+    the circular mean over the run of each cycle's error plus the logic's error."""
+    errors, logic = np.asarray(errors, float), np.asarray(logic, float)
+    if errors.shape != logic.shape or errors.size == 0:
+        raise LoopError("phase and logic errors must be equal, non-empty lists")
+    lock = TOSC / (2 * np.pi) * np.angle(np.mean(np.exp(2j * np.pi * (errors + logic) / TOSC)))
+    return (errors - lock + TOSC / 2) % TOSC - TOSC / 2
+
+
+def behavioural_code(start):
+    """The fractional fine code at which the settling run's fitted oscillator runs at FOSC."""
+    return start.fine + (start.frequency - FOSC) / start.kv
+
+
+def model_errors(start, code, start_error, cycles, presets, excess=None):
+    """The phase-domain model's error at each edge from the last preset edge on (s), for a run at
+    this start whose oscillator sits on FOSC at the fractional fine code code, and whose error at the
+    last preset edge is start_error; excess is the oscillator's frequency over the model's at the
+    same code in each reference cycle from that edge (Hz), zero where not given.
+
+    The model holds the run's K_v, band step, vernier step and seam, its presets and gains, and the
+    bit-exact logic; its dither delay is zero, as the top holds the dither code at 0. Its own set
+    point and lock phase stand for the run's, since only the error against lock is compared.
+    """
+    c = 2 * start.kv / FOSC ** 3
+    b = 2 * start.band_step / FOSC ** 3
+    a = FOSC ** -2 - b * start.coarse - c * code
+    parameters = model.Parameters(name="loop", tank=(a, b, c), step=start.step, offset=-start.seam, delta=0.0,
+                                  kv_logic=start.kv)
+    settings = model.settings(parameters, start.coarse, start.fine, start.fine + start.integral_offset,
+                              dither_gain=0.0)
+    lock = model.lock_phase(parameters, gain_codes=0.0)
+    run = model.Loop(parameters, settings, 0.0)
+    run.edge(reset=True)
+    for _ in range(max(presets, 4) - 1):
+        run.edge(preset=True)
+        run.advance()
+    run.phase = lock - start_error / TOSC
+    excess = np.zeros(cycles + 1) if excess is None else np.asarray(excess, float)
+    if excess.size < cycles or not np.all(np.isfinite(excess)):
+        raise LoopError(f"{excess.size} frequency excesses for {cycles} cycles")
+    errors = np.empty(cycles + 1)
+    for k in range(cycles + 1):
+        errors[k] = (lock - run.phase) * TOSC
+        run.edge(preset=(k == 0))
+        run.advance(excess[k] / FREF if k < excess.size else 0.0)
+    return errors
+
+
+def drift_excess(frequencies, start, code, cycles):
+    """The whole deck's frequency over the model's at the preset code in each of cycles reference
+    cycles after the last preset edge (Hz), extrapolated from its frequencies in the preset cycles
+    before that edge.
+
+    The whole deck's oscillator still drifts after its presets, because the logic's enables come up
+    one d_cosim delay after the start and the preset bias recovers from that over about 100 ns. The
+    last rise from one preset cycle to the next is carried on, shrinking by the mean ratio of the
+    last two rises (at most DRIFT_RATIO), so the model meets the same drift; nothing after the last
+    preset edge enters it.
+    """
+    frequencies = np.asarray(frequencies, float)[-3:]
+    if frequencies.size < 3 or not np.all(np.isfinite(frequencies)):
+        raise LoopError("the drift needs the frequencies of the last three preset cycles")
+    rises = np.diff(frequencies)
+    ratio = float(np.clip(rises[1] / rises[0], 0.0, DRIFT_RATIO)) if rises[0] != 0 else 0.0
+    steps = rises[1] * ratio ** np.arange(1, cycles + 1)
+    model_frequency = FOSC - start.kv * (start.fine - code)
+    return frequencies[-1] + np.cumsum(steps) - model_frequency
+
+
+def model_gap(relative, predicted):
+    """Largest gap between a run's error and the model's, as a share of the run's first error."""
+    relative, predicted = np.asarray(relative, float), np.asarray(predicted, float)
+    if relative.shape != predicted.shape or relative.size < 2 or not np.all(np.isfinite(relative)):
+        raise LoopError("the run and the model need equal lists of finite errors")
+    if abs(relative[0]) < LOCK_LIMIT:
+        raise LoopError("the run starts too near lock to compare its step response")
+    return float(np.max(np.abs(relative - predicted)) / abs(relative[0]))
+
+
+def run_label(corner):
+    """The run's name for its records: the make target and the commit it ran at."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"make loop CORNER={corner['name']}, outside git"
+    return f"make loop CORNER={corner['name']} at {commit}{' with local changes' if changed else ''}"
+
+
 def short_figures(start, run):
-    """Figures of the ten transistor cycles: the divider's count and the phase against the linear loop."""
+    """Figures of the ten transistor cycles: the divider's count and the phase against the model's
+    trajectory from the same start."""
     errors = run["errors"]
     logic = logic_errors(run["phases"], start)
-    # lock phase: where the logic's error would read zero, from the first cycle's reading
-    lock = errors[0] + logic[0]
-    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
-    predicted = relative[0] * zloop.step_response(start.kv, *gains(start), FREF, errors.size)
-    for index, (error, model, code) in enumerate(zip(relative, predicted, run["fine"])):
-        print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  linear {model * 1e12:8.2f} ps  fine {int(code):2d}",
-              file=sys.stderr)
+    relative = short_relative(errors, logic)
+    plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
+    excess = drift_excess(run["frequencies"], start, run["whole_code"], errors.size)
+    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS, excess)
+    run["relative"], run["model"], run["plain_model"], run["excess"] = relative, predicted, plain, excess
+    for index, (error, trajectory, code) in enumerate(zip(relative, predicted, run["fine"])):
+        print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps  "
+              f"logic {logic[index] * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
     return {
         "short_start_ps": relative[0] * 1e12,
         "short_end_ps": relative[-1] * 1e12,
-        "short_linear_gap_pct": 100 * float(np.max(np.abs(relative - predicted))) / abs(relative[0]),
+        "short_model_end_ps": predicted[-1] * 1e12,
+        "short_model_gap_pct": 100 * model_gap(relative, predicted),
+        "short_plain_model_gap_pct": 100 * model_gap(relative, plain),
+        "short_drift_mhz": float(excess[-1]) / 1e6,
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],
+        "short_presets_cpu_s": run["presets_cpu"],
+        "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, SHORT_PRESETS) * 1e9),
+        "short_whole_code": run["whole_code"],
+        "short_presets_frequency_mhz": float(np.mean(run["probe_frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
     }
 
 

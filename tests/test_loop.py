@@ -22,14 +22,18 @@ def test_decoded_phase_moves_down_with_the_count():
     assert late == pytest.approx(2 * nq - 4)
 
 
-def test_set_point_is_a_boundary_at_least_three_eighths_away():
-    nq, seam = 11.9, -4.5
+def test_start_set_point_is_the_nearest_mid_quadrant_boundary_past_the_least_start():
+    nq, seam = 11.375, -4.25
+    cycle = 4 * nq
     for phase in (0.0, 5.3, 17.0, 30.2, 44.9):
-        quarter, count, distance = loop.set_point(phase, nq, seam)
+        quarter, count, distance = loop.start_set_point(phase, nq, seam, 17.0)
         point = loop.boundary_phase(quarter, count, nq, seam)
-        assert count >= 0
-        assert abs(point - (quarter + 0.5) * nq) <= 0.5 + 1e-9
-        assert distance >= 3 / 8 * 4 * nq - 1.0
+        assert abs(point - (quarter + 0.5) * nq) <= loop.MID_SPAN + 0.5 + 1e-9
+        assert distance == pytest.approx(abs((phase - point + cycle / 2) % cycle - cycle / 2))
+        # boundaries lie a code apart within a quadrant, with a gap of nq - 2 MID_SPAN between quadrants
+        assert 17.0 <= distance < 17.0 + nq - 2 * loop.MID_SPAN
+    # no boundary reaches half a cycle and a bit, so the furthest is taken
+    assert loop.start_set_point(3.0, nq, seam, 40.0)[2] < 2 * nq + 0.5
 
 
 def test_choose_band_takes_the_fine_code_nearest_mid_scale_in_both_orders():
@@ -146,14 +150,20 @@ def test_divider_counts_oscillator_cycles_between_divider_edges():
         loop.divider_counts(crossings, divider[:1])
 
 
-def test_integrator_offset_opposes_the_start_and_shortens_the_settling():
-    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
-    ahead, ahead_cycle = loop.integrator_offset(start, 0.4)
-    behind, behind_cycle = loop.integrator_offset(start, -0.4)
-    assert ahead < 0 < behind
-    assert ahead == pytest.approx(-behind)
-    plain = 0.4 * loop.TOSC * loop.zloop.step_response(start.kv, *loop.gains(start), loop.FREF, 400)
-    assert ahead_cycle < loop.stop_rule(plain, plain) - 30
+def test_settle_plan_opposes_the_start_and_shortens_the_settling():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    late, late_end = loop.settle_plan(start, 30.0, 120e-12)
+    early, early_end = loop.settle_plan(start, 30.0, -120e-12)
+    # a late oscillator is sped up by lower codes, which wind the integrator below lock: its start
+    # above lock leaves the slow pole unexcited
+    assert late > 0 > early
+    plain = loop.model_errors(start, 30.0, 120e-12, loop.SETTLE_CYCLES, loop.SETTLE_PRESETS)
+    plain_end = loop.stop_rule(plain, plain)
+    assert plain_end is None or late_end < plain_end - 15
+    assert late_end < 75 and early_end < 75
+    # a lock code half a code up moves the preset with it
+    shifted, _ = loop.settle_plan(start, 30.5, 120e-12)
+    assert shifted == pytest.approx(late + 0.5, abs=0.25)
 
 
 def test_tdc_samples_read_each_cycle_after_its_edge():
@@ -178,3 +188,88 @@ def test_stop_rule_refuses_a_tdc_that_reads_alternate_quadrants():
     flipping = np.where(np.arange(60) % 2, 40.6e-12, -39.0e-12)
     assert abs(flipping[-30:].mean()) <= loop.MEAN_LIMIT
     assert loop.stop_rule(errors, flipping) is None
+
+
+def test_cycle_frequencies_count_crossings_between_reference_edges():
+    crossings = np.arange(1, 96) * (1 / 3.203e9)
+    edges = np.array([0.0, 10e-9, 20e-9, 30e-9, 40e-9])
+    found = loop.cycle_frequencies(crossings, edges)
+    assert found[:3] == pytest.approx([3.203e9] * 3, rel=1e-6)
+    assert np.isnan(found[3])
+    with pytest.raises(loop.LoopError):
+        loop.cycle_frequencies(crossings, edges[::-1])
+
+
+def test_whole_deck_code_moves_the_code_up_for_a_fast_oscillator():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6)
+    assert loop.whole_deck_code(start, [np.nan, 3.1e9, 3.2012e9, 3.2012e9]) == pytest.approx(33.0)
+    assert loop.whole_deck_code(start, [3.3e9, 3.1984e9, 3.1984e9]) == pytest.approx(26.0)
+    with pytest.raises(loop.LoopError):
+        loop.whole_deck_code(start, [3.2e9, np.nan])
+    with pytest.raises(loop.LoopError):
+        loop.whole_deck_code(start, [3.2e9 + 40 * 0.4e6] * 2)
+
+
+def test_moved_phase_falls_when_the_code_slows_the_oscillator():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=12.0)
+    # three codes up: 1.2 MHz slower over 50 ns is 0.06 cycles, 2.88 codes of 48 a cycle
+    assert loop.moved_phase(20.0, start, 33, 50e-9) == pytest.approx(20.0 - 2.88)
+    assert loop.moved_phase(20.0, start, 27, 50e-9) == pytest.approx(20.0 + 2.88)
+    assert loop.moved_phase(20.0, start, 30, 50e-9) == 20.0
+
+
+def test_model_errors_hold_through_the_wait_then_fall_toward_lock():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    ahead = loop.model_errors(start, 30.0, 50e-12, 30, 8)
+    behind = loop.model_errors(start, 30.0, -50e-12, 30, 8)
+    assert ahead[0] == pytest.approx(50e-12)
+    # the logic waits four edges after the presets and applies a code two edges after its sample
+    assert np.all(ahead[:7] == ahead[0])
+    assert 0 < ahead[12] < 40e-12 and -40e-12 < behind[12] < 0
+    assert abs(ahead[-1]) < 10e-12 and abs(behind[-1]) < 10e-12
+    # a loop whose oscillator sits a code off its lock code drifts through the wait
+    off = loop.model_errors(start, 31.0, 50e-12, 30, 8)
+    assert off[6] != pytest.approx(off[0], abs=1e-12)
+
+
+def test_model_gap_is_the_largest_gap_over_the_start():
+    assert loop.model_gap([50e-12, 30e-12, 10e-12], [50e-12, 35e-12, 8e-12]) == pytest.approx(0.1)
+    assert loop.model_gap([-50e-12, -30e-12], [-50e-12, -20e-12]) == pytest.approx(0.2)
+    with pytest.raises(loop.LoopError):
+        loop.model_gap([5e-12, 1e-12], [5e-12, 1e-12])
+    with pytest.raises(loop.LoopError):
+        loop.model_gap([50e-12, 1e-12], [50e-12])
+
+
+def test_short_relative_takes_the_lock_where_the_logic_reads_zero():
+    lock = 120e-12
+    errors = lock + np.array([50, 40, 30]) * 1e-12
+    logic = -np.array([50, 40, 30]) * 1e-12 + np.array([2, -2, 0]) * 1e-12
+    assert loop.short_relative(errors, logic) * 1e12 == pytest.approx([50, 40, 30], abs=0.01)
+    # across a cycle boundary the lock phase wraps, not the errors
+    wrapped = loop.short_relative(errors + loop.TOSC - 150e-12, logic)
+    assert wrapped * 1e12 == pytest.approx([50, 40, 30], abs=0.01)
+
+
+def test_drift_excess_carries_the_last_rise_on_shrinking():
+    start = loop.Start(coarse=13, fine=30, kv=0.5e6)
+    # rises of 0.8 and 0.6 MHz: the next rises are 0.45, 0.3375, ...; the model sits on FOSC at code 30
+    excess = loop.drift_excess([3199.0e6, 3199.8e6, 3200.4e6], start, 30.0, 3)
+    assert excess / 1e6 == pytest.approx([0.4 + 0.45, 0.4 + 0.45 + 0.3375, 0.4 + 0.45 + 0.3375 + 0.253125])
+    # a falling frequency is carried on falling, and a rise that grows is held at DRIFT_RATIO
+    assert loop.drift_excess([3201.0e6, 3200.5e6, 3200.0e6], start, 30.0, 2)[1] < -0.5e6
+    growing = loop.drift_excess([3199.0e6, 3199.5e6, 3200.5e6], start, 30.0, 1)
+    assert growing[0] == pytest.approx(0.5e6 + 1e6 * loop.DRIFT_RATIO)
+    # the model's frequency at the preset code is taken off: a lock code half a code below
+    assert loop.drift_excess([3200e6] * 3, start, 29.5, 2) == pytest.approx([0.25e6, 0.25e6])
+    with pytest.raises(loop.LoopError):
+        loop.drift_excess([3200e6, np.nan, 3200e6], start, 30.0, 2)
+
+
+def test_model_errors_follow_a_frequency_excess():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12)
+    # 1 MHz fast for six cycles of waiting and latency: 0.06 cycles ahead, 18.75 ps earlier
+    errors = loop.model_errors(start, 30.0, 0.0, 10, 8, np.full(11, 1e6))
+    assert errors[6] == pytest.approx(-18.75e-12, abs=0.2e-12)
+    with pytest.raises(loop.LoopError):
+        loop.model_errors(start, 30.0, 0.0, 10, 8, np.full(5, 1e6))
