@@ -282,6 +282,28 @@ Phase step leaves a slow tail
    lock value by the amount that leaves the slow pole almost unexcited in the linear loop (about
    1 to 2 codes against a 100 to 150 ps start), which meets the stop rule near cycle 70.
 
+Calibration read Nq high
+   The calibration ramp fitted the delay on the vernier count and dropped each quadrant's end
+   codes, leaving 2 to 3 reads a quadrant. The count carries the vernier's uneven codes, and errors
+   in the variable fitted on flatten the slope, so the step read small and Nq high (13.1 and 12.8
+   codes at tt). The count is now fitted on the simulated delay and the dither code over every
+   unclipped read: 11.375 at tt.
+
+Short transistor run off its code
+   The oscillator probe's code left the whole deck 5.9 MHz slow (11 fine codes) at the end of its
+   presets, so the phase moved 35 ps before the logic acted. The short run now takes its fine code
+   and integrator from a whole-deck run of its presets.
+
+Preset bias collapses at the start
+   The logic's enables come out of d_cosim one delay after t=0, and in that time the bias preset by
+   .ic collapses (vb 1.41 to 0.48 V) and takes about 100 ns to recover, so the whole deck's
+   frequency rises through the short run. Not fixed: the enables must be high from the start while
+   the preset is loaded. The model comparison carries the drift measured in the preset cycles.
+
+Settling run longer than needed
+   It ran a fixed 96 cycles. The phase-domain model now picks the integrator preset and the length
+   (its stop cycle, 66, plus 8), and the transistor run met the stop rule at cycle 66.
+
 Divider input stage on a behavioural oscillator
    In the settling run the divider's CML input stage on the I buffer, driven through the buffer by
    the behavioural oscillator, stopped ngspice at 0.64 ns with a time step too small. The stage is
