@@ -186,9 +186,11 @@ its schematics with the project's own deck builders.
        the specification's two runs serve where a corner still takes over 30 minutes.
      - Loop bench with its CPU time a run.
      - KLU in every transient deck. Measured here, the CPU follows the device count at the pinned
-       step, so holding the phases still cut the whole deck only from 8.0 to 6.8 s a nanosecond.
-       The loop bench runs the two runs, but the settling run still takes over an hour at tt, so
-       it is a long target and the loop rows are pending with its figures.
+       step: holding the phases still cut the whole deck only from 8.0 to 6.8 s a nanosecond, and a
+       working window gate left the TDC bench's time points and iterations within 1.4 % (taken
+       out). Device bypass cut the TDC bench 1.45 times but stops a transistor tank's start, so it
+       is kept to the TDC bench and the settling run. The loop bench's two runs met the loop rows
+       at tt in 97.8 min of CPU, so it stays a long target and the rows are pending.
    * - R2
      - A preset start drops the bias while the logic holds its enables low until its first edge.
      - high
