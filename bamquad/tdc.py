@@ -43,6 +43,8 @@ PHASES = ("i", "q", "ib", "qb")
 OUTPUTS = ("q3", "q2", "q1", "q0") + tuple(f"v{k}" for k in range(CODES))
 # the tdc's delayed reference, probed inside it, gives the dither delay without the vernier
 INTERNAL = ("xtdc.refd",)
+# the vectors that deck() writes, in its order; the ramp and the calibration read them all
+VECTORS = ("ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd")
 
 
 class TdcError(ValueError):
@@ -391,7 +393,7 @@ def ramp(corner, cycles, walk, name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name, minutes=40)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd"])
+    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
     result = figures(data, corner["vdd"], 6 * T_OSC + walk, dither_codes(cycles))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
@@ -438,7 +440,7 @@ def calibrate(corner):
     its folder, fitted as decode_fit() does."""
     name = "tdc_calibrate"
     log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
-    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", ["ref", *PHASES, *OUTPUTS, "supply", "buffer"])
+    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
     settings = calibration_settings(data, corner["vdd"])
     # the run's own CPU time, which runs in other threads do not add to
     settings["cpu_s"] = spice.cpu_seconds(log)

@@ -42,3 +42,10 @@ def test_loop_bypasses_only_with_the_behavioural_oscillator():
     whole, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=True)
     assert "bypass=1" in options(settling)
     assert "bypass=1" not in options(whole)
+
+
+def test_tdc_deck_writes_what_its_readers_read():
+    deck = tdc.deck(CORNER)
+    deck = deck if isinstance(deck, str) else "\n".join(deck)
+    line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert len(line.split()) - 2 == len(tdc.VECTORS)
