@@ -20,9 +20,11 @@ REF_HIGH = 1.3e-9
 FIRST_EDGE = 3e-9
 SKIP = 2
 
-# the calibration ramp: four or five codes a quadrant, enough for one step and one seam offset
-CALIBRATION_CYCLES = 22
-CALIBRATION_WALK = 1.05 * T_OSC / (CALIBRATION_CYCLES - 2)
+# the calibration ramp is the bench's own: a 22-cycle ramp (four or five reads a quadrant) read Nq
+# 10.44, 5.81 and 15.56 at tt, ss and ff against 11.44, 7.56 and 16.13 from the same fit on this one,
+# whose step agrees with the bench's characteristic (10.36 against 10.24 ps at ss)
+CALIBRATION_CYCLES = CYCLES
+CALIBRATION_WALK = WALK
 
 # dither codes change while the reference is low
 DITHER_BITS = 4
