@@ -289,6 +289,14 @@ Calibration read Nq high
    codes at tt). The count is now fitted on the simulated delay and the dither code over every
    unclipped read: 11.375 at tt.
 
+Calibration ramp too short
+   After the dither delay's resizing, the 22-cycle calibration ramp (four or five reads a
+   quadrant) read Nq 10.44, 5.81 and 15.56 at tt, ss and ff, where the same fit on the tdc bench's
+   54-cycle ramp reads 11.44, 7.56 and 16.13, and its ss step (10.36 ps) agrees with the bench's
+   characteristic (10.24). The model bench's ss jitter read 2.38 ps on the short ramp. The
+   calibration now runs the bench's ramp; with it the ss jitter estimate is 3.10 ps, because 7
+   delta is 0.85 steps there and the dither no longer linearises the TDC (listed).
+
 Short transistor run off its code
    The oscillator probe's code left the whole deck 5.9 MHz slow (11 fine codes) at the end of its
    presets, so the phase moved 35 ps before the logic acted. The short run now takes its fine code
