@@ -68,7 +68,8 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 
 At ss the calibration reads 7δ as 0.85 vernier steps, so the dither no longer linearises the TDC and
 the jitter estimate rises to 3.10 ps (fine-step quantisation 0.65 ps, TDC quantisation 0.74 ps,
-oscillator thermal noise 0.25 ps, and the loop's limit cycle making up the rest); the ss cold lock also
+oscillator thermal noise 0.25 ps as linear sources, 1.02 ps together, while the quantisers alone in
+the cycle-by-cycle loop give 3.05 ps, so the rest comes from their nonlinear interaction); the ss cold lock also
 misses. Both are listed. At tt the estimate splits into fine-step quantisation 0.52 ps, TDC
 quantisation 0.48 ps and oscillator thermal noise 0.17 ps. `doc/phase_noise.png` (made by `make
 model-plot`) shows the phase noise by source at tt. The model's cold lock is noiseless.
