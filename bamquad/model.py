@@ -547,7 +547,7 @@ def corner_parameters(corner, quality):
         tdc_job = pool.submit(blocks.tdc_parameters, corner)
         edges_job = pool.submit(blocks.probe, corner, blocks.kv_codes(0) + blocks.kv_codes(31), "model_edges")
         edges, table, figures["edges_cpu_s"] = edges_job.result()
-        step, offset, delta, figures["tdc_cpu_s"], source = tdc_job.result()
+        step, offset, delta, figures["tdc_cpu_s"] = tdc_job.result()
         tank, _ = blocks.tank_fit(edges)
         guess = Parameters(name=corner["name"], tank=tank, step=step, offset=offset, delta=delta)
         band = guess.band()
@@ -606,7 +606,7 @@ def corner_parameters(corner, quality):
         "pn_1mhz_dbc": float(blocks.phase_noise_dbc(1e6, white_fm, flicker_fm)),
         "flicker_corner_mhz": flicker_fm / (2 * FOSC ** 2 * white_fm) / 1e6 if white_fm > 0 else 0.0,
     })
-    return parameters, figures, source
+    return parameters, figures
 
 
 def main():
@@ -616,8 +616,7 @@ def main():
     quality = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
     if not np.isfinite(quality):
         raise ModelError("SIGNOFF_COIL_Q is not set")
-    parameters, figures, source = corner_parameters(corner, quality)
-    print(f"tdc figures: {source}", file=sys.stderr)
+    parameters, figures = corner_parameters(corner, quality)
 
     frequencies, level = response(parameters, noise=parameters.noise)
     bandwidth, peaking = bandwidth_peaking(frequencies, level)

@@ -51,11 +51,6 @@ ROUGHNESS_LIMIT = 0.3
 CORE_NODES = ("ip", "x1.xci.g1", "tail_i", "x1.xci.w1")
 NOISE_FREQUENCIES = (1e3, 10e9)
 
-# the tdc bench's figures (schematic, recorded at each corner), used only where this tree has no
-# tdc.calibrate to run a short ramp at the corner; delta takes the nominal 1.2 steps over 7 codes
-TDC_STAND_IN = {"tt": (6.56e-12, 4.5), "ss": (9.69e-12, 0.0), "ff": (4.67e-12, 0.0)}
-DELTA_STAND_IN = 1.2 / 7
-
 # timing noise not yet simulated: a TDC sample (converters, samplers and vernier) and a
 # reference edge (source and refbuf), both white
 TDC_THERMAL_STAND_IN = 0.3e-12
@@ -372,16 +367,8 @@ def phase_noise_dbc(offset, white_fm, flicker_fm, carrier=3.2e9):
 # tdc
 
 def tdc_parameters(corner):
-    """Vernier step (s), code offset at the quadrant end, dither step delta (s), CPU time and the
-    source of the figures."""
-    calibrate = getattr(tdc, "calibrate", None)
-    if calibrate is None:
-        step, offset = TDC_STAND_IN[corner["name"]]
-        return step, offset, DELTA_STAND_IN * step, 0.0, "stand-in: tdc bench figures, nominal delta"
-    result = calibrate(corner)
-    step = result["step"] if "step" in result else result["step_ps"] * 1e-12
-    delta = result.get("delta_codes")
-    source = "tdc.calibrate"
-    if delta is None:
-        delta, source = DELTA_STAND_IN, "tdc.calibrate, nominal delta"
-    return step, -result["seam"], delta * step, result.get("cpu_s", 0.0), source
+    """Vernier step (s), code offset at the quadrant end, dither step delta (s) and the CPU time of
+    the TDC's calibration run at the corner."""
+    result = tdc.calibrate(corner)
+    step = result["step_ps"] * 1e-12
+    return step, -result["seam"], result["delta_codes"] * step, result["cpu_s"]

@@ -438,8 +438,8 @@ def decode_fit(ref, quadrant, count, edge_times, edge_index, dither, codes=CODES
 
 
 def calibrate(corner):
-    """Nq, the seam offset, the mean step and the dither delay at the corner, from a short ramp in
-    its folder, fitted as decode_fit() does."""
+    """Nq, the seam offset, the mean step and the dither delay at the corner, from the bench's ramp
+    run again in its folder, fitted as decode_fit() does."""
     name = "tdc_calibrate"
     log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))

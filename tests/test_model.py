@@ -316,20 +316,14 @@ def test_locked_code_sequence_dithers_around_the_lock_code():
     assert {30, 31} <= set(np.unique(fine))
 
 
-def test_tdc_parameters_from_calibrate_and_stand_in(monkeypatch):
+def test_tdc_parameters_from_calibrate(monkeypatch):
     corner = {"name": "tt"}
-    monkeypatch.delattr(blocks.tdc, "calibrate", raising=False)
-    step, offset, delta, cpu, source = blocks.tdc_parameters(corner)
-    assert (step, offset, cpu) == (6.56e-12, 4.5, 0.0)
-    assert delta == pytest.approx(1.2 / 7 * step)
-    assert source.startswith("stand-in")
     monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner: {"nq": 12.0, "seam": -3.0, "step_ps": 6.5,
-                                                                 "delta_codes": 0.16, "cpu_s": 90.0},
-                        raising=False)
-    step, offset, delta, cpu, source = blocks.tdc_parameters(corner)
-    assert (step, offset, cpu, source) == (6.5e-12, 3.0, 90.0, "tdc.calibrate")
+                                                                 "delta_codes": 0.16, "cpu_s": 90.0})
+    step, offset, delta, cpu = blocks.tdc_parameters(corner)
+    assert (step, offset, cpu) == (6.5e-12, 3.0, 90.0)
     assert delta == pytest.approx(0.16 * 6.5e-12)
-    monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner: {"nq": 12.0, "seam": 0.0}, raising=False)
+    monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner: {"nq": 12.0, "seam": 0.0})
     with pytest.raises(KeyError):
         blocks.tdc_parameters(corner)
 
