@@ -188,6 +188,20 @@ Divider overflow on the operand path
    ss). It is checked from the registered operands the edge after start, and the barrel shifters
    gave way to a fixed divisor place and a shift-and-add multiplier.
 
+TDC window meter on the decode path
+   The band search's TDC window meter sat behind the decode, and the sample path at ss was 1.51 ns
+   short in the unplaced estimate. The sample is now registered before the meter.
+
+Nq needed before it was measured
+   The band search's window phases needed Nq, which tdc_norm measures only after those windows. The
+   meter counts quadrant turns and code differences apart, and the phase (turns times Nq plus
+   codes) is formed afterwards.
+
+Wider unwrap offset lengthened its path
+   Widening Nq to nine bits first saturated the unwrap offset at 14 bits, which lengthened the
+   unwrap path; bounds worked out at Nq 511 sixteenths show 13 bits are enough, and the sums went
+   back to their earlier sizes.
+
 Corner tanks in the logic bench
    A straight line in 1/f^2 through both band edges made the bands 40 % too wide near 3.2 GHz and
    the ss cases railed; the band step now comes from the least fine span. The logic's own error
