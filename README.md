@@ -75,9 +75,10 @@ quantisation 0.48 ps and oscillator thermal noise 0.17 ps. `doc/phase_noise.png`
 model-plot`) shows the phase noise by source at tt. The model's cold lock is noiseless.
 
 Logic (logic bench, RTL in Icarus through cocotb around the model): 19 cases, 0 failures; reset test
-0 unknown outputs of 157 checked bits; 96 s of CPU. The integrator-sign fault (a patch applied to a
-copy) fails 15 of the 19 cases. The unplaced timing estimate (`make logic-timing`) misses at ss by
-2.50 ns and passes at ff.
+0 unknown outputs of 157 checked bits. The integrator-sign fault (a patch applied to a copy) is
+caught by the logic bench row in CI; a separate run of the bench with the patch failed 15 of the 19
+cases, and the clean bench took 96 s of CPU there. The unplaced timing estimate (`make logic-timing`,
+run separately) misses at ss by 2.50 ns and passes at ff.
 
 Power (power bench, tt, schematic plus the logic's unplaced estimate): 63.8 mW against 50, with the
 analog blocks taking 55.1 mW (the lanes 24.9 of it) and the logic 8.7 mW at a toggle share of 0.2 (3.3
