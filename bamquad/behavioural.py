@@ -122,8 +122,8 @@ INPUTS = {
     "d_in3": [("gain_p", 0, 16), ("gain_i", 16, 16)],
 }
 OUTPUTS = {
-    "d_out": [("coarse", 0, 5), ("fine", 5, 6), ("tail", 11, 4), ("en_bias", 15, 1), ("en_core", 16, 1),
-              ("en_lane", 17, 1), ("en_tdc", 18, 1), ("en_div", 19, 1), ("lock", 20, 1), ("status", 21, 4),
+    "d_out": [("coarse", 0, 5), ("fine", 5, 6), ("tail", 11, 4), ("en_bias_n", 15, 1), ("en_core_n", 16, 1),
+              ("en_lane_n", 17, 1), ("en_tdc_n", 18, 1), ("en_div_n", 19, 1), ("lock", 20, 1), ("status", 21, 4),
               ("dither", 25, 4)],
 }
 
@@ -166,8 +166,9 @@ def deck(loop, library=LIBRARY):
         values, ("dlo", "dhi"), lambda port, bit: "dlo")
     outputs = vector_nodes(
         OUTPUTS,
-        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias": "den_bias", "en_core": "den_core",
-         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst", "dither": "dd"},
+        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias_n": "den_bias", "en_core_n": "den_core",
+         "en_lane_n": "den_lane", "en_tdc_n": "den_tdc", "en_div_n": "den_div", "lock": "dlock", "status": "dst",
+         "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
 
     tzero = loop.first_edge + loop.edge_time / 2
@@ -209,13 +210,16 @@ xdiv theta div 0 bdiv32 fnom={loop.fnom:g} tzero={tzero:g} vdd={loop.vdd:g}
 aclock [ref div reset preset high low] [dclk ddiv drst dpreset dhi dlo] fast
 atdc [tq3 tq2 tq1 tq0 {vern}] [dq3 dq2 dq1 dq0 {dvern}] tdcout
 alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic
-adrive [{dcodes} den_core] [{codes} core] drive
+adrive [{dcodes}] [{codes}] drive
+aenable [den_core] [core] enable
 .model fast adc_bridge in_low={loop.vdd / 2:g} in_high={loop.vdd / 2:g} rise_delay={loop.bridge_delay:g} \
 fall_delay={loop.bridge_delay:g}
 .model tdcout adc_bridge in_low={loop.vdd / 2:g} in_high={loop.vdd / 2:g} rise_delay={loop.tdc_valid:g} \
 fall_delay={loop.tdc_valid:g}
 .model logic d_cosim simulation="{library}" delay={loop.logic_delay:g}
 .model drive dac_bridge out_low=0 out_high={loop.vdd:g} out_undef={loop.vdd / 2:g} input_load=1f \
+t_rise={loop.driver_edge:g} t_fall={loop.driver_edge:g}
+.model enable dac_bridge out_low={loop.vdd:g} out_high=0 out_undef={loop.vdd / 2:g} input_load=1f \
 t_rise={loop.driver_edge:g} t_fall={loop.driver_edge:g}
 
 .control

@@ -38,7 +38,7 @@ MID_SPAN = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
-SHORT_PRESETS = 8
+SHORT_PRESETS = 5
 SHORT_START = 50e-12
 # the whole deck's frequency at the preset code is taken over this many reference cycles before
 # the last preset edge
@@ -338,8 +338,8 @@ def loop_deck(corner, start, cycles, presets, whole):
         logic_presets(start), ("dlo", "dhi"), lambda port, bit: "dlo")
     outputs = behavioural.vector_nodes(
         behavioural.OUTPUTS,
-        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias": "den_bias", "en_core": "den_core",
-         "en_lane": "den_lane", "en_tdc": "den_tdc", "en_div": "den_div", "lock": "dlock", "status": "dst",
+        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias_n": "den_bias", "en_core_n": "den_core",
+         "en_lane_n": "den_lane", "en_tdc_n": "den_tdc", "en_div_n": "den_div", "lock": "dlock", "status": "dst",
          "dither": "dd"},
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
@@ -348,8 +348,9 @@ def loop_deck(corner, start, cycles, presets, whole):
     part, prefix = analog_part(corner, start, whole)
     fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
     slow = [f"v({node})" for node in TDC_NODES + FINE_NODES]
-    digital = " ".join(f"d{name}" for name in CODE_NODES + ENABLE_NODES)
-    analog = " ".join(CODE_NODES + ENABLE_NODES)
+    digital = " ".join(f"d{name}" for name in CODE_NODES)
+    analog = " ".join(CODE_NODES)
+    enables = " ".join(f"d{name}" for name in ENABLE_NODES)
     bias = " ".join(f"v({prefix}{node})={value:.4f}" for node, value in start.bias.items())
     lines = [
         f"* bamquad closed loop, {'whole' if whole else 'settling'}, {corner['name']}",
@@ -372,10 +373,13 @@ def loop_deck(corner, start, cycles, presets, whole):
         f"atdc [{' '.join(TDC_NODES)}] [dq3 dq2 dq1 dq0 {' '.join(f'dv{i}' for i in reversed(range(VERN_N)))}] sense",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
         f"adrive [{digital}] [{analog}] drive",
+        f"aenable [{enables}] [{' '.join(ENABLE_NODES)}] enable",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:g} "
         f"fall_delay={BRIDGE_DELAY:g}",
         f'.model logic d_cosim simulation="{LIBRARY}" delay={LOGIC_DELAY:g}',
         f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1f "
+        f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
+        f".model enable dac_bridge out_low={vdd} out_high=0 out_undef={vdd / 2:g} input_load=1f "
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         "* bias nodes start at their operating point",
         *([f".ic {bias}"] if bias else []),
@@ -383,6 +387,9 @@ def loop_deck(corner, start, cycles, presets, whole):
         # terminals move less than the tolerances, so a transistor tank could not grow from its kick
         ".options method=trap klu" + ("" if whole else " bypass=1"),
         ".control",
+        # ngspice drops trtol from 7 to 1 for the whole circuit once it holds a bridge; the tdc and
+        # osc benches that fit this deck run at 7, and so does the loop, at two thirds of the points
+        "set xtrtol=7",
         "save " + " ".join(fast + slow),
         f"tran {SLOW_STEP:g} {stop:.6g} 0 {step:.4g}",
         "rusage time",

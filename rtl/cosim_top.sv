@@ -43,7 +43,10 @@ module cosim_top (
         .dither, .lock, .status
     );
 
-    assign d_out = {3'd0, dither, status, lock, en_div, en_tdc, en_lane, en_core, en_bias, tail, fine, coarse};
+    // d_cosim holds every output at 0 from t=0 until the logic's first output one delay later,
+    // so the enables leave inverted and the decks' enable bridges invert them back; a preset
+    // bias then holds from the operating point on
+    assign d_out = {3'd0, dither, status, lock, ~en_div, ~en_tdc, ~en_lane, ~en_core, ~en_bias, tail, fine, coarse};
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;

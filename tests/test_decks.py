@@ -49,3 +49,22 @@ def test_tdc_deck_writes_what_its_readers_read():
     deck = deck if isinstance(deck, str) else "\n".join(deck)
     line = next(line for line in deck.splitlines() if line.startswith("wrdata"))
     assert len(line.split()) - 2 == len(tdc.VECTORS)
+
+
+def test_loop_keeps_the_block_benches_trtol():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
+    for whole in (False, True):
+        deck, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=whole)
+        lines = [line.strip() for line in deck.splitlines()]
+        assert lines.index("set xtrtol=7") < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+
+
+def test_loop_enables_read_high_from_the_logic_reset_value():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
+    deck, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=True)
+    lines = deck.splitlines()
+    bridge = next(line for line in lines if line.startswith("aenable"))
+    model = next(line for line in lines if line.startswith(".model enable"))
+    assert bridge.split("]")[1].split() == ["[en_bias", "en_core", "en_lane", "en_tdc", "en_div"]
+    assert "out_low=1.8" in model and "out_high=0" in model
+    assert "den_bias" not in next(line for line in lines if line.startswith("adrive"))
