@@ -25,9 +25,9 @@ LOCK_PS = 10.0                 # phase error under 10 ps, the same rows
 STANDBY_EDGE, WAKE_EDGE = 3800, 4100
 CORNERS = {
     # f_high (GHz, every bank off), K_v (MHz), fine span (coarse steps), vernier step (ps), 7 delta (steps)
-    "tt": (3.533, 0.445, 1.56, 6.56, 0.96),
-    "ss": (3.350, 0.420, 1.49, 9.69, 0.71),
-    "ff": (3.732, 0.448, 1.62, 4.67, 0.98),
+    "tt": (3.533, 0.445, 1.56, 7.11, 1.12),
+    "ss": (3.350, 0.420, 1.49, 9.99, 1.18),
+    "ff": (3.732, 0.448, 1.62, 4.69, 1.20),
 }
 
 

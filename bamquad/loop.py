@@ -775,9 +775,8 @@ def drift_excess(frequencies, start, code, cycles):
     cycles after the last preset edge (Hz), extrapolated from its frequencies in the preset cycles
     before that edge.
 
-    The whole deck's oscillator still drifts after its presets, because the logic's enables come up
-    one d_cosim delay after the start and the preset bias recovers from that over about 100 ns. The
-    last rise from one preset cycle to the next is carried on, shrinking by the mean ratio of the
+    The whole deck's oscillator can still drift after its presets while its amplitude and gate bias
+    settle from the kicks. The last rise from one preset cycle to the next is carried on, shrinking by the mean ratio of the
     last two rises (at most DRIFT_RATIO), so the model meets the same drift; nothing after the last
     preset edge enters it.
     """

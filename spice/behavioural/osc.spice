@@ -9,9 +9,11 @@
 bfine fcode vss v = (32*v(f5) + 16*v(f4) + 8*v(f3) + 4*v(f2) + 2*v(f1) + v(f0)) / {vdd}
 bcoarse ccode vss v = (16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / {vdd}
 
-* higher codes add capacitance and lower the frequency
+* higher codes add capacitance and lower the frequency; the deviation integrates from t=0 only, since
+* at the operating point the current would charge the integrator through its 1 Tohm to about 1e11 V
+* wherever the enable is already high, and a phase that large leaves the sine a resolution of 0.1 ps
 bdeviation vss dev i = 1n * ({fcenter - fnom} - {kv}*(v(fcode) - 32) - {kc}*(v(ccode) - 16))
-+ * max(0, min(1, v(en, vss) / {vdd}))
++ * max(0, min(1, v(en, vss) / {vdd})) * u(time - 1e-15)
 cdeviation dev vss 1n
 rdeviation dev vss 1t
 bphase phase vss v = v(dev) + {theta0}
