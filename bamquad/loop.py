@@ -383,9 +383,9 @@ def loop_deck(corner, start, cycles, presets, whole):
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         "* bias nodes start at their operating point",
         *([f".ic {bias}"] if bias else []),
-        # no device bypass: with the dither delay's floating load nodes it stalled the settling
-        # run in Newton iterations at 0.1 ps steps for most of a reference cycle
-        ".options method=trap klu",
+        # device bypass only where the oscillator is behavioural: it freezes a device whose
+        # terminals move less than the tolerances, so a transistor tank could not grow from its kick
+        ".options method=trap klu" + ("" if whole else " bypass=1"),
         ".control",
         # ngspice drops trtol from 7 to 1 for the whole circuit once it holds a bridge; the tdc and
         # osc benches that fit this deck run at 7, and so does the loop, at two thirds of the points

@@ -318,9 +318,24 @@ Short transistor run off its code
 
 Preset bias collapses at the start
    The logic's enables come out of d_cosim one delay after t=0, and in that time the bias preset by
-   .ic collapses (vb 1.41 to 0.48 V) and takes about 100 ns to recover, so the whole deck's
-   frequency rises through the short run. Not fixed: the enables must be high from the start while
-   the preset is loaded. The model comparison carries the drift measured in the preset cycles.
+   .ic collapsed (vb 1.41 to 0.48 V) and took about 100 ns to recover, so the whole deck's
+   frequency rose through the short run. The enables now leave the logic's d_cosim wrapper
+   inverted and the decks' enable bridges invert them back, so d_cosim's reset value reads as
+   enabled and the operating point holds the preset bias. The short run's presets went from 8
+   reference cycles to 5.
+
+Behavioural oscillator's phase at the operating point
+   With the core enable high at the operating point, the behavioural oscillator's deviation
+   current charged its integrator through the 1 Tohm leak to 2.6e11 V, a phase of that many cycles.
+   The sine then moved in steps of about 0.1 ps, and ngspice spent most of a reference cycle at
+   0.1 to 0.4 ps steps with 18 iterations a point (223 s for two preset cycles). The deviation now
+   integrates from t=0 only, and the same deck takes 45 s.
+
+Loop decks at a tighter trtol than their block benches
+   Any XSPICE bridge makes ngspice lower trtol from 7 to 1 for the whole circuit, so the settling
+   run took about 270 time points a simulated ns where the tdc bench's TDC takes 165, and read the
+   TDC under a tighter step control than the run that calibrated it. The loop decks now keep 7
+   (set xtrtol=7), which cut a 60 ns settling deck from 126 to 85 s.
 
 Settling run longer than needed
    It ran a fixed 96 cycles. The phase-domain model now picks the integrator preset and the length
@@ -330,3 +345,12 @@ Divider input stage on a behavioural oscillator
    In the settling run the divider's CML input stage on the I buffer, driven through the buffer by
    the behavioural oscillator, stopped ngspice at 0.64 ns with a time step too small. The stage is
    replaced by its input capacitance estimate, since the divider is behavioural in that run.
+
+Cold lock at ss held up by a limit cycle
+   At ss the model bench's cold lock read 53.1 us, although the logic's sequence and its timing were
+   the same as at tt and the error first fell under 10 ps at 30.96 us. The dither delay's seven units
+   read 0.85 vernier steps in the calibration there, so the dither did not linearise the TDC and the
+   noiseless loop limit-cycled at 3.7 ps rms and 11.1 ps peak, crossing 10 ps until 53.05 us; the
+   same limit cycle made the 3.10 ps ss jitter estimate. The nmos unit loads of ref_dtc slow at ss
+   only 1.23 times tt, against the vernier step's 1.63. The units are now pmos alone (2.3 um), whose
+   delay grows 1.57 times: cold lock 31.5 us and jitter 1.62 ps at ss.

@@ -3,10 +3,7 @@
 ngspice's device bypass keeps a device's last currents while its terminals move less than the
 tolerances. A transistor tank kicked by a fraction of a millivolt then cannot grow: the model
 bench's oscillator probe at ss stayed at 0.4 mV for 24 ns with bypass and reached 0.39 V without.
-Bypass is therefore kept out of every deck with a transistor oscillator. In the loop's settling run,
-with a behavioural oscillator, it stalled ngspice in Newton iterations at 0.1 ps steps for most of a
-reference cycle (the dither delay's floating load nodes moved by millivolts at each iteration), so
-the loop never bypasses either."""
+Bypass is therefore kept out of every deck with a transistor oscillator."""
 from pathlib import Path
 
 from bamquad import loop, osc, power, tdc
@@ -39,12 +36,12 @@ def test_tdc_deck_bypasses():
     assert "bypass=1" in options(deck)
 
 
-def test_loop_decks_never_bypass():
+def test_loop_bypasses_only_with_the_behavioural_oscillator():
     start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9, set_quadrant=2, set_count=5)
-    for whole in (False, True):
-        deck, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=whole)
-        assert "bypass=1" not in options(deck)
-        assert "klu" in options(deck)
+    settling, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=False)
+    whole, _, _ = loop.loop_deck(CORNER, start, 4, 2, whole=True)
+    assert "bypass=1" in options(settling)
+    assert "bypass=1" not in options(whole)
 
 
 def test_tdc_deck_writes_what_its_readers_read():

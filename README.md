@@ -140,7 +140,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail |
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
-| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14), pmos and nmos unit loads; the top level still holds its code at 0 rather than the logic's dither code |
+| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14), pmos unit loads (2.3 µm each); the top level still holds its code at 0 rather than the logic's dither code |
 | TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters |
 | reference buffer | `refbuf` | Schmitt input from a 50 Ω source |
 | top level | `spice/bamquad.spice` | all analog blocks, with kit buffers between the logic and every bank, tail, dither and enable input |
