@@ -198,7 +198,8 @@ its schematics with the project's own deck builders.
        dither gain from its own TDC run.
      - Icarus preset test, loop bench.
      - Built. Enables, codes and integrator follow the presets from time zero, and the loop bench
-       takes Nq and the seam from the TDC's calibration run at the corner.
+       takes Nq and the seam from the TDC's calibration run at the corner. The enables leave the
+       logic's d_cosim wrapper inverted, so the preset bias holds from the operating point.
    * - R3
      - The body coupling network spends half the tank's Q, and at ss the amplitude with every bank
        on is 0.29 V.
@@ -283,8 +284,10 @@ Review of the second plan
        fraction bits.
      - tdc bench delta figure, model bandwidth row, loop drift figure.
      - Logic side built (triangular to within 0.002, g_d tracks a 0.75-code delay to 96/128 plus
-       or minus 6). ``ref_dtc`` gives 7 delta of 1.35, 1.19, 1.26 steps read directly, but the
-       bench's fit reads 0.93 at ss (pending).
+       or minus 6). ``ref_dtc`` with pmos units gives 7 delta of 1.12, 1.18, 1.20 steps in the
+       calibration at tt, ss and ff, so the model's ss jitter and cold lock are met; read directly
+       at ss it is 1.67 steps against an unreliable 8.52 ps step fit (pending). The top still holds
+       the dither code at 0, so the loop bench runs without dither.
    * - V3
      - The integrator was too slow, so an inverted one passed the loop rows.
      - high

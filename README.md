@@ -38,41 +38,46 @@ Oscillator (osc bench, schematic):
 | oscillator power, both cores (mW) | 11.17 | 12.91 | 10.58 | 9 (budget, tt) |
 | CPU of the run (s) | 429 | 442 | 409 | |
 
-TDC (tdc bench, schematic):
+TDC (tdc bench, schematic, CI's run of 22 December at 58e266f):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| mean vernier step (ps) | 6.27 | 10.24 | 4.77 | ≤ 12 (stretch) |
-| 7δ of the dither delay, read at the delayed reference (steps) | 1.35 | 1.19 | 1.26 | 1.0 to 1.5 |
-| 7δ, from the bench's ramp fit (steps) | 1.15 | **0.93** | 1.38 | 1.0 to 1.5 |
-| outputs settled after the reference edge (ns) | 2.27 | 2.44 | 2.16 | 2 (budget) |
-| monotonic across the quadrant seams | yes | no (2 outliers) | yes | |
-| TDC power (mW) | 0.51 | 0.53 | 0.60 | 1 (budget) |
-| CPU of the run (s) | 200 | 212 | 244 | |
+| mean vernier step (ps) | 6.89 | 8.52 | 4.66 | ≤ 12 (stretch) |
+| 7δ of the dither delay, read at the delayed reference (steps) | 1.30 | **1.67** | 1.21 | 1.0 to 1.5 |
+| 7δ, from the bench's ramp fit (steps) | 1.12 | 1.42 | 1.28 | 1.0 to 1.5 |
+| outputs settled after the reference edge (ns) | 2.20 | 2.42 | 2.02 | 2 (budget) |
+| monotonic across the quadrant seams | yes | no (4 outliers) | yes | |
+| TDC power (mW) | 0.51 | 0.53 | 1.00 | 1 (budget) |
+| CPU of the run (s) | 226 | 223 | 251 | |
+
+The ss step fit of this run (8.52 ps) is low against the calibration's 9.99 ps and earlier runs of the
+same vernier (10.24 ps), so the ss 7δ over 1.5 rests on an unreliable ss characteristic (listed). The
+ff power includes the tail of the deck's start-up transient in the bench's idle window; the busy power
+did not change with the dither delay's pmos units.
 
 Loop in the model (model bench: the phase-domain model with a bit-exact copy of the logic, its
 parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and `.noise` runs at
-the corner; jitter and phase noise are estimates from simulated sensitivities and device noise):
+the corner; jitter and phase noise are estimates from simulated sensitivities and device noise; CI's
+run at 58e266f):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.84, 11.42 | 10.36, 7.54 | 4.84, 16.14 | |
-| dither step δ (vernier steps) | 0.152 | 0.121 | 0.192 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.918 | 1.950 | 1.947 | 1.5 to 2.5 |
-| peaking (dB) | 1.53 | 1.86 | 1.58 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 30.9 | **53.1** | 31.0 | ≤ 50 |
-| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 0.98 | 0.99 | 0.98 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.19 | **3.10** | 0.86 | ≤ 2 at ss |
+| TDC step and Nq from the calibration ramp (ps, codes) | 7.11, 10.99 | 9.99, 7.82 | 4.69, 16.65 | |
+| dither step δ (vernier steps) | 0.161 | 0.168 | 0.172 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.918 | 2.028 | 1.923 | 1.5 to 2.5 |
+| peaking (dB) | 1.70 | 1.66 | 1.67 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 30.9 | 31.5 | 31.0 | ≤ 50 |
+| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.03 | 0.99 | 0.98 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.22 | 1.62 | 0.82 | ≤ 2 at ss |
 | phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.4 | −111.0 | −117.3 | |
-| CPU of the run (s) | 495 | 467 | 510 | |
+| CPU of the run (s) | 413 | 412 | 452 | |
 
-At ss the calibration reads 7δ as 0.85 vernier steps, so the dither no longer linearises the TDC and
-the jitter estimate rises to 3.10 ps (fine-step quantisation 0.65 ps, TDC quantisation 0.74 ps,
-oscillator thermal noise 0.25 ps as linear sources, 1.02 ps together, while the quantisers alone in
-the cycle-by-cycle loop give 3.05 ps, so the rest comes from their nonlinear interaction); the ss cold lock also
-misses. Both are listed. At tt the estimate splits into fine-step quantisation 0.52 ps, TDC
-quantisation 0.48 ps and oscillator thermal noise 0.17 ps. `doc/phase_noise.png` (made by `make
-model-plot`) shows the phase noise by source at tt. The model's cold lock is noiseless.
+At ss the jitter estimate splits into fine-step quantisation 0.65 ps, TDC quantisation 0.71 ps and
+oscillator thermal noise 0.25 ps as linear sources (1.00 ps together), while the quantisers alone in
+the cycle-by-cycle loop give 1.56 ps. With the earlier nmos and pmos dither units the calibration read
+7δ as 0.85 steps at ss, the dither did not linearise the TDC, and the noiseless loop limit-cycled (3.10
+ps jitter, 53.1 µs cold lock). `doc/phase_noise.png` (made by `make model-plot`) shows the phase noise
+by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, RTL in Icarus through cocotb around the model): 19 cases, 0 failures; reset test
 0 unknown outputs of 157 checked bits. The integrator-sign fault (a patch applied to a copy) is
@@ -85,21 +90,27 @@ analog blocks taking 55.1 mW (the lanes 24.9 of it) and the logic 8.7 mW at a to
 before its calibration blocks). The lane converters, the TDC's converters, the oscillator cores and
 the logic are over their budgets; see the pending list.
 
-Closed transistor loop (loop bench, a long target): met at tt in `make loop` (run at commit 82f6263, schematic and
-d_cosim): the settling run started 121.4 ps from its lock phase, met the stop rule at cycle 36 and held
-4.33 ps over its 30-cycle window (the two halves 0.74 ps apart, the logic's mean error −2.52 ps); the
-ten whole-transistor cycles started 63.7 ps from lock, the divider counted 32 in every period, and the
-phase followed the model's trajectory within 8.2 % of the start (5.5 % for the settling run). The
-bench took 97.8 min of CPU at tt on a shared host: the settling run 2972 s (74 cycles, 3.9 s a
-simulated ns), the whole deck's presets 815 s and its ten cycles 1802 s (about 10 s a ns), the TDC
-calibration 120 s and the oscillator probes 84 s. Three corners would take about 290 minutes, over
-CI's 200 minutes of CPU in all, so the loop rows stay on the pending list, and ss and ff are not run
-yet. The whole-deck runs of that run still had device bypass on, which the project has since kept
-out of every deck with a transistor oscillator. `doc/loop_lock_tt.png` shows the run's lock transient.
+Closed transistor loop (loop bench, a long target, schematic and d_cosim): met at tt in `make loop` at
+commit 82f6263, where the settling run started 121.4 ps from its lock phase, met the stop rule at
+cycle 36 and held 4.33 ps over its 30-cycle window, and the ten whole-transistor cycles followed the
+model's trajectory within 8.2 % of their start. The design and the decks have changed since (the
+dither delay's pmos units, the enables high from the operating point, trtol 7), and the runs at
+359470e (tt) and b1e5427 (ss, ff) missed the stop rule. At tt and ff the logic's error came down as
+the model planned (from 131 ps to 3.6 ps by cycle 39 at tt) and then sat one TDC code off the set
+point while the oscillator wandered by a few ps, so the logic's mean error stayed over 3 ps: the top
+still holds the dither code at 0, so nothing linearises the TDC in the loop. At ss the logic's phase
+jumped by a quadrant near the set point. The ten whole-transistor cycles started 51.6, 55.1 and
+48.8 ps from lock, the divider counted 32 in every period, and the phase followed the model's
+trajectory within 4.8 % (tt), 7.0 % (ss) and 19.0 % (ff, where the fine code railed at 0). The bench
+took 58.1, 49.7 and 68.3 min of CPU at tt, ss and ff with the three corners running at once on 8
+cores (settling runs 1929, 1379 and 2116 s, whole-deck runs about 1300 s, 1640 s at ff, TDC
+calibration 184 to 223 s, oscillator probes about 75 s), so three corners take about 176 minutes
+against the 130 that CI's 200-minute budget leaves, and the loop rows stay on the pending list. `doc/loop_lock_tt.png` shows
+the lock transient of the run at 82f6263.
 
-CI (`.ci/run` on a clean clone, 8 cores, 22 December 2026): 14.7 min of wall time and 74.5 min of CPU in
-all, with SIGNOFF OPEN (every failed row on the pending list). On a two-core machine the same CPU
-would take roughly 40 minutes.
+CI (`.ci/run` on a clean clone at 58e266f, 8 cores, 22 December 2026): 14.0 min of wall time and 67.7 min
+of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). On a two-core machine the same
+CPU would take roughly 35 minutes.
 
 ## The loop bench
 
@@ -116,13 +127,19 @@ CPU a corner:
   preset from the phase-domain model and runs a fixed count of reference cycles past the model's stop
   cycle;
 - the short run: ten reference cycles with every analog block on transistors, started about 50 ps from
-  lock at the fine code and integrator where a whole-deck run of its presets reads 3.2 GHz, which show
-  the divider's count of 32 and a phase that follows the model's trajectory.
+  lock at the fine code and integrator where a whole-deck run of its five preset cycles reads 3.2 GHz,
+  which show the divider's count of 32 and a phase that follows the model's trajectory; the model
+  carries the frequency drift of those preset cycles.
 
 Both runs print their own figures and CPU. The stop rule is the architecture's: 30 cycles under 10 ps,
 the two halves' mean phases within 2 ps, the logic's own mean error within 3 ps of zero and every logic
 error under 10 ps, so that a false lock across a quadrant seam never passes. `make loop-plot CORNER=tt` draws
 the lock transient from a run's records (`doc/loop_lock_tt.png`).
+
+The loop decks keep ngspice's trtol at 7 (`set xtrtol=7`), as in the block benches that fit them:
+any XSPICE bridge otherwise lowers it to 1 for the whole circuit, which took 1.5 times the time points.
+The logic's enables leave its d_cosim wrapper inverted, and the decks' enable bridges invert them back,
+so that d_cosim's reset value reads as enabled and the preset bias holds from the operating point.
 
 ngspice's device bypass (`.options bypass=1`) is used in the TDC bench and the settling run only: it
 keeps a device's last currents while its terminals barely move, which cut the TDC bench's CPU from 291
