@@ -126,6 +126,10 @@ OUTPUTS = {
               ("en_lane_n", 17, 1), ("en_tdc_n", 18, 1), ("en_div_n", 19, 1), ("lock", 20, 1), ("status", 21, 4),
               ("dither", 25, 4)],
 }
+# digital node stems of the logic's outputs in every deck; the enables arrive inverted
+OUTPUT_NODES = {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias_n": "den_bias", "en_core_n": "den_core",
+                "en_lane_n": "den_lane", "en_tdc_n": "den_tdc", "en_div_n": "den_div", "lock": "dlock",
+                "status": "dst", "dither": "dd"}
 
 
 def vector_nodes(layout, signals, values, levels, unused):
@@ -166,9 +170,7 @@ def deck(loop, library=LIBRARY):
         values, ("dlo", "dhi"), lambda port, bit: "dlo")
     outputs = vector_nodes(
         OUTPUTS,
-        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias_n": "den_bias", "en_core_n": "den_core",
-         "en_lane_n": "den_lane", "en_tdc_n": "den_tdc", "en_div_n": "den_div", "lock": "dlock", "status": "dst",
-         "dither": "dd"},
+        OUTPUT_NODES,
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
 
     tzero = loop.first_edge + loop.edge_time / 2

@@ -338,9 +338,7 @@ def loop_deck(corner, start, cycles, presets, whole):
         logic_presets(start), ("dlo", "dhi"), lambda port, bit: "dlo")
     outputs = behavioural.vector_nodes(
         behavioural.OUTPUTS,
-        {"coarse": "dc", "fine": "df", "tail": "dt", "en_bias_n": "den_bias", "en_core_n": "den_core",
-         "en_lane_n": "den_lane", "en_tdc_n": "den_tdc", "en_div_n": "den_div", "lock": "dlock", "status": "dst",
-         "dither": "dd"},
+        behavioural.OUTPUT_NODES,
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
     stop = run_length(cycles, presets)
@@ -776,9 +774,9 @@ def drift_excess(frequencies, start, code, cycles):
     before that edge.
 
     The whole deck's oscillator can still drift after its presets while its amplitude and gate bias
-    settle from the kicks. The last rise from one preset cycle to the next is carried on, shrinking by the mean ratio of the
-    last two rises (at most DRIFT_RATIO), so the model meets the same drift; nothing after the last
-    preset edge enters it.
+    settle from the kicks. The last rise from one preset cycle to the next is carried on, shrinking
+    by the mean ratio of the last two rises (at most DRIFT_RATIO), so the model meets the same drift;
+    nothing after the last preset edge enters it.
     """
     frequencies = np.asarray(frequencies, float)[-3:]
     if frequencies.size < 3 or not np.all(np.isfinite(frequencies)):
