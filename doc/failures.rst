@@ -354,3 +354,15 @@ Cold lock at ss held up by a limit cycle
    same limit cycle made the 3.10 ps ss jitter estimate. The nmos unit loads of ref_dtc slow at ss
    only 1.23 times tt, against the vernier step's 1.63. The units are now pmos alone (2.3 um), whose
    delay grows 1.57 times: cold lock 31.5 us and jitter 1.62 ps at ss.
+
+Settling runs off the set point by one TDC code
+   The loop bench's settling runs at tt (359470e) and ff (b1e5427) came down from their starts as
+   the model planned, then sat one TDC code off the set point while the oscillator wandered by a few
+   ps, so the logic's mean error stayed over 3 ps and the stop rule was missed within 77 and 91
+   cycles. The top holds the dither code at 0, so nothing linearises the TDC in the loop. Not fixed:
+   the logic's dither code is to reach ref_dtc in the top.
+
+Settling run at ss across a quadrant seam
+   At ss the logic's phase jumped by a quadrant between readings near the set point while the
+   oscillator drifted by 100 ps, so the loop never settled. The ss vernier reads its top codes low
+   (listed as the ss TDC characteristic). Not fixed.
