@@ -238,7 +238,7 @@ def bias_point(corner):
              f".include {corner['netlist']}", f"vdd vdd 0 {corner['vdd']}",
              "x1 vdd vbn vb vbody vdd 0 bias_beta", ".control", "op",
              *(f"print v({name})" for name in names), ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", corner["folder"], "loop_bias", minutes=5)
+    log = spice.run("\n".join(lines) + "\n", corner["folder"], "loop_bias")
     values = spice.measures(log, [f"v({name})" for name in names])
     return {node: values[f"v({name})"] for node, name in zip(BIAS_NODES, names)}
 
@@ -431,7 +431,7 @@ def probe(corner, codes, name):
         windows.append((now + SETTLE, now + SETTLE + WINDOW))
         now += SETTLE + WINDOW
     levels = [(0.0, *codes[0])] + levels
-    spice.run(probe_deck(corner, levels, now), corner["folder"], name, minutes=20)
+    spice.run(probe_deck(corner, levels, now), corner["folder"], name)
     data = spice.read_wrdata(corner["folder"] / "probe.txt", ["vi"])
     table = osc.increasing(np.column_stack([data["time"], data["vi"]]))
     found = {}
@@ -506,7 +506,7 @@ def run_loop(corner, start, cycles, presets, whole, name):
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
-    log = spice.run(deck, folder, name, minutes=240)
+    log = spice.run(deck, folder, name)
     data = spice.read_wrdata(folder / f"{name}_fast.txt", ["ref", "ip", "in", "div_out"])
     slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES)
     time = data["time"]

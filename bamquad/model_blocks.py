@@ -117,7 +117,7 @@ def probe(corner, codes, name, start=PROBE_START, kick=START_KICK):
         now += settle + PROBE_WINDOW
     lines = oscillator_lines(corner, levels, now, ["v(ip)", "v(in)"], FREQUENCY_STEPS, start_kicks(1 / 3.2e9, kick))
     log = spice.run("\n".join(lines + ["let vi = v(ip)-v(in)", f"wrdata {name}.txt vi", ".endc", ".end"]) + "\n",
-                    corner["folder"], name, minutes=20)
+                    corner["folder"], name)
     data = spice.read_wrdata(corner["folder"] / f"{name}.txt", ["vi"])
     table = osc.increasing(np.column_stack([data["time"], data["vi"]]))
     readings = {}
@@ -213,7 +213,7 @@ def isf_run(corner, coarse, fine, frequency):
     lines = oscillator_lines(corner, [(0.0, coarse, fine)], stop, save, JITTER_STEPS, kicks)
     names = ["vi", *CORE_NODES]
     lines += ["let vi = v(ip)-v(in)", f"wrdata isf.txt vi {' '.join(f'v({node})' for node in CORE_NODES)}", ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", corner["folder"], "model_isf", minutes=30)
+    log = spice.run("\n".join(lines) + "\n", corner["folder"], "model_isf")
     data = spice.read_wrdata(corner["folder"] / "isf.txt", names)
     keep = np.concatenate([[True], np.diff(data["time"]) > 0])
     return times, {name: data[name][keep] for name in ["time", *names]}, spice.cpu_seconds(log)
@@ -316,7 +316,7 @@ def noise_deck(corner, points):
 def device_noise(corner, points):
     """White level (A^2/Hz) and flicker coefficient K (S = K/f, A^2) of M1's drain current at
     each bias point. A bias point where the kit's model gives no positive noise reads zero."""
-    log = spice.run(noise_deck(corner, points), corner["folder"], "model_noise", minutes=10)
+    log = spice.run(noise_deck(corner, points), corner["folder"], "model_noise")
     white, flicker = [], []
     for index in range(len(points)):
         data = spice.read_wrdata(corner["folder"] / f"noise{index}.txt", ["onoise"])

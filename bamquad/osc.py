@@ -170,7 +170,7 @@ def tank_figures(frequency, impedance, coil_q):
 
 
 def run_tank(corner):
-    spice.run(tank_deck(corner), corner["folder"], "osc_tank", minutes=5)
+    spice.run(tank_deck(corner), corner["folder"], "osc_tank")
     data = spice.read_wrdata(corner["folder"] / "tank.txt", ["tank_z", "coil_q"])
     return tank_figures(data["time"], data["tank_z"], data["coil_q"])
 
@@ -285,7 +285,7 @@ def mode_deck(corner):
 
 def run_sweep(corner):
     steps, stop = schedule()
-    log = spice.run(sweep_deck(corner, steps, stop), corner["folder"], "osc_sweep", minutes=20)
+    log = spice.run(sweep_deck(corner, steps, stop), corner["folder"], "osc_sweep")
     return steps, log, _table(corner["folder"] / "sweep.txt", 2)
 
 
@@ -295,7 +295,7 @@ def _table(path, columns):
 
 
 def run_mode(corner):
-    log = spice.run(mode_deck(corner), corner["folder"], "osc_mode", minutes=10)
+    log = spice.run(mode_deck(corner), corner["folder"], "osc_mode")
     return log, _table(corner["folder"] / "mode.txt", 9)
 
 

@@ -65,7 +65,7 @@ def deck(corner, lanes=True):
 
 
 def analog_mw(corner, lanes, name):
-    log = spice.run(deck(corner, lanes), corner["folder"], name, minutes=60)
+    log = spice.run(deck(corner, lanes), corner["folder"], name)
     values = spice.measures(log, ["supply", "swing_max"])
     if values["swing_max"] < 0.2:
         raise PowerError(f"{name}: the oscillator did not start ({values['swing_max']:.3f} V peak)")

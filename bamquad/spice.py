@@ -1,7 +1,6 @@
 import os
 import re
 import subprocess
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -35,11 +34,12 @@ def corner():
         raise SimulationError(f"run by signoff only: {missing} is not set") from None
 
 
-def run(deck, folder, name, minutes=30):
+def run(deck, folder, name):
     """Run one ngspice deck in batch mode, one thread, and return its log.
 
-    The log ends with a line giving the run's own CPU time, which cpu_seconds() reads; it is taken
-    from the child's resource usage, so runs in parallel threads do not mix.
+    The run ends at its own stop time; only the bench's minutes in the sign-off configuration
+    guard it. The log ends with a line giving the run's own CPU time, which cpu_seconds() reads;
+    it is taken from the child's resource usage, so runs in parallel threads do not mix.
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -48,24 +48,11 @@ def run(deck, folder, name, minutes=30):
     output = folder / f"{name}.out"
     with open(output, "w") as sink:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=subprocess.STDOUT)
-        killed = threading.Event()
-
-        def stop():
-            killed.set()
-            process.kill()
-
-        timer = threading.Timer(minutes * 60, stop)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
     log = output.read_text(errors="replace") + f"\n{CPU_LINE} = {cpu:.3f}\n"
     (folder / f"{name}.log").write_text(log)
-    if killed.is_set():
-        raise SimulationError(f"{name}: ngspice ran over {minutes} minutes")
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {process.returncode}; see {folder / name}.log")
     failed = FAILURE.findall(log)

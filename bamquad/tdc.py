@@ -393,7 +393,7 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
 def ramp(corner, cycles, walk, name):
     """Run one ramp at the corner and return its figures and the CPU time it took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck(corner, cycles, walk, name), corner["folder"], name, minutes=40)
+    spice.run(deck(corner, cycles, walk, name), corner["folder"], name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
     result = figures(data, corner["vdd"], 6 * T_OSC + walk, dither_codes(cycles))
@@ -441,7 +441,7 @@ def calibrate(corner):
     """Nq, the seam offset, the mean step and the dither delay at the corner, from the bench's ramp
     run again in its folder, fitted as decode_fit() does."""
     name = "tdc_calibrate"
-    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name, minutes=40)
+    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
     settings = calibration_settings(data, corner["vdd"])
     # the run's own CPU time, which runs in other threads do not add to
