@@ -98,3 +98,9 @@ blocks: netlists
 model-plot: all
 	-signoff sim $(CONFIG) model --corner tt
 	python3 -m bamquad.model_plot build/signoff/bamquad.sim.model/spec/model/tt/phase_noise.npz doc/phase_noise.png
+
+# the osc and tdc benches at one crossing of the supply, temperature and passive ranges:
+# make crossings BENCH=osc CORNER=ss_cold
+.PHONY: crossings
+crossings: all
+	signoff sim long/crossings.toml $(BENCH) --corner $(CORNER)
