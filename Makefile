@@ -54,6 +54,16 @@ signoff: all
 loop: all
 	signoff sim long/loop.toml loop --corner $(CORNER)
 
+# the whole transistor deck from over 100 ps off lock to the stop rule, outside CI (one to two
+# hours of CPU at tt): make loop-whole CORNER=tt
+.PHONY: loop-whole loop-smoke
+loop-whole: all
+	signoff sim long/loop.toml loop_whole --corner $(CORNER)
+
+# both loop decks over two cycles after a preset cycle: they build and the dither code moves
+loop-smoke: all
+	signoff sim long/loop.toml loop_smoke --corner $(CORNER)
+
 # the lock transient of the last loop run at CORNER as a PNG in doc/, named after that run
 .PHONY: loop-plot
 loop-plot:

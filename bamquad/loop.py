@@ -61,13 +61,18 @@ DRIVER_EDGE = 50e-12
 STEPS_PER_CYCLE = 50
 # per-cycle records of both runs, in the run folder, for make loop-plot
 RECORDS = "loop_records.npz"
+WHOLE_RECORDS = "loop_whole_records.npz"
 # tdc outputs are read this long after their reference edge, inside their valid time
 TDC_READ = 4e-9
 # grid of the second record, which holds the slow signals
 SLOW_STEP = 250e-12
+# the logic moves the dither code just after a reference edge, for the next edge; it is read
+# this long before the edge that it delays
+DITHER_READ = 2e-9
 
 CODE_NODES = "c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 t3 t2 t1 t0".split()
 ENABLE_NODES = "en_bias en_core en_lane en_tdc en_div".split()
+DITHER_NODES = [f"dither{bit}" for bit in reversed(range(4))]
 TDC_NODES = ["q3", "q2", "q1", "q0"] + [f"v{index}" for index in reversed(range(VERN_N))]
 FINE_NODES = [f"f{bit}" for bit in reversed(range(6))]
 
@@ -87,8 +92,8 @@ class Start:
     nq: float = 12.0
     seam: float = 0.0
     step: float = 6.5e-12
-    dither_gain: float = 0.0
     integral_offset: float = 0.0
+    dither_gain: float = 0.0
     tail: int = osc.TAIL_CODE
     set_quadrant: int = 0
     set_count: int = 0
@@ -292,7 +297,7 @@ def analog_part(corner, start, whole):
     """The whole chip, or the settling run's tdc path around a behavioural oscillator and divider."""
     vern = " ".join(f"v{index}" for index in reversed(range(VERN_N)))
     if whole:
-        chip = " ".join(["ref_in", "ref"] + CODE_NODES + ENABLE_NODES + ["div_out"] + TDC_NODES
+        chip = " ".join(["ref_in", "ref"] + CODE_NODES + ENABLE_NODES + DITHER_NODES + ["div_out"] + TDC_NODES
                         + ["cki", "ckib", "ckq", "ckqb", "vdd", "0"])
         return [f"xchip {chip} bamquad"], "xchip."
     fcenter = start.frequency + start.kv * (start.fine - 32) + start.band_step * (start.coarse - 16)
@@ -307,7 +312,10 @@ def analog_part(corner, start, whole):
         "xden_bias en_bias 0 0 vdd vdd ben_bias sky130_fd_sc_hd__buf_2",
         "xden_tdc en_tdc 0 0 vdd vdd ben_tdc sky130_fd_sc_hd__buf_2",
         "xden_div en_div 0 0 vdd vdd ben_div sky130_fd_sc_hd__buf_2",
-        f"xpath ref_in ref ip in qp qn vbn ben_tdc ben_div bip bin {' '.join(TDC_NODES)} vdd 0 tdc_path",
+        *(f"xd{node} {node} 0 0 vdd vdd b{node} sky130_fd_sc_hd__buf_2" for node in DITHER_NODES),
+        *(f"cw{node} b{node} 0 20f" for node in DITHER_NODES),
+        f"xpath ref_in ref ip in qp qn vbn ben_tdc ben_div {' '.join('b' + node for node in DITHER_NODES)} "
+        f"bip bin {' '.join(TDC_NODES)} vdd 0 tdc_path",
         "* the divider's input stage as the i buffer's load: its coupling capacitor in series with its gates",
         "cdivp bip 0 20f",
         "cdivn bin 0 20f",
@@ -345,7 +353,7 @@ def loop_deck(corner, start, cycles, presets, whole):
     step = TOSC / STEPS_PER_CYCLE
     part, prefix = analog_part(corner, start, whole)
     fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
-    slow = [f"v({node})" for node in TDC_NODES + FINE_NODES]
+    slow = [f"v({node})" for node in TDC_NODES + FINE_NODES + DITHER_NODES]
     digital = " ".join(f"d{name}" for name in CODE_NODES)
     analog = " ".join(CODE_NODES)
     enables = " ".join(f"d{name}" for name in ENABLE_NODES)
@@ -372,6 +380,7 @@ def loop_deck(corner, start, cycles, presets, whole):
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
         f"adrive [{digital}] [{analog}] drive",
         f"aenable [{enables}] [{' '.join(ENABLE_NODES)}] enable",
+        f"adither [{' '.join(f'dd{node[-1]}' for node in DITHER_NODES)}] [{' '.join(DITHER_NODES)}] drive",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:g} "
         f"fall_delay={BRIDGE_DELAY:g}",
         f'.model logic d_cosim simulation="{LIBRARY}" delay={LOGIC_DELAY:g}',
@@ -500,6 +509,18 @@ def tdc_samples(data, edges, vdd):
              [bits[f"v{index}"][k] for index in range(VERN_N)]) for k in range(edges.size)]
 
 
+def dither_codes(data, edges, vdd):
+    """The dither code in force at each reference edge, read DITHER_READ before it from the slow record."""
+    missing = [node for node in DITHER_NODES if node not in data]
+    if missing:
+        raise LoopError(f"the slow record lacks {', '.join(missing)}")
+    instants = np.asarray(edges, float) - DITHER_READ
+    if instants.size and (instants[0] < data["time"][0] or instants[-1] > data["time"][-1]):
+        raise LoopError("a dither read falls outside the record")
+    return sum((np.interp(instants, data["time"], data[node]) > vdd / 2).astype(int) << int(node[-1])
+               for node in DITHER_NODES)
+
+
 def run_loop(corner, start, cycles, presets, whole, name):
     """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, the
     oscillator's frequency in each reference cycle up to the last preset edge (Hz) and CPU (s)."""
@@ -508,7 +529,7 @@ def run_loop(corner, start, cycles, presets, whole, name):
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
     log = spice.run(deck, folder, name)
     data = spice.read_wrdata(folder / f"{name}_fast.txt", ["ref", "ip", "in", "div_out"])
-    slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES)
+    slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES + DITHER_NODES)
     time = data["time"]
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
@@ -522,9 +543,10 @@ def run_loop(corner, start, cycles, presets, whole, name):
                for bit in range(6))
     phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0)
                        for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
+    dither = dither_codes(slow, edges, corner["vdd"])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
-    return {"errors": errors, "phases": phases, "fine": fine, "counts": counts, "edges": edges,
+    return {"errors": errors, "phases": phases, "dither": dither, "fine": fine, "counts": counts, "edges": edges,
             "frequencies": cycle_frequencies(crossings, all_edges[:presets]), "cpu": spice.cpu_seconds(log)}
 
 
@@ -562,13 +584,20 @@ def moved_phase(phase, start, fine, elapsed):
     return phase + 4 * start.nq * shift_cycles
 
 
-def logic_errors(phases, start):
+def logic_errors(phases, start, dither=None):
     """The logic's phase error a cycle, in seconds, wrapped into half a cycle around the set point.
 
     It is positive when the oscillator is ahead, so it is minus the error in the delay to I's edge.
+    Each cycle's dither code, where given, is taken off at the preset g_d; the logic's LMS moves its
+    own g_d by 1/128 code a step from there.
     """
     cycle = 4 * start.nq_logic
-    codes = (np.asarray(phases, float) - start.phase_set + cycle / 2) % cycle - cycle / 2
+    phases = np.asarray(phases, float)
+    dither = np.zeros(phases.shape) if dither is None else np.asarray(dither, float)
+    if dither.shape != phases.shape:
+        raise LoopError("phases and dither codes must be equal lists")
+    gain = round(start.dither_gain * 2 ** zloop.DITHER_FRACTION_BITS) / 2 ** zloop.DITHER_FRACTION_BITS
+    codes = (phases - dither * gain - start.phase_set + cycle / 2) % cycle - cycle / 2
     return codes * TOSC / cycle
 
 
@@ -580,10 +609,142 @@ def divider_counts(crossings, divider_edges):
     return np.diff(np.searchsorted(crossings, divider_edges))
 
 
+def undithered(run, start):
+    """The TDC's phase (codes) at a run's last preset edge, less its dither code at the preset g_d."""
+    return float(run["phases"][0] - run["dither"][0] * start.dither_gain)
+
+
+def whole_lock(corner, start, cycles=None):
+    """The whole transistor deck from at least SETTLE_START off its set point to the stop rule.
+
+    A first run of the presets measures the whole deck's frequency, as for the short run, and the
+    fine code moves to the one that puts it on FOSC; the set point and the integrator preset then
+    follow as in the settling run, and the run lasts the model's stop cycle plus SETTLE_MARGIN,
+    or cycles where given.
+    """
+    start = Start(**{**start.__dict__})
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "whole_presets")
+    exact = whole_deck_code(start, first["frequencies"])
+    fine = int(round(exact))
+    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
+    phase = moved_phase(undithered(first, start), start, fine, elapsed)
+    start.fine = fine
+    least = SETTLE_START / (TOSC / (4 * start.nq))
+    start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
+    start_error = -logic_errors([phase], start)[0]
+    start.integral_offset, expected = settle_plan(start, exact, start_error)
+    planned = min(SETTLE_CYCLES, expected + SETTLE_MARGIN) if cycles is None else cycles
+    run = run_loop(corner, start, planned, SHORT_PRESETS, True, "whole")
+    run.update(probe_frequencies=first["frequencies"], presets_cpu=first["cpu"], whole_code=exact,
+               cycles=planned, distance=distance, expected=expected)
+    return start, run
+
+
+def whole_figures(start, run, records):
+    """Lock, start and model figures of the whole deck's run to the stop rule."""
+    logic = logic_errors(run["phases"], start, run["dither"])
+    records.update(whole_errors=run["errors"], whole_logic=logic, whole_fine=run["fine"], whole_dither=run["dither"],
+                   whole_counts=run["counts"])
+    for index, (error, logic_error, code, dither) in enumerate(zip(run["errors"], logic, run["fine"], run["dither"])):
+        print(f"whole cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
+              f"fine {int(code):2d}  dither {int(dither):2d}", file=sys.stderr)
+    result = lock_figures(run["errors"], logic)
+    end = result["settle_cycle"] + HOLD
+    excess = drift_excess(run["probe_frequencies"], start, run["whole_code"], end)
+    predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, SHORT_PRESETS, excess)
+    records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
+                   lock_phase=result["lock_phase"])
+    return {
+        "start_error_ps": result["start_error"] * 1e12,
+        "lock_error_ps": result["lock_error"] * 1e12,
+        "lock_drift_ps": result["lock_drift"] * 1e12,
+        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
+        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
+        "settle_cycle": result["settle_cycle"],
+        "model_error_pct": 100 * model_gap(result["relative"][:end], predicted),
+        "count_min": int(np.min(run["counts"])),
+        "count_max": int(np.max(run["counts"])),
+    }
+
+
+def whole_main(corner, label, cycles):
+    """make loop-whole: the TDC calibration and the probes, then the whole deck to the stop rule."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(2) as pool:
+        calibration_job = pool.submit(tdc.calibrate, corner)
+        start = find_start(corner)
+        start.bias = bias_point(corner)
+        calibration = calibration_job.result()
+    start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
+    start.dither_gain = calibration["delta_codes"]
+    whole_start, run = whole_lock(corner, start, cycles)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {
+        "preset_coarse": whole_start.coarse,
+        "preset_fine": whole_start.fine,
+        "whole_code": run["whole_code"],
+        "kv_mhz": start.kv / 1e6,
+        "nq_codes": start.nq,
+        "seam_codes": start.seam,
+        "tdc_step_ps": start.step * 1e12,
+        "dither_gain_codes": start.dither_gain,
+        "set_distance_codes": run["distance"],
+        "integral_offset_codes": whole_start.integral_offset,
+        "model_stop_cycle": run["expected"],
+        "cycles_run": run["cycles"],
+        "dither_codes_seen": len(set(int(code) for code in run["dither"])),
+        "calibrate_cpu_s": calibration["cpu_s"],
+        "whole_presets_cpu_s": run["presets_cpu"],
+        "whole_cpu_s": run["cpu"],
+        "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], SHORT_PRESETS) * 1e9),
+        "loop_cpu_s": cpu_between(before, after),
+    }
+    records = {"corner": corner["name"], "run": label, "kv": start.kv, "nq": start.nq, "step": start.step,
+               "dither_gain": start.dither_gain, "whole_probe_frequencies": run["probe_frequencies"],
+               "whole_code": run["whole_code"]}
+    failure = None
+    try:
+        figures.update(whole_figures(whole_start, run, records))
+    except (LoopError, model.ModelError) as error:
+        failure = f"whole deck: {error}"
+    np.savez(corner["folder"] / WHOLE_RECORDS, **records)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if failure:
+        raise LoopError(failure)
+    return 0
+
+
+def smoke_main(corner, cycles=2):
+    """Both loop decks over a preset cycle and cycles more at a mid-band start: they build, and the
+    logic's dither code reaches the dither delay's pins."""
+    start = Start(coarse=16, fine=32, kv=KV_NOMINAL, nq=12.0, step=TOSC / 48, dither_gain=0.17)
+    start.bias = bias_point(corner)
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {whole: pool.submit(run_loop, corner, start, cycles, SETTLE_PRESETS, whole,
+                                   "smoke_whole" if whole else "smoke_settle") for whole in (False, True)}
+        runs = {whole: job.result() for whole, job in jobs.items()}
+    failures = []
+    for whole, run in runs.items():
+        name = "whole" if whole else "settle"
+        slow = spice.read_wrdata(corner["folder"] / f"smoke_{name}_slow.txt", TDC_NODES + FINE_NODES + DITHER_NODES)
+        codes = sum((slow[node] > corner["vdd"] / 2).astype(int) << int(node[-1]) for node in DITHER_NODES)
+        moves = slow["time"][1:][np.diff(codes) != 0]
+        print(f"{name}_dither_codes_at_edges = {' '.join(str(int(code)) for code in run['dither'])}")
+        print(f"{name}_dither_moves_ns = {' '.join(f'{time * 1e9:.2f}' for time in moves)}")
+        print(f"{name}_dither_codes = {' '.join(str(int(code)) for code in codes[1:][np.diff(codes) != 0])}")
+        print(f"{name}_cpu_s = {run['cpu']:.6g}")
+        if np.unique(codes[codes > 0]).size < 2:
+            failures.append(f"{name}: the dither delay's pins did not follow the logic's code after the presets")
+    if failures:
+        raise LoopError("; ".join(failures))
+    return 0
+
+
 def settling(corner, start):
     start = Start(**{**start.__dict__})
     first = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
-    phase = first["phases"][0]
+    phase = undithered(first, start)
     least = SETTLE_START / (TOSC / (4 * start.nq))
     start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
     start_error = -logic_errors([phase], start)[0]
@@ -609,7 +770,7 @@ def short(corner, start):
     exact = whole_deck_code(start, first["frequencies"])
     fine = int(round(exact))
     elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
-    phase = moved_phase(first["phases"][0], start, fine, elapsed)
+    phase = moved_phase(undithered(first, start), start, fine, elapsed)
     start.fine, start.integral_offset = fine, exact - fine
     start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                          SHORT_START / start.step)
@@ -621,11 +782,19 @@ def short(corner, start):
 
 
 def main():
-    argparse.ArgumentParser().parse_args()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--whole", action="store_true", help="the whole transistor deck to the stop rule")
+    parser.add_argument("--cycles", type=int, help="cycles of the whole deck in place of the model's plan")
+    parser.add_argument("--smoke", action="store_true", help="both loop decks over a few cycles")
+    arguments = parser.parse_args()
     corner = spice.corner()
     if not LIBRARY.exists():
         raise LoopError(f"{LIBRARY} is missing; make cosim builds it")
     # the commit is taken before the runs, so that one made while they run does not name them
+    if arguments.smoke:
+        return smoke_main(corner)
+    if arguments.whole:
+        return whole_main(corner, run_label(corner, "loop-whole"), arguments.cycles)
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(2) as pool:
@@ -636,6 +805,7 @@ def main():
     probe_cpu = sum(spice.cpu_seconds((corner["folder"] / f"{name}.log").read_text())
                     for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"))
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
+    start.dither_gain = calibration["delta_codes"]
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settling, corner, start)
         short_job = pool.submit(short, corner, start)
@@ -690,7 +860,7 @@ def main():
 
 def settle_figures(start, run, records):
     """Lock, start and model figures of the settling run; its per-cycle records go into records."""
-    logic = logic_errors(run["phases"], start)
+    logic = logic_errors(run["phases"], start, run["dither"])
     records["settle_logic"] = logic
     try:
         result = lock_figures(run["errors"], logic)
@@ -739,18 +909,19 @@ def model_errors(start, code, start_error, cycles, presets, excess=None):
     last preset edge is start_error; excess is the oscillator's frequency over the model's at the
     same code in each reference cycle from that edge (Hz), zero where not given.
 
-    The model holds the run's K_v, band step, vernier step and seam, its presets and gains, and the
-    bit-exact logic; its dither delay is zero, as the top holds the dither code at 0. Its own set
-    point and lock phase stand for the run's, since only the error against lock is compared.
+    The model holds the run's K_v, band step, vernier step and seam, its presets and gains, the
+    dither delay that the run's TDC calibration measured and the same g_d as the logic's preset, and
+    the bit-exact logic. Its own set point and lock phase stand for the run's, since only the error
+    against lock is compared.
     """
     c = 2 * start.kv / FOSC ** 3
     b = 2 * start.band_step / FOSC ** 3
     a = FOSC ** -2 - b * start.coarse - c * code
-    parameters = model.Parameters(name="loop", tank=(a, b, c), step=start.step, offset=-start.seam, delta=0.0,
-                                  kv_logic=start.kv)
+    parameters = model.Parameters(name="loop", tank=(a, b, c), step=start.step, offset=-start.seam,
+                                  delta=start.dither_gain * start.step, kv_logic=start.kv)
     settings = model.settings(parameters, start.coarse, start.fine, start.fine + start.integral_offset,
-                              dither_gain=0.0)
-    lock = model.lock_phase(parameters, gain_codes=0.0)
+                              dither_gain=start.dither_gain)
+    lock = model.lock_phase(parameters, gain_codes=start.dither_gain)
     run = model.Loop(parameters, settings, 0.0)
     run.edge(reset=True)
     for _ in range(max(presets, 4) - 1):
@@ -798,7 +969,7 @@ def model_gap(relative, predicted):
     return float(np.max(np.abs(relative - predicted)) / abs(relative[0]))
 
 
-def run_label(corner):
+def run_label(corner, target="loop"):
     """The run's name for its records: the make target and the commit it ran at."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -806,15 +977,15 @@ def run_label(corner):
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        return f"make loop CORNER={corner['name']}, outside git"
-    return f"make loop CORNER={corner['name']} at {commit}{' with local changes' if changed else ''}"
+        return f"make {target} CORNER={corner['name']}, outside git"
+    return f"make {target} CORNER={corner['name']} at {commit}{' with local changes' if changed else ''}"
 
 
 def short_figures(start, run):
     """Figures of the ten transistor cycles: the divider's count and the phase against the model's
     trajectory from the same start."""
     errors = run["errors"]
-    logic = logic_errors(run["phases"], start)
+    logic = logic_errors(run["phases"], start, run["dither"])
     relative = short_relative(errors, logic)
     plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
     excess = drift_excess(run["frequencies"], start, run["whole_code"], errors.size)

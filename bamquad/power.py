@@ -31,10 +31,14 @@ def deck(corner, lanes=True):
     vdd = corner["vdd"]
     codes = levels(COARSE, 5) + levels(FINE, 6) + levels(osc.TAIL_CODE, 4)
     enables = [1, 1, 1 if lanes else 0, 1, 1]
-    drives = [f"vcode_{name} {name} 0 {vdd * bit:g}" for name, bit in zip(loop.CODE_NODES + loop.ENABLE_NODES,
-                                                                         codes + enables)]
+    # the dither delay's code is held at mid-range through the top's own kit buffers, where the
+    # logic's code would move it every cycle
+    dither = levels(DITHER, 4)
+    drives = [f"vcode_{name} {name} 0 {vdd * bit:g}"
+              for name, bit in zip(loop.CODE_NODES + loop.ENABLE_NODES + loop.DITHER_NODES, codes + enables + dither)]
     loads = [f"xflop_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2" for name in loop.TDC_NODES]
-    chip = " ".join(["ref_in", "ref"] + loop.CODE_NODES + loop.ENABLE_NODES + ["div_out"] + loop.TDC_NODES
+    chip = " ".join(["ref_in", "ref"] + loop.CODE_NODES + loop.ENABLE_NODES + loop.DITHER_NODES + ["div_out"]
+                    + loop.TDC_NODES
                     + ["cki", "ckib", "ckq", "ckqb", "vdd", "0"])
     period = 1 / loop.FREF
     lines = [

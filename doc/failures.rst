@@ -359,8 +359,10 @@ Settling runs off the set point by one TDC code
    The loop bench's settling runs at tt (359470e) and ff (b1e5427) came down from their starts as
    the model planned, then sat one TDC code off the set point while the oscillator wandered by a few
    ps, so the logic's mean error stayed over 3 ps and the stop rule was missed within 77 and 91
-   cycles. The top holds the dither code at 0, so nothing linearises the TDC in the loop. Not fixed:
-   the logic's dither code is to reach ref_dtc in the top.
+   cycles. The top held the dither code at 0, so nothing linearised the TDC in the loop. The top now
+   carries the logic's dither code through kit buffers to ref_dtc, every loop deck bridges it, the
+   loop bench presets g_d from its own calibration, and a deck test fails where a dither input of
+   ref_dtc is tied or floating.
 
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the

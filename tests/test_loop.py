@@ -273,3 +273,38 @@ def test_model_errors_follow_a_frequency_excess():
     assert errors[6] == pytest.approx(-18.75e-12, abs=0.2e-12)
     with pytest.raises(loop.LoopError):
         loop.model_errors(start, 30.0, 0.0, 10, 8, np.full(5, 1e6))
+
+
+def test_dither_codes_read_the_code_in_force_before_each_edge():
+    time = np.arange(0, 40e-9, 0.25e-9)
+    # code 5 (0101) from 0.4 ns, code 10 (1010) from 10.4 ns, code 12 from 20.4 ns
+    codes = np.where(time < 0.4e-9, 0, np.where(time < 10.4e-9, 5, np.where(time < 20.4e-9, 10, 12)))
+    data = {"time": time}
+    for node in loop.DITHER_NODES:
+        data[node] = 1.8 * ((codes >> int(node[-1])) & 1)
+    edges = np.array([10.3e-9, 20.3e-9, 30.3e-9])
+    assert list(loop.dither_codes(data, edges, 1.8)) == [5, 10, 12]
+    with pytest.raises(loop.LoopError):
+        loop.dither_codes(data, np.array([1e-9]), 1.8)
+    del data["dither2"]
+    with pytest.raises(loop.LoopError):
+        loop.dither_codes(data, edges, 1.8)
+
+
+def test_logic_error_takes_off_the_dither_at_the_preset_gain():
+    start = loop.Start(coarse=10, fine=30, kv=0.4e6, nq=12.0, set_quadrant=2, set_count=5, dither_gain=0.25)
+    # eight dither codes at a quarter code each read two codes late, which is no error
+    assert loop.logic_errors([32.5], start, [8])[0] == pytest.approx(0.0)
+    assert loop.logic_errors([32.5], start, [0])[0] == pytest.approx(2 * loop.TOSC / 48)
+    with pytest.raises(loop.LoopError):
+        loop.logic_errors([32.5, 30.5], start, [8])
+
+
+def test_model_errors_with_dither_meet_the_stop_rule_from_the_planned_integrator():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12, dither_gain=0.17)
+    offset, end = loop.settle_plan(start, 30.0, 120e-12)
+    assert offset > 0 and end < 75
+    planned = loop.Start(**{**start.__dict__, "integral_offset": offset})
+    errors = loop.model_errors(planned, 30.0, 120e-12, end, 2)
+    assert errors[0] == pytest.approx(120e-12)
+    assert loop.stop_rule(errors, errors) == end
