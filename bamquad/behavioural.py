@@ -19,8 +19,42 @@ MEAN_LIMIT_PS = 3.0
 HALVES_PS = 2.0
 
 
+# windowed drive of the TDC path: the oscillator swings and the converters run from WINDOW_LEAD
+# before each reference edge to WINDOW_LAG after it; the step stays under the loop decks' 6.25 ps
+# from the same opening until STEP_LAG after the edge, when the TDC's outputs have settled
+WINDOW_LEAD = 2.0e-9
+WINDOW_LAG = 2.0e-9
+STEP_LAG = 2.8e-9
+WINDOW_EDGE = 100e-12
+# outside the window the step may grow to this
+WINDOW_MAX_STEP = 250e-12
+# a sine of this frequency on a node of its own holds ngspice's truncation-error step near 5.8 ps
+# while the window is open; ngspice cuts the step to a tenth after every breakpoint, so a source
+# with points every 6.25 ps took four times the points
+STEP_HOLD_FREQUENCY = 32e9
+
+
 class MeasurementError(ValueError):
     pass
+
+
+def window_drive(first_edge, period, vdd):
+    """Deck lines of the window (node window, 0 to vdd) around every reference edge from first_edge
+    on, less the edges that come sooner than WINDOW_LEAD after t=0, and of the step hold inside it."""
+    opening = first_edge - WINDOW_LEAD
+    while opening < 0:
+        opening += period
+    return [
+        "* window around each reference edge",
+        f"vwindow window 0 pulse(0 {vdd:g} {opening:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
+        f"{WINDOW_LEAD + WINDOW_LAG - WINDOW_EDGE:.6g} {period:.9g})",
+        "* time step hold: a node of its own, no part of the circuit",
+        f"vstepwindow stepwindow 0 pulse(0 1 {opening:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
+        f"{WINDOW_LEAD + STEP_LAG - WINDOW_EDGE:.6g} {period:.9g})",
+        f"bstephold 0 stephold i = v(stepwindow) * 1m * sin(2 * pi * {STEP_HOLD_FREQUENCY:g} * time)",
+        "cstephold stephold 0 10f",
+        "rstephold stephold 0 100k",
+    ]
 
 
 @dataclass
@@ -203,7 +237,7 @@ vhigh high 0 {loop.vdd:g}
 vlow low 0 0
 
 * loop
-xosc ip in qp qn theta {codes} core 0 bosc {osc}
+xosc ip in qp qn theta {codes} core high 0 bosc {osc}
 xtdc ref theta tq3 tq2 tq1 tq0 {vern} 0 btdc vdd={loop.vdd:g} step={loop.tdc_step:g} \
 offset={loop.tdc_offset:g} tosc={loop.tosc:g}
 xdiv theta div 0 bdiv32 fnom={loop.fnom:g} tzero={tzero:g} vdd={loop.vdd:g}

@@ -73,10 +73,28 @@ def dither_sources(codes, vdd, ref_period):
     return "\n".join(lines)
 
 
-def deck(corner, cycles=CYCLES, walk=WALK, name="tdc"):
-    """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input."""
+def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False):
+    """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input.
+
+    With window set, the cml pairs swing and the converters run only in the loop's window around
+    each reference edge, as in the settling run, and the reference slows to 32 oscillator cycles
+    and the walk, so that the window closes between edges.
+    """
+    from bamquad import behavioural
+
     vdd = corner["vdd"]
-    ref_period = 6 * T_OSC + walk
+    ref_period = (32 if window else 6) * T_OSC + walk
+    if window:
+        swing = f"0.3 * max(0, min(1, v(window) / {vdd}))"
+        pairs = "\n".join(f"b{node} {node}_source 0 v = {vdd - 0.3} + {swing} * sin(2 * pi * {1 / T_OSC:.9g} * time + {shift})"
+                          for node, shift in (("ip", "0"), ("in", "pi"), ("qp", "-pi / 2"), ("qn", "pi / 2")))
+        drive = "\n".join(behavioural.window_drive(FIRST_EDGE, ref_period, vdd)
+                          + ["xdwindow window 0 0 vdd vdd en_window sky130_fd_sc_hd__buf_2"])
+        enable, max_step = "en_window", behavioural.WINDOW_MAX_STEP
+    else:
+        pairs = "\n".join(f"v{node} {node}_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 {shift})"
+                          for node, shift in (("ip", 0), ("in", 180), ("qp", -90), ("qn", 90)))
+        drive, enable, max_step = "", "vdd", T_OSC / 50
     dither = dither_sources(dither_codes(cycles), vdd, ref_period)
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
@@ -102,16 +120,14 @@ xrefbuf ref_in ref vdd_buf 0 refbuf
 {dither}
 
 * cml pairs as the tdc cmlbuf gives them: 0.6 v swing a side below vdd, 830 ohm loads
-vip ip_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 0)
-vin in_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 180)
-vqp qp_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 -90)
-vqn qn_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 90)
+{pairs}
 rip ip_source ip 830
 rin in_source in 830
 rqp qp_source qp 830
 rqn qn_source qn 830
-xconvi ip in i ib vdd vdd 0 cml2cmos
-xconvq qp qn q qb vdd vdd 0 cml2cmos
+xconvi ip in i ib {enable} vdd 0 cml2cmos
+xconvq qp qn q qb {enable} vdd 0 cml2cmos
+{drive}
 
 xtdc ref i ib q qb q3 q2 q1 q0 {vernier} dither3 dither2 dither1 dither0 vdd vdd_tdc 0 tdc
 
@@ -120,7 +136,7 @@ xtdc ref i ib q qb q3 q2 q1 q0 {vernier} dither3 dither2 dither1 dither0 vdd vdd
 
 .options method=trap klu bypass=1
 .control
-tran 1p {stop} 0 {T_OSC / 50}
+tran 1p {stop} 0 {max_step}
 rusage time
 wrdata {name}.dat {probes} i(vtdc) i(vbuf) {probes_after}
 .endc
@@ -437,13 +453,23 @@ def decode_fit(ref, quadrant, count, edge_times, edge_index, dither, codes=CODES
             "delta_codes": delta / step, "reads": int(inside.sum())}
 
 
-def calibrate(corner):
+def calibrate(corner, window=False):
     """Nq, the seam offset, the mean step and the dither delay at the corner, from the bench's ramp
-    run again in its folder, fitted as decode_fit() does."""
-    name = "tdc_calibrate"
-    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name), corner["folder"], name)
+    run again in its folder, fitted as decode_fit() does; with window set, under the settling run's
+    windowed drive."""
+    name = "tdc_calibrate_window" if window else "tdc_calibrate"
+    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name, window), corner["folder"], name)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
-    settings = calibration_settings(data, corner["vdd"])
+    if window:
+        found = sample(data["time"], data, corner["vdd"])
+        edge_times, edge_index = boundaries(data["time"], data, corner["vdd"])
+        good = (found["quadrant"] >= 0) & ~found["undecided"]
+        ref = found["ref"][good]
+        codes = cycle_codes(ref, dither_codes(CALIBRATION_CYCLES), 32 * T_OSC + CALIBRATION_WALK)
+        result = decode_fit(ref, found["quadrant"][good], found["count"][good], edge_times, edge_index, codes)
+        settings = {**logic_settings(result), "delta_codes": result["delta_codes"], "reads": result["reads"]}
+    else:
+        settings = calibration_settings(data, corner["vdd"])
     # the run's own CPU time, which runs in other threads do not add to
     settings["cpu_s"] = spice.cpu_seconds(log)
     return settings

@@ -62,8 +62,8 @@ xlkib ckib vdd vss lane_load
 xlkq ckq vdd vss lane_load
 xlkqb ckqb vdd vss lane_load
 
-* tdc path and divider
-xpath ref_in ref ip in qp qn vbn ben_tdc ben_div dd3 dd2 dd1 dd0 bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss tdc_path
+* tdc path and divider; the converters' window enable follows en_tdc until the logic drives a window
+xpath ref_in ref ip in qp qn vbn ben_tdc ben_tdc ben_div dd3 dd2 dd1 dd0 bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss tdc_path
 xdiv bip bin ben_div div_out vbn vdd vss divider
 .ends bamquad
 
@@ -76,12 +76,13 @@ cwire clock vss 200f
 .ends lane_load
 
 * internal buffers, converters, reference buffer and tdc; the q side drives a dummy divider input
-* so that both tanks see one load
-.subckt tdc_path ref_in ref ip in qp qn vbn en_tdc en_div dither3 dither2 dither1 dither0 bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss
+* so that both tanks see one load; the converters take their own enable for a window around the
+* reference edge, while the buffers stay on since the i buffer also clocks the divider
+.subckt tdc_path ref_in ref ip in qp qn vbn en_tdc en_window en_div dither3 dither2 dither1 dither0 bip bin q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vdd vss
 xbufi ip in bip bin vbn en_tdc vdd vss cmlbuf
 xbufq qp qn bqp bqn vbn en_tdc vdd vss cmlbuf
-xcmosi bip bin pi pib en_tdc vdd vss cml2cmos
-xcmosq bqp bqn pq pqb en_tdc vdd vss cml2cmos
+xcmosi bip bin pi pib en_window vdd vss cml2cmos
+xcmosq bqp bqn pq pqb en_window vdd vss cml2cmos
 xdummy bqp bqn en_div dummy_p dummy_n vbn vdd vss div2_cml
 xref ref_in ref vdd vss refbuf
 xtdc ref pi pib pq pqb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 dither3 dither2 dither1 dither0 en_tdc vdd vss tdc

@@ -1,8 +1,9 @@
 * behavioural quadrature oscillator
 * the phase is a ramp at fnom from tzero plus an integrated deviation, so the integrator node
 * stays near zero and keeps its precision over thousands of cycles; the deviation integrates
-* only while en is high, so theta0 holds until the logic enables the core
-.subckt bosc ip in qp qn phase c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 en vss
+* only while en is high, so theta0 holds until the logic enables the core; the outputs swing
+* only while win is high and rest at their common mode otherwise, while the phase runs on
+.subckt bosc ip in qp qn phase c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 en win vss
 + fnom=3.2g fcenter=3.2g kv=0.38meg kc=16meg tzero=0 theta0=0 vdd=1.8 amp=0.4
 
 * codes from the driver levels
@@ -19,8 +20,9 @@ rdeviation dev vss 1t
 bphase phase vss v = v(dev) + {theta0}
 
 * outputs, q lagging i by a quarter cycle
-bip ip vss v = {vdd/2} + {amp} * sin(2*pi*({fnom}*(time - {tzero}) + v(phase)))
-bin in vss v = {vdd/2} - {amp} * sin(2*pi*({fnom}*(time - {tzero}) + v(phase)))
-bqp qp vss v = {vdd/2} + {amp} * sin(2*pi*({fnom}*(time - {tzero}) + v(phase) - 0.25))
-bqn qn vss v = {vdd/2} - {amp} * sin(2*pi*({fnom}*(time - {tzero}) + v(phase) - 0.25))
+bswing swing vss v = {amp} * max(0, min(1, v(win, vss) / {vdd}))
+bip ip vss v = {vdd/2} + v(swing) * sin(2*pi*({fnom}*(time - {tzero}) + v(phase)))
+bin in vss v = {vdd/2} - v(swing) * sin(2*pi*({fnom}*(time - {tzero}) + v(phase)))
+bqp qp vss v = {vdd/2} + v(swing) * sin(2*pi*({fnom}*(time - {tzero}) + v(phase) - 0.25))
+bqn qn vss v = {vdd/2} - v(swing) * sin(2*pi*({fnom}*(time - {tzero}) + v(phase) - 0.25))
 .ends bosc
