@@ -53,8 +53,9 @@ DRIFT_RATIO = 0.95
 KICK_AT = 2e-9
 
 # the whole deck starts from the oscillator bench's deck run this long at its code, whose last
-# TANK_TAIL it takes; the gate bias and the bodies settle through about 23 and 36 ns
-TANK_STOP = 200e-9
+# TANK_TAIL it takes; at tt that deck's amplitude and frequency moved by 0.005 V and 0.15 MHz from
+# 10 to 300 ns after its kicks
+TANK_STOP = 60e-9
 TANK_TAIL = 2e-9
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
