@@ -69,6 +69,11 @@ loop-smoke: all
 loop-plot:
 	python3 -m bamquad.loop_plot build/signoff/bamquad.sim.loop/spec/loop/$(CORNER)/loop_records.npz doc/loop_lock_$(CORNER).png
 
+# the whole deck's run of make loop-whole as a PNG in doc/, named after that run
+.PHONY: loop-whole-plot
+loop-whole-plot:
+	python3 -m bamquad.loop_plot build/signoff/loop.sim.loop_whole/spec/loop_whole/$(CORNER)/loop_whole_records.npz doc/loop_whole_$(CORNER).png
+
 # closed loop with behavioural oscillator, TDC and divider around the logic
 .PHONY: loop-behavioural
 loop-behavioural: cosim

@@ -198,3 +198,17 @@ def test_presets_hold_the_nq_of_ff():
         bl.fixed(17.1, 8)
     with pytest.raises(bl.MeasurementError):
         bl.fixed(32.0, 9)
+
+
+def test_window_drive_opens_before_each_edge_and_skips_an_edge_too_early():
+    lines = bl.window_drive(0.3e-9, 10e-9, 1.8)
+    window = next(line for line in lines if line.startswith("vwindow")).split("(")[1].split()
+    hold = next(line for line in lines if line.startswith("vstepwindow")).split("(")[1].split()
+    # the first edge comes sooner than the lead after t=0, so the first window is the second edge's
+    assert float(window[2]) == pytest.approx(10.3e-9 - bl.WINDOW_LEAD)
+    assert float(window[5]) + bl.WINDOW_EDGE == pytest.approx(bl.WINDOW_LEAD + bl.WINDOW_LAG)
+    assert float(hold[5]) + bl.WINDOW_EDGE == pytest.approx(bl.WINDOW_LEAD + bl.STEP_LAG)
+    assert float(window[6].rstrip(")")) == pytest.approx(10e-9)
+    assert bl.STEP_LAG >= bl.WINDOW_LAG
+    late = next(line for line in bl.window_drive(3e-9, 5e-9, 1.8) if line.startswith("vwindow"))
+    assert float(late.split("(")[1].split()[2]) == pytest.approx(3e-9 - bl.WINDOW_LEAD)

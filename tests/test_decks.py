@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from bamquad import loop, osc, power, tdc
+from bamquad import behavioural, loop, osc, power, tdc
 
 CORNER = {"name": "tt", "vdd": 1.8, "temp": 27.0, "header": "header.spice", "netlist": "cells.spice",
           "folder": Path(".")}
@@ -249,3 +249,38 @@ def test_a_tied_or_floating_dither_input_fails(tmp_path):
     assert swapped != deck
     with pytest.raises(AssertionError, match="bit"):
         check_deck(swapped)
+
+
+# windowed drive: the oscillator and the TDC's converters run only around each reference edge, and
+# the time step is held only there
+
+def tran_max_step(deck):
+    line = next(line for line in deck.splitlines() if line.strip().startswith("tran "))
+    return float(line.split()[4])
+
+
+def test_settling_deck_windows_the_oscillator_and_converters_and_lifts_the_step_outside():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9)
+    settling, _, _ = loop.loop_deck(CORNER, start, 4, 3, whole=False)
+    lines = settling.splitlines()
+    oscillator = next(line for line in lines if line.startswith("xosc")).split()
+    assert oscillator[oscillator.index("bosc") - 2] == "window"
+    path = next(line for line in lines if line.startswith("xpath")).split()
+    assert path[8:10] == ["ben_tdc", "bwindow"]
+    assert "xdwindow window 0 0 vdd vdd bwindow sky130_fd_sc_hd__buf_2" in lines
+    assert tran_max_step(settling) == behavioural.WINDOW_MAX_STEP
+    assert any(line.startswith("bstephold") for line in lines)
+    whole, _, _ = loop.loop_deck(CORNER, start, 4, 3, whole=True)
+    assert tran_max_step(whole) == pytest.approx(loop.TOSC / loop.STEPS_PER_CYCLE)
+    assert "vwindow" not in whole
+
+
+def test_tdc_deck_window_is_an_option_whose_default_keeps_the_deck():
+    plain = tdc.deck(CORNER)
+    assert "vip ip_source 0 sin(" in plain and "vwindow" not in plain
+    assert tran_max_step(plain) == pytest.approx(tdc.T_OSC / 50)
+    windowed = tdc.deck(CORNER, window=True)
+    assert "bip ip_source 0 v = " in windowed and "xconvi ip in i ib en_window vdd 0 cml2cmos" in windowed
+    assert tran_max_step(windowed) == behavioural.WINDOW_MAX_STEP
+    line = next(line for line in windowed.splitlines() if line.startswith("wrdata"))
+    assert len(line.split()) - 2 == len(tdc.VECTORS)

@@ -308,3 +308,73 @@ def test_model_errors_with_dither_meet_the_stop_rule_from_the_planned_integrator
     errors = loop.model_errors(planned, 30.0, 120e-12, end, 2)
     assert errors[0] == pytest.approx(120e-12)
     assert loop.stop_rule(errors, errors) == end
+
+
+RAW = """Title: tank
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(ip)	voltage
+	2	v(x1.xci.g1)	voltage
+	3	v(m.x1.xci.xm1.msky130_fd_pr__nfet_g5v0d10v5#body)	voltage
+	4	i(l.x1.xli.l1)	current
+	5	v(iip)	voltage
+	6	v(c4)	voltage
+Values:
+ 0	1e-9
+	1.5
+	0.4
+	0.1
+	0.01
+	1.2
+	1.8
+ 1	2e-9
+	1.6
+	0.5
+	0.2
+	0.02
+	1.3
+	0.0
+"""
+
+
+def test_read_raw_gives_a_row_a_point_and_fails_on_a_short_file(tmp_path):
+    path = tmp_path / "tank.raw"
+    path.write_text(RAW)
+    names, table = loop.read_raw(path)
+    assert names[:3] == ["time", "v(ip)", "v(x1.xci.g1)"]
+    assert table.shape == (2, 7)
+    assert table[1, 1] == pytest.approx(1.6)
+    path.write_text(RAW.rsplit("\n", 3)[0])
+    with pytest.raises(loop.LoopError):
+        loop.read_raw(path)
+
+
+def test_chip_state_places_the_tank_run_in_the_chip():
+    names = ["time", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vbn)", "v(x1.xci.g1)", "v(iip)", "v(c4)",
+             "v(xbii.tp)", "v(m.x1.xci.xm1.msky130_fd_pr__nfet_g5v0d10v5#body)", "v(vosc)"]
+    names += [f"i(l.x1.{coil}.{inductor})" for coil in ("xli", "xlq") for inductor in ("l1", "l2")]
+    values = np.arange(len(names), dtype=float)
+    start = loop.Start(coarse=16, fine=32, kv=0.4e6, tail=11)
+    state = loop.chip_state(names, values, start, 1.8)
+    nodes = state["nodes"]
+    assert nodes["xchip.ip"] == 1.0 and nodes["xchip.xqvco.xci.g1"] == 6.0
+    assert nodes["xchip.bip"] == 7.0 and nodes["xchip.dc4"] == 8.0 and nodes["xchip.xpath.xbufi.tp"] == 9.0
+    assert not any("#" in node or "vosc" in node for node in nodes)
+    # tail 11 is 1011; the buffered enables are on, en_core has no driver
+    assert [nodes[f"xchip.dt{bit}"] for bit in (3, 2, 1, 0)] == [1.8, 0.0, 1.8, 1.8]
+    assert nodes["xchip.ben_tdc"] == 1.8 and "xchip.ben_core" not in nodes
+    assert state["currents"]["l.xchip.xqvco.xlq.l2"] == values[-1]
+    with pytest.raises(loop.LoopError):
+        loop.chip_state(names[:-1], values[:-1], start, 1.8)
+
+
+def test_tank_deck_keeps_only_its_last_points():
+    corner = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = loop.tank_deck(corner, 16, 32, 60e-9)
+    tran = next(line for line in deck.splitlines() if line.startswith("tran"))
+    assert float(tran.split()[3]) == pytest.approx(60e-9 - loop.TANK_TAIL)
+    assert "write tank.raw" in deck and "save all" in deck

@@ -32,3 +32,32 @@ def test_missing_or_garbled_records_fail(tmp_path):
         loop_plot.read(records(tmp_path / "b.npz", settle_relative=np.full(60, np.nan)))
     with pytest.raises(ValueError, match="length"):
         loop_plot.read(records(tmp_path / "c.npz", short_fine=np.full(10, 31)))
+
+
+def whole_records(path, locked=True, **change):
+    cycles = np.arange(80)
+    errors = 150e-12 + 120e-12 * 0.93 ** cycles
+    data = {"corner": "tt", "run": "make loop-whole CORNER=tt at abc1234", "whole_errors": errors,
+            "whole_logic": -120e-12 * 0.93 ** cycles, "whole_fine": 30 + (cycles > 5)}
+    if locked:
+        data.update(whole_relative=errors - 150e-12, whole_model=120e-12 * 0.92 ** cycles[:60], settle_cycle=30)
+    data.update(change)
+    data = {name: value for name, value in data.items() if value is not None}
+    np.savez(path, **data)
+    return path
+
+
+def test_whole_plot_writes_a_png_locked_or_not(tmp_path):
+    for locked in (True, False):
+        image = tmp_path / f"whole_{locked}.png"
+        loop_plot.plot_whole(loop_plot.read_whole(whole_records(tmp_path / f"w{locked}.npz", locked)), image)
+        assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_whole_records_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(ValueError, match="whole_fine"):
+        loop_plot.read_whole(whole_records(tmp_path / "a.npz", whole_fine=None))
+    with pytest.raises(ValueError, match="finite"):
+        loop_plot.read_whole(whole_records(tmp_path / "b.npz", whole_logic=np.full(80, np.nan)))
+    with pytest.raises(ValueError, match="length"):
+        loop_plot.read_whole(whole_records(tmp_path / "c.npz", whole_fine=np.full(79, 30)))
