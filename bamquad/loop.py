@@ -326,7 +326,9 @@ def analog_part(corner, start, whole, window=False):
         *(f"cw{node} b{node} 0 20f" for node in DITHER_NODES),
         *(["* the converters' window enable, as the logic will drive it",
            "xdwindow window 0 0 vdd vdd bwindow sky130_fd_sc_hd__buf_2"] if window else []),
-        f"xpath ref_in ref ip in qp qn vbn ben_tdc {'bwindow' if window else 'ben_tdc'} ben_div "
+        # the q side's dummy divider stays disabled, its gates still loading the q buffer: clocked in
+        # bursts by the windowed buffer, its latch stopped ngspice at tt with a time step too small
+        f"xpath ref_in ref ip in qp qn vbn ben_tdc {'bwindow' if window else 'ben_tdc'} {'0' if window else 'ben_div'} "
         f"{' '.join('b' + node for node in DITHER_NODES)} "
         f"bip bin {' '.join(TDC_NODES)} vdd 0 tdc_path",
         "* the divider's input stage as the i buffer's load: its coupling capacitor in series with its gates",

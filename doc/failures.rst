@@ -364,6 +364,34 @@ Settling runs off the set point by one TDC code
    loop bench presets g_d from its own calibration, and a deck test fails where a dither input of
    ref_dtc is tied or floating.
 
+Breakpoints cut the time step to a tenth
+   The settling run was to hold its 6.25 ps step only in a window around each reference edge, with
+   breakpoints every 6.25 ps there from a source. ngspice cuts the step to a tenth of the gap after
+   every breakpoint, so a test deck with such points over 3 ns of every 10 ns took 6,786 time points
+   where the step held at 6.25 ps throughout took 4,805. The window now holds the step through a
+   32 GHz sine on a node of its own, whose truncation error keeps the step at 5.1 ps (5.8 ps at
+   most) while the window is open: 2,135 points in the same test deck.
+
+Converters slow out of their enable
+   The TDC's two converters, disabled outside the window, toggled once and then stood still for
+   about 1.1 ns after their enable rose, while their coupling capacitors recharged (tt, the tdc
+   deck under the windowed drive). The window opens 2 ns before the reference input's edge.
+
+Window closed before the ss stop
+   With the window closing 1.5 ns after the reference input's edge, it fell 1.2 ns after the
+   buffered reference, while the stop latch fires 1.29 to 1.34 ns after it at ss (1.0 ns at tt).
+   The window now closes 2.0 ns after the edge, and the step hold lasts 2.8 ns, until the vernier's
+   outputs have settled: ending the hold at 2.0 ns moved the calibration's seam by 0.44 code at tt.
+
+Windowed calibration reads Nq high and costs three times
+   At tt the calibration under the windowed drive read Nq 11.3125 and seam -4.125 codes, where the
+   bench's continuous drive read 11.0 and -4.0625, which misses the tenth of a code asked of the
+   windowed drive on Nq. With the step held at 6.25 ps outside the window as well it read 11.25 and
+   -4.1875, so the lifted step moves neither by more than a sixteenth; the difference lies in the
+   drive or in the reference period, 32 oscillator cycles against 6. Its 54 reads took 902 s of CPU
+   against 270 s, since each window holds the step over 4.8 ns where the continuous ramp reads every
+   1.9 ns. Not fixed: the loop bench presets the logic from the windowed calibration.
+
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
    oscillator drifted by 100 ps, so the loop never settled. The ss vernier reads its top codes low
