@@ -40,9 +40,7 @@ MID_SPAN = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
-SHORT_PRESETS = 2
-# the whole deck to the stop rule starts from its kicks
-WHOLE_PRESETS = 5
+SHORT_PRESETS = 5
 SHORT_START = 50e-12
 # the whole deck's frequency at the preset code is taken over this many reference cycles before
 # the last preset edge
@@ -51,12 +49,6 @@ FREQUENCY_CYCLES = 2
 DRIFT_RATIO = 0.95
 # the start kicks come this long after the first reference edge
 KICK_AT = 2e-9
-
-# the whole deck starts from the oscillator bench's deck run this long at its code, whose last
-# TANK_TAIL it takes; at tt that deck's amplitude and frequency moved by 0.005 V and 0.15 MHz from
-# 10 to 300 ns after its kicks
-TANK_STOP = 60e-9
-TANK_TAIL = 2e-9
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
@@ -346,12 +338,11 @@ def cpu_between(before, after):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def loop_deck(corner, start, cycles, presets, whole, window=None, tank=None):
+def loop_deck(corner, start, cycles, presets, whole, window=None):
     """A closed-loop deck and the names of the vectors in its two records.
 
     The first record holds the reference, the I tank and the divider at every time point; the
-    second holds the tdc outputs and the fine code on a grid of SLOW_STEP. A whole deck given a
-    settled tank (chip_state()) starts from it with no kicks.
+    second holds the tdc outputs and the fine code on a grid of SLOW_STEP.
     """
     vdd = corner["vdd"]
     period = 1 / FREF
@@ -377,15 +368,6 @@ def loop_deck(corner, start, cycles, presets, whole, window=None, tank=None):
     analog = " ".join(CODE_NODES)
     enables = " ".join(f"d{name}" for name in ENABLE_NODES)
     bias = " ".join(f"v({prefix}{node})={value:.4f}" for node, value in start.bias.items())
-    if tank is not None:
-        bias = ""
-        nodes = sorted(tank["nodes"].items())
-        bias_lines = ["* the settled tank, its buffers, bias and code drivers from the tank run",
-                      *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[k:k + 8])
-                        for k in range(0, len(nodes), 8))]
-        currents = [f"alter @{name}[ic]={value:.6g}" for name, value in sorted(tank["currents"].items())]
-    else:
-        bias_lines, currents = [], []
     lines = [
         f"* bamquad closed loop, {'whole' if whole else 'settling'}, {corner['name']}",
         f".include {corner['header']}",
@@ -401,7 +383,7 @@ def loop_deck(corner, start, cycles, presets, whole, window=None, tank=None):
         f"vpreset preset 0 pwl(0 {vdd} {preset_end:g} {vdd} {preset_end + 20e-12:g} 0)",
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
-        *(start_kicks(prefix, whole) if tank is None else []),
+        *start_kicks(prefix, whole),
         "* bridges",
         "aclock [ref div_out high preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
         f"atdc [{' '.join(TDC_NODES)}] [dq3 dq2 dq1 dq0 {' '.join(f'dv{i}' for i in reversed(range(VERN_N)))}] sense",
@@ -418,7 +400,6 @@ def loop_deck(corner, start, cycles, presets, whole, window=None, tank=None):
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         "* bias nodes start at their operating point",
         *([f".ic {bias}"] if bias else []),
-        *bias_lines,
         # device bypass only where the oscillator is behavioural: it freezes a device whose
         # terminals move less than the tolerances, so a transistor tank could not grow from its kick
         ".options method=trap klu" + ("" if whole else " bypass=1"),
@@ -427,9 +408,7 @@ def loop_deck(corner, start, cycles, presets, whole, window=None, tank=None):
         # osc benches that fit this deck run at 7, and so does the loop, at two thirds of the points
         "set xtrtol=7",
         "save " + " ".join(fast + slow),
-        *currents,
-        f"tran {SLOW_STEP:g} {stop:.6g} 0 {behavioural.WINDOW_MAX_STEP if window else step:.4g}"
-        + (" uic" if tank is not None else ""),
+        f"tran {SLOW_STEP:g} {stop:.6g} 0 {behavioural.WINDOW_MAX_STEP if window else step:.4g}",
         "rusage time",
         "wrdata fast.txt " + " ".join(fast),
         "linearize " + " ".join(slow),
@@ -528,105 +507,6 @@ def find_start(corner):
                  frequency=middle - kv * (fine - 32), amplitude=amplitude)
 
 
-def tank_deck(corner, coarse, fine, stop=TANK_STOP):
-    """The oscillator bench's deck at one code from its kicks to stop, writing every vector over its
-    last TANK_TAIL to tank.raw."""
-    lines = osc.deck(corner, [(0.0, coarse, fine)], True, stop, ["all"])
-    tran = lines[-1].split()
-    if tran[0] != "tran" or tran[3] != "0":
-        raise LoopError("the oscillator deck's transient line is not tran step stop 0 max")
-    tran[3] = f"{stop - TANK_TAIL:.6g}"
-    lines[-1] = " ".join(tran)
-    return "\n".join(lines + ["set filetype=ascii", "write tank.raw", ".endc", ".end"]) + "\n"
-
-
-def read_raw(path):
-    """Vector names and values of an ngspice ascii raw file, one row a time point."""
-    text = Path(path).read_text()
-    if "Values:\n" not in text:
-        raise LoopError(f"{path} holds no values")
-    head, values = text.split("Values:\n", 1)
-    names = [line.split()[1] for line in head.split("Variables:\n", 1)[-1].splitlines() if line.strip()]
-    numbers = values.split()
-    width = len(names) + 1
-    if not names or len(numbers) % width:
-        raise LoopError(f"{path}: {len(numbers)} numbers do not fill rows of {len(names)} vectors and an index")
-    table = np.array(numbers, float).reshape(-1, width)[:, 1:]
-    return names, table
-
-
-# where the oscillator bench's nodes sit in the chip
-TANK_LEVELS = {"x1": "xqvco", "xbias": "xbias", "xtail": "xtail", "xbii": "xpath.xbufi", "xbiq": "xpath.xbufq",
-               "xbli": "xlanes.xbuf_i", "xblq": "xlanes.xbuf_q",
-               **{f"xd{name}": f"xd{name}" for name in CODE_NODES[:11]}}
-TANK_NODES = {"iip": "bip", "iin": "bin", "iqp": "xpath.bqp", "iqn": "xpath.bqn", "lip": "xlanes.lane_ip",
-              "lin": "xlanes.lane_in", "lqp": "xlanes.lane_qp", "lqn": "xlanes.lane_qn",
-              **{name: name for name in ("ip", "in", "qp", "qn", "vbn", "vb", "vbody", "tail_i", "tail_q")},
-              **{name: f"d{name}" for name in CODE_NODES[:11]}}
-
-
-def chip_state(names, values, start, vdd, prefix="xchip."):
-    """Initial node voltages and coil currents of the whole deck from the tank run's last point.
-
-    Nodes inside the oscillator, the bias, the tail dac, the four tank buffers and the bank code
-    drivers take the tank run's values; the tail and enable drivers' outputs take their levels.
-    ngspice cannot set a device's internal nodes, which start at 0 V.
-    """
-    found = dict(zip(names, values))
-    nodes, currents = {}, {}
-    for name, value in found.items():
-        if name.startswith("i(l.") and name.endswith(")"):
-            path = name[4:-1].split(".", 1)
-            if path[0] not in TANK_LEVELS or len(path) < 2:
-                raise LoopError(f"the tank run's coil {name} has no place in the chip")
-            currents[f"l.{prefix}{TANK_LEVELS[path[0]]}.{path[1]}"] = value
-        elif name.startswith("v(") and "#" not in name:
-            node = name[2:-1]
-            level, _, rest = node.partition(".")
-            if rest and level in TANK_LEVELS:
-                nodes[f"{prefix}{TANK_LEVELS[level]}.{rest}"] = value
-            elif node in TANK_NODES:
-                nodes[prefix + TANK_NODES[node]] = value
-    missing = [node for node in ("ip", "in", "qp", "qn", "vbn") if prefix + node not in nodes]
-    if missing or len(currents) != 4:
-        raise LoopError(f"the tank run lacks {', '.join(missing) or 'its four coil currents'}")
-    # the deck's bridges drive the code and enable inputs themselves, and KLU takes no initial
-    # condition on a bridge's output; en_core has no driver yet
-    for node, level in levels_of(start, vdd).items():
-        if node in CODE_NODES[11:]:
-            nodes[f"{prefix}d{node}"] = level
-        elif node in ENABLE_NODES and node != "en_core":
-            nodes[f"{prefix}b{node}"] = level
-    return {"nodes": nodes, "currents": currents}
-
-
-def levels_of(start, vdd):
-    """Levels of the chip's code and enable inputs for the start's codes, every block enabled."""
-    bits = [(start.coarse >> k) & 1 for k in (4, 3, 2, 1, 0)] + [(start.fine >> k) & 1 for k in range(5, -1, -1)]
-    bits += [(start.tail >> k) & 1 for k in (3, 2, 1, 0)] + [1] * len(ENABLE_NODES)
-    return {node: vdd * bit for node, bit in zip(CODE_NODES + ENABLE_NODES, bits)}
-
-
-def settled_tank(corner, start):
-    """The oscillator at the start's code, run from its kicks until its amplitude and gate bias have
-    settled; its last point as the whole deck's initial state, the time of its last rising crossing
-    of I before the end (negative, s) and its frequency over TANK_TAIL."""
-    log = spice.run(tank_deck(corner, start.coarse, start.fine), corner["folder"], "loop_tank")
-    names, table = read_raw(corner["folder"] / "tank.raw")
-    column = {name: index for index, name in enumerate(names)}
-    for name in ("time", "v(ip)", "v(in)"):
-        if name not in column:
-            raise LoopError(f"the tank run did not write {name}")
-    time = table[:, column["time"]]
-    rises = waves.crossings(time, table[:, column["v(ip)"]] - table[:, column["v(in)"]], 0.0, "rise")
-    if rises.size < 3:
-        raise LoopError("the tank run's last points hold fewer than three rising crossings of I")
-    state = chip_state(names, table[-1], start, corner["vdd"])
-    state.update(last_rise=float(rises[-1] - time[-1]), frequency=float((rises.size - 1) / (rises[-1] - rises[0])),
-                 cpu=spice.cpu_seconds(log))
-    return state
-
-
 def tdc_samples(data, edges, vdd):
     """Quadrant and vernier bits read TDC_READ after each reference edge, from the slow record."""
     missing = [node for node in TDC_NODES if node not in data]
@@ -651,10 +531,10 @@ def dither_codes(data, edges, vdd):
                for node in DITHER_NODES)
 
 
-def run_loop(corner, start, cycles, presets, whole, name, window=None, tank=None):
+def run_loop(corner, start, cycles, presets, whole, name, window=None):
     """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, the
     oscillator's frequency in each reference cycle up to the last preset edge (Hz) and CPU (s)."""
-    deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window, tank)
+    deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
     log = spice.run(deck, folder, name)
@@ -676,11 +556,7 @@ def run_loop(corner, start, cycles, presets, whole, name, window=None, tank=None
     dither = dither_codes(slow, edges, corner["vdd"])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
-    after = np.searchsorted(crossings, edges[0], side="right")
-    if after >= crossings.size:
-        raise LoopError(f"{name}: no rising crossing of I after the last preset edge")
     return {"errors": errors, "phases": phases, "dither": dither, "fine": fine, "counts": counts, "edges": edges,
-            "delay": float(crossings[after] - edges[0]),
             "frequencies": cycle_frequencies(crossings, all_edges[:presets]), "cpu": spice.cpu_seconds(log)}
 
 
@@ -757,7 +633,7 @@ def whole_lock(corner, start, cycles=None):
     or cycles where given.
     """
     start = Start(**{**start.__dict__})
-    first = run_loop(corner, start, 0, WHOLE_PRESETS, True, "whole_presets")
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "whole_presets")
     exact = whole_deck_code(start, first["frequencies"])
     fine = int(round(exact))
     elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
@@ -768,7 +644,7 @@ def whole_lock(corner, start, cycles=None):
     start_error = -logic_errors([phase], start)[0]
     start.integral_offset, expected = settle_plan(start, exact, start_error)
     planned = min(SETTLE_CYCLES, expected + SETTLE_MARGIN) if cycles is None else cycles
-    run = run_loop(corner, start, planned, WHOLE_PRESETS, True, "whole")
+    run = run_loop(corner, start, planned, SHORT_PRESETS, True, "whole")
     run.update(probe_frequencies=first["frequencies"], presets_cpu=first["cpu"], whole_code=exact,
                cycles=planned, distance=distance, expected=expected)
     return start, run
@@ -785,7 +661,7 @@ def whole_figures(start, run, records):
     result = lock_figures(run["errors"], logic)
     end = result["settle_cycle"] + HOLD
     excess = drift_excess(run["probe_frequencies"], start, run["whole_code"], end)
-    predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, WHOLE_PRESETS, excess)
+    predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, SHORT_PRESETS, excess)
     records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
                    lock_phase=result["lock_phase"])
     return {
@@ -830,7 +706,7 @@ def whole_main(corner, label, cycles):
         "calibrate_cpu_s": calibration["cpu_s"],
         "whole_presets_cpu_s": run["presets_cpu"],
         "whole_cpu_s": run["cpu"],
-        "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], WHOLE_PRESETS) * 1e9),
+        "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], SHORT_PRESETS) * 1e9),
         "loop_cpu_s": cpu_between(before, after),
     }
     records = {"corner": corner["name"], "run": label, "kv": start.kv, "nq": start.nq, "step": start.step,
@@ -875,10 +751,11 @@ def smoke_main(corner, cycles=2):
     return 0
 
 
-def settling(corner, start, first):
-    """The settling run, from its presets run first, whose phase at the last preset edge sets the
+def settling(corner, start):
+    """The settling run, after a run of its presets whose phase at the last preset edge sets the
     set point and the integrator preset."""
     start = Start(**{**start.__dict__})
+    first = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
     phase = undithered(first, start)
     least = SETTLE_START / (TOSC / (4 * start.nq))
     start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
@@ -891,25 +768,28 @@ def settling(corner, start, first):
     return start, distance, expected, run
 
 
-def short(corner, start, tank, reference):
-    """Ten cycles on transistors alone from the settled tank after one preset cycle, started about
-    SHORT_START from lock.
+def short(corner, start):
+    """Ten cycles on transistors alone, started SHORT_START from lock at the code where the whole
+    deck runs at FOSC.
 
-    The whole deck continues the tank run's phase at its frequency, so the first rising crossing
-    of I after the last preset edge is known before the run; reference, the settling run's presets
-    run, gives the TDC's reading for a known delay from that edge to I on the same TDC path, and
-    the set point is taken SHORT_START from the reading that the whole deck's delay gives.
+    The behavioural fit's code leaves the whole deck's oscillator a few MHz off, which moves the
+    phase by tens of ps in ten cycles, so a first run of the presets at that code measures the
+    frequency; the fine code and the integrator are then preset to the code that puts it on FOSC,
+    and the phase at the last preset edge moves by the frequency step over the time since the kicks.
     """
     start = Start(**{**start.__dict__})
-    edge = reference["edges"][0] - (SETTLE_PRESETS - SHORT_PRESETS) / FREF
-    turns = np.ceil((edge - tank["last_rise"]) * tank["frequency"])
-    delay = tank["last_rise"] + turns / tank["frequency"] - edge
-    phase = undithered(reference, start) - (delay - reference["delay"]) * 4 * start.nq / TOSC
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "short_presets")
+    exact = whole_deck_code(start, first["frequencies"])
+    fine = int(round(exact))
+    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
+    phase = moved_phase(undithered(first, start), start, fine, elapsed)
+    start.fine, start.integral_offset = fine, exact - fine
     start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                          SHORT_START / start.step)
-    run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short", tank=tank)
-    run["whole_code"] = whole_deck_code(start, run["frequencies"], 1)
-    run["expected_delay"] = delay
+    run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
+    run["probe_frequencies"] = first["frequencies"]
+    run["presets_cpu"] = first["cpu"]
+    run["whole_code"] = exact
     return start, run
 
 
@@ -929,22 +809,19 @@ def main():
         return whole_main(corner, run_label(corner, "loop-whole"), arguments.cycles)
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # the calibration beside the probes and the tank run, then the settling run beside the whole
-    # deck's run, after the settling run's short presets run that both take their start from
+    # the calibration beside the probes, then the settling run beside the whole deck's runs
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner, True)
         start = find_start(corner)
         start.bias = bias_point(corner)
-        tank = settled_tank(corner, start)
         calibration = calibration_job.result()
     probe_cpu = sum(spice.cpu_seconds((corner["folder"] / f"{name}.log").read_text())
                     for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"))
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
     start.dither_gain = calibration["delta_codes"]
-    presets = run_loop(corner, start, 0, SETTLE_PRESETS, False, "settle_presets")
     with ThreadPoolExecutor(2) as pool:
-        settle_job = pool.submit(settling, corner, start, presets)
-        short_job = pool.submit(short, corner, start, tank, presets)
+        settle_job = pool.submit(settling, corner, start)
+        short_job = pool.submit(short, corner, start)
         settle_start, distance, expected, settle_run = settle_job.result()
         short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -959,8 +836,6 @@ def main():
         "dither_gain_codes": start.dither_gain,
         "calibrate_cpu_s": calibration["cpu_s"],
         "probes_cpu_s": probe_cpu,
-        "tank_cpu_s": tank["cpu"],
-        "tank_frequency_mhz": tank["frequency"] / 1e6,
         "settle_cpu_s": settle_run["cpu"],
         "settle_presets_cpu_s": settle_run["presets_cpu"],
         "settle_cpu_per_ns": settle_run["cpu"] / (run_length(settle_run["cycles"], SETTLE_PRESETS) * 1e9),
@@ -973,8 +848,9 @@ def main():
     records = {"corner": corner["name"], "run": label, "settle_errors": settle_run["errors"],
                "settle_fine": settle_run["fine"], "short_errors": short_run["errors"],
                "short_phases": short_run["phases"], "short_fine": short_run["fine"],
-               "short_frequencies": short_run["frequencies"], "short_whole_code": short_run["whole_code"],
-               "kv": start.kv, "nq": start.nq, "step": start.step, "dither_gain": start.dither_gain}
+               "short_frequencies": short_run["frequencies"], "short_probe_frequencies": short_run["probe_frequencies"],
+               "short_whole_code": short_run["whole_code"], "kv": start.kv, "nq": start.nq, "step": start.step,
+               "dither_gain": start.dither_gain}
     failures = []
     try:
         figures.update(settle_figures(settle_start, settle_run, records))
@@ -982,7 +858,8 @@ def main():
         failures.append(f"settling run: {error}")
     try:
         figures.update(short_figures(short_start, short_run))
-        records.update(short_relative=short_run["relative"], short_model=short_run["model"])
+        records.update(short_relative=short_run["relative"], short_model=short_run["model"],
+                       short_plain_model=short_run["plain_model"], short_excess=short_run["excess"])
     except (LoopError, model.ModelError) as error:
         failures.append(f"short run: {error}")
     if "settle_model_gap_pct" in figures and "short_model_gap_pct" in figures:
@@ -1121,13 +998,14 @@ def run_label(corner, target="loop"):
 
 def short_figures(start, run):
     """Figures of the ten transistor cycles: the divider's count and the phase against the model's
-    trajectory from the same start, at the frequency that the whole deck ran at before its last
-    preset edge."""
+    trajectory from the same start."""
     errors = run["errors"]
     logic = logic_errors(run["phases"], start, run["dither"])
     relative = short_relative(errors, logic)
-    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
-    run["relative"], run["model"] = relative, predicted
+    plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
+    excess = drift_excess(run["frequencies"], start, run["whole_code"], errors.size)
+    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS, excess)
+    run["relative"], run["model"], run["plain_model"], run["excess"] = relative, predicted, plain, excess
     for index, (error, trajectory, code) in enumerate(zip(relative, predicted, run["fine"])):
         print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps  "
               f"logic {logic[index] * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
@@ -1136,14 +1014,16 @@ def short_figures(start, run):
         "short_end_ps": relative[-1] * 1e12,
         "short_model_end_ps": predicted[-1] * 1e12,
         "short_model_gap_pct": 100 * model_gap(relative, predicted),
+        "short_plain_model_gap_pct": 100 * model_gap(relative, plain),
+        "short_drift_mhz": float(excess[-1]) / 1e6,
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],
+        "short_presets_cpu_s": run["presets_cpu"],
         "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, SHORT_PRESETS) * 1e9),
         "short_whole_code": run["whole_code"],
-        "short_presets_frequency_mhz": float(run["frequencies"][-1]) / 1e6,
-        "short_expected_delay_ps": run["expected_delay"] * 1e12,
-        "short_delay_ps": run["delay"] * 1e12,
+        "short_presets_frequency_mhz": float(np.mean(run["probe_frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
     }
 
 
