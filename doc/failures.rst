@@ -374,14 +374,15 @@ Breakpoints cut the time step to a tenth
 
 Converters slow out of their enable
    The TDC's two converters, disabled outside the window, toggled once and then stood still for
-   about 1.1 ns after their enable rose, while their coupling capacitors recharged (tt, the tdc
-   deck under the windowed drive). The window opens 2 ns before the reference input's edge.
+   about 1.1 ns after their enable rose, while their coupling capacitors recharged (tt, schematic,
+   the tdc deck under the windowed drive, run outside sign-off at cec69af). The window opens 2 ns before the reference input's edge.
 
 Window closed before the ss stop
    With the window closing 1.5 ns after the reference input's edge, it fell 1.2 ns after the
    buffered reference, while the stop latch fires 1.29 to 1.34 ns after it at ss (1.0 ns at tt).
    The window now closes 2.0 ns after the edge, and the step hold lasts 2.8 ns, until the vernier's
-   outputs have settled: ending the hold at 2.0 ns moved the calibration's seam by 0.44 code at tt.
+   outputs have settled: ending the hold at 2.0 ns moved the calibration's seam by 0.44 code at tt
+   (schematic, calibrations run outside sign-off with the decks of cec69af).
 
 Windowed calibration reads Nq high and costs three times
    At tt the calibration under the windowed drive read Nq 11.3125 and seam -4.125 codes, where the
@@ -390,7 +391,26 @@ Windowed calibration reads Nq high and costs three times
    -4.1875, so the lifted step moves neither by more than a sixteenth; the difference lies in the
    drive or in the reference period, 32 oscillator cycles against 6. Its 54 reads took 902 s of CPU
    against 270 s, since each window holds the step over 4.8 ns where the continuous ramp reads every
-   1.9 ns. Not fixed: the loop bench presets the logic from the windowed calibration.
+   1.9 ns (schematic, tdc.calibrate at tt run outside sign-off with the decks of cec69af). Not
+   fixed: the loop bench presets the logic from the windowed calibration.
+
+Dummy divider clocked in bursts
+   Under the windowed drive the settling run at tt stopped at 300 ns with a time step too small in
+   the q side's dummy divider, whose clock the q buffer now gives only inside the window (loop
+   bench at 8758969). The settling deck keeps that divider disabled, with its gates still on the q
+   buffer, as it already replaces the i side's divider input by its capacitance.
+
+Whole deck from the oscillator bench's tank
+   One whole-deck run was to start from the probe run's settled tank with one preset cycle. The
+   whole deck started with uic from the last point of the oscillator bench's deck at its code (the
+   nodes of the oscillator, bias, tail dac, the four tank buffers and the bank drivers, and the four
+   coil currents; ngspice cannot set a device's internal body nodes, and the rest of the chip starts
+   at 0 V) lost its amplitude from 0.42 V to 0.05 V within 60 ns and came back to 0.15 V by 100 ns,
+   and the divider counted 10 to 31 a period (loop bench, tt, 8758969). The oscillator bench's own
+   deck restarted the same way held 0.42 to 0.38 V over 15 ns, and that deck settles within 10 ns
+   of its kicks at 0.46 V, where the whole deck from its kicks reaches only 0.35 V after 35 ns.
+   Not fixed: the ten cycles start again from a run of their five preset cycles from the kicks,
+   which costs a second whole-deck run.
 
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
