@@ -61,3 +61,16 @@ def test_whole_records_missing_or_garbled_fail(tmp_path):
         loop_plot.read_whole(whole_records(tmp_path / "b.npz", whole_logic=np.full(80, np.nan)))
     with pytest.raises(ValueError, match="length"):
         loop_plot.read_whole(whole_records(tmp_path / "c.npz", whole_fine=np.full(79, 30)))
+
+
+def test_a_settling_run_that_missed_the_stop_rule_is_drawn_against_its_last_cycles(tmp_path):
+    errors = 200e-12 + 120e-12 * 0.95 ** np.arange(60)
+    path = records(tmp_path / "m.npz", settle_relative=None, settle_model=None, settle_cycle=None, settle_errors=errors)
+    read = loop_plot.read(path)
+    assert read["settle_relative"][-30:].mean() == pytest.approx(0.0, abs=1e-15)
+    image = tmp_path / "missed.png"
+    loop_plot.plot(read, image)
+    assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(ValueError, match="settle_errors"):
+        loop_plot.read(records(tmp_path / "n.npz", settle_relative=None, settle_model=None, settle_cycle=None,
+                               settle_errors=np.full(20, 1e-12)))
