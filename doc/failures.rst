@@ -367,7 +367,8 @@ Settling runs off the set point by one TDC code
 Breakpoints cut the time step to a tenth
    The settling run was to hold its 6.25 ps step only in a window around each reference edge, with
    breakpoints every 6.25 ps there from a source. ngspice cuts the step to a tenth of the gap after
-   every breakpoint, so a test deck with such points over 3 ns of every 10 ns took 6,786 time points
+   every breakpoint, so an ngspice test deck outside the project (an RC driven at 3.2 GHz) with such
+   points over 3 ns of every 10 ns took 6,786 time points
    where the step held at 6.25 ps throughout took 4,805. The window now holds the step through a
    32 GHz sine on a node of its own, whose truncation error keeps the step at 5.1 ps (5.8 ps at
    most) while the window is open: 2,135 points in the same test deck.
@@ -411,6 +412,27 @@ Whole deck from the oscillator bench's tank
    of its kicks at 0.46 V, where the whole deck from its kicks reaches only 0.35 V after 35 ns.
    Not fixed: the ten cycles start again from a run of their five preset cycles from the kicks,
    which costs a second whole-deck run.
+
+Dithered settling runs slower than the model
+   With the dither in the loop, the windowed settling runs at tt and ff (loop bench at e27c318,
+   schematic) came down from 125 ps as the model planned for about 20 cycles, but reached the set
+   point only near cycle 45 at tt and 40 at ff, where the model's window ended at cycle 65 and 74,
+   and then still drifted: at tt the last 30 cycles held 6.1 ps about their mean with halves 4.2 ps
+   apart and the logic's mean at -4.5 ps; at ff the logic's error overshot to +3 to +11 ps, mean
+   +5.7 ps. The runs end SETTLE_MARGIN cycles after the model's stop cycle, so neither reached the
+   stop rule. A replay of the logic's Python copy on the tt run's TDC reads shows its own error at
+   -0.9 to -1.4 codes at the end and g_d moved by LMS from 0.156 to 0.180 codes. Not fixed: the
+   model holds the calibration's delta, and the TDC under the windowed drive reads Nq 0.31 code
+   over the continuous ramp, so the model's gain and the run's differ.
+
+Whole deck to the stop rule slipped cycles
+   make loop-whole at tt (f50b508, schematic) started 119 ps from its set point, and the whole
+   deck's oscillator, still settling from its kicks, moved the phase on by about 35 ps during the
+   logic's wait, past half a cycle: the logic's error wrapped from +153 to -134 ps at cycle 8, the
+   loop pulled toward the next cycle, and the phase then slipped a cycle about every 35 cycles
+   while the fine code crept from 35 to 45, so the stop rule was not met within 74 cycles. It took
+   97.9 min of CPU (whole deck 5169 s at 6.6 s/ns). Not fixed: a start nearer 100 ps, on the side
+   that the drift shortens, would stay inside half a cycle.
 
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
