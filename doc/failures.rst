@@ -416,7 +416,7 @@ Whole deck from the oscillator bench's tank
 Dithered settling runs slower than the model
    With the dither in the loop, the windowed settling runs at tt and ff (loop bench at e27c318,
    schematic) came down from 125 ps as the model planned for about 20 cycles, but reached the set
-   point only near cycle 45 at tt and 40 at ff, where the model's window ended at cycle 65 and 74,
+   point only near cycle 45 at tt and 40 at ff, where the model's window ended at cycle 65 and 73,
    and then still drifted: at tt the last 30 cycles held 6.1 ps about their mean with halves 4.2 ps
    apart and the logic's mean at -4.5 ps; at ff the logic's error overshot to +3 to +11 ps, mean
    +5.7 ps. The runs end SETTLE_MARGIN cycles after the model's stop cycle, so neither reached the
