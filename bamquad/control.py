@@ -9,7 +9,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-VERN_N = 16
+VERN_N = 24
 FRAC = 18
 SETTLE = 4
 OFFSET_LIMIT = 1 << 16

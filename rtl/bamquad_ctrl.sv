@@ -1,5 +1,5 @@
 module bamquad_ctrl #(
-    parameter int VERN_N      = 16,
+    parameter int VERN_N      = 24,
     parameter int ERROR_LIMIT = 16,
     parameter int COUNT_W     = $clog2(VERN_N + 1)
 ) (

@@ -1,5 +1,5 @@
 module count_select #(
-    parameter int VERN_N = 16,
+    parameter int VERN_N = 24,
     parameter int WIDTH  = 27
 ) (
     input  logic [VERN_N-1:0]          clean,

@@ -2,7 +2,7 @@ module phase_unwrap #(
     parameter int COUNT_W  = 5,
     parameter int OFFSET_W = 18,
     parameter int DELAY_W  = 12,
-    parameter int VERN_N   = 16,
+    parameter int VERN_N   = 24,
     parameter int LIMIT    = 256
 ) (
     input  logic                       clk_ref,

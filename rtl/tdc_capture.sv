@@ -1,5 +1,5 @@
 module tdc_capture #(
-    parameter int VERN_N = 16
+    parameter int VERN_N = 24
 ) (
     input  logic              clk_ref,
     input  logic [3:0]        quad_in,

@@ -1,5 +1,5 @@
 module tdc_decode #(
-    parameter int VERN_N  = 16,
+    parameter int VERN_N  = 24,
     parameter int COUNT_W = $clog2(VERN_N + 1)
 ) (
     input  logic [3:0]         quad,

@@ -76,7 +76,7 @@ def test_garbled_inputs_fail():
     with pytest.raises(ControlError):
         model.cycle((16, 0))
     with pytest.raises(ControlError):
-        model.cycle((0, 1 << 16))
+        model.cycle((0, 1 << control.VERN_N))
     with pytest.raises(ControlError):
         Settings(gain_p=1 << 16)
     with pytest.raises(ControlError):

@@ -38,7 +38,7 @@ def test_tdc_reads_quadrant_and_count():
 def test_tdc_offset_and_range():
     p = parameters(step=model.TOSC / 40, offset=2)
     assert model.tdc_count(0.3, p)[1] == 10
-    p = parameters(step=model.TOSC / 40, offset=8)
+    p = parameters(step=model.TOSC / 40, offset=16)
     assert model.tdc_count(0.001, p)[1] == control.VERN_N
 
 

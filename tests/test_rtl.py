@@ -260,7 +260,7 @@ def test_unwrap_offset_limit_at_the_largest_nq(tmp_path):
     run = start(samples[0], **settings) + [line(1, 0, *sample, **settings) for sample in samples[1:]]
     rows = check_against_model(run, tmp_path)
     clamped = np.array([row[10] & 4 for row in rows[FIRST + 2:]]) > 0
-    # the bench's 16-code vernier reads only half of a 31.9-code quadrant, so the samples
+    # the 24-code vernier reads only three quarters of a 31.9-code quadrant, so the samples
     # next to the crossing read up to a few codes off and one of them may also fall inside
     unclamped = list(np.nonzero(~clamped)[0])
     assert unclamped[0] == 0 and 360 in unclamped and set(unclamped[1:]) <= {359, 360, 361}

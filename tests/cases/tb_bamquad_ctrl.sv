@@ -4,7 +4,8 @@ module tb_bamquad_ctrl;
 
     logic        clk_ref = 1'b0, rst_n = 1'b0, div_out = 1'b0, preset_load = 1'b0, reg_we = 1'b0;
     logic [3:0]  tdc_quad = '0, preset_tail = '0, reg_addr = '0;
-    logic [15:0] tdc_vern = '0, gain_p = '0, gain_i = '0;
+    logic [23:0] tdc_vern = '0;
+    logic [15:0] gain_p = '0, gain_i = '0;
     logic [4:0]  preset_coarse = '0, set_count = '0;
     logic [5:0]  preset_fine = '0;
     logic [9:0]  preset_integral = '0, preset_dither_gain = '0;
@@ -62,7 +63,7 @@ module tb_bamquad_ctrl;
             #2 clk_ref = 1'b1;
             #2;
             tdc_quad = quad_in[3:0];
-            tdc_vern = vern_in[15:0];
+            tdc_vern = vern_in[23:0];
 
             #1 $display("%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", coarse, fine, tail,
                         en_bias, en_core, en_lane, en_tdc, en_div, dither, lock, status, reg_rdata,

@@ -4,7 +4,8 @@ module tb_preset;
 
     logic        clk_ref = 1'b0, rst_n = 1'b1, div_out = 1'b0, preset_load = 1'b1, reg_we = 1'b0;
     logic [3:0]  tdc_quad = 4'b1100, preset_tail = 4'd11, reg_addr = 4'd0;
-    logic [15:0] tdc_vern = 16'b111, gain_p = 16'd16384, gain_i = 16'd4096;
+    logic [23:0] tdc_vern = 24'b111;
+    logic [15:0] gain_p = 16'd16384, gain_i = 16'd4096;
     logic [4:0]  preset_coarse = 5'd21, set_count = 5'd2;
     logic [5:0]  preset_fine = 6'd42;
     logic [9:0]  preset_integral = 10'd672, preset_dither_gain = 10'd0;

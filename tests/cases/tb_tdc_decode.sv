@@ -3,10 +3,10 @@
 module tb_tdc_decode;
 
     logic [3:0]  quad;
-    logic [15:0] vern;
+    logic [23:0] vern;
     logic [3:0]  quadrant_onehot;
     logic        quad_valid;
-    logic [15:0] clean;
+    logic [23:0] clean;
     logic [4:0]  count;
 
     tdc_decode dut (.*);
@@ -22,7 +22,7 @@ module tb_tdc_decode;
             if (count_read != 2)
                 break;
             quad = quad_in[3:0];
-            vern = vern_in[15:0];
+            vern = vern_in[23:0];
             #1 $display("%0d %0d %0d %0d", quadrant_onehot, quad_valid, clean, count);
         end
         $finish;
