@@ -4,7 +4,7 @@ the phase-domain model's parameters) and judges the outcome.
 A case gives its parameters, port settings, length, events and plant options, and a check
 that turns the record of a run into a list of failures (empty when the case passes). The
 same cases run on control.py (Runner with Control) and on the RTL in Icarus through cocotb
-(flow/logic_bench_tests.py), so a case judges the logic and not its copy.
+(bamquad.logic_bench_tests), so a case judges the logic and not its copy.
 
 Corners take the tank from the osc bench and the TDC step from the tdc bench, schematic
 figures at each corner: the highest frequency with every bank off, K_v, and the least fine span
@@ -12,11 +12,12 @@ in coarse steps, which sets the band step near 3.2 GHz (a tank linear in f^-2 th
 lowest frequency as well would make the bands 40 % too wide there, since the banks are not);
 and the vernier step and 7 delta.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from bamquad import control, logic_plant, model
+from bamquad import control, logic_plant
+from bamquad.phase_domain import FOSC, FREF, TOSC, TREF, Parameters, lock_phase, set_point, wrapped
 
 BAND_STEP = 16e6
 COLD_LOCK_S = 50e-6            # cold lock within 50 us, the specification's row
@@ -41,23 +42,23 @@ def corner_parameters(corner):
     if corner not in CORNERS:
         raise CaseError(f"no corner {corner!r}")
     high, kv, span, step, seven_delta = CORNERS[corner]
-    c = 2 * kv * 1e6 / model.FOSC ** 3
+    c = 2 * kv * 1e6 / FOSC ** 3
     a = (high * 1e9) ** -2
     b = c * 64 / span
-    return model.Parameters(name=corner, tank=(a, b, c), step=step * 1e-12, delta=seven_delta * step * 1e-12 / 7)
+    return Parameters(name=corner, tank=(a, b, c), step=step * 1e-12, delta=seven_delta * step * 1e-12 / 7)
 
 
 def band_parameters(lock, band, kv=0.445e6, step=6.56e-12):
     """A tank whose band `band` reaches 3.2 GHz at fine code `lock`, bands 16 MHz apart."""
-    c = 2 * kv / model.FOSC ** 3
-    b = 2 * BAND_STEP / model.FOSC ** 3
-    a = model.FOSC ** -2 - b * band - c * lock
-    return model.Parameters(name="bands", tank=(a, b, c), step=step, delta=1.2 * step / 7)
+    c = 2 * kv / FOSC ** 3
+    b = 2 * BAND_STEP / FOSC ** 3
+    a = FOSC ** -2 - b * band - c * lock
+    return Parameters(name="bands", tank=(a, b, c), step=step, delta=1.2 * step / 7)
 
 
 def port_settings(p, **given):
     """The ports a cold start needs: the set point and the dither gain; a preset adds its codes."""
-    quarter, count = model.set_point(p)
+    quarter, count = set_point(p)
     values = dict(set_quadrant=quarter, set_count=count, preset_dither_gain=int(round(p.delta / p.step * 128)),
                   cal_nq=int(round(p.nq * 16)))
     values.update(given)
@@ -68,7 +69,7 @@ def port_settings(p, **given):
 class Record:
     """What a run left: the outputs after each edge, the logic's error (sixteenths of a code)
     and the oscillator's phase at each edge (cycles)."""
-    parameters: model.Parameters
+    parameters: Parameters
     rows: list = field(default_factory=list)
     errors: list = field(default_factory=list)
     phases: list = field(default_factory=list)
@@ -76,8 +77,8 @@ class Record:
     def phase_error_ps(self):
         """The oscillator's phase error at each edge against the lock phase, where the logic's
         error averaged over the dither codes is zero, within half a cycle."""
-        lock = model.lock_phase(self.parameters)
-        return model.wrapped((np.asarray(self.phases, float) - lock) * model.TOSC) * 1e12
+        lock = lock_phase(self.parameters)
+        return wrapped((np.asarray(self.phases, float) - lock) * TOSC) * 1e12
 
     def column(self, name):
         return np.array([row[name] for row in self.rows])
@@ -98,7 +99,7 @@ class Record:
 @dataclass
 class Case:
     name: str
-    parameters: model.Parameters
+    parameters: Parameters
     settings: control.Settings
     cycles: int
     check: object
@@ -193,7 +194,7 @@ def cold_lock_check(record):
         return failures
     expect(failures, all(row["lock"] for row in rows[locked:]), "lost lock after locking")
     settled = record.settled(0)
-    expect(failures, settled is not None and settled * model.TREF <= COLD_LOCK_S,
+    expect(failures, settled is not None and settled * TREF <= COLD_LOCK_S,
            f"error under {LOCK_PS} ps only from edge {settled}, past {COLD_LOCK_S * 1e6:.0f} us")
     band = rows[-1]["coarse"]
     expect(failures, abs(p.lock_code(band) - 32) <= 27 + 18, f"band {band} needs fine code {p.lock_code(band):.1f}")
@@ -236,7 +237,7 @@ def relock_check(record):
            "standby is not bias alone")
     expect(failures, rows[WAKE_EDGE - 1]["coarse"] == rows[STANDBY_EDGE - 1]["coarse"], "codes not retained")
     settled = record.settled(WAKE_EDGE)
-    expect(failures, settled is not None and settled * model.TREF <= RELOCK_S,
+    expect(failures, settled is not None and settled * TREF <= RELOCK_S,
            f"relock took {settled} edges, past {RELOCK_S * 1e6:.0f} us")
     expect(failures, rows[-1]["lock"], "no lock at the end")
     return failures
@@ -248,7 +249,7 @@ def preset_check(record):
     expect(failures, all(row["en_bias"] and row["en_core"] and row["en_div"] and row["en_tdc"] for row in rows),
            "a preset dropped an enable")
     settled = record.settled(0)
-    expect(failures, settled is not None and settled * model.TREF <= 10e-6, f"settled only at edge {settled}")
+    expect(failures, settled is not None and settled * TREF <= 10e-6, f"settled only at edge {settled}")
     expect(failures, rows[-1]["lock"], "no lock")
     return failures
 
@@ -287,7 +288,7 @@ def ratio_check(record):
 
 def cases():
     tt = corner_parameters("tt")
-    step = 100e-12 / model.TOSC
+    step = 100e-12 / TOSC
     standby = lambda restart: {STANDBY_EDGE: dict(reg_we=1, reg_addr=0, reg_wdata=2),
                                WAKE_EDGE: dict(reg_we=1, reg_addr=0, reg_wdata=0, restart=restart + step)}
     alpha, rho = tt.gains()
@@ -298,6 +299,10 @@ def cases():
                            gain_i=int(round(rho / (4 * tt.nq_logic) * 2 ** 14)))
     found = [Case(f"cold_lock_{corner}", corner_parameters(corner), port_settings(corner_parameters(corner)), 4300,
                   cold_lock_check) for corner in CORNERS]
+    # the tt calibration's seam of -4.25 codes, the counts' offset at the quadrant's end, takes
+    # ff's 16.7-code quadrant up to 20 of the 24 codes in the band search
+    upper = replace(corner_parameters("ff"), offset=4.25)
+    found.append(Case("upper_codes_ff", upper, port_settings(upper), 4300, cold_lock_check))
     for name, band_needed in (("band_search_fails_low", -3), ("band_search_fails_high", 36)):
         p = band_parameters(32, band_needed)
         found.append(Case(name, p, port_settings(p), 3600, fail_check))
@@ -320,8 +325,8 @@ def cases():
     fine = int(round(tt.lock_code(band)))
     open_loop = port_settings(tt, preset_coarse=band, preset_fine=fine, preset_integral=16 * fine, gain_p=0, gain_i=0)
     for ratio in (31, 33):
-        offset = ratio * model.FREF - float(tt.frequency(band, fine))
+        offset = ratio * FREF - float(tt.frequency(band, fine))
         found.append(Case(f"no_lock_at_n{ratio}", tt, open_loop, 1500, ratio_check,
                           {0: dict(preset_load=1), 4: dict(preset_load=0)},
-                          dict(offset_hz=offset, phase=model.lock_phase(tt))))
+                          dict(offset_hz=offset, phase=lock_phase(tt))))
     return found

@@ -11,7 +11,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bamquad import control, model
+from bamquad import control
+from bamquad.phase_domain import N, TOSC, TREF, Parameters, tdc_read
 
 
 class PlantError(ValueError):
@@ -20,7 +21,7 @@ class PlantError(ValueError):
 
 @dataclass
 class Plant:
-    parameters: model.Parameters
+    parameters: Parameters
     phase: float = 0.0            # oscillator cycles since the start, at the last reference edge
     divider: float = 0.0          # the divider's phase offset in oscillator cycles
     skew: float = 0.0             # extra width of quadrant 1 in cycles, a duty or phase skew
@@ -30,7 +31,7 @@ class Plant:
     edges: int = 0
 
     def __post_init__(self):
-        if not isinstance(self.parameters, model.Parameters):
+        if not isinstance(self.parameters, Parameters):
             raise PlantError("parameters must be the model's Parameters")
         if not 0 <= self.skew < 0.05:
             raise PlantError(f"skew {self.skew} must lie between 0 and 0.05 cycle")
@@ -44,18 +45,18 @@ class Plant:
             raise PlantError(f"codes {coarse}, {fine}, {dither} are out of range")
         before = self.phase
         if running:
-            self.phase += self.frequency(coarse, fine) * model.TREF
+            self.phase += self.frequency(coarse, fine) * TREF
         self.offset_hz += self.drift
-        div_edges = int(np.floor((self.phase + self.divider) / model.N) - np.floor((before + self.divider) / model.N))
+        div_edges = int(np.floor((self.phase + self.divider) / N) - np.floor((before + self.divider) / N))
         return div_edges, self.sample(dither)
 
     def sample(self, dither):
         p = self.parameters
-        phase = (self.phase + dither * p.delta / model.TOSC) % 1.0
+        phase = (self.phase + dither * p.delta / TOSC) % 1.0
         # a skew widens quadrant 1 into quadrant 2 by moving the sampler's threshold there
         if self.skew and 0.5 <= phase < 0.5 + self.skew:
             phase = 0.5 - 1e-9
-        quad, vern = model.tdc_read(phase, p)
+        quad, vern = tdc_read(phase, p)
         quad, vern = int(quad), int(vern)
         self.edges += 1
         if self.bubble_every and self.edges % self.bubble_every == 0 and vern >> 3:

@@ -1,23 +1,16 @@
 """The logic bench: its cases on control.py, its checks on known records, its results reader,
 and the integrator-sign fault on a patched copy of the RTL."""
-import importlib.util
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bamquad import logic_cases, model
+from bamquad import logic_bench, logic_cases, model
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "flow" / "logic_bench.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_corner_tanks_pass_through_the_band_edges():
@@ -40,7 +33,7 @@ def test_every_case_passes_on_the_model_and_the_bench_holds_the_required_ones():
     assert len(names) == len(set(names)) >= 8
     assert {"band_search_fails_low", "band_search_fails_high", "preset_start", "hold", "loss_of_lock",
             "bubble_code", "skewed_quadrant", "slow_drift_hop", "midway_between_bands", "no_lock_at_n31",
-            "no_lock_at_n33"} <= set(names)
+            "no_lock_at_n33", "upper_codes_ff"} <= set(names)
     assert sum(name.startswith("standby_relock") for name in names) == 5
     assert {f"cold_lock_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
     for case in found:
@@ -77,19 +70,18 @@ def test_settled_reads_the_phase_error_in_picoseconds():
 
 
 def test_results_reader(tmp_path):
-    reader = bench()
     good = tmp_path / "good.xml"
     good.write_text('<testsuites><testsuite><testcase name="logic_case/name=0"/>'
                     '<testcase name="logic_case/name=1"><failure message="x"/></testcase>'
                     '<testcase name="logic_case/name=2"><error message="y"/></testcase></testsuite></testsuites>')
-    assert reader.results(good) == (3, ["logic_case/name=1", "logic_case/name=2"])
+    assert logic_bench.results(good) == (3, ["logic_case/name=1", "logic_case/name=2"])
     empty = tmp_path / "empty.xml"
     empty.write_text("<testsuites/>")
     garbled = tmp_path / "garbled.xml"
     garbled.write_text("<testsuites><testcase")
     for path in (empty, garbled, tmp_path / "missing.xml"):
-        with pytest.raises(reader.BenchError):
-            reader.results(path)
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.results(path)
 
 
 def test_integrator_sign_fault_fails_the_bench(tmp_path):
@@ -101,9 +93,8 @@ def test_integrator_sign_fault_fails_the_bench(tmp_path):
     shutil.copytree(ROOT / "rtl", copy / "rtl")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     assert (copy / "rtl" / "pi_filter.sv").read_text() != (ROOT / "rtl" / "pi_filter.sv").read_text()
-    reader = bench()
-    clean = reader.run_cases(["cold_lock_tt"], build=tmp_path / "clean")
-    broken = reader.run_cases(["cold_lock_tt"], rtl=copy / "rtl", build=tmp_path / "broken")
+    clean = logic_bench.run_cases(["cold_lock_tt"], build=tmp_path / "clean")
+    broken = logic_bench.run_cases(["cold_lock_tt"], rtl=copy / "rtl", build=tmp_path / "broken")
     assert clean == (1, [])
     assert broken == (1, ["cold_lock_tt"])
 
@@ -170,3 +161,11 @@ def test_plant_counts_divider_edges_and_reads_the_tdc():
     plant = logic_plant.Plant(p, offset_hz=model.FREF)
     total = sum(plant.advance(14, 32, 0)[0] for _ in range(32))
     assert total == 33
+
+
+def test_cases_and_plant_leave_the_model_out():
+    # the model runs the cold-lock case, so the cases must not import the model back
+    done = subprocess.run([sys.executable, "-c", "import sys, bamquad.logic_bench, bamquad.logic_plant; "
+                           "print(sorted(name for name in sys.modules if name == 'bamquad.model'))"],
+                          cwd=ROOT, capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "[]"

@@ -1,4 +1,3 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bamquad import reset_check
 from bamquad.control import (QUADRANT_CODES, SETTLE, VERN_N, Control, Settings, bisect, clamp, clean_code, decode,
                              dither_codes)
 
@@ -405,15 +405,8 @@ def test_count_of_a_code_with_a_hole():
     assert bisect(clean_code(0)) == 0
 
 
-def reset_check():
-    spec = importlib.util.spec_from_file_location("reset_check", ROOT / "flow" / "reset_check.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_reset_leaves_no_output_unknown():
-    done = subprocess.run([sys.executable, str(ROOT / "flow" / "reset_check.py")], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "bamquad.reset_check"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     found = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert found == {"unknown_outputs": "0", "reset_checked_bits": "157"}
@@ -426,16 +419,15 @@ def test_reset_check_catches_a_register_without_reset(tmp_path):
     assert "coarse_held <= COARSE_MID;" in text
     broken.write_text(text.replace("coarse_held <= COARSE_MID;", ""))
     sources = [broken if path.name == "pi_filter.sv" else path for path in RTL]
-    result = reset_check().run(sources)
+    result = reset_check.run(sources)
     assert result["unknown_outputs"] == 5 + 5
     assert result["reset_checked_bits"] == 157
 
 
 def test_reset_check_needs_its_figures():
-    check = reset_check()
-    with pytest.raises(check.ResetCheckError):
-        check.figures("unknown_outputs = 0\n")
-    assert check.figures("unknown_before_reset = 3\nunknown_outputs = 1\nreset_checked_bits = 40\n") == {
+    with pytest.raises(reset_check.ResetCheckError):
+        reset_check.figures("unknown_outputs = 0\n")
+    assert reset_check.figures("unknown_before_reset = 3\nunknown_outputs = 1\nreset_checked_bits = 40\n") == {
         "unknown_before_reset": 3, "unknown_outputs": 1, "reset_checked_bits": 40}
 
 

@@ -4,10 +4,11 @@ the reset test. Prints failures, cases, unknown_outputs and reset_checked_bits.
 Exits non-zero when a simulation cannot run or a case gives no result; a case that fails is a
 figure, not an error.
 """
-import importlib.util
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from bamquad import logic_cases, reset_check
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "logic_bench"
@@ -32,12 +33,9 @@ def results(path):
 
 
 def reset_figures():
-    spec = importlib.util.spec_from_file_location("reset_check", ROOT / "flow" / "reset_check.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
     try:
-        return module.run()
-    except module.ResetCheckError as error:
+        return reset_check.run()
+    except reset_check.ResetCheckError as error:
         raise BenchError(f"reset test: {error}") from error
 
 
@@ -56,15 +54,14 @@ def run_cases(names, rtl=ROOT / "rtl", build=BUILD):
     if xml.exists():
         xml.unlink()
     # the runner hands this process's sys.path to the simulator's Python as its PYTHONPATH
-    for folder in (str(ROOT / "flow"), str(ROOT)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     # cocotb names each case by its index in the bench's list, which the runner maps back
     everything = list(all_names())
     chosen = [everything.index(name) for name in names]
     test_filter = "|".join(f"logic_case/name={index}$" for index in chosen)
     try:
-        runner.test(test_module="logic_bench_tests", hdl_toplevel=TOP, build_dir=build, test_dir=build,
+        runner.test(test_module="bamquad.logic_bench_tests", hdl_toplevel=TOP, build_dir=build, test_dir=build,
                     results_xml=str(xml), seed=20260, log_file=build / "test.log", test_filter=test_filter)
     except SystemExit:
         # the runner exits when a case fails; the results file tells which, or its absence
@@ -77,13 +74,10 @@ def run_cases(names, rtl=ROOT / "rtl", build=BUILD):
 
 
 def all_names():
-    from bamquad import logic_cases
-
     return [case.name for case in logic_cases.cases()]
 
 
 def main():
-    sys.path.insert(0, str(ROOT))
     try:
         cases, failed = run_cases(all_names())
         reset = reset_figures()
