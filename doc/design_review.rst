@@ -27,67 +27,79 @@ First review
      - high
      - Gains come from the z-domain loop with its latency. The logic scales them by the measured K_v.
      - ``tests/test_zloop.py`` (known answers with latency), model bandwidth and peaking rows.
-     - Test built and passing. Model rows not built yet (pending).
+     - Test built and passing. The model's bandwidth and peaking rows are met at tt, ss and ff in
+       CI (1.92, 2.03 and 1.92 MHz; 1.70, 1.66 and 1.67 dB).
    * - 2
      - Nq taken as the largest vernier residue reads up to 1.25 Nq, an integer Nq is 8 % off, and
        one bubble code fixes it for good.
      - high
      - Nq from a code-density histogram per quadrant, with four fraction bits and outliers rejected.
      - Logic bench cases with a bubble and a skewed quadrant, model bandwidth row.
-     - The decoder takes Nq with four fraction bits and filters single bubbles. The histogram
-       (``tdc_norm``) is not built yet (pending).
+     - Built. ``tdc_norm`` takes Nq with four fraction bits from a code density over the band
+       search's TDC windows, pooled over the quadrants, and the decoder filters single bubbles.
+       The bubble and skewed-quadrant cases pass in the logic bench and the model's bandwidth row
+       is met. Widths and seams of single quadrants are not measured yet (pending).
    * - 3
      - The fine bank moves with the cap corner, so its span fell to 1.12 coarse steps at ff.
      - high
      - Every bank capacitor is built from one unit MIM cell, so ratios are counts. The fine bank
        spans 1.5 coarse steps.
      - osc bench rows ``fine_span`` and ``band_overlap`` at every corner.
-     - Run at tt, ss and ff in this release. Crossings not run yet.
+     - Met at tt, ss and ff in CI: the least fine span is 1.53, 1.37 and 1.60 coarse steps and
+       the least band overlap 0.342, 0.234 and 0.383 of a band. The crossings are configured
+       (``make crossings``) but not run for the oscillator yet (pending).
    * - 4
      - A set point on a vernier code makes a 14 ps peak-to-peak limit cycle through the TDC dead zone.
      - high
      - The set point lies on a code boundary. Vernier step at most 10 ps.
      - Loop lock rows, tdc bench step, model jitter row.
-     - The logic places the set point on a boundary. Loop lock rows and the model jitter row are
-       not met or not built yet (pending).
+     - The logic places the set point on a boundary, and the model's jitter row is met at every
+       corner (1.62 ps at ss, estimate). The ss step fit moves between 8.5 and 12.9 ps from run to
+       run, and the loop lock rows are missed (pending).
    * - 5
      - Band search cannot tell adjacent bands apart, and acquisition on a wrapped error slips cycles.
      - high
      - Last decision from the unwrapped TDC phase, nearest band, unwrapped and clamped error.
      - Logic bench cases, model cold-lock row.
-     - Unwrapped and clamped error built. Band search not built yet (pending).
+     - Built. The model's cold lock takes 30.9, 31.5 and 31.0 us at tt, ss and ff in CI, and the
+       logic bench's cold-lock cases pass at every corner.
    * - 6
      - A calibration that cannot succeed ends in a false lock at 31 or 33 reference multiples.
      - high
      - Band search flags failure at code 0 or 31, lock also needs a divider count of 400 plus or minus 1.
      - Logic bench case "band search cannot succeed".
-     - Not built yet (pending).
+     - Built. The logic bench's searches that cannot succeed end in the failure state, and its
+       loops held at 31 and 33 reference multiples never lock.
    * - 7
      - The transistor loop was too large, its stop undefined and its fallback without a step.
      - medium
      - One cell a bank bit with ``m`` on kit devices, capture flops in the logic, a fixed run length.
      - loop bench, with its CPU time a corner in the README.
-     - Loop bench built. At about 1,900 devices the deck runs at about 12 s of CPU a nanosecond,
-       over the budget, so it stays out of sign-off until the deck is smaller (listed).
+     - Loop bench built as a long target outside CI. It took 58.1, 49.7 and 68.3 min of CPU at
+       tt, ss and ff, against the 130 min that CI leaves for three corners (pending).
    * - 8
      - Relock assumed a 100 ps error only, but standby restarts the oscillator at any phase.
      - medium
      - Relock is judged over restart phases across half a cycle plus the 100 ps step.
      - Model relock row, logic bench standby case.
-     - Not built yet (pending).
+     - Built. The model's worst relock over 32 restart phases is 1.03, 0.99 and 0.98 us at tt, ss
+       and ff in CI, and the logic bench relocks from five restart phases. The model treats the
+       standby exit as a preset where the logic restarts after its wake wait (pending).
    * - 9
      - Drains of a class-C core peak near 2.3 to 2.5 V at ff, over the 1.95 V thin-oxide limit.
      - high
      - The osc bench prints the peak voltage across every core device; a thick-oxide pair is used
        where the thin one cannot hold it.
      - osc bench ``stress_v`` at every corner.
-     - The core pair is ``nfet_g5v0d10v5`` in deep n-well and the bench prints its stress.
+     - The core pair is ``nfet_g5v0d10v5`` in deep n-well. The osc bench reads at most 1.43, 1.25
+       and 1.76 V across a core device at tt, ss and ff in CI.
    * - 10
      - Lane CML-to-CMOS power was budgeted at 6 mW against 15 to 20 mW needed.
      - medium
      - 17 mW for the lane converters, total budget 41 mW.
      - Power row at tt.
-     - Block figures from the block bench. Power bench not built yet (pending).
+     - Power bench built and in CI. The lanes take 24.9 mW at tt, each converter 11.2 mW, and
+       the converters cannot reach their budget with 50 ps edges at ss and cold (pending).
    * - 11
      - Back-gate coupling strength unset. 0.2 % tank mismatch gives 6 degrees of quadrature error
        at m = 0.2 and 27 degrees at m = 0.1.
@@ -125,7 +137,8 @@ Second review
      - The acceptance window must be at least 32 plus or minus 27, and failure is flagged only when
        neither neighbouring band reaches 3.2 GHz.
      - Logic bench case with the target midway between bands.
-     - Not built yet (pending). The rule stands for the band search.
+     - Built. The band search takes the nearer of two neighbouring bands and fails only at code 0
+       or 31, and the logic bench's case with 3.2 GHz midway between bands locks.
    * - 3
      - TDC data change before a routed clock tree delivers the edge that captures them, and a 2 ns
        input delay also gives the hold check 2 ns that do not exist.
@@ -141,8 +154,9 @@ Second review
      - Bandwidth and peaking come from the cycle-by-cycle model with noise and quantisers on, and
        subtractive dither spanning one vernier step linearises the TDC.
      - Model bandwidth row.
-     - The behavioural loop shows the effect (the table in the README). Dither and the model row are
-       not built yet (pending).
+     - Built in the logic and ``ref_dtc``, and the model's bandwidth row is met at every corner.
+       The top level still holds the dither code at 0, so the transistor loop runs without dither
+       (pending).
    * - 5
      - The loop bench ends before the loop settles, and subtracting the mean over the hold window
        hides the remaining error. A 100 ps start still reads 11 to 15 ps of error at cycles 30 to 59.
@@ -151,8 +165,8 @@ Second review
        110 ps step in about 20 cycles. The loop bench also prints the drift between the halves of the
        hold window and the cycle after which the error stays under 10 ps.
      - loop bench ``settle_cycle`` and ``lock_drift_ps``; behavioural loop.
-     - Gains moved. The behavioural loop settles after 24 cycles and holds 2.6 ps against its set
-       point. The transistor loop has not run its 60 cycles yet (listed in the pending list).
+     - Gains moved, later to alpha 20.5 and rho 0.35. The loop bench met its stop rule at tt at
+       82f6263 and missed it at tt, ss and ff at later commits (pending).
    * - 6
      - A coarse hop during operation moves the frequency by 42 fine codes with no integrator
        correction, so the phase excursion reaches 1.4 oscillator cycles.
@@ -160,7 +174,8 @@ Second review
      - On a hop the integrator is shifted in the same cycle by the coarse step in fine codes,
        measured during calibration, and the hop is taken before the rail.
      - Logic bench slow-drift case.
-     - Not built yet (pending). The first loop makes no hop.
+     - Built. Under a slow drift the logic bench's loop hops one band up and its fine code moves by
+       the coarse step, with lock held.
 
 Review of the first loop
 ------------------------
@@ -189,8 +204,9 @@ its schematics with the project's own deck builders.
        step: holding the phases still cut the whole deck only from 8.0 to 6.8 s a nanosecond, and a
        working window gate left the TDC bench's time points and iterations within 1.4 % (taken
        out). Device bypass cut the TDC bench 1.45 times but stops a transistor tank's start, so it
-       is kept to the TDC bench and the settling run. The loop bench's two runs met the loop rows
-       at tt in 97.8 min of CPU, so it stays a long target and the rows are pending.
+       is kept to the TDC bench and the settling run. The loop bench met the loop rows at tt at
+       82f6263 in 97.8 min of CPU. At later commits it took 58.1, 49.7 and 68.3 min at tt, ss and
+       ff and missed the stop rule, so it stays a long target and the rows are pending.
    * - R2
      - A preset start drops the bias while the logic holds its enables low until its first edge.
      - high
@@ -213,15 +229,16 @@ its schematics with the project's own deck builders.
      - high
      - A coupling phase shift that selects Q lagging I everywhere.
      - Row ``osc_mode`` at every corner, the crossings, the quad bench.
-     - Not met at ff (270 degrees; tt and ss 90) after three attempts: selecting the mode at ff
+     - Not met at ff (270 degrees; tt and ss 90) after five attempts: selecting the mode at ff
        costs more tank Q than ss can spare (pending list, design failures).
    * - R5
      - Power over the row. The analog deck drew 55.5 mW at tt.
      - high
      - Budget re-cut at 43 mW, lighter or gated TDC converters, less core current.
      - Power row at tt.
-     - Power bench built. It reads 58.7 mW at tt with the logic's estimate; the lane converters
-       cannot reach their budget with 50 ps edges at ss and cold (pending).
+     - Power bench built. It reads 63.8 mW at tt in CI with the logic's estimate. The lane
+       converters cannot reach their budget with 50 ps edges at ss and cold, and the TDC's
+       converters, the cores and the logic are over theirs (pending).
    * - R6
      - The low band edge misses at ff (3.1285 GHz against 3.12).
      - medium
@@ -234,16 +251,17 @@ its schematics with the project's own deck builders.
      - Two cycles from TDC edge to fine code, with the gains chosen again in the z-domain loop.
      - Flow setup row, model bandwidth row.
      - Two-cycle datapath built with alpha 20.5 and rho 0.35. The unplaced estimate still misses at
-       ss, by 2.50 ns with the complete logic (pending).
+       ss, by 2.50 ns with the complete logic at 16 vernier codes; it has not been run at 24
+       (pending).
    * - R8
      - In lock the TDC is a bang-bang detector, which gave 4.6 to 7.4 MHz of bandwidth.
      - high
      - Permanent subtractive dither through ``ref_dtc``, g_d by sign-sign LMS, bandwidth from the
        model in lock.
      - Model bandwidth and peaking rows.
-     - Built: dither, LMS and ``ref_dtc``; the model in lock with noise, quantisers, sigma-delta
-       and dither gives 1.93 to 1.96 MHz and 1.47 to 1.57 dB at the three corners. The top level
-       still holds the dither code at 0 (pending).
+     - Built: dither, LMS and ``ref_dtc``. The model in lock with noise, quantisers, sigma-delta
+       and dither gives 1.92 to 2.03 MHz and 1.66 to 1.70 dB at the three corners in CI. The top
+       level still holds the dither code at 0 (pending).
    * - R9
      - The coil's Q was 11 at every corner.
      - medium
@@ -304,11 +322,211 @@ Review of the second plan
      - The lanes stay out of the settling run, the gated deck is measured first, and the ten cycles
        start 50 ps from lock and are judged on the phase.
      - Loop bench at every corner, CPU time printed.
-     - Built as described, with the ten cycles compared with the linear loop until the model's
-       trajectory is wired in.
+     - Built as described. The ten cycles follow the model's trajectory within 4.8, 7.0 and 19.0 %
+       at tt, ss and ff, but the bench gives no figure while the settling runs miss the stop rule
+       (pending).
    * - V5
      - The phase error wraps at the reference edge.
      - medium
      - Each cycle's error is unwrapped into half a period around the lock phase.
      - Loop bench measurement tests.
      - Built and tested.
+
+Review of the second landing
+----------------------------
+
+The cells, levels, decks, benches, logic, model, pending list and failure notes of the second landing
+were read, CI was run on a clean clone, and the first review's held-out checks were run again on its
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - The dither code never reaches the TDC in the transistor loop. The top level ties
+       ``ref_dtc``'s code to ground and has no dither port, so the settling runs at tt and ff came
+       down as the model planned and then sat one TDC code (7.1 and 4.7 ps) off the set point, the
+       logic's mean near -7 ps, and missed the stop rule within 77 and 91 cycles.
+     - high
+     - The top level carries ``dither[3:0]`` from the logic through kit buffers to ``ref_dtc``, and
+       every loop deck bridges the logic's dither code.
+     - Loop lock rows at every corner; a deck test that the dither nodes are driven.
+     - Not built on this branch. The top level still holds ``ref_dtc``'s code at 0, and the lock
+       rows are missed (pending).
+   * - S2
+     - At ss the TDC's reading is not a function of the interval alone. CI's tdc bench on a clean
+       clone read 4 outliers, 1 illegal quadrant, 4 undecided reads and 7 ties in 51 samples at
+       ss, quadrant widths of 7.25 to 10.17 codes and 6.9 ps rms error against 3.4 at tt. Step fits
+       of one vernier read 8.52, 9.99 and 10.24 ps, the codes saturate at 11 and then read 1 to 2
+       low, and with the phases 45 ps earlier the step read 9.65 ps and Nq 8.09 against 8.64 ps and
+       9.04. The ss settling run jumped a quadrant between readings near the set point.
+     - high
+     - The cause is found with the tdc bench at ss, code by code over a fine ramp and with the
+       phases at several offsets against the reference, and the circuit is fixed. A new row asks
+       for a monotonic characteristic at every corner.
+     - Row ``tdc_monotonic``; lock row at ss.
+     - Row built. ss reads 0, tt and ff read 1 in CI at fd1eaa6. The cause is not found on this
+       branch (pending).
+   * - S3
+     - The loop rows are not in CI, so the lock met at tt at one commit was lost at a later one
+       unseen. The loop bench took 58, 50 and 68 min of CPU at tt, ss and ff, against the 130 that
+       CI's 200-minute budget leaves.
+     - high
+     - Every bench has a CPU budget. One whole-deck run serves the presets and the ten cycles, the
+       loop rows run in CI at every corner with tt first, and one whole-deck locked run at tt
+       outside CI stands as the locked ngspice run.
+     - Loop rows in CI; CI prints its CPU time.
+     - Open on this branch. The loop bench is a long target outside CI (pending); CI prints its
+       wall and CPU time.
+   * - S4
+     - The body junction is modelled 3.5 times too large. ``diode_pw2nd_05v5``, an n+ to p-well
+       junction of 1.35 fF/um², stands for the p-well to deep n-well junction of about 0.39 fF/um²
+       (the kit's ``pw2dn``). A small-signal run with the true junction raised the tank's Q share at
+       ff from 0.567 to 0.666, and every trade of mode against amplitude scales with the body
+       capacitance.
+     - medium
+     - The junction at its true value: the kit's ``pw2dn`` diode, or, where its series resistance
+       stops the transient, a kit capacitor commented as the junction's estimate until extraction
+       replaces it.
+     - osc rows at every corner, loaded Q share.
+     - Not built on this branch. The cores still use ``diode_pw2nd_05v5``.
+   * - S5
+     - Power is over the row by 28 %: 63.8 mW at tt. The TDC's two converters take 12.8 mW running
+       at 3.2 GHz all the time, while the TDC uses the phases for about 2 ns a reference cycle, and
+       the logic takes 8.7 mW with 893 flip-flops clocked every cycle, most of them calibration
+       registers.
+     - high
+     - The TDC's converters are enabled in a window around the reference edge, the logic's
+       calibration registers are gated with the kit's clock-gate cell, and the cores are brought to
+       their 9 mW budget.
+     - Power row.
+     - Open. Neither the converters' window nor the clock gating is built, and the cores take
+       11.2 mW at tt (pending).
+   * - S6
+     - The statuses in this table lagged the design. Row 1 of the first review still said the model
+       rows were not built, though bandwidth and peaking were met in CI at every corner.
+     - low
+     - Every status is made true at each landing.
+     - This table.
+     - Done on this branch. Every status was read against the code, tests, sign-off configuration
+       and pending list as they stand.
+   * - S7
+     - The logic bench tests a width that is never built. Its cocotb bench and the bit-exact copy
+       ran the RTL at 16 vernier codes, while the d_cosim wrapper and the chip use 24.
+     - medium
+     - One width, 24 codes: the RTL's default, the bit-exact copy, the cases, the plant and the
+       Icarus benches.
+     - Logic bench; the RTL against its copy edge by edge.
+     - Built. The logic bench runs 20 cases at 24 codes with no failure (9bf7f81), among them a
+       cold lock at ff with the calibration's code offset, whose band search reads up to 20 codes.
+       The integrator-sign fault fails 16 of the 20.
+   * - S8
+     - The logic misses timing at ss. The unplaced estimate gives -2.50 ns on the full cycle and
+       -2.10 ns on the sample path at ss_100C_1v60.
+     - high
+     - The flow closes timing, with the datapath cut where the estimate shows.
+     - Flow setup and hold rows.
+     - Open. The flow is not built, and the estimate was made at 16 vernier codes (pending).
+   * - S9
+     - ``flow/`` held the logic bench and its tests where the OpenROAD flow belongs, and the model
+       and the logic's cases imported each other.
+     - low
+     - The logic bench beside the other benches, ``flow/`` for the flow alone, and the import circle
+       broken.
+     - Structure.
+     - Done. The logic bench, its cocotb cases and the reset check are in ``bamquad/``, and
+       ``flow/`` holds the flow's scripts and constraints. The loop's parameters and the
+       phase-domain TDC sit in a module that both the model and the cases import, and a test checks
+       that the cases load without the model.
+   * - S10
+     - CI fails on a slower machine of the same kind. On a clean clone at fd1eaa6 it took 34.8 min
+       of wall time and 179 min of CPU, 2.6 times the README's 14.0 and 67.7. The osc bench's
+       ngspice ran past the project's own 20-minute limit at tt, every osc row gave no value, and CI
+       exited 1.
+     - high
+     - No time-out by seconds in the project's code. Runs end at their stop time and by counts,
+       each bench's minutes guards it at about four times its quiet wall time, and CI stays under
+       40 min of wall time on a quiet 8-core machine, with a CPU budget for each bench.
+     - CI on a clean clone, its wall and CPU time printed.
+     - Partly built on this branch. The benches have no time-out by seconds and each has its
+       minutes in the configuration. CI has not been timed on a clean clone since.
+
+Review of the third version of the plan
+---------------------------------------
+
+The third version of the plan was read by a reviewer with no part in it, who checked its claims
+against the built netlists, the kit and the recorded figures. Nothing was simulated for it. The
+findings were checked against the top level, ``vern_stage`` and CI's run above before the plan was
+fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - Windowing the TDC's buffers would stop the divider. The TDC's I buffer also clocks the
+       divider, both on ``en_tdc``. Enabled 2 ns in 10, it passes 6.4 of 32 cycles, ``div_out``
+       falls to about 20 MHz, the 4 us counts read about 80, the band search fails and the lock
+       detector never sees 400 plus or minus 1. Neither the model nor the settling run would show it.
+     - high
+     - Only the TDC's two converters are windowed and its internal buffers stay on. The power bench
+       checks the divider's count.
+     - Power bench; osc and loop rows.
+     - Not built on this branch. No TDC block is windowed, and the power bench does not count the
+       divider's edges.
+   * - W2
+     - Clock gating cannot move the estimated logic power. The estimate gives every net a toggle
+       share of 0.2, and a gated register is still costed at the clock rate times a default enable
+       duty of 0.5, so the calibration flops' 5.4 mW fall by only about 1.4 mW. With every other
+       block at its budget, the lanes' 24.9 mW leave about 53 mW.
+     - medium
+     - The logic's activity comes from its own run in lock, and the lanes' edge budget is revisited
+       with the power row.
+     - Power row.
+     - Not built. The estimate still takes a toggle share of 0.2 on every net (pending).
+   * - W3
+     - The vernier-swap fault would change nothing. ``vern_stage`` has the same inverter on every
+       rail and a 2.5 kOhm resistor in the start lines sets the step, so swapped line sizes fail no
+       row. A one-code fall at every code passes a bare monotonic flag, and at ff the 52-read ramp
+       reads only every 1.4 codes.
+     - medium
+     - The planted slip is the start resistors at twice their length, caught by the model's ss
+       jitter row. ``tdc_monotonic`` allows a one-code fall at a seam only, on a ramp finer than a
+       step.
+     - Fault entry; row ``tdc_monotonic``.
+     - Not built. The fault is not planted (pending), and the monotonic figure still accepts a fall
+       of up to one step at any code.
+   * - W4
+     - The settling run would replace transistor blocks, and its step could not grow. Only the
+       oscillator and the dividers may be behavioural, yet fitted edges would replace the TDC's
+       buffers and converters, whose timing moves the ss TDC (Nq 9.04, and 8.09 with the phases
+       45 ps earlier). Every loop deck caps its step at 6.25 ps, so held inputs would save nothing.
+     - high
+     - Buffers and converters stay on transistors. The behavioural oscillator rests at its common
+       mode outside a window, the converters' window enable stops them, the step cap is lifted
+       outside the window, and the calibration runs under the same drive.
+     - Loop rows in CI.
+     - Not built on this branch. The settling run keeps the TDC path on transistors, and every loop
+       deck caps its step at 6.25 ps.
+   * - W5
+     - Extraction would halve the body junction. Each core's p-well is 412 um². The kit's ``pw2dn``
+       gives about 100 fF at 1.3 to 1.9 V of reverse bias, where Magic's flat 0.12 fF/um² gives
+       about 49 fF.
+     - medium
+     - The drawn core brings its p-well out as a pin, the levels above add the rest of the junction
+       as a labelled estimate, and a test holds the extracted total within 10 % of the schematic's.
+     - osc rows on the extracted oscillator.
+     - Not built. The oscillator is not drawn yet (pending).

@@ -79,11 +79,12 @@ the cycle-by-cycle loop give 1.56 ps. With the earlier nmos and pmos dither unit
 ps jitter, 53.1 µs cold lock). `doc/phase_noise.png` (made by `make model-plot`) shows the phase noise
 by source at tt, from an earlier run. The model's cold lock is noiseless.
 
-Logic (logic bench, RTL in Icarus through cocotb around the model): 19 cases, 0 failures; reset test
-0 unknown outputs of 157 checked bits. The integrator-sign fault (a patch applied to a copy) is
-caught by the logic bench row in CI; a separate run of the bench with the patch failed 15 of the 19
-cases, and the clean bench took 96 s of CPU there. The unplaced timing estimate (`make logic-timing`,
-run separately) misses at ss by 2.50 ns and passes at ff.
+Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
+phase-domain model, a separate `signoff sim` run at 9bf7f81): 20 cases, 0 failures, 101 s of CPU;
+reset test 0 unknown outputs of 157 checked bits. The integrator-sign fault (a patch applied to a
+copy) is caught by the logic bench row; the bench on a patched copy at the same commit failed 16 of
+the 20 cases. The unplaced timing estimate (`make logic-timing`, run separately at 16 vernier codes
+before the width became 24) misses at ss by 2.50 ns and passes at ff.
 
 Power (power bench, tt, schematic plus the logic's unplaced estimate): 63.8 mW against 50, with the
 analog blocks taking 55.1 mW (the lanes 24.9 of it) and the logic 8.7 mW at a toggle share of 0.2 (3.3
