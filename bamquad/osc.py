@@ -14,6 +14,8 @@ TAIL_CODE = 11
 STEP = 5.5e-12
 START = 24e-9
 COARSE_SETTLE = 6e-9
+CARRY_SETTLE = 12e-9
+CARRY_BITS = 4
 FINE_SETTLE = 3e-9
 WINDOW = 1.8e-9
 MODE_STOP = 100e-9
@@ -177,14 +179,24 @@ def run_tank(corner):
 
 # stimulus
 
+def coarse_settle(previous, coarse):
+    """Wait after a coarse step; a carry through four bits or more waits longer.
+
+    At ss the bank switch nodes of a carry such as 15 to 16 were still pulling the frequency 12 MHz
+    low after 6 ns, which read as a band gap that a static run at that code does not show.
+    """
+    return CARRY_SETTLE if bin(previous ^ coarse).count("1") >= CARRY_BITS else COARSE_SETTLE
+
+
 def schedule():
     """The sweep's code steps: (coarse, fine, settle, start); each is measured over WINDOW after settling."""
-    steps, now = [], START
+    steps, now, previous = [], START, 0
     for coarse in range(COARSE_TOP + 1):
-        for fine, settle in ((0, COARSE_SETTLE), (FINE_TOP, FINE_SETTLE)):
+        for fine, settle in ((0, coarse_settle(previous, coarse)), (FINE_TOP, FINE_SETTLE)):
             steps.append((coarse, fine, settle, now))
             now += settle + WINDOW
-    for fine, settle in zip(KV_CODES, (COARSE_SETTLE, FINE_SETTLE)):
+        previous = coarse
+    for fine, settle in zip(KV_CODES, (coarse_settle(previous, MID_COARSE), FINE_SETTLE)):
         steps.append((MID_COARSE, fine, settle, now))
         now += settle + WINDOW
     return steps, now

@@ -164,3 +164,18 @@ def test_bench_decks_use_klu():
     corner = {"name": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
     lines = osc.deck(corner, [(0.0, 16, 32)], True, 10e-9, ["v(ip)"])
     assert any(line.startswith(".options") and "klu" in line.split() for line in lines)
+
+
+def test_carry_through_four_bits_waits_longer():
+    assert osc.coarse_settle(15, 16) == osc.CARRY_SETTLE
+    assert osc.coarse_settle(7, 8) == osc.CARRY_SETTLE
+    assert osc.coarse_settle(31, 16) == osc.CARRY_SETTLE
+    assert osc.coarse_settle(16, 17) == osc.COARSE_SETTLE
+    assert osc.coarse_settle(3, 4) == osc.COARSE_SETTLE
+    assert osc.CARRY_SETTLE > osc.COARSE_SETTLE
+
+
+def test_sweep_waits_longer_only_after_a_carry():
+    steps, _ = osc.schedule()
+    long_waits = [(coarse, fine) for coarse, fine, settle, _ in steps if settle == osc.CARRY_SETTLE]
+    assert long_waits == [(8, 0), (16, 0), (24, 0), (osc.MID_COARSE, osc.KV_CODES[0])]
