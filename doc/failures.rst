@@ -14,9 +14,8 @@ Thin-oxide pair over its voltage limit
 Deep n-well diode leaves the matrix singular
    The kit's p-well to deep n-well diode carries a fixed series resistance of about 1 nohm, which
    left ngspice's operating point off by microamps and stopped the transient with "timestep too
-   small". ``diode_pw2nd_05v5`` is used with ``rs_int`` set to 0.1 ohm through the instance format.
-   Its capacitance per area is about 3.5 times the true p-well to deep n-well value, so the body
-   load is pessimistic.
+   small". ``diode_pw2nd_05v5`` with ``rs_int`` set to 0.1 ohm stood in first, but its capacitance
+   is about 3.5 times the true junction's (see the kit junction entry below).
 
 ``m`` dropped on fixed-width resistor wrappers
    ngspice ignored ``m`` on the kit's ``res_xhigh_po_0p35`` style wrappers. The generic
@@ -27,7 +26,7 @@ Both quadrature modes held
    28 degrees of body lag. The gate share was cut to 0.75, the body is held about 0.15 V above the
    tail by a level shift in the bias, and a 41 ohm ``xhigh_po`` resistor in each body path adds lag
    whose temperature coefficient holds it over temperature. The mode started with Q leading still
-   survives at ff (listed in the pending list).
+   survived at ff until the body junction was modelled at its true value (below).
 
 Mode selection against tank Q
    In every osc bench run the surviving mode followed s = m sin(body lag): it needs about 0.09 to
@@ -36,22 +35,48 @@ Mode selection against tank Q
    low-Vt level shifter each selected the mode at ff, but cost so much tank Q (share 0.46 to 0.49)
    or, at ss and 125 C, so much body diode current that ss stopped oscillating with every bank on
    (0.03 to 0.04 V). The body network's loss for a given s scales with the body capacitance, so the
-   0.8 share of the design review needs about five times less of it a unit of gmb. Not fixed: the
-   committed network keeps the mode at tt and ss only.
+   0.8 share of the design review needs about five times less of it a unit of gmb. With the
+   junction at its true value the lag resistor went to 294 ohm, so that the body lags by 56 degrees
+   at ff and 63 at ss. Past 45 degrees the network's loss falls again, so ss, where the lag is
+   largest, sits furthest past the loss peak, while ff sits nearest it, where s is largest. Every
+   corner now keeps Q lagging, with s of 0.12 at ff, but the loaded Q share at mid code is 0.51 to
+   0.62 (listed in the pending list).
 
 Gate share against the mode
    A 6 pF gate coupling capacitor with a 300 um pair raised the amplitude at ss with every bank on
-   to 0.35 V but cut m to 0.20 to 0.22, and tt kept the mode started with Q leading. The committed
-   sizes are 2.4 pF and a 48 ohm body resistor (0.206 V at ss, listed in the pending list).
+   to 0.35 V but cut m to 0.20 to 0.22, and tt kept the mode started with Q leading. With the
+   lighter body a 4.6 pF capacitor (gate share 0.87 to 0.90) gives 0.41 V at ss with every bank on
+   and still leaves s of 0.12 at ff. A gate share of 0.69 selected the mode at ff with a 100 ohm
+   lag resistor but gave only 0.29 V at ss.
+
+Band gap after a coarse carry at ss
+   With the larger swing of the retuned network the osc bench read a band overlap of 0.08 and a
+   fine span of 1.16 steps at ss. Coarse code 16 read 2.938 GHz 6 ns after the step from 15, where a
+   separate run held at code 16 gave 2.950 GHz, because the switch nodes of the bits that the carry
+   turns still pulled the frequency. The bench now waits 12 ns after a carry through four bits or
+   more, which reads an overlap of 0.36 and a span of 1.56 at ss.
 
 Low edge at ff
    Every bank on gave 3.129 GHz at ff, about 0.3 % of capacitance short. The unit MIM side went
    from 1.50 to 1.53 um, giving 3.077 GHz with the bank ratios unchanged.
 
 Kit p-well to deep n-well diode in the transient
-   The kit's true junction model (3.5 times less capacitance) raised the tank Q share at ff from
-   0.567 to 0.666 in the small-signal run, but its fixed series resistance of about 1 nohm stops the
-   transient with "timestep too small", so the ``pw2nd_05v5`` diode with ``rs_int`` stays.
+   The kit's ``pw2dn`` diode has its series resistance fixed in the model card at 0.9 nohm, which
+   ngspice divides by the area, so about 2 pohm at the core's 412 um2. Its operating point read 61 uA through a junction reverse biased by 1.08 V,
+   which is rounding in the huge series conductance, and the osc bench's mode deck at tt stopped
+   at 5.1 ns with "timestep too small" (schematic, at 99f1ec5). The junction is therefore a kit MIM
+   of 136 fF beside each core, the ``pw2dn`` capacitance at tt for the 412 um2 and 89 um that the
+   schematic assumes (111 fF of area and 26 fF of sidewall) at the body's 0.73 V, commented as an
+   estimate until the extraction replaces it. The MIM follows the cap corners, so it holds 155 fF at
+   ss and 118 fF at ff, where the junction has 175 fF at 0.90 V and 98 fF at 1.33 V of reverse bias.
+   No diode is kept, because the body's DC path is its bias resistor and the junction only leaks.
+
+Junction alone lost the mode at tt
+   With the MIM junction and the network otherwise unchanged, the body lag fell to 16 degrees at tt
+   and 12.7 at ff, and the mode started with Q leading survived at both (270 degrees), while ss with
+   every bank on rose from 0.21 to 0.41 V and the low edge at ff moved to 3.128 GHz (short mode and
+   every-bank-on runs of the osc bench's decks, schematic). A 294 ohm lag resistor, a 4.6 pF gate
+   capacitor and an 88 fF tank trim followed (next entry).
 
 No start-up at ss with every bank on
    The small-signal loop gain was 0.85 to 0.9. The bias now holds gm across corners (thick-oxide
