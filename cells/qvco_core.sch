@@ -35,7 +35,7 @@ T {thick oxide: drain peaks near vdd plus swing; 360 um at 3.5 uA/um for start-u
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -230 0 1 {name=l5 lab=tn}
 C {devices/lab_pin.sym} -200 -170 0 1 {name=l6 lab=g1}
-T {cb 4.6 pF: gate keeps 0.87 of the swing for amplitude at ss with every bank on} -140 -250 0 0 0.2 0.2 {}
+T {cb 4.6 pF: gate keeps 0.87 to 0.9 of the swing for amplitude at ss with every bank on} -140 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -200 200 0 0 {name=R1
 L=1.75
 model=res_xhigh_po_0p35
@@ -48,7 +48,7 @@ T {rb 13k, corner far below f0} -140 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l10 lab=bp}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l11 lab=x1}
-T {body coupling 1.9 pF keeps 0.7 of the other tank} 360 -250 0 0 0.2 0.2 {}
+T {body coupling 1.9 pF: body keeps 0.33 to 0.47 of the other tank behind the lag resistor} 360 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R3
 W=4 L=0.5
 model=res_xhigh_po
@@ -93,7 +93,7 @@ T {thick oxide: drain peaks near vdd plus swing; 360 um at 3.5 uA/um for start-u
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=C2 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l24 lab=tp}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l25 lab=g2}
-T {cb 4.6 pF: gate keeps 0.87 of the swing for amplitude at ss with every bank on} 760 -250 0 0 0.2 0.2 {}
+T {cb 4.6 pF: gate keeps 0.87 to 0.9 of the swing for amplitude at ss with every bank on} 760 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 200 0 0 {name=R2
 L=1.75
 model=res_xhigh_po_0p35
@@ -106,7 +106,7 @@ T {rb 13k, corner far below f0} 760 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -200 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -230 0 1 {name=l29 lab=bn}
 C {devices/lab_pin.sym} 1200 -170 0 1 {name=l30 lab=x2}
-T {body coupling 1.9 pF keeps 0.7 of the other tank} 1260 -250 0 0 0.2 0.2 {}
+T {body coupling 1.9 pF: body keeps 0.33 to 0.47 of the other tank behind the lag resistor} 1260 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1200 0 0 0 {name=R4
 W=4 L=0.5
 model=res_xhigh_po
@@ -133,7 +133,7 @@ T {a mim stands for the junction because the kit's pw2dn carries a fixed series 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -450 0 0 {name=C5 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -480 0 1 {name=l39 lab=tp}
 C {devices/lab_pin.sym} 400 -420 0 1 {name=l40 lab=tn}
-T {tank trim: the lighter body network left the low edge at ff 40 MHz high} 460 -500 0 0 0.2 0.2 {}
+T {tank trim 88 fF: the lighter body network had raised the low edge at ff to about 3.15 GHz} 460 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -450 0 0 {name=C6 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -480 0 1 {name=l41 lab=vtail}
 C {devices/lab_pin.sym} 700 -420 0 1 {name=l42 lab=vss}
