@@ -56,6 +56,13 @@ Band gap after a coarse carry at ss
    turns still pulled the frequency. The bench now waits 12 ns after a carry through four bits or
    more, which reads an overlap of 0.36 and a span of 1.56 at ss.
 
+Amplitude at the cold crossings
+   At ss_cold and ff_passives_high the osc bench read 0.149 and 0.236 V with every bank on, against
+   0.4, while both quadrature modes and the band rows held. The cores drew 5.3 and 7.2 mW there
+   against 13.0 at ss, because the beta multiplier's ``xhigh_po`` resistor is highest cold with
+   high-resistance passives and the tail follows it. With the earlier network and junction ss_cold
+   gave 0.014 V and decaying in a short run. Not fixed: the bias needs more current cold (listed).
+
 Low edge at ff
    Every bank on gave 3.129 GHz at ff, about 0.3 % of capacitance short. The unit MIM side went
    from 1.50 to 1.53 um, giving 3.077 GHz with the bank ratios unchanged.
