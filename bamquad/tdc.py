@@ -11,12 +11,15 @@ T_OSC = 312.5e-12
 QUADRANT = T_OSC / 4
 CODES = 24
 
-# the reference walks against the oscillator by a little over one period, so that every seam is
-# crossed once; the walk is no multiple of any corner's step
-CYCLES = 54
-WALK = 1.1 * T_OSC / (CYCLES - 2)
-REF_PERIOD = 6 * T_OSC + WALK
-REF_HIGH = 1.3e-9
+# the reference walks against the oscillator by a little over one period in steps under ff's vernier
+# step (about 4.7 ps), so that every code and every seam is read
+CYCLES = 94
+WALK = 3.8e-12
+PERIODS = 11
+# the reference stays high past the tdc's slowest settling (about 2.4 ns at ss) and low long enough
+# for its reset, as the chip's 5 ns halves do; with 1.3 ns high the reset overran the measurement at ss
+REF_HIGH = 2.8e-9
+REF_PERIOD = PERIODS * T_OSC + WALK
 FIRST_EDGE = 3e-9
 SKIP = 2
 
@@ -35,10 +38,9 @@ DITHER_EDGE = 50e-12
 NQ_MAX = 511 / 16
 SEAM_MIN, SEAM_MAX = -128 / 16, 127 / 16
 
-# the bench reference runs at 532 MHz, so the vernier bits are read after the next
-# reference edge; the next measurement reaches its first arbiter 0.6 ns after that edge
-READ_QUADRANT = 1.3e-9
-READ_VERNIER = 2.45e-9
+# outputs are read at the falling reference edge, where the logic captures them
+READ_QUADRANT = REF_HIGH
+READ_VERNIER = REF_HIGH
 
 QUADRANT_CODES = {(1, 0, 0, 1): 0, (1, 1, 0, 0): 1, (0, 1, 1, 0): 2, (0, 0, 1, 1): 3}
 PHASES = ("i", "q", "ib", "qb")
@@ -53,9 +55,18 @@ class TdcError(ValueError):
     pass
 
 
+def reference_period(walk):
+    return PERIODS * T_OSC + walk
+
+
 def dither_codes(cycles):
-    """Dither codes, one a cycle, spread over 0 to 14 and unrelated to the ramp."""
-    return (7 * np.arange(cycles) + 3) % 15
+    """Dither codes 14, 7 and 0 over thirds of the ramp.
+
+    Each step down moves the tdc's own reference back by seven units, so the ramp it sees overlaps
+    itself there and its spacing never exceeds the walk; codes that change every cycle would leave
+    gaps of up to twice the walk.
+    """
+    return np.array([14, 7, 0])[np.arange(cycles) * 3 // cycles]
 
 
 def dither_sources(codes, vdd, ref_period):
@@ -76,7 +87,7 @@ def dither_sources(codes, vdd, ref_period):
 def deck(corner, cycles=CYCLES, walk=WALK, name="tdc"):
     """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input."""
     vdd = corner["vdd"]
-    ref_period = 6 * T_OSC + walk
+    ref_period = reference_period(walk)
     dither = dither_sources(dither_codes(cycles), vdd, ref_period)
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
@@ -216,10 +227,7 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
     ends its quadrant, delay = step * count + offset, so its phase after the rising edge of i is
     quadrant boundary minus that delay. offset_codes is the code read when that boundary is at
     the sampling instant. The seam offsets that the logic removes are the median
-    decoding errors of each quadrant; seam_gap_ps is the largest step between neighbours. The
-    characteristic is monotonic when the decoded phase, less those offsets, never falls by more
-    than one step while the reference phase rises: a smaller fall at a seam is the rounding of a
-    seam offset to whole codes.
+    decoding errors of each quadrant; seam_gap_ps is the largest step between neighbours.
 
     With dither codes d, the tdc's own reference comes d delta late, so the delay is fitted as
     step * count + delta * d + offset and every figure after the fit refers to code 0.
@@ -268,11 +276,8 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
 
     seam = np.array([np.median(error[quadrant == k]) for k in range(4)])
     jumps = np.roll(seam, -1) - seam
-    corrected = true_phase + error - seam[quadrant]
     residual = error - seam[quadrant]
     outlier = np.abs(residual) > 2 * step
-    order = np.argsort(true_phase)
-    monotonic = bool(np.all(np.diff(corrected[order]) >= -step))
 
     # a quadrant ends when its boundary reaches the sampling instant, half a quadrant below the
     # middle of the delays it holds; the middle does not lean on how close the ramp came to either seam
@@ -295,7 +300,6 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
         "code_max": int(count.max()),
         "clipped": int(np.sum(~inside)),
         "seam_gap_ps": worst(jumps) * 1e12,
-        "monotonic": int(monotonic),
         "outliers": int(outlier.sum()),
         "error_rms_ps": float(np.sqrt(np.mean(residual[~outlier] ** 2))) * 1e12,
     }
@@ -303,6 +307,55 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
         result["delta_codes"] = delta / step
         result["dither_span_steps"] = 7 * delta / step
     return result
+
+
+def intervals(time, refd, edge_times, edge_index, ref, vdd):
+    """The interval each read measures: the phase of the tdc's own delayed reference after the
+    rising edge of i before it, unwrapped along the ramp."""
+    delayed = crossings(time, refd, vdd / 2, "rise")
+    later = np.searchsorted(delayed, ref)
+    if np.any(later >= delayed.size):
+        raise TdcError("a read has no delayed reference edge")
+    delayed = delayed[later]
+    i_edges = edge_times[edge_index == 0]
+    before = np.searchsorted(i_edges, delayed) - 1
+    if np.any(before < 0):
+        raise TdcError("a delayed reference edge comes before the first edge of i")
+    phase = (delayed - i_edges[before]) / T_OSC * 2 * np.pi
+    return np.unwrap(phase) / (2 * np.pi) * T_OSC
+
+
+def monotonic(interval, quadrant, count, undecided, nq, seam, step, codes=CODES):
+    """Whether the logic's decoded phase (q + 1) Nq - r - seam never falls as the interval grows,
+    except by one code where the quadrant changes.
+
+    Reads are taken in order of their interval and the decoded phase is unwrapped by 4 Nq. An
+    illegal quadrant or an undecided read fails, and so does a ramp whose widest spacing is a step
+    or more, since a fall could hide in the gap. Returns the flag, the worst fall inside a quadrant
+    and at a seam in codes (0 where none), and the widest spacing in steps.
+    """
+    interval, quadrant, count, undecided = (np.asarray(a) for a in (interval, quadrant, count, undecided))
+    if not (interval.shape == quadrant.shape == count.shape == undecided.shape) or interval.ndim != 1:
+        raise TdcError("intervals, quadrants, counts and undecided flags must be equal one-dimensional arrays")
+    if interval.size < 8 or not np.all(np.isfinite(interval)):
+        raise TdcError("too few reads or an interval that is not finite")
+    if np.any((quadrant < -1) | (quadrant > 3)) or np.any((count < 0) | (count > codes)):
+        raise TdcError(f"quadrants must be -1 to 3 and counts 0 to {codes}")
+    if not (np.isfinite(nq) and nq > 0 and np.isfinite(seam) and np.isfinite(step) and step > 0):
+        raise TdcError("Nq, seam and step must be finite, Nq and step positive")
+
+    order = np.argsort(interval, kind="stable")
+    spacing = float(np.max(np.diff(interval[order]))) / step
+    legal = (quadrant >= 0) & ~undecided.astype(bool)
+    order = order[legal[order]]
+    decoded = (quadrant[order] + 1) * nq - count[order] - seam
+    rise = (np.diff(decoded) + 2 * nq) % (4 * nq) - 2 * nq
+    seam_crossed = quadrant[order][1:] != quadrant[order][:-1]
+    inside_fall = float(max(0.0, -rise[~seam_crossed].min(initial=0.0)))
+    seam_fall = float(max(0.0, -rise[seam_crossed].min(initial=0.0)))
+    passed = legal.all() and spacing < 1 and inside_fall == 0 and seam_fall <= 1 + 1e-9
+    return {"monotonic": int(passed), "fall_codes": inside_fall, "seam_fall_codes": seam_fall,
+            "spacing_steps": spacing}
 
 
 def dither_delay(time, ref, refd, codes, vdd, ref_period=REF_PERIOD):
@@ -381,7 +434,16 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
         "power_mw": power_at_reference(time, data["supply"], vdd, FIRST_EDGE, ref_period) * 1e3,
         "refbuf_mw": power_at_reference(time, data["buffer"], vdd, FIRST_EDGE, ref_period) * 1e3,
     })
-    if result["illegal_quadrants"] or result["undecided"]:
+    if dither is not None and "refd" in data:
+        codes = cycle_codes(found["ref"][good], dither, ref_period)
+        settings = logic_settings(decode_fit(found["ref"][good], found["quadrant"][good], found["count"][good],
+                                             edge_times, edge_index, codes))
+        interval = intervals(time, data["refd"], edge_times, edge_index, found["ref"], vdd)
+        result.update(monotonic(interval, found["quadrant"], found["count"], found["undecided"], settings["nq"],
+                                settings["seam"], result["step_ps"] * 1e-12))
+        result["logic_nq"] = settings["nq"]
+        result["logic_seam"] = settings["seam"]
+    else:
         result["monotonic"] = 0
     if dither is not None and "refd" in data:
         delta = dither_delay(time, data["ref"], data["refd"], dither, vdd, ref_period)
@@ -396,7 +458,7 @@ def ramp(corner, cycles, walk, name):
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
-    result = figures(data, corner["vdd"], 6 * T_OSC + walk, dither_codes(cycles))
+    result = figures(data, corner["vdd"], reference_period(walk), dither_codes(cycles))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
 
@@ -456,7 +518,7 @@ def calibration_settings(data, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_
     good = (found["quadrant"] >= 0) & ~found["undecided"]
     ref = found["ref"][good]
     result = decode_fit(ref, found["quadrant"][good], found["count"][good], edge_times, edge_index,
-                        cycle_codes(ref, dither_codes(cycles), 6 * T_OSC + walk))
+                        cycle_codes(ref, dither_codes(cycles), reference_period(walk)))
     settings = logic_settings(result)
     settings["delta_codes"] = result["delta_codes"]
     settings["reads"] = result["reads"]

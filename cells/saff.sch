@@ -372,3 +372,22 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=lL2n1g lab=q}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=lL2n1t lab=L2s0}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=lL2n1b lab=vss}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=lL2n1s lab=vss}
+T {keeps the pair drains joined, so inputs that swap after the clock cannot stall a started decision} 430 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lM12g lab=vdd}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=lM12t lab=dl}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=lM12b lab=vss}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=lM12s lab=dr}

@@ -42,7 +42,6 @@ def test_known_step_and_codes_per_quadrant():
     assert result["step_ps"] == pytest.approx(8.0, rel=0.02)
     assert result["nq_codes"] == pytest.approx(QUAD / 8e-12, rel=0.02)
     assert result["range_quadrants"] == pytest.approx(24 * 8e-12 / QUAD, rel=0.02)
-    assert result["monotonic"] == 1
     assert abs(result["seam_gap_ps"]) < 3
     assert result["offset_codes"] == pytest.approx(3, abs=0.5)
     assert result["outliers"] == 0
@@ -55,7 +54,6 @@ def test_a_wrong_code_is_an_outlier():
     count[100] = (count[100] + 8) % 20
     result = tdc.characteristic(ref, quadrant, count, edge_times, edge_index, codes=24)
     assert result["outliers"] == 1
-    assert result["monotonic"] == 0
 
 
 def test_step_twice_as_large_is_seen():
@@ -76,7 +74,7 @@ def test_swapped_phases_break_the_characteristic():
         result = tdc.characteristic(ref, quadrant, count, edge_times, swapped, codes=24)
     except tdc.TdcError:
         return
-    assert result["monotonic"] == 0 or abs(result["seam_gap_ps"]) > QUAD * 1e12 / 2
+    assert result["outliers"] > 0 or abs(result["seam_gap_ps"]) > QUAD * 1e12 / 2
 
 
 def test_reversed_thermometer_raises():
@@ -200,7 +198,6 @@ def test_dither_delay_is_fitted_in_codes():
     assert result["delta_codes"] == pytest.approx(0.15, abs=0.02)
     assert result["dither_span_steps"] == pytest.approx(1.05, abs=0.1)
     assert result["step_ps"] == pytest.approx(8.0, rel=0.02)
-    assert result["monotonic"] == 1
     assert result["offset_codes"] == pytest.approx(3, abs=0.5)
 
 
@@ -278,3 +275,109 @@ def test_dither_delay_refuses_missing_edges_and_codes():
         tdc.dither_delay(time, ref, np.zeros_like(refd), codes, 1.8)
     with pytest.raises(tdc.TdcError, match="spread"):
         tdc.dither_delay(time, ref, refd, np.zeros_like(codes), 1.8)
+
+
+def decoded_ramp(reads=120, walk=3.0e-12, nq=10, seam=-3):
+    """Reads of an ideal tdc with whole-code Nq over more than one period: the decoded phase
+    (q + 1) Nq - r - seam is the interval in codes, rounded down."""
+    interval = 5e-12 + np.arange(reads) * walk
+    position = np.floor(interval / (QUAD / nq)).astype(int)
+    quadrant = (position // nq) % 4
+    count = (quadrant + 1) * nq - seam - position % (4 * nq)
+    return interval, quadrant, count, np.zeros(reads, bool), nq, seam, QUAD / nq
+
+
+def first_seam(quadrant):
+    return int(np.nonzero(np.diff(quadrant))[0][0]) + 1
+
+
+def test_monotonic_passes_a_known_characteristic():
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    assert np.unique(quadrant).size == 4 and np.ptp(interval) > T
+    result = tdc.monotonic(interval, quadrant, count, undecided, nq, seam, step)
+    assert result["monotonic"] == 1
+    assert result["fall_codes"] == 0 and result["seam_fall_codes"] == 0
+    assert result["spacing_steps"] == pytest.approx(3.0 / 7.8125, rel=1e-6)
+    shuffled = np.random.default_rng(1).permutation(interval.size)
+    again = tdc.monotonic(interval[shuffled], quadrant[shuffled], count[shuffled], undecided, nq, seam, step)
+    assert again["monotonic"] == 1
+
+
+def test_monotonic_fails_a_one_code_fall_inside_a_quadrant():
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    same = np.nonzero((np.diff(count) == 0) & (np.diff(quadrant) == 0))[0][3] + 1
+    count = count.copy()
+    count[same] += 1
+    result = tdc.monotonic(interval, quadrant, count, undecided, nq, seam, step)
+    assert result["monotonic"] == 0
+    assert result["fall_codes"] == 1
+
+
+@pytest.mark.parametrize("fall, passes", [(1, 1), (2, 0)])
+def test_monotonic_allows_one_code_at_a_seam_only(fall, passes):
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    index = first_seam(quadrant)
+    decoded = (quadrant + 1) * nq - count - seam
+    count = count.copy()
+    count[index] += decoded[index] - decoded[index - 1] + fall
+    result = tdc.monotonic(interval, quadrant, count, undecided, nq, seam, step)
+    assert result["seam_fall_codes"] == fall
+    assert result["monotonic"] == passes
+
+
+def test_monotonic_fails_a_quadrant_read_backwards():
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    index = first_seam(quadrant) + 2
+    quadrant = quadrant.copy()
+    quadrant[index] -= 1
+    assert tdc.monotonic(interval, quadrant, count, undecided, nq, seam, step)["monotonic"] == 0
+
+
+def test_monotonic_fails_illegal_undecided_and_coarse_ramps():
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    illegal = quadrant.copy()
+    illegal[40] = -1
+    assert tdc.monotonic(interval, illegal, count, undecided, nq, seam, step)["monotonic"] == 0
+    late = undecided.copy()
+    late[40] = True
+    assert tdc.monotonic(interval, quadrant, count, late, nq, seam, step)["monotonic"] == 0
+    coarse = tdc.monotonic(*decoded_ramp(reads=40, walk=8.5e-12))
+    assert coarse["spacing_steps"] > 1 and coarse["monotonic"] == 0
+
+
+def test_monotonic_refuses_garbled_input():
+    interval, quadrant, count, undecided, nq, seam, step = decoded_ramp()
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(interval[:-1], quadrant, count, undecided, nq, seam, step)
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(np.where(count == 5, np.nan, interval), quadrant, count, undecided, nq, seam, step)
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(interval, quadrant + 2, count, undecided, nq, seam, step)
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(interval, quadrant, count + 30, undecided, nq, seam, step)
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(interval, quadrant, count, undecided, float("nan"), seam, step)
+    with pytest.raises(tdc.TdcError):
+        tdc.monotonic(interval[:4], quadrant[:4], count[:4], undecided[:4], nq, seam, step)
+
+
+def test_intervals_follow_the_delayed_reference():
+    vdd = 1.8
+    time = np.arange(0, 40e-9, 0.5e-12)
+    i_rise = np.arange(0, 45e-9, T)
+    edge_times = np.sort(np.concatenate([i_rise + k * QUAD for k in range(4)]))
+    edge_index = np.resize(np.arange(4), edge_times.size)
+    ref = 1e-9 + np.arange(10) * (11 * T + 4e-12)
+    refd = square(time, ref + 130e-12, 1e-9, vdd)
+    got = tdc.intervals(time, refd, edge_times, edge_index, ref, vdd)
+    want = (ref + 130e-12) - T * np.floor((ref + 130e-12) / T)
+    assert np.allclose(got - got[0], want - want[0], atol=1e-12)
+    assert np.allclose(np.diff(got), 4e-12, atol=1e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.intervals(time, np.zeros_like(time), edge_times, edge_index, ref, vdd)
+
+
+def test_dither_codes_step_down_over_thirds():
+    codes = tdc.dither_codes(tdc.CYCLES)
+    assert codes.size == tdc.CYCLES and codes[0] == 14 and codes[-1] == 0
+    assert set(codes) == {14, 7, 0} and np.all(np.diff(codes) <= 0)
