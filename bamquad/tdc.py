@@ -23,11 +23,12 @@ REF_PERIOD = PERIODS * T_OSC + WALK
 FIRST_EDGE = 3e-9
 SKIP = 2
 
-# the calibration ramp is the bench's own: a 22-cycle ramp (four or five reads a quadrant) read Nq
-# 10.44, 5.81 and 15.56 at tt, ss and ff against 11.44, 7.56 and 16.13 from the same fit on this one,
-# whose step agrees with the bench's characteristic (10.36 against 10.24 ps at ss)
-CALIBRATION_CYCLES = CYCLES
-CALIBRATION_WALK = WALK
+# the calibration ramp has the bench's reference and dither but reads every 1.4 codes at ff rather
+# than every 0.9, for about half the bench's time: a 22-cycle ramp (four or five reads a quadrant)
+# read Nq 10.44, 5.81 and 15.56 at tt, ss and ff against 11.44, 7.56 and 16.13 from the same fit on
+# a 54-cycle one
+CALIBRATION_CYCLES = 54
+CALIBRATION_WALK = 1.1 * T_OSC / (CALIBRATION_CYCLES - 2)
 
 # dither codes change while the reference is low
 DITHER_BITS = 4
@@ -45,10 +46,11 @@ READ_VERNIER = REF_HIGH
 QUADRANT_CODES = {(1, 0, 0, 1): 0, (1, 1, 0, 0): 1, (0, 1, 1, 0): 2, (0, 0, 1, 1): 3}
 PHASES = ("i", "q", "ib", "qb")
 OUTPUTS = ("q3", "q2", "q1", "q0") + tuple(f"v{k}" for k in range(CODES))
-# the tdc's delayed reference, probed inside it, gives the dither delay without the vernier
-INTERNAL = ("xtdc.refd",)
+# the tdc's delayed reference, probed inside it, gives the dither delay without the vernier, and its
+# sampler clock the interval each read measures
+INTERNAL = ("xtdc.refd", "xtdc.sclk")
 # the vectors that deck() writes, in its order; the ramp and the calibration read them all
-VECTORS = ("ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd")
+VECTORS = ("ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd", "sclk")
 
 
 class TdcError(ValueError):
@@ -309,18 +311,22 @@ def characteristic(ref, quadrant, count, edge_times, edge_index, codes=CODES, di
     return result
 
 
-def intervals(time, refd, edge_times, edge_index, ref, vdd):
-    """The interval each read measures: the phase of the tdc's own delayed reference after the
-    rising edge of i before it, unwrapped along the ramp."""
-    delayed = crossings(time, refd, vdd / 2, "rise")
+def intervals(time, clock, edge_times, edge_index, ref, vdd):
+    """The interval each read measures: the phase of the tdc's sampler clock after the rising edge
+    of i before it, unwrapped along the ramp.
+
+    The clock is taken after the gates that follow the dither delay: the delayed reference's own
+    edge changes shape with the dither code and put reads 0.3 ps out of order at ss.
+    """
+    delayed = crossings(time, clock, vdd / 2, "rise")
     later = np.searchsorted(delayed, ref)
     if np.any(later >= delayed.size):
-        raise TdcError("a read has no delayed reference edge")
+        raise TdcError("a read has no sampler clock edge")
     delayed = delayed[later]
     i_edges = edge_times[edge_index == 0]
     before = np.searchsorted(i_edges, delayed) - 1
     if np.any(before < 0):
-        raise TdcError("a delayed reference edge comes before the first edge of i")
+        raise TdcError("a sampler clock edge comes before the first edge of i")
     phase = (delayed - i_edges[before]) / T_OSC * 2 * np.pi
     return np.unwrap(phase) / (2 * np.pi) * T_OSC
 
@@ -434,11 +440,11 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
         "power_mw": power_at_reference(time, data["supply"], vdd, FIRST_EDGE, ref_period) * 1e3,
         "refbuf_mw": power_at_reference(time, data["buffer"], vdd, FIRST_EDGE, ref_period) * 1e3,
     })
-    if dither is not None and "refd" in data:
+    if dither is not None and "sclk" in data:
         codes = cycle_codes(found["ref"][good], dither, ref_period)
         settings = logic_settings(decode_fit(found["ref"][good], found["quadrant"][good], found["count"][good],
                                              edge_times, edge_index, codes))
-        interval = intervals(time, data["refd"], edge_times, edge_index, found["ref"], vdd)
+        interval = intervals(time, data["sclk"], edge_times, edge_index, found["ref"], vdd)
         result.update(monotonic(interval, found["quadrant"], found["count"], found["undecided"], settings["nq"],
                                 settings["seam"], result["step_ps"] * 1e-12))
         result["logic_nq"] = settings["nq"]

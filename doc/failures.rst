@@ -129,6 +129,34 @@ Phase window saved no CPU
    step fit read 12.93 ps, the gated, ungated and disabled TDC decks took the same time points with
    1.4 % fewer iterations gated, and the TDC drew 0.67 mW against 0.52. It was taken out.
 
+Bench reference overran the measurement at ss
+   At 99f1ec5 the tdc bench at ss read monotonic 0 with 4 outliers, 1 illegal quadrant, 4 undecided
+   reads and 7 ties in 51 samples (step fit 8.52 ps), as in CI. Its reference ran at 1.88 ns with
+   1.3 ns high, while at ss the start leaves the latch 1.26 ns after the edge and the last arbiter
+   decides about 2.4 ns after it. The reset of the falling half ran down both lines behind the
+   measurement, and the bits were read after the next rising edge. Runs on the same ramp at ss with
+   the reference at 12 oscillator periods and 2.8 ns high, and at 32 periods and 5 ns high as on
+   the chip, gave no illegal quadrant, undecided read or outlier, and within each quadrant the code
+   no longer fell as the interval grew. The bench reference is now 11 oscillator periods plus the
+   walk with 2.8 ns high, and the bits are read at the falling edge, where the logic captures them.
+
+Arbiter stalled when its inputs swapped
+   Reads 0.9 ps apart at ss showed the arbiter at the code boundary holding one output node at
+   0.77 V and the other at 1.3 to 1.6 V for over a nanosecond, while its output latch drifted. The
+   two start nodes it compares move in opposite directions, so when the start arrived just after
+   the stop, the input device of the side that had begun to discharge turned off and left that
+   side no path to finish. In the 5 ns high run the outputs still changed 6.1 ns after the edge,
+   past the logic's capture, and reads taken at 2.75, 4.95 and 9.5 ns differed, so a read depended
+   on the one before it. An always-on minimum nmos now joins the drains of the input pair, as in
+   the usual sense-amplifier flip-flop, so a decision once started completes. At ss the bench then
+   read no tie and settled by 2.38 ns.
+
+Reads out of order on the delayed reference
+   With the interval taken at the dither delay's output, two ss reads 0.25 ps apart from different
+   dither codes came out one code in the wrong order, because that node's edge changes shape with
+   the dither code and its mid-rail crossing is not where the tdc's gates switch. The interval is
+   now taken at the sampler clock, after those gates.
+
 Buffers and divider
 -------------------
 
