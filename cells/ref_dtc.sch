@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=lAng lab=in}
 C {devices/lab_pin.sym} 420 270 0 1 {name=lAnt lab=n}
 C {devices/lab_pin.sym} 420 300 0 1 {name=lAnb lab=vss}
 C {devices/lab_pin.sym} 420 330 0 1 {name=lAns lab=vss}
-T {1 pmos unit loads of 1.85 um, inverted while d0 is high and n is below vdd less |Vtp|; 1.85 um centres seven units between their ss and ff extremes in vernier steps; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 830 230 0 0 0.2 0.2 {}
+T {1 pmos unit loads of 1.85 um, inverted while d0 is high and n is below vdd less |Vtp|; 1.85 um puts seven units at 1.23, 1.57 and 1.06 vernier steps at tt, ss and ff; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 830 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=C0
 W=1.85
 L=0.15
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=lC0g lab=n}
 C {devices/lab_pin.sym} 820 270 0 1 {name=lC0t lab=d0}
 C {devices/lab_pin.sym} 820 300 0 1 {name=lC0b lab=vdd}
 C {devices/lab_pin.sym} 820 330 0 1 {name=lC0s lab=d0}
-T {2 pmos unit loads of 1.85 um, inverted while d1 is high and n is below vdd less |Vtp|; 1.85 um centres seven units between their ss and ff extremes in vernier steps; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 1230 230 0 0 0.2 0.2 {}
+T {2 pmos unit loads of 1.85 um, inverted while d1 is high and n is below vdd less |Vtp|; 1.85 um puts seven units at 1.23, 1.57 and 1.06 vernier steps at tt, ss and ff; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 1230 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=C1
 W=1.85
 L=0.15
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=lC1g lab=n}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=lC1t lab=d1}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=lC1b lab=vdd}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=lC1s lab=d1}
-T {4 pmos unit loads of 1.85 um, inverted while d2 is high and n is below vdd less |Vtp|; 1.85 um centres seven units between their ss and ff extremes in vernier steps; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 1630 230 0 0 0.2 0.2 {}
+T {4 pmos unit loads of 1.85 um, inverted while d2 is high and n is below vdd less |Vtp|; 1.85 um puts seven units at 1.23, 1.57 and 1.06 vernier steps at tt, ss and ff; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 1630 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=C2
 W=1.85
 L=0.15
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=lC2g lab=n}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=lC2t lab=d2}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=lC2b lab=vdd}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=lC2s lab=d2}
-T {8 pmos unit loads of 1.85 um, inverted while d3 is high and n is below vdd less |Vtp|; 1.85 um centres seven units between their ss and ff extremes in vernier steps; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 2030 230 0 0 0.2 0.2 {}
+T {8 pmos unit loads of 1.85 um, inverted while d3 is high and n is below vdd less |Vtp|; 1.85 um puts seven units at 1.23, 1.57 and 1.06 vernier steps at tt, ss and ff; a pmos unit's delay grows at ss nearly as fast as the step, an nmos unit's does not} 2030 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=C3
 W=1.85
 L=0.15
