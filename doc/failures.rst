@@ -157,6 +157,17 @@ Reads out of order on the delayed reference
    the dither code and its mid-rail crossing is not where the tdc's gates switch. The interval is
    now taken at the sampler clock, after those gates.
 
+One-code fall between dither codes at ss
+   At 792b879, with 1.85 um dither units, the ss bench read monotonic 0: a read with dither code 7
+   read one code more than a read with code 0 taken 2.3 ps earlier at the sampler clock, inside
+   quadrant 3. The bench's fitted dither delay there is 10 % above the one read at the delayed
+   reference, so the tdc sees the codes' delay a little differently from its own clock. Not fixed.
+
+Coarser time step in the tdc bench
+   A 12.5 ps step limit took 57 % of the bench's CPU at ss but moved the phase edges at the tdc by
+   up to 1.4 ps and 13 of 92 reads by one code against the 6.25 ps limit that the loop decks keep.
+   It was not adopted.
+
 Buffers and divider
 -------------------
 
