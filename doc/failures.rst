@@ -14,9 +14,8 @@ Thin-oxide pair over its voltage limit
 Deep n-well diode leaves the matrix singular
    The kit's p-well to deep n-well diode carries a fixed series resistance of about 1 nohm, which
    left ngspice's operating point off by microamps and stopped the transient with "timestep too
-   small". ``diode_pw2nd_05v5`` is used with ``rs_int`` set to 0.1 ohm through the instance format.
-   Its capacitance per area is about 3.5 times the true p-well to deep n-well value, so the body
-   load is pessimistic.
+   small". ``diode_pw2nd_05v5`` with ``rs_int`` set to 0.1 ohm stood in first, but its capacitance
+   is about 3.5 times the true junction's (see the kit junction entry below).
 
 ``m`` dropped on fixed-width resistor wrappers
    ngspice ignored ``m`` on the kit's ``res_xhigh_po_0p35`` style wrappers. The generic
@@ -27,7 +26,7 @@ Both quadrature modes held
    28 degrees of body lag. The gate share was cut to 0.75, the body is held about 0.15 V above the
    tail by a level shift in the bias, and a 41 ohm ``xhigh_po`` resistor in each body path adds lag
    whose temperature coefficient holds it over temperature. The mode started with Q leading still
-   survives at ff (listed in the pending list).
+   survived at ff until the body junction was modelled at its true value (below).
 
 Mode selection against tank Q
    In every osc bench run the surviving mode followed s = m sin(body lag): it needs about 0.09 to
@@ -36,22 +35,55 @@ Mode selection against tank Q
    low-Vt level shifter each selected the mode at ff, but cost so much tank Q (share 0.46 to 0.49)
    or, at ss and 125 C, so much body diode current that ss stopped oscillating with every bank on
    (0.03 to 0.04 V). The body network's loss for a given s scales with the body capacitance, so the
-   0.8 share of the design review needs about five times less of it a unit of gmb. Not fixed: the
-   committed network keeps the mode at tt and ss only.
+   0.8 share of the design review needs about five times less of it a unit of gmb. With the
+   junction at its true value the lag resistor went to 294 ohm, so that the body lags by 56 degrees
+   at ff and 63 at ss. Past 45 degrees the network's loss falls again, so ss, where the lag is
+   largest, sits furthest past the loss peak, while ff sits nearest it, where s is largest. Every
+   corner now keeps Q lagging, with s of 0.12 at ff, but the loaded Q share at mid code is 0.51 to
+   0.62 (listed in the pending list).
 
 Gate share against the mode
    A 6 pF gate coupling capacitor with a 300 um pair raised the amplitude at ss with every bank on
-   to 0.35 V but cut m to 0.20 to 0.22, and tt kept the mode started with Q leading. The committed
-   sizes are 2.4 pF and a 48 ohm body resistor (0.206 V at ss, listed in the pending list).
+   to 0.35 V but cut m to 0.20 to 0.22, and tt kept the mode started with Q leading. With the
+   lighter body a 4.6 pF capacitor (gate share 0.87 to 0.90) gives 0.41 V at ss with every bank on
+   and still leaves s of 0.12 at ff. A gate share of 0.69 selected the mode at ff with a 100 ohm
+   lag resistor but gave only 0.29 V at ss.
+
+Band gap after a coarse carry at ss
+   With the larger swing of the retuned network the osc bench read a band overlap of 0.08 and a
+   fine span of 1.16 steps at ss. Coarse code 16 read 2.938 GHz 6 ns after the step from 15, where a
+   separate run held at code 16 gave 2.950 GHz, because the switch nodes of the bits that the carry
+   turns still pulled the frequency. The bench now waits 12 ns after a carry through four bits or
+   more, which reads an overlap of 0.36 and a span of 1.56 at ss.
+
+Amplitude at the cold crossings
+   At ss_cold and ff_passives_high the osc bench read 0.149 and 0.236 V with every bank on, against
+   0.4, while both quadrature modes and the band rows held. The cores drew 5.3 and 7.2 mW there
+   against 13.0 at ss, because the beta multiplier's ``xhigh_po`` resistor is highest cold with
+   high-resistance passives and the tail follows it. With the earlier network and junction ss_cold
+   gave 0.014 V and decaying in a short run. Not fixed: the bias needs more current cold (listed).
 
 Low edge at ff
    Every bank on gave 3.129 GHz at ff, about 0.3 % of capacitance short. The unit MIM side went
    from 1.50 to 1.53 um, giving 3.077 GHz with the bank ratios unchanged.
 
 Kit p-well to deep n-well diode in the transient
-   The kit's true junction model (3.5 times less capacitance) raised the tank Q share at ff from
-   0.567 to 0.666 in the small-signal run, but its fixed series resistance of about 1 nohm stops the
-   transient with "timestep too small", so the ``pw2nd_05v5`` diode with ``rs_int`` stays.
+   The kit's ``pw2dn`` diode has its series resistance fixed in the model card at 0.9 nohm, which
+   ngspice divides by the area, so about 2 pohm at the core's 412 um2. Its operating point read 61 uA through a junction reverse biased by 1.08 V,
+   which is rounding in the huge series conductance, and the osc bench's mode deck at tt stopped
+   at 5.1 ns with "timestep too small" (schematic, at 99f1ec5). The junction is therefore a kit MIM
+   of 136 fF beside each core, the ``pw2dn`` capacitance at tt for the 412 um2 and 89 um that the
+   schematic assumes (111 fF of area and 26 fF of sidewall) at the body's 0.73 V, commented as an
+   estimate until the extraction replaces it. The MIM follows the cap corners, so it holds 155 fF at
+   ss and 118 fF at ff, where the junction has 175 fF at 0.90 V and 98 fF at 1.33 V of reverse bias.
+   No diode is kept, because the body's DC path is its bias resistor and the junction only leaks.
+
+Junction alone lost the mode at tt
+   With the MIM junction and the network otherwise unchanged, the body lag fell to 16 degrees at tt
+   and 12.7 at ff, and the mode started with Q leading survived at both (270 degrees), while ss with
+   every bank on rose from 0.21 to 0.41 V and the low edge at ff moved to 3.128 GHz (short mode and
+   every-bank-on runs of the osc bench's decks, schematic). A 294 ohm lag resistor, a 4.6 pF gate
+   capacitor and an 88 fF tank trim followed (next entry).
 
 No start-up at ss with every bank on
    The small-signal loop gain was 0.85 to 0.9. The bias now holds gm across corners (thick-oxide
@@ -128,6 +160,45 @@ Phase window saved no CPU
    Phases gated from the reference edge until the stop latch fires worked at tt and ff, but the ss
    step fit read 12.93 ps, the gated, ungated and disabled TDC decks took the same time points with
    1.4 % fewer iterations gated, and the TDC drew 0.67 mW against 0.52. It was taken out.
+
+Bench reference overran the measurement at ss
+   At 99f1ec5 the tdc bench at ss read monotonic 0 with 4 outliers, 1 illegal quadrant, 4 undecided
+   reads and 7 ties in 51 samples (step fit 8.52 ps), as in CI. Its reference ran at 1.88 ns with
+   1.3 ns high, while at ss the start leaves the latch 1.26 ns after the edge and the last arbiter
+   decides about 2.4 ns after it. The reset of the falling half ran down both lines behind the
+   measurement, and the bits were read after the next rising edge. Runs on the same ramp at ss with
+   the reference at 12 oscillator periods and 2.8 ns high, and at 32 periods and 5 ns high as on
+   the chip, gave no illegal quadrant, undecided read or outlier, and within each quadrant the code
+   no longer fell as the interval grew. The bench reference is now 11 oscillator periods plus the
+   walk with 2.8 ns high, and the bits are read at the falling edge, where the logic captures them.
+
+Arbiter stalled when its inputs swapped
+   Reads 0.9 ps apart at ss showed the arbiter at the code boundary holding one output node at
+   0.77 V and the other at 1.3 to 1.6 V for over a nanosecond, while its output latch drifted. The
+   two start nodes it compares move in opposite directions, so when the start arrived just after
+   the stop, the input device of the side that had begun to discharge turned off and left that
+   side no path to finish. In the 5 ns high run the outputs still changed 6.1 ns after the edge,
+   past the logic's capture, and reads taken at 2.75, 4.95 and 9.5 ns differed, so a read depended
+   on the one before it. An always-on minimum nmos now joins the drains of the input pair, as in
+   the usual sense-amplifier flip-flop, so a decision once started completes. At ss the bench then
+   read no tie and settled by 2.38 ns.
+
+Reads out of order on the delayed reference
+   With the interval taken at the dither delay's output, two ss reads 0.25 ps apart from different
+   dither codes came out one code in the wrong order, because that node's edge changes shape with
+   the dither code and its mid-rail crossing is not where the tdc's gates switch. The interval is
+   now taken at the sampler clock, after those gates.
+
+One-code fall between dither codes at ss
+   At 792b879, with 1.85 um dither units, the ss bench read monotonic 0: a read with dither code 7
+   read one code more than a read with code 0 taken 2.3 ps earlier at the sampler clock, inside
+   quadrant 3. The bench's fitted dither delay there is 10 % above the one read at the delayed
+   reference, so the tdc sees the codes' delay a little differently from its own clock. Not fixed.
+
+Coarser time step in the tdc bench
+   A 12.5 ps step limit took 57 % of the bench's CPU at ss but moved the phase edges at the tdc by
+   up to 1.4 ps and 13 of 92 reads by one code against the 6.25 ps limit that the loop decks keep.
+   It was not adopted.
 
 Buffers and divider
 -------------------
