@@ -430,8 +430,80 @@ Settling runs off the set point by one TDC code
    The loop bench's settling runs at tt (359470e) and ff (b1e5427) came down from their starts as
    the model planned, then sat one TDC code off the set point while the oscillator wandered by a few
    ps, so the logic's mean error stayed over 3 ps and the stop rule was missed within 77 and 91
-   cycles. The top holds the dither code at 0, so nothing linearises the TDC in the loop. Not fixed:
-   the logic's dither code is to reach ref_dtc in the top.
+   cycles. The top held the dither code at 0, so nothing linearised the TDC in the loop. The top now
+   carries the logic's dither code through kit buffers to ref_dtc, every loop deck bridges it, the
+   loop bench presets g_d from its own calibration, and a deck test fails where a dither input of
+   ref_dtc is tied or floating.
+
+Breakpoints cut the time step to a tenth
+   The settling run was to hold its 6.25 ps step only in a window around each reference edge, with
+   breakpoints every 6.25 ps there from a source. ngspice cuts the step to a tenth of the gap after
+   every breakpoint, so an ngspice test deck outside the project (an RC driven at 3.2 GHz) with such
+   points over 3 ns of every 10 ns took 6,786 time points
+   where the step held at 6.25 ps throughout took 4,805. The window now holds the step through a
+   32 GHz sine on a node of its own, whose truncation error keeps the step at 5.1 ps (5.8 ps at
+   most) while the window is open: 2,135 points in the same test deck.
+
+Converters slow out of their enable
+   The TDC's two converters, disabled outside the window, toggled once and then stood still for
+   about 1.1 ns after their enable rose, while their coupling capacitors recharged (tt, schematic,
+   the tdc deck under the windowed drive, run outside sign-off at cec69af). The window opens 2 ns before the reference input's edge.
+
+Window closed before the ss stop
+   With the window closing 1.5 ns after the reference input's edge, it fell 1.2 ns after the
+   buffered reference, while the stop latch fires 1.29 to 1.34 ns after it at ss (1.0 ns at tt).
+   The window now closes 2.0 ns after the edge, and the step hold lasts 2.8 ns, until the vernier's
+   outputs have settled: ending the hold at 2.0 ns moved the calibration's seam by 0.44 code at tt
+   (schematic, calibrations run outside sign-off with the decks of cec69af).
+
+Windowed calibration reads Nq high and costs three times
+   At tt the calibration under the windowed drive read Nq 11.3125 and seam -4.125 codes, where the
+   bench's continuous drive read 11.0 and -4.0625, which misses the tenth of a code asked of the
+   windowed drive on Nq. With the step held at 6.25 ps outside the window as well it read 11.25 and
+   -4.1875, so the lifted step moves neither by more than a sixteenth; the difference lies in the
+   drive or in the reference period, 32 oscillator cycles against 6. Its 54 reads took 902 s of CPU
+   against 270 s, since each window holds the step over 4.8 ns where the continuous ramp reads every
+   1.9 ns (schematic, tdc.calibrate at tt run outside sign-off with the decks of cec69af). Not
+   fixed: the loop bench presets the logic from the windowed calibration.
+
+Dummy divider clocked in bursts
+   Under the windowed drive the settling run at tt stopped at 300 ns with a time step too small in
+   the q side's dummy divider, whose clock the q buffer now gives only inside the window (loop
+   bench at 8758969). The settling deck keeps that divider disabled, with its gates still on the q
+   buffer, as it already replaces the i side's divider input by its capacitance.
+
+Whole deck from the oscillator bench's tank
+   One whole-deck run was to start from the probe run's settled tank with one preset cycle. The
+   whole deck started with uic from the last point of the oscillator bench's deck at its code (the
+   nodes of the oscillator, bias, tail dac, the four tank buffers and the bank drivers, and the four
+   coil currents; ngspice cannot set a device's internal body nodes, and the rest of the chip starts
+   at 0 V) lost its amplitude from 0.42 V to 0.05 V within 60 ns and came back to 0.15 V by 100 ns,
+   and the divider counted 10 to 31 a period (loop bench, tt, 8758969). The oscillator bench's own
+   deck restarted the same way held 0.42 to 0.38 V over 15 ns, and that deck settles within 10 ns
+   of its kicks at 0.46 V, where the whole deck from its kicks reaches only 0.35 V after 35 ns.
+   Not fixed: the ten cycles start again from a run of their five preset cycles from the kicks,
+   which costs a second whole-deck run.
+
+Dithered settling runs slower than the model
+   With the dither in the loop, the windowed settling runs at tt and ff (loop bench at e27c318,
+   schematic) came down from 125 ps as the model planned for about 20 cycles, but reached the set
+   point only near cycle 45 at tt and 40 at ff, where the model's window ended at cycle 65 and 73,
+   and then still drifted: at tt the last 30 cycles held 6.1 ps about their mean with halves 4.2 ps
+   apart and the logic's mean at -4.5 ps; at ff the logic's error overshot to +3 to +11 ps, mean
+   +5.7 ps. The runs end SETTLE_MARGIN cycles after the model's stop cycle, so neither reached the
+   stop rule. A replay of the logic's Python copy on the tt run's TDC reads shows its own error at
+   -0.9 to -1.4 codes at the end and g_d moved by LMS from 0.156 to 0.180 codes. Not fixed: the
+   model holds the calibration's delta, and the TDC under the windowed drive reads Nq 0.31 code
+   over the continuous ramp, so the model's gain and the run's differ.
+
+Whole deck to the stop rule slipped cycles
+   make loop-whole at tt (f50b508, schematic) started 119 ps from its set point, and the whole
+   deck's oscillator, still settling from its kicks, moved the phase on by about 35 ps during the
+   logic's wait, past half a cycle: the logic's error wrapped from +153 to -134 ps at cycle 8, the
+   loop pulled toward the next cycle, and the phase then slipped a cycle about every 35 cycles
+   while the fine code crept from 35 to 45, so the stop rule was not met within 74 cycles. It took
+   97.9 min of CPU (whole deck 5169 s at 6.6 s/ns). Not fixed: a start nearer 100 ps, on the side
+   that the drift shortens, would stay inside half a cycle.
 
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
