@@ -159,6 +159,18 @@ wrdata {name}.dat {probes} i(vtdc) i(vbuf) {probes_after}
 """
 
 
+def increasing(data):
+    """Waves with every repeated time point dropped; ngspice repeats the time of a breakpoint, which
+    the windowed drive sets at each window edge."""
+    time = np.asarray(data["time"], float)
+    if time.ndim != 1 or time.size < 2:
+        raise TdcError("the waves hold fewer than two time points")
+    if np.any(np.diff(time) < 0):
+        raise TdcError("the waves' time runs backwards")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return {name: np.asarray(wave)[keep] for name, wave in data.items()}
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, float)
@@ -481,7 +493,7 @@ def ramp(corner, cycles, walk, name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
+    data = increasing(spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS)))
     result = figures(data, corner["vdd"], reference_period(walk), dither_codes(cycles))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
@@ -529,7 +541,7 @@ def calibrate(corner, window=False):
     windowed drive."""
     name = "tdc_calibrate_window" if window else "tdc_calibrate"
     log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name, window), corner["folder"], name)
-    data = spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS))
+    data = increasing(spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS)))
     settings = calibration_settings(data, corner["vdd"], window=window)
     # the run's own CPU time, which runs in other threads do not add to
     settings["cpu_s"] = spice.cpu_seconds(log)

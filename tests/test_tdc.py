@@ -381,3 +381,14 @@ def test_dither_codes_step_down_over_thirds():
     codes = tdc.dither_codes(tdc.CYCLES)
     assert codes.size == tdc.CYCLES and codes[0] == 14 and codes[-1] == 0
     assert set(codes) == {14, 7, 0} and np.all(np.diff(codes) <= 0)
+
+
+def test_repeated_time_points_are_dropped_and_a_backward_time_fails():
+    data = {"time": np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12]), "ref": np.array([0.0, 1.0, 2.0, 3.0, 4.0])}
+    kept = tdc.increasing(data)
+    assert list(kept["time"]) == [0.0, 1e-12, 2e-12, 3e-12]
+    assert list(kept["ref"]) == [0.0, 1.0, 3.0, 4.0]
+    with pytest.raises(tdc.TdcError):
+        tdc.increasing({"time": np.array([0.0, 2e-12, 1e-12]), "ref": np.zeros(3)})
+    with pytest.raises(tdc.TdcError):
+        tdc.increasing({"time": np.array([0.0]), "ref": np.zeros(1)})
