@@ -358,8 +358,10 @@ schematics.
      - The top level carries ``dither[3:0]`` from the logic through kit buffers to ``ref_dtc``, and
        every loop deck bridges the logic's dither code.
      - Loop lock rows at every corner; a deck test that the dither nodes are driven.
-     - Not built on this branch. The top level still holds ``ref_dtc``'s code at 0, and the lock
-       rows are missed (pending).
+     - Built. The top level carries the logic's dither code through kit buffers to ``ref_dtc`` in
+       every loop deck and in the power bench, a deck test fails on a tied or floating dither input,
+       and the loop bench presets g_d from its own calibration. The settling runs at tt and ff still
+       miss the stop rule, with the logic's mean at -4.5 and +5.7 ps (pending).
    * - S2
      - At ss the TDC's reading is not a function of the interval alone. CI's tdc bench on a clean
        clone read 4 outliers, 1 illegal quadrant, 4 undecided reads and 7 ties in 51 samples at
@@ -372,8 +374,11 @@ schematics.
        phases at several offsets against the reference, and the circuit is fixed. A new row asks
        for a monotonic characteristic at every corner.
      - Row ``tdc_monotonic``; lock row at ss.
-     - Row built. ss reads 0, tt and ff read 1 in CI at fd1eaa6. The cause is not found on this
-       branch (pending).
+     - Partly fixed. The bench's 1.88 ns reference let the reset overrun the measurement at ss,
+       and the arbiter stalled when its inputs swapped during a decision; the bench now leaves the
+       TDC its reset and the arbiter's pair drains are joined. ss has no illegal quadrant, undecided
+       read, tie or outlier, and tt and ff read monotonic 1, but ss still reads 0 on one one-code
+       fall between dither codes (pending).
    * - S3
      - The loop rows are not in CI, so the lock met at tt at one commit was lost at a later one
        unseen. The loop bench took 58, 50 and 68 min of CPU at tt, ss and ff, against the 130 that
@@ -383,8 +388,10 @@ schematics.
        loop rows run in CI at every corner with tt first, and one whole-deck locked run at tt
        outside CI stands as the locked ngspice run.
      - Loop rows in CI; CI prints its CPU time.
-     - Open on this branch. The loop bench is a long target outside CI (pending); CI prints its
-       wall and CPU time.
+     - Open. The settling run is windowed (1.55 s/ns at tt against 2.0 to 2.5) and the loop bench
+       ran at tt and ff, but it takes 61.5 and 76.0 min of CPU a corner against about 33, and its
+       rows are missed, so it stays a long target outside CI (pending). CI prints its wall and CPU
+       time.
    * - S4
      - The body junction is modelled 3.5 times too large. ``diode_pw2nd_05v5``, an n+ to p-well
        junction of 1.35 fF/um², stands for the p-well to deep n-well junction of about 0.39 fF/um²
@@ -396,7 +403,10 @@ schematics.
        stops the transient, a kit capacitor commented as the junction's estimate until extraction
        replaces it.
      - osc rows at every corner, loaded Q share.
-     - Not built on this branch. The cores still use ``diode_pw2nd_05v5``.
+     - Built. The kit's ``pw2dn`` stops the transient, so each core has a kit MIM of 136 fF, the
+       junction's value at the body's tt bias from the kit's model, commented as an estimate. With
+       the body network retuned, ``osc_mode`` and ``osc_amplitude`` are met at every corner; the Q
+       share (0.51 to 0.62) stays listed.
    * - S5
      - Power is over the row by 28 %: 63.8 mW at tt. The TDC's two converters take 12.8 mW running
        at 3.2 GHz all the time, while the TDC uses the phases for about 2 ns a reference cycle, and
@@ -455,8 +465,8 @@ schematics.
        each bench's minutes guards it at about four times its quiet wall time, and CI stays under
        40 min of wall time on a quiet 8-core machine, with a CPU budget for each bench.
      - CI on a clean clone, its wall and CPU time printed.
-     - Partly built on this branch. The benches have no time-out by seconds and each has its
-       minutes in the configuration. CI has not been timed on a clean clone since.
+     - Built. The benches have no time-out by seconds and each has its minutes in the
+       configuration. CI's wall and CPU time on a clean clone are in the README.
 
 Review of the third version of the plan
 ---------------------------------------
@@ -507,8 +517,9 @@ fixed.
        jitter row. ``tdc_monotonic`` allows a one-code fall at a seam only, on a ramp finer than a
        step.
      - Fault entry; row ``tdc_monotonic``.
-     - Not built. The fault is not planted (pending), and the monotonic figure still accepts a fall
-       of up to one step at any code.
+     - Built. The fault ``vernier_start_resistor`` moves the model's ss jitter estimate from 1.89
+       to 3.10 ps, and the monotonic figure follows the logic's decode, one code at a seam only, on
+       a ramp of 0.55 to 0.90 steps.
    * - W4
      - The settling run would replace transistor blocks, and its step could not grow. Only the
        oscillator and the dividers may be behavioural, yet fitted edges would replace the TDC's
@@ -519,8 +530,10 @@ fixed.
        mode outside a window, the converters' window enable stops them, the step cap is lifted
        outside the window, and the calibration runs under the same drive.
      - Loop rows in CI.
-     - Not built on this branch. The settling run keeps the TDC path on transistors, and every loop
-       deck caps its step at 6.25 ps.
+     - Built, outside CI. The behavioural oscillator rests at its common mode outside a window and
+       the converters' window enable stops them, the step is held only inside the window, and the
+       calibration runs under the same drive. The windowed calibration reads Nq 0.3 code over the
+       continuous one at tt, more than the tenth asked (pending).
    * - W5
      - Extraction would halve the body junction. Each core's p-well is 412 um². The kit's ``pw2dn``
        gives about 100 fF at 1.3 to 1.9 V of reverse bias, where Magic's flat 0.12 fF/um² gives
