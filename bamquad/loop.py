@@ -210,6 +210,18 @@ def stop_rule(errors, logic_errors, hold=HOLD):
     return None
 
 
+def lock_summary(result):
+    """The lock figures that the bench prints from a result of lock_figures(), in ps and cycles."""
+    return {
+        "start_error_ps": result["start_error"] * 1e12,
+        "lock_error_ps": result["lock_error"] * 1e12,
+        "lock_drift_ps": result["lock_drift"] * 1e12,
+        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
+        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
+        "settle_cycle": result["settle_cycle"],
+    }
+
+
 def lock_figures(errors, logic_errors, hold=HOLD):
     """Start and lock figures of a settling run, in seconds; the errors are unwrapped around the lock phase."""
     end = stop_rule(errors, logic_errors, hold)
@@ -665,12 +677,7 @@ def whole_figures(start, run, records):
     records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
                    lock_phase=result["lock_phase"])
     return {
-        "start_error_ps": result["start_error"] * 1e12,
-        "lock_error_ps": result["lock_error"] * 1e12,
-        "lock_drift_ps": result["lock_drift"] * 1e12,
-        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
-        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
-        "settle_cycle": result["settle_cycle"],
+        **lock_summary(result),
         "model_error_pct": 100 * model_gap(result["relative"][:end], predicted),
         "count_min": int(np.min(run["counts"])),
         "count_max": int(np.max(run["counts"])),
@@ -891,12 +898,7 @@ def settle_figures(start, run, records):
     records.update(settle_relative=result["relative"], settle_model=predicted, settle_cycle=result["settle_cycle"],
                    lock_phase=result["lock_phase"])
     return {
-        "start_error_ps": result["start_error"] * 1e12,
-        "lock_error_ps": result["lock_error"] * 1e12,
-        "lock_drift_ps": result["lock_drift"] * 1e12,
-        "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
-        "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
-        "settle_cycle": result["settle_cycle"],
+        **lock_summary(result),
         "fine_hold_min": float(np.min(run["fine"][result["settle_cycle"]:][:HOLD])),
         "fine_hold_max": float(np.max(run["fine"][result["settle_cycle"]:][:HOLD])),
         "settle_model_gap_pct": 100 * model_gap(result["relative"][:end], predicted),

@@ -91,23 +91,27 @@ analog blocks taking 55.1 mW (the lanes 24.9 of it) and the logic 8.7 mW at a to
 before its calibration blocks). The lane converters, the TDC's converters, the oscillator cores and
 the logic are over their budgets; see the pending list.
 
-Closed transistor loop (loop bench, a long target, schematic and d_cosim): met at tt in `make loop` at
-commit 82f6263, where the settling run started 121.4 ps from its lock phase, met the stop rule at
-cycle 36 and held 4.33 ps over its 30-cycle window, and the ten whole-transistor cycles followed the
-model's trajectory within 8.2 % of their start. The design and the decks have changed since (the
-dither delay's pmos units, the enables high from the operating point, trtol 7), and the runs at
-359470e (tt) and b1e5427 (ss, ff) missed the stop rule. At tt and ff the logic's error came down as
-the model planned (from 131 ps to 3.6 ps by cycle 39 at tt) and then sat one TDC code off the set
-point while the oscillator wandered by a few ps, so the logic's mean error stayed over 3 ps: the top
-still holds the dither code at 0, so nothing linearises the TDC in the loop. At ss the logic's phase
-jumped by a quadrant near the set point. The ten whole-transistor cycles started 51.6, 55.1 and
-48.8 ps from lock, the divider counted 32 in every period, and the phase followed the model's
-trajectory within 4.8 % (tt), 7.0 % (ss) and 19.0 % (ff, where the fine code railed at 0). The bench
-took 58.1, 49.7 and 68.3 min of CPU at tt, ss and ff with the three corners running at once on 8
-cores (settling runs 1929, 1379 and 2116 s, whole-deck runs about 1300 s, 1640 s at ff, TDC
-calibration 184 to 223 s, oscillator probes about 75 s), so three corners take about 176 minutes
-against the 130 that CI's 200-minute budget leaves, and the loop rows stay on the pending list. `doc/loop_lock_tt.png` shows
-the lock transient of the run at 82f6263.
+Closed transistor loop (loop bench, a long target, schematic and d_cosim, windowed settling run with
+the logic's dither code reaching `ref_dtc`; runs at e27c318): the settling runs missed the stop rule
+at tt and ff. At tt the logic's error came down from 125 ps to about zero by cycle 45, later than the
+model planned, and the last 30 of 74 cycles held 6.1 ps about their mean with halves 4.2 ps apart and
+the logic's mean at -4.5 ps. At ff the error overshot to +3 to +11 ps and the logic's mean was +5.7 ps
+over the last 30 of 82 cycles. The ten whole-transistor cycles started -40.0 ps (tt) and 43.3 ps (ff)
+from lock, the divider counted 32 in every period, and the phase followed the model's trajectory within
+2.4 % (tt) and 24.3 % (ff, where 3.2 GHz needed fine code 0.19 and the code railed at 0). A corner took
+61.5 (tt) and 76.0 (ff) min of CPU against the 33 that the architecture budgets: the windowed TDC
+calibration about 920 s, the settling run 1177 and 1745 s (1.55 and 2.07 s a simulated ns, against 2.0
+to 2.5 for the continuous drive), and the whole deck 1464 and 1749 s with its preset run. The loop bench
+therefore stays outside CI, and its rows stay on the pending list with these figures. The ss run is
+recorded in the pending list. `doc/loop_lock_tt.png` shows the tt settling run at e27c318. The lock met
+at tt at 82f6263 (4.33 ps from 121.4 ps, stop rule at cycle 36) was without dither in the loop.
+
+Whole transistor loop (`make loop-whole CORNER=tt` at f50b508, schematic, every analog block on
+transistors, the logic through d_cosim): not locked. It started 119 ps from its set point. While the
+logic waited its presets, the oscillator, still settling from its start kicks, carried the phase past
+half a cycle, and then slipped a cycle about every 35 cycles while the fine code crept from 35 to 45,
+so the stop rule was not met within 74 cycles. It took 97.9 min of CPU (the 78-cycle deck 5169 s at 6.6
+s a simulated ns). `doc/loop_whole_tt.png` shows its transient.
 
 CI (`.ci/run` on a clean clone at 58e266f, 8 cores, 22 December 2026): 14.0 min of wall time and 67.7 min
 of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). On a two-core machine the same
@@ -116,17 +120,19 @@ CPU would take roughly 35 minutes.
 ## The loop bench
 
 `make loop CORNER=tt` runs the `loop` bench of `long/loop.toml`. It is not part of CI, because a corner
-costs more CPU than CI's budget allows. The bench calibrates the TDC at the corner in its own run (Nq and the seam, fitting the count on
-the simulated delay),
-finds the band and the fine code with its own oscillator probes, and then runs two runs, as the
-architecture's Benches section allows where the whole transistor deck would take over 30 minutes of
-CPU a corner:
+costs about twice the CPU that CI's budget allows it. The bench calibrates the TDC at the corner under
+the settling run's windowed drive (Nq, the seam and the dither delay, fitting the count on the simulated
+delay), finds the band and the fine code with its own oscillator probes, and then runs two runs side by
+side, as the architecture's Benches section allows where the whole transistor deck would take over 30
+minutes of CPU a corner:
 
 - the settling run: a behavioural oscillator and divider fitted to the bench's own oscillator runs at
   the corner, with the TDC's buffers and converters, the dither delay and the TDC on transistors and
-  the logic through d_cosim and Verilator; it starts at least 100 ps from lock with the integrator
-  preset from the phase-domain model and runs a fixed count of reference cycles past the model's stop
-  cycle;
+  the logic through d_cosim and Verilator. The oscillator rests at its common mode outside a window
+  around each reference edge while its phase keeps integrating, the TDC's converters are enabled only
+  in that window, and the time step is held at 6.25 ps only inside it. It starts at least 100 ps from
+  lock with the integrator preset from the phase-domain model and g_d from the calibration, and runs a
+  fixed count of reference cycles past the model's stop cycle;
 - the short run: ten reference cycles with every analog block on transistors, started about 50 ps from
   lock at the fine code and integrator where a whole-deck run of its five preset cycles reads 3.2 GHz,
   which show the divider's count of 32 and a phase that follows the model's trajectory; the model
@@ -134,8 +140,11 @@ CPU a corner:
 
 Both runs print their own figures and CPU. The stop rule is the architecture's: 30 cycles under 10 ps,
 the two halves' mean phases within 2 ps, the logic's own mean error within 3 ps of zero and every logic
-error under 10 ps, so that a false lock across a quadrant seam never passes. `make loop-plot CORNER=tt` draws
-the lock transient from a run's records (`doc/loop_lock_tt.png`).
+error under 10 ps, so that a false lock across a quadrant seam never passes. The logic's error is taken
+as the logic forms it, with each cycle's dither code times g_d taken off. `make loop-plot CORNER=tt`
+draws the lock transient from a run's records (`doc/loop_lock_tt.png`). `make loop-whole` runs the
+whole transistor deck from over 100 ps off lock for a count of cycles that the model plans, and `make
+loop-smoke` runs both loop decks for two cycles to show that they build and that the dither code moves.
 
 The loop decks keep ngspice's trtol at 7 (`set xtrtol=7`), as in the block benches that fit them:
 any XSPICE bridge otherwise lowers it to 1 for the whole circuit, which took 1.5 times the time points.
@@ -152,13 +161,13 @@ at ss, so no deck with a transistor oscillator uses it.
 | block | cells and levels | function |
 |---|---|---|
 | coil | `coil_pi` | 2 nH differential pi model, Q `coil_q` at 3.2 GHz (10, 11, 12 at ss, tt, ff), ideal L, R and C as the kit has no inductor |
-| oscillator core | `qvco_core` ×2 | class-C `nfet_g5v0d10v5` pair in deep n-well, gates through Cb and Rb, bodies driven from the other tank through a lag resistor |
+| oscillator core | `qvco_core` ×2 | class-C `nfet_g5v0d10v5` pair in deep n-well, gates through Cb and Rb, bodies driven from the other tank through a lag resistor; the p-well to deep n-well junction as a 136 fF kit MIM estimate (the kit's `pw2dn` at the body's tt bias) |
 | banks | `bank_coarse_bit`, `bank_fine_bit` | binary banks of one unit MIM cell, a code of 1 closes the switch and lowers the frequency |
 | oscillator level | `spice/qvco.spice` | both cores, both coils, banks and the body coupling with its 180° twist |
 | bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail |
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
-| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14), pmos unit loads (2.3 µm each); the top level still holds its code at 0 rather than the logic's dither code |
+| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14), pmos unit loads (1.85 µm each), driven by the logic's dither code through kit buffers |
 | TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters |
 | reference buffer | `refbuf` | Schmitt input from a 50 Ω source |
 | top level | `spice/bamquad.spice` | all analog blocks, with kit buffers between the logic and every bank, tail, dither and enable input |
@@ -206,8 +215,9 @@ xschem cell into `build/cells/` and builds the Verilator library for d_cosim. Th
 make test
 ```
 
-which runs the project's pytest suite (measurement code, the model, the logic in Icarus and Verilator
-against its Python copy). `.ci/run` installs the Python packages, builds everything, runs `make test`,
+which runs the project's pytest suite (measurement code, the decks the benches write, the model, and
+the logic in Icarus against its Python copy). The Verilator build of the logic is exercised by the
+loop decks, not by the suite. `.ci/run` installs the Python packages, builds everything, runs `make test`,
 then `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending` and its own wall
 and CPU time. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -220,6 +230,8 @@ Further targets, each at one corner (`CORNER=tt`, `ss` or `ff`):
 | `make blocks` | buffer, converter, reference buffer and divider figures |
 | `make loop-behavioural` | the behavioural loop through d_cosim |
 | `make loop`, `make loop-plot` | the transistor loop bench and its lock transient plot |
+| `make loop-whole`, `make loop-whole-plot`, `make loop-smoke` | the whole transistor deck to the stop rule, its plot, and a two-cycle check of both loop decks |
+| `make crossings BENCH=osc` | the osc or tdc bench at a crossing (`ss_cold`, `ff_hot_low`, `ss_passives_low`, `ff_passives_high`) |
 | `make model-plot` | the phase noise by source at tt (`doc/phase_noise.png`) |
 | `make logic-timing` | unplaced Yosys and OpenSTA estimate of the logic at ss and ff |
 
