@@ -505,6 +505,14 @@ Whole deck to the stop rule slipped cycles
    97.9 min of CPU (whole deck 5169 s at 6.6 s/ns). Not fixed: a start nearer 100 ps, on the side
    that the drift shortens, would stay inside half a cycle.
 
+Windowed calibration stopped on repeated time points
+   The first ss run of the loop bench after the TDC's new bench reference stopped after its windowed
+   calibration with "time must increase": ngspice writes a breakpoint's time twice, and the window
+   edges set breakpoints every cycle. The calibration drops repeated time points before it reads the
+   waves, as the oscillator bench already did. The next ss run (4259ff7) read vernier count 7 in
+   every one of its 52 windowed reads, so it stopped before its settling run. Not fixed: the ss
+   vernier under the windowed drive and the new reference timing was not examined further.
+
 Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
    oscillator drifted by 100 ps, so the loop never settled. The ss vernier reads its top codes low
