@@ -517,8 +517,8 @@ fixed.
        jitter row. ``tdc_monotonic`` allows a one-code fall at a seam only, on a ramp finer than a
        step.
      - Fault entry; row ``tdc_monotonic``.
-     - Built. The fault ``vernier_start_resistor`` moves the model's ss jitter estimate from 1.89
-       to 3.10 ps, and the monotonic figure follows the logic's decode, one code at a seam only, on
+     - Built. The fault ``vernier_start_resistor`` moves the model's ss jitter estimate from 1.93
+       to 3.11 ps (fec6c1f), and the monotonic figure follows the logic's decode, one code at a seam only, on
        a ramp of 0.55 to 0.90 steps.
    * - W4
      - The settling run would replace transistor blocks, and its step could not grow. Only the

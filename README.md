@@ -21,63 +21,69 @@ controller clocked by the reference searches the band, normalises the TDC's gain
 
 No block is drawn yet: every figure below is from the schematic, or from the phase-domain model with
 parameters from schematic runs, and says which. `signoff run signoff/bamquad.toml` makes them at each
-corner in CI; the figures typed here are from CI's run of 22 December 2026 on a clean clone. Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
+corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at fec6c1f.
+Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
-Oscillator (osc bench, schematic):
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| lowest frequency, every bank on (GHz) | 2.836 | 2.616 | 3.077 | ≤ 3.12 |
-| highest frequency, every bank off (GHz) | 3.503 | 3.326 | 3.689 | ≥ 3.28 |
-| least coarse band overlap (band) | 0.342 | 0.234 | 0.383 | ≥ 0.2 |
-| least fine span (coarse steps) | 1.53 | 1.37 | 1.60 | ≥ 1.2 |
-| I-to-Q lag, started with Q leading (deg) | 90.0 | 90.0 | **270.0** | 80 to 100 |
-| tank amplitude, every bank on (V) | 0.415 | **0.206** | 0.552 | ≥ 0.4 |
-| loaded tank Q, share of the coil's | 0.537 | 0.545 | 0.551 | 0.8 (design review) |
-| largest voltage across a core device (V) | 1.43 | 1.25 | 1.76 | |
-| oscillator power, both cores (mW) | 11.17 | 12.91 | 10.58 | 9 (budget, tt) |
-| CPU of the run (s) | 429 | 442 | 409 | |
-
-TDC (tdc bench, schematic, CI's run of 22 December at 58e266f):
+Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-valued MIM estimate):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| mean vernier step (ps) | 6.89 | 8.52 | 4.66 | ≤ 12 (stretch) |
-| 7δ of the dither delay, read at the delayed reference (steps) | 1.30 | **1.67** | 1.21 | 1.0 to 1.5 |
-| 7δ, from the bench's ramp fit (steps) | 1.12 | 1.42 | 1.28 | 1.0 to 1.5 |
-| outputs settled after the reference edge (ns) | 2.20 | 2.42 | 2.02 | 2 (budget) |
-| monotonic across the quadrant seams | yes | no (4 outliers) | yes | |
-| TDC power (mW) | 0.51 | 0.53 | 1.00 | 1 (budget) |
-| CPU of the run (s) | 226 | 223 | 251 | |
+| lowest frequency, every bank on (GHz) | 2.860 | 2.636 | 3.093 | ≤ 3.12 |
+| highest frequency, every bank off (GHz) | 3.561 | 3.387 | 3.736 | ≥ 3.28 |
+| least coarse band overlap (band) | 0.389 | 0.363 | 0.401 | ≥ 0.2 |
+| least fine span (coarse steps) | 1.62 | 1.56 | 1.65 | ≥ 1.2 |
+| I-to-Q lag, started with Q leading (deg) | 90.0 | 90.0 | 90.0 | 80 to 100 |
+| tank amplitude, every bank on (V) | 0.503 | 0.413 | 0.572 | ≥ 0.4 |
+| loaded tank Q, share of the coil's | 0.567 | 0.621 | 0.507 | 0.8 (design review) |
+| largest voltage across a core device (V) | 1.55 | 1.38 | 1.83 | |
+| oscillator power, both cores (mW) | 11.23 | 13.02 | 10.63 | 9 (budget, tt) |
+| CPU of the run (s) | 588 | 643 | 605 | |
 
-The ss step fit of this run (8.52 ps) is low against the calibration's 9.99 ps and earlier runs of the
-same vernier (10.24 ps), so the ss 7δ over 1.5 rests on an unreliable ss characteristic (listed). The
-ff power includes the tail of the deck's start-up transient in the bench's idle window; the busy power
-did not change with the dither delay's pmos units.
+At the crossings (`make crossings`, schematic) the oscillator meets every row at ff_hot_low and
+ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
+ff_passives_high, where the bias gives the tail too little current (listed).
+
+TDC (tdc bench, schematic; the reference walks 3.8 ps a read over 11 oscillator periods, and the
+outputs are read at the falling reference edge, where the logic captures them):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| mean vernier step (ps) | 6.22 | 7.73 | 4.63 | ≤ 12 (stretch) |
+| Nq from the fit, quadrant widths (codes) | 12.57, 12.16 to 12.78 | 10.10, 9.68 to 10.48 | 16.89, 16.51 to 17.33 | |
+| ramp spacing (vernier steps) | 0.64 | 0.55 | 0.90 | under 1 |
+| monotonic as the logic decodes it | 1 | **0** | 1 | 1 |
+| outliers, illegal quadrants, undecided reads, ties | 0 | 0 | 0 | |
+| 7δ of the dither delay, read at the delayed reference (steps) | 1.23 | **1.57** | 1.06 | 1.0 to 1.5 |
+| 7δ, from the bench's ramp fit (steps) | 1.28 | **1.72** | 1.17 | 1.0 to 1.5 |
+| outputs settled after the reference edge (ns) | 1.99 | 2.38 | 1.69 | 2 (budget) |
+| TDC power (mW) | 0.52 | 0.59 | 0.58 | 1 (budget) |
+| CPU of the run (s) | 881 | 783 | 896 | about 240 (budget) |
+
+At ss the one fall is one code inside a quadrant between reads of dither codes 0 and 7 that lie 2.3 ps
+apart. The bench costs about three times its CPU budget (listed).
 
 Loop in the model (model bench: the phase-domain model with a bit-exact copy of the logic, its
 parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and `.noise` runs at
-the corner; jitter and phase noise are estimates from simulated sensitivities and device noise; CI's
-run at 58e266f):
+the corner; jitter and phase noise are estimates from simulated sensitivities and device noise):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 7.11, 10.99 | 9.99, 7.82 | 4.69, 16.65 | |
-| dither step δ (vernier steps) | 0.161 | 0.168 | 0.172 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.918 | 2.028 | 1.923 | 1.5 to 2.5 |
-| peaking (dB) | 1.70 | 1.66 | 1.67 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 30.9 | 31.5 | 31.0 | ≤ 50 |
-| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.03 | 0.99 | 0.98 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.22 | 1.62 | 0.82 | ≤ 2 at ss |
-| phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.4 | −111.0 | −117.3 | |
-| CPU of the run (s) | 413 | 412 | 452 | |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.10, 12.80 | 7.99, 9.78 | 4.75, 16.45 | |
+| dither step δ (vernier steps) | 0.193 | 0.231 | 0.166 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.922 | 1.931 | 1.911 | 1.5 to 2.5 |
+| peaking (dB) | 1.61 | 1.56 | 1.54 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 31.65 | 30.94 | 30.77 | ≤ 50 |
+| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 0.98 | 0.99 | 0.97 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.08 | 1.93 | 0.82 | ≤ 2 at ss |
+| phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.8 | −115.0 | −113.9 | |
+| CPU of the run (s) | 853 | 843 | 901 | |
 
-At ss the jitter estimate splits into fine-step quantisation 0.65 ps, TDC quantisation 0.71 ps and
-oscillator thermal noise 0.25 ps as linear sources (1.00 ps together), while the quantisers alone in
-the cycle-by-cycle loop give 1.56 ps. With the earlier nmos and pmos dither units the calibration read
-7δ as 0.85 steps at ss, the dither did not linearise the TDC, and the noiseless loop limit-cycled (3.10
-ps jitter, 53.1 µs cold lock). `doc/phase_noise.png` (made by `make model-plot`) shows the phase noise
-by source at tt, from an earlier run. The model's cold lock is noiseless.
+At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.56 ps and
+oscillator thermal noise 0.15 ps as linear sources (0.90 ps together), while the quantisers alone in
+the cycle-by-cycle loop give 1.76 ps. The vernier fault (the start lines' resistors at twice their
+length, a patch applied to a copy) is planted against this row; the model bench at ss on a patched
+copy of fec6c1f read 3.11 ps, with a calibration step of 15.2 ps and 7δ of 0.96 steps. `doc/phase_noise.png` (made by `make model-plot`) shows the
+phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
 phase-domain model, a separate `signoff sim` run at 9bf7f81): 20 cases, 0 failures, 101 s of CPU;
@@ -86,10 +92,10 @@ copy) is caught by the logic bench row; the bench on a patched copy at the same 
 the 20 cases. The unplaced timing estimate (`make logic-timing`, run separately at 16 vernier codes
 before the width became 24) misses at ss by 2.50 ns and passes at ff.
 
-Power (power bench, tt, schematic plus the logic's unplaced estimate): 63.8 mW against 50, with the
-analog blocks taking 55.1 mW (the lanes 24.9 of it) and the logic 8.7 mW at a toggle share of 0.2 (3.3
-before its calibration blocks). The lane converters, the TDC's converters, the oscillator cores and
-the logic are over their budgets; see the pending list.
+Power (power bench, tt, schematic plus the logic's unplaced estimate at 24 vernier codes): 64.4 mW
+against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic 8.8 mW at a
+toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
+over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, a long target, schematic and d_cosim, windowed settling run with
 the logic's dither code reaching `ref_dtc`; runs at e27c318): the settling runs missed the stop rule
@@ -113,9 +119,10 @@ half a cycle, and then slipped a cycle about every 35 cycles while the fine code
 so the stop rule was not met within 74 cycles. It took 97.9 min of CPU (the 78-cycle deck 5169 s at 6.6
 s a simulated ns). `doc/loop_whole_tt.png` shows its transient.
 
-CI (`.ci/run` on a clean clone at 58e266f, 8 cores, 22 December 2026): 14.0 min of wall time and 67.7 min
-of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). On a two-core machine the same
-CPU would take roughly 35 minutes.
+CI (`.ci/run` on a clean clone at fec6c1f, 8 cores, 23 December 2026): 37.6 min of wall time and
+146.5 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). A model bench run
+at ss on a patched copy shared the machine for the first 17 minutes, so the CPU figures of the benches
+above are from a loaded machine. The fault runs take 592 s of the wall time at the end.
 
 ## The loop bench
 
