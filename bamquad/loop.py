@@ -636,6 +636,16 @@ def undithered(run, start):
     return float(run["phases"][0] - run["dither"][0] * start.dither_gain)
 
 
+def whole_presets(corner, start, name):
+    """A whole-deck run of the presets alone, the fractional fine code at which it runs at FOSC, that
+    code rounded, and the TDC's undithered phase at the last preset edge once the fine code moves there."""
+    first = run_loop(corner, start, 0, SHORT_PRESETS, True, name)
+    exact = whole_deck_code(start, first["frequencies"])
+    fine = int(round(exact))
+    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
+    return first, exact, fine, moved_phase(undithered(first, start), start, fine, elapsed)
+
+
 def whole_lock(corner, start, cycles=None):
     """The whole transistor deck from at least SETTLE_START off its set point to the stop rule.
 
@@ -645,11 +655,7 @@ def whole_lock(corner, start, cycles=None):
     or cycles where given.
     """
     start = Start(**{**start.__dict__})
-    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "whole_presets")
-    exact = whole_deck_code(start, first["frequencies"])
-    fine = int(round(exact))
-    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
-    phase = moved_phase(undithered(first, start), start, fine, elapsed)
+    first, exact, fine, phase = whole_presets(corner, start, "whole_presets")
     start.fine = fine
     least = SETTLE_START / (TOSC / (4 * start.nq))
     start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
@@ -785,11 +791,7 @@ def short(corner, start):
     and the phase at the last preset edge moves by the frequency step over the time since the kicks.
     """
     start = Start(**{**start.__dict__})
-    first = run_loop(corner, start, 0, SHORT_PRESETS, True, "short_presets")
-    exact = whole_deck_code(start, first["frequencies"])
-    fine = int(round(exact))
-    elapsed = first["edges"][0] - (FIRST_EDGE + KICK_AT)
-    phase = moved_phase(undithered(first, start), start, fine, elapsed)
+    first, exact, fine, phase = whole_presets(corner, start, "short_presets")
     start.fine, start.integral_offset = fine, exact - fine
     start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                          SHORT_START / start.step)

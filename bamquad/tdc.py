@@ -471,7 +471,6 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
         "refbuf_mw": power_at_reference(time, data["buffer"], vdd, FIRST_EDGE, ref_period) * 1e3,
     })
     if dither is not None and "sclk" in data:
-        codes = cycle_codes(found["ref"][good], dither, ref_period)
         settings = logic_settings(decode_fit(found["ref"][good], found["quadrant"][good], found["count"][good],
                                              edge_times, edge_index, codes))
         interval = intervals(time, data["sclk"], edge_times, edge_index, found["ref"], vdd)
