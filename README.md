@@ -89,8 +89,8 @@ Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through coc
 phase-domain model, a separate `signoff sim` run at 9bf7f81): 20 cases, 0 failures, 101 s of CPU;
 reset test 0 unknown outputs of 157 checked bits. The integrator-sign fault (a patch applied to a
 copy) is caught by the logic bench row; the bench on a patched copy at the same commit failed 16 of
-the 20 cases. The unplaced timing estimate (`make logic-timing`, run separately at 16 vernier codes
-before the width became 24) misses at ss by 2.50 ns and passes at ff.
+the 20 cases. The unplaced timing estimate (`make logic-timing` at a1c2016, 24 vernier codes, resized netlist)
+misses at ss by 2.40 ns on the full cycle and 2.26 ns on the sample path, and passes at ff (sample path 4.81 ns, full cycle 6.11 ns).
 
 Power (power bench, tt, schematic plus the logic's unplaced estimate at 24 vernier codes): 64.4 mW
 against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic 8.8 mW at a
