@@ -11,7 +11,7 @@ from bamquad import lockerror, spice, waves, zloop
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "cosim" / "cosim_top.so"
 BEHAVIOURAL = ROOT / "spice" / "behavioural"
-VERN_N = 16
+VERN_N = 24
 VECTOR_BITS = 32
 HOLD_CYCLES = 30
 SETTLED_PS = 10.0

@@ -2,7 +2,7 @@
 * a two-stage track and hold takes the oscillator phase at the reference rising edge and
 * holds it until the next one; vernier code i is high while the time from the edge to the
 * next quadrant boundary, less offset, reaches (i + 1) steps
-.subckt btdc ref phase q3 q2 q1 q0 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vss
+.subckt btdc ref phase q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8 v7 v6 v5 v4 v3 v2 v1 v0 vss
 + vdd=1.8 step=10p offset=-15p tosc=312.5p track=20p hold=50p
 
 * track and hold
@@ -42,4 +42,12 @@ bv12 v12 vss v = v(boundary) - {offset/1e-12} >= 13 * {step/1e-12} ? {vdd} : 0
 bv13 v13 vss v = v(boundary) - {offset/1e-12} >= 14 * {step/1e-12} ? {vdd} : 0
 bv14 v14 vss v = v(boundary) - {offset/1e-12} >= 15 * {step/1e-12} ? {vdd} : 0
 bv15 v15 vss v = v(boundary) - {offset/1e-12} >= 16 * {step/1e-12} ? {vdd} : 0
+bv16 v16 vss v = v(boundary) - {offset/1e-12} >= 17 * {step/1e-12} ? {vdd} : 0
+bv17 v17 vss v = v(boundary) - {offset/1e-12} >= 18 * {step/1e-12} ? {vdd} : 0
+bv18 v18 vss v = v(boundary) - {offset/1e-12} >= 19 * {step/1e-12} ? {vdd} : 0
+bv19 v19 vss v = v(boundary) - {offset/1e-12} >= 20 * {step/1e-12} ? {vdd} : 0
+bv20 v20 vss v = v(boundary) - {offset/1e-12} >= 21 * {step/1e-12} ? {vdd} : 0
+bv21 v21 vss v = v(boundary) - {offset/1e-12} >= 22 * {step/1e-12} ? {vdd} : 0
+bv22 v22 vss v = v(boundary) - {offset/1e-12} >= 23 * {step/1e-12} ? {vdd} : 0
+bv23 v23 vss v = v(boundary) - {offset/1e-12} >= 24 * {step/1e-12} ? {vdd} : 0
 .ends btdc
