@@ -443,7 +443,8 @@ schematics.
      - high
      - The flow closes timing, with the datapath cut where the estimate shows.
      - Flow setup and hold rows.
-     - Open. The flow is not built, and the estimate was made at 16 vernier codes (pending).
+     - Open. The flow is not built. At 24 vernier codes the estimate gives -2.40 ns on the full
+       cycle and -2.26 ns on the sample path at ss (a1c2016, pending).
    * - S9
      - ``flow/`` held the logic bench and its tests where the OpenROAD flow belongs, and the model
        and the logic's cases imported each other.
