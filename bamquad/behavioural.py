@@ -20,18 +20,26 @@ HALVES_PS = 2.0
 
 
 # windowed drive of the TDC path: the oscillator swings and the converters run from WINDOW_LEAD
-# before each reference edge to WINDOW_LAG after it; the step stays under the loop decks' 6.25 ps
-# from the same opening until STEP_LAG after the edge, when the TDC's outputs have settled
-WINDOW_LEAD = 2.0e-9
-WINDOW_LAG = 2.0e-9
-STEP_LAG = 2.8e-9
+# before each reference edge to WINDOW_LAG after it. From their window enable the converters need
+# about 4 ns at ss before their edges lie within a picosecond of a continuous run's; with 2 ns their
+# edges still moved by 2.5 ps at tt, and at ss the stop gate's pulse was too narrow to pass. At ss the
+# stop latch has fired 1.2 ns after the edge, so the phases are not needed past WINDOW_LAG.
+WINDOW_LEAD = 4.0e-9
+WINDOW_LAG = 1.5e-9
 WINDOW_EDGE = 100e-12
+# the step stays under the loop decks' 6.25 ps from HOLD_LEAD before the edge, two oscillator cycles
+# ahead of the sampler, until STEP_LAG after it, when the ss vernier race has ended (2.9 ns);
+# before HOLD_LEAD the converters settle with the step that the truncation error allows
+HOLD_LEAD = 0.6e-9
+STEP_LAG = 3.0e-9
 # outside the window the step may grow to this
 WINDOW_MAX_STEP = 250e-12
-# a sine of this frequency on a node of its own holds ngspice's truncation-error step near 5.8 ps
-# while the window is open; ngspice cuts the step to a tenth after every breakpoint, so a source
-# with points every 6.25 ps took four times the points
-STEP_HOLD_FREQUENCY = 32e9
+# sines of this frequency, 120 degrees apart on nodes of their own, hold ngspice's truncation-error
+# step between 5.3 and 6.1 ps while the hold is open. ngspice cuts the step to a tenth after every
+# breakpoint, so a source with points every 6.25 ps took four times the points; a single sine let
+# the step overshoot where its third derivative passed zero, and a third of the points were rejected.
+STEP_HOLD_FREQUENCY = 31e9
+STEP_HOLD_PHASES = 3
 
 
 class MeasurementError(ValueError):
@@ -41,20 +49,29 @@ class MeasurementError(ValueError):
 def window_drive(first_edge, period, vdd):
     """Deck lines of the window (node window, 0 to vdd) around every reference edge from first_edge
     on, less the edges that come sooner than WINDOW_LEAD after t=0, and of the step hold inside it."""
-    opening = first_edge - WINDOW_LEAD
-    while opening < 0:
-        opening += period
-    return [
+    if max(WINDOW_LEAD + WINDOW_LAG, HOLD_LEAD + STEP_LAG) >= period or HOLD_LEAD > WINDOW_LEAD:
+        raise MeasurementError(f"the window does not close between reference edges {period * 1e9:g} ns apart")
+    edge = first_edge
+    while edge < WINDOW_LEAD:
+        edge += period
+    opening, hold = edge - WINDOW_LEAD, edge - HOLD_LEAD
+    lines = [
         "* window around each reference edge",
         f"vwindow window 0 pulse(0 {vdd:g} {opening:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
         f"{WINDOW_LEAD + WINDOW_LAG - WINDOW_EDGE:.6g} {period:.9g})",
-        "* time step hold: a node of its own, no part of the circuit",
-        f"vstepwindow stepwindow 0 pulse(0 1 {opening:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
-        f"{WINDOW_LEAD + STEP_LAG - WINDOW_EDGE:.6g} {period:.9g})",
-        f"bstephold 0 stephold i = v(stepwindow) * 1m * sin(2 * pi * {STEP_HOLD_FREQUENCY:g} * time)",
-        "cstephold stephold 0 10f",
-        "rstephold stephold 0 100k",
+        "* time step hold: nodes of their own, no part of the circuit",
+        f"vstepwindow stepwindow 0 pulse(0 1 {hold:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
+        f"{HOLD_LEAD + STEP_LAG - WINDOW_EDGE:.6g} {period:.9g})",
     ]
+    for index in range(STEP_HOLD_PHASES):
+        node = f"stephold{index}"
+        lines += [
+            f"b{node} 0 {node} i = v(stepwindow) * 1m * sin(2 * pi * {STEP_HOLD_FREQUENCY:g} * time + "
+            f"{2 * np.pi * index / STEP_HOLD_PHASES:.6f})",
+            f"c{node} {node} 0 10f",
+            f"r{node} {node} 0 100k",
+        ]
+    return lines
 
 
 @dataclass

@@ -547,11 +547,22 @@ def calibrate(corner, window=False):
     return settings
 
 
+def calibration_reads(found):
+    """The reads that a calibration fits: a legal quadrant and every level decided. A vernier word
+    that is no thermometer code fails the calibration, since arbiters that no stop edge clocked
+    keep their power-up word, whose count reads as a code."""
+    good = (found["quadrant"] >= 0) & ~found["undecided"]
+    bubbles = int(np.sum(found["bubble"] & good))
+    if bubbles:
+        raise TdcError(f"{bubbles} of {int(good.sum())} reads are no thermometer code")
+    return good
+
+
 def calibration_settings(data, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_WALK, window=False):
     """The logic's Nq and seam, the step and delta from the calibration ramp's waves."""
     found = sample(data["time"], data, vdd)
     edge_times, edge_index = boundaries(data["time"], data, vdd)
-    good = (found["quadrant"] >= 0) & ~found["undecided"]
+    good = calibration_reads(found)
     ref = found["ref"][good]
     result = decode_fit(ref, found["quadrant"][good], found["count"][good], edge_times, edge_index,
                         cycle_codes(ref, dither_codes(cycles), reference_period(walk, window)))

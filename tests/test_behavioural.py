@@ -207,8 +207,26 @@ def test_window_drive_opens_before_each_edge_and_skips_an_edge_too_early():
     # the first edge comes sooner than the lead after t=0, so the first window is the second edge's
     assert float(window[2]) == pytest.approx(10.3e-9 - bl.WINDOW_LEAD)
     assert float(window[5]) + bl.WINDOW_EDGE == pytest.approx(bl.WINDOW_LEAD + bl.WINDOW_LAG)
-    assert float(hold[5]) + bl.WINDOW_EDGE == pytest.approx(bl.WINDOW_LEAD + bl.STEP_LAG)
     assert float(window[6].rstrip(")")) == pytest.approx(10e-9)
-    assert bl.STEP_LAG >= bl.WINDOW_LAG
-    late = next(line for line in bl.window_drive(3e-9, 5e-9, 1.8) if line.startswith("vwindow"))
-    assert float(late.split("(")[1].split()[2]) == pytest.approx(3e-9 - bl.WINDOW_LEAD)
+    # the step hold belongs to the same edge, opens later and closes after the window
+    assert float(hold[2]) == pytest.approx(10.3e-9 - bl.HOLD_LEAD)
+    assert float(hold[5]) + bl.WINDOW_EDGE == pytest.approx(bl.HOLD_LEAD + bl.STEP_LAG)
+    assert float(hold[6].rstrip(")")) == pytest.approx(10e-9)
+    assert bl.HOLD_LEAD < bl.WINDOW_LEAD and bl.STEP_LAG > bl.WINDOW_LAG
+    late = next(line for line in bl.window_drive(5e-9, 10e-9, 1.8) if line.startswith("vwindow"))
+    assert float(late.split("(")[1].split()[2]) == pytest.approx(5e-9 - bl.WINDOW_LEAD)
+
+
+def test_window_drive_holds_the_step_with_sines_a_third_of_a_cycle_apart():
+    holds = [line for line in bl.window_drive(5e-9, 10e-9, 1.8) if line.startswith("bstephold")]
+    assert len(holds) == bl.STEP_HOLD_PHASES == 3
+    phases = sorted(float(line.split("time + ")[1].rstrip(")")) for line in holds)
+    assert np.diff(phases) == pytest.approx([2 * np.pi / 3] * 2)
+    assert all(f"{bl.STEP_HOLD_FREQUENCY:g}" in line and "v(stepwindow)" in line for line in holds)
+
+
+def test_window_drive_refuses_a_reference_too_fast_for_the_window():
+    with pytest.raises(bl.MeasurementError, match="does not close"):
+        bl.window_drive(5e-9, bl.WINDOW_LEAD + bl.WINDOW_LAG, 1.8)
+    with pytest.raises(bl.MeasurementError, match="does not close"):
+        bl.window_drive(5e-9, bl.HOLD_LEAD + bl.STEP_LAG, 1.8)

@@ -74,3 +74,15 @@ def test_fit_refuses_garbled_input():
         tdc.decode_fit(ref, quadrant, count, edge_times, edge_index, dither + 15)
     with pytest.raises(tdc.TdcError, match="missing"):
         tdc.calibration_settings({"time": np.linspace(0, 1e-8, 10), "ref": np.zeros(10)}, 1.8)
+
+
+def test_calibration_reads_skip_illegal_and_undecided_reads_and_refuse_bubbles():
+    found = {"quadrant": np.array([0, -1, 2, 3, 1]), "undecided": np.array([False, False, True, False, False]),
+             "bubble": np.array([False, False, False, False, False])}
+    assert tdc.calibration_reads(found).tolist() == [True, False, False, True, True]
+    # an undecided or illegal read is left out before bubbles are counted
+    found["bubble"] = np.array([False, True, True, False, False])
+    assert tdc.calibration_reads(found).tolist() == [True, False, False, True, True]
+    found["bubble"] = np.array([False, False, False, False, True])
+    with pytest.raises(tdc.TdcError, match="1 of 3 reads are no thermometer code"):
+        tdc.calibration_reads(found)
