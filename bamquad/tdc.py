@@ -218,7 +218,22 @@ def sample(time, waves, vdd):
     quadrant = np.array([QUADRANT_CODES.get(tuple(row), -1) for row in quad])
     thermometer = np.array([np.array_equal(row, np.r_[np.ones(n), np.zeros(CODES - n)]) for row, n in zip(bits, count)])
     return {"ref": edges, "quadrant": quadrant, "count": count, "bubble": ~thermometer & ~undecided,
+            "scattered": np.array([scattered(row) for row in bits]) & ~undecided,
             "undecided": undecided, "tie": tie, "settle": settle}
+
+
+def scattered(bits):
+    """Whether a vernier word is neither a thermometer code nor one whose last one and first zero
+    have changed places, as two arbiters that the start and stop reached nearly together can leave."""
+    bits = np.asarray(bits)
+    count = int((bits == 1).sum())
+    thermometer = np.r_[np.ones(count), np.zeros(bits.size - count)]
+    if np.array_equal(bits, thermometer):
+        return False
+    if 0 < count < bits.size:
+        thermometer[[count - 1, count]] = thermometer[[count, count - 1]]
+        return not np.array_equal(bits, thermometer)
+    return True
 
 
 def boundaries(time, waves, vdd):
@@ -548,13 +563,13 @@ def calibrate(corner, window=False):
 
 
 def calibration_reads(found):
-    """The reads that a calibration fits: a legal quadrant and every level decided. A vernier word
-    that is no thermometer code fails the calibration, since arbiters that no stop edge clocked
-    keep their power-up word, whose count reads as a code."""
+    """The reads that a calibration fits: a legal quadrant and every level decided. A scattered
+    vernier word fails the calibration, since arbiters that no stop edge clocked keep their
+    power-up word, whose count reads as a code."""
     good = (found["quadrant"] >= 0) & ~found["undecided"]
-    bubbles = int(np.sum(found["bubble"] & good))
-    if bubbles:
-        raise TdcError(f"{bubbles} of {int(good.sum())} reads are no thermometer code")
+    faults = int(np.sum(found["scattered"] & good))
+    if faults:
+        raise TdcError(f"{faults} of {int(good.sum())} reads hold a scattered vernier word")
     return good
 
 

@@ -76,13 +76,24 @@ def test_fit_refuses_garbled_input():
         tdc.calibration_settings({"time": np.linspace(0, 1e-8, 10), "ref": np.zeros(10)}, 1.8)
 
 
-def test_calibration_reads_skip_illegal_and_undecided_reads_and_refuse_bubbles():
+def test_scattered_words_are_told_from_thermometer_codes_and_an_edge_swap():
+    assert not tdc.scattered([1, 1, 1, 0, 0, 0])
+    assert not tdc.scattered([0] * 6) and not tdc.scattered([1] * 6)
+    # the tt windowed calibration's read 46: the last one and the first zero changed places
+    assert not tdc.scattered([1, 0, 1, 0, 0, 0])
+    assert tdc.scattered([1, 0, 0, 1, 0, 0])
+    assert tdc.scattered([0, 1, 1, 0, 0, 0])
+    # the ss windowed calibration's power-up word, count 7, with no stop edge
+    assert tdc.scattered([int(bit) for bit in "100000000111100000001001"])
+
+
+def test_calibration_reads_skip_illegal_and_undecided_reads_and_refuse_scattered_words():
     found = {"quadrant": np.array([0, -1, 2, 3, 1]), "undecided": np.array([False, False, True, False, False]),
-             "bubble": np.array([False, False, False, False, False])}
+             "scattered": np.array([False, False, False, False, False])}
     assert tdc.calibration_reads(found).tolist() == [True, False, False, True, True]
-    # an undecided or illegal read is left out before bubbles are counted
-    found["bubble"] = np.array([False, True, True, False, False])
+    # an undecided or illegal read is left out before scattered words are counted
+    found["scattered"] = np.array([False, True, True, False, False])
     assert tdc.calibration_reads(found).tolist() == [True, False, False, True, True]
-    found["bubble"] = np.array([False, False, False, False, True])
-    with pytest.raises(tdc.TdcError, match="1 of 3 reads are no thermometer code"):
+    found["scattered"] = np.array([False, False, False, False, True])
+    with pytest.raises(tdc.TdcError, match="1 of 3 reads hold a scattered vernier word"):
         tdc.calibration_reads(found)
