@@ -23,7 +23,8 @@ HALVES_PS = 2.0
 # before each reference edge to WINDOW_LAG after it. From their window enable the converters need
 # about 4 ns at ss before their edges lie within a picosecond of a continuous run's; with 2 ns their
 # edges still moved by 2.5 ps at tt, and at ss the stop gate's pulse was too narrow to pass. At ss the
-# stop latch has fired 1.2 ns after the edge, so the phases are not needed past WINDOW_LAG.
+# stop gates close 1.1 ns after the edge, so the phases are not needed past WINDOW_LAG; the stop latch
+# fires 0.4 ns later from the pulse that they formed.
 WINDOW_LEAD = 4.0e-9
 WINDOW_LAG = 1.5e-9
 WINDOW_EDGE = 100e-12
@@ -35,9 +36,10 @@ STEP_LAG = 3.0e-9
 # outside the window the step may grow to this
 WINDOW_MAX_STEP = 250e-12
 # sines of this frequency, 120 degrees apart on nodes of their own, hold ngspice's truncation-error
-# step between 5.3 and 6.1 ps while the hold is open. ngspice cuts the step to a tenth after every
-# breakpoint, so a source with points every 6.25 ps took four times the points; a single sine let
-# the step overshoot where its third derivative passed zero, and a third of the points were rejected.
+# step at 6.0 ps or less, 5.5 ps on average, while the hold is open. ngspice cuts the step to a tenth
+# after every breakpoint, so a source with points every 6.25 ps took four times the points; a single
+# sine let the step overshoot where its third derivative passed zero, and a third of the points were
+# rejected.
 STEP_HOLD_FREQUENCY = 31e9
 STEP_HOLD_PHASES = 3
 

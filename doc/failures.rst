@@ -517,3 +517,47 @@ Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
    oscillator drifted by 100 ps, so the loop never settled. The ss vernier reads its top codes low
    (listed as the ss TDC characteristic). Not fixed.
+
+Windowed calibration at ss read the arbiters' power-up word
+   Every read of the windowed calibration at ss gave vernier count 7 (loop bench at 4259ff7), because
+   the stop latch never fired. The converters, enabled 2 ns before the reference input's edge, had
+   not settled by the edge: their edges still lay 6 to 12 ps from the continuous ramp's and drifted
+   with time constants of 0.5 to 0.8 ns, and the overlap of the two phases that end the sampled
+   quadrant was 66 to 69 ps wide against 86 ps, too narrow to pass the stop gate's 15 inverters at
+   ss. The arbiters, never clocked, kept their power-up word 100000000111100000001001, whose seven
+   ones read as count 7, and the calibration counted ones without looking at the word. At tt the same
+   drive left the edges 2.5 ps from the continuous ramp's at the edge, which moved the tt calibration
+   (tdc deck under the windowed drive, eight reads at tt and ss, schematic, run outside sign-off at
+   a1c2016). The window now opens 4 ns before the edge and closes 1.5 ns after it, and the step is
+   held from 0.6 ns before to 3.0 ns after it: the phases at the TDC's pins then lie within 0.1 ps of
+   the continuous ramp's at tt and 1 ps at ss, and at ss the stop latch fires within 1 ps of its time
+   in the continuous ramp, 1.26 to 1.30 ns after the buffered reference. A 1.5 ns close no longer cuts
+   the stop short, as it did with the converters unsettled (window closed before the ss stop, above).
+   The calibration now fails on any read whose vernier word is neither a thermometer code nor one
+   with its last one and first zero exchanged. On chip the converters' enable needs the same 4 ns
+   lead at ss.
+
+Step hold overshot and rejected a third of the points
+   The single 32 GHz hold sine let ngspice's step grow where its third derivative passed zero: over
+   eight windowed reads at tt, 259 of 6,377 held steps exceeded 6.25 ps (one of them 87 ps) and
+   4,418 of 12,672 time points were rejected, against 1 of 5,038 in the continuous ramp, and each
+   accepted point took 5.8 Newton iterations against 4.0. Three 32 GHz sines 120 degrees apart, on
+   nodes of their own, kept every held step at 5.8 ps or less (5.4 ps on average) and cut the rejected
+   points to 1,090 of 9,076, for 19 % less CPU (tdc deck at tt, schematic, run outside sign-off at
+   a1c2016). At 31 GHz the held steps of the tt and ss calibrations are 6.0 ps at most and 5.5 ps on
+   average (9429dea).
+
+Windowed calibration off the continuous ramp by up to a third of a code
+   With the 4 ns window the windowed calibration at tt reads Nq 12.8125 and seam -1.75 codes (12.821
+   and -1.736 unrounded), where the continuous ramp reads 12.8125 and -1.625 (12.804 and -1.618), so
+   Nq agrees and the seam misses the tenth of a code by 0.02; the 2 ns window, run on the same TDC,
+   read 12.0 and -2.6875. At ss the windowed drive reads 9.5 and -1.3125 against 9.75 and -1.3125,
+   and at ff 16.6875 and -3.0 against 16.4375 and -2.6875. At every corner the phases at the TDC's
+   pins and the sampler clock agree with the continuous ramp's within 0.3 ps, so the rest lies inside
+   the TDC. The time step moves the calibration: the continuous ramp at tt with the step held at
+   5.5 ps by the same three sines, as in the window, reads 12.6875 and -1.75 (12.700 and -1.757). So
+   does the reference: a continuous run at tt of the ramp's first 18 reads at the window's 10 ns
+   reference, 7.2 ns low where the bench's ramp is low for 0.64 ns, reads the windowed counts at three
+   of the five reads where the windowed and the continuous ramp differ (tdc.calibrate and the tdc
+   deck outside sign-off, schematic, 9429dea, and the 2 ns window at a1c2016). Not mended: the
+   continuous ramp is no exact reference for a tenth of a code.
