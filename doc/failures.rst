@@ -556,8 +556,9 @@ Windowed calibration off the continuous ramp by up to a third of a code
    pins and the sampler clock agree with the continuous ramp's within 0.3 ps, so the rest lies inside
    the TDC. The time step moves the calibration: the continuous ramp at tt with the step held at
    5.5 ps by the same three sines, as in the window, reads 12.6875 and -1.75 (12.700 and -1.757). So
-   does the reference: a continuous run at tt of the ramp's first 18 reads at the window's 10 ns
-   reference, 7.2 ns low where the bench's ramp is low for 0.64 ns, reads the windowed counts at three
-   of the five reads where the windowed and the continuous ramp differ (tdc.calibrate and the tdc
-   deck outside sign-off, schematic, 9429dea, and the 2 ns window at a1c2016). Not mended: the
-   continuous ramp is no exact reference for a tenth of a code.
+   does the reference. A continuous run of the ramp's first 18 reads at the window's 10 ns reference,
+   low for 7.2 ns where the bench's ramp is low for 0.64 ns, reads every one of them as the windowed
+   drive does at ss, where the bench's ramp differs in 8 of them, and 16 of them at tt, where the
+   bench's ramp differs in 5 (tdc.calibrate and the tdc deck outside sign-off, schematic, 9429dea,
+   and the 2 ns window at a1c2016). Not mended: the continuous ramp's short low reference moves the
+   TDC's reads, so it is no exact reference for a tenth of a code.
