@@ -558,7 +558,8 @@ Windowed calibration off the continuous ramp by up to a third of a code
    5.5 ps by the same three sines, as in the window, reads 12.6875 and -1.75 (12.700 and -1.757). So
    does the reference. A continuous run of the ramp's first 18 reads at the window's 10 ns reference,
    low for 7.2 ns where the bench's ramp is low for 0.64 ns, reads every one of them as the windowed
-   drive does at ss, where the bench's ramp differs in 8 of them, and 16 of them at tt, where the
-   bench's ramp differs in 5 (tdc.calibrate and the tdc deck outside sign-off, schematic, 9429dea,
+   drive does at ss, where the bench's ramp differs in 8 of them, 16 of them at tt, where the bench's
+   ramp differs in 5, and 16 of 19 at ff, where it differs in 6 and the windowed drive reads a code
+   higher at the other three (tdc.calibrate and the tdc deck outside sign-off, schematic, 9429dea,
    and the 2 ns window at a1c2016). Not mended: the continuous ramp's short low reference moves the
    TDC's reads, so it is no exact reference for a tenth of a code.
