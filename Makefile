@@ -119,3 +119,9 @@ model-plot: all
 .PHONY: crossings
 crossings: all
 	signoff sim long/crossings.toml $(BENCH) --corner $(CORNER)
+
+# seven dither units against a vernier chain's mean step at one corner, in under a minute of CPU:
+# make dither-track CORNER=ss_passives_low
+.PHONY: dither-track
+dither-track: netlists
+	signoff sim long/dither.toml dither_track --corner $(CORNER)
