@@ -200,6 +200,43 @@ Coarser time step in the tdc bench
    up to 1.4 ps and 13 of 92 reads by one code against the 6.25 ps limit that the loop decks keep.
    It was not adopted.
 
+Dither delay blind to the passive corners
+   The vernier step follows the start lines' poly resistors (4.49 ps at ss_passives_low against 7.73
+   at ss, 7.38 at ff_passives_high against 4.63 at ff), while the 1.85 um pmos units of ref_dtc
+   loaded an inverter alone. Seven units read 2.70 and 0.66 steps at the delayed reference at the two
+   crossings (a1c2016) and 1.57 at ss (fec6c1f). The dither delay now drives the start lines' kit
+   resistor from an inverter of 13.44/6.72 um and loads its far node with nmos gate units, whose
+   source and drain sit on the inverted code bit. At 1742ad5 seven units read 1.16, 1.05 and 1.36
+   steps at tt, ss and ff at the delayed reference (1.17, 1.09 and 1.42 on the fit) and 1.38 and
+   1.07 at ss_passives_low and ff_passives_high (1.52 and 1.11 on the fit), and ss reads monotonic 1.
+
+Copied start stage as the dither delay
+   A copy of the vernier start stage (the 1.68/0.84 um inverter and the kit resistor) with 0.84 um
+   pmos units on the resistor's far node read seven units at 13.3 ps at ss_passives_low and 14.2 ps
+   at ss (make dither-track, schematic), 2.95 and 1.83 bench steps. At ss hot the inverter's
+   resistance outweighs the resistor's, so delta hardly moved with the passive corner. With an
+   inverter eight times as wide the pmos units still read 9.4 ps at ss against 6.2 ps at
+   ff_passives_high, at equal resistance, because their inverted charge follows the threshold.
+   nmos units stay inverted over the whole timed swing and read 7.9 and 8.0 ps there. The
+   resistor spreads 1.32 times between its corners where the step spreads 1.72 times, and a larger
+   inverter (20/10 um) did not move the spread of seven units beyond 1.26 times, so the figures
+   still lean to the top of the range where the passives are low, and the fit at ss_passives_low
+   reads 1.52. That spread is not mended.
+
+Vernier chain with the start ahead read the step low
+   The first make dither-track chain launched the start ahead of the stop and read its mean step 26
+   to 37 % under the tdc bench's fit. In the tdc the stop leads the start by up to 190 ps, and an
+   arbiter clocked before the start arrives loads the start line. The chain now runs 24 stages with
+   the stop 40 ps behind at launch, so that it ends about 100 ps ahead as over the bench's codes,
+   and reads 2 to 13 % under the bench (tt, ss, ff and the two passive crossings).
+
+Falls between dither codes at ff_passives_high
+   With the nmos dither units the bench at ff_passives_high read monotonic 0 (1742ad5, schematic):
+   two one-code falls between reads of different dither codes that lie 0.4 and 0.7 ps apart at the
+   sampler clock, as at ss with the pmos units. The fit reads seven units 4 % above the delayed
+   reference there. ss_passives_low keeps a one-code fall at the top of quadrant 2 between reads of
+   one dither code, which the pmos units showed as a two-code fall. Not fixed.
+
 Buffers and divider
 -------------------
 
