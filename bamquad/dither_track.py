@@ -78,14 +78,13 @@ def probes():
     return names
 
 
-def deck(corner, cell="ref_dtc", extra=""):
+def deck(corner, cell="ref_dtc"):
     vdd = corner["vdd"]
     paths = "\n".join(dither_path(code, cell) for code in CODES)
     vectors = " ".join(f"v({name})" for name in probes())
     return f"""dither delay against the vernier step, corner {corner['name']}
 .include {corner['header']}
 .include {corner['netlist']}
-{extra}
 vdd vdd 0 {vdd}
 
 * reference, 100 ps edges from 50 ohm as on the tdc bench
