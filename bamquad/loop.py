@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bamquad import behavioural, lockerror, model, osc, spice, tdc, waves, zloop
+from bamquad import behavioural, control, lockerror, model, osc, spice, tdc, waves, zloop
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice" / name for name in ("qvco.spice", "lanes.spice", "divider.spice", "tdc.spice", "bamquad.spice")]
@@ -27,9 +27,11 @@ DRIFT_LIMIT = 2e-12
 START_LEAST = 100e-12
 
 # settling run: at most this many reference cycles after the presets, judged by the stop rule;
-# it runs SETTLE_MARGIN cycles past the end of the model's first window that meets the stop rule
-SETTLE_CYCLES = 96
+# it runs SETTLE_MARGIN cycles past the window end that settle_plan() gives
+SETTLE_CYCLES = 110
 SETTLE_MARGIN = 8
+# the plan's spread of the start, in vernier steps: at tt the TDC read the start 1.1 steps short
+START_SPREAD = 1.25
 # the settling run's phase is read at its last preset edge, inside the window's second opening,
 # since the converters come out of the operating point disabled and settle in the first one
 SETTLE_PRESETS = 3
@@ -269,23 +271,39 @@ def gains(start):
 
 
 def settle_plan(start, code, start_error, cycles=SETTLE_CYCLES):
-    """Integrator preset, in fine codes off start.fine, with which the phase-domain model from a
-    phase error of start_error (s, positive for a late oscillator) meets the stop rule soonest, and
-    that cycle (the end of its window, counted from the last preset edge).
+    """Integrator preset, in fine codes off start.fine, with which the phase-domain model meets the
+    stop rule soonest at its worst over the neighbouring presets and over starts START_SPREAD
+    vernier steps either side of start_error (s, positive for a late oscillator), and that worst
+    cycle (the end of its window, counted from the last preset edge).
 
     A pure phase step excites the slow closed-loop pole, whose tail keeps the mean error over 3 ps
     for about 140 cycles; the right integrator start leaves that pole almost unexcited. The model
-    holds the logic's wait after the presets, its latency and its whole fine codes.
+    holds the logic's wait after the presets, its latency, its whole fine codes and its own error
+    with the g_d that its LMS tracks. The worst case is taken because the TDC reads the start
+    across one or two quadrant seams, where its codes are uneven, and the soonest preset often lies
+    next to one whose integrator is left over the lock code and holds the logic's error off zero.
     """
-    best = None
-    for offset in np.arange(-6, 6 + 1 / 32, 1 / 16):
+    offsets = [offset for offset in np.arange(-6, 6 + 1 / 32, 1 / 16) if 0 <= start.fine + offset <= 63]
+    starts = [start_error + side * START_SPREAD * start.step for side in (-1, 0, 1)]
+    ends = []
+    for offset in offsets:
         trial = Start(**{**start.__dict__, "integral_offset": float(offset)})
-        if not 0 <= trial.fine + offset <= 63:
+        found = []
+        # the planned start first, since most presets miss there and need no other
+        for error in (starts[1], starts[0], starts[2]):
+            errors, own = model_errors(trial, code, error, cycles, SETTLE_PRESETS, own=True)
+            found.append(stop_rule(errors, own))
+            if found[-1] is None:
+                break
+        ends.append(None if None in found else max(found))
+    best = None
+    for index, offset in enumerate(offsets):
+        around = ends[max(index - 1, 0):index + 2]
+        if None in around:
             continue
-        errors = model_errors(trial, code, start_error, cycles, SETTLE_PRESETS)
-        end = stop_rule(errors, errors)
-        if end is not None and (best is None or end < best[1]):
-            best = (float(offset), end)
+        worst = max(around)
+        if best is None or worst < best[1]:
+            best = (float(offset), worst)
     if best is None:
         raise LoopError(f"the model meets the stop rule within {cycles} cycles for no integrator preset")
     return best
@@ -544,8 +562,9 @@ def dither_codes(data, edges, vdd):
 
 
 def run_loop(corner, start, cycles, presets, whole, name, window=None):
-    """One closed-loop run; returns per-cycle phase errors (s), TDC phases (codes), fine codes, the
-    oscillator's frequency in each reference cycle up to the last preset edge (Hz) and CPU (s)."""
+    """One closed-loop run; returns per-cycle phase errors (s), TDC reads and phases (codes), fine
+    codes, the oscillator's frequency in each reference cycle up to the last preset edge (Hz) and
+    CPU (s)."""
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
@@ -563,13 +582,14 @@ def run_loop(corner, start, cycles, presets, whole, name, window=None):
     errors = lockerror.unwrap(lockerror.cycle_errors(edges, crossings), TOSC) if cycles else np.zeros(0)
     fine = sum((np.interp(edges + 5e-9, slow["time"], slow[f"f{bit}"]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
-    phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0)
-                       for quad, vern in tdc_samples(slow, edges, corner["vdd"])])
+    samples = tdc_samples(slow, edges, corner["vdd"])
+    phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0) for quad, vern in samples])
     dither = dither_codes(slow, edges, corner["vdd"])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
-    return {"errors": errors, "phases": phases, "dither": dither, "fine": fine, "counts": counts, "edges": edges,
-            "frequencies": cycle_frequencies(crossings, all_edges[:presets]), "cpu": spice.cpu_seconds(log)}
+    return {"errors": errors, "phases": phases, "samples": samples, "dither": dither, "fine": fine, "counts": counts,
+            "edges": edges, "frequencies": cycle_frequencies(crossings, all_edges[:presets]),
+            "cpu": spice.cpu_seconds(log)}
 
 
 def cycle_frequencies(crossings, edges):
@@ -623,6 +643,64 @@ def logic_errors(phases, start, dither=None):
     return codes * TOSC / cycle
 
 
+def own_errors(phases, delays, start):
+    """The logic's own phase error a cycle, in seconds and with the sign of logic_errors(): the
+    decoded phase less the dither delay that the logic took off that sample, in sixteenths of a
+    code, as its LMS-tracked g_d gave it.
+
+    The preset g_d of logic_errors() leaves seven times the LMS's drift of g_d in the error's mean,
+    over a picosecond for each 0.02 code that g_d moves, so the stop rule takes this error.
+    """
+    phases, delays = np.asarray(phases, float), np.asarray(delays, float)
+    if phases.shape != delays.shape or phases.ndim != 1:
+        raise LoopError("phases and dither delays must be equal lists")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isfinite(delays)):
+        raise LoopError("a phase or dither delay is not a number")
+    cycle = 4 * start.nq_logic
+    codes = (phases - delays / 16 - start.phase_set + cycle / 2) % cycle - cycle / 2
+    return codes * TOSC / cycle
+
+
+def logic_replay(start, samples, presets):
+    """The logic's Python copy run on a run's TDC reads from its last preset edge on: the fine code
+    after each edge and the dither delay (sixteenths of a code) that the logic takes off each read.
+
+    The copy is bit-exact, so its fine codes must be the run's; the bench checks that before it
+    takes the logic's own error from the copy.
+    """
+    fields = logic_presets(start)
+    settings = control.Settings(**{name: int(value) for name, value in fields.items()})
+    logic = control.Control()
+    logic.cycle((0, 0), settings, rst_n=False)
+    while logic.state.hold[0]:
+        logic.cycle((0, 0), settings)
+    for _ in range(presets - 1):
+        logic.cycle((0, 0), settings, preset_load=True)
+    fine, delays = [], []
+    for index, (quad, vern) in enumerate(samples):
+        if len(quad) != 4 or len(vern) != VERN_N:
+            raise LoopError(f"a TDC read needs 4 quadrant and {VERN_N} vernier bits")
+        delays.append(logic.state.delays[0])
+        code = sum(int(bit) << (3 - place) for place, bit in enumerate(quad))
+        bits = sum(int(bit) << place for place, bit in enumerate(vern))
+        fine.append(logic.cycle((code, bits), settings, preset_load=(index == 0)).fine)
+    return np.array(fine), np.array(delays, float)
+
+
+def logic_own(start, run, presets):
+    """The logic's own error at each edge of a run (s), from its copy replayed on the run's reads;
+    a copy whose fine codes leave the run's fails."""
+    fine, delays = logic_replay(start, run["samples"], presets)
+    measured = np.asarray(run["fine"], int)
+    if fine.shape != measured.shape:
+        raise LoopError(f"{fine.size} replayed fine codes for {measured.size} edges")
+    moved = np.nonzero(fine != measured)[0]
+    if moved.size:
+        k = int(moved[0])
+        raise LoopError(f"the logic's copy gives fine code {fine[k]} after edge {k}, the run {measured[k]}")
+    return own_errors(run["phases"], delays, start)
+
+
 def divider_counts(crossings, divider_edges):
     """Oscillator cycles in each divider period."""
     crossings, divider_edges = np.asarray(crossings, float), np.asarray(divider_edges, float)
@@ -670,7 +748,7 @@ def whole_lock(corner, start, cycles=None):
 
 def whole_figures(start, run, records):
     """Lock, start and model figures of the whole deck's run to the stop rule."""
-    logic = logic_errors(run["phases"], start, run["dither"])
+    logic = logic_own(start, run, SHORT_PRESETS)
     records.update(whole_errors=run["errors"], whole_logic=logic, whole_fine=run["fine"], whole_dither=run["dither"],
                    whole_counts=run["counts"])
     for index, (error, logic_error, code, dither) in enumerate(zip(run["errors"], logic, run["fine"], run["dither"])):
@@ -884,14 +962,17 @@ def main():
 
 def settle_figures(start, run, records):
     """Lock, start and model figures of the settling run; its per-cycle records go into records."""
-    logic = logic_errors(run["phases"], start, run["dither"])
-    records["settle_logic"] = logic
+    preset = logic_errors(run["phases"], start, run["dither"])
+    records["settle_logic_preset"] = preset
+    logic = np.full(preset.shape, np.nan)
     try:
+        logic = logic_own(start, run, SETTLE_PRESETS)
+        records["settle_logic"] = logic
         result = lock_figures(run["errors"], logic)
     finally:
-        for index, (error, logic_error, code) in enumerate(zip(run["errors"], logic, run["fine"])):
+        for index, (error, logic_error, fixed, code) in enumerate(zip(run["errors"], logic, preset, run["fine"])):
             print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
-                  f"fine {int(code):2d}", file=sys.stderr)
+                  f"at the preset g_d {fixed * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
     end = result["settle_cycle"] + HOLD
     predicted = model_errors(start, behavioural_code(start), result["relative"][0], end - 1, SETTLE_PRESETS)
     for index, (error, trajectory) in enumerate(zip(result["relative"][:end], predicted)):
@@ -922,11 +1003,12 @@ def behavioural_code(start):
     return start.fine + (start.frequency - FOSC) / start.kv
 
 
-def model_errors(start, code, start_error, cycles, presets, excess=None):
+def model_errors(start, code, start_error, cycles, presets, excess=None, own=False):
     """The phase-domain model's error at each edge from the last preset edge on (s), for a run at
     this start whose oscillator sits on FOSC at the fractional fine code code, and whose error at the
     last preset edge is start_error; excess is the oscillator's frequency over the model's at the
-    same code in each reference cycle from that edge (Hz), zero where not given.
+    same code in each reference cycle from that edge (Hz), zero where not given. With own set, the
+    logic's own error at each edge (s) comes with it, as own_errors() gives it for a run.
 
     The model holds the run's K_v, band step, vernier step and seam, its presets and gains, the
     dither delay that the run's TDC calibration measured and the same g_d as the logic's preset, and
@@ -950,12 +1032,21 @@ def model_errors(start, code, start_error, cycles, presets, excess=None):
     excess = np.zeros(cycles + 1) if excess is None else np.asarray(excess, float)
     if excess.size < cycles or not np.all(np.isfinite(excess)):
         raise LoopError(f"{excess.size} frequency excesses for {cycles} cycles")
-    errors = np.empty(cycles + 1)
+    errors, phases, delays = (np.empty(cycles + 1) for _ in range(3))
     for k in range(cycles + 1):
         errors[k] = (lock - run.phase) * TOSC
+        if own:
+            quad, vern = run.sample(0.0)
+            quarter = control.decode(quad)[0]
+            phases[k] = (quarter + 1) * parameters.nq_logic - control.bisect(control.clean_code(vern))
+            delays[k] = run.logic.state.delays[0]
         run.edge(preset=(k == 0))
         run.advance(excess[k] / FREF if k < excess.size else 0.0)
-    return errors
+    if not own:
+        return errors
+    held = Start(**{**start.__dict__, "nq": parameters.nq_logic, "set_quadrant": settings.set_quadrant,
+                    "set_count": settings.set_count})
+    return errors, own_errors(phases, delays, held)
 
 
 def drift_excess(frequencies, start, code, cycles):

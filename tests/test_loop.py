@@ -157,13 +157,25 @@ def test_settle_plan_opposes_the_start_and_shortens_the_settling():
     # a late oscillator is sped up by lower codes, which wind the integrator below lock: its start
     # above lock leaves the slow pole unexcited
     assert late > 0 > early
-    plain = loop.model_errors(start, 30.0, 120e-12, loop.SETTLE_CYCLES, loop.SETTLE_PRESETS)
-    plain_end = loop.stop_rule(plain, plain)
+    plain, own = loop.model_errors(start, 30.0, 120e-12, loop.SETTLE_CYCLES, loop.SETTLE_PRESETS, own=True)
+    plain_end = loop.stop_rule(plain, own)
     assert plain_end is None or late_end < plain_end - 15
-    assert late_end < 75 and early_end < 75
+    assert late_end < 95 and early_end < 95
     # a lock code half a code up moves the preset with it
     shifted, _ = loop.settle_plan(start, 30.5, 120e-12)
     assert shifted == pytest.approx(late + 0.5, abs=0.25)
+
+
+def test_settle_plan_holds_for_its_neighbours_and_a_spread_start():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12, dither_gain=0.17)
+    offset, end = loop.settle_plan(start, 30.0, 120e-12)
+    for step in (-1 / 16, 0, 1 / 16):
+        trial = loop.Start(**{**start.__dict__, "integral_offset": offset + step})
+        for side in (-1, 1):
+            error = 120e-12 + side * loop.START_SPREAD * start.step
+            errors, own = loop.model_errors(trial, 30.0, error, end, loop.SETTLE_PRESETS, own=True)
+            found = loop.stop_rule(errors, own)
+            assert found is not None and found <= end
 
 
 def test_tdc_samples_read_each_cycle_after_its_edge():
@@ -303,8 +315,61 @@ def test_logic_error_takes_off_the_dither_at_the_preset_gain():
 def test_model_errors_with_dither_meet_the_stop_rule_from_the_planned_integrator():
     start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12, dither_gain=0.17)
     offset, end = loop.settle_plan(start, 30.0, 120e-12)
-    assert offset > 0 and end < 75
+    assert offset > 0 and end < 95
     planned = loop.Start(**{**start.__dict__, "integral_offset": offset})
-    errors = loop.model_errors(planned, 30.0, 120e-12, end, 2)
+    errors, own = loop.model_errors(planned, 30.0, 120e-12, end, 2, own=True)
     assert errors[0] == pytest.approx(120e-12)
-    assert loop.stop_rule(errors, errors) == end
+    assert loop.stop_rule(errors, own) <= end
+
+
+def test_model_own_error_reads_a_late_start_as_behind_and_nears_zero_in_lock():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=11.375, seam=-4.25, step=6.886e-12, dither_gain=0.17)
+    errors, own = loop.model_errors(start, 30.0, 50e-12, 150, loop.SETTLE_PRESETS, own=True)
+    assert errors.shape == own.shape
+    # a late oscillator reads negative, within a code and a dither span of the start
+    assert own[0] == pytest.approx(-50e-12, abs=2.5 * start.step)
+    assert abs(np.mean(own[-30:])) < loop.MEAN_LIMIT
+    assert np.array_equal(errors, loop.model_errors(start, 30.0, 50e-12, 150, loop.SETTLE_PRESETS))
+
+
+def test_own_errors_take_off_the_logic_s_own_dither_delay():
+    start = loop.Start(coarse=10, fine=30, kv=0.4e6, nq=12.0, set_quadrant=2, set_count=5, dither_gain=0.25)
+    # a delay of two codes (32 sixteenths) on a read two codes late of the set point is no error
+    assert loop.own_errors([32.5], [32], start)[0] == pytest.approx(0.0)
+    assert loop.own_errors([32.5], [0], start)[0] == pytest.approx(2 * loop.TOSC / 48)
+    # same sign as the error at the preset g_d, and wrapped into half a cycle
+    assert loop.own_errors([30.5 + 47.0], [0], start)[0] == pytest.approx(-loop.TOSC / 48)
+    assert loop.own_errors([32.5], [8], start)[0] == pytest.approx(loop.logic_errors([32.5], start, [2])[0])
+    with pytest.raises(loop.LoopError):
+        loop.own_errors([32.5, 30.5], [0], start)
+    with pytest.raises(loop.LoopError):
+        loop.own_errors([np.nan], [0], start)
+
+
+def replayed_run(start, phase, cycles):
+    """A run dict of TDC reads at a fixed phase (codes) with the fine codes of the logic's copy."""
+    quarter = int(phase // start.nq) % 4
+    count = int(round((quarter + 1) * start.nq - phase))
+    quad = {0: [1, 0, 0, 1], 1: [1, 1, 0, 0], 2: [0, 1, 1, 0], 3: [0, 0, 1, 1]}[quarter]
+    samples = [(quad, [1] * count + [0] * (loop.VERN_N - count))] * (cycles + 1)
+    fine, _ = loop.logic_replay(start, samples, loop.SETTLE_PRESETS)
+    phases = np.full(cycles + 1, (quarter + 1) * start.nq_logic - count)
+    return {"samples": samples, "fine": fine, "phases": phases}
+
+
+def test_logic_own_checks_the_copy_against_the_run_s_fine_codes():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=12.0, set_quadrant=2, set_count=5, dither_gain=0.17)
+    run = replayed_run(start, 35.0, 12)
+    assert run["fine"][0] == 30
+    # a read ahead of the set point raises the code once the logic's wait is over
+    assert run["fine"][-1] > 30
+    own = loop.logic_own(start, run, loop.SETTLE_PRESETS)
+    assert np.all(own[6:] > 0)
+    moved = dict(run, fine=run["fine"].copy())
+    moved["fine"][-1] -= 1
+    with pytest.raises(loop.LoopError):
+        loop.logic_own(start, moved, loop.SETTLE_PRESETS)
+    with pytest.raises(loop.LoopError):
+        loop.logic_own(start, dict(run, fine=run["fine"][:-1]), loop.SETTLE_PRESETS)
+    with pytest.raises(loop.LoopError):
+        loop.logic_replay(start, [([1, 0, 0, 1], [1, 0, 0])], loop.SETTLE_PRESETS)
