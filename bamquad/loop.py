@@ -60,7 +60,11 @@ PROBE_CODES = (0, 16, 31)
 FIRST_EDGE = 0.3e-9
 REF_EDGE = 200e-12
 BRIDGE_DELAY = 1e-12
-LOGIC_DELAY = 100e-12
+# the logic's clock-to-output delay, the kit's dfxtp_1 at a buffer's load (tt 025C 1v80, ss 100C 1v60,
+# ff n40C 1v95); its dither code must reach ref_dtc after the TDC's sampler clock has left it, about
+# 0.3 ns after the reference edge at tt: at 100 ps a standalone deck of ref_dtc and ref_gate behind
+# the kit buffers gave 0.61 ps a code with 1.2 ps rms scatter, against 0.84 ps with the code steady
+LOGIC_DELAY = {"tt": 270e-12, "ss": 570e-12, "ff": 170e-12}
 DRIVER_EDGE = 50e-12
 STEPS_PER_CYCLE = 50
 # per-cycle records of both runs, in the run folder, for make loop-plot
@@ -368,6 +372,13 @@ def cpu_between(before, after):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
+def logic_delay(corner):
+    """The logic's clock-to-output delay in the loop decks at this corner (s)."""
+    if corner["name"] not in LOGIC_DELAY:
+        raise LoopError(f"no logic delay for corner {corner['name']}")
+    return LOGIC_DELAY[corner["name"]]
+
+
 def loop_deck(corner, start, cycles, presets, whole, window=None):
     """A closed-loop deck and the names of the vectors in its two records.
 
@@ -423,7 +434,7 @@ def loop_deck(corner, start, cycles, presets, whole, window=None):
         f"adither [{' '.join(f'dd{node[-1]}' for node in DITHER_NODES)}] [{' '.join(DITHER_NODES)}] drive",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:g} "
         f"fall_delay={BRIDGE_DELAY:g}",
-        f'.model logic d_cosim simulation="{LIBRARY}" delay={LOGIC_DELAY:g}',
+        f'.model logic d_cosim simulation="{LIBRARY}" delay={logic_delay(corner):g}',
         f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1f "
         f"t_rise={DRIVER_EDGE:g} t_fall={DRIVER_EDGE:g}",
         f".model enable dac_bridge out_low={vdd} out_high=0 out_undef={vdd / 2:g} input_load=1f "

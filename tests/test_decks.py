@@ -284,3 +284,17 @@ def test_tdc_deck_window_is_an_option_whose_default_keeps_the_deck():
     assert tran_max_step(windowed) == behavioural.WINDOW_MAX_STEP
     line = next(line for line in windowed.splitlines() if line.startswith("wrdata"))
     assert len(line.split()) - 2 == len(tdc.VECTORS)
+
+
+def test_loop_logic_delay_follows_the_corner_and_fails_unknown():
+    start = loop.Start(coarse=13, fine=42, kv=0.45e6, nq=11.9, set_quadrant=2, set_count=5)
+    delays = {}
+    for name in ("ss", "tt", "ff"):
+        deck, _, _ = loop.loop_deck({**CORNER, "name": name}, start, 4, 2, whole=False)
+        line = next(line for line in deck.splitlines() if "d_cosim" in line)
+        delays[name] = float(line.split("delay=")[1].split()[0])
+    # the dither code must leave the logic after the tdc's sampler clock, about 0.3 ns at tt
+    assert delays["ss"] > delays["tt"] > delays["ff"] > 100e-12
+    assert delays["tt"] == pytest.approx(270e-12)
+    with pytest.raises(loop.LoopError):
+        loop.loop_deck({**CORNER, "name": "nokit"}, start, 4, 2, whole=False)
