@@ -517,3 +517,55 @@ Settling run at ss across a quadrant seam
    At ss the logic's phase jumped by a quadrant between readings near the set point while the
    oscillator drifted by 100 ps, so the loop never settled. The ss vernier reads its top codes low
    (listed as the ss TDC characteristic). Not fixed.
+
+Settling plan judged by the phase in place of the logic's error
+   The settling run at tt (loop bench at a1c2016, schematic) missed the stop rule within 75 cycles.
+   The logic's own error came down from 132 ps to zero by cycle 44 and then stayed near -1.3 codes
+   (about -8 ps), while the phase held within 4.3 ps of its mean with halves 0.6 ps apart: the
+   integrator had been left 0.33 code over the lock code and decayed with the slow pole. The
+   phase-domain model from the same start and preset shows the same surplus (0.34 code) and the same
+   error, but the plan judged the model by its phase error against the model's lock phase, which the
+   model's LMS had moved (g_d from 0.18 to 0.28 codes), so it took an integrator preset of -0.56 code
+   and a stop at cycle 67. The stop rule now takes the logic's own error from its Python copy replayed
+   on the run's TDC reads, with the g_d that its LMS tracks (the copy gave the run's fine code at
+   every one of the 76 edges), and the plan judges the model by the same error, at its worst over the
+   neighbouring presets and over starts 1.25 vernier steps either side, since the TDC read this start
+   7 ps (1.1 steps) short across two quadrant seams. From the same start the plan then takes -1.0 code
+   and 94 cycles.
+
+Dither code changed inside the TDC's reference edge
+   The tt settling run with the new plan (the settling run alone at b2747f5 from the calibration and
+   probes of the a1c2016 run, run outside sign-off) reached the set point by cycle 50 but missed the
+   stop rule within 94 cycles. Near lock the TDC read counts 5 and 7 at the same phase and nearly the
+   same dither code (206.2 ps with codes 8 and 7 at cycles 66 and 75), the logic's error reached -14
+   ps and the halves of the last 30 cycles lay 2.6 ps apart. In the settling runs the count moved by
+   only 0.25 to 0.5 ps a dither code, against 1.16 ps from the calibration, and it followed the
+   previous count more closely than the phase. The deck's logic moved its dither code 100 ps after the
+   reference edge, so the code reached ref_dtc about 0.2 ns after the edge, while the TDC's sampler
+   clock leaves ``ref_gate`` about 0.29 ns after it. A standalone deck of ``refbuf``, ``ref_dtc`` and
+   ``ref_gate`` at tt behind the kit buffers (run outside sign-off) gave 0.61 ps a code with 1.2 ps
+   rms scatter for codes that reach the buffers' inputs 150 ps after the reference input's edge, and
+   0.84 ps with 0.42 ps rms for codes that reach them 250 ps or more after it. The loop decks now
+   delay the logic's outputs by the kit flop's clock-to-output at the corner (270 ps at tt, 170 ps at
+   ff and 570 ps at ss). On the chip the dither register must likewise change after the sampler clock,
+   which leaves little margin at ff: there the standalone deck's delay was clean once the code reached
+   the kit buffer's input 180 ps or more after the reference input's edge, against the flop's 170 ps
+   after its own clock.
+
+Settling run at ff held off by one logic read
+   The ff settling run (loop bench at b2747f5, schematic, the logic's outputs still 100 ps after the
+   edge) came down from 125 ps and met every part of the stop rule over cycles 50 to 79 (4.05 ps about
+   the mean, halves 1.34 ps apart, the logic's mean 2.76 ps) except one logic read of 10.28 ps at
+   cycle 69. The phase then wandered by 5 ps over 50 cycles while the logic's error stayed at +2 to
+   +10 ps for 25 cycles, so no later window met it within 95 cycles. The dither code changed inside
+   the TDC's reference edge there as at tt.
+
+Dither delay behind the kit buffers
+   With the dither pins driven by the kit buffers as on the chip, ref_dtc delays the sampler clock by
+   0.84 ps a code at tt and 0.52 ps at ff (standalone decks of ``refbuf``, ``ref_dtc`` and
+   ``ref_gate``, codes steady at the edge, run outside sign-off), so 7 delta is 0.90 and 0.77 vernier
+   steps against the 1.0 to 1.5 asked. The TDC bench and the loop bench's calibration drive those pins
+   from sources through 100 ohm, where the same decks give 1.20 and 0.76 ps a code; the decks differ
+   in that drive alone. The loop bench's g_d preset is therefore about 40 % over the chip's dither
+   delay, which the LMS then tracks at 1/128 code a cycle. Not mended: the dither drive of the TDC
+   bench and of the calibration, and the size of ``ref_dtc``.
