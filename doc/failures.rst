@@ -552,7 +552,8 @@ Dither code changed inside the TDC's reference edge
    the kit buffer's input 180 ps or more after the reference input's edge, against the flop's 170 ps
    after its own clock. With that delay the tt settling run alone (5fb86fd, from the same calibration
    and probes, run outside sign-off) met the stop rule at cycle 36: 4.26 ps about the lock phase from
-   135.6 ps, halves 0.93 ps apart, the logic's mean 0.15 ps and its largest read 9.77 ps.
+   135.6 ps, halves 0.93 ps apart, the logic's mean 0.15 ps and its largest read 9.77 ps. The loop
+   bench itself then met it at tt with the same figures (make loop CORNER=tt at ac2afa1, schematic).
 
 Settling run at ff held off by one logic read
    The ff settling run (loop bench at b2747f5, schematic, the logic's outputs still 100 ps after the
