@@ -136,10 +136,13 @@ minutes of CPU a corner:
 - the settling run: a behavioural oscillator and divider fitted to the bench's own oscillator runs at
   the corner, with the TDC's buffers and converters, the dither delay and the TDC on transistors and
   the logic through d_cosim and Verilator. The oscillator rests at its common mode outside a window
-  around each reference edge while its phase keeps integrating, the TDC's converters are enabled only
-  in that window, and the time step is held at 6.25 ps only inside it. It starts at least 100 ps from
-  lock with the integrator preset from the phase-domain model and g_d from the calibration, and runs a
-  fixed count of reference cycles past the model's stop cycle;
+  from 4 ns before each reference edge to 1.5 ns after it while its phase keeps integrating, and the
+  TDC's converters are enabled only in that window, since at ss they need about 4 ns to settle. The
+  time step is held under 6.25 ps from 0.6 ns before the edge to 3.0 ns after it, by three sines on
+  nodes of their own. The run starts at least 100 ps from lock with g_d from the calibration and the
+  integrator preset that the phase-domain model, judged by the logic's own error, finds best over
+  neighbouring presets and starts, and it runs a fixed count of reference cycles past the model's
+  stop cycle;
 - the short run: ten reference cycles with every analog block on transistors, started about 50 ps from
   lock at the fine code and integrator where a whole-deck run of its five preset cycles reads 3.2 GHz,
   which show the divider's count of 32 and a phase that follows the model's trajectory; the model
@@ -147,8 +150,11 @@ minutes of CPU a corner:
 
 Both runs print their own figures and CPU. The stop rule is the architecture's: 30 cycles under 10 ps,
 the two halves' mean phases within 2 ps, the logic's own mean error within 3 ps of zero and every logic
-error under 10 ps, so that a false lock across a quadrant seam never passes. The logic's error is taken
-as the logic forms it, with each cycle's dither code times g_d taken off. `make loop-plot CORNER=tt`
+error under 10 ps, so that a false lock across a quadrant seam never passes. The logic's own error is
+taken from its bit-exact Python copy replayed on the run's TDC reads and dither codes, with g_d as its
+LMS tracks it, and the bench fails if the copy's fine codes ever differ from the run's. The logic's
+outputs leave d_cosim after the kit flop's clock-to-output at the corner (270, 570 and 170 ps at tt, ss
+and ff), so that the dither code reaches `ref_dtc` after the TDC's sampler clock, as on the chip. `make loop-plot CORNER=tt`
 draws the lock transient from a run's records (`doc/loop_lock_tt.png`). `make loop-whole` runs the
 whole transistor deck from over 100 ps off lock for a count of cycles that the model plans, and `make
 loop-smoke` runs both loop decks for two cycles to show that they build and that the dither code moves.
@@ -174,7 +180,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail |
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
-| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14), pmos unit loads (1.85 µm each), driven by the logic's dither code through kit buffers |
+| dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14): an inverter drives the vernier start line's kit resistor, whose far node carries 0.52 µm nmos gate units switched by the inverted code, so that δ follows the resistor as the vernier step does; driven by the logic's dither code through kit buffers |
 | TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters |
 | reference buffer | `refbuf` | Schmitt input from a 50 Ω source |
 | top level | `spice/bamquad.spice` | all analog blocks, with kit buffers between the logic and every bank, tail, dither and enable input |
@@ -238,6 +244,7 @@ Further targets, each at one corner (`CORNER=tt`, `ss` or `ff`):
 | `make loop-behavioural` | the behavioural loop through d_cosim |
 | `make loop`, `make loop-plot` | the transistor loop bench and its lock transient plot |
 | `make loop-whole`, `make loop-whole-plot`, `make loop-smoke` | the whole transistor deck to the stop rule, its plot, and a two-cycle check of both loop decks |
+| `make dither-track` | the dither delay against a 24-stage vernier chain at a sign-off corner or a crossing |
 | `make crossings BENCH=osc` | the osc or tdc bench at a crossing (`ss_cold`, `ff_hot_low`, `ss_passives_low`, `ff_passives_high`) |
 | `make model-plot` | the phase noise by source at tt (`doc/phase_noise.png`) |
 | `make logic-timing` | unplaced Yosys and OpenSTA estimate of the logic at ss and ff |
