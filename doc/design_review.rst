@@ -360,8 +360,10 @@ schematics.
      - Loop lock rows at every corner; a deck test that the dither nodes are driven.
      - Built. The top level carries the logic's dither code through kit buffers to ``ref_dtc`` in
        every loop deck and in the power bench, a deck test fails on a tied or floating dither input,
-       and the loop bench presets g_d from its own calibration. The settling runs at tt and ff still
-       miss the stop rule, with the logic's mean at -4.5 and +5.7 ps (pending).
+       and the loop bench presets g_d from its own calibration. The decks first changed the dither
+       code inside the TDC's reference edge; the logic's outputs now leave d_cosim after the kit
+       flop's clock-to-output. The loop bench met the stop rule at tt outside CI (ac2afa1); the
+       loop rows stay pending while the bench is outside CI.
    * - S2
      - At ss the TDC's reading is not a function of the interval alone. CI's tdc bench on a clean
        clone read 4 outliers, 1 illegal quadrant, 4 undecided reads and 7 ties in 51 samples at
@@ -374,11 +376,11 @@ schematics.
        phases at several offsets against the reference, and the circuit is fixed. A new row asks
        for a monotonic characteristic at every corner.
      - Row ``tdc_monotonic``; lock row at ss.
-     - Partly fixed. The bench's 1.88 ns reference let the reset overrun the measurement at ss,
-       and the arbiter stalled when its inputs swapped during a decision; the bench now leaves the
-       TDC its reset and the arbiter's pair drains are joined. ss has no illegal quadrant, undecided
-       read, tie or outlier, and tt and ff read monotonic 1, but ss still reads 0 on one one-code
-       fall between dither codes (pending).
+     - Fixed on the schematic. The bench's 1.88 ns reference let the reset overrun the measurement
+       at ss, and the arbiter stalled when its inputs swapped during a decision; the bench now leaves
+       the TDC its reset and the arbiter's pair drains are joined. The last one-code fall at ss came
+       between dither codes, and with the dither delay on the start line's kit resistor the tdc bench
+       reads monotonic 1 at tt, ss and ff (1742ad5). Both passive crossings still read 0 (pending).
    * - S3
      - The loop rows are not in CI, so the lock met at tt at one commit was lost at a later one
        unseen. The loop bench took 58, 50 and 68 min of CPU at tt, ss and ff, against the 130 that
@@ -388,10 +390,9 @@ schematics.
        loop rows run in CI at every corner with tt first, and one whole-deck locked run at tt
        outside CI stands as the locked ngspice run.
      - Loop rows in CI; CI prints its CPU time.
-     - Open. The settling run is windowed (1.55 s/ns at tt against 2.0 to 2.5) and the loop bench
-       ran at tt and ff, but it takes 61.5 and 76.0 min of CPU a corner against about 33, and its
-       rows are missed, so it stays a long target outside CI (pending). CI prints its wall and CPU
-       time.
+     - Open. The loop bench meets its rows at tt (ac2afa1), but it takes about 52 to 59 min of CPU
+       a corner against about 33 and its chain of runs about 31 to 38 min of wall time against 25,
+       so it stays a long target outside CI (pending). CI prints its wall and CPU time.
    * - S4
      - The body junction is modelled 3.5 times too large. ``diode_pw2nd_05v5``, an n+ to p-well
        junction of 1.35 fF/um², stands for the p-well to deep n-well junction of about 0.39 fF/um²
@@ -519,7 +520,7 @@ fixed.
        step.
      - Fault entry; row ``tdc_monotonic``.
      - Built. The fault ``vernier_start_resistor`` moves the model's ss jitter estimate from 1.93
-       to 3.11 ps (fec6c1f), and the monotonic figure follows the logic's decode, one code at a seam only, on
+       to 3.11 ps (fec6c1f), and to 2.25 ps with the dither delay on its own resistor (1eba766), and the monotonic figure follows the logic's decode, one code at a seam only, on
        a ramp of 0.55 to 0.90 steps.
    * - W4
      - The settling run would replace transistor blocks, and its step could not grow. Only the
@@ -533,8 +534,10 @@ fixed.
      - Loop rows in CI.
      - Built, outside CI. The behavioural oscillator rests at its common mode outside a window and
        the converters' window enable stops them, the step is held only inside the window, and the
-       calibration runs under the same drive. The windowed calibration reads Nq 0.3 code over the
-       continuous one at tt, more than the tenth asked (pending).
+       calibration runs under the same drive. The window opens 4 ns ahead of the edge, since at ss
+       the converters need that long to settle, and the windowed calibration reads Nq within 0.02
+       code of the continuous one at tt and the seam 0.12 code from it, over the tenth asked
+       (pending).
    * - W5
      - Extraction would halve the body junction. Each core's p-well is 412 um². The kit's ``pw2dn``
        gives about 100 fF at 1.3 to 1.9 V of reverse bias, where Magic's flat 0.12 fF/um² gives

@@ -82,7 +82,8 @@ At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quanti
 oscillator thermal noise 0.15 ps as linear sources (0.90 ps together), while the quantisers alone in
 the cycle-by-cycle loop give 1.76 ps. The vernier fault (the start lines' resistors at twice their
 length, a patch applied to a copy) is planted against this row; the model bench at ss on a patched
-copy of fec6c1f read 3.11 ps, with a calibration step of 15.2 ps and 7δ of 0.96 steps. `doc/phase_noise.png` (made by `make model-plot`) shows the
+copy of 1eba766, with the dither delay on its own kit resistor, read 2.25 ps (a calibration step of
+15.3 ps and 7δ of 0.53 steps), where the clean schematic at 0af25ec read 1.96 ps (both `signoff sim`, outside CI). `doc/phase_noise.png` (made by `make model-plot`) shows the
 phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
