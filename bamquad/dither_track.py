@@ -103,19 +103,11 @@ wrdata dither_track.dat {vectors}
 """
 
 
-def first_rise(time, wave, vdd, name):
-    edges = crossings(time, wave, vdd / 2, "rise")
+def first_edge(time, wave, vdd, name, kind="both"):
+    edges = crossings(time, wave, vdd / 2, kind)
     edges = edges[edges > EDGE / 2]
     if edges.size == 0:
-        raise TrackError(f"{name} never rises")
-    return float(edges[0])
-
-
-def first_edge(time, wave, vdd, name):
-    edges = crossings(time, wave, vdd / 2, "both")
-    edges = edges[edges > EDGE / 2]
-    if edges.size == 0:
-        raise TrackError(f"{name} never switches")
+        raise TrackError(f"{name} never {'rises' if kind == 'rise' else 'switches'}")
     return float(edges[0])
 
 
@@ -141,8 +133,8 @@ def dither_delays(time, waves, vdd, node):
     """Delay from each dither path's reference to the first rising edge of its node, by code."""
     delays = {}
     for code in CODES:
-        ref = first_rise(time, waves[f"ref{code}"], vdd, f"ref{code}")
-        delays[code] = first_rise(time, waves[f"{node}{code}"], vdd, f"{node}{code}") - ref
+        ref = first_edge(time, waves[f"ref{code}"], vdd, f"ref{code}", "rise")
+        delays[code] = first_edge(time, waves[f"{node}{code}"], vdd, f"{node}{code}", "rise") - ref
     return delays
 
 
