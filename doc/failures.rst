@@ -655,3 +655,18 @@ Dither delay behind the kit buffers
    in that drive alone. The loop bench's g_d preset is therefore about 40 % over the chip's dither
    delay, which the LMS then tracks at 1/128 code a cycle. Not mended: the dither drive of the TDC
    bench and of the calibration, and the size of ``ref_dtc``.
+   The nmos-unit ``ref_dtc`` that followed drives its units from inverters inside the cell, so the
+   pins' drive no longer loads the delay; the standalone decks were not run again with it.
+
+Logic's error scattered at every corner with the new dither delay and window
+   With the nmos-unit dither delay and the 4 ns window merged (make loop at 1eba766, schematic, tt,
+   ss and ff side by side), no settling run met the stop rule within its 94 to 96 cycles. At tt
+   every window from cycle 46 to 64 met the phase, halves and mean parts (phase within 1.8 to 2.8 ps
+   of its mean), but held a logic read of 10.26 or 10.65 ps. At ff the phase held within 1.9 ps from
+   cycle 57 while the logic's mean stood at -2.8 to -3.9 ps with a 12.53 ps read, and at ss the phase
+   still drifted until cycle 57 and the logic's mean then went to -5.3 ps. In each run the logic's
+   error scattered by 4.2 to 5.2 ps rms about its mean while the phase held about 1.3 ps rms, in runs
+   of several cycles and with no slope against the dither code, where a uniform vernier of 6.3 ps
+   would give 1.8 ps. The TDC's reads in the loop thus move with something other than the interval.
+   The tt run that met at ac2afa1 had the same kind of scatter, with a largest read of 9.77 ps. Not
+   mended: the in-loop TDC's reads against the interval, cycle by cycle, are the next measurement.
