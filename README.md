@@ -59,8 +59,11 @@ outputs are read at the falling reference edge, where the logic captures them):
 | TDC power (mW) | 0.52 | 0.59 | 0.58 | 1 (budget) |
 | CPU of the run (s) | 881 | 783 | 896 | about 240 (budget) |
 
-At ss the one fall is one code inside a quadrant between reads of dither codes 0 and 7 that lie 2.3 ps
-apart. The bench costs about three times its CPU budget (listed).
+The dither delay's unit is a gate load on the far node of the start line's own kit resistor, so that
+δ follows the resistor as the vernier step does. At the passive crossings (`make crossings BENCH=tdc`
+at 1742ad5, schematic) 7δ reads 1.38 steps at ss_passives_low and 1.07 at ff_passives_high, where the
+earlier pmos units read 2.70 and 0.66, but both crossings read monotonic 0 with one-code falls
+(listed). The bench costs about three times its CPU budget (listed).
 
 Loop in the model (model bench: the phase-domain model with a bit-exact copy of the logic, its
 parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and `.noise` runs at
@@ -98,20 +101,18 @@ against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the
 toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
 over their budgets; see the pending list.
 
-Closed transistor loop (loop bench, a long target, schematic and d_cosim, windowed settling run with
-the logic's dither code reaching `ref_dtc`; runs at e27c318): the settling runs missed the stop rule
-at tt and ff. At tt the logic's error came down from 125 ps to about zero by cycle 45, later than the
-model planned, and the last 30 of 74 cycles held 6.1 ps about their mean with halves 4.2 ps apart and
-the logic's mean at -4.5 ps. At ff the error overshot to +3 to +11 ps and the logic's mean was +5.7 ps
-over the last 30 of 82 cycles. The ten whole-transistor cycles started -40.0 ps (tt) and 43.3 ps (ff)
-from lock, the divider counted 32 in every period, and the phase followed the model's trajectory within
-2.4 % (tt) and 24.3 % (ff, where 3.2 GHz needed fine code 0.19 and the code railed at 0). A corner took
-61.5 (tt) and 76.0 (ff) min of CPU against the 33 that the architecture budgets: the windowed TDC
-calibration about 920 s, the settling run 1177 and 1745 s (1.55 and 2.07 s a simulated ns, against 2.0
-to 2.5 for the continuous drive), and the whole deck 1464 and 1749 s with its preset run. The loop bench
-therefore stays outside CI, and its rows stay on the pending list with these figures. The ss run is
-recorded in the pending list. `doc/loop_lock_tt.png` shows the tt settling run at e27c318. The lock met
-at tt at 82f6263 (4.33 ps from 121.4 ps, stop rule at cycle 36) was without dither in the loop.
+Closed transistor loop (loop bench, a long target outside CI, schematic and d_cosim, windowed settling
+run with the logic's dither code reaching `ref_dtc`): at ac2afa1 the bench met the stop rule at tt at
+cycle 36, 4.26 ps about the lock phase over the next 30 cycles from 135.6 ps, halves 0.93 ps apart, the
+logic's own mean error 0.15 ps and its largest read 9.77 ps. Its ten whole-transistor cycles counted
+32 in every period and followed the model within 10.6 %, and the run took 54.2 min of CPU.
+`doc/loop_lock_tt.png` shows it. With the new dither delay and the 4 ns window merged, the bench at
+1eba766 missed at tt, ss and ff. The phase settled (within 1.8 to 2.8 ps of its mean at tt from cycle
+46 and within 1.9 ps at ff from cycle 57), but the logic's own error scattered by 4.2 to 5.2 ps rms
+about its mean, so a read of 10.3 to 12.5 ps lay in every window, and at ff and ss the logic's mean
+stood at -3 to -5 ps. There the ten whole-transistor cycles followed the model within 7.4 % (tt) and
+4.7 % (ss), and ran away at ff (660 %), where 3.2 GHz needs fine code 7.3. A corner took 47 to 69 min
+of CPU against the 33 that the architecture budgets, so the loop rows stay on the pending list.
 
 Whole transistor loop (`make loop-whole CORNER=tt` at f50b508, schematic, every analog block on
 transistors, the logic through d_cosim): not locked. It started 119 ps from its set point. While the
@@ -128,7 +129,7 @@ above are from a loaded machine. The fault runs take 592 s of the wall time at t
 ## The loop bench
 
 `make loop CORNER=tt` runs the `loop` bench of `long/loop.toml`. It is not part of CI, because a corner
-costs about twice the CPU that CI's budget allows it. The bench calibrates the TDC at the corner under
+costs 1.5 to 2 times the CPU that CI's budget allows it. The bench calibrates the TDC at the corner under
 the settling run's windowed drive (Nq, the seam and the dither delay, fitting the count on the simulated
 delay), finds the band and the fine code with its own oscillator probes, and then runs two runs side by
 side, as the architecture's Benches section allows where the whole transistor deck would take over 30
