@@ -21,7 +21,7 @@ controller clocked by the reference searches the band, normalises the TDC's gain
 
 No block is drawn yet: every figure below is from the schematic, or from the phase-domain model with
 parameters from schematic runs, and says which. `signoff run signoff/bamquad.toml` makes them at each
-corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at fec6c1f.
+corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at 2930829.
 Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
 Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-valued MIM estimate):
@@ -37,7 +37,7 @@ Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-
 | loaded tank Q, share of the coil's | 0.567 | 0.621 | 0.507 | 0.8 (design review) |
 | largest voltage across a core device (V) | 1.55 | 1.38 | 1.83 | |
 | oscillator power, both cores (mW) | 11.23 | 13.02 | 10.63 | 9 (budget, tt) |
-| CPU of the run (s) | 588 | 643 | 605 | |
+| CPU of the run (s) | 459 | 474 | 446 | |
 
 At the crossings (`make crossings`, schematic) the oscillator meets every row at ff_hot_low and
 ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
@@ -48,16 +48,16 @@ outputs are read at the falling reference edge, where the logic captures them):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| mean vernier step (ps) | 6.22 | 7.73 | 4.63 | ≤ 12 (stretch) |
-| Nq from the fit, quadrant widths (codes) | 12.57, 12.16 to 12.78 | 10.10, 9.68 to 10.48 | 16.89, 16.51 to 17.33 | |
-| ramp spacing (vernier steps) | 0.64 | 0.55 | 0.90 | under 1 |
-| monotonic as the logic decodes it | 1 | **0** | 1 | 1 |
-| outliers, illegal quadrants, undecided reads, ties | 0 | 0 | 0 | |
-| 7δ of the dither delay, read at the delayed reference (steps) | 1.23 | **1.57** | 1.06 | 1.0 to 1.5 |
-| 7δ, from the bench's ramp fit (steps) | 1.28 | **1.72** | 1.17 | 1.0 to 1.5 |
-| outputs settled after the reference edge (ns) | 1.99 | 2.38 | 1.69 | 2 (budget) |
-| TDC power (mW) | 0.52 | 0.59 | 0.58 | 1 (budget) |
-| CPU of the run (s) | 881 | 783 | 896 | about 240 (budget) |
+| mean vernier step (ps) | 6.30 | 7.54 | 4.62 | ≤ 12 (stretch) |
+| Nq from the fit, quadrant widths (codes) | 12.40, 12.25 to 12.58 | 10.36, 9.95 to 10.60 | 16.90, 16.24 to 17.46 | |
+| ramp spacing (vernier steps) | 0.63 | 0.56 | 0.94 | under 1 |
+| monotonic as the logic decodes it | 1 | 1 | 1 | 1 |
+| outliers, illegal quadrants, undecided reads, ties | 2, 0, 0, 0 | 0 | 0 | |
+| 7δ of the dither delay, read at the delayed reference (steps) | 1.16 | 1.05 | 1.36 | 1.0 to 1.5 |
+| 7δ, from the bench's ramp fit (steps) | 1.17 | 1.09 | 1.42 | 1.0 to 1.5 |
+| outputs settled after the reference edge (ns) | **2.06** | **2.37** | 1.69 | 2 (budget) |
+| TDC power (mW) | 0.52 | 0.57 | 0.58 | 1 (budget) |
+| CPU of the run (s) | 675 | 576 | 651 | about 240 (budget) |
 
 The dither delay's unit is a gate load on the far node of the start line's own kit resistor, so that
 δ follows the resistor as the vernier step does. At the passive crossings (`make crossings BENCH=tdc`
@@ -71,19 +71,19 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.10, 12.80 | 7.99, 9.78 | 4.75, 16.45 | |
-| dither step δ (vernier steps) | 0.193 | 0.231 | 0.166 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.922 | 1.931 | 1.911 | 1.5 to 2.5 |
-| peaking (dB) | 1.61 | 1.56 | 1.54 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 31.65 | 30.94 | 30.77 | ≤ 50 |
-| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 0.98 | 0.99 | 0.97 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.08 | 1.93 | 0.82 | ≤ 2 at ss |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.43, 12.14 | 8.21, 9.51 | 4.70, 16.61 | |
+| dither step δ (vernier steps) | 0.156 | 0.134 | 0.208 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.909 | 1.967 | 1.918 | 1.5 to 2.5 |
+| peaking (dB) | 1.64 | 1.55 | 1.49 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 31.67 | 30.96 | 30.77 | ≤ 50 |
+| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.00 | 0.99 | 0.98 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.14 | 1.96 | 0.88 | ≤ 2 at ss |
 | phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.8 | −115.0 | −113.9 | |
-| CPU of the run (s) | 853 | 843 | 901 | |
+| CPU of the run (s) | 626 | 638 | 688 | |
 
-At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.56 ps and
-oscillator thermal noise 0.15 ps as linear sources (0.90 ps together), while the quantisers alone in
-the cycle-by-cycle loop give 1.76 ps. The vernier fault (the start lines' resistors at twice their
+At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.58 ps and
+oscillator thermal noise 0.14 ps as linear sources (0.92 ps together), while the quantisers alone in
+the cycle-by-cycle loop give 1.51 ps. The vernier fault (the start lines' resistors at twice their
 length, a patch applied to a copy) is planted against this row; the model bench at ss on a patched
 copy of 1eba766, with the dither delay on its own kit resistor, read 2.25 ps (a calibration step of
 15.3 ps and 7δ of 0.53 steps), where the clean schematic at 0af25ec read 1.96 ps (both `signoff sim`, outside CI). `doc/phase_noise.png` (made by `make model-plot`) shows the
@@ -121,10 +121,10 @@ half a cycle, and then slipped a cycle about every 35 cycles while the fine code
 so the stop rule was not met within 74 cycles. It took 97.9 min of CPU (the 78-cycle deck 5169 s at 6.6
 s a simulated ns). `doc/loop_whole_tt.png` shows its transient.
 
-CI (`.ci/run` on a clean clone at fec6c1f, 8 cores, 23 December 2026): 37.6 min of wall time and
-146.5 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). A model bench run
-at ss on a patched copy shared the machine for the first 17 minutes, so the CPU figures of the benches
-above are from a loaded machine. The fault runs take 592 s of the wall time at the end.
+CI (`.ci/run` on a clean clone at 2930829, 8 cores, 23 December 2026): 30.0 min of wall time and
+112.5 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). The ff loop bench
+outside CI shared the machine for its first 9 minutes. The fault runs take 531 s of the wall time at
+the end.
 
 ## The loop bench
 
