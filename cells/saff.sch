@@ -220,9 +220,9 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=lM11g lab=clk}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=lM11t lab=vdd}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=lM11b lab=vdd}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=lM11s lab=dr}
-T {nand latch holds the result, drives one flop input} 2030 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=L1p0
-W=0.42
+T {buffers a decision node, so that both see one load whatever the latch holds} 30 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Sp
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -235,13 +235,32 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 600 0 0 {name=lL1p0g lab=sb}
-C {devices/lab_pin.sym} 2020 570 0 1 {name=lL1p0t lab=vdd}
-C {devices/lab_pin.sym} 2020 600 0 1 {name=lL1p0b lab=vdd}
-C {devices/lab_pin.sym} 2020 630 0 1 {name=lL1p0s lab=q}
-T {nand latch holds the result, drives one flop input} 30 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=L1p1
+C {devices/lab_pin.sym} -20 1500 0 0 {name=lSpg lab=sb}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=lSpt lab=vdd}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=lSpb lab=vdd}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=lSps lab=s}
+T {buffers a decision node, so that both see one load whatever the latch holds} 430 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=Sn
 W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=lSng lab=sb}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=lSnt lab=s}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=lSnb lab=vss}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=lSns lab=vss}
+T {buffers a decision node, so that both see one load whatever the latch holds} 830 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=Rp
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -254,51 +273,32 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 900 0 0 {name=lL1p1g lab=qb}
-C {devices/lab_pin.sym} 20 870 0 1 {name=lL1p1t lab=vdd}
-C {devices/lab_pin.sym} 20 900 0 1 {name=lL1p1b lab=vdd}
-C {devices/lab_pin.sym} 20 930 0 1 {name=lL1p1s lab=q}
-T {nand latch holds the result, drives one flop input} 430 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=L1n0
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 900 0 0 {name=lL1n0g lab=sb}
-C {devices/lab_pin.sym} 420 870 0 1 {name=lL1n0t lab=q}
-C {devices/lab_pin.sym} 420 900 0 1 {name=lL1n0b lab=vss}
-C {devices/lab_pin.sym} 420 930 0 1 {name=lL1n0s lab=L1s0}
-T {nand latch holds the result, drives one flop input} 830 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=L1n1
-W=0.84
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 900 0 0 {name=lL1n1g lab=qb}
-C {devices/lab_pin.sym} 820 870 0 1 {name=lL1n1t lab=L1s0}
-C {devices/lab_pin.sym} 820 900 0 1 {name=lL1n1b lab=vss}
-C {devices/lab_pin.sym} 820 930 0 1 {name=lL1n1s lab=vss}
-T {nand latch holds the result, drives one flop input} 1230 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=L2p0
+C {devices/lab_pin.sym} 780 1500 0 0 {name=lRpg lab=rb}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=lRpt lab=vdd}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=lRpb lab=vdd}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=lRps lab=r}
+T {buffers a decision node, so that both see one load whatever the latch holds} 1230 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Rn
 W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=lRng lab=rb}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=lRnt lab=r}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=lRnb lab=vss}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=lRns lab=vss}
+T {nor latch holds the result, drives one flop input} 1630 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=L1p0
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -311,13 +311,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 900 0 0 {name=lL2p0g lab=rb}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=lL2p0t lab=vdd}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=lL2p0b lab=vdd}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=lL2p0s lab=qb}
-T {nand latch holds the result, drives one flop input} 1630 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=L2p1
-W=0.42
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=lL1p0g lab=r}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=lL1p0t lab=vdd}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=lL1p0b lab=vdd}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=lL1p0s lab=l1}
+T {nor latch holds the result, drives one flop input} 2030 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=L1p1
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -330,13 +330,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 900 0 0 {name=lL2p1g lab=q}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=lL2p1t lab=vdd}
-C {devices/lab_pin.sym} 1620 900 0 1 {name=lL2p1b lab=vdd}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=lL2p1s lab=qb}
-T {nand latch holds the result, drives one flop input} 2030 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=L2n0
-W=0.84
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=lL1p1g lab=qb}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=lL1p1t lab=l1}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=lL1p1b lab=vdd}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=lL1p1s lab=q}
+T {nor latch holds the result, drives one flop input} 30 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=L1n0
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -349,13 +349,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 900 0 0 {name=lL2n0g lab=rb}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=lL2n0t lab=qb}
-C {devices/lab_pin.sym} 2020 900 0 1 {name=lL2n0b lab=vss}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=lL2n0s lab=L2s0}
-T {nand latch holds the result, drives one flop input} 30 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=L2n1
-W=0.84
+C {devices/lab_pin.sym} -20 1800 0 0 {name=lL1n0g lab=r}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=lL1n0t lab=q}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=lL1n0b lab=vss}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=lL1n0s lab=vss}
+T {nor latch holds the result, drives one flop input} 430 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=L1n1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -368,10 +368,86 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 1200 0 0 {name=lL2n1g lab=q}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=lL2n1t lab=L2s0}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=lL2n1b lab=vss}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=lL2n1s lab=vss}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=lL1n1g lab=qb}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=lL1n1t lab=q}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=lL1n1b lab=vss}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=lL1n1s lab=vss}
+T {nor latch holds the result, drives one flop input} 830 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=L2p0
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=lL2p0g lab=s}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=lL2p0t lab=vdd}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=lL2p0b lab=vdd}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=lL2p0s lab=l2}
+T {nor latch holds the result, drives one flop input} 1230 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=L2p1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=lL2p1g lab=q}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=lL2p1t lab=l2}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=lL2p1b lab=vdd}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=lL2p1s lab=qb}
+T {nor latch holds the result, drives one flop input} 1630 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=L2n0
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=lL2n0g lab=s}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=lL2n0t lab=qb}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=lL2n0b lab=vss}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=lL2n0s lab=vss}
+T {nor latch holds the result, drives one flop input} 2030 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=L2n1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=lL2n1g lab=q}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=lL2n1t lab=qb}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=lL2n1b lab=vss}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=lL2n1s lab=vss}
 T {keeps the pair drains joined, so inputs that swap after the clock cannot stall a started decision} 430 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M12
 W=0.42
