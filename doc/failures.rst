@@ -668,5 +668,16 @@ Logic's error scattered at every corner with the new dither delay and window
    error scattered by 4.2 to 5.2 ps rms about its mean while the phase held about 1.3 ps rms, in runs
    of several cycles and with no slope against the dither code, where a uniform vernier of 6.3 ps
    would give 1.8 ps. The TDC's reads in the loop thus move with something other than the interval.
-   The tt run that met at ac2afa1 had the same kind of scatter, with a largest read of 9.77 ps. Not
-   mended: the in-loop TDC's reads against the interval, cycle by cycle, are the next measurement.
+   The tt run that met at ac2afa1 had the same kind of scatter, with a largest read of 9.77 ps.
+   Cause: the vernier's arbiters remembered their last decision. A settling run at tt at 16dc271 with
+   the start and stop rails saved (outside sign-off, calibration figures preset by hand) showed the
+   count 9 and count 10 reads overlapping over 5 ps of the interval between the rails' first stage,
+   with the lines' own edges the same in every cycle, and the count 10 reads came in runs. A deck of
+   the tdc bench's drive that read each of 16 intervals once after a read 25 ps above and once after
+   one 25 ps below moved every code boundary by about 6 ps, one whole code, toward the read before it.
+   The stop rail clocks each ``saff`` while the start edge is still reaching its inputs, so the
+   decision is made on a race, and the nand latch loaded the two decision nodes unequally by the state
+   that it held (its input transistor's source either floated or sat at ground). The bench's ramp and
+   the calibration's reads step one way, so they never showed it. Mended: ``saff`` buffers both
+   decision nodes with an inverter ahead of a nor latch, and the same deck then read every interval
+   alike after either history (tt, schematic, 84e116e).
