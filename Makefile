@@ -120,6 +120,12 @@ model-plot: all
 crossings: all
 	signoff sim long/crossings.toml $(BENCH) --corner $(CORNER)
 
+# the tdc's reads of 16 intervals, each after a read 25 ps above and one 25 ps below it, at one
+# corner (about 6 min of CPU at tt): make tdc-history CORNER=ss
+.PHONY: tdc-history
+tdc-history: netlists
+	signoff sim long/crossings.toml tdc_history --corner $(CORNER)
+
 # seven dither units against a vernier chain's mean step at one corner, in under a minute of CPU:
 # make dither-track CORNER=ss_passives_low
 .PHONY: dither-track
