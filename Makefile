@@ -121,7 +121,7 @@ crossings: all
 	signoff sim long/crossings.toml $(BENCH) --corner $(CORNER)
 
 # the tdc's reads of 16 intervals, each after a read 25 ps above and one 25 ps below it, at one
-# corner (about 6 min of CPU at tt): make tdc-history CORNER=ss
+# corner (about 6 min of CPU at tt): make tdc-history CORNER=ss_cold
 .PHONY: tdc-history
 tdc-history: netlists
 	signoff sim long/crossings.toml tdc_history --corner $(CORNER)
