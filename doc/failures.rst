@@ -670,3 +670,37 @@ Logic's error scattered at every corner with the new dither delay and window
    would give 1.8 ps. The TDC's reads in the loop thus move with something other than the interval.
    The tt run that met at ac2afa1 had the same kind of scatter, with a largest read of 9.77 ps. Not
    mended: the in-loop TDC's reads against the interval, cycle by cycle, are the next measurement.
+
+Step hold ended when the stop latch fired
+   The windowed calibration spends about 650 of its points a window in the step hold, from 0.6 ns
+   before the reference input's edge to 3.0 ns after it, at 182 points a ns; the converters take
+   240, 180 and 300 points over the 3.4 ns ahead of the hold at tt, ss and ff, and the rest of the
+   window about 70, of 970, 900 and 1040 in all. At ff each point also needs 6.2 Newton iterations,
+   against 4.5 at tt and 4.3 at ss (the calibration's deck under the windowed drive, schematic, run
+   outside sign-off at 16dc271). With the hold ended after the stop latch had fired (0.96 to 1.04 ns
+   after the edge at tt, 1.24 to 1.34 ns at ss and 0.75 to 0.83 ns at ff), at 1.5 ns at tt and ff and
+   1.6 ns at ss, the vernier race ran at about 20 points a ns under the truncation error alone, and
+   the iterations fell by 14, 16 and 6 %. It moved 12, 19 and 7 of the 52 reads by a code, and Nq by
+   +0.33, +0.17 and +0.15 code (g_d by -0.04 code at ss). Not adopted.
+
+Step hold ended at each corner's race end
+   The last vernier edge leaves the chain 2.35 ns after the reference input's edge at tt, 3.02 ns at
+   ss and 1.87 ns at ff. A hold that ended at 2.5 ns at tt and 2.0 ns at ff saved 6 and 9 % of the
+   iterations but moved 3 reads by a code at each corner, although every vernier output had settled
+   2.0 ns after the edge, so a read near a code boundary also depends on the time steps of the reads
+   before it. At tt the figures stayed within a sixteenth of a code (Nq 12.323 against 12.360
+   unrounded, seam -2.457 against -2.423, g_d 0.180 against 0.172); at ff Nq fell by 0.10 code
+   (16.638 against 16.740). Not adopted: ss gains nothing, and the tt saving was too small to show
+   in the CPU time of a machine shared with other runs (calibration decks as above).
+
+Shorter step-hold lead at ss
+   A hold from 0.3 ns before the edge in place of 0.6 ns saved 1.6 % of the iterations at ss but
+   moved one read across a quadrant seam (quadrant 3, count 2, to quadrant 0, count 11), and Nq and
+   the seam by -0.13 and -0.26 code (calibration deck as above). Not adopted.
+
+Fewer calibration reads
+   Fits on every other read of the windowed calibration (the reads of a 28-cycle ramp, whose walk is
+   twice as long) gave Nq 9.125 and 10.125 at ss against 9.6875 from all 52 reads, 12.25 and 12.375
+   at tt against 12.375, and 16.9375 and 16.625 at ff against 16.75; fits that left out every third
+   read moved Nq by up to 0.56 code (calibration decks as above). Not adopted: the calibration needs
+   every one of its reads to hold a sixteenth of a code.
