@@ -704,3 +704,12 @@ Fewer calibration reads
    at tt against 12.375, and 16.9375 and 16.625 at ff against 16.75; fits that left out every third
    read moved Nq by up to 0.56 code (calibration decks as above). Not adopted: the calibration needs
    every one of its reads to hold a sixteenth of a code.
+
+Windowed calibration moved by a 10 ps shift of the step hold
+   A hold that opened 0.61 ns before the edge in place of 0.6 ns, which saves nothing, moved one of
+   the 52 reads at tt (count 11 to 12 in quadrant 2, the read that the 3 ns converter lead moved) and
+   one at ss (quadrant 3, count 2, to quadrant 0, count 12, the seam read that the 0.3 ns hold lead
+   moved). Nq moved by +0.04 code at tt (12.402 against 12.360 unrounded) and the seam by -0.21 code
+   at ss (-1.485 against -1.275), where a single read sits on the quadrant boundary (calibration decks
+   as above, 16dc271). Not mended: any change of the drive's time steps can move a read near a code
+   boundary, and with it the calibration's figures by more than a sixteenth of a code at ss.
