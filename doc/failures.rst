@@ -713,3 +713,16 @@ Windowed calibration moved by a 10 ps shift of the step hold
    at ss (-1.485 against -1.275), where a single read sits on the quadrant boundary (calibration decks
    as above, 16dc271). Not mended: any change of the drive's time steps can move a read near a code
    boundary, and with it the calibration's figures by more than a sixteenth of a code at ss.
+
+Converter lead of 3 ns
+   With the window opening 3 ns before the edge in place of 4 ns, the calibration took 12 % fewer
+   iterations at tt but moved one read (count 11 to 12 in quadrant 2) and Nq by +0.09 code (12.448
+   against 12.360 unrounded; calibration deck as above), so tt keeps the 4 ns lead. At ff the same
+   lead saved 13 % of the iterations (299,281 against 344,766) and 8 % of the points, and moved two
+   reads by a code (counts 12 to 11 and 10 to 11 in quadrant 1), with Nq 16.716 against 16.740
+   unrounded, the seam -3.084 against -3.073 and g_d 0.205 against 0.201, so the preset Nq falls by a
+   sixteenth to 16.6875 while the seam preset stays at -3.0625. The windowed drive now opens 3 ns
+   ahead at ff; with that lead the calibration's first reference edge, 3 ns after t=0, which no read
+   uses, gets a window as well. A settling deck at ff over three preset cycles and twelve closed-loop
+   cycles from 95 ps (run outside sign-off at 16dc271, schematic) read the same 13 TDC words and
+   dither codes with either lead, its phase errors within 0.04 ps, with 12 % fewer iterations.
