@@ -19,14 +19,13 @@ MEAN_LIMIT_PS = 3.0
 HALVES_PS = 2.0
 
 
-# windowed drive of the TDC path: the oscillator swings and the converters run from the corner's
-# WINDOW_LEAD before each reference edge to WINDOW_LAG after it. From their window enable the
-# converters need about 4 ns at ss before their edges lie within a picosecond of a continuous run's;
-# with 2 ns their edges still moved by 2.5 ps at tt, and at ss the stop gate's pulse was too narrow to
-# pass. At ff 3 ns keep the calibration within 0.03 code, where at tt they move its Nq by 0.09. At ss
-# the stop gates close 1.1 ns after the edge, so the phases are not needed past WINDOW_LAG; the stop
-# latch fires 0.4 ns later from the pulse that they formed.
-WINDOW_LEAD = {"tt": 4.0e-9, "ss": 4.0e-9, "ff": 3.0e-9}
+# windowed drive of the TDC path: the oscillator swings and the converters run from WINDOW_LEAD
+# before each reference edge to WINDOW_LAG after it. From their window enable the converters need
+# about 4 ns at ss before their edges lie within a picosecond of a continuous run's; with 2 ns their
+# edges still moved by 2.5 ps at tt, and at ss the stop gate's pulse was too narrow to pass. At ss the
+# stop gates close 1.1 ns after the edge, so the phases are not needed past WINDOW_LAG; the stop latch
+# fires 0.4 ns later from the pulse that they formed.
+WINDOW_LEAD = 4.0e-9
 WINDOW_LAG = 1.5e-9
 WINDOW_EDGE = 100e-12
 # the step stays under the loop decks' 6.25 ps from HOLD_LEAD before the edge, two oscillator cycles
@@ -49,23 +48,19 @@ class MeasurementError(ValueError):
     pass
 
 
-def window_drive(first_edge, period, vdd, corner):
+def window_drive(first_edge, period, vdd):
     """Deck lines of the window (node window, 0 to vdd) around every reference edge from first_edge
-    on, less the edges that come sooner than the corner's lead after t=0, and of the step hold inside
-    it."""
-    if corner not in WINDOW_LEAD:
-        raise MeasurementError(f"no window lead is set for corner {corner}")
-    lead = WINDOW_LEAD[corner]
-    if max(lead + WINDOW_LAG, HOLD_LEAD + STEP_LAG) >= period or HOLD_LEAD > lead:
+    on, less the edges that come sooner than WINDOW_LEAD after t=0, and of the step hold inside it."""
+    if max(WINDOW_LEAD + WINDOW_LAG, HOLD_LEAD + STEP_LAG) >= period or HOLD_LEAD > WINDOW_LEAD:
         raise MeasurementError(f"the window does not close between reference edges {period * 1e9:g} ns apart")
     edge = first_edge
-    while edge < lead:
+    while edge < WINDOW_LEAD:
         edge += period
-    opening, hold = edge - lead, edge - HOLD_LEAD
+    opening, hold = edge - WINDOW_LEAD, edge - HOLD_LEAD
     lines = [
         "* window around each reference edge",
         f"vwindow window 0 pulse(0 {vdd:g} {opening:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
-        f"{lead + WINDOW_LAG - WINDOW_EDGE:.6g} {period:.9g})",
+        f"{WINDOW_LEAD + WINDOW_LAG - WINDOW_EDGE:.6g} {period:.9g})",
         "* time step hold: nodes of their own, no part of the circuit",
         f"vstepwindow stepwindow 0 pulse(0 1 {hold:.6g} {WINDOW_EDGE:g} {WINDOW_EDGE:g} "
         f"{HOLD_LEAD + STEP_LAG - WINDOW_EDGE:.6g} {period:.9g})",

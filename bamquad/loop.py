@@ -402,7 +402,7 @@ def loop_deck(corner, start, cycles, presets, whole, window=None):
     window = not whole if window is None else window
     part, prefix = analog_part(corner, start, whole, window)
     if window:
-        part += behavioural.window_drive(FIRST_EDGE, period, vdd, corner["name"])
+        part += behavioural.window_drive(FIRST_EDGE, period, vdd)
     fast = ["v(ref)", f"v({prefix}ip)", f"v({prefix}in)", "v(div_out)"]
     slow = [f"v({node})" for node in TDC_NODES + FINE_NODES + DITHER_NODES]
     digital = " ".join(f"d{name}" for name in CODE_NODES)

@@ -103,7 +103,7 @@ def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False):
         swing = f"0.3 * max(0, min(1, v(window) / {vdd}))"
         pairs = "\n".join(f"b{node} {node}_source 0 v = {vdd - 0.3} + {swing} * sin(2 * pi * {1 / T_OSC:.9g} * time + {shift})"
                           for node, shift in (("ip", "0"), ("in", "pi"), ("qp", "-pi / 2"), ("qn", "pi / 2")))
-        drive = "\n".join(behavioural.window_drive(FIRST_EDGE, ref_period, vdd, corner["name"])
+        drive = "\n".join(behavioural.window_drive(FIRST_EDGE, ref_period, vdd)
                           + ["xdwindow window 0 0 vdd vdd en_window sky130_fd_sc_hd__buf_2"])
         enable, max_step = "en_window", behavioural.WINDOW_MAX_STEP
     else:

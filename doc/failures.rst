@@ -721,8 +721,10 @@ Converter lead of 3 ns
    lead saved 13 % of the iterations (299,281 against 344,766) and 8 % of the points, and moved two
    reads by a code (counts 12 to 11 and 10 to 11 in quadrant 1), with Nq 16.716 against 16.740
    unrounded, the seam -3.084 against -3.073 and g_d 0.205 against 0.201, so the preset Nq falls by a
-   sixteenth to 16.6875 while the seam preset stays at -3.0625. The windowed drive now opens 3 ns
-   ahead at ff; with that lead the calibration's first reference edge, 3 ns after t=0, which no read
-   uses, gets a window as well. A settling deck at ff over three preset cycles and twelve closed-loop
-   cycles from 95 ps (run outside sign-off at 16dc271, schematic) read the same 13 TDC words and
-   dither codes with either lead, its phase errors within 0.04 ps, with 12 % fewer iterations.
+   sixteenth to 16.6875 while the seam preset stays at -3.0625. A settling deck at ff over three
+   preset cycles and twelve closed-loop cycles from 95 ps (run outside sign-off at 16dc271, schematic)
+   read the same 13 TDC words and dither codes with either lead, its phase errors within 0.04 ps,
+   with 12 % fewer iterations. The iterations saved were cheap ones, probably because device bypass
+   skips the idle TDC while only the converters switch: the load time an iteration rose from 1.67 to
+   1.98 ms, and run side by side on the same machine, the ff calibration took 901 s of CPU with the
+   3 ns lead against 890 s with 4 ns. Not adopted.

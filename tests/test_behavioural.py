@@ -201,41 +201,24 @@ def test_presets_hold_the_nq_of_ff():
 
 
 def test_window_drive_opens_before_each_edge_and_skips_an_edge_too_early():
-    lead = bl.WINDOW_LEAD["ss"]
-    lines = bl.window_drive(0.3e-9, 10e-9, 1.8, "ss")
+    lines = bl.window_drive(0.3e-9, 10e-9, 1.8)
     window = next(line for line in lines if line.startswith("vwindow")).split("(")[1].split()
     hold = next(line for line in lines if line.startswith("vstepwindow")).split("(")[1].split()
     # the first edge comes sooner than the lead after t=0, so the first window is the second edge's
-    assert float(window[2]) == pytest.approx(10.3e-9 - lead)
-    assert float(window[5]) + bl.WINDOW_EDGE == pytest.approx(lead + bl.WINDOW_LAG)
+    assert float(window[2]) == pytest.approx(10.3e-9 - bl.WINDOW_LEAD)
+    assert float(window[5]) + bl.WINDOW_EDGE == pytest.approx(bl.WINDOW_LEAD + bl.WINDOW_LAG)
     assert float(window[6].rstrip(")")) == pytest.approx(10e-9)
     # the step hold belongs to the same edge, opens later and closes after the window
     assert float(hold[2]) == pytest.approx(10.3e-9 - bl.HOLD_LEAD)
     assert float(hold[5]) + bl.WINDOW_EDGE == pytest.approx(bl.HOLD_LEAD + bl.STEP_LAG)
     assert float(hold[6].rstrip(")")) == pytest.approx(10e-9)
-    assert bl.HOLD_LEAD < min(bl.WINDOW_LEAD.values()) and bl.STEP_LAG > bl.WINDOW_LAG
-    late = next(line for line in bl.window_drive(5e-9, 10e-9, 1.8, "ss") if line.startswith("vwindow"))
-    assert float(late.split("(")[1].split()[2]) == pytest.approx(5e-9 - lead)
-
-
-def test_window_drive_takes_the_corner_lead_and_fails_an_unknown_corner():
-    openings = {}
-    for corner in ("tt", "ss", "ff"):
-        line = next(line for line in bl.window_drive(5e-9, 10e-9, 1.8, corner) if line.startswith("vwindow"))
-        fields = line.split("(")[1].split()
-        openings[corner] = 5e-9 - float(fields[2])
-        # the window closes WINDOW_LAG after the edge at every corner
-        assert float(fields[2]) + float(fields[5]) + bl.WINDOW_EDGE == pytest.approx(5e-9 + bl.WINDOW_LAG)
-    assert openings == pytest.approx({"tt": 4.0e-9, "ss": 4.0e-9, "ff": 3.0e-9})
-    # an edge 3.5 ns after t=0 gets its window at ff only
-    assert float(next(line for line in bl.window_drive(3.5e-9, 10e-9, 1.8, "ff")
-                      if line.startswith("vwindow")).split("(")[1].split()[2]) == pytest.approx(0.5e-9)
-    with pytest.raises(bl.MeasurementError, match="no window lead"):
-        bl.window_drive(5e-9, 10e-9, 1.8, "nokit")
+    assert bl.HOLD_LEAD < bl.WINDOW_LEAD and bl.STEP_LAG > bl.WINDOW_LAG
+    late = next(line for line in bl.window_drive(5e-9, 10e-9, 1.8) if line.startswith("vwindow"))
+    assert float(late.split("(")[1].split()[2]) == pytest.approx(5e-9 - bl.WINDOW_LEAD)
 
 
 def test_window_drive_holds_the_step_with_sines_a_third_of_a_cycle_apart():
-    holds = [line for line in bl.window_drive(5e-9, 10e-9, 1.8, "tt") if line.startswith("bstephold")]
+    holds = [line for line in bl.window_drive(5e-9, 10e-9, 1.8) if line.startswith("bstephold")]
     assert len(holds) == bl.STEP_HOLD_PHASES == 3
     phases = sorted(float(line.split("time + ")[1].rstrip(")")) for line in holds)
     assert np.diff(phases) == pytest.approx([2 * np.pi / 3] * 2)
@@ -244,6 +227,6 @@ def test_window_drive_holds_the_step_with_sines_a_third_of_a_cycle_apart():
 
 def test_window_drive_refuses_a_reference_too_fast_for_the_window():
     with pytest.raises(bl.MeasurementError, match="does not close"):
-        bl.window_drive(5e-9, bl.WINDOW_LEAD["ss"] + bl.WINDOW_LAG, 1.8, "ss")
+        bl.window_drive(5e-9, bl.WINDOW_LEAD + bl.WINDOW_LAG, 1.8)
     with pytest.raises(bl.MeasurementError, match="does not close"):
-        bl.window_drive(5e-9, bl.HOLD_LEAD + bl.STEP_LAG, 1.8, "ff")
+        bl.window_drive(5e-9, bl.HOLD_LEAD + bl.STEP_LAG, 1.8)

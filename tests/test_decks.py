@@ -282,12 +282,6 @@ def test_tdc_deck_window_is_an_option_whose_default_keeps_the_deck():
     windowed = tdc.deck(CORNER, window=True)
     assert "bip ip_source 0 v = " in windowed and "xconvi ip in i ib en_window vdd 0 cml2cmos" in windowed
     assert tran_max_step(windowed) == behavioural.WINDOW_MAX_STEP
-    # the calibration's first edge, 3 ns after t=0, gets a window at ff only
-    for name, opening in (("tt", tdc.FIRST_EDGE + tdc.reference_period(tdc.CALIBRATION_WALK, True) - 4e-9),
-                          ("ff", 0.0)):
-        deck = tdc.deck({**CORNER, "name": name}, tdc.CALIBRATION_CYCLES, tdc.CALIBRATION_WALK, window=True)
-        line = next(line for line in deck.splitlines() if line.startswith("vwindow")).split()
-        assert float(line[5]) == pytest.approx(opening, abs=1e-15)
     line = next(line for line in windowed.splitlines() if line.startswith("wrdata"))
     assert len(line.split()) - 2 == len(tdc.VECTORS)
 
@@ -303,7 +297,4 @@ def test_loop_logic_delay_follows_the_corner_and_fails_unknown():
     assert delays["ss"] > delays["tt"] > delays["ff"] > 100e-12
     assert delays["tt"] == pytest.approx(270e-12)
     with pytest.raises(loop.LoopError):
-        loop.loop_deck({**CORNER, "name": "nokit"}, start, 4, 2, whole=True)
-    # the settling deck's window has no lead at an unknown corner either
-    with pytest.raises(behavioural.MeasurementError, match="no window lead"):
         loop.loop_deck({**CORNER, "name": "nokit"}, start, 4, 2, whole=False)
