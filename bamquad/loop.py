@@ -1,4 +1,5 @@
 import argparse
+import os
 import resource
 import subprocess
 import sys
@@ -51,6 +52,16 @@ FREQUENCY_CYCLES = 2
 DRIFT_RATIO = 0.95
 # the start kicks come this long after the first reference edge
 KICK_AT = 2e-9
+# the short run halts this long before its last preset edge to move its preset code, and this
+# long after the TDC's read of that edge to place its set point, which the logic loads at the next
+# edge since it holds a preset one edge longer
+CODE_LEAD = 1e-9
+POINT_LAG = 1e-9
+# the moved fine code has reached the tank this long after its edge
+CODE_SETTLE = 1e-9
+# logic inputs that a halted run can move, each bit from a source of its own
+TUNED_FIELDS = ("preset_fine", "preset_integral", "set_quadrant", "set_count")
+HALT_MARK = "halt-commands-done"
 
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
@@ -572,14 +583,14 @@ def dither_codes(data, edges, vdd):
                for node in DITHER_NODES)
 
 
-def run_loop(corner, start, cycles, presets, whole, name, window=None):
+def run_loop(corner, start, cycles, presets, whole, name, window=None, runner=spice.run):
     """One closed-loop run; returns per-cycle phase errors (s), TDC reads and phases (codes), fine
     codes, the oscillator's frequency in each reference cycle up to the last preset edge (Hz) and
-    CPU (s)."""
+    CPU (s). runner(deck, folder, name) runs the deck and returns its log."""
     deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window)
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
-    log = spice.run(deck, folder, name)
+    log = runner(deck, folder, name)
     data = spice.read_wrdata(folder / f"{name}_fast.txt", ["ref", "ip", "in", "div_out"])
     slow = spice.read_wrdata(folder / f"{name}_slow.txt", TDC_NODES + FINE_NODES + DITHER_NODES)
     time = data["time"]
@@ -723,6 +734,151 @@ def divider_counts(crossings, divider_edges):
 def undithered(run, start):
     """The TDC's phase (codes) at a run's last preset edge, less its dither code at the preset g_d."""
     return float(run["phases"][0] - run["dither"][0] * start.dither_gain)
+
+
+def tuned_deck(deck, fields, values, vdd):
+    """The deck with the logic's input bits of fields driven from sources of their own through a
+    bridge, set to values (codes by field, as logic_presets() gives them), so that a halted run can
+    move them with alter_commands()."""
+    lines = deck.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith("alogic [")]
+    if len(found) != 1:
+        raise LoopError("the deck needs exactly one logic instance")
+    index = found[0]
+    inputs, rest = lines[index][len("alogic ["):].split("]", 1)
+    nodes = inputs.split()
+    if len(nodes) != behavioural.VECTOR_BITS * len(INPUTS):
+        raise LoopError(f"the logic instance has {len(nodes)} input bits")
+    layout = {name: (port, first, width) for port, entries in enumerate(INPUTS.values())
+              for name, first, width in entries}
+    sources, analog, digital = [], [], []
+    for name in fields:
+        if name not in layout or name not in values:
+            raise LoopError(f"{name} is no preset input of the logic")
+        port, first, width = layout[name]
+        for bit in range(width):
+            nodes[(port + 1) * behavioural.VECTOR_BITS - 1 - first - bit] = f"dtune_{name}{bit}"
+            sources.append(f"vtune_{name}{bit} tune_{name}{bit} 0 {vdd if (values[name] >> bit) & 1 else 0:g}")
+            analog.append(f"tune_{name}{bit}")
+            digital.append(f"dtune_{name}{bit}")
+    lines[index] = f"alogic [{' '.join(nodes)}]{rest}"
+    lines[index:index] = ["* logic inputs that move while the run is halted", *sources,
+                          f"atune [{' '.join(analog)}] [{' '.join(digital)}] sense"]
+    return "\n".join(lines) + "\n"
+
+
+def alter_commands(fields, values, vdd):
+    """ngspice commands that set the tuned_deck() sources of fields to values."""
+    commands = []
+    for name in fields:
+        width = dict((entry[0], entry[2]) for entries in INPUTS.values() for entry in entries).get(name)
+        if width is None or not 0 <= values[name] < 2 ** width:
+            raise LoopError(f"{name} = {values.get(name)} is no preset input value")
+        commands += [f"alter vtune_{name}{bit} dc={vdd if (values[name] >> bit) & 1 else 0:g}" for bit in range(width)]
+    return commands
+
+
+def increasing(record):
+    """A record without the repeated time points that ngspice writes at breakpoints."""
+    keep = np.concatenate([[True], np.diff(record["time"]) > 0])
+    return {name: np.asarray(values)[keep] for name, values in record.items()}
+
+
+def run_halting(deck, folder, name, names, halts):
+    """Run a deck in ngspice's pipe mode, halting at each (time, action) of halts in turn, and
+    return its log as spice.run() does.
+
+    At a halt the vectors of the deck's save line, labelled names, are read back up to that time,
+    and action(record) gives the ngspice commands to enter before the run resumes. The deck's
+    commands after its tran line run once the run ends.
+    """
+    lines = deck.splitlines()
+    try:
+        begin, end = lines.index(".control"), lines.index(".endc")
+        tran = next(index for index in range(begin, end) if lines[index].startswith("tran "))
+        save = next(line for line in lines[begin:tran] if line.startswith("save "))
+    except (ValueError, StopIteration):
+        raise LoopError(f"{name}: the deck needs a control block with a save line and a tran line") from None
+    vectors = save.split()[1:]
+    if len(vectors) != len(names):
+        raise LoopError(f"{name}: {len(names)} names for {len(vectors)} saved vectors")
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text("\n".join(lines[:tran] + lines[end:]) + "\n")
+    # the start-up file that spice.run() writes
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = []
+
+    def send(commands):
+        process.stdin.write("\n".join(commands + [f"echo {HALT_MARK}"]) + "\n")
+        process.stdin.flush()
+        answer = []
+        for line in process.stdout:
+            if line.strip() == HALT_MARK:
+                log.extend(answer)
+                return "".join(answer)
+            answer.append(line)
+        log.extend(answer)
+        raise spice.SimulationError(f"{name}: ngspice ended before its commands did")
+
+    failure = None
+    try:
+        stops = [f"stop when time > {time:.6g}" for time, _ in halts]
+        answer = send(stops[:1] + [lines[tran]])
+        for index, (time, action) in enumerate(halts):
+            if "condition met" not in answer:
+                raise spice.SimulationError(f"{name}: the run did not halt at {time * 1e9:.4g} ns")
+            send([f"wrdata {name}_halt.txt {' '.join(vectors)}"])
+            record = increasing(spice.read_wrdata(folder / f"{name}_halt.txt", names))
+            answer = send(list(action(record)) + ["delete all"] + stops[index + 1:index + 2] + ["resume"])
+        send(lines[tran + 1:end])
+        process.stdin.write("quit\n")
+    except (LoopError, spice.SimulationError, waves.WaveformError) as error:
+        failure = error
+    finally:
+        process.stdin.close()
+        log.append(process.stdout.read())
+        _, status, usage = os.wait4(process.pid, 0)
+    text = "".join(log) + f"\n{spice.CPU_LINE} = {usage.ru_utime + usage.ru_stime:.3f}\n"
+    (folder / f"{name}.log").write_text(text)
+    if failure is not None:
+        raise failure
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise spice.SimulationError(f"{name}: ngspice exited {os.waitstatus_to_exitcode(status)}; "
+                                    f"see {folder / name}.log")
+    failed = spice.FAILURE.findall(text)
+    if failed:
+        raise spice.SimulationError(f"{name}: {failed[0].strip()}; see {folder / name}.log")
+    return text
+
+
+def halt_code(start, record, presets, vdd):
+    """At a halt before the last preset edge: the oscillator's frequency in each reference cycle so
+    far, the last one ending at the halt (Hz), and the fractional fine code at which it would run at
+    FOSC, from the frequencies at start.fine."""
+    time = record["time"]
+    edges = waves.crossings(time, record["ref"], vdd / 2, "rise")
+    if edges.size != presets - 1:
+        raise LoopError(f"{edges.size} reference edges before the halt, {presets - 1} expected")
+    crossings = waves.crossings(time, record["ip"] - record["in"], 0.0, "rise")
+    frequencies = cycle_frequencies(crossings, np.append(edges, time[-1]))
+    return whole_deck_code(start, frequencies), frequencies
+
+
+def preset_phase(start, record, presets, vdd):
+    """At a halt after the TDC's read of the last preset edge: the TDC's undithered phase there
+    (codes), and the oscillator's frequency from CODE_SETTLE after that edge to the halt (Hz)."""
+    time = record["time"]
+    edges = waves.crossings(time, record["ref"], vdd / 2, "rise")
+    if edges.size != presets:
+        raise LoopError(f"{edges.size} reference edges before the halt, {presets} expected")
+    last = edges[-1:]
+    quad, vern = tdc_samples(record, last, vdd)[0]
+    phase = undithered({"phases": [decoded_phase(quad, vern, start.nq_logic, 0.0)],
+                        "dither": dither_codes(record, last, vdd)}, start)
+    crossings = waves.crossings(time, record["ip"] - record["in"], 0.0, "rise")
+    return phase, float(cycle_frequencies(crossings, [last[0] + CODE_SETTLE, time[-1]])[0])
 
 
 def whole_presets(corner, start, name):
@@ -875,19 +1031,44 @@ def short(corner, start):
     deck runs at FOSC.
 
     The behavioural fit's code leaves the whole deck's oscillator a few MHz off, which moves the
-    phase by tens of ps in ten cycles, so a first run of the presets at that code measures the
-    frequency; the fine code and the integrator are then preset to the code that puts it on FOSC,
-    and the phase at the last preset edge moves by the frequency step over the time since the kicks.
+    phase by tens of ps in ten cycles. The run halts twice in its presets: CODE_LEAD before the last
+    preset edge, where the frequency of the cycles so far gives the fine code and integrator for
+    FOSC, and after the TDC's read of that edge, whose phase places the set point.
+
+    The run's preset frequencies are all taken at the fit's code, so for the model's drift they move
+    by K_v times the code step; the frequency measured at the new code after the last preset edge is
+    kept apart as a check.
     """
     start = Start(**{**start.__dict__})
-    first, exact, fine, phase = whole_presets(corner, start, "short_presets")
-    start.fine, start.integral_offset = fine, exact - fine
-    start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
-                                                         SHORT_START / start.step)
-    run = run_loop(corner, start, SHORT_CYCLES, SHORT_PRESETS, True, "short")
-    run["probe_frequencies"] = first["frequencies"]
-    run["presets_cpu"] = first["cpu"]
-    run["whole_code"] = exact
+    fitted = Start(**{**start.__dict__})
+    vdd = corner["vdd"]
+    last = FIRST_EDGE + (SHORT_PRESETS - 1) / FREF
+    halted = {}
+
+    def move_code(record):
+        exact, _ = halt_code(fitted, record, SHORT_PRESETS, vdd)
+        start.fine = int(round(exact))
+        start.integral_offset = exact - start.fine
+        halted["code"] = exact
+        return alter_commands(("preset_fine", "preset_integral"), logic_presets(start), vdd)
+
+    def place_set_point(record):
+        phase, halted["frequency"] = preset_phase(start, record, SHORT_PRESETS, vdd)
+        start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
+                                                             SHORT_START / start.step)
+        return alter_commands(("set_quadrant", "set_count"), logic_presets(start), vdd)
+
+    def runner(deck, folder, name):
+        names = ["ref", "ip", "in", "div_out"] + TDC_NODES + FINE_NODES + DITHER_NODES
+        halts = [(last - CODE_LEAD, move_code), (last + TDC_READ + POINT_LAG, place_set_point)]
+        return run_halting(tuned_deck(deck, TUNED_FIELDS, logic_presets(fitted), vdd), folder, name, names, halts)
+
+    run = run_loop(corner, fitted, SHORT_CYCLES, SHORT_PRESETS, True, "short", runner=runner)
+    run["probe_frequencies"] = run["frequencies"]
+    run["whole_code"] = whole_deck_code(fitted, run["frequencies"])
+    run["frequencies"] = run["frequencies"] - start.kv * (start.fine - fitted.fine)
+    run["halt_code"] = halted["code"]
+    run["moved_frequency"] = halted["frequency"]
     return start, run
 
 
@@ -907,7 +1088,7 @@ def main():
         return whole_main(corner, run_label(corner, "loop-whole"), arguments.cycles)
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # the calibration beside the probes, then the settling run beside the whole deck's runs
+    # the calibration beside the probes, then the settling run beside the whole deck's run
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner, True)
         start = find_start(corner)
@@ -1125,11 +1306,12 @@ def short_figures(start, run):
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],
-        "short_presets_cpu_s": run["presets_cpu"],
         "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, SHORT_PRESETS) * 1e9),
         "short_whole_code": run["whole_code"],
+        "short_halt_code": run["halt_code"],
         "short_presets_frequency_mhz": float(np.mean(run["probe_frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
-        "short_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_planned_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_frequency_mhz": run["moved_frequency"] / 1e6,
     }
 
 

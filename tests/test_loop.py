@@ -373,3 +373,125 @@ def test_logic_own_checks_the_copy_against_the_run_s_fine_codes():
         loop.logic_own(start, dict(run, fine=run["fine"][:-1]), loop.SETTLE_PRESETS)
     with pytest.raises(loop.LoopError):
         loop.logic_replay(start, [([1, 0, 0, 1], [1, 0, 0])], loop.SETTLE_PRESETS)
+
+
+def tuned_start():
+    return loop.Start(coarse=13, fine=44, kv=0.5e6, nq=12.0, step=6.5e-12, dither_gain=0.2, set_quadrant=1,
+                      set_count=5)
+
+
+def test_tuned_deck_drives_the_named_bits_from_their_own_sources(tmp_path):
+    corner = {"name": "tt", "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice", "folder": tmp_path}
+    start = tuned_start()
+    deck, _, _ = loop.loop_deck(corner, start, 2, 3, True)
+    values = loop.logic_presets(start)
+    tuned = loop.tuned_deck(deck, loop.TUNED_FIELDS, values, 1.8)
+
+    def logic_nodes(text):
+        line = next(line for line in text.splitlines() if line.startswith("alogic ["))
+        return line[len("alogic ["):].split("]")[0].split()
+
+    before, after = logic_nodes(deck), logic_nodes(tuned)
+    # preset_fine bit 0 is bit 5 of d_in1, the second port, most significant bit first
+    assert before[2 * 32 - 1 - 5] == "dlo" and after[2 * 32 - 1 - 5] == "dtune_preset_fine0"
+    assert after[2 * 32 - 1 - 5 - 2] == "dtune_preset_fine2"
+    # set_count bit 0 is bit 11 of d_in2; count 5 is 00101
+    assert after[3 * 32 - 1 - 11] == "dtune_set_count0"
+    changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]
+    assert len(after) == len(before) and len(changed) == 6 + 10 + 2 + 5
+    assert all(after[index].startswith("dtune_") and before[index] in ("dlo", "dhi") for index in changed)
+    assert "vtune_preset_fine2 tune_preset_fine2 0 1.8" in tuned
+    assert "vtune_preset_fine0 tune_preset_fine0 0 0" in tuned
+    assert "vtune_set_count2 tune_set_count2 0 1.8" in tuned and "vtune_set_count1 tune_set_count1 0 0" in tuned
+    with pytest.raises(loop.LoopError):
+        loop.tuned_deck(deck, ("nosuchfield",), values, 1.8)
+    with pytest.raises(loop.LoopError):
+        loop.tuned_deck(deck.replace("alogic [", "xlogic ["), loop.TUNED_FIELDS, values, 1.8)
+
+
+def test_alter_commands_set_each_bit_of_a_field():
+    assert loop.alter_commands(("set_quadrant",), {"set_quadrant": 2}, 1.8) == [
+        "alter vtune_set_quadrant0 dc=0", "alter vtune_set_quadrant1 dc=1.8"]
+    assert len(loop.alter_commands(("preset_integral",), {"preset_integral": 700}, 1.8)) == 10
+    with pytest.raises(loop.LoopError):
+        loop.alter_commands(("set_quadrant",), {"set_quadrant": 4}, 1.8)
+    with pytest.raises(loop.LoopError):
+        loop.alter_commands(("nosuchfield",), {"nosuchfield": 1}, 1.8)
+
+
+RC_DECK = """* source stepped at a halt
+vs a 0 0
+r1 a b 1k
+c1 b 0 1p
+.control
+save v(a) v(b)
+tran 10p 10n
+wrdata rc.txt v(a) v(b)
+.endc
+.end
+"""
+
+
+def test_run_halting_moves_a_source_at_its_halt(tmp_path):
+    seen = []
+
+    def step(record):
+        seen.append(record)
+        return ["alter vs dc=1"]
+
+    halts = [(5e-9, step), (7e-9, lambda record: seen.append(record) or [])]
+    log = loop.run_halting(RC_DECK, tmp_path, "rc", ["a", "b"], halts)
+    assert 0 <= loop.spice.cpu_seconds(log) < 60
+    assert 5e-9 < seen[0]["time"][-1] < 5.1e-9 and np.max(np.abs(seen[0]["b"])) < 1e-9
+    # one time constant from the step it reads 1 - 1/e, and 1 - exp(-5) at the end
+    assert np.interp(6e-9, seen[1]["time"], seen[1]["b"]) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    table = np.loadtxt(tmp_path / "rc.txt")
+    assert table[-1, 0] == pytest.approx(10e-9) and table[-1, 3] == pytest.approx(1 - np.exp(-5), abs=0.01)
+
+
+def test_run_halting_fails_on_a_failed_action_or_a_missed_halt(tmp_path):
+    def refuse(record):
+        raise loop.LoopError("refused")
+
+    with pytest.raises(loop.LoopError, match="refused"):
+        loop.run_halting(RC_DECK, tmp_path, "rc", ["a", "b"], [(5e-9, refuse)])
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_halting(RC_DECK, tmp_path, "rc", ["a", "b"], [(20e-9, lambda record: [])])
+    with pytest.raises(loop.LoopError):
+        loop.run_halting(RC_DECK, tmp_path, "rc", ["a"], [])
+
+
+def halted_record(end, frequency, tdc=None, dither=0):
+    time = np.arange(0, end, 2e-12)
+    edges = 0.3e-9 + np.arange(5) * 10e-9
+    phase = (time - 0.3e-9) % 10e-9
+    record = {"time": time, "ref": np.where(phase < 5e-9, 1.8, 0.0), "ip": 0.2 * np.sin(2 * np.pi * frequency * time)}
+    record["ref"][time < 0.3e-9] = 0.0
+    record["in"] = -record["ip"]
+    after = time > edges[-1] + 1e-9
+    for node in loop.TDC_NODES:
+        record[node] = np.where(after, 1.8 * (node in (tdc or ())), 0.0)
+    for node in loop.DITHER_NODES:
+        record[node] = np.full(time.shape, 1.8 * ((dither >> int(node[-1])) & 1))
+    return record
+
+
+def test_halt_code_takes_the_code_for_fosc_from_the_cycles_so_far():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6)
+    exact, frequencies = loop.halt_code(start, halted_record(39.3e-9, 3.1996e9), 5, 1.8)
+    assert frequencies[1:] == pytest.approx([3.1996e9] * 3, rel=1e-7)
+    assert exact == pytest.approx(29.0, abs=0.02)
+    assert loop.halt_code(start, halted_record(39.3e-9, 3.2006e9), 5, 1.8)[0] == pytest.approx(31.5, abs=0.02)
+    with pytest.raises(loop.LoopError):
+        loop.halt_code(start, halted_record(29.3e-9, 3.2e9), 5, 1.8)
+
+
+def test_preset_phase_reads_the_last_preset_edge_less_its_dither():
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6, nq=12.0, dither_gain=0.2)
+    # quadrant 1 (I Q = 1 1) and count 3 read 2 * 12 - 3 = 21 codes; dither code 5 takes off one code
+    record = halted_record(45.6e-9, 3.2012e9, ("q3", "q2", "v0", "v1", "v2"), dither=5)
+    phase, frequency = loop.preset_phase(start, record, 5, 1.8)
+    assert phase == pytest.approx(20.0)
+    assert frequency == pytest.approx(3.2012e9, rel=1e-7)
+    with pytest.raises(loop.LoopError):
+        loop.preset_phase(start, record, 4, 1.8)
