@@ -43,8 +43,9 @@ MID_SPAN = 2
 
 # short run on transistors alone, started about this far from lock
 SHORT_CYCLES = 10
-SHORT_PRESETS = 5
 SHORT_START = 50e-12
+# preset cycles of the runs of make loop-whole
+SHORT_PRESETS = 5
 # the whole deck's frequency at the preset code is taken over this many reference cycles before
 # the last preset edge
 FREQUENCY_CYCLES = 2
@@ -52,13 +53,14 @@ FREQUENCY_CYCLES = 2
 DRIFT_RATIO = 0.95
 # the start kicks come this long after the first reference edge
 KICK_AT = 2e-9
-# the short run halts this long before its last preset edge to move its preset code, and this
-# long after the TDC's read of that edge to place its set point, which the logic loads at the next
-# edge since it holds a preset one edge longer
+# the short run's preset cycles: it halts CODE_LEAD before the last but one preset edge to move its
+# preset code, and POINT_LAG after the TDC's read of the last one to place its set point, which the
+# logic loads at the next edge since it holds a preset one edge longer
+HALTED_PRESETS = 6
 CODE_LEAD = 1e-9
 POINT_LAG = 1e-9
-# the moved fine code has reached the tank this long after its edge
-CODE_SETTLE = 1e-9
+# a fine code step of 17 codes slowed the whole deck's oscillator for about 2 ns after its edge
+CODE_SETTLE = 2.5e-9
 # logic inputs that a halted run can move, each bit from a source of its own
 TUNED_FIELDS = ("preset_fine", "preset_integral", "set_quadrant", "set_count")
 HALT_MARK = "halt-commands-done"
@@ -853,14 +855,14 @@ def run_halting(deck, folder, name, names, halts):
     return text
 
 
-def halt_code(start, record, presets, vdd):
-    """At a halt before the last preset edge: the oscillator's frequency in each reference cycle so
+def halt_code(start, record, count, vdd):
+    """At a halt after count reference edges: the oscillator's frequency in each reference cycle so
     far, the last one ending at the halt (Hz), and the fractional fine code at which it would run at
     FOSC, from the frequencies at start.fine."""
     time = record["time"]
     edges = waves.crossings(time, record["ref"], vdd / 2, "rise")
-    if edges.size != presets - 1:
-        raise LoopError(f"{edges.size} reference edges before the halt, {presets - 1} expected")
+    if edges.size != count:
+        raise LoopError(f"{edges.size} reference edges before the halt, {count} expected")
     crossings = waves.crossings(time, record["ip"] - record["in"], 0.0, "rise")
     frequencies = cycle_frequencies(crossings, np.append(edges, time[-1]))
     return whole_deck_code(start, frequencies), frequencies
@@ -868,7 +870,7 @@ def halt_code(start, record, presets, vdd):
 
 def preset_phase(start, record, presets, vdd):
     """At a halt after the TDC's read of the last preset edge: the TDC's undithered phase there
-    (codes), and the oscillator's frequency from CODE_SETTLE after that edge to the halt (Hz)."""
+    (codes), and the oscillator's frequency from CODE_SETTLE after the edge before it to that edge (Hz)."""
     time = record["time"]
     edges = waves.crossings(time, record["ref"], vdd / 2, "rise")
     if edges.size != presets:
@@ -878,7 +880,7 @@ def preset_phase(start, record, presets, vdd):
     phase = undithered({"phases": [decoded_phase(quad, vern, start.nq_logic, 0.0)],
                         "dither": dither_codes(record, last, vdd)}, start)
     crossings = waves.crossings(time, record["ip"] - record["in"], 0.0, "rise")
-    return phase, float(cycle_frequencies(crossings, [last[0] + CODE_SETTLE, time[-1]])[0])
+    return phase, float(cycle_frequencies(crossings, [edges[-2] + CODE_SETTLE, last[0]])[0])
 
 
 def whole_presets(corner, start, name):
@@ -1031,44 +1033,48 @@ def short(corner, start):
     deck runs at FOSC.
 
     The behavioural fit's code leaves the whole deck's oscillator a few MHz off, which moves the
-    phase by tens of ps in ten cycles. The run halts twice in its presets: CODE_LEAD before the last
+    phase by tens of ps in ten cycles. The run halts twice in its presets: before the last but one
     preset edge, where the frequency of the cycles so far gives the fine code and integrator for
-    FOSC, and after the TDC's read of that edge, whose phase places the set point.
+    FOSC, and after the TDC's read of the last one, whose phase places the set point. The code step
+    slows the oscillator for a moment and sets its phase back by several ps, so it comes a cycle
+    before the start.
 
-    The run's preset frequencies are all taken at the fit's code, so for the model's drift they move
-    by K_v times the code step; the frequency measured at the new code after the last preset edge is
-    kept apart as a check.
+    The frequencies up to the code step, at the fit's code, move by K_v times the step, and the
+    cycle of the step is carried on from them for the model's drift; the frequency measured in that
+    cycle after the step is kept apart as a check.
     """
     start = Start(**{**start.__dict__})
     fitted = Start(**{**start.__dict__})
     vdd = corner["vdd"]
-    last = FIRST_EDGE + (SHORT_PRESETS - 1) / FREF
+    last = FIRST_EDGE + (HALTED_PRESETS - 1) / FREF
     halted = {}
 
     def move_code(record):
-        exact, _ = halt_code(fitted, record, SHORT_PRESETS, vdd)
+        exact, _ = halt_code(fitted, record, HALTED_PRESETS - 2, vdd)
         start.fine = int(round(exact))
         start.integral_offset = exact - start.fine
         halted["code"] = exact
         return alter_commands(("preset_fine", "preset_integral"), logic_presets(start), vdd)
 
     def place_set_point(record):
-        phase, halted["frequency"] = preset_phase(start, record, SHORT_PRESETS, vdd)
+        phase, halted["frequency"] = preset_phase(start, record, HALTED_PRESETS, vdd)
         start.set_quadrant, start.set_count = near_set_point(phase - start.seam, start.nq, start.seam,
                                                              SHORT_START / start.step)
         return alter_commands(("set_quadrant", "set_count"), logic_presets(start), vdd)
 
     def runner(deck, folder, name):
         names = ["ref", "ip", "in", "div_out"] + TDC_NODES + FINE_NODES + DITHER_NODES
-        halts = [(last - CODE_LEAD, move_code), (last + TDC_READ + POINT_LAG, place_set_point)]
+        halts = [(last - 1 / FREF - CODE_LEAD, move_code), (last + TDC_READ + POINT_LAG, place_set_point)]
         return run_halting(tuned_deck(deck, TUNED_FIELDS, logic_presets(fitted), vdd), folder, name, names, halts)
 
-    run = run_loop(corner, fitted, SHORT_CYCLES, SHORT_PRESETS, True, "short", runner=runner)
-    run["probe_frequencies"] = run["frequencies"]
-    run["whole_code"] = whole_deck_code(fitted, run["frequencies"])
-    run["frequencies"] = run["frequencies"] - start.kv * (start.fine - fitted.fine)
+    run = run_loop(corner, fitted, SHORT_CYCLES, HALTED_PRESETS, True, "short", runner=runner)
+    before = run["frequencies"][:-1]
+    run["probe_frequencies"] = before
+    run["whole_code"] = whole_deck_code(fitted, before)
+    run["frequencies"] = carried_on(before - start.kv * (start.fine - fitted.fine), 1)
     run["halt_code"] = halted["code"]
     run["moved_frequency"] = halted["frequency"]
+    run["presets"] = HALTED_PRESETS
     return start, run
 
 
@@ -1261,6 +1267,16 @@ def drift_excess(frequencies, start, code, cycles):
     return frequencies[-1] + np.cumsum(steps) - model_frequency
 
 
+def carried_on(frequencies, cycles):
+    """Frequencies with cycles more at their end, carried on as drift_excess() carries them."""
+    frequencies = np.asarray(frequencies, float)
+    if frequencies.size < 3 or not np.all(np.isfinite(frequencies[-3:])):
+        raise LoopError("the drift needs the frequencies of the last three preset cycles")
+    rises = np.diff(frequencies[-3:])
+    ratio = float(np.clip(rises[1] / rises[0], 0.0, DRIFT_RATIO)) if rises[0] != 0 else 0.0
+    return np.concatenate([frequencies, frequencies[-1] + np.cumsum(rises[1] * ratio ** np.arange(1, cycles + 1))])
+
+
 def model_gap(relative, predicted):
     """Largest gap between a run's error and the model's, as a share of the run's first error."""
     relative, predicted = np.asarray(relative, float), np.asarray(predicted, float)
@@ -1289,9 +1305,9 @@ def short_figures(start, run):
     errors = run["errors"]
     logic = logic_errors(run["phases"], start, run["dither"])
     relative = short_relative(errors, logic)
-    plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS)
+    plain = model_errors(start, run["whole_code"], relative[0], errors.size - 1, run["presets"])
     excess = drift_excess(run["frequencies"], start, run["whole_code"], errors.size)
-    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, SHORT_PRESETS, excess)
+    predicted = model_errors(start, run["whole_code"], relative[0], errors.size - 1, run["presets"], excess)
     run["relative"], run["model"], run["plain_model"], run["excess"] = relative, predicted, plain, excess
     for index, (error, trajectory, code) in enumerate(zip(relative, predicted, run["fine"])):
         print(f"short cycle {index:3d}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps  "
@@ -1306,11 +1322,11 @@ def short_figures(start, run):
         "short_count_min": int(np.min(run["counts"])),
         "short_count_max": int(np.max(run["counts"])),
         "short_cpu_s": run["cpu"],
-        "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, SHORT_PRESETS) * 1e9),
+        "short_cpu_per_ns": run["cpu"] / (run_length(SHORT_CYCLES, run["presets"]) * 1e9),
         "short_whole_code": run["whole_code"],
         "short_halt_code": run["halt_code"],
         "short_presets_frequency_mhz": float(np.mean(run["probe_frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
-        "short_planned_frequency_mhz": float(np.mean(run["frequencies"][-FREQUENCY_CYCLES:])) / 1e6,
+        "short_planned_frequency_mhz": float(run["frequencies"][-1]) / 1e6,
         "short_frequency_mhz": run["moved_frequency"] / 1e6,
     }
 

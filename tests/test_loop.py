@@ -478,12 +478,12 @@ def halted_record(end, frequency, tdc=None, dither=0):
 
 def test_halt_code_takes_the_code_for_fosc_from_the_cycles_so_far():
     start = loop.Start(coarse=13, fine=30, kv=0.4e6)
-    exact, frequencies = loop.halt_code(start, halted_record(39.3e-9, 3.1996e9), 5, 1.8)
+    exact, frequencies = loop.halt_code(start, halted_record(39.3e-9, 3.1996e9), 4, 1.8)
     assert frequencies[1:] == pytest.approx([3.1996e9] * 3, rel=1e-7)
     assert exact == pytest.approx(29.0, abs=0.02)
-    assert loop.halt_code(start, halted_record(39.3e-9, 3.2006e9), 5, 1.8)[0] == pytest.approx(31.5, abs=0.02)
+    assert loop.halt_code(start, halted_record(39.3e-9, 3.2006e9), 4, 1.8)[0] == pytest.approx(31.5, abs=0.02)
     with pytest.raises(loop.LoopError):
-        loop.halt_code(start, halted_record(29.3e-9, 3.2e9), 5, 1.8)
+        loop.halt_code(start, halted_record(29.3e-9, 3.2e9), 4, 1.8)
 
 
 def test_preset_phase_reads_the_last_preset_edge_less_its_dither():
@@ -495,3 +495,15 @@ def test_preset_phase_reads_the_last_preset_edge_less_its_dither():
     assert frequency == pytest.approx(3.2012e9, rel=1e-7)
     with pytest.raises(loop.LoopError):
         loop.preset_phase(start, record, 4, 1.8)
+
+
+def test_carried_on_frequencies_give_the_drift_of_a_cycle_later():
+    start = loop.Start(coarse=13, fine=30, kv=0.5e6)
+    frequencies = [3199.0e6, 3199.8e6, 3200.4e6]
+    # rises of 0.8 and 0.6 MHz: the next is 0.45 MHz
+    assert loop.carried_on(frequencies, 2)[3:] / 1e6 == pytest.approx([3200.85, 3201.1875])
+    later = loop.drift_excess(loop.carried_on(frequencies, 1), start, 30.0, 3)
+    assert later == pytest.approx(loop.drift_excess(frequencies, start, 30.0, 4)[1:])
+    assert list(loop.carried_on([3200e6, 3201e6, 3201e6], 2)[3:]) == [3201e6, 3201e6]
+    with pytest.raises(loop.LoopError):
+        loop.carried_on([3200e6, np.nan, 3200e6], 1)
