@@ -670,3 +670,13 @@ Logic's error scattered at every corner with the new dither delay and window
    would give 1.8 ps. The TDC's reads in the loop thus move with something other than the interval.
    The tt run that met at ac2afa1 had the same kind of scatter, with a largest read of 9.77 ps. Not
    mended: the in-loop TDC's reads against the interval, cycle by cycle, are the next measurement.
+
+Fine code step inside the short run's first cycle
+   The short run as one whole-deck run that halts in its presets first moved its fine code at its
+   last preset edge, from the behavioural fit's 44 to 27 at tt (the short run alone at 175ebd8 from
+   a calibration and probes at the same commit, schematic, outside sign-off). For about 2 ns after
+   the step the oscillator ran near 3186 MHz, below the old code's 3191 MHz, before it settled at
+   3200.4 MHz, which set the phase back 6.6 ps after the TDC read that starts the model. The ten
+   cycles then followed the model within 16.0 %, where the earlier tt runs at a steady code gave 7.4
+   to 10.6 %. The code now moves one edge before the last preset edge, and the short run holds six
+   preset cycles.
