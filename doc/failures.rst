@@ -680,3 +680,15 @@ Fine code step inside the short run's first cycle
    cycles then followed the model within 16.0 %, where the earlier tt runs at a steady code gave 7.4
    to 10.6 %. The code now moves one edge before the last preset edge, and the short run holds six
    preset cycles.
+
+Short run at ss ahead of its model's drift
+   The short run as one whole-deck run at ss (71ac3e4, schematic, the short run alone from a
+   calibration and probes at the same commit, outside sign-off) started -41.7 ps from lock at fine code
+   32, the divider counting 32 in every period, but its phase ran to -94.3 ps where the model ran to
+   -112.5 ps, a gap of 43.5 %. The model carries the whole deck's drift on from the last two rises of
+   its preset cycles at the fit's code, 0.578 and 0.562 MHz, whose ratio of 0.97 is held at 0.95, while
+   at the new code, before the logic moved it, the deck rose by 0.41, 0.37, 0.34, 0.31 and 0.28 MHz a
+   cycle, each about 0.9 of the one before. Taken again from the same run's records with a ratio of
+   0.90 the model would follow within 7.6 %, and within 19.7 % at 0.85. At tt the two rises (1.05 and
+   0.94 MHz, ratio 0.89) gave 2.8 %. Not mended: two rises are too few to hold the drift's decay, since
+   a change of 0.03 MHz in one preset cycle moves the ratio from 0.92 to 0.97.
