@@ -739,3 +739,27 @@ Converter lead of 3 ns
    skips the idle TDC while only the converters switch: the load time an iteration rose from 1.67 to
    1.98 ms, and run side by side on the same machine, the ff calibration took 901 s of CPU with the
    3 ns lead against 890 s with 4 ns. Not adopted.
+
+Fine code step inside the short run's first cycle
+   The short run as one whole-deck run that halts in its presets (ngspice's pipe mode, stopped before
+   the last preset edge to move the preset fine code and integrator) first moved its fine code at its
+   last preset edge, from the behavioural fit's 44 to 27 at tt (the short run alone at 175ebd8 from a
+   calibration and probes at the same commit, schematic, outside sign-off). For about 2 ns after the
+   step the oscillator ran near 3186 MHz, below the old code's 3191 MHz, before it settled at 3200.4
+   MHz, which set the phase back 6.6 ps after the TDC read that starts the model. The ten cycles then
+   followed the model within 16.0 %, where the earlier tt runs at a steady code gave 7.4 to 10.6 %.
+   Moving the code one edge before the last preset edge, with six preset cycles, gave 2.8 % at tt
+   (71ac3e4, 1017 s of CPU on a shared machine against 299 + 893 s for the two runs).
+
+Short run at ss and ff ahead of its model's drift
+   The same single whole-deck run at ss (71ac3e4, schematic, the short run alone, outside sign-off)
+   started -41.7 ps from lock at fine code 32, the divider counting 32 in every period, but its phase
+   ran to -94.3 ps where the model ran to -112.5 ps, a gap of 43.5 %. The model carries the whole
+   deck's drift on from the last two rises of its preset cycles at the fit's code, 0.578 and 0.562 MHz,
+   whose ratio of 0.97 is held at 0.95, while at the new code the deck rose by 0.41, 0.37, 0.34, 0.31
+   and 0.28 MHz a cycle, each about 0.9 of the one before. Taken again from the same run's records, a
+   ratio of 0.90 would give 7.6 % and 0.85 would give 19.7 %. At ff the run started -49.7 ps from lock
+   at fine code 7, fell 2 to 6 ps a cycle faster than the model (rises of 1.56 and 1.23 MHz, ratio
+   0.79) and slipped a cycle at cycle 7 (560.8 %). Two rises are too few to hold the drift's decay, so
+   the single run was not adopted, and the short run still makes a preset run at the fit's code and a
+   second run at the code for 3.2 GHz, which at ss followed the model within 4.9 % (84e116e).
