@@ -763,3 +763,15 @@ Short run at ss and ff ahead of its model's drift
    0.79) and slipped a cycle at cycle 7 (560.8 %). Two rises are too few to hold the drift's decay, so
    the single run was not adopted, and the short run still makes a preset run at the fit's code and a
    second run at the code for 3.2 GHz, which at ss followed the model within 4.9 % (84e116e).
+
+Settling run at ss across a quadrant disagreement
+   With the arbiters' nor latch, make loop at 84e116e met the stop rule at tt and ff, but at ss
+   (schematic, calibration Nq 10.3125, seam -0.8125, g_d 0.188) the settling run came down from its
+   start and then sat where the TDC read quadrant 1 and quadrant 2 in turn at the same vernier counts
+   of 9 to 11, whatever the dither code. A change of quadrant at an unchanged count moves the decoded
+   phase by a whole quadrant, so the logic's error swung between about +30 and -55 ps, its mean
+   within -5 to -20 ps, and the phase wandered over 13 to 16 ps; the stop rule was not met within 103
+   cycles. The ten whole-deck cycles of the same run followed the model within 4.9 %. A seam read
+   should pair a count near 0 in one quadrant with a count near Nq in the next, so the quadrant
+   samplers and the stop gates decide differently there at ss. Not mended: the quadrant samplers'
+   decision against the stop gates' delay at ss is the next measurement.
