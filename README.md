@@ -102,17 +102,23 @@ toggle share of 0.2. The lane converters, the TDC's converters, the oscillator c
 over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, a long target outside CI, schematic and d_cosim, windowed settling
-run with the logic's dither code reaching `ref_dtc`): at ac2afa1 the bench met the stop rule at tt at
-cycle 36, 4.26 ps about the lock phase over the next 30 cycles from 135.6 ps, halves 0.93 ps apart, the
-logic's own mean error 0.15 ps and its largest read 9.77 ps. Its ten whole-transistor cycles counted
-32 in every period and followed the model within 10.6 %, and the run took 54.2 min of CPU.
-`doc/loop_lock_tt.png` shows it. With the new dither delay and the 4 ns window merged, the bench at
-1eba766 missed at tt, ss and ff. The phase settled (within 1.8 to 2.8 ps of its mean at tt from cycle
-46 and within 1.9 ps at ff from cycle 57), but the logic's own error scattered by 4.2 to 5.2 ps rms
-about its mean, so a read of 10.3 to 12.5 ps lay in every window, and at ff and ss the logic's mean
-stood at -3 to -5 ps. There the ten whole-transistor cycles followed the model within 7.4 % (tt) and
-4.7 % (ss), and ran away at ff (660 %), where 3.2 GHz needs fine code 7.3. A corner took 47 to 69 min
-of CPU against the 33 that the architecture budgets, so the loop rows stay on the pending list.
+run with the logic's dither code reaching `ref_dtc`, `make loop` at 84e116e on a machine shared with
+other runs):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| start of the settling run from the lock phase (ps) | 128.0 | no lock | 125.5 | ≥ 100 |
+| largest error about the lock phase over the 30 hold cycles (ps) | 3.60 | **missed** | 3.46 | ≤ 10 |
+| halves of the hold window, logic's own mean, logic's largest (ps) | 1.91, 0.99, 5.92 | | 2.00, -2.30, 7.08 | 2, 3, 10 |
+| cycle where the hold window starts | 52 | | 56 | |
+| ten whole-transistor cycles against the model (%), divider count | 8.1, 32 | 4.9, 32 | 15.1, 32 | ≤ 20 |
+| CPU of the bench (min) | 68.4 | 58.4 | 76.2 | about 33 (budget) |
+
+The vernier's arbiters had remembered their last decision, which had scattered the logic's error by
+4.2 to 5.2 ps rms at 1eba766 (see the failure notes); with their nor latch the tt and ff runs meet the
+stop rule. At ss the run sits where the TDC reads two quadrants at one vernier count and misses.
+`doc/loop_lock_tt.png` shows the tt run. The loop rows stay on the pending list while the bench is
+outside CI and ss misses.
 
 Whole transistor loop (`make loop-whole CORNER=tt` at f50b508, schematic, every analog block on
 transistors, the logic through d_cosim): not locked. It started 119 ps from its set point. While the
@@ -183,7 +189,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
 | dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14): an inverter drives the vernier start line's kit resistor, whose far node carries 0.52 µm nmos gate units switched by the inverted code, so that δ follows the resistor as the vernier step does; driven by the logic's dither code through kit buffers |
-| TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters |
+| TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters, each buffered by inverters into a nor latch so that its decision does not depend on the last one |
 | reference buffer | `refbuf` | Schmitt input from a 50 Ω source |
 | top level | `spice/bamquad.spice` | all analog blocks, with kit buffers between the logic and every bank, tail, dither and enable input |
 | logic | `rtl/` | `bamquad_ctrl` and its blocks, below |
@@ -246,6 +252,7 @@ Further targets, each at one corner (`CORNER=tt`, `ss` or `ff`):
 | `make loop-behavioural` | the behavioural loop through d_cosim |
 | `make loop`, `make loop-plot` | the transistor loop bench and its lock transient plot |
 | `make loop-whole`, `make loop-whole-plot`, `make loop-smoke` | the whole transistor deck to the stop rule, its plot, and a two-cycle check of both loop decks |
+| `make tdc-history CORNER=ss_cold` | the TDC's reads of 16 intervals, each after a read 25 ps above and one 25 ps below it, at tt or a crossing |
 | `make dither-track` | the dither delay against a 24-stage vernier chain at a sign-off corner or a crossing |
 | `make crossings BENCH=osc` | the osc or tdc bench at a crossing (`ss_cold`, `ff_hot_low`, `ss_passives_low`, `ff_passives_high`) |
 | `make model-plot` | the phase noise by source at tt (`doc/phase_noise.png`) |
