@@ -362,8 +362,8 @@ schematics.
        every loop deck and in the power bench, a deck test fails on a tied or floating dither input,
        and the loop bench presets g_d from its own calibration. The decks first changed the dither
        code inside the TDC's reference edge; the logic's outputs now leave d_cosim after the kit
-       flop's clock-to-output. The loop bench met the stop rule at tt outside CI (ac2afa1); the
-       loop rows stay pending while the bench is outside CI.
+       flop's clock-to-output. The loop bench meets the stop rule at tt and ff outside CI
+       (84e116e) and misses at ss; the loop rows stay pending while the bench is outside CI.
    * - S2
      - At ss the TDC's reading is not a function of the interval alone. CI's tdc bench on a clean
        clone read 4 outliers, 1 illegal quadrant, 4 undecided reads and 7 ties in 51 samples at
@@ -380,7 +380,12 @@ schematics.
        at ss, and the arbiter stalled when its inputs swapped during a decision; the bench now leaves
        the TDC its reset and the arbiter's pair drains are joined. The last one-code fall at ss came
        between dither codes, and with the dither delay on the start line's kit resistor the tdc bench
-       reads monotonic 1 at tt, ss and ff (1742ad5). Both passive crossings still read 0 (pending).
+       reads monotonic 1 at tt, ss and ff (1742ad5). The arbiters also remembered their last
+       decision, by about one code, which the one-way ramp could not show; a read-history deck
+       (``make tdc-history``) found it and each arbiter now has inverters into a nor latch (84e116e).
+       ff_passives_high then reads monotonic 1, and ss_passives_low reads 0 on undecided reads at the
+       bench's 2.8 ns read (pending). At ss the loop sits where the quadrant samplers and the stop
+       gates disagree (pending).
    * - S3
      - The loop rows are not in CI, so the lock met at tt at one commit was lost at a later one
        unseen. The loop bench took 58, 50 and 68 min of CPU at tt, ss and ff, against the 130 that
@@ -390,9 +395,11 @@ schematics.
        loop rows run in CI at every corner with tt first, and one whole-deck locked run at tt
        outside CI stands as the locked ngspice run.
      - Loop rows in CI; CI prints its CPU time.
-     - Open. The loop bench meets its rows at tt (ac2afa1), but it takes about 52 to 59 min of CPU
-       a corner against about 33 and its chain of runs about 31 to 38 min of wall time against 25,
-       so it stays a long target outside CI (pending). CI prints its wall and CPU time.
+     - Open. The loop bench meets its rows at tt and ff (84e116e) and misses at ss, and it takes 58
+       to 76 min of CPU a corner on a shared machine (47 to 69 on a quiet one) against about 33, so
+       it stays a long target outside CI (pending). Cuts of the windowed drive that kept the TDC's
+       reads saved at most 14 % at tt, and a single whole-deck short run missed the model at ss and
+       ff; neither was adopted. CI prints its wall and CPU time.
    * - S4
      - The body junction is modelled 3.5 times too large. ``diode_pw2nd_05v5``, an n+ to p-well
        junction of 1.35 fF/um², stands for the p-well to deep n-well junction of about 0.39 fF/um²
