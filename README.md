@@ -21,7 +21,7 @@ controller clocked by the reference searches the band, normalises the TDC's gain
 
 No block is drawn yet: every figure below is from the schematic, or from the phase-domain model with
 parameters from schematic runs, and says which. `signoff run signoff/bamquad.toml` makes them at each
-corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at 2930829.
+corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at 819aca4.
 Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
 Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-valued MIM estimate):
@@ -48,16 +48,16 @@ outputs are read at the falling reference edge, where the logic captures them):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| mean vernier step (ps) | 6.30 | 7.54 | 4.62 | ≤ 12 (stretch) |
-| Nq from the fit, quadrant widths (codes) | 12.40, 12.25 to 12.58 | 10.36, 9.95 to 10.60 | 16.90, 16.24 to 17.46 | |
-| ramp spacing (vernier steps) | 0.63 | 0.56 | 0.94 | under 1 |
-| monotonic as the logic decodes it | 1 | 1 | 1 | 1 |
-| outliers, illegal quadrants, undecided reads, ties | 2, 0, 0, 0 | 0 | 0 | |
-| 7δ of the dither delay, read at the delayed reference (steps) | 1.16 | 1.05 | 1.36 | 1.0 to 1.5 |
-| 7δ, from the bench's ramp fit (steps) | 1.17 | 1.09 | 1.42 | 1.0 to 1.5 |
-| outputs settled after the reference edge (ns) | **2.06** | **2.37** | 1.69 | 2 (budget) |
-| TDC power (mW) | 0.52 | 0.57 | 0.58 | 1 (budget) |
-| CPU of the run (s) | 675 | 576 | 651 | about 240 (budget) |
+| mean vernier step (ps) | 6.25 | 7.19 | 4.50 | ≤ 12 (stretch) |
+| Nq from the fit, quadrant widths (codes) | 12.50, 12.20 to 12.69 | 10.87, 10.43 to 11.08 | 17.35, 17.25 to 17.46 | |
+| ramp spacing (vernier steps) | 0.63 | 0.59 | 0.97 | under 1 |
+| monotonic as the logic decodes it | 1 | 1 | **0** (a seam fall of 1.5 codes) | 1 |
+| outliers, illegal quadrants, undecided reads, ties | 0 | 0, 0, 0, 1 | 1, 0, 0, 0 | |
+| 7δ of the dither delay, read at the delayed reference (steps) | 1.17 | 1.10 | 1.40 | 1.0 to 1.5 |
+| 7δ, from the bench's ramp fit (steps) | 1.16 | 1.14 | 1.44 | 1.0 to 1.5 |
+| outputs settled after the reference edge (ns) | **2.04** | **2.75** | 1.76 | 2 (budget) |
+| TDC power (mW) | 0.54 | 0.54 | 0.61 | 1 (budget) |
+| CPU of the run (s) | 932 | 890 | 954 | about 240 (budget) |
 
 The dither delay's unit is a gate load on the far node of the start line's own kit resistor, so that
 δ follows the resistor as the vernier step does. At the passive crossings (`make crossings BENCH=tdc`
@@ -71,23 +71,23 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.43, 12.14 | 8.21, 9.51 | 4.70, 16.61 | |
-| dither step δ (vernier steps) | 0.156 | 0.134 | 0.208 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.909 | 1.967 | 1.918 | 1.5 to 2.5 |
-| peaking (dB) | 1.64 | 1.55 | 1.49 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 31.67 | 30.96 | 30.77 | ≤ 50 |
-| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.00 | 0.99 | 0.98 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.14 | 1.96 | 0.88 | ≤ 2 at ss |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.49 | 4.47, 17.49 | |
+| dither step δ (vernier steps) | 0.173 | 0.162 | 0.208 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.910 | 1.921 | 1.913 | 1.5 to 2.5 |
+| peaking (dB) | 1.71 | 1.54 | 1.56 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 31.69 | 30.91 | 30.77 | ≤ 50 |
+| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.02 | 1.01 | 0.97 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.02 | 1.30 | 0.83 | ≤ 2 at ss |
 | phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.8 | −115.0 | −113.9 | |
-| CPU of the run (s) | 626 | 638 | 688 | |
+| CPU of the run (s) | 820 | 835 | 882 | |
 
-At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.58 ps and
-oscillator thermal noise 0.14 ps as linear sources (0.92 ps together), while the quantisers alone in
-the cycle-by-cycle loop give 1.51 ps. The vernier fault (the start lines' resistors at twice their
-length, a patch applied to a copy) is planted against this row; the model bench at ss on a patched
-copy of 1eba766, with the dither delay on its own kit resistor, read 2.25 ps (a calibration step of
-15.3 ps and 7δ of 0.53 steps), where the clean schematic at 0af25ec read 1.96 ps (both `signoff sim`, outside CI). `doc/phase_noise.png` (made by `make model-plot`) shows the
-phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
+At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.52 ps and
+oscillator thermal noise 0.15 ps as linear sources (0.88 ps together), while the quantisers alone in
+the cycle-by-cycle loop give 1.27 ps. The vernier fault (the start lines' resistors at twice their
+length, a patch applied to a copy) is planted against this row; since the arbiters' nor latch the
+model at ss on the patched copy no longer locks, so the row gives no value and the fault is listed
+(before the latch the patched copy read 2.25 ps against 1.96 clean). `doc/phase_noise.png` (made by
+`make model-plot`) shows the phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
 phase-domain model, a separate `signoff sim` run at 9bf7f81): 20 cases, 0 failures, 101 s of CPU;
@@ -127,10 +127,8 @@ half a cycle, and then slipped a cycle about every 35 cycles while the fine code
 so the stop rule was not met within 74 cycles. It took 97.9 min of CPU (the 78-cycle deck 5169 s at 6.6
 s a simulated ns). `doc/loop_whole_tt.png` shows its transient.
 
-CI (`.ci/run` on a clean clone at 2930829, 8 cores, 23 December 2026): 30.0 min of wall time and
-112.5 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list). The ff loop bench
-outside CI shared the machine for its first 9 minutes. The fault runs take 531 s of the wall time at
-the end.
+CI (`.ci/run` on a clean clone at 819aca4, 8 cores, 23 December 2026): 35.1 min of wall time and
+142.8 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list).
 
 ## The loop bench
 
