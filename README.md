@@ -62,7 +62,8 @@ outputs are read at the falling reference edge, where the logic captures them):
 The dither delay's unit is a gate load on the far node of the start line's own kit resistor, so that
 δ follows the resistor as the vernier step does. At the passive crossings (`make crossings BENCH=tdc`
 at 1742ad5, schematic) 7δ reads 1.38 steps at ss_passives_low and 1.07 at ff_passives_high, where the
-earlier pmos units read 2.70 and 0.66, but both crossings read monotonic 0 with one-code falls
+earlier pmos units read 2.70 and 0.66. Both crossings then read monotonic 0 with one-code falls; with
+the arbiters' nor latch (84e116e) ff_passives_high reads 1 and ss_passives_low 0 on undecided reads
 (listed). The bench costs about three times its CPU budget (listed).
 
 Loop in the model (model bench: the phase-domain model with a bit-exact copy of the logic, its
