@@ -49,10 +49,10 @@ bench-%: all
 signoff: all
 	signoff run $(CONFIG)
 
-# the loop bench at one corner, longer than CI's budget allows: make loop CORNER=ss
+# the loop bench at one corner: make loop CORNER=ss
 .PHONY: loop
 loop: all
-	signoff sim long/loop.toml loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the whole transistor deck from over 100 ps off lock to the stop rule, outside CI (one to two
 # hours of CPU at tt): make loop-whole CORNER=tt
@@ -67,7 +67,7 @@ loop-smoke: all
 # the lock transient of the last loop run at CORNER as a PNG in doc/, named after that run
 .PHONY: loop-plot
 loop-plot:
-	python3 -m bamquad.loop_plot build/signoff/loop.sim.loop/spec/loop/$(CORNER)/loop_records.npz doc/loop_lock_$(CORNER).png
+	python3 -m bamquad.loop_plot build/signoff/bamquad.sim.loop/spec/loop/$(CORNER)/loop_records.npz doc/loop_lock_$(CORNER).png
 
 # the whole deck's run of make loop-whole as a PNG in doc/, named after that run
 .PHONY: loop-whole-plot
