@@ -1,5 +1,7 @@
 import resource
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +33,12 @@ SKIP = 2
 # a 54-cycle one
 CALIBRATION_CYCLES = 54
 CALIBRATION_WALK = 1.1 * T_OSC / (CALIBRATION_CYCLES - 2)
+
+# a calibration's reads can be split among runs side by side; every run starts with the ramp's own
+# warm-up edges before its first read (under the window one before any window opens and one in the
+# first window), so that each read follows the same previous read as in the whole ramp. Three runs
+# beside the loop's probe run keep its first stage at four ngspice processes.
+CALIBRATION_PIECES = 3
 
 # dither codes change while the reference is low
 DITHER_BITS = 4
@@ -73,7 +81,7 @@ def dither_codes(cycles):
     return np.array([14, 7, 0])[np.arange(cycles) * 3 // cycles]
 
 
-def dither_sources(codes, vdd, ref_period):
+def dither_sources(codes, vdd, ref_period, first_edge=FIRST_EDGE):
     """One pwl source a dither bit, through 100 ohm, holding each cycle's code from the falling
     reference edge before it."""
     lines = []
@@ -81,40 +89,52 @@ def dither_sources(codes, vdd, ref_period):
         levels = (np.asarray(codes) >> bit) & 1
         points = [f"0 {levels[0] * vdd}"]
         for k in range(1, len(levels)):
-            start = FIRST_EDGE + (k - 1) * ref_period + REF_HIGH + 200e-12
+            start = first_edge + (k - 1) * ref_period + REF_HIGH + 200e-12
             points.append(f"{start:.6e} {levels[k - 1] * vdd} {start + DITHER_EDGE:.6e} {levels[k] * vdd}")
         lines.append(f"vdither{bit} dither_source{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rdither{bit} dither_source{bit} dither{bit} 100")
     return "\n".join(lines)
 
 
-def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False):
+def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False, edges=None):
     """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input.
 
     With window set, the cml pairs swing and the converters run only in the loop's window around
     each reference edge, as in the settling run, and the reference slows to WINDOW_PERIODS
     oscillator cycles and the walk, so that the window closes between edges.
+
+    With edges, a range of the ramp's reference edges, the deck holds those edges alone. Its first
+    edge comes edges.start walks after FIRST_EDGE, so that the oscillator meets every edge at the
+    phase and dither code that it meets in the whole ramp, whose time runs edges.start reference
+    periods less as many walks (whole oscillator periods) ahead.
     """
     from bamquad import behavioural
 
     vdd = corner["vdd"]
     ref_period = reference_period(walk, window)
+    edges = range(cycles) if edges is None else edges
+    if not 0 <= edges.start < edges.stop <= cycles or edges.step != 1:
+        raise TdcError(f"edges {edges.start} to {edges.stop - 1} do not lie in a ramp of {cycles}")
+    first_edge = FIRST_EDGE + edges.start * walk
+    # the ramp's first edge comes before any window opens, and so must a piece's
+    if window and first_edge >= behavioural.WINDOW_LEAD:
+        raise TdcError(f"a piece's first edge at {first_edge * 1e9:.3f} ns would have a window")
     if window:
         swing = f"0.3 * max(0, min(1, v(window) / {vdd}))"
         pairs = "\n".join(f"b{node} {node}_source 0 v = {vdd - 0.3} + {swing} * sin(2 * pi * {1 / T_OSC:.9g} * time + {shift})"
                           for node, shift in (("ip", "0"), ("in", "pi"), ("qp", "-pi / 2"), ("qn", "pi / 2")))
-        drive = "\n".join(behavioural.window_drive(FIRST_EDGE, ref_period, vdd)
+        drive = "\n".join(behavioural.window_drive(first_edge, ref_period, vdd)
                           + ["xdwindow window 0 0 vdd vdd en_window sky130_fd_sc_hd__buf_2"])
         enable, max_step = "en_window", behavioural.WINDOW_MAX_STEP
     else:
         pairs = "\n".join(f"v{node} {node}_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 {shift})"
                           for node, shift in (("ip", 0), ("in", 180), ("qp", -90), ("qn", 90)))
         drive, enable, max_step = "", "vdd", T_OSC / 50
-    dither = dither_sources(dither_codes(cycles), vdd, ref_period)
+    dither = dither_sources(dither_codes(cycles)[edges.start:edges.stop], vdd, ref_period, first_edge)
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
                       for name in OUTPUTS)
-    stop = FIRST_EDGE + cycles * ref_period
+    stop = first_edge + len(edges) * ref_period
     probes = " ".join(f"v({name})" for name in ("ref",) + PHASES + OUTPUTS)
     probes_after = " ".join(f"v({node})" for node in INTERNAL)
     return f"""tdc ramp, corner {corner['name']}
@@ -127,7 +147,7 @@ vtdc vdd_tdc 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
 * reference, 100 ps edges from 50 ohm
-vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {ref_period})
+vref ref_source 0 pulse(0 {vdd} {first_edge} 100p 100p {REF_HIGH - 100e-12} {ref_period})
 rref ref_source ref_in 50
 xrefbuf ref_in ref vdd_buf 0 refbuf
 
@@ -549,16 +569,60 @@ def decode_fit(ref, quadrant, count, edge_times, edge_index, dither, codes=CODES
             "delta_codes": delta / step, "reads": int(inside.sum())}
 
 
-def calibrate(corner, window=False):
+def calibration_pieces(cycles=CALIBRATION_CYCLES, pieces=CALIBRATION_PIECES, warm_up=SKIP):
+    """Ranges of the ramp's reference edges, one a run, whose reads (every edge from SKIP on) follow
+    each other in order; every range begins warm_up edges before its first read."""
+    if warm_up < SKIP or not 1 <= pieces <= cycles - SKIP:
+        raise TdcError(f"{pieces} pieces with {warm_up} warm-up edges do not split a ramp of {cycles}")
+    reads = np.array_split(np.arange(SKIP, cycles), pieces)
+    return [range(max(int(part[0]) - warm_up, 0), int(part[-1]) + 1) for part in reads]
+
+
+def piece_reads(data, vdd, edges, walk, window, first_read):
+    """A run's reads from the ramp's edge first_read on and the phase edges around them, in the whole
+    ramp's time, with the number of the ramp's edge that each read stands for."""
+    ref_period = reference_period(walk, window)
+    found = sample(data["time"], data, vdd)
+    number = edges.start + np.round((found["ref"] - FIRST_EDGE - edges.start * walk) / ref_period).astype(int)
+    keep = number >= first_read
+    found = {name: value[keep] for name, value in found.items()}
+    if not found["ref"].size:
+        raise TdcError(f"the run of edges {edges.start} to {edges.stop - 1} holds no read from {first_read} on")
+    ahead = edges.start * (ref_period - walk)
+    found["ref"] = found["ref"] + ahead
+    edge_times, edge_index = boundaries(data["time"], data, vdd)
+    edge_times = edge_times + ahead
+    # phase edges outside the run's reads belong to its warm-up, which the run before holds too
+    near = (edge_times > found["ref"][0] - ref_period / 2) & (edge_times < found["ref"][-1] + ref_period / 2)
+    return found, number[keep], edge_times[near], edge_index[near]
+
+
+def calibrate(corner, window=False, pieces=1):
     """Nq, the seam offset, the mean step and the dither delay at the corner, from the bench's ramp
     run again in its folder, fitted as decode_fit() does; with window set, under the settling run's
-    windowed drive."""
+    windowed drive. With pieces over one, the ramp's reads are split among that many runs side by
+    side, as calibration_pieces() gives them."""
     name = "tdc_calibrate_window" if window else "tdc_calibrate"
-    log = spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, name, window), corner["folder"], name)
-    data = increasing(spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS)))
-    settings = calibration_settings(data, corner["vdd"], window=window)
-    # the run's own CPU time, which runs in other threads do not add to
-    settings["cpu_s"] = spice.cpu_seconds(log)
+    if pieces == 1:
+        runs = [(name, range(CALIBRATION_CYCLES))]
+    else:
+        runs = [(f"{name}_{index}", edges) for index, edges in enumerate(calibration_pieces(pieces=pieces))]
+
+    def simulate(run):
+        piece, edges = run
+        return spice.run(deck(corner, CALIBRATION_CYCLES, CALIBRATION_WALK, piece, window, edges), corner["folder"],
+                         piece)
+
+    began = time.monotonic()
+    with ThreadPoolExecutor(len(runs)) as pool:
+        logs = list(pool.map(simulate, runs))
+    wall = time.monotonic() - began
+    waves = [(increasing(spice.read_wrdata(corner["folder"] / f"{piece}.dat", list(VECTORS))), edges)
+             for piece, edges in runs]
+    settings = calibration_settings(waves, corner["vdd"], window=window)
+    # the runs' own CPU time, which runs in other threads do not add to
+    settings["cpu_s"] = sum(spice.cpu_seconds(log) for log in logs)
+    settings["wall_s"] = wall
     return settings
 
 
@@ -573,10 +637,30 @@ def calibration_reads(found):
     return good
 
 
-def calibration_settings(data, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_WALK, window=False):
-    """The logic's Nq and seam, the step and delta from the calibration ramp's waves."""
-    found = sample(data["time"], data, vdd)
-    edge_times, edge_index = boundaries(data["time"], data, vdd)
+def joined_reads(runs, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_WALK, window=False):
+    """Every read of the calibration ramp, from the waves of one run or of several, each given as
+    (waves, edges) in the ramp's order, and the phase edges around them, in the whole ramp's time."""
+    if isinstance(runs, dict):
+        runs = [(runs, range(cycles))]
+    if not runs:
+        raise TdcError("no calibration runs to read")
+    parts, first_read = [], SKIP
+    for data, edges in runs:
+        parts.append(piece_reads(data, vdd, edges, walk, window, first_read))
+        first_read = edges.stop
+    numbers = np.concatenate([part[1] for part in parts])
+    if not np.array_equal(numbers, np.arange(SKIP, cycles)):
+        raise TdcError(f"the runs read edges {numbers.tolist()}, not each of {SKIP} to {cycles - 1} once")
+    found = {name: np.concatenate([part[0][name] for part in parts]) for name in parts[0][0]}
+    edge_times = np.concatenate([part[2] for part in parts])
+    edge_index = np.concatenate([part[3] for part in parts])
+    return found, edge_times, edge_index
+
+
+def calibration_settings(runs, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_WALK, window=False):
+    """The logic's Nq and seam, the step and delta from the calibration ramp's waves, of one run or
+    of its pieces (joined_reads())."""
+    found, edge_times, edge_index = joined_reads(runs, vdd, cycles, walk, window)
     good = calibration_reads(found)
     ref = found["ref"][good]
     result = decode_fit(ref, found["quadrant"][good], found["count"][good], edge_times, edge_index,
