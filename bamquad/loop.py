@@ -2,6 +2,7 @@ import argparse
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -806,6 +807,10 @@ def whole_main(corner, label, cycles):
         "cycles_run": run["cycles"],
         "dither_codes_seen": len(set(int(code) for code in run["dither"])),
         "calibrate_cpu_s": calibration["cpu_s"],
+        "calibrate_wall_s": calibration["wall_s"],
+        "first_stage_wall_s": first_stage,
+        "settle_stage_wall_s": settle_stage,
+        "loop_wall_s": wall,
         "whole_presets_cpu_s": run["presets_cpu"],
         "whole_cpu_s": run["cpu"],
         "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], SHORT_PRESETS) * 1e9),
@@ -907,12 +912,14 @@ def main():
         return whole_main(corner, run_label(corner, "loop-whole"), arguments.cycles)
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # the calibration beside the probes, then the settling run beside the whole deck's runs
+    began = time.monotonic()
+    # the calibration's pieces beside the probes, then the settling run beside the whole deck's runs
     with ThreadPoolExecutor(2) as pool:
-        calibration_job = pool.submit(tdc.calibrate, corner, True)
+        calibration_job = pool.submit(tdc.calibrate, corner, True, tdc.CALIBRATION_PIECES)
         start = find_start(corner)
         start.bias = bias_point(corner)
         calibration = calibration_job.result()
+    first_stage = time.monotonic() - began
     probe_cpu = sum(spice.cpu_seconds((corner["folder"] / f"{name}.log").read_text())
                     for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"))
     start.nq, start.seam, start.step = calibration["nq"], calibration["seam"], calibration["step_ps"] * 1e-12
@@ -921,8 +928,10 @@ def main():
         settle_job = pool.submit(settling, corner, start)
         short_job = pool.submit(short, corner, start)
         settle_start, distance, expected, settle_run = settle_job.result()
+        settle_stage = time.monotonic() - began - first_stage
         short_start, short_run = short_job.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.monotonic() - began
 
     figures = {
         "preset_coarse": start.coarse,
@@ -933,6 +942,10 @@ def main():
         "tdc_step_ps": start.step * 1e12,
         "dither_gain_codes": start.dither_gain,
         "calibrate_cpu_s": calibration["cpu_s"],
+        "calibrate_wall_s": calibration["wall_s"],
+        "first_stage_wall_s": first_stage,
+        "settle_stage_wall_s": settle_stage,
+        "loop_wall_s": wall,
         "probes_cpu_s": probe_cpu,
         "settle_cpu_s": settle_run["cpu"],
         "settle_presets_cpu_s": settle_run["presets_cpu"],
