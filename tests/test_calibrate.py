@@ -128,11 +128,10 @@ def ideal_waves(text, vdd=1.8, step=6.5e-12, margin=3, delta=0.9e-12, lag=251.3e
     edges, stop, codes = deck_timing(text)
     time = np.arange(0, stop, grid)
     waves = {"time": time}
-    rise = np.interp(time, np.ravel(np.column_stack([edges - 20e-12, edges + 20e-12])),
-                     np.tile([0.0, vdd], edges.size), left=0.0)
-    fall = np.interp(time, np.ravel(np.column_stack([edges + tdc.REF_HIGH - 20e-12, edges + tdc.REF_HIGH + 20e-12])),
-                     np.tile([0.0, vdd], edges.size), left=0.0)
-    waves["ref"] = rise - fall
+    last = np.searchsorted(edges - 20e-12, time) - 1
+    since = time - edges[np.maximum(last, 0)]
+    high = np.clip((since + 20e-12) / 40e-12, 0, 1) - np.clip((since - tdc.REF_HIGH + 20e-12) / 40e-12, 0, 1)
+    waves["ref"] = np.where(last >= 0, high, 0.0) * vdd
     for index, name in enumerate(tdc.PHASES):
         waves[name] = vdd / 2 * (1 + np.sin(2 * np.pi * (time - index * QUAD) / T))
     bits = {code: word for word, code in tdc.QUADRANT_CODES.items()}
@@ -208,22 +207,24 @@ def fake_spice(monkeypatch, missing=()):
     return decks
 
 
-def test_split_calibration_reads_as_the_whole_ramp(monkeypatch):
+@pytest.mark.parametrize("window", [True, False])
+def test_split_calibration_reads_as_the_whole_ramp(monkeypatch, window):
     decks = fake_spice(monkeypatch)
-    whole = tdc.calibrate(WINDOW_CORNER, True)
-    split = tdc.calibrate(WINDOW_CORNER, True, pieces=tdc.CALIBRATION_PIECES)
-    assert sorted(decks) == ["tdc_calibrate_window"] + [f"tdc_calibrate_window_{k}" for k in range(3)]
+    whole = tdc.calibrate(WINDOW_CORNER, window)
+    split = tdc.calibrate(WINDOW_CORNER, window, pieces=tdc.CALIBRATION_PIECES)
+    name = "tdc_calibrate_window" if window else "tdc_calibrate"
+    assert sorted(decks) == [name] + [f"{name}_{k}" for k in range(3)]
     assert whole["cpu_s"] == 10.0 and split["cpu_s"] == 30.0
-    for name in ("nq", "seam", "reads"):
-        assert split[name] == whole[name]
-    assert split["step_ps"] == pytest.approx(whole["step_ps"], rel=1e-9)
-    assert split["delta_codes"] == pytest.approx(whole["delta_codes"], abs=1e-9)
+    for key in ("nq", "seam", "reads"):
+        assert split[key] == whole[key]
+    # the runs sample their sines on grids of their own, which moves crossings by under a femtosecond
+    assert split["step_ps"] == pytest.approx(whole["step_ps"], rel=1e-5)
+    assert split["delta_codes"] == pytest.approx(whole["delta_codes"], abs=1e-5)
     assert whole["nq"] == pytest.approx(QUAD / 6.5e-12, abs=0.5)
 
-    runs = [(ideal_waves(decks[f"tdc_calibrate_window_{k}"]), edges)
-            for k, edges in enumerate(tdc.calibration_pieces())]
-    found, edge_times, _ = tdc.joined_reads(runs, 1.8, window=True)
-    single, single_times, _ = tdc.joined_reads(ideal_waves(decks["tdc_calibrate_window"]), 1.8, window=True)
+    runs = [(ideal_waves(decks[f"{name}_{k}"]), edges) for k, edges in enumerate(tdc.calibration_pieces())]
+    found, edge_times, _ = tdc.joined_reads(runs, 1.8, window=window)
+    single, single_times, _ = tdc.joined_reads(ideal_waves(decks[name]), 1.8, window=window)
     assert found["quadrant"].tolist() == single["quadrant"].tolist()
     assert found["count"].tolist() == single["count"].tolist()
     assert found["ref"] == pytest.approx(single["ref"], abs=1e-15)

@@ -318,12 +318,19 @@ def test_locked_code_sequence_dithers_around_the_lock_code():
 
 def test_tdc_parameters_from_calibrate(monkeypatch):
     corner = {"name": "tt"}
-    monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner: {"nq": 12.0, "seam": -3.0, "step_ps": 6.5,
-                                                                 "delta_codes": 0.16, "cpu_s": 90.0})
+    asked = []
+
+    def calibrate(corner, window=False, pieces=1):
+        asked.append((window, pieces))
+        return {"nq": 12.0, "seam": -3.0, "step_ps": 6.5, "delta_codes": 0.16, "cpu_s": 90.0}
+
+    monkeypatch.setattr(blocks.tdc, "calibrate", calibrate)
     step, offset, delta, cpu = blocks.tdc_parameters(corner)
     assert (step, offset, cpu) == (6.5e-12, 3.0, 90.0)
     assert delta == pytest.approx(0.16 * 6.5e-12)
-    monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner: {"nq": 12.0, "seam": 0.0})
+    # the continuous ramp, its reads split as the loop's windowed one
+    assert asked == [(False, blocks.tdc.CALIBRATION_PIECES)]
+    monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner, pieces=1: {"nq": 12.0, "seam": 0.0})
     with pytest.raises(KeyError):
         blocks.tdc_parameters(corner)
 
