@@ -161,6 +161,18 @@ Phase window saved no CPU
    step fit read 12.93 ps, the gated, ungated and disabled TDC decks took the same time points with
    1.4 % fewer iterations gated, and the TDC drew 0.67 mW against 0.52. It was taken out.
 
+Converter window as a cut of the TDC ramps
+   Enabling the two converters only in a window before each reference edge does not make a ramp
+   cheaper, because the window cannot open and close between edges 3.44 ns apart and needs the
+   10 ns reference. Twelve reads (14 edges) at tt took 176 s of CPU on the continuous drive at
+   3.44 ns (12.6 s an edge), 431 s on the continuous drive at 10 ns (30.8 s) and 277 s windowed at
+   10 ns (19.8 s), so the window saves 36 % at its own reference but a windowed read still costs
+   1.6 times a read of the packed continuous ramp (schematic, the calibration ramp's decks at
+   5b1cfda with the calibration's walk, the continuous one at 10 ns with its reference and dither
+   times moved, run side by side outside sign-off on a shared machine). Not adopted: the ramps keep
+   the continuous drive, and only the loop's calibration runs windowed, to see the settling run's
+   drive.
+
 Bench reference overran the measurement at ss
    At 99f1ec5 the tdc bench at ss read monotonic 0 with 4 outliers, 1 illegal quadrant, 4 undecided
    reads and 7 ties in 51 samples (step fit 8.52 ps), as in CI. Its reference ran at 1.88 ns with
