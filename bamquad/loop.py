@@ -913,9 +913,11 @@ def main():
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = time.monotonic()
-    # the calibration's pieces beside the probes, then the settling run beside the whole deck's runs
+    # the calibration beside the probes, then the settling run beside the whole deck's runs. The
+    # calibration stays one run: split into pieces at ss, it read two seam reads otherwise and moved
+    # Nq by half a code.
     with ThreadPoolExecutor(2) as pool:
-        calibration_job = pool.submit(tdc.calibrate, corner, True, tdc.CALIBRATION_PIECES)
+        calibration_job = pool.submit(tdc.calibrate, corner, True)
         start = find_start(corner)
         start.bias = bias_point(corner)
         calibration = calibration_job.result()
