@@ -37,7 +37,7 @@ CALIBRATION_WALK = 1.1 * T_OSC / (CALIBRATION_CYCLES - 2)
 # a calibration's reads can be split among runs side by side; every run starts with the ramp's own
 # warm-up edges before its first read (under the window one before any window opens and one in the
 # first window), so that each read follows the same previous read as in the whole ramp. Three runs
-# beside the loop's probe run keep its first stage at four ngspice processes.
+# beside the model bench's oscillator probe keep its first stage at four ngspice processes.
 CALIBRATION_PIECES = 3
 
 # dither codes change while the reference is low

@@ -613,6 +613,31 @@ Windowed calibration off the continuous ramp by up to a third of a code
    and the 2 ns window at a1c2016). Not mended: the continuous ramp's short low reference moves the
    TDC's reads, so it is no exact reference for a tenth of a code.
 
+Calibration split into pieces read otherwise at ss and ff
+   The windowed calibration split into three runs side by side (edges 0 to 19, 18 to 36 and 35 to
+   53, each run from the ramp's own two warm-up edges, its reference moved by whole walks) read all
+   52 reads as the single run at tt, with the same Nq 12.375 and seam -2.0625, in 476 s of wall time
+   against 1055 s. At ss two seam reads differed (edge 18 read quadrant 1, count 0, in place of
+   quadrant 2, count 12, and edge 43 count 2 in place of 6 in quadrant 3), which moved Nq from
+   10.3125 to 10.875 and the seam from -0.8125 to -0.375. At ff one read moved by a code (edge 46,
+   count 12 to 13), and Nq from 17.25 to 17.3125 (schematic, tdc.calibrate outside sign-off at
+   48ba6a5, on a shared machine). Edge 18 lies in the first run, whose deck differs from the single
+   run's only in its stop time and in the dither points after its last edge, so a longer warm-up
+   cannot mend it: its time points part from the single run's 1.3 ns into the run, before the first
+   reference edge, while both decks stopped at 20 ns take the same points. As with the step hold's
+   shifts, a read on a code boundary follows the time steps. Not adopted for the loop, whose
+   calibration stays one run. The model bench's continuous ramp, split the same way, read every
+   read as its single run at tt, ss and ff (Nq 12.6875, 10.5 and 17.4375, seams -2.4375, -1.0625
+   and -1.9375) in 295, 256 and 297 s of wall time against 738, 596 and 733 s, and it keeps the
+   split.
+
+Calibration read the ramp's first edge at ff
+   At ff the buffered reference of the continuous ramp crosses half the supply 0.3 ps into the run,
+   as the operating point settles, so the two edges skipped before the first read were that crossing
+   and edge 0, and the calibration fitted edge 1 as well, whose read follows a single edge. The reads
+   now go by their edge number in the ramp, from edge 2 on, which at ff moved Nq from 17.5 to 17.4375
+   and the seam from -1.875 to -1.9375 (the same single run read both ways, 48ba6a5).
+
 Settling plan judged by the phase in place of the logic's error
    The settling run at tt (loop bench at a1c2016, schematic) missed the stop rule within 75 cycles.
    The logic's own error came down from 132 ps to zero by cycle 44 and then stayed near -1.3 codes
