@@ -9,12 +9,14 @@ import numpy as np
 from scipy import signal
 
 from bamquad import control, logic_cases, zloop
-from bamquad.phase_domain import (FOSC, FREF, KV_NOMINAL, N, TOSC, TREF, ModelError, Noise, Parameters,  # noqa: F401
-                                  decoded, dither_weights, lock_phase, set_point, tdc_count, tdc_read, wrapped)
+from bamquad.phase_domain import (FOSC, FREF, KV_NOMINAL, N, TOSC, TREF, ModelError, Noise, NoLock,  # noqa: F401
+                                  Parameters, decoded, dither_weights, lock_phase, set_point, tdc_count, tdc_read,
+                                  wrapped)
 
 FINE_TOP = 63
 COARSE_MID = 16
 LOCK_LIMIT = 10e-12
+HOLD = 30
 SEED = 20260
 WORKERS = 2
 
@@ -180,15 +182,27 @@ def trajectory(parameters, start_error, cycles, fine=None, integral=None, coarse
     return result
 
 
-def settle_time(error, limit=LOCK_LIMIT, hold=30):
-    """Time (s) from the first edge after which the error stays under limit for the rest of the run."""
+def settle_time(error, limit=LOCK_LIMIT, hold=HOLD):
+    """Time (s) from the first edge after which the error stays under limit for the rest of the run;
+    a run that is still over limit within its last hold cycles raises NoLock."""
     error = np.abs(np.asarray(error, float))
     if error.size < hold + 1:
         raise ModelError(f"{error.size} cycles are too few to judge a hold of {hold}")
+    if not np.all(np.isfinite(error)):
+        raise ModelError("a phase error is not a number")
     outside = np.nonzero(error >= limit)[0]
     if outside.size and outside[-1] >= error.size - hold:
-        raise ModelError(f"the error is still over {limit * 1e12:.1f} ps within the last {hold} cycles")
+        raise NoLock(f"the error is still over {limit * 1e12:.1f} ps within the last {hold} cycles")
     return 0.0 if outside.size == 0 else (outside[-1] + 1) * TREF
+
+
+def held(error, limit=LOCK_LIMIT, hold=HOLD):
+    """True when a run's error stays under limit over its last hold cycles."""
+    try:
+        settle_time(error, limit, hold)
+    except NoLock:
+        return False
+    return True
 
 
 # bandwidth
@@ -270,11 +284,31 @@ JITTER_BAND = (10e3, 50e6)
 
 
 def output_spectrum(parameters, noise, options=None, seed=SEED, cycles=JITTER_CYCLES):
-    """One-sided spectrum (s^2/Hz) of the oscillator's timing error in lock, at the reference rate."""
+    """One-sided spectrum (s^2/Hz) of the oscillator's timing error in lock, at the reference rate,
+    and the timing error itself (s) at each edge."""
     loop, lock = locked_loop(parameters, noise, options, seed)
     result = run(loop, cycles, noise=noise, seed=seed + 2)
     timing = (lock - result["phase"]) * TOSC
-    return signal.welch(timing, fs=FREF, nperseg=SEGMENT, detrend="linear")
+    frequency, spectrum = signal.welch(timing, fs=FREF, nperseg=SEGMENT, detrend="linear")
+    return frequency, spectrum, timing
+
+
+def run_jitter(timing, frequency, spectrum, window=SEGMENT, band=JITTER_BAND):
+    """Jitter (s) of a run's timing error, and whether the run held its lock.
+
+    A run that ends locked gives its spectrum integrated over band. A run that does not lock has
+    no noise spectrum to speak of, so it gives the rms of its error over its last window of cycles,
+    wrapped around the lock phase, and a lost lock reads far over the locked figure.
+    """
+    timing = np.asarray(timing, float)
+    if timing.ndim != 1 or timing.size < window:
+        raise ModelError(f"{timing.size} cycles of timing error are too few for a window of {window}")
+    if not np.all(np.isfinite(timing)):
+        raise ModelError("a timing error is not a number")
+    error = wrapped(timing)
+    if held(error):
+        return integrated(frequency, spectrum, band), True
+    return float(np.sqrt(np.mean(error[-window:] ** 2))), False
 
 
 def integrated(frequency, spectrum, band=JITTER_BAND):
@@ -333,12 +367,16 @@ def source_spectra(parameters, frequency, gain=1.0):
 def jitter_by_source(parameters, gain=1.0, seed=SEED):
     """Spectra and integrated jitter of each source through the linear loop, and of the whole
     cycle-by-cycle loop with its quantisers alone and with every source on."""
-    frequency, total = output_spectrum(parameters, parameters.noise, seed=seed)
-    _, quantisers = output_spectrum(parameters, Noise(), seed=seed + 1)
+    frequency, total, timing = output_spectrum(parameters, parameters.noise, seed=seed)
+    _, quantisers, quiet = output_spectrum(parameters, Noise(), seed=seed + 1)
     spectra = source_spectra(parameters, frequency, gain)
     spectra["quantisers alone"] = quantisers
     spectra["total"] = total
-    return frequency, spectra, {name: integrated(frequency, spectrum) for name, spectrum in spectra.items()}
+    jitter = {name: integrated(frequency, spectrum) for name, spectrum in spectra.items()}
+    locked = {}
+    for name, record in (("total", timing), ("quantisers alone", quiet)):
+        jitter[name], locked[name] = run_jitter(record, frequency, spectra[name])
+    return frequency, spectra, jitter, locked
 
 
 # relock
@@ -349,7 +387,8 @@ RELOCK_CYCLES = 400
 
 
 def relock(parameters, restart_phase, step=RELOCK_STEP, seed=SEED):
-    """Time (s) from standby exit to a phase error under LOCK_LIMIT for good.
+    """Time (s) from standby exit to a phase error under LOCK_LIMIT for good, or the run's length
+    when it does not get there.
 
     The oscillator restarts at restart_phase (cycles) from its lock phase and the reference has
     moved by step; the codes and integrator are those held at lock. The logic waits the
@@ -364,7 +403,16 @@ def relock(parameters, restart_phase, step=RELOCK_STEP, seed=SEED):
     result = trajectory(parameters, start_error, RELOCK_CYCLES, fine=fine, integral=integral, coarse=coarse,
                         noise=parameters.noise, seed=seed)
     first = wake + 2 + control.SETTLE - 1
-    return first * TREF + settle_time(wrapped(result["error"]))
+    try:
+        return first * TREF + settle_time(wrapped(result["error"]))
+    except NoLock:
+        return relock_length(parameters)
+
+
+def relock_length(parameters):
+    """Length (s) of a relock run from standby exit, which a relock that does not settle reads."""
+    wake = int(np.ceil(parameters.restart / TREF))
+    return (wake + 2 + control.SETTLE - 1 + RELOCK_CYCLES) * TREF
 
 
 def worst_relock(parameters, phases=RELOCK_PHASES):
@@ -383,14 +431,18 @@ COLD_CYCLES = 6000
 def cold_lock(parameters, cycles=COLD_CYCLES):
     """Time (s) from reset release to a phase error under LOCK_LIMIT for good, with the logic's
     bit-exact copy going through its bias wait, band search, normalisation and acquisition around
-    the noiseless phase-domain oscillator and TDC; and the band it chose."""
+    the noiseless phase-domain oscillator and TDC; the band it chose, whether it settled, and the
+    cold lock check's failures. A run that does not settle reads its own length."""
     case = logic_cases.Case("cold_lock", parameters, logic_cases.port_settings(parameters), cycles,
                             logic_cases.cold_lock_check)
     failures, record = logic_cases.run_on_model(case)
+    if not record.rows:
+        raise ModelError("the cold lock run recorded no edge")
     settled = record.settled(0, limit_ps=LOCK_LIMIT * 1e12)
+    band = int(record.rows[-1]["coarse"])
     if settled is None:
-        raise ModelError(f"no cold lock within {cycles} reference cycles: {'; '.join(failures)}")
-    return settled * TREF, int(record.rows[-1]["coarse"])
+        return cycles * TREF, band, False, failures
+    return settled * TREF, band, True, failures
 
 
 def corner_parameters(corner, quality):
@@ -472,35 +524,66 @@ def main():
     if not np.isfinite(quality):
         raise ModelError("SIGNOFF_COIL_Q is not set")
     parameters, figures = corner_parameters(corner, quality)
+    notes = []
+    gain = 1.0
 
-    frequencies, level = response(parameters, noise=parameters.noise)
-    bandwidth, peaking = bandwidth_peaking(frequencies, level)
-    for f, value in zip(frequencies, level):
-        print(f"modulation {MODULATION * 1e12:.0f} ps at {f / 1e6:6.3f} MHz: {value:6.2f} dB", file=sys.stderr)
-    gain = fitted_gain(parameters, frequencies, level)
-    relock_time, relock_phase = worst_relock(parameters)
-    cold_time, cold_band = cold_lock(parameters)
-    frequency, spectra, jitter = jitter_by_source(parameters, gain)
-    write_spectra(corner["folder"] / "phase_noise.npz", frequency, spectra, parameters)
+    # bandwidth and peaking
+    try:
+        frequencies, level = response(parameters, noise=parameters.noise)
+        for f, value in zip(frequencies, level):
+            print(f"modulation {MODULATION * 1e12:.0f} ps at {f / 1e6:6.3f} MHz: {value:6.2f} dB", file=sys.stderr)
+        gain = fitted_gain(parameters, frequencies, level)
+        figures.update({"modulation_ps": MODULATION * 1e12, "loop_gain_fit": gain})
+        bandwidth, peaking = bandwidth_peaking(frequencies, level)
+        figures.update({"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking})
+    except (ModelError, zloop.LoopError) as error:
+        notes.append(f"bandwidth: {error}")
+
+    # relock
+    try:
+        relock_time, relock_phase = worst_relock(parameters)
+        settled = relock_time < relock_length(parameters)
+        figures.update({"relock_us": relock_time * 1e6, "relock_worst_phase_cycles": float(relock_phase),
+                        "relock_settled": int(settled)})
+        if not settled:
+            notes.append(f"relock: no lock within the run from restart phase {relock_phase:.3f}, "
+                         "so relock_us is the run's length")
+    except (ModelError, zloop.LoopError) as error:
+        notes.append(f"relock: {error}")
+
+    # cold lock
+    try:
+        cold_time, cold_band, settled, failures = cold_lock(parameters)
+        figures.update({"cold_lock_us": cold_time * 1e6, "cold_lock_band": cold_band,
+                        "cold_lock_settled": int(settled)})
+        if not settled:
+            notes.append(f"cold lock: no lock within the run, so cold_lock_us is its length ({'; '.join(failures)})")
+    except (ModelError, zloop.LoopError) as error:
+        notes.append(f"cold lock: {error}")
+
+    # jitter
+    try:
+        frequency, spectra, jitter, locked = jitter_by_source(parameters, gain)
+        write_spectra(corner["folder"] / "phase_noise.npz", frequency, spectra, parameters)
+        figures.update({
+            "jitter_ps": jitter["total"] * 1e12,
+            "jitter_locked": int(locked["total"]),
+            **{f"jitter_{name.replace(' ', '_').replace('-', '_')}_ps": value * 1e12
+               for name, value in jitter.items() if name != "total"},
+            "jitter_linear_rss_ps": float(np.sqrt(sum(value ** 2 for name, value in jitter.items()
+                                                      if name not in ("total", "quantisers alone")))) * 1e12,
+        })
+        if not locked["total"]:
+            notes.append(f"jitter: the run did not hold its lock, so jitter_ps is the rms of its timing error "
+                         f"over its last {SEGMENT} cycles (an estimate, as the locked figure is)")
+    except (ModelError, zloop.LoopError) as error:
+        notes.append(f"jitter: {error}")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures.update({
-        "modulation_ps": MODULATION * 1e12,
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
-        "loop_gain_fit": gain,
-        "relock_us": relock_time * 1e6,
-        "cold_lock_us": cold_time * 1e6,
-        "cold_lock_band": cold_band,
-        "relock_worst_phase_cycles": float(relock_phase),
-        "jitter_ps": jitter["total"] * 1e12,
-        **{f"jitter_{name.replace(' ', '_').replace('-', '_')}_ps": value * 1e12
-           for name, value in jitter.items() if name != "total"},
-        "jitter_linear_rss_ps": float(np.sqrt(sum(value ** 2 for name, value in jitter.items()
-                                                  if name not in ("total", "quantisers alone")))) * 1e12,
-        "model_cpu_s": own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime,
-    })
+    figures["model_cpu_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    for note in notes:
+        print(f"model bench: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

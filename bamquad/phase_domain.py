@@ -17,6 +17,10 @@ class ModelError(ValueError):
     pass
 
 
+class NoLock(ModelError):
+    """A loop that does not lock within its run: a result, which a bench prints, not a failed run."""
+
+
 @dataclass(frozen=True)
 class Noise:
     """Noise sources of the loop.

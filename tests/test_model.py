@@ -128,8 +128,19 @@ def test_bandwidth_refuses_garbled_responses():
 def test_settle_time():
     error = np.r_[np.full(5, 50e-12), np.full(40, 1e-12)]
     assert model.settle_time(error) == pytest.approx(5 * model.TREF)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.NoLock):
         model.settle_time(np.r_[np.full(40, 1e-12), np.full(5, 50e-12)])
+    assert model.held(error)
+    assert not model.held(np.r_[np.full(40, 1e-12), np.full(5, 50e-12)])
+
+
+def test_settle_time_fails_on_garbled_errors():
+    with pytest.raises(model.ModelError) as caught:
+        model.settle_time(np.full(20, 1e-12))
+    assert not isinstance(caught.value, model.NoLock)
+    with pytest.raises(model.ModelError) as caught:
+        model.settle_time(np.r_[np.full(40, 1e-12), np.nan])
+    assert not isinstance(caught.value, model.NoLock)
 
 
 # noise
@@ -305,6 +316,65 @@ def test_relock_from_a_late_restart():
     p = parameters(restart=10e-9)
     time = model.relock(p, 0.25)
     assert 0.1e-6 < time < 2e-6
+    assert time < model.relock_length(p)
+
+
+def test_relock_that_does_not_settle_reads_the_run_length(monkeypatch):
+    p = parameters(restart=10e-9)
+    errors = np.full(model.RELOCK_CYCLES, 1e-12)
+    errors[-5] = 40e-12
+    monkeypatch.setattr(model, "trajectory", lambda *args, **given: {"error": errors})
+    length = model.relock_length(p)
+    # wake wait of one edge, two preset edges, the settling edges and the run itself
+    assert length == pytest.approx((1 + 2 + control.SETTLE - 1 + model.RELOCK_CYCLES) * model.TREF)
+    assert model.relock(p, 0.25) == length
+
+
+# jitter of a run
+
+def window_sine(amplitude, cycles=model.SEGMENT, period=37):
+    return amplitude * np.sin(2 * np.pi * np.arange(cycles) / period)
+
+
+def test_locked_run_gives_the_spectrum_jitter():
+    timing = np.random.default_rng(1).standard_normal(3 * model.SEGMENT) * 1e-12
+    frequency = np.linspace(0, 50e6, 4097)
+    spectrum = np.full(frequency.size, 1e-30)
+    jitter, locked = model.run_jitter(timing, frequency, spectrum)
+    assert locked
+    assert jitter == pytest.approx(model.integrated(frequency, spectrum), rel=1e-9)
+
+
+def test_unlocked_run_gives_the_rms_of_its_last_window():
+    frequency = np.linspace(0, 50e6, 4097)
+    spectrum = np.full(frequency.size, 1e-30)
+    # 60 ps early in the run, 30 ps over the last window: 30 / sqrt(2) ps
+    timing = np.r_[window_sine(60e-12), window_sine(30e-12)]
+    jitter, locked = model.run_jitter(timing, frequency, spectrum)
+    assert not locked
+    assert jitter == pytest.approx(30e-12 / np.sqrt(2), rel=0.01)
+    # a run off its frequency slips cycles; wrapped, its error is uniform over a cycle
+    slipping = np.arange(2 * model.SEGMENT) * 1.3e-12
+    jitter, locked = model.run_jitter(slipping, frequency, spectrum)
+    assert not locked
+    assert jitter == pytest.approx(model.TOSC / np.sqrt(12), rel=0.02)
+
+
+def test_a_lock_lost_late_in_the_run_is_unlocked():
+    timing = np.r_[np.zeros(2 * model.SEGMENT), np.full(20, 15e-12)]
+    jitter, locked = model.run_jitter(timing, [0.0, 1e6], [1e-30, 1e-30])
+    assert not locked
+    assert jitter == pytest.approx(15e-12 * np.sqrt(20 / model.SEGMENT), rel=1e-6)
+
+
+def test_run_jitter_fails_on_garbled_input():
+    frequency, spectrum = [0.0, 1e6], [1e-30, 1e-30]
+    with pytest.raises(model.ModelError):
+        model.run_jitter(np.zeros(model.SEGMENT - 1), frequency, spectrum)
+    with pytest.raises(model.ModelError):
+        model.run_jitter(np.r_[np.zeros(model.SEGMENT), np.nan], frequency, spectrum)
+    with pytest.raises(model.ModelError):
+        model.run_jitter(np.zeros((2, model.SEGMENT)), frequency, spectrum)
 
 
 def test_locked_code_sequence_dithers_around_the_lock_code():
@@ -371,14 +441,57 @@ def test_roughness_of_a_smooth_and_a_rough_sensitivity():
 def test_cold_lock_runs_the_logic_from_reset():
     from bamquad import logic_cases
 
-    time, band = model.cold_lock(logic_cases.corner_parameters("tt"))
+    time, band, settled, failures = model.cold_lock(logic_cases.corner_parameters("tt"))
     # bias wait 1 us, five 4 us search windows, normalisation and acquisition: between 20 and 50 us
     assert 20e-6 < time < 50e-6
     assert 0 <= band <= 31
+    assert settled
+    assert failures == []
 
 
-def test_cold_lock_that_cannot_succeed_fails():
+def test_cold_lock_that_cannot_succeed_reads_the_run_length():
     from bamquad import logic_cases
 
-    with pytest.raises(model.ModelError):
-        model.cold_lock(logic_cases.band_parameters(32, 36), cycles=3600)
+    time, _, settled, failures = model.cold_lock(logic_cases.band_parameters(32, 36), cycles=3600)
+    assert not settled
+    assert time == pytest.approx(3600 * model.TREF)
+    assert failures
+
+
+def test_bench_prints_its_figures_when_the_loop_does_not_lock(monkeypatch, tmp_path, capsys):
+    from bamquad import spice
+
+    p = parameters(restart=10e-9, noise=model.Noise(white_fm=1e-19))
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "10")
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "ss", "folder": tmp_path})
+    monkeypatch.setattr(model, "corner_parameters", lambda corner, quality: (p, {"band": 14}))
+    frequencies = np.array([0.5e6, 1e6, 2e6, 4e6])
+    monkeypatch.setattr(model, "response", lambda parameters, noise: (frequencies, np.zeros(4)))
+    monkeypatch.setattr(model, "worst_relock", lambda parameters: (model.relock_length(parameters), 0.25))
+    monkeypatch.setattr(model, "cold_lock", lambda parameters: (60e-6, 14, False, ["never locked"]))
+    slipping = np.arange(model.JITTER_CYCLES) * 1.3e-12
+    frequency = np.linspace(0, 50e6, model.SEGMENT // 2 + 1)
+    monkeypatch.setattr(model, "output_spectrum",
+                        lambda parameters, noise, seed: (frequency, np.full(frequency.size, 1e-30), slipping))
+    assert model.main() == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["jitter_ps"]) == pytest.approx(model.TOSC / np.sqrt(12) * 1e12, rel=0.02)
+    assert figures["jitter_locked"] == "0"
+    assert float(figures["cold_lock_us"]) == pytest.approx(60.0)
+    assert figures["cold_lock_settled"] == "0"
+    assert float(figures["relock_us"]) == pytest.approx(model.relock_length(p) * 1e6)
+    assert figures["relock_settled"] == "0"
+    assert "bandwidth_mhz" not in figures
+    assert "loop_gain_fit" in figures
+    assert "bandwidth:" in err and "cold lock:" in err and "jitter:" in err
+    assert (tmp_path / "phase_noise.npz").exists()
+
+
+def test_a_locked_model_run_keeps_its_spectrum_jitter():
+    p = parameters(noise=model.Noise(white_fm=1e-19, tdc=0.3e-12))
+    frequency, spectrum, timing = model.output_spectrum(p, p.noise, cycles=2 * model.SEGMENT)
+    jitter, locked = model.run_jitter(timing, frequency, spectrum)
+    assert locked
+    assert jitter == model.integrated(frequency, spectrum)
+    assert 0.2e-12 < jitter < 3e-12
