@@ -89,6 +89,10 @@ class LoopError(RuntimeError):
     pass
 
 
+class CopyMismatch(LoopError):
+    """The logic's Python copy left the run's fine codes: a broken bench, not a result."""
+
+
 @dataclass
 class Start:
     coarse: int
@@ -219,8 +223,10 @@ def stop_rule(errors, logic_errors, hold=HOLD):
 def lock_summary(result):
     """The lock figures that the bench prints from a result of lock_figures(), in ps and cycles."""
     return {
+        "stop_rule_met": int(result["met"]),
         "start_error_ps": result["start_error"] * 1e12,
         "lock_error_ps": result["lock_error"] * 1e12,
+        "largest_error_ps": result["largest_error"] * 1e12,
         "lock_drift_ps": result["lock_drift"] * 1e12,
         "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
         "logic_peak_error_ps": result["logic_peak_error"] * 1e12,
@@ -229,16 +235,30 @@ def lock_summary(result):
 
 
 def lock_figures(errors, logic_errors, hold=HOLD):
-    """Start and lock figures of a settling run, in seconds; the errors are unwrapped around the lock phase."""
+    """Start and lock figures of a settling run, in seconds, judged at the first window that meets
+    the stop rule or, where none does, at the run's last hold cycles.
+
+    The lock error is the window's largest gap to its mean phase, and the largest error its largest
+    gap to the set point, the phase at which the logic's own error reads zero. With the rule met,
+    relative holds the errors unwrapped around the window's mean, the lock phase, and the start
+    error is taken against it. With the rule missed that mean is no lock phase, so relative and the
+    start error are taken against the set point.
+    """
     end = stop_rule(errors, logic_errors, hold)
-    if end is None:
-        raise LoopError(f"the stop rule was not met within {len(errors)} cycles")
-    errors = np.asarray(errors, float)
+    errors, logic_errors = np.asarray(errors, float), np.asarray(logic_errors, float)
+    met = end is not None
+    if not met:
+        if errors.size < hold:
+            raise LoopError(f"{errors.size} cycles are too few to judge a hold of {hold}")
+        end = errors.size
     lock = errors[end - hold:end].mean()
-    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2
-    window = relative[end - hold:end]
+    window = (errors[end - hold:end] - lock + TOSC / 2) % TOSC - TOSC / 2
+    against_set = short_relative(errors, logic_errors)
+    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2 if met else against_set
     return {
+        "met": met,
         "lock_error": float(np.max(np.abs(window))),
+        "largest_error": float(np.max(np.abs(against_set[end - hold:end]))),
         "start_error": float(abs(relative[0])),
         "lock_phase": float(lock % TOSC),
         "lock_drift": float(window[hold // 2:].mean() - window[:hold // 2].mean()),
@@ -708,7 +728,7 @@ def logic_own(start, run, presets):
     moved = np.nonzero(fine != measured)[0]
     if moved.size:
         k = int(moved[0])
-        raise LoopError(f"the logic's copy gives fine code {fine[k]} after edge {k}, the run {measured[k]}")
+        raise CopyMismatch(f"the logic's copy gives fine code {fine[k]} after edge {k}, the run {measured[k]}")
     return own_errors(run["phases"], delays, start)
 
 
@@ -758,7 +778,7 @@ def whole_lock(corner, start, cycles=None):
 
 
 def whole_figures(start, run, records):
-    """Lock, start and model figures of the whole deck's run to the stop rule."""
+    """Lock, start and model figures of the whole deck's run to the stop rule, whether or not it met it."""
     logic = logic_own(start, run, SHORT_PRESETS)
     records.update(whole_errors=run["errors"], whole_logic=logic, whole_fine=run["fine"], whole_dither=run["dither"],
                    whole_counts=run["counts"])
@@ -767,16 +787,24 @@ def whole_figures(start, run, records):
               f"fine {int(code):2d}  dither {int(dither):2d}", file=sys.stderr)
     result = lock_figures(run["errors"], logic)
     end = result["settle_cycle"] + HOLD
-    excess = drift_excess(run["probe_frequencies"], start, run["whole_code"], end)
-    predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, SHORT_PRESETS, excess)
-    records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
-                   lock_phase=result["lock_phase"])
-    return {
+    figures = {
         **lock_summary(result),
-        "model_error_pct": 100 * model_gap(result["relative"][:end], predicted),
         "count_min": int(np.min(run["counts"])),
         "count_max": int(np.max(run["counts"])),
     }
+    try:
+        excess = drift_excess(run["probe_frequencies"], start, run["whole_code"], end)
+        predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, SHORT_PRESETS, excess)
+        figures["model_error_pct"] = 100 * model_gap(result["relative"][:end], predicted)
+    except (LoopError, model.ModelError) as error:
+        print(f"whole deck: no model gap: {error}", file=sys.stderr)
+        predicted = np.full(end, np.nan)
+    if result["met"]:
+        records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
+                       lock_phase=result["lock_phase"])
+    else:
+        records.update(whole_set_relative=result["relative"], whole_set_model=predicted)
+    return figures
 
 
 def whole_main(corner, label, cycles):
@@ -817,8 +845,13 @@ def whole_main(corner, label, cycles):
     failure = None
     try:
         figures.update(whole_figures(whole_start, run, records))
-    except (LoopError, model.ModelError) as error:
+    except CopyMismatch as error:
         failure = f"whole deck: {error}"
+    except (LoopError, model.ModelError) as error:
+        print(f"loop bench: whole deck: {error}", file=sys.stderr)
+    if figures.get("stop_rule_met") == 0:
+        print(f"loop bench: whole deck: the stop rule was not met within {run['cycles']} cycles, so the lock figures "
+              f"are those of its last {HOLD} cycles and the start is taken against the set point", file=sys.stderr)
     np.savez(corner["folder"] / WHOLE_RECORDS, **records)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -949,21 +982,29 @@ def main():
                "short_frequencies": short_run["frequencies"], "short_probe_frequencies": short_run["probe_frequencies"],
                "short_whole_code": short_run["whole_code"], "kv": start.kv, "nq": start.nq, "step": start.step,
                "dither_gain": start.dither_gain}
-    failures = []
+    # a missed stop rule or a figure that a run cannot give is a result; a copy off the run's codes is not
+    failures, notes = [], []
     try:
         figures.update(settle_figures(settle_start, settle_run, records))
-    except (LoopError, model.ModelError) as error:
+    except CopyMismatch as error:
         failures.append(f"settling run: {error}")
+    except (LoopError, model.ModelError) as error:
+        notes.append(f"settling run: {error}")
     try:
         figures.update(short_figures(short_start, short_run))
         records.update(short_relative=short_run["relative"], short_model=short_run["model"],
                        short_plain_model=short_run["plain_model"], short_excess=short_run["excess"])
     except (LoopError, model.ModelError) as error:
-        failures.append(f"short run: {error}")
+        notes.append(f"short run: {error}")
     if "settle_model_gap_pct" in figures and "short_model_gap_pct" in figures:
         # the worse of the two runs against the model: the whole deck's ten cycles and the settling run
         figures["model_error_pct"] = max(figures["short_model_gap_pct"], figures["settle_model_gap_pct"])
+    if figures.get("stop_rule_met") == 0:
+        notes.append(f"settling run: the stop rule was not met within {settle_run['cycles']} cycles, so the lock "
+                     f"figures are those of its last {HOLD} cycles and the start is taken against the set point")
     np.savez(corner["folder"] / RECORDS, **records)
+    for note in notes:
+        print(f"loop bench: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if failures:
@@ -972,7 +1013,8 @@ def main():
 
 
 def settle_figures(start, run, records):
-    """Lock, start and model figures of the settling run; its per-cycle records go into records."""
+    """Lock, start and model figures of the settling run, whether or not it met the stop rule; its
+    per-cycle records go into records."""
     preset = logic_errors(run["phases"], start, run["dither"])
     records["settle_logic_preset"] = preset
     logic = np.full(preset.shape, np.nan)
@@ -985,18 +1027,28 @@ def settle_figures(start, run, records):
             print(f"settling cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
                   f"at the preset g_d {fixed * 1e12:7.2f} ps  fine {int(code):2d}", file=sys.stderr)
     end = result["settle_cycle"] + HOLD
-    predicted = model_errors(start, behavioural_code(start), result["relative"][0], end - 1, SETTLE_PRESETS)
-    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], predicted)):
-        print(f"settling cycle {index:3d} against lock: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
-              file=sys.stderr)
-    records.update(settle_relative=result["relative"], settle_model=predicted, settle_cycle=result["settle_cycle"],
-                   lock_phase=result["lock_phase"])
-    return {
+    against = "lock" if result["met"] else "the set point (stop rule missed)"
+    figures = {
         **lock_summary(result),
         "fine_hold_min": float(np.min(run["fine"][result["settle_cycle"]:][:HOLD])),
         "fine_hold_max": float(np.max(run["fine"][result["settle_cycle"]:][:HOLD])),
-        "settle_model_gap_pct": 100 * model_gap(result["relative"][:end], predicted),
     }
+    try:
+        predicted = model_errors(start, behavioural_code(start), result["relative"][0], end - 1, SETTLE_PRESETS)
+        figures["settle_model_gap_pct"] = 100 * model_gap(result["relative"][:end], predicted)
+    except (LoopError, model.ModelError) as error:
+        print(f"settling run: no model gap: {error}", file=sys.stderr)
+        predicted = np.full(end, np.nan)
+    for index, (error, trajectory) in enumerate(zip(result["relative"][:end], predicted)):
+        print(f"settling cycle {index:3d} against {against}: {error * 1e12:8.2f} ps  model {trajectory * 1e12:8.2f} ps",
+              file=sys.stderr)
+    if result["met"]:
+        records.update(settle_relative=result["relative"], settle_model=predicted, settle_cycle=result["settle_cycle"],
+                       lock_phase=result["lock_phase"])
+    else:
+        # the plot draws a missed run against its last cycles from settle_errors
+        records.update(settle_set_relative=result["relative"], settle_set_model=predicted)
+    return figures
 
 
 def short_relative(errors, logic):

@@ -104,10 +104,76 @@ def test_stop_rule_finds_the_first_quiet_window():
 def test_stop_rule_refuses_a_loop_held_off_its_set_point_or_drifting():
     errors, logic = locked_run(200.0, 120.0, 20, 60, offset_ps=4.0)
     assert loop.stop_rule(errors, logic) is None
-    with pytest.raises(loop.LoopError):
-        loop.lock_figures(errors, logic)
+    assert not loop.lock_figures(errors, logic)["met"]
     drifting = np.linspace(0, 60e-12, 60)
     assert loop.stop_rule(drifting, np.zeros(60)) is None
+
+
+def set_point_run(offset_ps, swing_ps, period, cycles=80, set_ps=200.0):
+    """Errors that fall in five cycles from 120 ps over the set point to offset_ps with a swing of swing_ps, and
+    the logic's own errors that they give against the set point."""
+    k = np.arange(cycles)
+    falling = np.clip(1 - k / 5, 0, 1)
+    errors = (set_ps + offset_ps + (120.0 - offset_ps) * falling + swing_ps * np.sin(2 * np.pi * k / period)) * 1e-12
+    return errors, -(errors - set_ps * 1e-12)
+
+
+def test_lock_figures_of_a_locked_run():
+    # a swing of 3 ps with a period of six cycles, whole periods in any 30 cycles
+    errors, logic = set_point_run(0.0, 3.0, 6)
+    figures = loop.lock_figures(errors, logic)
+    assert figures["met"]
+    assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
+    assert figures["lock_error"] == pytest.approx(3e-12 * np.sin(np.pi / 3), abs=0.1e-12)
+    assert figures["largest_error"] == pytest.approx(3e-12 * np.sin(np.pi / 3), abs=0.1e-12)
+    assert figures["settle_cycle"] == 5
+    summary = loop.lock_summary(figures)
+    assert summary["stop_rule_met"] == 1
+    assert summary["lock_error_ps"] == pytest.approx(3.0 * np.sin(np.pi / 3), abs=0.1)
+
+
+def test_lock_figures_of_a_run_that_never_locks_are_its_last_window():
+    # a swing of 20 ps with a period of ten cycles, so its last 30 cycles hold three whole periods
+    errors, logic = set_point_run(0.0, 20.0, 10)
+    assert loop.stop_rule(errors, logic) is None
+    figures = loop.lock_figures(errors, logic)
+    assert not figures["met"]
+    assert figures["settle_cycle"] == errors.size - loop.HOLD
+    assert figures["lock_error"] == pytest.approx(20e-12 * np.sin(0.4 * np.pi), abs=0.1e-12)
+    assert figures["largest_error"] == pytest.approx(20e-12 * np.sin(0.4 * np.pi), abs=0.1e-12)
+    assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
+    assert figures["relative"][0] == pytest.approx(120e-12, abs=0.3e-12)
+    assert loop.lock_summary(figures)["stop_rule_met"] == 0
+
+
+def test_lock_held_off_its_set_point_takes_the_start_against_the_set_point():
+    # started 120 ps late of the set point and settled 4 ps late with a 2 ps swing: the logic's
+    # mean of -4 ps misses the 3 ps of the stop rule; against the window's mean it would start at 116
+    swing = 2e-12 * np.sin(np.pi / 3)
+    errors, logic = set_point_run(4.0, 2.0, 6)
+    assert loop.stop_rule(errors, logic) is None
+    figures = loop.lock_figures(errors, logic)
+    assert not figures["met"]
+    assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
+    assert figures["lock_error"] == pytest.approx(swing, abs=0.1e-12)
+    assert figures["largest_error"] == pytest.approx(4e-12 + swing, abs=0.1e-12)
+    assert figures["logic_mean_error"] == pytest.approx(-4e-12, abs=0.1e-12)
+    # settled early instead: the mean's sign turns and the gap to the set point stays
+    early, early_logic = set_point_run(-4.0, 2.0, 6)
+    turned = loop.lock_figures(early, early_logic)
+    assert turned["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
+    assert turned["largest_error"] == pytest.approx(4e-12 + swing, abs=0.1e-12)
+    assert turned["logic_mean_error"] == pytest.approx(4e-12, abs=0.1e-12)
+
+
+def test_lock_figures_fail_on_a_garbled_or_short_run():
+    errors, logic = set_point_run(0.0, 3.0, 4)
+    with pytest.raises(loop.LoopError):
+        loop.lock_figures(errors[:20], logic[:20])
+    with pytest.raises(loop.LoopError):
+        loop.lock_figures(errors, logic[:-1])
+    with pytest.raises(loop.LoopError):
+        loop.lock_figures(np.r_[errors[:-1], np.nan], logic)
 
 
 def test_start_error_is_unwrapped_around_the_lock_phase():
@@ -367,9 +433,63 @@ def test_logic_own_checks_the_copy_against_the_run_s_fine_codes():
     assert np.all(own[6:] > 0)
     moved = dict(run, fine=run["fine"].copy())
     moved["fine"][-1] -= 1
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(loop.CopyMismatch):
         loop.logic_own(start, moved, loop.SETTLE_PRESETS)
     with pytest.raises(loop.LoopError):
         loop.logic_own(start, dict(run, fine=run["fine"][:-1]), loop.SETTLE_PRESETS)
     with pytest.raises(loop.LoopError):
         loop.logic_replay(start, [([1, 0, 0, 1], [1, 0, 0])], loop.SETTLE_PRESETS)
+
+
+def bench_without_runs(monkeypatch, tmp_path, settle):
+    """The bench's main around stand-ins for its runs, with settle as its settling figures."""
+    import sys
+
+    from bamquad import spice, tdc
+
+    library = tmp_path / "cosim_top.so"
+    library.write_text("")
+    for name in ("loop_probe_coarse", "loop_probe_fine", "loop_bias"):
+        (tmp_path / f"{name}.log").write_text(f"{spice.CPU_LINE} = 1.0\n")
+    start = loop.Start(coarse=13, fine=30, kv=0.4e6)
+    run = {"cpu": 10.0, "presets_cpu": 1.0, "cycles": 103, "errors": np.zeros(4), "fine": np.zeros(4),
+           "phases": np.zeros(4), "frequencies": np.zeros(4), "probe_frequencies": np.zeros(4), "whole_code": 30.0,
+           "relative": np.zeros(4), "model": np.zeros(4), "plain_model": np.zeros(4), "excess": np.zeros(4)}
+    monkeypatch.setattr(sys, "argv", ["loop"])
+    monkeypatch.setattr(loop, "LIBRARY", library)
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "ss", "folder": tmp_path})
+    monkeypatch.setattr(tdc, "calibrate", lambda corner, window: {"nq": 10.5, "seam": -1.3, "step_ps": 7.4,
+                                                                  "delta_codes": 0.25, "cpu_s": 1.0})
+    monkeypatch.setattr(loop, "find_start", lambda corner: start)
+    monkeypatch.setattr(loop, "bias_point", lambda corner: {})
+    monkeypatch.setattr(loop, "settling", lambda corner, start: (start, 20.0, 90, run))
+    monkeypatch.setattr(loop, "short", lambda corner, start: (start, dict(run)))
+    monkeypatch.setattr(loop, "settle_figures", settle)
+    monkeypatch.setattr(loop, "short_figures", lambda start, run: {"short_model_gap_pct": 4.9})
+    monkeypatch.setattr(loop.np, "savez", lambda path, **records: None)
+
+
+def test_bench_prints_its_figures_when_the_stop_rule_is_missed(monkeypatch, tmp_path, capsys):
+    missed = {"stop_rule_met": 0, "start_error_ps": 121.0, "lock_error_ps": 4.2, "largest_error_ps": 12.5,
+              "settle_cycle": 73, "settle_model_gap_pct": 7.5}
+    bench_without_runs(monkeypatch, tmp_path, lambda start, run, records: dict(missed))
+    assert loop.main() == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert figures["stop_rule_met"] == "0"
+    assert float(figures["lock_error_ps"]) == 4.2
+    assert float(figures["start_error_ps"]) == 121.0
+    assert float(figures["model_error_pct"]) == 7.5
+    assert "stop rule was not met within 103 cycles" in err
+
+
+def test_bench_fails_when_the_logic_s_copy_leaves_the_run(monkeypatch, tmp_path, capsys):
+    def mismatch(start, run, records):
+        raise loop.CopyMismatch("the logic's copy gives fine code 31 after edge 7, the run 30")
+
+    bench_without_runs(monkeypatch, tmp_path, mismatch)
+    with pytest.raises(loop.LoopError, match="fine code 31"):
+        loop.main()
+    out, _ = capsys.readouterr()
+    assert "short_model_gap_pct = 4.9" in out
+    assert "model_error_pct" not in out
