@@ -226,6 +226,7 @@ def lock_summary(result):
         "stop_rule_met": int(result["met"]),
         "start_error_ps": result["start_error"] * 1e12,
         "lock_error_ps": result["lock_error"] * 1e12,
+        "window_error_ps": result["window_error"] * 1e12,
         "largest_error_ps": result["largest_error"] * 1e12,
         "lock_drift_ps": result["lock_drift"] * 1e12,
         "logic_mean_error_ps": result["logic_mean_error"] * 1e12,
@@ -238,11 +239,13 @@ def lock_figures(errors, logic_errors, hold=HOLD):
     """Start and lock figures of a settling run, in seconds, judged at the first window that meets
     the stop rule or, where none does, at the run's last hold cycles.
 
-    The lock error is the window's largest gap to its mean phase, and the largest error its largest
-    gap to the set point, the phase at which the logic's own error reads zero. With the rule met,
-    relative holds the errors unwrapped around the window's mean, the lock phase, and the start
-    error is taken against it. With the rule missed that mean is no lock phase, so relative and the
-    start error are taken against the set point.
+    The window error is the window's largest gap to its mean phase, and the largest error the worse
+    of that and the logic's largest own error over the window. With the rule met the window's mean
+    is the lock phase, the lock error is the window error, and relative holds the errors unwrapped
+    around the lock phase, against which the start error is taken. With the rule missed the mean is
+    no lock phase: a TDC that reads two quadrants in turn can hold the phase within a few ps of its
+    mean while the logic's error swings by tens, so the lock error is the largest error, and relative
+    and the start error are taken against the set point, where the logic's own error reads zero.
     """
     end = stop_rule(errors, logic_errors, hold)
     errors, logic_errors = np.asarray(errors, float), np.asarray(logic_errors, float)
@@ -253,12 +256,14 @@ def lock_figures(errors, logic_errors, hold=HOLD):
         end = errors.size
     lock = errors[end - hold:end].mean()
     window = (errors[end - hold:end] - lock + TOSC / 2) % TOSC - TOSC / 2
-    against_set = short_relative(errors, logic_errors)
-    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2 if met else against_set
+    window_error = float(np.max(np.abs(window)))
+    largest = max(window_error, float(np.max(np.abs(logic_errors[end - hold:end]))))
+    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2 if met else short_relative(errors, logic_errors)
     return {
         "met": met,
-        "lock_error": float(np.max(np.abs(window))),
-        "largest_error": float(np.max(np.abs(against_set[end - hold:end]))),
+        "lock_error": window_error if met else largest,
+        "window_error": window_error,
+        "largest_error": largest,
         "start_error": float(abs(relative[0])),
         "lock_phase": float(lock % TOSC),
         "lock_drift": float(window[hold // 2:].mean() - window[:hold // 2].mean()),

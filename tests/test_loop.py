@@ -125,6 +125,7 @@ def test_lock_figures_of_a_locked_run():
     assert figures["met"]
     assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
     assert figures["lock_error"] == pytest.approx(3e-12 * np.sin(np.pi / 3), abs=0.1e-12)
+    assert figures["window_error"] == figures["lock_error"]
     assert figures["largest_error"] == pytest.approx(3e-12 * np.sin(np.pi / 3), abs=0.1e-12)
     assert figures["settle_cycle"] == 5
     summary = loop.lock_summary(figures)
@@ -140,7 +141,7 @@ def test_lock_figures_of_a_run_that_never_locks_are_its_last_window():
     assert not figures["met"]
     assert figures["settle_cycle"] == errors.size - loop.HOLD
     assert figures["lock_error"] == pytest.approx(20e-12 * np.sin(0.4 * np.pi), abs=0.1e-12)
-    assert figures["largest_error"] == pytest.approx(20e-12 * np.sin(0.4 * np.pi), abs=0.1e-12)
+    assert figures["window_error"] == pytest.approx(20e-12 * np.sin(0.4 * np.pi), abs=0.1e-12)
     assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
     assert figures["relative"][0] == pytest.approx(120e-12, abs=0.3e-12)
     assert loop.lock_summary(figures)["stop_rule_met"] == 0
@@ -155,8 +156,9 @@ def test_lock_held_off_its_set_point_takes_the_start_against_the_set_point():
     figures = loop.lock_figures(errors, logic)
     assert not figures["met"]
     assert figures["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
-    assert figures["lock_error"] == pytest.approx(swing, abs=0.1e-12)
+    assert figures["window_error"] == pytest.approx(swing, abs=0.1e-12)
     assert figures["largest_error"] == pytest.approx(4e-12 + swing, abs=0.1e-12)
+    assert figures["lock_error"] == figures["largest_error"]
     assert figures["logic_mean_error"] == pytest.approx(-4e-12, abs=0.1e-12)
     # settled early instead: the mean's sign turns and the gap to the set point stays
     early, early_logic = set_point_run(-4.0, 2.0, 6)
@@ -164,6 +166,23 @@ def test_lock_held_off_its_set_point_takes_the_start_against_the_set_point():
     assert turned["start_error"] == pytest.approx(120e-12, abs=0.3e-12)
     assert turned["largest_error"] == pytest.approx(4e-12 + swing, abs=0.1e-12)
     assert turned["logic_mean_error"] == pytest.approx(4e-12, abs=0.1e-12)
+
+
+def test_missed_rule_takes_the_worse_of_the_phase_and_the_logic_s_error():
+    # a TDC that reads two quadrants in turn: the phase holds within 3 ps while the logic swings by 40
+    k = np.arange(60)
+    errors = (200.0 + 3.0 * (-1) ** k) * 1e-12
+    flipping = np.where(k % 2, 40e-12, -38e-12)
+    figures = loop.lock_figures(errors, flipping)
+    assert not figures["met"]
+    assert figures["window_error"] == pytest.approx(3e-12, abs=1e-15)
+    assert figures["lock_error"] == pytest.approx(40e-12, abs=1e-15)
+    # a phase that drifts 1.5 ps a cycle while the logic's error stays small
+    drifting = (150.0 + 1.5 * k) * 1e-12
+    figures = loop.lock_figures(drifting, np.full(60, 1e-12))
+    assert not figures["met"]
+    assert figures["lock_error"] == pytest.approx(1.5e-12 * 29 / 2, abs=1e-15)
+    assert figures["largest_error"] == figures["window_error"] == figures["lock_error"]
 
 
 def test_lock_figures_fail_on_a_garbled_or_short_run():
