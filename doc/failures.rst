@@ -775,3 +775,14 @@ Settling run at ss across a quadrant disagreement
    should pair a count near 0 in one quadrant with a count near Nq in the next, so the quadrant
    samplers and the stop gates decide differently there at ss. Not mended: the quadrant samplers'
    decision against the stop gates' delay at ss is the next measurement.
+
+Missed stop rule gave no lock figures
+   The loop bench at ss (84e116e) stopped on "the stop rule was not met within 103 cycles", so
+   lock_corners, loop_start_step and model_agreement read no value, although the ten whole-deck
+   cycles of the same run had followed the model within 4.9 %. A missed stop rule is a result: the
+   bench now judges such a run at its last 30 cycles, prints stop_rule_met 0 beside its lock, start
+   and model figures, and fails only when a simulation fails or the logic's copy leaves the run's
+   fine codes. In that ss run the phase wandered over 13 to 16 ps while the logic's error swung
+   between +30 and -55 ps, so the gap to the window's mean alone would have read under 10 ps. A
+   missed rule therefore takes the worse of that gap and the logic's largest error as its lock
+   error, and its start error against the set point, since the window's mean is no lock phase.
