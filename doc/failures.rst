@@ -786,3 +786,16 @@ Missed stop rule gave no lock figures
    between +30 and -55 ps, so the gap to the window's mean alone would have read under 10 ps. A
    missed rule therefore takes the worse of that gap and the logic's largest error as its lock
    error, and its start error against the set point, since the window's mean is no lock phase.
+
+Lost lock gave the model bench no figures
+   On the patched copy of the vernier fault (the start lines' resistors at twice their length) the
+   model bench at ss stopped on "the error is still over 10.0 ps within the last 30 cycles" (CI at
+   9bdf1bd), so the jitter row gave no value and the fault read as not caught. The error came from
+   one standby relock whose 400-cycle run never stayed under 10 ps for 30 cycles, and it ended the
+   bench before its jitter run. A run that does not settle is a result: a relock or cold lock that
+   does not settle now reads its run's length, a jitter run that does not hold its lock reads the rms
+   of its timing error over its last 8192 cycles, and the bench fails only on a failed simulation or
+   a missing or garbled input. At 5312a1f the patched copy at ss reads 2.33 ps of jitter from a
+   locked run (step 15.54 ps, Nq 5.03, 7 delta 0.52 steps), a relock of 4.06 us (the run's length,
+   from restart phase 0.19) and 2.32 dB of peaking, where the clean schematic reads 1.30 ps, 1.01 us
+   and 1.54 dB.
