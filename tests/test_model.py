@@ -495,3 +495,20 @@ def test_a_locked_model_run_keeps_its_spectrum_jitter():
     assert locked
     assert jitter == model.integrated(frequency, spectrum)
     assert 0.2e-12 < jitter < 3e-12
+
+
+def test_bench_fails_on_a_missing_or_garbled_input(monkeypatch, tmp_path):
+    from bamquad import spice
+
+    monkeypatch.setattr(spice, "corner", lambda: {"name": "ss", "folder": tmp_path})
+    monkeypatch.delenv("SIGNOFF_COIL_Q", raising=False)
+    with pytest.raises(model.ModelError, match="SIGNOFF_COIL_Q"):
+        model.main()
+    monkeypatch.setenv("SIGNOFF_COIL_Q", "10")
+
+    def rough(corner, quality):
+        raise model.ModelError("h(x) misses its first harmonics by 80% of its rms")
+
+    monkeypatch.setattr(model, "corner_parameters", rough)
+    with pytest.raises(model.ModelError, match="harmonics"):
+        model.main()
