@@ -245,7 +245,8 @@ def lock_figures(errors, logic_errors, hold=HOLD):
     around the lock phase, against which the start error is taken. With the rule missed the mean is
     no lock phase: a TDC that reads two quadrants in turn can hold the phase within a few ps of its
     mean while the logic's error swings by tens, so the lock error is the largest error, and relative
-    and the start error are taken against the set point, where the logic's own error reads zero.
+    and the start error are taken against the set point as the logic read it at the first edge. Later
+    reads can be a quadrant off there, so they do not enter the set point.
     """
     end = stop_rule(errors, logic_errors, hold)
     errors, logic_errors = np.asarray(errors, float), np.asarray(logic_errors, float)
@@ -258,7 +259,8 @@ def lock_figures(errors, logic_errors, hold=HOLD):
     window = (errors[end - hold:end] - lock + TOSC / 2) % TOSC - TOSC / 2
     window_error = float(np.max(np.abs(window)))
     largest = max(window_error, float(np.max(np.abs(logic_errors[end - hold:end]))))
-    relative = (errors - lock + TOSC / 2) % TOSC - TOSC / 2 if met else short_relative(errors, logic_errors)
+    reference = lock if met else errors[0] + logic_errors[0]
+    relative = (errors - reference + TOSC / 2) % TOSC - TOSC / 2
     return {
         "met": met,
         "lock_error": window_error if met else largest,

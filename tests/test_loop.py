@@ -185,6 +185,18 @@ def test_missed_rule_takes_the_worse_of_the_phase_and_the_logic_s_error():
     assert figures["largest_error"] == figures["window_error"] == figures["lock_error"]
 
 
+def test_missed_rule_takes_the_start_from_the_first_read_alone():
+    # from cycle 4 on the TDC reads a quadrant off in every other cycle while the phase stays put
+    errors, logic = set_point_run(110.0, 0.0, 6)
+    errors[4:] = errors[4]
+    logic[4:] = np.where(np.arange(errors.size - 4) % 2, 30e-12, -50e-12)
+    figures = loop.lock_figures(errors, logic)
+    assert not figures["met"]
+    assert figures["start_error"] == pytest.approx(120e-12, abs=1e-15)
+    assert figures["relative"][-1] == pytest.approx(errors[4] - 200e-12, abs=1e-15)
+    assert figures["lock_error"] == pytest.approx(50e-12, abs=1e-15)
+
+
 def test_lock_figures_fail_on_a_garbled_or_short_run():
     errors, logic = set_point_run(0.0, 3.0, 4)
     with pytest.raises(loop.LoopError):
