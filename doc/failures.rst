@@ -799,3 +799,13 @@ Lost lock gave the model bench no figures
    locked run (step 15.54 ps, Nq 5.03, 7 delta 0.52 steps), a relock of 4.06 us (the run's length,
    from restart phase 0.19) and 2.32 dB of peaking, where the clean schematic reads 1.30 ps, 1.01 us
    and 1.54 dB.
+
+Missed stop rule's set point from the whole run's reads
+   The first loop bench at ss that printed a missed stop rule (48267b5, schematic) took the set point
+   as the circular mean over the run of each cycle's phase error plus the logic's own error, as the
+   short run does. From cycle 4 on, though, its TDC read a quadrant off in about every other cycle
+   while the phase stayed 100 to 124 ps from the set point that its first read gave, so the mean was
+   pulled by 150 ps and the start read 29.3 ps and the model gap 79.8 %. A missed rule now takes the
+   set point from the first edge's read alone, which gives a start of 119.8 ps from the same records,
+   as the bench's plan put it (15.8 codes). The window's phase stayed within 8.76 ps of its mean while
+   the logic's error reached 64.4 ps, so the lock error reads 64.4 ps.
