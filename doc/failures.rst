@@ -812,3 +812,37 @@ Settling run at ss across a quadrant disagreement
    should pair a count near 0 in one quadrant with a count near Nq in the next, so the quadrant
    samplers and the stop gates decide differently there at ss. Not mended: the quadrant samplers'
    decision against the stop gates' delay at ss is the next measurement.
+
+Missed stop rule gave no lock figures
+   The loop bench at ss (84e116e) stopped on "the stop rule was not met within 103 cycles", so
+   lock_corners, loop_start_step and model_agreement read no value, although the ten whole-deck
+   cycles of the same run had followed the model within 4.9 %. A missed stop rule is a result: the
+   bench now judges such a run at its last 30 cycles, prints stop_rule_met 0 beside its lock, start
+   and model figures, and fails only when a simulation fails or the logic's copy leaves the run's
+   fine codes. In that ss run the phase wandered over 13 to 16 ps while the logic's error swung
+   between +30 and -55 ps, so the gap to the window's mean alone would have read under 10 ps. A
+   missed rule therefore takes the worse of that gap and the logic's largest error as its lock
+   error, and its start error against the set point, since the window's mean is no lock phase.
+
+Lost lock gave the model bench no figures
+   On the patched copy of the vernier fault (the start lines' resistors at twice their length) the
+   model bench at ss stopped on "the error is still over 10.0 ps within the last 30 cycles" (CI at
+   9bdf1bd), so the jitter row gave no value and the fault read as not caught. The error came from
+   one standby relock whose 400-cycle run never stayed under 10 ps for 30 cycles, and it ended the
+   bench before its jitter run. A run that does not settle is a result: a relock or cold lock that
+   does not settle now reads its run's length, a jitter run that does not hold its lock reads the rms
+   of its timing error over its last 8192 cycles, and the bench fails only on a failed simulation or
+   a missing or garbled input. At 5312a1f the patched copy at ss reads 2.33 ps of jitter from a
+   locked run (step 15.54 ps, Nq 5.03, 7 delta 0.52 steps), a relock of 4.06 us (the run's length,
+   from restart phase 0.19) and 2.32 dB of peaking, where the clean schematic reads 1.30 ps, 1.01 us
+   and 1.54 dB.
+
+Missed stop rule's set point from the whole run's reads
+   The first loop bench at ss that printed a missed stop rule (48267b5, schematic) took the set point
+   as the circular mean over the run of each cycle's phase error plus the logic's own error, as the
+   short run does. From cycle 4 on, though, its TDC read a quadrant off in about every other cycle
+   while the phase stayed 100 to 124 ps from the set point that its first read gave, so the mean was
+   pulled by 150 ps and the start read 29.3 ps and the model gap 79.8 %. A missed rule now takes the
+   set point from the first edge's read alone, which gives a start of 119.8 ps from the same records,
+   as the bench's plan put it (15.8 codes). The window's phase stayed within 8.76 ps of its mean while
+   the logic's error reached 64.4 ps, so the lock error reads 64.4 ps.
