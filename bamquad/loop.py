@@ -953,11 +953,11 @@ def main():
     label = run_label(corner)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = time.monotonic()
-    # the calibration beside the probes, then the settling run beside the whole deck's runs. The
-    # calibration stays one run: split into pieces at ss, it read two seam reads otherwise and moved
-    # Nq by half a code.
+    # the calibration's pieces beside the probes, then the settling run beside the whole deck's runs.
+    # ngspice's time points depend on a deck's stop time, so a read at a quadrant seam can resolve
+    # otherwise in a piece than in one whole ramp (two of 52 reads at ss, one at ff, none at tt)
     with ThreadPoolExecutor(2) as pool:
-        calibration_job = pool.submit(tdc.calibrate, corner, True)
+        calibration_job = pool.submit(tdc.calibrate, corner, True, tdc.CALIBRATION_PIECES)
         start = find_start(corner)
         start.bias = bias_point(corner)
         calibration = calibration_job.result()
