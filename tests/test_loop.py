@@ -490,7 +490,7 @@ def bench_without_runs(monkeypatch, tmp_path, settle):
     monkeypatch.setattr(loop, "LIBRARY", library)
     monkeypatch.setattr(spice, "corner", lambda: {"name": "ss", "folder": tmp_path})
     monkeypatch.setattr(tdc, "calibrate", lambda corner, window, pieces: {"nq": 10.5, "seam": -1.3, "step_ps": 7.4,
-                                                                  "delta_codes": 0.25, "cpu_s": 1.0})
+                                                                  "delta_codes": 0.25, "cpu_s": 1.0, "wall_s": 1.0})
     monkeypatch.setattr(loop, "find_start", lambda corner: start)
     monkeypatch.setattr(loop, "bias_point", lambda corner: {})
     monkeypatch.setattr(loop, "settling", lambda corner, start: (start, 20.0, 90, run))
