@@ -65,8 +65,8 @@ def dither_path(code, cell="ref_dtc"):
         f"xgate{code} refd{code} vdd win{code} sclk{code} sdel{code} tail{code} vdd 0 ref_gate",
         f"xsi{code} sclk{code} vdd 0 nc_qi{code} nc_qib{code} nc_hi{code} nc_li{code} vdd 0 quad_sampler",
         f"xsq{code} sclk{code} vdd 0 nc_qq{code} nc_qqb{code} nc_hq{code} nc_lq{code} vdd 0 quad_sampler",
-        f"xstop{code} 0 0 0 0 sclk{code} nc_t{code} nc_tb{code} vdd 0 edge_latch",
-        f"xstart{code} 0 0 0 0 sclk{code} nc_s{code} nc_sb{code} vdd 0 edge_latch",
+        f"xstop{code} 0 0 0 0 sclk{code} nc_t{code} nc_tb{code} " + " ".join(f"nc_r{bit}_{code}" for bit in range(4)) + " vdd 0 quad_record",
+        f"xstart{code} 0 0 0 0 sclk{code} nc_s{code} nc_sb{code} " + " ".join(f"nc_q{bit}_{code}" for bit in range(4)) + " vdd 0 quad_record",
     ]
     return "\n".join(lines)
 

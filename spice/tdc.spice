@@ -6,20 +6,23 @@ xdtc ref dither3 dither2 dither1 dither0 refd vdd vss ref_dtc
 cwire_refd refd vss 5f
 xref refd en win sclk sdel tail vdd vss ref_gate
 
-* quadrant samplers
-xsi sclk i ib q3 q1 hi li vdd vss quad_sampler
-xsq sclk q qb q2 q0 hq lq vdd vss quad_sampler
+* quadrant samplers; their own latch outputs go nowhere, the gates read the decision nodes
+xsi sclk i ib si sib hi li vdd vss quad_sampler
+xsq sclk q qb sq sqb hq lq vdd vss quad_sampler
 
 * stop: the boundary that ends the sampled quadrant, i after q3, q after q0, ib after q1, qb after q2
 xgi i qb win li lq h0 vdd vss edge_gate
 xgq q i win hi lq h1 vdd vss edge_gate
 xgib ib q win hi hq h2 vdd vss edge_gate
 xgqb qb ib win li hq h3 vdd vss edge_gate
-xstop h0 h1 h2 h3 sclk t0 tb0 vdd vss edge_latch
 
-* start: the same gate and latch, fed from the sampler clock
+* the gate that fired is the quadrant record, one-hot on q3 to q0 (q0 for quadrant 0), held until
+* the next sampler clock; h0 ends quadrant 3, h1 quadrant 0, h2 quadrant 1 and h3 quadrant 2
+xstop h0 h1 h2 h3 sclk t0 tb0 q3 q0 q1 q2 vdd vss quad_record
+
+* start: the same gate and record, fed from the sampler clock, so both lines leave one cell
 xgs sdel tail vdd vdd vdd hs vdd vss edge_gate
-xstart hs vss vss vss sclk s0 sb0 vdd vss edge_latch
+xstart hs vss vss vss sclk s0 sb0 nc_start0 nc_start1 nc_start2 nc_start3 vdd vss quad_record
 
 * vernier
 * the rails invert at every stage, so the rising pair is on the b rails after an odd
