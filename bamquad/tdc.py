@@ -12,10 +12,12 @@ QUADRANT = T_OSC / 4
 CODES = 24
 
 # the reference walks against the oscillator by a little over one period in steps under ff's vernier
-# step (about 4.7 ps), so that every code and every seam is read
-CYCLES = 94
-WALK = 3.8e-12
+# step (about 4.5 ps), so that every code and every seam is read; a second ramp then reads across
+# each seam the first one found at under a quarter of a step
+CYCLES = 84
+WALK = 4.2e-12
 PERIODS = 11
+SEAM_SPACING = 0.2
 # the reference stays high past the tdc's slowest settling (about 2.4 ns at ss) and low long enough
 # for its reset, as the chip's 5 ns halves do; with 1.3 ns high the reset overran the measurement at ss
 REF_HIGH = 2.8e-9
@@ -45,14 +47,21 @@ SEAM_MIN, SEAM_MAX = -128 / 16, 127 / 16
 READ_QUADRANT = REF_HIGH
 READ_VERNIER = REF_HIGH
 
-QUADRANT_CODES = {(1, 0, 0, 1): 0, (1, 1, 0, 0): 1, (0, 1, 1, 0): 2, (0, 0, 1, 1): 3}
+# the quadrant record is one-hot, q0 for quadrant 0; no gate or two is no quadrant
+QUADRANT_CODES = {(0, 0, 0, 1): 0, (0, 0, 1, 0): 1, (0, 1, 0, 0): 2, (1, 0, 0, 0): 3}
 PHASES = ("i", "q", "ib", "qb")
 OUTPUTS = ("q3", "q2", "q1", "q0") + tuple(f"v{k}" for k in range(CODES))
-# the tdc's delayed reference, probed inside it, gives the dither delay without the vernier, and its
-# sampler clock the interval each read measures
-INTERNAL = ("xtdc.refd", "xtdc.sclk")
+# probed inside the tdc: the delayed reference gives the dither delay without the vernier, the
+# sampler clock the interval each read measures, and each stop gate's delayed edge, its pulse and
+# the sampler decisions it reads give the gate margins
+GATES = ("h0", "h1", "h2", "h3")
+DELAYED = ("pd0", "pd1", "pd2", "pd3")
+DECISIONS = ("hi", "li", "hq", "lq")
+GATE_FEEDS = {"h0": ("li", "lq"), "h1": ("hi", "lq"), "h2": ("hi", "hq"), "h3": ("li", "hq")}
+INTERNAL = ("xtdc.refd", "xtdc.sclk", *(f"xtdc.{gate}.pd" for gate in ("xgi", "xgq", "xgib", "xgqb")),
+            *(f"xtdc.{name}" for name in GATES + DECISIONS))
 # the vectors that deck() writes, in its order; the ramp and the calibration read them all
-VECTORS = ("ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd", "sclk")
+VECTORS = ("ref", *PHASES, *OUTPUTS, "supply", "buffer", "refd", "sclk", *DELAYED, *GATES, *DECISIONS)
 
 
 class TdcError(ValueError):
@@ -88,12 +97,13 @@ def dither_sources(codes, vdd, ref_period):
     return "\n".join(lines)
 
 
-def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False):
+def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False, edges=None):
     """The tdc driven through refbuf and two cml2cmos, every output loaded by a flop input.
 
     With window set, the cml pairs swing and the converters run only in the loop's window around
     each reference edge, as in the settling run, and the reference slows to WINDOW_PERIODS
-    oscillator cycles and the walk, so that the window closes between edges.
+    oscillator cycles and the walk, so that the window closes between edges. With edges given,
+    the reference source rises at those times instead, at dither code 0.
     """
     from bamquad import behavioural
 
@@ -110,11 +120,17 @@ def deck(corner, cycles=CYCLES, walk=WALK, name="tdc", window=False):
         pairs = "\n".join(f"v{node} {node}_source 0 sin({vdd - 0.3} 0.3 {1 / T_OSC} 0 0 {shift})"
                           for node, shift in (("ip", 0), ("in", 180), ("qp", -90), ("qn", 90)))
         drive, enable, max_step = "", "vdd", T_OSC / 50
-    dither = dither_sources(dither_codes(cycles), vdd, ref_period)
+    if edges is None:
+        reference = f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {ref_period})"
+        dither = dither_sources(dither_codes(cycles), vdd, ref_period)
+        stop = FIRST_EDGE + cycles * ref_period
+    else:
+        reference = f"vref ref_source 0 pwl({reference_points(edges, vdd)})"
+        dither = dither_sources(np.zeros(len(edges), int), vdd, ref_period)
+        stop = edges[-1] + ref_period
     vernier = " ".join(f"v{k}" for k in reversed(range(CODES)))
     loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__buf_2\ncwire_{name} {name} 0 5f"
                       for name in OUTPUTS)
-    stop = FIRST_EDGE + cycles * ref_period
     probes = " ".join(f"v({name})" for name in ("ref",) + PHASES + OUTPUTS)
     probes_after = " ".join(f"v({node})" for node in INTERNAL)
     return f"""tdc ramp, corner {corner['name']}
@@ -127,7 +143,7 @@ vtdc vdd_tdc 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
 * reference, 100 ps edges from 50 ohm
-vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE} 100p 100p {REF_HIGH - 100e-12} {ref_period})
+{reference}
 rref ref_source ref_in 50
 xrefbuf ref_in ref vdd_buf 0 refbuf
 
@@ -157,6 +173,18 @@ wrdata {name}.dat {probes} i(vtdc) i(vbuf) {probes_after}
 .endc
 .end
 """
+
+
+def reference_points(edges, vdd):
+    """Pwl points of a reference that rises at each edge, as the bench's pulse does: 100 ps edges,
+    REF_HIGH from the start of its rise to the start of its fall."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) < REF_HIGH + 300e-12) or edges[0] < 200e-12:
+        raise TdcError("reference edges must rise in order, each a high time and a short low time after the last")
+    points = ["0 0"]
+    for edge in edges:
+        points.append(f"{edge:.6e} 0 {edge + 100e-12:.6e} {vdd} {edge + REF_HIGH:.6e} {vdd} {edge + REF_HIGH + 100e-12:.6e} 0")
+    return " ".join(points)
 
 
 def increasing(data):
@@ -409,6 +437,107 @@ def monotonic(interval, quadrant, count, undecided, nq, seam, step, codes=CODES)
             "spacing_steps": spacing}
 
 
+def seam_spacing(interval, quadrant, undecided, step):
+    """Widest step in steps between two reads, neighbours by interval, whose quadrants differ.
+
+    Only legal, decided reads count, as in monotonic(). A ramp that crosses no seam fails."""
+    interval, quadrant, undecided = (np.asarray(a) for a in (interval, quadrant, undecided))
+    if not (interval.shape == quadrant.shape == undecided.shape) or interval.ndim != 1:
+        raise TdcError("intervals, quadrants and undecided flags must be equal one-dimensional arrays")
+    if not (np.isfinite(step) and step > 0) or not np.all(np.isfinite(interval)):
+        raise TdcError("the step must be positive and every interval finite")
+    legal = (quadrant >= 0) & ~undecided.astype(bool)
+    order = np.argsort(interval, kind="stable")
+    order = order[legal[order]]
+    changed = quadrant[order][1:] != quadrant[order][:-1]
+    if not changed.any():
+        raise TdcError("the reads cross no seam")
+    return float(np.max(np.diff(interval[order])[changed])) / step
+
+
+def seam_targets(interval, quadrant, undecided, step, spacing=SEAM_SPACING):
+    """Intervals that split every gap across a seam into pieces of at most spacing steps.
+
+    A seam is a gap between neighbouring legal reads (by interval) whose quadrants differ; reads
+    that change quadrant within one step of each other are one seam, read across as a whole."""
+    interval, quadrant, undecided = (np.asarray(a) for a in (interval, quadrant, undecided))
+    seam_spacing(interval, quadrant, undecided, step)
+    if not 0 < spacing < 1:
+        raise TdcError("the seam spacing must lie between 0 and 1 step")
+    legal = (quadrant >= 0) & ~undecided.astype(bool)
+    order = np.argsort(interval, kind="stable")
+    order = order[legal[order]]
+    sorted_interval = interval[order]
+    changes = np.nonzero(quadrant[order][1:] != quadrant[order][:-1])[0]
+    groups = [[changes[0]]]
+    for index in changes[1:]:
+        if sorted_interval[index] - sorted_interval[groups[-1][-1] + 1] < step:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    targets = []
+    for group in groups:
+        low, high = sorted_interval[group[0]], sorted_interval[group[-1] + 1]
+        pieces = int(np.ceil((high - low) / (spacing * step)))
+        targets.extend(low + (high - low) * np.arange(1, pieces) / pieces)
+    return np.array(targets)
+
+
+def seam_edges(targets, lead, i_edge, skip=SKIP):
+    """Reference source edges whose sampler clocks fall at the target intervals, in order.
+
+    lead is the delay from a source edge to its sampler clock at dither code 0, i_edge a rising
+    edge of i. Edge k sits in the k-th slot of PERIODS oscillator periods after FIRST_EDGE,
+    moved by the part of a period that brings its clock to its target; targets taken in rising
+    order modulo a period keep every slot's move rising, so no low time gets shorter than the
+    bench's. The first skip edges repeat the first target."""
+    targets = np.asarray(targets, float)
+    if targets.size == 0 or not (np.isfinite(lead) and np.isfinite(i_edge)):
+        raise TdcError("no seam targets, or a lead or edge that is not finite")
+    move = np.sort((targets - (FIRST_EDGE + lead - i_edge)) % T_OSC)
+    move = np.r_[np.full(skip, move[0]), move]
+    return FIRST_EDGE + np.arange(move.size) * PERIODS * T_OSC + move
+
+
+def gate_timing(time, waves, vdd):
+    """Each read's margin of the first stop gate to fire and the number of gates that pulsed.
+
+    A read runs from a rising edge of the sampler clock to the next. The margin is the time from
+    the later of the two sampler decisions the gate reads to the last rise of its delayed edge at
+    or before its pulse, negative when the decision came after the edge. A read in which no gate
+    fired has no margin (nan)."""
+    missing = [name for name in ("sclk", *GATES, *DELAYED, *DECISIONS) if name not in waves]
+    if missing:
+        raise TdcError(f"missing waves: {', '.join(missing)}")
+    half = vdd / 2
+    clocks = crossings(time, waves["sclk"], half, "rise")
+    if clocks.size < 2:
+        raise TdcError("fewer than two sampler clock edges")
+    ends = np.r_[clocks[1:], time[-1]]
+    pulses = {gate: crossings(time, waves[gate], half, "rise") for gate in GATES}
+    delayed = {gate: crossings(time, waves[edge], half, "rise") for gate, edge in zip(GATES, DELAYED)}
+    decided = {name: crossings(time, waves[name], half, "rise") for name in DECISIONS}
+    margin = np.full(clocks.size, np.nan)
+    fired = np.zeros(clocks.size, int)
+    for index, (clock, end) in enumerate(zip(clocks, ends)):
+        first = None
+        for gate in GATES:
+            inside = pulses[gate][(pulses[gate] > clock) & (pulses[gate] < end)]
+            if inside.size:
+                fired[index] += 1
+                if first is None or inside[0] < first[1]:
+                    first = (gate, inside[0])
+        if first is None:
+            continue
+        gate, pulse = first
+        edge = delayed[gate][(delayed[gate] > clock - T_OSC) & (delayed[gate] <= pulse)]
+        feeds = [decided[name][(decided[name] > clock) & (decided[name] <= pulse)] for name in GATE_FEEDS[gate]]
+        if edge.size == 0 or not all(feed.size for feed in feeds):
+            raise TdcError(f"gate {gate} pulsed at {pulse * 1e9:.3f} ns without its delayed edge or decisions")
+        margin[index] = edge[-1] - max(feed[0] for feed in feeds)
+    return {"clock": clocks, "margin": margin, "gates": fired}
+
+
 def dither_delay(time, ref, refd, codes, vdd, ref_period=REF_PERIOD):
     """Delay of the tdc's own reference a dither code, from a straight line through the delay
     from each bench reference edge to the next rising edge of refd against its cycle's code."""
@@ -467,7 +596,45 @@ def cycle_codes(ref, codes, ref_period=REF_PERIOD):
     return np.asarray(codes)[cycle]
 
 
-def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
+def reads(data, vdd):
+    """Quadrant, count, undecided flag, interval, first gate's margin and gates fired of each read."""
+    time = data["time"]
+    found = sample(time, data, vdd)
+    edge_times, edge_index = boundaries(time, data, vdd)
+    interval = intervals(time, data["sclk"], edge_times, edge_index, found["ref"], vdd)
+    timing = gate_timing(time, data, vdd)
+    clock = np.searchsorted(timing["clock"], found["ref"])
+    if np.any(clock >= timing["clock"].size):
+        raise TdcError("a read has no sampler clock edge")
+    return {"quadrant": found["quadrant"], "count": found["count"], "undecided": found["undecided"],
+            "interval": interval, "margin": timing["margin"][clock], "gates": timing["gates"][clock],
+            "clock": timing["clock"][clock]}
+
+
+def interval_origin(clock, interval):
+    """The time of a rising edge of i as the reads' intervals count from it: the circular mean of
+    each read's sampler clock less its interval, modulo a period."""
+    clock, interval = np.asarray(clock, float), np.asarray(interval, float)
+    if clock.shape != interval.shape or clock.size == 0 or not np.all(np.isfinite(clock - interval)):
+        raise TdcError("sampler clocks and intervals must be equal, finite, non-empty arrays")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (clock - interval) / T_OSC)))
+    return float(angle / (2 * np.pi) * T_OSC % T_OSC)
+
+
+def sampler_lead(data, vdd, edges, codes):
+    """Median delay from the scheduled source edges of dither code 0 to their sampler clocks."""
+    clocks = crossings(data["time"], data["sclk"], vdd / 2, "rise")
+    edges, codes = np.asarray(edges, float), np.asarray(codes)
+    chosen = edges[codes == 0]
+    later = np.searchsorted(clocks, chosen)
+    if chosen.size == 0 or np.any(later >= clocks.size):
+        raise TdcError("no read at dither code 0, or one without a sampler clock")
+    return float(np.median(clocks[later] - chosen))
+
+
+def figures(data, vdd, ref_period=REF_PERIOD, dither=None, seams=None):
+    """The ramp's figures; with seams, the waves of the seam ramp, whose reads join the ramp's in
+    the monotonicity, seam spacing and gate figures."""
     time = data["time"]
     found = sample(time, data, vdd)
     edge_times, edge_index = boundaries(time, data, vdd)
@@ -489,8 +656,20 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
         settings = logic_settings(decode_fit(found["ref"][good], found["quadrant"][good], found["count"][good],
                                              edge_times, edge_index, codes))
         interval = intervals(time, data["sclk"], edge_times, edge_index, found["ref"], vdd)
-        result.update(monotonic(interval, found["quadrant"], found["count"], found["undecided"], settings["nq"],
-                                settings["seam"], result["step_ps"] * 1e-12))
+        every = reads(data, vdd)
+        if seams is not None:
+            extra = reads(seams, vdd)
+            every = {name: np.r_[every[name], extra[name]] for name in every}
+            result["seam_reads"] = int(extra["count"].size)
+        result.update(monotonic(every["interval"], every["quadrant"], every["count"], every["undecided"],
+                                settings["nq"], settings["seam"], result["step_ps"] * 1e-12))
+        result["seam_spacing_steps"] = seam_spacing(every["interval"], every["quadrant"], every["undecided"],
+                                                    result["step_ps"] * 1e-12)
+        if np.all(np.isnan(every["margin"])):
+            raise TdcError("no stop gate fired in any read")
+        result["gate_margin_ps"] = float(np.nanmin(every["margin"])) * 1e12
+        result["second_gate_reads"] = int(np.sum(every["gates"] >= 2))
+        result["no_gate_reads"] = int(np.sum(every["gates"] == 0))
         result["logic_nq"] = settings["nq"]
         result["logic_seam"] = settings["seam"]
     else:
@@ -503,12 +682,24 @@ def figures(data, vdd, ref_period=REF_PERIOD, dither=None):
 
 
 def ramp(corner, cycles, walk, name):
-    """Run one ramp at the corner and return its figures and the CPU time it took."""
+    """Run the ramp at the corner, then the seam ramp across every seam it found, and return the
+    figures and the CPU time both took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(corner, cycles, walk, name), corner["folder"], name)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = increasing(spice.read_wrdata(corner["folder"] / f"{name}.dat", list(VECTORS)))
-    result = figures(data, corner["vdd"], reference_period(walk), dither_codes(cycles))
+    vdd, ref_period, codes = corner["vdd"], reference_period(walk), dither_codes(cycles)
+    first = figures(data, vdd, ref_period, codes)
+    found = reads(data, vdd)
+    targets = seam_targets(found["interval"], found["quadrant"], found["undecided"], first["step_ps"] * 1e-12)
+    scheduled = FIRST_EDGE + np.arange(cycles) * ref_period
+    # the reads' own edges of i: the converters' first edges come early while they start
+    origin = interval_origin(found["clock"], found["interval"])
+    edges = seam_edges(targets, sampler_lead(data, vdd, scheduled, codes), origin)
+    seams_name = f"{name}_seams"
+    spice.run(deck(corner, name=seams_name, edges=edges), corner["folder"], seams_name)
+    seams = increasing(spice.read_wrdata(corner["folder"] / f"{seams_name}.dat", list(VECTORS)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = figures(data, vdd, ref_period, codes, seams)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return result, cpu
 
@@ -592,8 +783,9 @@ def main():
     result, cpu = ramp(corner, CYCLES, WALK, "tdc")
     result["seam_codes"] = -result["offset_codes"]
     result["tdc_cpu_s"] = cpu
-    # the whole deck (reference buffer, two converters and the tdc) a simulated nanosecond
-    result["cpu_s_per_ns"] = cpu / ((FIRST_EDGE + CYCLES * REF_PERIOD) * 1e9)
+    # the whole deck (reference buffer, two converters and the tdc) a simulated nanosecond, both ramps
+    simulated = FIRST_EDGE + CYCLES * REF_PERIOD + FIRST_EDGE + (result["seam_reads"] + SKIP + 1) * REF_PERIOD
+    result["cpu_s_per_ns"] = cpu / (simulated * 1e9)
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

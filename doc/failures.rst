@@ -237,6 +237,24 @@ Falls between dither codes at ff_passives_high
    reference there. ss_passives_low keeps a one-code fall at the top of quadrant 2 between reads of
    one dither code, which the pmos units showed as a two-code fall. Not fixed.
 
+Quadrant record lockout left closed by the last record
+   The first quadrant record closed one shared lockout node from the set records and reopened it in
+   the clear pulse. The old record only released the node once its own set node had been cleared,
+   about 75 ps into the 140 ps pulse at tt, so the node reached 0.15 V and the next read set no
+   record (standalone deck of the cell, schematic). A second gate 78 ps after the first also left
+   both set nodes half way, since the lockout closed only about 110 ps after the first pulse. Each
+   record now has a lockout node of its own, closed at once by the other gates' pulses and held by
+   the other set records.
+
+Clear pulse of one inverter left the record set
+   With one inverter setting the clear pulse and the lockout nodes precharged in it, clrb fell for
+   about 50 ps at tt without reaching the rail, so a set record stayed set, and at ss and ff the
+   lockout nodes stayed low and no record set at all. The lockout nodes now precharge while the
+   sampler clock is low, through a hold path cut in that time, and the pulse takes three minimum
+   inverters (125 to 215 ps over the corners). That ends it over 250 ps before the first gate can
+   fire, since the stop gates' delayed edges rise 390 to 580 ps after the sampler clock (tdc bench
+   deck, schematic).
+
 Buffers and divider
 -------------------
 

@@ -120,7 +120,7 @@ def test_sample_reads_the_contract():
     time = np.arange(0, 12 * tdc.REF_PERIOD, 1e-12)
     edges = 1e-9 + np.arange(10) * tdc.REF_PERIOD
     waves = {"ref": square(time, edges, 1e-9, vdd)}
-    codes = {"q3": 1, "q2": 1, "q1": 0, "q0": 0}
+    codes = {"q3": 0, "q2": 0, "q1": 1, "q0": 0}
     for name in tdc.OUTPUTS[:4]:
         waves[name] = np.full(time.size, codes[name] * vdd)
     for k in range(tdc.CODES):
@@ -138,7 +138,11 @@ def test_sample_reads_the_contract():
     waves["v9"] = np.full(time.size, 0.5 * vdd)
     assert np.all(tdc.sample(time, waves, vdd)["undecided"])
     waves["v9"] = np.zeros(time.size)
-    waves["q2"] = np.full(time.size, 0.5 * vdd)
+    waves["q2"] = np.full(time.size, vdd)
+    assert np.all(tdc.sample(time, waves, vdd)["quadrant"] == -1)
+    waves["q1"] = waves["q2"] = np.zeros(time.size)
+    assert np.all(tdc.sample(time, waves, vdd)["quadrant"] == -1)
+    waves["q1"] = np.full(time.size, 0.5 * vdd)
     assert np.all(tdc.sample(time, waves, vdd)["undecided"])
     del waves["v3"]
     with pytest.raises(tdc.TdcError, match="v3"):
@@ -392,3 +396,162 @@ def test_repeated_time_points_are_dropped_and_a_backward_time_fails():
         tdc.increasing({"time": np.array([0.0, 2e-12, 1e-12]), "ref": np.zeros(3)})
     with pytest.raises(tdc.TdcError):
         tdc.increasing({"time": np.array([0.0]), "ref": np.zeros(1)})
+
+
+def test_every_record_reads_its_own_quadrant():
+    for quadrant in range(4):
+        bits = tuple(int(3 - k == quadrant) for k in range(4))
+        assert tdc.QUADRANT_CODES[bits] == quadrant
+    assert len(tdc.QUADRANT_CODES) == 4
+
+
+def test_seam_spacing_is_the_widest_gap_across_a_change():
+    interval = np.array([0.0, 4.0, 5.0, 9.0, 13.0, 14.5]) * 1e-12
+    quadrant = np.array([0, 0, 1, 1, 1, 2])
+    undecided = np.zeros(6, bool)
+    assert tdc.seam_spacing(interval, quadrant, undecided, 4e-12) == pytest.approx(1.5 / 4)
+    # order of the reads does not matter, and a twice larger step halves the figure
+    shuffled = np.array([5, 2, 0, 4, 1, 3])
+    assert tdc.seam_spacing(interval[shuffled], quadrant[shuffled], undecided, 8e-12) == pytest.approx(1.5 / 8)
+    # an illegal read in the gap is skipped, so the gap it hid counts
+    quadrant_illegal = quadrant.copy()
+    quadrant_illegal[2] = -1
+    assert tdc.seam_spacing(interval, quadrant_illegal, undecided, 4e-12) == pytest.approx(5.0 / 4)
+
+
+def test_seam_spacing_refuses_garbled_input():
+    interval = np.arange(6) * 1e-12
+    with pytest.raises(tdc.TdcError, match="no seam"):
+        tdc.seam_spacing(interval, np.zeros(6, int), np.zeros(6, bool), 4e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.seam_spacing(interval[:-1], np.r_[0, 0, 0, 1, 1, 1], np.zeros(6, bool), 4e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.seam_spacing(interval, np.r_[0, 0, 0, 1, 1, 1], np.zeros(6, bool), 0.0)
+
+
+def test_seam_targets_split_each_seam_below_the_spacing():
+    interval = np.array([0.0, 4.0, 8.0, 26.0, 30.0, 34.0]) * 1e-12
+    quadrant = np.array([0, 0, 1, 1, 2, 2])
+    targets = tdc.seam_targets(interval, quadrant, np.zeros(6, bool), 5e-12, spacing=0.25)
+    # gaps of 4 ps at 1.25 ps at most: four pieces, three reads each
+    assert targets * 1e12 == pytest.approx([5, 6, 7, 27, 28, 29])
+    joined = np.r_[interval, targets]
+    every = np.r_[quadrant, np.where(targets < 6.5e-12, 0, np.where(targets < 20e-12, 1, 2))]
+    assert tdc.seam_spacing(joined, every, np.zeros(joined.size, bool), 5e-12) <= 0.25
+
+
+def test_seam_targets_read_a_flickering_seam_as_one():
+    interval = np.array([0.0, 4.0, 5.0, 6.0, 10.0, 30.0]) * 1e-12
+    quadrant = np.array([0, 1, 0, 1, 1, 1])
+    targets = tdc.seam_targets(interval, quadrant, np.zeros(6, bool), 8e-12, spacing=0.25)
+    assert targets.min() > 0 and targets.max() < 6e-12
+    assert np.max(np.diff(np.r_[0.0, np.sort(targets), 6e-12])) <= 2e-12 + 1e-18
+
+
+def test_seam_edges_put_each_clock_on_its_target():
+    lead, i_edge = 0.31e-9, 0.123e-9
+    targets = np.array([70e-12, 10e-12, 300e-12, 150e-12]) + 2 * tdc.T_OSC
+    edges = tdc.seam_edges(targets, lead, i_edge)
+    assert edges.size == targets.size + tdc.SKIP
+    phase = (edges + lead - i_edge) % tdc.T_OSC
+    assert np.sort(phase[tdc.SKIP:]) == pytest.approx(np.sort(targets % tdc.T_OSC), abs=1e-15)
+    slots = edges - tdc.FIRST_EDGE - np.arange(edges.size) * tdc.PERIODS * tdc.T_OSC
+    assert np.all(np.diff(slots) > -1e-18) and np.all((slots > -1e-18) & (slots < tdc.T_OSC))
+    with pytest.raises(tdc.TdcError):
+        tdc.seam_edges([], lead, i_edge)
+    with pytest.raises(tdc.TdcError):
+        tdc.seam_edges(targets, np.nan, i_edge)
+
+
+def test_reference_points_follow_the_edges():
+    points = tdc.reference_points([1e-9, 5e-9], 1.8).split()
+    values = np.array(points, float).reshape(-1, 2)
+    assert values[1:, 0] == pytest.approx([1e-9, 1.1e-9, 1e-9 + tdc.REF_HIGH, 1.1e-9 + tdc.REF_HIGH,
+                                           5e-9, 5.1e-9, 5e-9 + tdc.REF_HIGH, 5.1e-9 + tdc.REF_HIGH])
+    with pytest.raises(tdc.TdcError):
+        tdc.reference_points([5e-9, 1e-9], 1.8)
+    with pytest.raises(tdc.TdcError):
+        tdc.reference_points([1e-9, 2e-9], 1.8)
+
+
+def ramp_wave(time, rises, falls, vdd):
+    """A wave rising over 10 ps at each rise and falling at each fall."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value += np.clip((time - rise) / 10e-12, 0, 1) - np.clip((time - fall) / 10e-12, 0, 1)
+    return vdd * value
+
+
+def gate_waves(reads, vdd=1.8):
+    """Sampler clocks every 2 ns; in each read the listed gates pulse, each with its delayed edge
+    and its two decisions at given times after the clock."""
+    time = np.arange(0, 2e-9 * (len(reads) + 1), 1e-12)
+    clocks = 0.5e-9 + np.arange(len(reads) + 1) * 2e-9
+    waves = {"time": time, "sclk": ramp_wave(time, clocks, clocks + 1e-9, vdd)}
+    events = {name: ([], []) for name in tdc.GATES + tdc.DELAYED + tdc.DECISIONS}
+    for clock, read in zip(clocks, reads):
+        for gate, delayed, decision in read:
+            edge = tdc.DELAYED[tdc.GATES.index(gate)]
+            events[edge][0].append(clock + delayed)
+            events[edge][1].append(clock + delayed + 80e-12)
+            pulse = clock + max(delayed, decision) + 30e-12
+            events[gate][0].append(pulse)
+            events[gate][1].append(pulse + 100e-12)
+            for feed in tdc.GATE_FEEDS[gate]:
+                if clock + decision not in events[feed][0]:
+                    events[feed][0].append(clock + decision)
+                    events[feed][1].append(clock + 1.2e-9)
+    for name, (rises, falls) in events.items():
+        order = np.argsort(rises)
+        waves[name] = ramp_wave(time, np.asarray(rises)[order], np.asarray(falls)[order], vdd)
+    return waves
+
+
+def test_gate_margin_is_the_delayed_edge_after_the_decision():
+    waves = gate_waves([[("h1", 400e-12, 200e-12)], [("h2", 450e-12, 150e-12)]])
+    timing = tdc.gate_timing(waves["time"], waves, 1.8)
+    assert timing["margin"][:2] * 1e12 == pytest.approx([200, 300], abs=0.5)
+    assert list(timing["gates"][:2]) == [1, 1]
+
+
+def test_a_late_decision_gives_a_negative_margin_in_either_order():
+    late, early = ("h3", 300e-12, 340e-12), ("h0", 400e-12, 250e-12)
+    for reads in ([[late], [early]], [[early], [late]]):
+        waves = gate_waves(reads)
+        margins = tdc.gate_timing(waves["time"], waves, 1.8)["margin"]
+        assert np.nanmin(margins) * 1e12 == pytest.approx(-40, abs=0.5)
+
+
+def test_a_second_gate_is_counted_and_the_first_gives_the_margin():
+    waves = gate_waves([[("h1", 400e-12, 200e-12), ("h2", 478e-12, 200e-12)], [], [("h0", 400e-12, 380e-12)]])
+    timing = tdc.gate_timing(waves["time"], waves, 1.8)
+    assert list(timing["gates"][:3]) == [2, 0, 1]
+    assert timing["margin"][0] * 1e12 == pytest.approx(200, abs=0.5)
+    assert np.isnan(timing["margin"][1])
+    assert timing["margin"][2] * 1e12 == pytest.approx(20, abs=0.5)
+
+
+def test_gate_timing_refuses_missing_waves_and_a_pulse_without_its_decision():
+    waves = gate_waves([[("h1", 400e-12, 200e-12)]])
+    broken = dict(waves)
+    del broken["pd2"]
+    with pytest.raises(tdc.TdcError, match="pd2"):
+        tdc.gate_timing(waves["time"], broken, 1.8)
+    broken = dict(waves)
+    broken["hi"] = np.zeros_like(waves["time"])
+    with pytest.raises(tdc.TdcError, match="h1"):
+        tdc.gate_timing(waves["time"], broken, 1.8)
+
+
+def test_interval_origin_is_the_edge_the_intervals_count_from():
+    clock = 5e-9 + np.arange(8) * 3.4e-9
+    interval = (clock - 0.2e-9) % T + np.arange(8) * T
+    assert tdc.interval_origin(clock, interval) == pytest.approx(0.2e-9 % T, abs=1e-16)
+    # edges on either side of the period's start average to it, not to half a period
+    spread = interval + np.where(np.arange(8) % 2, 0.1e-12, -0.1e-12)
+    origin = tdc.interval_origin(clock, (clock - T + 0.0) % T + (spread - interval))
+    assert min(origin, T - origin) < 0.01e-12
+    with pytest.raises(tdc.TdcError):
+        tdc.interval_origin(clock, interval[:-1])
+    with pytest.raises(tdc.TdcError):
+        tdc.interval_origin(clock, np.full(8, np.nan))
