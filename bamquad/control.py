@@ -19,7 +19,7 @@ DITHER_GAIN_BITS = 10
 NQ_BITS = 9   # Nq in sixteenths of a vernier code, up to 31.94 codes: ff reads 16.7 to 17.1
 SEED_A, TAPS_A = 0x2B5D, 0x6000
 SEED_B, TAPS_B = 0x1C3A7, 0x12000
-QUADRANT_CODES = (0b1001, 0b1100, 0b0110, 0b0011)
+QUADRANT_CODES = (0b0001, 0b0010, 0b0100, 0b1000)
 
 
 class ControlError(ValueError):
@@ -98,10 +98,11 @@ def bisect(clean):
 
 
 def decode(quad):
-    """Quadrant and validity of the I Q Ib Qb samples."""
-    in_phase, quadrature, in_phase_bar, quadrature_bar = ((quad >> bit) & 1 for bit in (3, 2, 1, 0))
-    quadrant = {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}[(in_phase, quadrature)]
-    return quadrant, in_phase != in_phase_bar and quadrature != quadrature_bar
+    """Quadrant and validity of the one-hot quadrant record; an invalid record still gives the
+    quadrant that the logic's encoder makes of it, {q3 | q2, q3 | q1}."""
+    bits = [(quad >> bit) & 1 for bit in range(4)]
+    quadrant = ((bits[3] | bits[2]) << 1) | (bits[3] | bits[1])
+    return quadrant, sum(bits) == 1
 
 
 # dither
@@ -242,6 +243,8 @@ class State:
     hop_step: int = 0
     quad_fault: int = 0
     error: int = 0
+    # the unwrap's error register: the clamped error and its limit flag of the last valid sample
+    unwrapped: tuple = (0, 0)
     hold: tuple = (0, 0)
 
 
@@ -307,6 +310,11 @@ class Control:
         error = ((s.quadrant - quadrant_set) * nq + 16 * (count_set - s.count) + 8 + s.offset - s.delays[2])
         limited = abs(error) > ERROR_LIMIT
         error = clamp(error, -ERROR_LIMIT, ERROR_LIMIT)
+        if s.sampled and s.sample_valid:
+            s.unwrapped = (error, int(limited))
+        elif s.sampled:
+            # the last sample was invalid: the filter repeats the last valid sample's error
+            error, limited = s.unwrapped[0], bool(s.unwrapped[1])
         top = s.integral >> (FRAC + 3)
         hop_up = update and top == 7 and s.hopped != HOP_UP and s.coarse != 31 and s.hop_step != 0
         hop_down = update and top == 0 and s.hopped != HOP_DOWN and s.coarse != 0 and s.hop_step != 0
@@ -373,7 +381,8 @@ class Control:
         s.sample_valid = int(valid)
         if restart:
             s.quadrant, s.count, s.offset = quadrant_set, count_set, 0
-        elif take:
+            s.unwrapped = (0, 0)
+        elif take and valid:
             s.quadrant, s.count, s.offset = quadrant, count, offset
         if settings_load:
             s.lfsr = (SEED_A, SEED_B)

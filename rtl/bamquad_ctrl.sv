@@ -167,7 +167,7 @@ module bamquad_ctrl #(
 
     phase_unwrap #(.COUNT_W(COUNT_W), .OFFSET_W(OFFSET_W), .DELAY_W(DELAY_W), .VERN_N(VERN_N),
                    .LIMIT(16 * ERROR_LIMIT)) unwrap (
-        .clk_ref, .reset, .restart, .update(take),
+        .clk_ref, .reset, .restart, .update(take), .valid(quad_valid),
         .quadrant_onehot, .clean, .count, .nq, .quadrant_set, .count_set, .delay_ahead,
         .error, .limited, .negative, .single, .double
     );

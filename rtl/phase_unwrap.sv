@@ -9,6 +9,7 @@ module phase_unwrap #(
     input  logic                       reset,
     input  logic                       restart,
     input  logic                       update,
+    input  logic                       valid,
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [3:0]                 quadrant_onehot,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -169,11 +170,17 @@ module phase_unwrap #(
             single       <= '0;
             double       <= '0;
         end else if (restart) begin
+            // no error to repeat yet, so an invalid first read leaves the codes where they are
             quadrant     <= quadrant_set;
             sample_count <= count_set;
             offset       <= '0;
             relative     <= saturate(ERROR_W'(0) - ERROR_W'(delay_ahead));
-        end else if (update) begin
+            error        <= '0;
+            limited      <= 1'b0;
+            negative     <= '0;
+            single       <= '0;
+            double       <= '0;
+        end else if (update && valid) begin
             quadrant     <= sample_quadrant;
             sample_count <= count;
             if (step && sample_quadrant < quadrant) begin
@@ -191,6 +198,8 @@ module phase_unwrap #(
             single       <= single_next;
             double       <= double_next;
         end else begin
+            // an invalid read keeps the last sample and its error, so the filter's next
+            // update repeats the last error
             relative <= near_relative_stay;
         end
     end

@@ -10,16 +10,13 @@ module tdc_decode #(
     output logic [COUNT_W-1:0] count
 );
 
-    logic                        in_phase, quadrature;
     logic [VERN_N+1:0]           padded;
     logic [VERN_N:0][COUNT_W-1:0] counts;
 
-    // quad is I Q Ib Qb; quadrants 0 to 3 read I Q = 10, 11, 01, 00
-    assign in_phase        = quad[3];
-    assign quadrature      = quad[2];
-    assign quad_valid      = (quad[3] != quad[1]) && (quad[2] != quad[0]);
-    assign quadrant_onehot = {~in_phase & ~quadrature, ~in_phase & quadrature,
-                              in_phase & quadrature, in_phase & ~quadrature};
+    // quad is the TDC's quadrant record, bit k for quadrant k; a read with no gate or two is
+    // invalid, and the unwrap and the calibration's slope skip it
+    assign quadrant_onehot = quad;
+    assign quad_valid      = (quad != 4'd0) && ((quad & (quad - 4'd1)) == 4'd0);
 
     // bubble correction: majority of each code and its two neighbours
     assign padded = {1'b0, vern, 1'b1};

@@ -4,7 +4,7 @@ import pytest
 from bamquad import control, zloop
 from bamquad.control import SETTLE, Control, ControlError, Settings, tdc_sample
 
-IDLE = (0b1001, 0)
+IDLE = (0b0001, 0)
 RELEASE = 2
 
 
@@ -23,7 +23,7 @@ def test_known_answer_through_the_cycle_interface():
     # nq 8 codes, set point 13.5 codes; kp 1.0 and ki 0.25 fine code a vernier code; samples
     # of 14 codes (e +0.5) twice, then 12 codes (e -1.5); each code leaves two edges later
     settings = Settings(preset_fine=32, preset_integral=32 * 16, gain_p=16384, gain_i=4096)
-    plus, minus = (0b1100, 0b11), (0b1100, 0b1111)
+    plus, minus = (0b0010, 0b11), (0b0010, 0b1111)
     model = Control()
     preset_start(model, settings, plus)
     fines = [model.cycle(sample, settings).fine for sample in (plus, minus, IDLE, IDLE)]
@@ -32,11 +32,47 @@ def test_known_answer_through_the_cycle_interface():
     assert model.integral == pytest.approx(32 + 0.25 * (0.5 + 0.5 - 1.5))
 
 
+@pytest.mark.parametrize("record", [0b0000, 0b0110, 0b1010])
+def test_an_invalid_read_repeats_the_last_error(record):
+    # as the known answer, with the third sample's record holding no gate or two: the filter
+    # takes +0.5 a third time instead of the -1.5 that its vernier word would give
+    settings = Settings(preset_fine=32, preset_integral=32 * 16, gain_p=16384, gain_i=4096)
+    plus, invalid = (0b0010, 0b11), (record, 0b1111)
+    model = Control()
+    preset_start(model, settings, plus)
+    fines = [model.cycle(sample, settings).fine for sample in (plus, invalid, IDLE, IDLE)]
+    assert fines[:4] == [32, 32, 33, 33]
+    assert model.error == pytest.approx(0.5)
+    assert model.integral == pytest.approx(32 + 0.25 * 1.5)
+    assert model.state.quad_fault == 1
+
+
+def test_an_invalid_first_read_after_a_preset_leaves_the_codes():
+    settings = Settings(preset_fine=32, preset_integral=32 * 16, gain_p=16384, gain_i=4096)
+    model = Control()
+    preset_start(model, settings, (0b0000, 0b1111))
+    fines = [model.cycle(sample, settings).fine for sample in (IDLE, IDLE)]
+    assert fines == [32, 32]
+    assert model.error == 0 and model.integral == 32
+
+
+def test_a_read_after_an_invalid_one_unwraps_against_the_last_valid_one():
+    # quadrant 1 at 14 codes, an invalid read, then quadrant 2 at count 0 (24 codes, e +10.5):
+    # one quadrant on from the last valid read, so no cycle is added or taken off
+    settings = Settings(preset_fine=32, preset_integral=32 * 16, gain_p=0, gain_i=4096)
+    model = Control()
+    preset_start(model, settings, (0b0010, 0b11))
+    for sample in ((0b0000, 0), (0b0100, 0), IDLE, IDLE):
+        model.cycle(sample, settings)
+    assert model.state.offset == 0
+    assert model.error == pytest.approx(10.5)
+
+
 def test_inverted_sign_would_show():
     # a sample ahead of the set point raises the code; behind it lowers it
     settings = Settings(preset_fine=32, preset_integral=32 * 16, gain_i=0)
     results = []
-    for sample in ((0b1100, 0b1), (0b1100, 0b11111)):
+    for sample in ((0b0010, 0b1), (0b0010, 0b11111)):
         model = Control()
         preset_start(model, settings, sample)
         results.append([model.cycle(sample, settings).fine for _ in range(3)][-1])
@@ -65,8 +101,8 @@ def test_dither_codes_sum_two_lfsrs():
 
 def test_tdc_sample_reads_quadrant_and_count():
     # nq 8 codes: 13.5 codes is quadrant 1 with 2 codes set; 0 is quadrant 0 with 8
-    assert tdc_sample(13.5 * 16, 128) == (0b1100, 0b11)
-    assert tdc_sample(0, 128) == (0b1001, 0xFF)
+    assert tdc_sample(13.5 * 16, 128) == (0b0010, 0b11)
+    assert tdc_sample(0, 128) == (0b0001, 0xFF)
     assert tdc_sample(4 * 128, 128) == tdc_sample(0, 128)
     assert control.bisect(control.clean_code(0b11011)) == 5
 

@@ -75,7 +75,7 @@ def set_phase(nq, quadrant_set, count_set):
     return (quadrant_set + 1) * nq - 16 * count_set - 8
 
 
-def line(reset=1, preset=0, quad=0b1001, vern=0, coarse=16, fine=32, integral=512, tail=8, dither_gain=0,
+def line(reset=1, preset=0, quad=0b0001, vern=0, coarse=16, fine=32, integral=512, tail=8, dither_gain=0,
          nq=128, quadrant_set=1, count_set=2, gain_p=16384, gain_i=4096, address=0, div_edges=0, we=0, wdata=0):
     return [reset, preset, quad, vern, coarse, fine, integral, tail, dither_gain & 0x3FF, nq, quadrant_set,
             count_set, gain_p, gain_i, address, div_edges, we, wdata]
@@ -107,7 +107,7 @@ def random_lines(rng, cycles):
         phase += drift + rng.normal(0, 6)
         if rng.random() < 0.02:
             phase += rng.uniform(-900, 900)
-        quad, vern = tdc_sample(phase, settings["nq"], rng, bubble=0.1, bad=0.01)
+        quad, vern = tdc_sample(phase, settings["nq"], rng, bubble=0.1, bad=0.03)
         lines.append(line(reset, preset, quad, vern, address=int(rng.integers(0, 6)), **settings))
     return lines
 
@@ -115,7 +115,7 @@ def random_lines(rng, cycles):
 RELEASE = 2   # edges the registers stay in reset after rst_n rises
 
 
-def start(sample=(0b1001, 0), **settings):
+def start(sample=(0b0001, 0), **settings):
     """Reset, its release and a preset, then the SETTLE edges that the loop waits after it;
     the last of them is the TDC edge of the first sample that the loop takes."""
     return ([line(reset=0, **settings)] + [line(1, 0, **settings)] * RELEASE + [line(1, 1, **settings)] * 2
@@ -168,7 +168,7 @@ def test_known_answer_sign_and_latency(tmp_path):
     # nq 8 codes, set point 13.5 codes (quadrant 1, count 2); kp 1.0 and ki 0.25 fine code a
     # vernier code; samples of 14 codes (e +0.5) twice, then 12 codes (e -1.5). F carries its
     # fraction through the sigma-delta, and each code leaves two edges after its sample.
-    sample_plus, sample_minus = (0b1100, 0b11), (0b1100, 0b1111)
+    sample_plus, sample_minus = (0b0010, 0b11), (0b0010, 0b1111)
     run = start(sample_plus, fine=32, integral=32 * 16)
     run += [line(1, 0, *sample_plus), line(1, 0, *sample_minus), line(), line(), line()]
     got = [row[1] for row in check_against_model(run, tmp_path)]
@@ -195,7 +195,7 @@ def test_short_preset_waits_for_the_settings(tmp_path):
     # the first sample taken
     settings = dict(fine=40, integral=40 * 16)
     run = [line(reset=0, **settings)] + [line(1, 0, **settings)] * RELEASE + [line(1, 1, **settings)]
-    run += [line(1, 0, 0b1100, 0b1, **settings)] * 8
+    run += [line(1, 0, 0b0010, 0b1, **settings)] * 8
     got = [row[1] for row in check_against_model(run, tmp_path)]
     assert got[RELEASE + 1:RELEASE + 7] == [40] * 6
     assert got[RELEASE + 7] == 41
@@ -203,8 +203,8 @@ def test_short_preset_waits_for_the_settings(tmp_path):
 
 def test_settings_change_only_with_a_preset(tmp_path):
     # a new gain outside a preset is not taken: kp stays 1.0, not 4.0
-    run = start((0b1100, 0b111), fine=32, integral=32 * 16, gain_i=0)
-    run += [line(1, 0, 0b1100, 0b111, fine=32, integral=32 * 16, gain_i=0, gain_p=65535)] * 4
+    run = start((0b0010, 0b111), fine=32, integral=32 * 16, gain_i=0)
+    run += [line(1, 0, 0b0010, 0b111, fine=32, integral=32 * 16, gain_i=0, gain_p=65535)] * 4
     got = [row[1] for row in check_against_model(run, tmp_path)]
     # -0.5 + 32 alternates between 31 and 32 through the sigma-delta; kp 4.0 would give 30
     assert got[FIRST + 2:] == [31, 32, 31]
@@ -214,7 +214,7 @@ def test_preset_integral_is_taken_whole(tmp_path):
     # a preset of 63.9375 codes is taken as it is: with ki 1.5 and errors of -0.5 codes the
     # code is 63.1875, then 62.4375 with the residue of 0.1875, so 63 and 62
     settings = dict(fine=63, integral=1023, gain_p=0, gain_i=24576)
-    run = start((0b1100, 0b111), **settings) + [line(1, 0, 0b1100, 0b111, **settings)] + [line(1, 0, **settings)] * 2
+    run = start((0b0010, 0b111), **settings) + [line(1, 0, 0b0010, 0b111, **settings)] + [line(1, 0, **settings)] * 2
     got = [row[1] for row in check_against_model(run, tmp_path)]
     assert got[FIRST + 2:FIRST + 4] == [63, 62]
 
@@ -381,18 +381,19 @@ def test_decode_sweep_with_bubbles(tmp_path):
                 lines.append([quad, thermometer | (1 << (count + 2))])
                 lines.append([quad, thermometer ^ (3 << (count // 2 - 1))])
     got = simulate("tb_tdc_decode", lines, tmp_path)
-    quadrant_bits = {(1, 0): 0b0001, (1, 1): 0b0010, (0, 1): 0b0100, (0, 0): 0b1000}
     for (quad, vern), (onehot, valid, clean, count) in zip(lines, got):
         want_clean = clean_code(vern)
-        assert onehot == quadrant_bits[((quad >> 3) & 1, (quad >> 2) & 1)], bin(quad)
-        assert bool(valid) == decode(quad)[1]
+        assert onehot == quad, bin(quad)
+        assert bool(valid) == decode(quad)[1] == (quad in QUADRANT_CODES), bin(quad)
         assert clean == sum(bit << i for i, bit in enumerate(want_clean)), bin(vern)
         assert count == bisect(want_clean), bin(vern)
     # a single bubble reads as the clean code
     assert bisect(clean_code(0b11011)) == bisect(clean_code(0b11111)) == 5
     assert bisect(clean_code(0b10011111)) == 5
-    assert decode(0b1100) == (1, True)
-    assert not decode(0b1111)[1]
+    assert [decode(code) for code in QUADRANT_CODES] == [(0, True), (1, True), (2, True), (3, True)]
+    assert decode(0b0000) == (0, False)
+    assert decode(0b0110) == (3, False)
+    assert not decode(0b1111)[1] and not decode(0b1001)[1]
 
 
 def test_count_of_a_code_with_a_hole():

@@ -3,7 +3,7 @@
 module tb_preset;
 
     logic        clk_ref = 1'b0, rst_n = 1'b1, div_out = 1'b0, preset_load = 1'b1, reg_we = 1'b0;
-    logic [3:0]  tdc_quad = 4'b1100, preset_tail = 4'd11, reg_addr = 4'd0;
+    logic [3:0]  tdc_quad = 4'b0010, preset_tail = 4'd11, reg_addr = 4'd0;
     logic [23:0] tdc_vern = 24'b111;
     logic [15:0] gain_p = 16'd16384, gain_i = 16'd4096;
     logic [4:0]  preset_coarse = 5'd21, set_count = 5'd2;
