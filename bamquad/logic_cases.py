@@ -202,6 +202,14 @@ def cold_lock_check(record):
     return failures
 
 
+def invalid_check(record):
+    # reads with no gate or two repeat the last error, so the loop locks as a clean one and
+    # the status keeps the quadrant fault
+    failures = cold_lock_check(record)
+    expect(failures, record.rows[-1]["status"] & 8, "no quadrant fault in the status")
+    return failures
+
+
 def fail_check(record):
     failures = []
     rows = record.rows
@@ -317,6 +325,7 @@ def cases():
                       {0: dict(preset_load=1), 4: dict(preset_load=0)}, dict(phase=0.2)))
     found.append(Case("bubble_code", tt, port_settings(tt), 4300, cold_lock_check, plant=dict(bubble_every=7)))
     found.append(Case("skewed_quadrant", tt, port_settings(tt), 4300, cold_lock_check, plant=dict(skew=0.01)))
+    found.append(Case("invalid_records", tt, port_settings(tt), 4300, invalid_check, plant=dict(invalid_every=5)))
     found.append(Case("hold", tt, port_settings(tt), 4500, hold_check,
                       {3800: dict(reg_we=1, reg_addr=0, reg_wdata=1), 3850: dict(offset_hz=0.5e6),
                        4000: dict(reg_we=1, reg_addr=0, reg_wdata=0)}))

@@ -26,6 +26,7 @@ class Plant:
     divider: float = 0.0          # the divider's phase offset in oscillator cycles
     skew: float = 0.0             # extra width of quadrant 1 in cycles, a duty or phase skew
     bubble_every: int = 0         # a bubble in every nth sample's vernier code
+    invalid_every: int = 0        # every nth sample's quadrant record holds no gate, or two, in turn
     drift: float = 0.0            # frequency drift in Hz a reference cycle
     offset_hz: float = 0.0
     edges: int = 0
@@ -35,6 +36,8 @@ class Plant:
             raise PlantError("parameters must be the model's Parameters")
         if not 0 <= self.skew < 0.05:
             raise PlantError(f"skew {self.skew} must lie between 0 and 0.05 cycle")
+        if self.invalid_every < 0 or self.bubble_every < 0:
+            raise PlantError("bubble_every and invalid_every must not be negative")
 
     def frequency(self, coarse, fine):
         return float(self.parameters.frequency(coarse, fine)) + self.offset_hz
@@ -61,6 +64,11 @@ class Plant:
         self.edges += 1
         if self.bubble_every and self.edges % self.bubble_every == 0 and vern >> 3:
             vern ^= 1 << 1
+        if self.invalid_every and self.edges % self.invalid_every == 0:
+            if (self.edges // self.invalid_every) % 2:
+                quad = 0
+            else:
+                quad |= ((quad << 1) | (quad >> 3)) & 0xF
         return quad, vern
 
 

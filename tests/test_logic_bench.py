@@ -32,7 +32,7 @@ def test_every_case_passes_on_the_model_and_the_bench_holds_the_required_ones():
     names = [case.name for case in found]
     assert len(names) == len(set(names)) >= 8
     assert {"band_search_fails_low", "band_search_fails_high", "preset_start", "hold", "loss_of_lock",
-            "bubble_code", "skewed_quadrant", "slow_drift_hop", "midway_between_bands", "no_lock_at_n31",
+            "bubble_code", "skewed_quadrant", "invalid_records", "slow_drift_hop", "midway_between_bands", "no_lock_at_n31",
             "no_lock_at_n33", "upper_codes_ff"} <= set(names)
     assert sum(name.startswith("standby_relock") for name in names) == 5
     assert {f"cold_lock_{corner}" for corner in ("tt", "ss", "ff")} <= set(names)
