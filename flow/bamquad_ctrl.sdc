@@ -1,9 +1,16 @@
 create_clock -name ref -period 10 [get_ports clk_ref]
 
 # the TDC's outputs are valid 2 ns after the rising edge and held until the next one
-set tdc_ports [get_ports {tdc_quad[*] tdc_vern[*]}]
+set tdc_ports [get_ports {tdc_vern[*]}]
 set_input_delay -clock ref -max 2.0 $tdc_ports
 set_input_delay -clock ref -min 0.0 $tdc_ports
+
+# The quadrant record is valid from its stop gate's decision, within the vernier's 2 ns, and
+# holds until its clear pulse at the next sampler clock, 0.29 ns or more after the next rising
+# edge at the reference pin (ff, code 0); 0.2 ns is taken.
+set quad_ports [get_ports {tdc_quad[*]}]
+set_input_delay -clock ref -max 2.0 $quad_ports
+set_input_delay -clock ref -min 0.2 $quad_ports
 
 set other_inputs [delete_from_list [all_inputs] [get_ports {clk_ref tdc_quad[*] tdc_vern[*]}]]
 set_input_delay -clock ref -max 2.0 $other_inputs
