@@ -120,9 +120,18 @@ class Start:
 
 # decoding, as the logic does it
 
-def quadrant(i_bit, q_bit):
-    """Quadrant from the I and Q samples: 10, 11, 01, 00 are quadrants 0 to 3."""
-    return {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}[(int(i_bit), int(q_bit))]
+def quadrant(record):
+    """Quadrant of the TDC's one-hot quadrant record, its bits q3 to q0 in that order."""
+    bits = [int(bit) for bit in record]
+    if len(bits) != 4 or sorted(bits) != [0, 0, 0, 1]:
+        raise LoopError(f"quadrant record {bits} does not hold exactly one gate")
+    return 3 - bits.index(1)
+
+
+def valid_record(record):
+    """Whether a quadrant record holds exactly one gate, as the logic asks of a read."""
+    bits = [int(bit) for bit in record]
+    return len(bits) == 4 and sorted(bits) == [0, 0, 0, 1]
 
 
 def vernier_count(bits):
@@ -136,8 +145,22 @@ def vernier_count(bits):
 
 
 def decoded_phase(quad, vern, nq, seam):
-    """Phase in vernier codes, (q + 1) Nq - r - seam, as the logic's decoder gives it; quad is I Q Ib Qb."""
-    return (quadrant(quad[0], quad[1]) + 1) * nq - vernier_count(vern) - seam
+    """Phase in vernier codes, (q + 1) Nq - r - seam, as the logic's decoder gives it; quad is the
+    quadrant record q3 to q0."""
+    return (quadrant(quad) + 1) * nq - vernier_count(vern) - seam
+
+
+def held_phases(samples, nq, seam):
+    """Decoded phases of a run's reads, where a read whose record holds no gate or two repeats the
+    phase before it, as the logic repeats its last error; a run cannot start on such a read."""
+    phases, last = [], None
+    for quad, vern in samples:
+        if valid_record(quad):
+            last = decoded_phase(quad, vern, nq, seam)
+        elif last is None:
+            raise LoopError("the run's first read holds no quadrant")
+        phases.append(last)
+    return np.array(phases, float)
 
 
 def boundary(point, nq, seam):
@@ -594,7 +617,7 @@ def run_loop(corner, start, cycles, presets, whole, name, window=None):
     fine = sum((np.interp(edges + 5e-9, slow["time"], slow[f"f{bit}"]) > corner["vdd"] / 2) * 2 ** bit
                for bit in range(6))
     samples = tdc_samples(slow, edges, corner["vdd"])
-    phases = np.array([decoded_phase(quad, vern, start.nq_logic, 0.0) for quad, vern in samples])
+    phases = held_phases(samples, start.nq_logic, 0.0)
     dither = dither_codes(slow, edges, corner["vdd"])
     divider = waves.crossings(time, data["div_out"][keep], corner["vdd"] / 2, "rise")
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)

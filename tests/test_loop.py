@@ -4,8 +4,22 @@ import pytest
 from bamquad import loop
 
 
-def test_quadrants_follow_i_and_q():
-    assert [loop.quadrant(i, q) for i, q in ((1, 0), (1, 1), (0, 1), (0, 0))] == [0, 1, 2, 3]
+def test_quadrants_follow_the_record():
+    records = ([0, 0, 0, 1], [0, 0, 1, 0], [0, 1, 0, 0], [1, 0, 0, 0])
+    assert [loop.quadrant(record) for record in records] == [0, 1, 2, 3]
+    for record in ([0, 0, 0, 0], [0, 1, 1, 0], [1, 0, 0, 1], [0, 0, 1]):
+        assert not loop.valid_record(record)
+        with pytest.raises(loop.LoopError):
+            loop.quadrant(record)
+
+
+def test_an_invalid_read_repeats_the_phase_before_it():
+    nq = 12.0
+    samples = [([0, 0, 1, 0], [1, 1, 0, 0, 0]), ([0, 0, 0, 0], [1, 1, 1, 1, 0]),
+               ([0, 1, 1, 0], [1, 0, 0, 0, 0]), ([0, 1, 0, 0], [1, 0, 0, 0, 0])]
+    assert list(loop.held_phases(samples, nq, 0.5)) == pytest.approx([21.5, 21.5, 21.5, 34.5])
+    with pytest.raises(loop.LoopError, match="first"):
+        loop.held_phases(samples[1:], nq, 0.5)
 
 
 def test_vernier_count_filters_a_single_bubble():
@@ -16,8 +30,8 @@ def test_vernier_count_filters_a_single_bubble():
 
 def test_decoded_phase_moves_down_with_the_count():
     nq = 12.0
-    early = loop.decoded_phase([1, 1, 0, 0], [1, 1, 0, 0, 0], nq, 0.0)
-    late = loop.decoded_phase([1, 1, 0, 0], [1, 1, 1, 1, 0], nq, 0.0)
+    early = loop.decoded_phase([0, 0, 1, 0], [1, 1, 0, 0, 0], nq, 0.0)
+    late = loop.decoded_phase([0, 0, 1, 0], [1, 1, 1, 1, 0], nq, 0.0)
     assert early == pytest.approx(2 * nq - 2)
     assert late == pytest.approx(2 * nq - 4)
 
@@ -183,9 +197,9 @@ def test_tdc_samples_read_each_cycle_after_its_edge():
     data = {"time": time}
     for node in loop.TDC_NODES:
         data[node] = np.zeros_like(time)
-    # cycle 1 (edge at 10 ns) reads quadrant 1 (I Q = 1 1) and a count of 3
+    # cycle 1 (edge at 10 ns) reads quadrant 1 (record q1) and a count of 3
     late = (time > 12e-9) & (time < 20e-9)
-    for node in ("q3", "q2", "v0", "v1", "v2"):
+    for node in ("q1", "v0", "v1", "v2"):
         data[node][late] = 1.8
     samples = loop.tdc_samples(data, np.array([0.0, 10e-9]), 1.8)
     assert loop.decoded_phase(*samples[1], 12.0, 0.0) == pytest.approx(2 * 12 - 3)
@@ -350,7 +364,7 @@ def replayed_run(start, phase, cycles):
     """A run dict of TDC reads at a fixed phase (codes) with the fine codes of the logic's copy."""
     quarter = int(phase // start.nq) % 4
     count = int(round((quarter + 1) * start.nq - phase))
-    quad = {0: [1, 0, 0, 1], 1: [1, 1, 0, 0], 2: [0, 1, 1, 0], 3: [0, 0, 1, 1]}[quarter]
+    quad = {0: [0, 0, 0, 1], 1: [0, 0, 1, 0], 2: [0, 1, 0, 0], 3: [1, 0, 0, 0]}[quarter]
     samples = [(quad, [1] * count + [0] * (loop.VERN_N - count))] * (cycles + 1)
     fine, _ = loop.logic_replay(start, samples, loop.SETTLE_PRESETS)
     phases = np.full(cycles + 1, (quarter + 1) * start.nq_logic - count)

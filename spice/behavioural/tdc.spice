@@ -1,4 +1,4 @@
-* behavioural TDC: quadrant samplers and a thermometer vernier quantised at step
+* behavioural TDC: quadrant record and a thermometer vernier quantised at step
 * a two-stage track and hold takes the oscillator phase at the reference rising edge and
 * holds it until the next one; vernier code i is high while the time from the edge to the
 * next quadrant boundary, less offset, reaches (i + 1) steps
@@ -19,11 +19,11 @@ bfrac frac vss v = v(held) - floor(v(held))
 bquad quad vss v = floor(4 * v(frac))
 bboundary boundary vss v = ((v(quad) + 1) / 4 - v(frac)) * {tosc/1e-12}
 
-* I Q Ib Qb
-bq3 q3 vss v = v(frac) < 0.5 ? {vdd} : 0
-bq2 q2 vss v = (v(frac) >= 0.25 && v(frac) < 0.75) ? {vdd} : 0
-bq1 q1 vss v = v(frac) < 0.5 ? 0 : {vdd}
-bq0 q0 vss v = (v(frac) >= 0.25 && v(frac) < 0.75) ? 0 : {vdd}
+* the quadrant record, one-hot, q0 for quadrant 0
+bq3 q3 vss v = v(frac) >= 0.75 ? {vdd} : 0
+bq2 q2 vss v = (v(frac) >= 0.5 && v(frac) < 0.75) ? {vdd} : 0
+bq1 q1 vss v = (v(frac) >= 0.25 && v(frac) < 0.5) ? {vdd} : 0
+bq0 q0 vss v = v(frac) < 0.25 ? {vdd} : 0
 
 * vernier
 bv0 v0 vss v = v(boundary) - {offset/1e-12} >= 1 * {step/1e-12} ? {vdd} : 0
