@@ -555,3 +555,18 @@ def test_interval_origin_is_the_edge_the_intervals_count_from():
         tdc.interval_origin(clock, interval[:-1])
     with pytest.raises(tdc.TdcError):
         tdc.interval_origin(clock, np.full(8, np.nan))
+
+
+def test_sampler_lead_takes_the_code_zero_reads():
+    vdd = 1.8
+    time = np.arange(0, 40e-9, 1e-12)
+    edges = 3e-9 + np.arange(9) * 3.4e-9
+    codes = np.array([14, 14, 14, 7, 7, 7, 0, 0, 0])
+    late = edges + 0.45e-9 + codes * 1e-12
+    waves = {"time": time, "sclk": square(time, late, 1e-9, vdd)}
+    assert tdc.sampler_lead(waves, vdd, edges, codes) == pytest.approx(0.45e-9, abs=1e-12)
+    assert tdc.sampler_lead(waves, vdd, edges, codes[::-1]) == pytest.approx(0.464e-9, abs=1e-12)
+    with pytest.raises(tdc.TdcError):
+        tdc.sampler_lead(waves, vdd, edges, np.full(9, 7))
+    with pytest.raises(tdc.TdcError):
+        tdc.sampler_lead(waves, vdd, np.r_[edges[:-1], 39.5e-9], codes)
