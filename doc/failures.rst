@@ -255,6 +255,14 @@ Clear pulse of one inverter left the record set
    fire, since the stop gates' delayed edges rise 390 to 580 ps after the sampler clock (tdc bench
    deck, schematic).
 
+Quadrant record too slow for the gate pulse at ss
+   At ss the record's set nodes fell only to 0.7 V within the stop gate's pulse of about 105 ps and
+   then recovered, so every read of the tdc bench at ss held no gate (82 illegal quadrants at
+   60147ca, schematic) while the stop itself was set. The gate pulses also drove 3.5 um of record
+   gates beside the stop pull-down. Each gate pulse now passes a light inverter pair (1.26 um on the
+   pulse) that restores it to the rail, the set and lockout devices are 2 um, and the record's own
+   inverters are minimum, so the set nodes reach 0 V at ss (tdc bench deck, schematic).
+
 Buffers and divider
 -------------------
 
