@@ -13,11 +13,11 @@ CODES = 24
 
 # the reference walks against the oscillator by a little over one period in steps under ff's vernier
 # step (about 4.5 ps), so that every code and every seam is read; a second ramp then reads across
-# each seam the first one found at under a quarter of a step
+# each seam the first one found at under a quarter of a step, three reads a gap at ff
 CYCLES = 84
 WALK = 4.2e-12
 PERIODS = 11
-SEAM_SPACING = 0.2
+SEAM_SPACING = 0.24
 # the reference stays high past the tdc's slowest settling (about 2.4 ns at ss) and low long enough
 # for its reset, as the chip's 5 ns halves do; with 1.3 ns high the reset overran the measurement at ss
 REF_HIGH = 2.8e-9
@@ -458,8 +458,8 @@ def seam_spacing(interval, quadrant, undecided, step):
 def seam_targets(interval, quadrant, undecided, step, spacing=SEAM_SPACING):
     """Intervals that split every gap across a seam into pieces of at most spacing steps.
 
-    A seam is a gap between neighbouring legal reads (by interval) whose quadrants differ; reads
-    that change quadrant within one step of each other are one seam, read across as a whole."""
+    A gap across a seam lies between neighbouring legal reads (by interval) whose quadrants differ;
+    a seam read more than once gives a gap for each change."""
     interval, quadrant, undecided = (np.asarray(a) for a in (interval, quadrant, undecided))
     seam_spacing(interval, quadrant, undecided, step)
     if not 0 < spacing < 1:
@@ -468,16 +468,9 @@ def seam_targets(interval, quadrant, undecided, step, spacing=SEAM_SPACING):
     order = np.argsort(interval, kind="stable")
     order = order[legal[order]]
     sorted_interval = interval[order]
-    changes = np.nonzero(quadrant[order][1:] != quadrant[order][:-1])[0]
-    groups = [[changes[0]]]
-    for index in changes[1:]:
-        if sorted_interval[index] - sorted_interval[groups[-1][-1] + 1] < step:
-            groups[-1].append(index)
-        else:
-            groups.append([index])
     targets = []
-    for group in groups:
-        low, high = sorted_interval[group[0]], sorted_interval[group[-1] + 1]
+    for index in np.nonzero(quadrant[order][1:] != quadrant[order][:-1])[0]:
+        low, high = sorted_interval[index], sorted_interval[index + 1]
         pieces = int(np.ceil((high - low) / (spacing * step)))
         targets.extend(low + (high - low) * np.arange(1, pieces) / pieces)
     return np.array(targets)

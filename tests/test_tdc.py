@@ -440,12 +440,12 @@ def test_seam_targets_split_each_seam_below_the_spacing():
     assert tdc.seam_spacing(joined, every, np.zeros(joined.size, bool), 5e-12) <= 0.25
 
 
-def test_seam_targets_read_a_flickering_seam_as_one():
-    interval = np.array([0.0, 4.0, 5.0, 6.0, 10.0, 30.0]) * 1e-12
-    quadrant = np.array([0, 1, 0, 1, 1, 1])
-    targets = tdc.seam_targets(interval, quadrant, np.zeros(6, bool), 8e-12, spacing=0.25)
-    assert targets.min() > 0 and targets.max() < 6e-12
-    assert np.max(np.diff(np.r_[0.0, np.sort(targets), 6e-12])) <= 2e-12 + 1e-18
+def test_seam_targets_split_every_change_of_a_seam_read_twice():
+    interval = np.array([0.0, 4.0, 5.0, 9.0, 30.0]) * 1e-12
+    quadrant = np.array([0, 1, 0, 1, 1])
+    targets = tdc.seam_targets(interval, quadrant, np.zeros(5, bool), 8e-12, spacing=0.25)
+    # 4 ps gaps in pieces of 2 ps at most, and the 1 ps gap left whole
+    assert targets * 1e12 == pytest.approx([2, 7])
 
 
 def test_seam_edges_put_each_clock_on_its_target():
