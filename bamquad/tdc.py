@@ -437,43 +437,51 @@ def monotonic(interval, quadrant, count, undecided, nq, seam, step, codes=CODES)
             "spacing_steps": spacing}
 
 
-def seam_spacing(interval, quadrant, undecided, step):
-    """Widest step in steps between two reads, neighbours by interval, whose quadrants differ.
-
-    Only legal, decided reads count, as in monotonic(). A ramp that crosses no seam fails."""
+def seam_neighbours(interval, quadrant, undecided):
+    """Legal, decided reads in order of their interval modulo a period, the first repeated a period
+    on at the end, so that a ramp's two laps over a seam count as one and a seam at the period's
+    start is not lost."""
     interval, quadrant, undecided = (np.asarray(a) for a in (interval, quadrant, undecided))
     if not (interval.shape == quadrant.shape == undecided.shape) or interval.ndim != 1:
         raise TdcError("intervals, quadrants and undecided flags must be equal one-dimensional arrays")
-    if not (np.isfinite(step) and step > 0) or not np.all(np.isfinite(interval)):
-        raise TdcError("the step must be positive and every interval finite")
+    if not np.all(np.isfinite(interval)):
+        raise TdcError("every interval must be finite")
     legal = (quadrant >= 0) & ~undecided.astype(bool)
-    order = np.argsort(interval, kind="stable")
-    order = order[legal[order]]
-    changed = quadrant[order][1:] != quadrant[order][:-1]
+    if legal.sum() < 2:
+        raise TdcError("fewer than two legal reads")
+    phase = interval[legal] % T_OSC
+    order = np.argsort(phase, kind="stable")
+    phase, chosen = phase[order], quadrant[legal][order]
+    return np.r_[phase, phase[0] + T_OSC], np.r_[chosen, chosen[0]]
+
+
+def seam_spacing(interval, quadrant, undecided, step):
+    """Widest step in steps between two reads, neighbours by interval modulo a period, whose
+    quadrants differ. Only legal, decided reads count, as in monotonic(). A ramp that crosses no
+    seam fails."""
+    if not (np.isfinite(step) and step > 0):
+        raise TdcError("the step must be positive")
+    phase, chosen = seam_neighbours(interval, quadrant, undecided)
+    changed = chosen[1:] != chosen[:-1]
     if not changed.any():
         raise TdcError("the reads cross no seam")
-    return float(np.max(np.diff(interval[order])[changed])) / step
+    return float(np.max(np.diff(phase)[changed])) / step
 
 
 def seam_targets(interval, quadrant, undecided, step, spacing=SEAM_SPACING):
-    """Intervals that split every gap across a seam into pieces of at most spacing steps.
-
-    A gap across a seam lies between neighbouring legal reads (by interval) whose quadrants differ;
-    a seam read more than once gives a gap for each change."""
-    interval, quadrant, undecided = (np.asarray(a) for a in (interval, quadrant, undecided))
+    """Intervals modulo a period that split every gap across a seam into pieces of at most
+    spacing steps. A gap across a seam lies between neighbouring legal reads whose quadrants
+    differ; a seam read more than once gives a gap for each change."""
     seam_spacing(interval, quadrant, undecided, step)
     if not 0 < spacing < 1:
         raise TdcError("the seam spacing must lie between 0 and 1 step")
-    legal = (quadrant >= 0) & ~undecided.astype(bool)
-    order = np.argsort(interval, kind="stable")
-    order = order[legal[order]]
-    sorted_interval = interval[order]
+    phase, chosen = seam_neighbours(interval, quadrant, undecided)
     targets = []
-    for index in np.nonzero(quadrant[order][1:] != quadrant[order][:-1])[0]:
-        low, high = sorted_interval[index], sorted_interval[index + 1]
+    for index in np.nonzero(chosen[1:] != chosen[:-1])[0]:
+        low, high = phase[index], phase[index + 1]
         pieces = int(np.ceil((high - low) / (spacing * step)))
         targets.extend(low + (high - low) * np.arange(1, pieces) / pieces)
-    return np.array(targets)
+    return np.array(targets) % T_OSC
 
 
 def seam_edges(targets, lead, i_edge, skip=SKIP):

@@ -405,14 +405,26 @@ def test_every_record_reads_its_own_quadrant():
     assert len(tdc.QUADRANT_CODES) == 4
 
 
+def closed(interval, quadrant):
+    """Reads 0.5 ps apart after the given ones to the end of the period, in the last quadrant given
+    and then, over the last 5 ps, in the first, so that the ramp closes on itself."""
+    filler = np.arange(interval.max() + 0.5e-12, T - 0.25e-12, 0.5e-12)
+    return (np.r_[interval, filler],
+            np.r_[quadrant, np.where(filler < T - 5e-12, quadrant[-1], quadrant[0])])
+
+
 def test_seam_spacing_is_the_widest_gap_across_a_change():
-    interval = np.array([0.0, 4.0, 5.0, 9.0, 13.0, 14.5]) * 1e-12
-    quadrant = np.array([0, 0, 1, 1, 1, 2])
-    undecided = np.zeros(6, bool)
+    interval, quadrant = closed(np.array([0.0, 4.0, 5.0, 9.0, 13.0, 14.5]) * 1e-12, np.array([0, 0, 1, 1, 1, 2]))
+    undecided = np.zeros(interval.size, bool)
     assert tdc.seam_spacing(interval, quadrant, undecided, 4e-12) == pytest.approx(1.5 / 4)
-    # order of the reads does not matter, and a twice larger step halves the figure
-    shuffled = np.array([5, 2, 0, 4, 1, 3])
+    # order of the reads does not matter, a second lap counts with the first, and a twice larger
+    # step halves the figure
+    shuffled = np.random.default_rng(1).permutation(interval.size)
     assert tdc.seam_spacing(interval[shuffled], quadrant[shuffled], undecided, 8e-12) == pytest.approx(1.5 / 8)
+    lapped = np.r_[interval, T + 4.5e-12]
+    assert tdc.seam_spacing(lapped, np.r_[quadrant, 0], np.r_[undecided, False], 4e-12) == pytest.approx(1.5 / 4)
+    # a seam at the period's start is not lost
+    assert tdc.seam_spacing(interval + T - 2e-12, quadrant, undecided, 4e-12) == pytest.approx(1.5 / 4)
     # an illegal read in the gap is skipped, so the gap it hid counts
     quadrant_illegal = quadrant.copy()
     quadrant_illegal[2] = -1
@@ -423,6 +435,8 @@ def test_seam_spacing_refuses_garbled_input():
     interval = np.arange(6) * 1e-12
     with pytest.raises(tdc.TdcError, match="no seam"):
         tdc.seam_spacing(interval, np.zeros(6, int), np.zeros(6, bool), 4e-12)
+    with pytest.raises(tdc.TdcError, match="legal"):
+        tdc.seam_spacing(interval, np.r_[0, -1, -1, -1, -1, -1], np.zeros(6, bool), 4e-12)
     with pytest.raises(tdc.TdcError):
         tdc.seam_spacing(interval[:-1], np.r_[0, 0, 0, 1, 1, 1], np.zeros(6, bool), 4e-12)
     with pytest.raises(tdc.TdcError):
@@ -430,9 +444,8 @@ def test_seam_spacing_refuses_garbled_input():
 
 
 def test_seam_targets_split_each_seam_below_the_spacing():
-    interval = np.array([0.0, 4.0, 8.0, 26.0, 30.0, 34.0]) * 1e-12
-    quadrant = np.array([0, 0, 1, 1, 2, 2])
-    targets = tdc.seam_targets(interval, quadrant, np.zeros(6, bool), 5e-12, spacing=0.25)
+    interval, quadrant = closed(np.array([0.0, 4.0, 8.0, 26.0, 30.0, 34.0]) * 1e-12, np.array([0, 0, 1, 1, 2, 2]))
+    targets = tdc.seam_targets(interval, quadrant, np.zeros(interval.size, bool), 5e-12, spacing=0.25)
     # gaps of 4 ps at 1.25 ps at most: four pieces, three reads each
     assert targets * 1e12 == pytest.approx([5, 6, 7, 27, 28, 29])
     joined = np.r_[interval, targets]
@@ -441,9 +454,8 @@ def test_seam_targets_split_each_seam_below_the_spacing():
 
 
 def test_seam_targets_split_every_change_of_a_seam_read_twice():
-    interval = np.array([0.0, 4.0, 5.0, 9.0, 30.0]) * 1e-12
-    quadrant = np.array([0, 1, 0, 1, 1])
-    targets = tdc.seam_targets(interval, quadrant, np.zeros(5, bool), 8e-12, spacing=0.25)
+    interval, quadrant = closed(np.array([0.0, 4.0, 5.0, 9.0, 30.0]) * 1e-12, np.array([0, 1, 0, 1, 1]))
+    targets = tdc.seam_targets(interval, quadrant, np.zeros(interval.size, bool), 8e-12, spacing=0.25)
     # 4 ps gaps in pieces of 2 ps at most, and the 1 ps gap left whole
     assert targets * 1e12 == pytest.approx([2, 7])
 
