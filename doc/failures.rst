@@ -263,6 +263,19 @@ Quadrant record too slow for the gate pulse at ss
    pulse) that restores it to the rail, the set and lockout devices are 2 um, and the record's own
    inverters are minimum, so the set nodes reach 0 V at ss (tdc bench deck, schematic).
 
+Quadrant record bench at ss and ff with reads across the seams
+   With the record and the seam ramp (tdc bench, schematic) ss read monotonic 0 at 69d6417: a
+   two-code fall inside quadrant 1 between ramp reads of one dither code (counts 3, 1, 3 at 97.8,
+   102.4 and 106.3 ps) and a seam fall of 5.19 codes from one seam read that counted 5 where its
+   neighbours counted 0 (gate margin 113 ps, the least). ff read monotonic 0 at 46856da on a seam
+   fall of 1.56 codes, a widest ramp spacing of 1.05 steps and a seam spacing of 0.258 steps. Every
+   read held exactly one gate at both corners. Not fixed.
+
+Settling deck stopped with the quadrant record
+   make loop-smoke CORNER=tt at 46856da: the settling deck stopped at 11.5 ns on "timestep too
+   small" at the TDC converter's node xpath.xcmosi.dp, where the window closes, while the same deck
+   with the earlier stop latch ran through and the whole deck ran its two cycles. Not fixed.
+
 Buffers and divider
 -------------------
 
