@@ -249,6 +249,47 @@ Falls between dither codes at ff_passives_high
    reference there. ss_passives_low keeps a one-code fall at the top of quadrant 2 between reads of
    one dither code, which the pmos units showed as a two-code fall. Not fixed.
 
+Quadrant record lockout left closed by the last record
+   The first quadrant record closed one shared lockout node from the set records and reopened it in
+   the clear pulse. The old record only released the node once its own set node had been cleared,
+   about 75 ps into the 140 ps pulse at tt, so the node reached 0.15 V and the next read set no
+   record (standalone deck of the cell, schematic). A second gate 78 ps after the first also left
+   both set nodes half way, since the lockout closed only about 110 ps after the first pulse. Each
+   record now has a lockout node of its own, closed at once by the other gates' pulses and held by
+   the other set records.
+
+Clear pulse of one inverter left the record set
+   With one inverter setting the clear pulse and the lockout nodes precharged in it, clrb fell for
+   about 50 ps at tt without reaching the rail, so a set record stayed set, and at ss and ff the
+   lockout nodes stayed low and no record set at all. The lockout nodes now precharge while the
+   sampler clock is low, through a hold path cut in that time, and the pulse takes three minimum
+   inverters (125 to 215 ps over the corners). That ends it over 250 ps before the first gate can
+   fire, since the stop gates' delayed edges rise 390 to 580 ps after the sampler clock (tdc bench
+   deck, schematic).
+
+Quadrant record too slow for the gate pulse at ss
+   At ss the record's set nodes fell only to 0.7 V within the stop gate's pulse of about 105 ps and
+   then recovered, so every read of the tdc bench at ss held no gate (82 illegal quadrants at
+   60147ca, schematic) while the stop itself was set. The gate pulses also drove 3.5 um of record
+   gates beside the stop pull-down. Each gate pulse now passes a light inverter pair (1.26 um on the
+   pulse) that restores it to the rail, the set and lockout devices are 2 um, and the record's own
+   inverters are minimum, so the set nodes reach 0 V at ss (tdc bench deck, schematic).
+
+Quadrant record bench at ss and ff with reads across the seams
+   With the record and the seam ramp (tdc bench, schematic) ss read monotonic 0 at 69d6417: a
+   two-code fall inside quadrant 1 between ramp reads of one dither code (counts 3, 1, 3 at 97.8,
+   102.4 and 106.3 ps) and a seam fall of 5.19 codes from one seam read that counted 5 where its
+   neighbours counted 0 (gate margin 113 ps, the least). ff read monotonic 0 at 46856da on a seam
+   fall of 1.56 codes, a widest ramp spacing of 1.05 steps and a seam spacing of 0.258 steps. Every
+   read held exactly one gate at both corners. Not fixed.
+
+Settling deck stopped with the quadrant record
+   make loop-smoke CORNER=tt at 46856da: the settling deck stopped at 11.5 ns on "timestep too
+   small" at the TDC converter's node xpath.xcmosi.dp, where the window closes, while the same deck
+   with the earlier stop latch ran through and the whole deck ran its two cycles. Not fixed, so
+   the record, its one-hot decode and its seam ramp stay out of the design (merged as notes at
+   the attempt's commits), and the TDC keeps its stop latch and the samplers' quadrant.
+
 Buffers and divider
 -------------------
 
