@@ -133,12 +133,14 @@ CI (`.ci/run` on a clean clone at 819aca4, 8 cores, 23 December 2026): 35.1 min 
 
 ## The loop bench
 
-`make loop CORNER=tt` runs the `loop` bench of `long/loop.toml`. It is not part of CI, because a corner
-costs 1.5 to 2 times the CPU that CI's budget allows it. The bench calibrates the TDC at the corner under
-the settling run's windowed drive (Nq, the seam and the dither delay, fitting the count on the simulated
-delay), finds the band and the fine code with its own oscillator probes, and then runs two runs side by
-side, as the architecture's Benches section allows where the whole transistor deck would take over 30
-minutes of CPU a corner:
+The `loop` bench of `signoff/bamquad.toml` runs in CI at tt, ss and ff (`make loop CORNER=tt` runs it
+at one corner). It calibrates the TDC at the corner under the settling run's windowed drive (Nq, the
+seam and the dither delay, fitting the count on the simulated delay) in three runs side by side, each
+a contiguous third of the ramp's reads with the ramp's two warm-up edges before it and its reference
+shifted so that every read meets the oscillator at the phase, dither code and previous read that it
+meets in the whole ramp. Beside them it finds the band and the fine code with its own oscillator
+probes. It then runs two runs side by side, as the architecture's Benches section allows where the
+whole transistor deck would take over 30 minutes of CPU a corner:
 
 - the settling run: a behavioural oscillator and divider fitted to the bench's own oscillator runs at
   the corner, with the TDC's buffers and converters, the dither delay and the TDC on transistors and
@@ -155,7 +157,12 @@ minutes of CPU a corner:
   which show the divider's count of 32 and a phase that follows the model's trajectory; the model
   carries the frequency drift of those preset cycles.
 
-Both runs print their own figures and CPU. The stop rule is the architecture's: 30 cycles under 10 ps,
+Both runs print their own figures and CPU, and the bench prints its wall time by stage. A run that
+misses the stop rule is a result: the bench prints `stop_rule_met = 0`, judges the last 30 cycles as
+its hold window, takes its start against the set point read at the first edge, and gives as its lock
+error the worse of the window's largest phase gap and the logic's largest own error, so that a loop
+held off its set point never passes on a small phase gap. It exits non-zero only when a simulation
+failed or the logic's Python copy left the run's fine codes. The stop rule is the architecture's: 30 cycles under 10 ps,
 the two halves' mean phases within 2 ps, the logic's own mean error within 3 ps of zero and every logic
 error under 10 ps, so that a false lock across a quadrant seam never passes. The logic's own error is
 taken from its bit-exact Python copy replayed on the run's TDC reads and dither codes, with g_d as its
