@@ -52,6 +52,16 @@ DRIFT_RATIO = 0.95
 # the start kicks come this long after the first reference edge
 KICK_AT = 2e-9
 
+# the whole deck as the chip's standby exit: one preset edge loads the retained codes, the deck asks
+# for standby on cosim_top's request bit over STANDBY_EDGES more edges and then leaves it, and the
+# logic raises the enables, waits its wake wait and relocks; STANDBY_CYCLES loop cycles follow
+STANDBY_PRESETS = 1
+STANDBY_EDGES = 2
+STANDBY_CYCLES = 12
+STANDBY_BIT = ("standby", 25, 1)
+# the thermal kick reaches the I tank this long after the enables leave the logic
+STANDBY_KICK = 1e-9
+
 # band search stand-in: frequencies at a few codes, each measured over WINDOW after SETTLE
 SETTLE = 4e-9
 WINDOW = 3e-9
@@ -379,25 +389,27 @@ def logic_delay(corner):
     return LOGIC_DELAY[corner["name"]]
 
 
-def loop_deck(corner, start, cycles, presets, whole, window=None):
+def loop_deck(corner, start, cycles, presets, whole, window=None, standby=None):
     """A closed-loop deck and the names of the vectors in its two records.
 
     The first record holds the reference, the I tank and the divider at every time point; the
-    second holds the tdc outputs and the fine code on a grid of SLOW_STEP.
+    second holds the tdc outputs and the fine code on a grid of SLOW_STEP. standby, where given, is
+    the plan of standby_plan(): the deck then asks for standby after its presets and leaves it.
     """
     vdd = corner["vdd"]
     period = 1 / FREF
-    inputs = behavioural.vector_nodes(
-        INPUTS,
-        {"clk_ref": "dclk", "rst_n": "drst", "preset_load": "dpreset", "div_out": "ddiv",
-         "tdc_quad": "dq", "tdc_vern": "dv"},
-        logic_presets(start), ("dlo", "dhi"), lambda port, bit: "dlo")
+    layout, signals = INPUTS, {"clk_ref": "dclk", "rst_n": "drst", "preset_load": "dpreset", "div_out": "ddiv",
+                               "tdc_quad": "dq", "tdc_vern": "dv"}
+    if standby:
+        layout = {port: fields + ([STANDBY_BIT] if port == "d_in1" else []) for port, fields in INPUTS.items()}
+        signals = {**signals, "standby": "dstandby"}
+    inputs = behavioural.vector_nodes(layout, signals, logic_presets(start), ("dlo", "dhi"), lambda port, bit: "dlo")
     outputs = behavioural.vector_nodes(
         behavioural.OUTPUTS,
         behavioural.OUTPUT_NODES,
         {}, ("dlo", "dhi"), lambda port, bit: f"dnc{bit}")
     preset_end = FIRST_EDGE + (presets - 0.5) * period
-    stop = run_length(cycles, presets)
+    stop = run_length(cycles, presets if not standby else standby["lead"])
     step = TOSC / STEPS_PER_CYCLE
     window = not whole if window is None else window
     part, prefix = analog_part(corner, start, whole, window)
@@ -424,9 +436,10 @@ def loop_deck(corner, start, cycles, presets, whole, window=None):
         f"vpreset preset 0 pwl(0 {vdd} {preset_end:g} {vdd} {preset_end + 20e-12:g} 0)",
         f"vhigh high 0 {vdd}",
         "vlow low 0 0",
-        *start_kicks(prefix, whole),
+        *(start_kicks(prefix, whole) if not standby else standby_lines(corner, standby, prefix)),
         "* bridges",
         "aclock [ref div_out high preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
+        *(["astandby [request] [dstandby] sense"] if standby else []),
         f"atdc [{' '.join(TDC_NODES)}] [dq3 dq2 dq1 dq0 {' '.join(f'dv{i}' for i in reversed(range(VERN_N)))}] sense",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
         f"adrive [{digital}] [{analog}] drive",
@@ -473,6 +486,44 @@ def start_kicks(prefix, whole):
         lines.append(f"ik{name} {minus} {plus} pwl(0 0 {time:.4g} 0 {time + 20e-12:.4g} {osc.KICK} "
                      f"{time + 60e-12:.4g} {osc.KICK} {time + 80e-12:.4g} 0)")
     return lines
+
+
+def standby_plan(start, presets=STANDBY_PRESETS, edges=STANDBY_EDGES):
+    """Deck edges of the standby exit from the logic's Python copy: the edge after which the
+    enables rise (wake), the first edge of the loop after the wake wait (first) and the number of
+    edges before the loop's cycles (lead); the request is high over the presets and edges more."""
+    settings = control.Settings(**{name: int(value) for name, value in logic_presets(start).items()})
+    logic = control.Control()
+    logic.cycle((0, 0), settings, rst_n=False)
+    while logic.state.hold[0]:
+        logic.cycle((0, 0), settings)
+    wake = first = None
+    for edge in range(presets + edges + 2 * 256):
+        out = logic.cycle((0, 0), settings, preset_load=edge < presets, **standby_bus(edge, presets, edges))
+        if wake is None and edge >= presets + edges and out.en_core:
+            wake = edge
+        if wake is not None and logic.state.seq == control.LOOP:
+            first = edge + 1
+            break
+    if wake is None or first is None:
+        raise LoopError("the logic's copy never leaves standby for its loop")
+    return {"presets": presets, "edges": edges, "wake": wake, "first": first, "lead": first + 1}
+
+
+def standby_bus(edge, presets, edges):
+    """The register bus at a deck edge: cosim_top writes the mode, standby while its request is high."""
+    return {"reg_we": True, "reg_addr": 0, "reg_wdata": 2 if edge < presets + edges else 0}
+
+
+def standby_lines(corner, plan, prefix):
+    """The standby request, high until mid-cycle after the plan's last standby edge, and a kick of the
+    tank's thermal level into the I tank once the enables are up; the tanks rest before it."""
+    vdd = corner["vdd"]
+    fall = FIRST_EDGE + (plan["presets"] + plan["edges"] - 0.5) / FREF
+    kick = FIRST_EDGE + plan["wake"] / FREF + logic_delay(corner) + STANDBY_KICK
+    kick_lines = osc.restart_kick(corner, kick, f"{prefix}ip", f"{prefix}in")
+    return ["* standby request, then the standby exit's kick",
+            f"vrequest request 0 pwl(0 {vdd} {fall:g} {vdd} {fall + 20e-12:g} 0)", *kick_lines]
 
 
 # runs
@@ -572,11 +623,13 @@ def dither_codes(data, edges, vdd):
                for node in DITHER_NODES)
 
 
-def run_loop(corner, start, cycles, presets, whole, name, window=None):
+def run_loop(corner, start, cycles, presets, whole, name, window=None, standby=None):
     """One closed-loop run; returns per-cycle phase errors (s), TDC reads and phases (codes), fine
     codes, the oscillator's frequency in each reference cycle up to the last preset edge (Hz) and
-    CPU (s)."""
-    deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window)
+    CPU (s). A standby exit counts its cycles from the loop's first edge after the wake."""
+    deck, _, _ = loop_deck(corner, start, cycles, presets, whole, window, standby)
+    if standby:
+        presets = standby["lead"]
     folder = corner["folder"]
     deck = deck.replace("fast.txt", f"{name}_fast.txt").replace("slow.txt", f"{name}_slow.txt")
     log = spice.run(deck, folder, name)
@@ -600,6 +653,7 @@ def run_loop(corner, start, cycles, presets, whole, name, window=None):
     counts = divider_counts(crossings, divider[divider >= edges[0]]) if cycles else np.zeros(0)
     return {"errors": errors, "phases": phases, "samples": samples, "dither": dither, "fine": fine, "counts": counts,
             "edges": edges, "frequencies": cycle_frequencies(crossings, all_edges[:presets]),
+            "all_samples": tdc_samples(slow, all_edges[:presets + cycles], corner["vdd"]),
             "cpu": spice.cpu_seconds(log)}
 
 
@@ -736,51 +790,80 @@ def whole_presets(corner, start, name):
 
 
 def whole_lock(corner, start, cycles=None):
-    """The whole transistor deck from at least SETTLE_START off its set point to the stop rule.
-
-    A first run of the presets measures the whole deck's frequency, as for the short run, and the
-    fine code moves to the one that puts it on FOSC; the set point and the integrator preset then
-    follow as in the settling run, and the run lasts the model's stop cycle plus SETTLE_MARGIN,
-    or cycles where given.
-    """
+    """The whole transistor deck as the chip's standby exit: the retained codes and integrator at
+    the probes' fine code, a set point in the middle of quadrant 0, standby, the wake wait and
+    cycles of the loop (STANDBY_CYCLES where not given)."""
     start = Start(**{**start.__dict__})
-    first, exact, fine, phase = whole_presets(corner, start, "whole_presets")
-    start.fine = fine
-    least = SETTLE_START / (TOSC / (4 * start.nq))
-    start.set_quadrant, start.set_count, distance = start_set_point(phase - start.seam, start.nq, start.seam, least)
-    start_error = -logic_errors([phase], start)[0]
-    start.integral_offset, expected = settle_plan(start, exact, start_error)
-    planned = min(SETTLE_CYCLES, expected + SETTLE_MARGIN) if cycles is None else cycles
-    run = run_loop(corner, start, planned, SHORT_PRESETS, True, "whole")
-    run.update(probe_frequencies=first["frequencies"], presets_cpu=first["cpu"], whole_code=exact,
-               cycles=planned, distance=distance, expected=expected)
+    start.set_quadrant, start.integral_offset = 0, 0.0
+    start.set_count = int(round(start.nq - start.seam - 0.5 - 0.5 * start.nq))
+    plan = standby_plan(start)
+    planned = STANDBY_CYCLES if cycles is None else cycles
+    run = run_loop(corner, start, planned, STANDBY_PRESETS, True, "whole", standby=plan)
+    run.update(cycles=planned, plan=plan)
     return start, run
 
 
+def standby_own(start, run, plan):
+    """The logic's own error at each loop edge of a standby exit (s), from its copy replayed on every
+    TDC read of the run from its first edge; a copy whose fine codes leave the run's fails."""
+    settings = control.Settings(**{name: int(value) for name, value in logic_presets(start).items()})
+    logic = control.Control()
+    logic.cycle((0, 0), settings, rst_n=False)
+    while logic.state.hold[0]:
+        logic.cycle((0, 0), settings)
+    fine, delays = [], []
+    for edge, (quad, vern) in enumerate(run["all_samples"]):
+        if edge >= plan["first"]:
+            delays.append(logic.state.delays[0])
+        code = sum(int(bit) << (3 - place) for place, bit in enumerate(quad))
+        bits = sum(int(bit) << place for place, bit in enumerate(vern))
+        out = logic.cycle((code, bits), settings, preset_load=edge < plan["presets"],
+                          **standby_bus(edge, plan["presets"], plan["edges"]))
+        if edge >= plan["first"]:
+            fine.append(out.fine)
+    fine, measured = np.array(fine), np.asarray(run["fine"], int)[:len(fine)]
+    moved = np.nonzero(fine != measured)[0]
+    if fine.size != measured.size or moved.size:
+        k = int(moved[0]) if moved.size else 0
+        raise LoopError(f"the logic's copy gives fine code {fine[k]} at loop edge {k}, the run {measured[k]}")
+    return own_errors(run["phases"][:len(delays)], np.array(delays, float), start)
+
+
+def wake_figures(start, run):
+    """The whole deck's frequency over the wake: its last cycle and its drift over the last two, the
+    latter in quarters of a fine step, the restart's tolerance."""
+    plan = run["plan"]
+    wake = np.asarray(run["frequencies"], float)[plan["wake"]:plan["first"]]
+    for index, value in enumerate(wake):
+        print(f"wake cycle {index:3d}: {value / 1e6:.4f} MHz", file=sys.stderr)
+    if wake.size < 3 or not np.all(np.isfinite(wake[-3:])):
+        raise LoopError("the whole deck's frequency is not known at the end of its wake")
+    drift = (wake[-1] - wake[-3]) / 2
+    return {"wake_edges": plan["first"] - plan["wake"], "wake_end_mhz": wake[-1] / 1e6,
+            "wake_end_drift_khz": drift / 1e3, "wake_end_drift_quarters": drift / (start.kv / 4)}
+
+
 def whole_figures(start, run, records):
-    """Lock, start and model figures of the whole deck's run to the stop rule."""
-    logic = logic_own(start, run, SHORT_PRESETS)
-    records.update(whole_errors=run["errors"], whole_logic=logic, whole_fine=run["fine"], whole_dither=run["dither"],
-                   whole_counts=run["counts"])
-    for index, (error, logic_error, code, dither) in enumerate(zip(run["errors"], logic, run["fine"], run["dither"])):
+    """Lock and start figures of the whole deck's standby exit."""
+    logic = standby_own(start, run, run["plan"])
+    errors = run["errors"][:logic.size]
+    records.update(whole_errors=errors, whole_logic=logic, whole_fine=run["fine"], whole_dither=run["dither"],
+                   whole_counts=run["counts"], whole_frequencies=run["frequencies"])
+    for index, (error, logic_error, code, dither) in enumerate(zip(errors, logic, run["fine"], run["dither"])):
         print(f"whole cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
               f"fine {int(code):2d}  dither {int(dither):2d}", file=sys.stderr)
-    result = lock_figures(run["errors"], logic)
-    end = result["settle_cycle"] + HOLD
-    excess = drift_excess(run["probe_frequencies"], start, run["whole_code"], end)
-    predicted = model_errors(start, run["whole_code"], result["relative"][0], end - 1, SHORT_PRESETS, excess)
-    records.update(whole_relative=result["relative"], whole_model=predicted, settle_cycle=result["settle_cycle"],
+    result = lock_figures(errors, logic)
+    records.update(whole_relative=result["relative"], settle_cycle=result["settle_cycle"],
                    lock_phase=result["lock_phase"])
     return {
         **lock_summary(result),
-        "model_error_pct": 100 * model_gap(result["relative"][:end], predicted),
         "count_min": int(np.min(run["counts"])),
         "count_max": int(np.max(run["counts"])),
     }
 
 
 def whole_main(corner, label, cycles):
-    """make loop-whole: the TDC calibration and the probes, then the whole deck to the stop rule."""
+    """make loop-whole: the TDC calibration and the probes, then the whole deck's standby exit."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner)
@@ -794,36 +877,32 @@ def whole_main(corner, label, cycles):
     figures = {
         "preset_coarse": whole_start.coarse,
         "preset_fine": whole_start.fine,
-        "whole_code": run["whole_code"],
         "kv_mhz": start.kv / 1e6,
         "nq_codes": start.nq,
         "seam_codes": start.seam,
         "tdc_step_ps": start.step * 1e12,
         "dither_gain_codes": start.dither_gain,
-        "set_distance_codes": run["distance"],
-        "integral_offset_codes": whole_start.integral_offset,
-        "model_stop_cycle": run["expected"],
+        "wake_wait_edges": control.WAKE_RESET,
         "cycles_run": run["cycles"],
         "dither_codes_seen": len(set(int(code) for code in run["dither"])),
         "calibrate_cpu_s": calibration["cpu_s"],
-        "whole_presets_cpu_s": run["presets_cpu"],
         "whole_cpu_s": run["cpu"],
-        "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], SHORT_PRESETS) * 1e9),
+        "whole_cpu_per_ns": run["cpu"] / (run_length(run["cycles"], run["plan"]["lead"]) * 1e9),
         "loop_cpu_s": cpu_between(before, after),
     }
     records = {"corner": corner["name"], "run": label, "kv": start.kv, "nq": start.nq, "step": start.step,
-               "dither_gain": start.dither_gain, "whole_probe_frequencies": run["probe_frequencies"],
-               "whole_code": run["whole_code"]}
-    failure = None
-    try:
-        figures.update(whole_figures(whole_start, run, records))
-    except (LoopError, model.ModelError) as error:
-        failure = f"whole deck: {error}"
+               "dither_gain": start.dither_gain}
+    failures = []
+    for part in (wake_figures, lambda start, run: whole_figures(start, run, records)):
+        try:
+            figures.update(part(whole_start, run))
+        except (LoopError, model.ModelError) as error:
+            failures.append(f"whole deck: {error}")
     np.savez(corner["folder"] / WHOLE_RECORDS, **records)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if failure:
-        raise LoopError(failure)
+    if failures:
+        raise LoopError("; ".join(failures))
     return 0
 
 

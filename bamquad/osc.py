@@ -22,6 +22,18 @@ MODE_STOP = 100e-9
 MODE_WINDOW = 10e-9
 EDGE = 100e-12
 KICK = 10e-3
+# standby exit: the enable rises at WAKE and the I tank gets its thermal charge KICK_DELAY later,
+# once the tail has pulled its node down; the frequency is judged over a trailing window of
+# RESTART_WINDOW against its mean over the last FINAL_WINDOW of the run
+WAKE = 2e-9
+KICK_DELAY = 1e-9
+KICK_WIDTH = 60e-12
+RESTART_STOP = 400e-9
+RESTART_WINDOW = 5e-9
+FINAL_WINDOW = 20e-9
+SETTLED_SHARE = 0.25
+TANK_INDUCTANCE = 2e-9
+BOLTZMANN = 1.380649e-23
 COARSE_BITS = 5
 FINE_BITS = 6
 COARSE_TOP = 2 ** COARSE_BITS - 1
@@ -140,7 +152,7 @@ def tank_deck(corner):
         f"vosc vosc 0 {vdd}",
         *(f"v{kind}{bit} {kind}{bit} 0 {on * vdd}" for kind, bit, on in codes),
         "xbias vosc vbn vb vbody vosc 0 bias_beta",
-        "xtail 0 0 0 0 0 tail_i tail_q vosc 0 tail_dac",
+        "xtail 0 0 0 0 0 0 tail_i tail_q vosc 0 tail_dac",
         "x1 ip in qp qn c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 tail_i tail_q vb vbody vosc 0 qvco",
         "xbli ip in lip lin vbn vosc vosc 0 cmlbuf",
         "xbii ip in iip iin vbn vosc vosc 0 cmlbuf",
@@ -229,10 +241,32 @@ def kicks(lagging, period):
     return lines
 
 
-def deck(corner, levels, lagging, stop, save):
+def enable_source(at, vdd):
+    """The core and buffer enable, low at the operating point and raised at at through a kit buffer."""
+    return [f"ven en_src 0 pwl(0 0 {at:.6g} 0 {at + EDGE:.6g} {vdd})", "ren en_src en_a 1k",
+            "xden en_a 0 0 vdig vdig en sky130_fd_sc_hd__buf_2"]
+
+
+def thermal_level(temperature, frequency=3.2e9):
+    """The tank's rms thermal voltage sqrt(kT/C) (V), C from the coil and the frequency."""
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * TANK_INDUCTANCE)
+    return float(np.sqrt(BOLTZMANN * (temperature + 273.15) / capacitance)), capacitance
+
+
+def restart_kick(corner, at, plus="ip", minus="in"):
+    """A kick that puts the thermal level on the I tank alone, which starts both modes alike."""
+    level, capacitance = thermal_level(corner["temp"])
+    current = level * capacitance / KICK_WIDTH
+    return [f"ikr {minus} {plus} pwl(0 0 {at:.4g} 0 {at + 20e-12:.4g} {current:.4g} {at + 60e-12:.4g} {current:.4g} "
+            f"{at + 80e-12:.4g} 0)"]
+
+
+def deck(corner, levels, lagging, stop, save, wake=None):
+    """The oscillator bench's deck up to its tran line; with wake set, the deck leaves standby then."""
     vdd = corner["vdd"]
     tail = " ".join("vosc" if TAIL_CODE >> k & 1 else "0" for k in (3, 2, 1, 0))
     period = 1 / (3.5e9 if levels[0][1] == 0 else 3.2e9)
+    enable = "vbuf" if wake is None else "en"
     lines = [
         f"* oscillator bench, {corner['name']}",
         f".include {corner['header']}",
@@ -242,17 +276,17 @@ def deck(corner, levels, lagging, stop, save):
         f"vbuf vbuf 0 {vdd}",
         f"vdig vdig 0 {vdd}",
         "xbias vosc vbn vb vbody vosc 0 bias_beta",
-        f"xtail {tail} vbn tail_i tail_q vosc 0 tail_dac",
+        f"xtail {tail} vbn {'vosc' if wake is None else 'en'} tail_i tail_q vosc 0 tail_dac",
         "x1 ip in qp qn c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 tail_i tail_q vb vbody vosc 0 qvco",
         # lane and internal buffer on every tank pair
-        "xbli ip in lip lin vbn vbuf vbuf 0 cmlbuf",
-        "xbii ip in iip iin vbn vbuf vbuf 0 cmlbuf",
-        "xblq qp qn lqp lqn vbn vbuf vbuf 0 cmlbuf",
-        "xbiq qp qn iqp iqn vbn vbuf vbuf 0 cmlbuf",
+        f"xbli ip in lip lin vbn {enable} vbuf 0 cmlbuf",
+        f"xbii ip in iip iin vbn {enable} vbuf 0 cmlbuf",
+        f"xblq qp qn lqp lqn vbn {enable} vbuf 0 cmlbuf",
+        f"xbiq qp qn iqp iqn vbn {enable} vbuf 0 cmlbuf",
         # buffer outputs: next-stage input and wire estimate
         *(f"c{node} {node} 0 20f" for node in ("lip", "lin", "iip", "iin", "lqp", "lqn", "iqp", "iqn")),
         *code_sources(levels, vdd),
-        *kicks(lagging, period),
+        *(kicks(lagging, period) if wake is None else enable_source(wake, vdd) + restart_kick(corner, wake + KICK_DELAY)),
         ".options method=trap klu",
         ".control",
         *(f"save {vector}" for vector in save),
@@ -293,7 +327,58 @@ def mode_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+def restart_deck(corner):
+    """Standby exit at mid band: bias on, tail and buffers off at the operating point, so every
+    coupling node sits at its common mode, then the enable and a thermal kick."""
+    levels = [(0.0, MID_COARSE, (FINE_TOP + 1) // 2)]
+    lines = deck(corner, levels, True, RESTART_STOP, ["v(ip)", "v(in)", "v(tail_i)"], wake=WAKE)
+    lines += ["let vi = v(ip)-v(in)", "wrdata restart.txt vi v(tail_i)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def restart_time(time, value, wake, tolerance, window=RESTART_WINDOW, final=FINAL_WINDOW):
+    """Time from wake until the frequency over a trailing window stays within tolerance (Hz) of its
+    mean over the final part of the run, and that final frequency.
+
+    The final part must itself be settled: its two halves may differ by at most half the tolerance,
+    and the frequency must come within tolerance before the final part begins.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not tolerance > 0 or not window > 0 or not final > window:
+        raise waves.WaveformError("restart needs a positive tolerance and a final part longer than its window")
+    if time.shape != value.shape or time.size < 8 or not np.all(np.isfinite(value)):
+        raise waves.WaveformError("restart needs equal finite arrays")
+    edges = waves.crossings(time, value, 0.0, "rise")
+    edges = edges[edges > wake]
+    end = time[-1]
+    if edges.size < 8 or edges[0] > end - final:
+        raise waves.WaveformError("the oscillator does not run through the final part of the restart run")
+    tail = edges[edges >= end - final]
+    if tail.size < 8:
+        raise waves.WaveformError("too few cycles in the final part of the restart run")
+    settled = (tail.size - 1) / (tail[-1] - tail[0])
+    half = tail.size // 2
+    early = (half - 1) / (tail[half - 1] - tail[0])
+    late = (tail.size - half - 1) / (tail[-1] - tail[half])
+    if abs(late - early) > tolerance / 2:
+        raise waves.WaveformError(f"the frequency still moves by {abs(late - early) / 1e3:.0f} kHz in the final part")
+    count = int(round(window * settled))
+    if count < 2 or edges.size <= count:
+        raise waves.WaveformError("the restart run has too few cycles for its window")
+    trailing = count / (edges[count:] - edges[:-count])
+    outside = np.nonzero(np.abs(trailing - settled) > tolerance)[0]
+    reached = edges[count] if outside.size == 0 else edges[count + outside[-1] + 1] if outside[-1] + 1 < trailing.size else end
+    if reached > end - final:
+        raise waves.WaveformError("the frequency comes within tolerance only in the final part of the restart run")
+    return float(reached - wake), float(settled)
+
+
 # runs
+
+def run_restart(corner):
+    log = spice.run(restart_deck(corner), corner["folder"], "osc_restart")
+    return log, _table(corner["folder"] / "restart.txt", 2)
+
 
 def run_sweep(corner):
     steps, stop = schedule()

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=t2}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=t1}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=t0}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} -400 -265 0 0 {name=p10 lab=en}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=tail_i}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=tail_q}
 C {devices/iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
@@ -41,7 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l6 lab=tail_i}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l6 lab=di}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=gi}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l8 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l9 lab=vss}
@@ -60,7 +61,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l10 lab=tail_i}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l10 lab=di}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=gi}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l12 lab=s0i}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l13 lab=vss}
@@ -98,7 +99,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l18 lab=tail_i}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l18 lab=di}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l19 lab=gi}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l20 lab=s1i}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l21 lab=vss}
@@ -136,7 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 270 0 1 {name=l26 lab=tail_i}
+C {devices/lab_pin.sym} 620 270 0 1 {name=l26 lab=di}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l27 lab=gi}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l28 lab=s2i}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l29 lab=vss}
@@ -174,7 +175,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 270 0 1 {name=l34 lab=tail_i}
+C {devices/lab_pin.sym} 920 270 0 1 {name=l34 lab=di}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l35 lab=gi}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l36 lab=s3i}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l37 lab=vss}
@@ -225,7 +226,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l47 lab=tail_q}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l47 lab=dq}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l48 lab=gq}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l50 lab=vss}
@@ -244,7 +245,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l51 lab=tail_q}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l51 lab=dq}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l52 lab=gq}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l53 lab=s0q}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l54 lab=vss}
@@ -282,7 +283,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -30 0 1 {name=l59 lab=tail_q}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l59 lab=dq}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l60 lab=gq}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l61 lab=s1q}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l62 lab=vss}
@@ -320,7 +321,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 270 0 1 {name=l67 lab=tail_q}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=l67 lab=dq}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l68 lab=gq}
 C {devices/lab_pin.sym} 2120 330 0 1 {name=l69 lab=s2q}
 C {devices/lab_pin.sym} 2120 300 0 1 {name=l70 lab=vss}
@@ -358,7 +359,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 270 0 1 {name=l75 lab=tail_q}
+C {devices/lab_pin.sym} 2420 270 0 1 {name=l75 lab=dq}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l76 lab=gq}
 C {devices/lab_pin.sym} 2420 330 0 1 {name=l77 lab=s3q}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l78 lab=vss}
@@ -382,3 +383,41 @@ C {devices/lab_pin.sym} 2380 420 0 0 {name=l80 lab=t3}
 C {devices/lab_pin.sym} 2420 450 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 2420 420 0 1 {name=l82 lab=vss}
 T {source switch, 10 mV drop} 2460 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30
+W=100
+L=0.15
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l90 lab=tail_i}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l91 lab=en}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l92 lab=di}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l93 lab=vss}
+T {core switch for standby, 20 mV at 3 mA, so the tail stays saturated} 1260 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M31
+W=100
+L=0.15
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l94 lab=tail_q}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l95 lab=en}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l96 lab=dq}
+C {devices/lab_pin.sym} 2720 0 0 1 {name=l97 lab=vss}
+T {core switch for standby, 20 mV at 3 mA, so the tail stays saturated} 2760 -50 0 0 0.2 0.2 {}

@@ -16,6 +16,11 @@ module cosim_top (
     logic [3:0] tail, status, dither;
     logic       en_bias, en_core, en_lane, en_tdc, en_div, lock;
     logic [7:0] reg_rdata;
+    logic       standby_request;
+
+    // a deck asks for standby on d_in1[25]: the mode register is written every edge, standby
+    // while the bit is high and run while it is low, which is also its reset value
+    assign standby_request = d_in1[25];
 
     bamquad_ctrl #(.VERN_N(VERN_N)) ctrl (
         .clk_ref            (d_in0[0]),
@@ -35,8 +40,8 @@ module cosim_top (
         .gain_p             (d_in3[15:0]),
         .gain_i             (d_in3[31:16]),
         .reg_addr           (4'd0),
-        .reg_wdata          (8'd0),
-        .reg_we             (1'b0),
+        .reg_wdata          ({6'd0, standby_request, 1'b0}),
+        .reg_we             (1'b1),
         .reg_rdata,
         .coarse, .fine, .tail,
         .en_bias, .en_core, .en_lane, .en_tdc, .en_div,
@@ -50,7 +55,7 @@ module cosim_top (
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
-    assign unused = ^{d_in1[31:25], d_in2[31:26], reg_rdata};
+    assign unused = ^{d_in1[31:26], d_in2[31:26], reg_rdata};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

@@ -5,10 +5,10 @@
 
 * bias and tail currents
 xbias ben_bias vbn vb vbody vdd vss bias_beta
-xtail dt3 dt2 dt1 dt0 vbn tail_i tail_q vdd vss tail_dac
+xtail dt3 dt2 dt1 dt0 vbn ben_core tail_i tail_q vdd vss tail_dac
 
 * code drivers: the logic reaches the banks, the tail dac, the dither delay and the enables only
-* through kit buffers; en_core has no switch yet, since standby comes with the sequencer
+* through kit buffers
 xdc4 c4 vss vss vdd vdd dc4 sky130_fd_sc_hd__buf_2
 xdc3 c3 vss vss vdd vdd dc3 sky130_fd_sc_hd__buf_2
 xdc2 c2 vss vss vdd vdd dc2 sky130_fd_sc_hd__buf_2
@@ -25,6 +25,7 @@ xdt2 t2 vss vss vdd vdd dt2 sky130_fd_sc_hd__buf_2
 xdt1 t1 vss vss vdd vdd dt1 sky130_fd_sc_hd__buf_2
 xdt0 t0 vss vss vdd vdd dt0 sky130_fd_sc_hd__buf_2
 xden_bias en_bias vss vss vdd vdd ben_bias sky130_fd_sc_hd__buf_2
+xden_core en_core vss vss vdd vdd ben_core sky130_fd_sc_hd__buf_2
 xden_lane en_lane vss vss vdd vdd ben_lane sky130_fd_sc_hd__buf_2
 xden_tdc en_tdc vss vss vdd vdd ben_tdc sky130_fd_sc_hd__buf_2
 xden_div en_div vss vss vdd vdd ben_div sky130_fd_sc_hd__buf_2
