@@ -352,14 +352,14 @@ def relock(parameters, restart_phase, step=RELOCK_STEP, seed=SEED):
     """Time (s) from standby exit to a phase error under LOCK_LIMIT for good.
 
     The oscillator restarts at restart_phase (cycles) from its lock phase and the reference has
-    moved by step; the codes and integrator are those held at lock. The logic waits the
-    oscillator's restart time, takes the retained codes as a preset and waits its settling
-    edges before its first sample.
+    moved by step; the codes and integrator are those held at lock. The logic waits its wake
+    wait at its reset value, set from the osc bench's worst restart, takes the retained codes as a
+    preset and waits its settling edges before its first sample.
     """
     band, code, lock = lock_state(parameters)
     loop, _ = locked_loop(parameters, parameters.noise, seed=seed)
     coarse, fine, integral = loop.coarse, loop.fine, loop.logic.integral
-    wake = int(np.ceil(parameters.restart / TREF))
+    wake = control.WAKE_RESET
     start_error = restart_phase * TOSC + step
     result = trajectory(parameters, start_error, RELOCK_CYCLES, fine=fine, integral=integral, coarse=coarse,
                         noise=parameters.noise, seed=seed)

@@ -23,14 +23,17 @@ MODE_WINDOW = 10e-9
 EDGE = 100e-12
 KICK = 10e-3
 # standby exit: the enable rises at WAKE and the I tank gets its thermal charge KICK_DELAY later,
-# once the tail has pulled its node down; the frequency is judged over a trailing window of
-# RESTART_WINDOW against its mean over the last FINAL_WINDOW of the run
+# once the tail has pulled its node down. The frequency, read over windows of RESTART_WINDOW, comes
+# back to its final value as one exponential of about 95 ns at tt, set by the gate bias recovering
+# from the tail node's fall, so the run stops at RESTART_STOP and the final value and the time to
+# SETTLED_SHARE of a fine step come from a fit of that exponential from FIT_FROM on
 WAKE = 2e-9
 KICK_DELAY = 1e-9
 KICK_WIDTH = 60e-12
-RESTART_STOP = 400e-9
+RESTART_STOP = 200e-9
 RESTART_WINDOW = 5e-9
-FINAL_WINDOW = 20e-9
+FIT_FROM = 40e-9
+FIT_LIMIT = 10e-6
 SETTLED_SHARE = 0.25
 TANK_INDUCTANCE = 2e-9
 BOLTZMANN = 1.380649e-23
@@ -336,41 +339,59 @@ def restart_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def restart_time(time, value, wake, tolerance, window=RESTART_WINDOW, final=FINAL_WINDOW):
-    """Time from wake until the frequency over a trailing window stays within tolerance (Hz) of its
-    mean over the final part of the run, and that final frequency.
-
-    The final part must itself be settled: its two halves may differ by at most half the tolerance,
-    and the frequency must come within tolerance before the final part begins.
-    """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if not tolerance > 0 or not window > 0 or not final > window:
-        raise waves.WaveformError("restart needs a positive tolerance and a final part longer than its window")
-    if time.shape != value.shape or time.size < 8 or not np.all(np.isfinite(value)):
-        raise waves.WaveformError("restart needs equal finite arrays")
+def windowed_frequency(time, value, start, window=RESTART_WINDOW):
+    """Mean frequency over each run of rising crossings that spans about window, from start on, at
+    the middle of its span."""
     edges = waves.crossings(time, value, 0.0, "rise")
-    edges = edges[edges > wake]
-    end = time[-1]
-    if edges.size < 8 or edges[0] > end - final:
-        raise waves.WaveformError("the oscillator does not run through the final part of the restart run")
-    tail = edges[edges >= end - final]
-    if tail.size < 8:
-        raise waves.WaveformError("too few cycles in the final part of the restart run")
-    settled = (tail.size - 1) / (tail[-1] - tail[0])
-    half = tail.size // 2
-    early = (half - 1) / (tail[half - 1] - tail[0])
-    late = (tail.size - half - 1) / (tail[-1] - tail[half])
-    if abs(late - early) > tolerance / 2:
-        raise waves.WaveformError(f"the frequency still moves by {abs(late - early) / 1e3:.0f} kHz in the final part")
-    count = int(round(window * settled))
-    if count < 2 or edges.size <= count:
+    edges = edges[edges > start]
+    if edges.size < 8:
+        raise waves.WaveformError("the oscillator does not run in the restart run")
+    count = int(round(window * (edges.size - 1) / (edges[-1] - edges[0])))
+    if count < 2 or edges.size <= 2 * count:
         raise waves.WaveformError("the restart run has too few cycles for its window")
-    trailing = count / (edges[count:] - edges[:-count])
-    outside = np.nonzero(np.abs(trailing - settled) > tolerance)[0]
-    reached = edges[count] if outside.size == 0 else edges[count + outside[-1] + 1] if outside[-1] + 1 < trailing.size else end
-    if reached > end - final:
-        raise waves.WaveformError("the frequency comes within tolerance only in the final part of the restart run")
-    return float(reached - wake), float(settled)
+    return (edges[count:] + edges[:-count]) / 2, count / (edges[count:] - edges[:-count])
+
+
+def restart_time(time, value, wake, tolerance, fit_from=FIT_FROM, window=RESTART_WINDOW, limit=FIT_LIMIT):
+    """Time from wake until the frequency stays within tolerance (Hz) of its final value, and that
+    final value (Hz).
+
+    The frequency from wake + fit_from on is fitted as f + a exp(-t / tau); the restart is the later
+    of the last window read outside tolerance of f and the time at which the fit comes within it.
+    A fit that misses its windows by over a fifth of the tolerance, or a restart past limit, fails.
+    """
+    from scipy.optimize import curve_fit
+
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not tolerance > 0:
+        raise waves.WaveformError("restart needs a positive tolerance")
+    if time.shape != value.shape or time.size < 8 or not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise waves.WaveformError("restart needs equal finite arrays")
+    at, frequency = windowed_frequency(time, value, wake, window)
+    late = at >= wake + fit_from
+    if np.count_nonzero(late) < 8 or at[late][-1] - at[late][0] < fit_from:
+        raise waves.WaveformError("the restart run is too short for its fit")
+    t, f = at[late] - at[late][0], frequency[late]
+    span = t[-1]
+    guess = (f[-1], f[0] - f[-1], span / 2)
+
+    def shape(x, final, amount, tau):
+        return final + amount * np.exp(-x / tau)
+
+    try:
+        (final, amount, tau), _ = curve_fit(shape, t, f, p0=guess, bounds=([0, -np.inf, span / 100], [np.inf, np.inf, 100 * span]))
+    except (RuntimeError, ValueError) as error:
+        raise waves.WaveformError(f"the restart's frequency does not fit one exponential: {error}") from None
+    misfit = float(np.sqrt(np.mean((f - shape(t, final, amount, tau)) ** 2)))
+    if misfit > tolerance / 5:
+        raise waves.WaveformError(f"the restart's frequency misses its exponential by {misfit / 1e3:.1f} kHz rms")
+    outside = np.nonzero(np.abs(frequency - final) > tolerance)[0]
+    measured = at[outside[-1]] if outside.size else at[0]
+    fitted = at[late][0] + tau * np.log(abs(amount) / tolerance) if abs(amount) > tolerance else at[late][0]
+    reached = max(measured, fitted) - wake
+    if reached > limit:
+        raise waves.WaveformError(f"the restart would take {reached * 1e6:.1f} us")
+    return float(reached), float(final)
 
 
 # runs
@@ -466,9 +487,15 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(run_sweep, corner)
         mode = pool.submit(run_mode, corner)
+        restart = pool.submit(run_restart, corner)
         steps, log, table = sweep.result()
         _, mode_table = mode.result()
+        _, restart_table = restart.result()
     figures, found = sweep_figures(steps, log, table)
+    restart_s, final = restart_time(restart_table[:, 0], restart_table[:, 1], WAKE,
+                                    SETTLED_SHARE * figures["kv_mhz"] * 1e6)
+    figures.update(restart_ns=restart_s * 1e9, restart_final_ghz=final / 1e9,
+                   restart_kick_uv=thermal_level(corner["temp"])[0] * 1e6)
     figures["osc_mw"] = -spice.measures(log, ["sweep_iosc"])["sweep_iosc"] * corner["vdd"] * 1e3
     figures.update(mode_figures(mode_table))
     figures["tank_q"], figures["tank_q_share"] = run_tank(corner)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bamquad import loop
+from bamquad import control, loop
 
 
 def test_quadrants_follow_i_and_q():
@@ -373,3 +373,106 @@ def test_logic_own_checks_the_copy_against_the_run_s_fine_codes():
         loop.logic_own(start, dict(run, fine=run["fine"][:-1]), loop.SETTLE_PRESETS)
     with pytest.raises(loop.LoopError):
         loop.logic_replay(start, [([1, 0, 0, 1], [1, 0, 0])], loop.SETTLE_PRESETS)
+
+
+def standby_start():
+    start = loop.Start(coarse=16, fine=32, kv=0.38e6, nq=12.5, step=6.25e-12, dither_gain=1.2)
+    start.set_count = 6
+    return start
+
+
+def test_standby_plan_follows_the_logic_through_its_wake_wait():
+    plan = loop.standby_plan(standby_start())
+    # the request falls after the presets and the standby edges; the logic wakes one edge later
+    # and runs its loop after wake_wait edges and the edge that leaves the wake
+    assert plan["wake"] == loop.STANDBY_PRESETS + loop.STANDBY_EDGES + 1
+    assert plan["first"] - plan["wake"] == control.WAKE_RESET + 2
+    assert plan["lead"] == plan["first"] + 1
+
+
+def test_standby_bus_asks_for_standby_then_run():
+    low = loop.STANDBY_PRESETS + loop.STANDBY_EDGES
+    assert loop.standby_bus(low - 1, loop.STANDBY_PRESETS, loop.STANDBY_EDGES)["reg_wdata"] == 2
+    assert loop.standby_bus(low, loop.STANDBY_PRESETS, loop.STANDBY_EDGES)["reg_wdata"] == 0
+
+
+def test_the_logic_copy_is_in_standby_before_the_wake():
+    start = standby_start()
+    plan = loop.standby_plan(start)
+    settings = control.Settings(**{name: int(value) for name, value in loop.logic_presets(start).items()})
+    logic = control.Control()
+    logic.cycle((0, 0), settings, rst_n=False)
+    while logic.state.hold[0]:
+        logic.cycle((0, 0), settings)
+    rows = [logic.cycle((0, 0), settings, preset_load=edge < plan["presets"],
+                        **loop.standby_bus(edge, plan["presets"], plan["edges"])) for edge in range(plan["lead"])]
+    standby = rows[plan["wake"] - 1]
+    assert standby.en_bias and not (standby.en_core or standby.en_lane or standby.en_tdc or standby.en_div)
+    assert all(row.en_core and row.en_tdc and row.en_div for row in rows[plan["wake"]:])
+    assert {row.fine for row in rows} == {start.fine}
+
+
+def test_standby_deck_asks_on_its_own_bit_and_kicks_after_the_wake():
+    start = standby_start()
+    plan = loop.standby_plan(start)
+    corner = {"name": "tt", "vdd": 1.8, "temp": 27.0, "header": "h", "netlist": "n", "folder": "."}
+    deck, _, _ = loop.loop_deck(corner, start, 3, loop.STANDBY_PRESETS, True, standby=plan)
+    lines = deck.splitlines()
+    logic = next(line for line in lines if line.startswith("alogic "))
+    inputs = logic.split("[")[1].split("]")[0].split()
+    # d_in1 follows d_in0's 32 nodes, most significant bit first, so bit 25 is its seventh node
+    assert inputs[32 + 31 - 25] == "dstandby" and inputs.count("dstandby") == 1
+    assert not any(line.startswith(("iki ", "ikq ")) for line in lines)
+    kick = next(line for line in lines if line.startswith("ikr "))
+    assert kick.split()[1:3] == ["xchip.in", "xchip.ip"]
+    at = float(kick.split("pwl(")[1].split()[2])
+    assert at > loop.FIRST_EDGE + plan["wake"] / loop.FREF
+    request = next(line for line in lines if line.startswith("vrequest "))
+    fall = float(request.split("pwl(")[1].split()[2])
+    edge = loop.FIRST_EDGE + (plan["presets"] + plan["edges"]) / loop.FREF
+    assert edge - 1 / loop.FREF < fall < edge
+    plain, _, _ = loop.loop_deck(corner, start, 3, loop.STANDBY_PRESETS, True)
+    assert "dstandby" not in plain
+
+
+def copy_run(start, plan, cycles):
+    """A standby exit's records as the logic's copy makes them from a steady TDC read."""
+    settings = control.Settings(**{name: int(value) for name, value in loop.logic_presets(start).items()})
+    logic = control.Control()
+    logic.cycle((0, 0), settings, rst_n=False)
+    while logic.state.hold[0]:
+        logic.cycle((0, 0), settings)
+    read = ([False, False, True, False], [True] * 5 + [False] * 19)
+    samples, fine = [read] * (plan["lead"] + cycles), []
+    for edge in range(len(samples)):
+        out = logic.cycle((2, 31), settings, preset_load=edge < plan["presets"],
+                          **loop.standby_bus(edge, plan["presets"], plan["edges"]))
+        if edge >= plan["first"]:
+            fine.append(out.fine)
+    return {"all_samples": samples, "fine": np.array(fine), "phases": np.full(len(fine), 17.0)}
+
+
+def test_standby_replay_matches_its_own_copy_and_catches_a_moved_code():
+    start = standby_start()
+    plan = loop.standby_plan(start)
+    run = copy_run(start, plan, 6)
+    errors = loop.standby_own(start, run, plan)
+    assert errors.shape == (run["fine"].size,) and np.all(np.isfinite(errors))
+    run["fine"][3] += 1
+    with pytest.raises(loop.LoopError):
+        loop.standby_own(start, run, plan)
+
+
+def test_wake_figures_read_the_drift_at_the_wake_end():
+    start = standby_start()
+    plan = {"wake": 4, "first": 10}
+    # 3.2 GHz plus a drift that halves each cycle, from 1.6 MHz in the wake's first cycle
+    frequencies = np.full(12, np.nan)
+    frequencies[4:10] = 3.2e9 + 1.6e6 * 0.5 ** np.arange(6)
+    figures = loop.wake_figures(start, {"plan": plan, "frequencies": frequencies})
+    assert figures["wake_edges"] == 6
+    assert figures["wake_end_drift_khz"] == pytest.approx((50e3 - 200e3) / 2 / 1e3)
+    assert figures["wake_end_drift_quarters"] == pytest.approx(-75e3 / (0.38e6 / 4))
+    frequencies[9] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.wake_figures(start, {"plan": plan, "frequencies": frequencies})

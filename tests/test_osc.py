@@ -179,3 +179,80 @@ def test_sweep_waits_longer_only_after_a_carry():
     steps, _ = osc.schedule()
     long_waits = [(coarse, fine) for coarse, fine, settle, _ in steps if settle == osc.CARRY_SETTLE]
     assert long_waits == [(8, 0), (16, 0), (24, 0), (osc.MID_COARSE, osc.KV_CODES[0])]
+
+
+def settling_wave(final=3.2e9, amount=10e6, tau=80e-9, wake=2e-9, stop=200e-9, step=5e-12, wobble=0.0):
+    """A tank wave from wake on whose frequency is final + amount exp(-(t - wake) / tau)."""
+    time = np.arange(0, stop, step)
+    after = np.clip(time - wake, 0, None)
+    cycles = final * after + amount * tau * (1 - np.exp(-after / tau))
+    cycles += wobble / (2 * np.pi * 20e6) * np.sin(2 * np.pi * 20e6 * after)
+    return time, 0.5 * np.sin(2 * np.pi * cycles) * (time > wake)
+
+
+@pytest.mark.parametrize("tau", [40e-9, 80e-9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_restart_of_a_known_exponential_past_the_run(tau, sign):
+    time, wave = settling_wave(amount=sign * 10e6, tau=tau)
+    restart, final = osc.restart_time(time, wave, 2e-9, 100e3)
+    # 10 MHz falls to 100 kHz in tau ln(100), past the run's end for the longer tau
+    assert restart == pytest.approx(tau * np.log(100), rel=0.02)
+    assert final == pytest.approx(3.2e9, abs=5e3)
+
+
+def test_restart_that_settles_inside_the_run():
+    time, wave = settling_wave(amount=10e6, tau=12e-9)
+    restart, _ = osc.restart_time(time, wave, 2e-9, 100e3)
+    assert restart == pytest.approx(12e-9 * np.log(100), rel=0.05)
+
+
+def test_restart_counts_from_the_wake():
+    time, wave = settling_wave(tau=40e-9, wake=30e-9, stop=230e-9)
+    restart, _ = osc.restart_time(time, wave, 30e-9, 100e3)
+    assert restart == pytest.approx(40e-9 * np.log(100), rel=0.02)
+
+
+def test_garbled_restart_runs_fail():
+    time, wave = settling_wave()
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time, np.where(time > 1e-7, np.nan, wave), 2e-9, 100e3)
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time[time < 40e-9], wave[time < 40e-9], 2e-9, 100e3)
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time, np.zeros_like(time), 2e-9, 100e3)
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time, wave, 2e-9, 0.0)
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time, wave[:-1], 2e-9, 100e3)
+
+
+def test_a_frequency_that_is_not_one_exponential_fails():
+    # a 1 MHz wobble at 20 MHz on top of the settling
+    time, wave = settling_wave(wobble=1e6)
+    with pytest.raises(waves.WaveformError):
+        osc.restart_time(time, wave, 2e-9, 100e3)
+
+
+def test_thermal_kick_puts_the_tank_thermal_level_on_the_i_tank():
+    level, capacitance = osc.thermal_level(27.0)
+    # kT/C of 1.24 pF at 300 K
+    assert capacitance == pytest.approx(1.237e-12, rel=1e-2)
+    assert level == pytest.approx(57.8e-6, rel=1e-2)
+    line, = osc.restart_kick({"temp": 27.0}, 3e-9)
+    assert line.startswith("ikr in ip ")
+    points = pwl_points(line)
+    charge = np.trapezoid([current for _, current in points], [at for at, _ in points])
+    assert charge / capacitance == pytest.approx(level, rel=1e-3)
+
+
+def test_restart_deck_leaves_standby_at_the_wake():
+    corner = {"name": "tt", "vdd": 1.8, "temp": 27.0, "header": "h.spice", "netlist": "n.spice"}
+    deck = osc.restart_deck(corner)
+    lines = deck.splitlines()
+    enable = next(line for line in lines if line.startswith("ven "))
+    assert pwl_points(enable)[:2] == [(0.0, 0.0), (osc.WAKE, 0.0)]
+    tail = next(line for line in lines if line.startswith("xtail "))
+    assert tail.split()[6] == "en"
+    buffers = [line for line in lines if line.startswith("xb") and line.endswith("cmlbuf")]
+    assert len(buffers) == 4 and all(line.split()[6] == "en" for line in buffers)
+    assert not any(line.startswith(("iki ", "ikq ")) for line in lines)
