@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l90 lab=tail_i}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l91 lab=en}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l92 lab=di}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l93 lab=vss}
-T {core switch for standby, 20 mV at 3 mA, so the tail stays saturated} 1260 -50 0 0 0.2 0.2 {}
+T {core switch for standby, 52 mV at 3 mA at tt, the tail still saturated} 1260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M31
 W=100
 L=0.15
@@ -420,4 +420,4 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l94 lab=tail_q}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l95 lab=en}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l96 lab=dq}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l97 lab=vss}
-T {core switch for standby, 20 mV at 3 mA, so the tail stays saturated} 2760 -50 0 0 0.2 0.2 {}
+T {core switch for standby, 52 mV at 3 mA at tt, the tail still saturated} 2760 -50 0 0 0.2 0.2 {}
