@@ -852,6 +852,9 @@ def whole_figures(start, run, records):
     for index, (error, logic_error, code, dither) in enumerate(zip(errors, logic, run["fine"], run["dither"])):
         print(f"whole cycle {index:3d}: {error * 1e12:8.2f} ps  logic {logic_error * 1e12:7.2f} ps  "
               f"fine {int(code):2d}  dither {int(dither):2d}", file=sys.stderr)
+    # printed before the stop rule is judged, since a standby exit's short run may not reach it
+    print(f"logic_first_error_ps = {logic[0] * 1e12:.6g}")
+    print(f"logic_last_error_ps = {logic[-1] * 1e12:.6g}")
     result = lock_figures(errors, logic)
     records.update(whole_relative=result["relative"], settle_cycle=result["settle_cycle"],
                    lock_phase=result["lock_phase"])

@@ -74,3 +74,32 @@ def test_a_settling_run_that_missed_the_stop_rule_is_drawn_against_its_last_cycl
     with pytest.raises(ValueError, match="settle_errors"):
         loop_plot.read(records(tmp_path / "n.npz", settle_relative=None, settle_model=None, settle_cycle=None,
                                settle_errors=np.full(20, 1e-12)))
+
+
+def standby_records(path, **change):
+    values = {"corner": "tt", "run": "loop-whole at abc1234",
+              "whole_frequencies": np.concatenate([np.full(4, np.nan), 3.2e9 + 2e6 * 0.9 ** np.arange(60)]),
+              "whole_errors": np.linspace(120e-12, 20e-12, 13), "whole_logic": np.linspace(-120e-12, -20e-12, 13),
+              "whole_fine": np.full(13, 32.0)}
+    values.update(change)
+    np.savez(path, **values)
+    return path
+
+
+def test_standby_plot_writes_a_png(tmp_path):
+    image = tmp_path / "standby.png"
+    loop_plot.plot_standby(loop_plot.read_standby(standby_records(tmp_path / "s.npz")), image)
+    assert image.stat().st_size > 1000
+
+
+def test_standby_records_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(ValueError):
+        loop_plot.read_standby(standby_records(tmp_path / "a.npz", whole_logic=np.zeros(5)))
+    with pytest.raises(ValueError):
+        loop_plot.read_standby(standby_records(tmp_path / "b.npz", whole_frequencies=np.full(8, np.nan)))
+    with pytest.raises(ValueError):
+        loop_plot.read_standby(standby_records(tmp_path / "c.npz", whole_errors=np.full(13, np.nan)))
+    path = tmp_path / "d.npz"
+    np.savez(path, corner="tt", run="x", whole_errors=np.zeros(13))
+    with pytest.raises(ValueError):
+        loop_plot.read_standby(path)
