@@ -59,6 +59,12 @@ STANDBY_PRESETS = 1
 STANDBY_EDGES = 2
 STANDBY_CYCLES = 12
 STANDBY_BIT = ("standby", 25, 1)
+# Verilator's registers power up at zero and out of reset, which leaves the wake wait at 0, so the
+# standby exit pulses rst_n low after the first edge; the reset releases on the second edge after
+# it and the presets then run on from the third
+RESET_EDGES = 3
+RESET_AT = 3e-9
+RESET_WIDTH = 100e-12
 # the thermal kick reaches the I tank this long after the enables leave the logic
 STANDBY_KICK = 1e-9
 
@@ -438,7 +444,7 @@ def loop_deck(corner, start, cycles, presets, whole, window=None, standby=None):
         "vlow low 0 0",
         *(start_kicks(prefix, whole) if not standby else standby_lines(corner, standby, prefix)),
         "* bridges",
-        "aclock [ref div_out high preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
+        f"aclock [ref div_out {'resetn' if standby else 'high'} preset high low] [dclk ddiv drst dpreset dhi dlo] sense",
         *(["astandby [request] [dstandby] sense"] if standby else []),
         f"atdc [{' '.join(TDC_NODES)}] [dq3 dq2 dq1 dq0 {' '.join(f'dv{i}' for i in reversed(range(VERN_N)))}] sense",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] logic",
@@ -491,7 +497,8 @@ def start_kicks(prefix, whole):
 def standby_plan(start, presets=STANDBY_PRESETS, edges=STANDBY_EDGES):
     """Deck edges of the standby exit from the logic's Python copy: the edge after which the
     enables rise (wake), the first edge of the loop after the wake wait (first) and the number of
-    edges before the loop's cycles (lead); the request is high over the presets and edges more."""
+    edges before the loop's cycles (lead); the request is high over the presets and edges more.
+    The copy starts from the reset, RESET_EDGES deck edges in."""
     settings = control.Settings(**{name: int(value) for name, value in logic_presets(start).items()})
     logic = control.Control()
     logic.cycle((0, 0), settings, rst_n=False)
@@ -501,9 +508,9 @@ def standby_plan(start, presets=STANDBY_PRESETS, edges=STANDBY_EDGES):
     for edge in range(presets + edges + 2 * 256):
         out = logic.cycle((0, 0), settings, preset_load=edge < presets, **standby_bus(edge, presets, edges))
         if wake is None and edge >= presets + edges and out.en_core:
-            wake = edge
+            wake = edge + RESET_EDGES
         if wake is not None and logic.state.seq == control.LOOP:
-            first = edge + 1
+            first = edge + 1 + RESET_EDGES
             break
     if wake is None or first is None:
         raise LoopError("the logic's copy never leaves standby for its loop")
@@ -519,10 +526,12 @@ def standby_lines(corner, plan, prefix):
     """The standby request, high until mid-cycle after the plan's last standby edge, and a kick of the
     tank's thermal level into the I tank once the enables are up; the tanks rest before it."""
     vdd = corner["vdd"]
-    fall = FIRST_EDGE + (plan["presets"] + plan["edges"] - 0.5) / FREF
+    fall = FIRST_EDGE + (RESET_EDGES + plan["presets"] + plan["edges"] - 0.5) / FREF
+    reset = (f"vreset resetn 0 pwl(0 {vdd} {RESET_AT:g} {vdd} {RESET_AT + 20e-12:g} 0 "
+             f"{RESET_AT + RESET_WIDTH:g} 0 {RESET_AT + RESET_WIDTH + 20e-12:g} {vdd})")
     kick = FIRST_EDGE + plan["wake"] / FREF + logic_delay(corner) + STANDBY_KICK
     kick_lines = osc.restart_kick(corner, kick, f"{prefix}ip", f"{prefix}in")
-    return ["* standby request, then the standby exit's kick",
+    return ["* reset pulse, standby request, then the standby exit's kick", reset,
             f"vrequest request 0 pwl(0 {vdd} {fall:g} {vdd} {fall + 20e-12:g} 0)", *kick_lines]
 
 
@@ -798,7 +807,7 @@ def whole_lock(corner, start, cycles=None):
     start.set_count = int(round(start.nq - start.seam - 0.5 - 0.5 * start.nq))
     plan = standby_plan(start)
     planned = STANDBY_CYCLES if cycles is None else cycles
-    run = run_loop(corner, start, planned, STANDBY_PRESETS, True, "whole", standby=plan)
+    run = run_loop(corner, start, planned, RESET_EDGES + STANDBY_PRESETS, True, "whole", standby=plan)
     run.update(cycles=planned, plan=plan)
     return start, run
 
@@ -812,14 +821,14 @@ def standby_own(start, run, plan):
     while logic.state.hold[0]:
         logic.cycle((0, 0), settings)
     fine, delays = [], []
-    for edge, (quad, vern) in enumerate(run["all_samples"]):
-        if edge >= plan["first"]:
+    for edge, (quad, vern) in enumerate(run["all_samples"][RESET_EDGES:]):
+        if edge + RESET_EDGES >= plan["first"]:
             delays.append(logic.state.delays[0])
         code = sum(int(bit) << (3 - place) for place, bit in enumerate(quad))
         bits = sum(int(bit) << place for place, bit in enumerate(vern))
         out = logic.cycle((code, bits), settings, preset_load=edge < plan["presets"],
                           **standby_bus(edge, plan["presets"], plan["edges"]))
-        if edge >= plan["first"]:
+        if edge + RESET_EDGES >= plan["first"]:
             fine.append(out.fine)
     fine, measured = np.array(fine), np.asarray(run["fine"], int)[:len(fine)]
     moved = np.nonzero(fine != measured)[0]

@@ -179,14 +179,17 @@ def plot_standby(records, image_path):
     before = frequencies.size
     figure, (wake, phase, code) = plt.subplots(3, 1, figsize=(7.5, 7.0), dpi=100,
                                                gridspec_kw={"height_ratios": (2, 2, 1)})
-    running = np.isfinite(frequencies)
+    # cycles where the tank had not yet grown cross zero on noise, far off the band
+    running = np.isfinite(frequencies) & (np.abs(frequencies - 3.2e9) < 200e6)
     wake.plot(np.arange(before)[running], (frequencies[running] - 3.2e9) / 1e6, color="black", marker=".",
               markersize=3, linewidth=1.0)
     wake.set_xlabel("reference cycle from the presets")
     wake.set_ylabel("frequency - 3.2 GHz (MHz)")
     wake.grid(True, linewidth=0.3)
     cycles = np.arange(logic.size)
-    phase.plot(cycles, -logic, color="tab:blue", linewidth=1.0, marker=".", markersize=3,
+    # the logic wraps its error into half a cycle; it is unwrapped here as its own unwrap does
+    own = np.unwrap(-logic / (tosc * 1e12) * 2 * np.pi) * tosc * 1e12 / (2 * np.pi)
+    phase.plot(cycles, own, color="tab:blue", linewidth=1.0, marker=".", markersize=3,
                label="the logic's own error, negated")
     phase.plot(cycles, tank, color="black", linewidth=0.8, linestyle="--",
                label="delay to I's edge, from the logic's first read")

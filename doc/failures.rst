@@ -556,6 +556,20 @@ Whole deck to the stop rule slipped cycles
    97.9 min of CPU (whole deck 5169 s at 6.6 s/ns). Not fixed: a start nearer 100 ps, on the side
    that the drift shortens, would stay inside half a cycle.
 
+Whole deck's standby exit without a reset
+   make loop-whole at tt (06cb3ac, schematic) ran the whole deck as a standby exit with the wake wait
+   at 60 edges, but its logic waited about one edge. Verilator's registers power up at zero and out of
+   reset, and the deck never reset the logic, so the register block held a wake wait of 0 where the
+   logic's Python copy, which starts from a reset, held 60; the bench stopped when the copy's fine code
+   (43) left the run's (40) at the first planned loop edge. The deck's tank also grew from the
+   operating point during the first preset edges, so standby lasted one reference cycle after a run.
+   The loop therefore took its first sample one or two reference cycles after the enables rose, while
+   the restart drift was still a few MHz: the phase error went from 184 to 239 ps, then fell without a
+   slip to 53 ps at the run's end (about 73 loop cycles), the fine code from 43 to 38 and back to 41,
+   and the divider counted 32 in every period. It took 116 min of CPU (whole deck 6195 s, 7.8 s a
+   simulated ns). The standby deck now pulses rst_n low after the first edge and runs its presets after
+   the reset's release, and the copy follows the same edges; not yet run on the whole deck.
+
 Windowed calibration stopped on repeated time points
    The first ss run of the loop bench after the TDC's new bench reference stopped after its windowed
    calibration with "time must increase": ngspice writes a breakpoint's time twice, and the window

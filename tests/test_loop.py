@@ -385,7 +385,7 @@ def test_standby_plan_follows_the_logic_through_its_wake_wait():
     plan = loop.standby_plan(standby_start())
     # the request falls after the presets and the standby edges; the logic wakes one edge later
     # and runs its loop after wake_wait edges and the edge that leaves the wake
-    assert plan["wake"] == loop.STANDBY_PRESETS + loop.STANDBY_EDGES + 1
+    assert plan["wake"] == loop.RESET_EDGES + loop.STANDBY_PRESETS + loop.STANDBY_EDGES + 1
     assert plan["first"] - plan["wake"] == control.WAKE_RESET + 2
     assert plan["lead"] == plan["first"] + 1
 
@@ -405,10 +405,14 @@ def test_the_logic_copy_is_in_standby_before_the_wake():
     while logic.state.hold[0]:
         logic.cycle((0, 0), settings)
     rows = [logic.cycle((0, 0), settings, preset_load=edge < plan["presets"],
-                        **loop.standby_bus(edge, plan["presets"], plan["edges"])) for edge in range(plan["lead"])]
-    standby = rows[plan["wake"] - 1]
+                        **loop.standby_bus(edge, plan["presets"], plan["edges"]))
+            for edge in range(plan["first"] - loop.RESET_EDGES)]
+    # the copy starts from the reset, so its edges run RESET_EDGES behind the deck's
+    wake = plan["wake"] - loop.RESET_EDGES
+    standby = rows[wake - 1]
     assert standby.en_bias and not (standby.en_core or standby.en_lane or standby.en_tdc or standby.en_div)
-    assert all(row.en_core and row.en_tdc and row.en_div for row in rows[plan["wake"]:])
+    assert logic.state.wake_wait == control.WAKE_RESET
+    assert all(row.en_core and row.en_tdc and row.en_div for row in rows[wake:])
     assert {row.fine for row in rows} == {start.fine}
 
 
@@ -416,7 +420,7 @@ def test_standby_deck_asks_on_its_own_bit_and_kicks_after_the_wake():
     start = standby_start()
     plan = loop.standby_plan(start)
     corner = {"name": "tt", "vdd": 1.8, "temp": 27.0, "header": "h", "netlist": "n", "folder": "."}
-    deck, _, _ = loop.loop_deck(corner, start, 3, loop.STANDBY_PRESETS, True, standby=plan)
+    deck, _, _ = loop.loop_deck(corner, start, 3, loop.RESET_EDGES + loop.STANDBY_PRESETS, True, standby=plan)
     lines = deck.splitlines()
     logic = next(line for line in lines if line.startswith("alogic "))
     inputs = logic.split("[")[1].split("]")[0].split()
@@ -429,8 +433,13 @@ def test_standby_deck_asks_on_its_own_bit_and_kicks_after_the_wake():
     assert at > loop.FIRST_EDGE + plan["wake"] / loop.FREF
     request = next(line for line in lines if line.startswith("vrequest "))
     fall = float(request.split("pwl(")[1].split()[2])
-    edge = loop.FIRST_EDGE + (plan["presets"] + plan["edges"]) / loop.FREF
+    edge = loop.FIRST_EDGE + (loop.RESET_EDGES + plan["presets"] + plan["edges"]) / loop.FREF
     assert edge - 1 / loop.FREF < fall < edge
+    # the logic is reset between its first two edges, and its clock bridge reads the pulse
+    reset = next(line for line in lines if line.startswith("vreset "))
+    low = float(reset.split("pwl(")[1].split()[4])
+    assert loop.FIRST_EDGE < low < loop.FIRST_EDGE + 1 / loop.FREF
+    assert "aclock [ref div_out resetn preset high low]" in deck
     plain, _, _ = loop.loop_deck(corner, start, 3, loop.STANDBY_PRESETS, True)
     assert "dstandby" not in plain
 
@@ -444,10 +453,10 @@ def copy_run(start, plan, cycles):
         logic.cycle((0, 0), settings)
     read = ([False, False, True, False], [True] * 5 + [False] * 19)
     samples, fine = [read] * (plan["lead"] + cycles), []
-    for edge in range(len(samples)):
+    for edge in range(len(samples) - loop.RESET_EDGES):
         out = logic.cycle((2, 31), settings, preset_load=edge < plan["presets"],
                           **loop.standby_bus(edge, plan["presets"], plan["edges"]))
-        if edge >= plan["first"]:
+        if edge + loop.RESET_EDGES >= plan["first"]:
             fine.append(out.fine)
     return {"all_samples": samples, "fine": np.array(fine), "phases": np.full(len(fine), 17.0)}
 
