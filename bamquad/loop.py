@@ -56,7 +56,7 @@ KICK_AT = 2e-9
 # for standby on cosim_top's request bit over STANDBY_EDGES more edges and then leaves it, and the
 # logic raises the enables, waits its wake wait and relocks; STANDBY_CYCLES loop cycles follow
 STANDBY_PRESETS = 1
-STANDBY_EDGES = 2
+STANDBY_EDGES = 5
 STANDBY_CYCLES = 12
 STANDBY_BIT = ("standby", 25, 1)
 # Verilator's registers power up at zero and out of reset, which leaves the wake wait at 0, so the

@@ -384,9 +384,9 @@ C {devices/lab_pin.sym} 2420 450 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 2420 420 0 1 {name=l82 lab=vss}
 T {source switch, 10 mV drop} 2460 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30
-W=100
+W=400
 L=0.15
-nf=10
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,11 +401,11 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l90 lab=tail_i}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l91 lab=en}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l92 lab=di}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l93 lab=vss}
-T {core switch for standby, 52 mV at 3 mA at tt, the tail still saturated} 1260 -50 0 0 0.2 0.2 {}
+T {core switch for standby: 100 um dropped 52 mV at tt and cost the ss amplitude, 400 um about 13 mV} 1260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M31
-W=100
+W=400
 L=0.15
-nf=10
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,4 +420,4 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l94 lab=tail_q}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l95 lab=en}
 C {devices/lab_pin.sym} 2720 30 0 1 {name=l96 lab=dq}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l97 lab=vss}
-T {core switch for standby, 52 mV at 3 mA at tt, the tail still saturated} 2760 -50 0 0 0.2 0.2 {}
+T {core switch for standby: 100 um dropped 52 mV at tt and cost the ss amplitude, 400 um about 13 mV} 2760 -50 0 0 0.2 0.2 {}

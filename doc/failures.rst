@@ -110,19 +110,25 @@ Bias does not start within the first cycles
    instead of 0.99 V), so the original sizes were kept. The start-up is well inside the 1 us bias
    wait of the sequencer. The loop bench presets the bias nodes to their operating point.
 
+Core switch cost the ss amplitude
+   The tail DAC's standby switches in series with the tail's drains were first 100 um wide, which
+   dropped 52 mV at tt. The osc bench at ss (861bba7) then read 0.3996 V with every bank on, against
+   0.413 V before the switch, and the cores drew 12.77 mW against 13.02. The switches are now 400 um
+   wide.
+
 Restart from standby held up by the gate bias
-   With the tail switched off for standby (the tail DAC's series switches, 100 um each, 52 mV at tt),
-   the oscillator started from the standby operating point with a kick of the tank's thermal level
-   reaches its amplitude within 10 ns at tt and 30 ns at ss and -40 C, but its frequency then comes
-   back to its final value as one exponential of about 95 ns at tt from 17 MHz away. It came within a
-   quarter of a fine step only after 0.49 us at tt, 0.61 to 0.67 us at ss, 0.58 to 0.65 us at ss_cold
-   and 0.40 us at ff (the osc bench's restart deck alone at 06cb3ac, 200 to 400 ns runs, the range for
-   K_v of 0.30 to 0.42 MHz a code). In standby the tail node floats up to 1.36 V, where the cores stop
-   conducting. At the wake it falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down
-   by about 40 mV through the pairs' gate capacitance, and the gate bias then recovers through Rb and
-   the beta multiplier's vb output. The wake wait's placeholder of 200 ns was therefore too short, and
-   it is now 80 edges. Not fixed: a tail node held near its running level in standby, or a stiffer vb,
-   would shorten the restart and the relock.
+   With the tail switched off for standby (the tail DAC's series switches), the oscillator started from
+   the standby operating point with a kick of the tank's thermal level reaches its amplitude within 10
+   ns at tt and 30 ns at ss and -40 C, but its frequency then comes back to its final value as one
+   exponential of about 95 ns at tt from 17 MHz away. It came within a quarter of a fine step only
+   after 0.49 us at tt, 0.61 to 0.67 us at ss, 0.58 to 0.65 us at ss_cold and 0.40 us at ff (the osc
+   bench's restart deck alone at 06cb3ac, 200 to 400 ns runs, the range for K_v of 0.30 to 0.42 MHz a
+   code). In standby the tail node floats up to 1.36 V, where the cores stop conducting. At the wake it
+   falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down by about 40 mV through the
+   pairs' gate capacitance, and the gate bias then recovers through Rb and the beta multiplier's vb
+   output. The wake wait's placeholder of 200 ns was therefore too short, and it is now 80 edges. Not
+   fixed: a tail node held near its running level in standby, or a stiffer vb, would shorten the
+   restart and the relock.
 
 TDC
 ---
@@ -561,14 +567,19 @@ Whole deck's standby exit without a reset
    at 60 edges, but its logic waited about one edge. Verilator's registers power up at zero and out of
    reset, and the deck never reset the logic, so the register block held a wake wait of 0 where the
    logic's Python copy, which starts from a reset, held 60; the bench stopped when the copy's fine code
-   (43) left the run's (40) at the first planned loop edge. The deck's tank also grew from the
-   operating point during the first preset edges, so standby lasted one reference cycle after a run.
-   The loop therefore took its first sample one or two reference cycles after the enables rose, while
-   the restart drift was still a few MHz: the phase error went from 184 to 239 ps, then fell without a
-   slip to 53 ps at the run's end (about 73 loop cycles), the fine code from 43 to 38 and back to 41,
-   and the divider counted 32 in every period. It took 116 min of CPU (whole deck 6195 s, 7.8 s a
-   simulated ns). The standby deck now pulses rst_n low after the first edge and runs its presets after
-   the reset's release, and the copy follows the same edges; not yet run on the whole deck.
+   (43) left the run's (40) at the first planned loop edge. Replayed with a wake wait of 0, the copy
+   gives the run's fine code at every edge. The deck's tank also grew from the operating point during
+   the first preset edges, so standby lasted one reference cycle after a run. The loop therefore took
+   its first sample one or two reference cycles after the enables rose, while the restart drift was
+   still a few MHz: the phase error went from 184 to 239 ps, then fell without a slip to 53 ps at the
+   run's end (about 73 loop cycles), the fine code from 43 to 38 and back to 41, and the divider
+   counted 32 in every period. It took 116 min of CPU (whole deck 6195 s, 7.8 s a simulated ns). The
+   standby deck now pulses rst_n low for 100 ps after the first edge, runs its presets after the
+   reset's release and holds standby for five edges, and the copy follows the same edges. On a deck of
+   the logic alone (the logic's enable and code bridges into resistors, tt) the enables then fall for
+   those five edges, the logic waits 80 edges and its fine code first moves after the planned edge; the
+   pulse also drops the bias enable for about 90 ps, since a preset needs rst_n high. Not yet run on
+   the whole deck.
 
 Windowed calibration stopped on repeated time points
    The first ss run of the loop bench after the TDC's new bench reference stopped after its windowed
