@@ -33,7 +33,7 @@ module regs (
     // reference edges. The rest read back codes and calibration results, each field's
     // top eight bits where it is wider; the read is combinational from the address.
     localparam logic [7:0] THRESHOLD_RESET = 8'd32;   // two vernier codes, 13 ps at tt
-    localparam logic [7:0] WAKE_RESET      = 8'd80;   // the osc bench's worst restart, 0.67 us at ss, and a fifth more
+    localparam logic [7:0] WAKE_RESET      = 8'd80;   // the osc bench's worst restart, 0.57 us at ss, and 0.23 us of margin
 
     always_ff @(posedge clk_ref or posedge reset) begin
         if (reset) begin
