@@ -128,8 +128,8 @@ Restart from standby held up by the gate bias
    the pairs' gate-source capacitance, and the gate bias then recovers through Rb and the beta
    multiplier's vb output. The wake wait's placeholder of 200 ns was therefore too short, and it is now
    80 edges. With it the logic cases' standby relock takes up to 190 edges of the 200 that 2 us allow,
-   and at 70 edges one case took 202, so the margin is the relock's, not the restart's. Not fixed: a
-   tail node held near its running level in standby, or a stiffer vb, would shorten the restart and the
+   and with 70 edges one case took 202, so the relock sits near its limit either way. Not fixed: a tail
+   node held near its running level in standby, or a stiffer vb, would shorten the restart and the
    relock.
 
 TDC
