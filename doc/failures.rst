@@ -121,16 +121,16 @@ Restart from standby held up by the gate bias
    the standby operating point with a kick of the tank's thermal level reaches its amplitude within 10
    ns at tt and 30 ns at ss and -40 C, but its frequency then comes back to its final value as one
    exponential of about 95 ns at tt from 17 MHz away. The osc bench reads it within a quarter of a fine
-   step only after 456 ns at tt (861bba7, 100 um switches) and 571 ns at ss (d012458); the restart deck
-   alone gave 0.58 to 0.65 us at ss_cold for K_v of 0.30 to 0.42 MHz a code (06cb3ac, outside the
-   bench). In standby the tail node floats up to 1.36 V, where the cores stop conducting. At the wake
-   it falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down by about 40 mV through
-   the pairs' gate-source capacitance, and the gate bias then recovers through Rb and the beta
-   multiplier's vb output. The wake wait's placeholder of 200 ns was therefore too short, and it is now
-   80 edges. With it the logic cases' standby relock takes up to 190 edges of the 200 that 2 us allow,
-   and with 70 edges one case took 202, so the relock sits near its limit either way. Not fixed: a tail
-   node held near its running level in standby, or a stiffer vb, would shorten the restart and the
-   relock.
+   step only after 456 ns at tt (861bba7, 100 um switches) 571 ns at ss and 389 ns at ff (d012458); the
+   restart deck alone gave 0.58 to 0.65 us at ss_cold for K_v of 0.30 to 0.42 MHz a code (06cb3ac,
+   outside the bench). In standby the tail node floats up to 1.36 V, where the cores stop conducting.
+   At the wake it falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down by about 40
+   mV through the pairs' gate-source capacitance, and the gate bias then recovers through Rb and the
+   beta multiplier's vb output. The wake wait's placeholder of 200 ns was therefore too short, and it
+   is now 80 edges. With it the logic cases' standby relock takes up to 190 edges of the 200 that 2 us
+   allow, and with 70 edges one case took 202, so the relock sits near its limit either way. Not fixed:
+   a tail node held near its running level in standby, or a stiffer vb, would shorten the restart and
+   the relock.
 
 TDC
 ---
