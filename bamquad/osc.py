@@ -22,6 +22,21 @@ MODE_STOP = 100e-9
 MODE_WINDOW = 10e-9
 EDGE = 100e-12
 KICK = 10e-3
+# standby exit: the enable rises at WAKE and the I tank gets its thermal charge KICK_DELAY later,
+# once the tail has pulled its node down. The frequency, read over windows of RESTART_WINDOW, comes
+# back to its final value as one exponential of about 95 ns at tt, set by the gate bias recovering
+# from the tail node's fall, so the run stops at RESTART_STOP and the final value and the time to
+# SETTLED_SHARE of a fine step come from a fit of that exponential from FIT_FROM on
+WAKE = 2e-9
+KICK_DELAY = 1e-9
+KICK_WIDTH = 60e-12
+RESTART_STOP = 200e-9
+RESTART_WINDOW = 5e-9
+FIT_FROM = 40e-9
+FIT_LIMIT = 10e-6
+SETTLED_SHARE = 0.25
+TANK_INDUCTANCE = 2e-9
+BOLTZMANN = 1.380649e-23
 COARSE_BITS = 5
 FINE_BITS = 6
 COARSE_TOP = 2 ** COARSE_BITS - 1
@@ -140,7 +155,7 @@ def tank_deck(corner):
         f"vosc vosc 0 {vdd}",
         *(f"v{kind}{bit} {kind}{bit} 0 {on * vdd}" for kind, bit, on in codes),
         "xbias vosc vbn vb vbody vosc 0 bias_beta",
-        "xtail 0 0 0 0 0 tail_i tail_q vosc 0 tail_dac",
+        "xtail 0 0 0 0 0 0 tail_i tail_q vosc 0 tail_dac",
         "x1 ip in qp qn c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 tail_i tail_q vb vbody vosc 0 qvco",
         "xbli ip in lip lin vbn vosc vosc 0 cmlbuf",
         "xbii ip in iip iin vbn vosc vosc 0 cmlbuf",
@@ -229,10 +244,32 @@ def kicks(lagging, period):
     return lines
 
 
-def deck(corner, levels, lagging, stop, save):
+def enable_source(at, vdd):
+    """The core and buffer enable, low at the operating point and raised at at through a kit buffer."""
+    return [f"ven en_src 0 pwl(0 0 {at:.6g} 0 {at + EDGE:.6g} {vdd})", "ren en_src en_a 1k",
+            "xden en_a 0 0 vdig vdig en sky130_fd_sc_hd__buf_2"]
+
+
+def thermal_level(temperature, frequency=3.2e9):
+    """The tank's rms thermal voltage sqrt(kT/C) (V), C from the coil and the frequency."""
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * TANK_INDUCTANCE)
+    return float(np.sqrt(BOLTZMANN * (temperature + 273.15) / capacitance)), capacitance
+
+
+def restart_kick(corner, at, plus="ip", minus="in"):
+    """A kick that puts the thermal level on the I tank alone, which starts both modes alike."""
+    level, capacitance = thermal_level(corner["temp"])
+    current = level * capacitance / KICK_WIDTH
+    return [f"ikr {minus} {plus} pwl(0 0 {at:.4g} 0 {at + 20e-12:.4g} {current:.4g} {at + 60e-12:.4g} {current:.4g} "
+            f"{at + 80e-12:.4g} 0)"]
+
+
+def deck(corner, levels, lagging, stop, save, wake=None):
+    """The oscillator bench's deck up to its tran line; with wake set, the deck leaves standby then."""
     vdd = corner["vdd"]
     tail = " ".join("vosc" if TAIL_CODE >> k & 1 else "0" for k in (3, 2, 1, 0))
     period = 1 / (3.5e9 if levels[0][1] == 0 else 3.2e9)
+    enable = "vbuf" if wake is None else "en"
     lines = [
         f"* oscillator bench, {corner['name']}",
         f".include {corner['header']}",
@@ -242,17 +279,17 @@ def deck(corner, levels, lagging, stop, save):
         f"vbuf vbuf 0 {vdd}",
         f"vdig vdig 0 {vdd}",
         "xbias vosc vbn vb vbody vosc 0 bias_beta",
-        f"xtail {tail} vbn tail_i tail_q vosc 0 tail_dac",
+        f"xtail {tail} vbn {'vosc' if wake is None else 'en'} tail_i tail_q vosc 0 tail_dac",
         "x1 ip in qp qn c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 tail_i tail_q vb vbody vosc 0 qvco",
         # lane and internal buffer on every tank pair
-        "xbli ip in lip lin vbn vbuf vbuf 0 cmlbuf",
-        "xbii ip in iip iin vbn vbuf vbuf 0 cmlbuf",
-        "xblq qp qn lqp lqn vbn vbuf vbuf 0 cmlbuf",
-        "xbiq qp qn iqp iqn vbn vbuf vbuf 0 cmlbuf",
+        f"xbli ip in lip lin vbn {enable} vbuf 0 cmlbuf",
+        f"xbii ip in iip iin vbn {enable} vbuf 0 cmlbuf",
+        f"xblq qp qn lqp lqn vbn {enable} vbuf 0 cmlbuf",
+        f"xbiq qp qn iqp iqn vbn {enable} vbuf 0 cmlbuf",
         # buffer outputs: next-stage input and wire estimate
         *(f"c{node} {node} 0 20f" for node in ("lip", "lin", "iip", "iin", "lqp", "lqn", "iqp", "iqn")),
         *code_sources(levels, vdd),
-        *kicks(lagging, period),
+        *(kicks(lagging, period) if wake is None else enable_source(wake, vdd) + restart_kick(corner, wake + KICK_DELAY)),
         ".options method=trap klu",
         ".control",
         *(f"save {vector}" for vector in save),
@@ -293,7 +330,76 @@ def mode_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+def restart_deck(corner):
+    """Standby exit at mid band: bias on, tail and buffers off at the operating point, so every
+    coupling node sits at its common mode, then the enable and a thermal kick."""
+    levels = [(0.0, MID_COARSE, (FINE_TOP + 1) // 2)]
+    lines = deck(corner, levels, True, RESTART_STOP, ["v(ip)", "v(in)", "v(tail_i)"], wake=WAKE)
+    lines += ["let vi = v(ip)-v(in)", "wrdata restart.txt vi v(tail_i)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def windowed_frequency(time, value, start, window=RESTART_WINDOW):
+    """Mean frequency over each run of rising crossings that spans about window, from start on, at
+    the middle of its span."""
+    edges = waves.crossings(time, value, 0.0, "rise")
+    edges = edges[edges > start]
+    if edges.size < 8:
+        raise waves.WaveformError("the oscillator does not run in the restart run")
+    count = int(round(window * (edges.size - 1) / (edges[-1] - edges[0])))
+    if count < 2 or edges.size <= 2 * count:
+        raise waves.WaveformError("the restart run has too few cycles for its window")
+    return (edges[count:] + edges[:-count]) / 2, count / (edges[count:] - edges[:-count])
+
+
+def restart_time(time, value, wake, tolerance, fit_from=FIT_FROM, window=RESTART_WINDOW, limit=FIT_LIMIT):
+    """Time from wake until the frequency stays within tolerance (Hz) of its final value, and that
+    final value (Hz).
+
+    The frequency from wake + fit_from on is fitted as f + a exp(-t / tau); the restart is the later
+    of the last window read outside tolerance of f and the time at which the fit comes within it.
+    A fit that misses its windows by over a fifth of the tolerance, or a restart past limit, fails.
+    """
+    from scipy.optimize import curve_fit
+
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not tolerance > 0:
+        raise waves.WaveformError("restart needs a positive tolerance")
+    if time.shape != value.shape or time.size < 8 or not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise waves.WaveformError("restart needs equal finite arrays")
+    at, frequency = windowed_frequency(time, value, wake, window)
+    late = at >= wake + fit_from
+    if np.count_nonzero(late) < 8 or at[late][-1] - at[late][0] < fit_from:
+        raise waves.WaveformError("the restart run is too short for its fit")
+    t, f = at[late] - at[late][0], frequency[late]
+    span = t[-1]
+    guess = (f[-1], f[0] - f[-1], span / 2)
+
+    def shape(x, final, amount, tau):
+        return final + amount * np.exp(-x / tau)
+
+    try:
+        (final, amount, tau), _ = curve_fit(shape, t, f, p0=guess, bounds=([0, -np.inf, span / 100], [np.inf, np.inf, 100 * span]))
+    except (RuntimeError, ValueError) as error:
+        raise waves.WaveformError(f"the restart's frequency does not fit one exponential: {error}") from None
+    misfit = float(np.sqrt(np.mean((f - shape(t, final, amount, tau)) ** 2)))
+    if misfit > tolerance / 5:
+        raise waves.WaveformError(f"the restart's frequency misses its exponential by {misfit / 1e3:.1f} kHz rms")
+    outside = np.nonzero(np.abs(frequency - final) > tolerance)[0]
+    measured = at[outside[-1]] if outside.size else at[0]
+    fitted = at[late][0] + tau * np.log(abs(amount) / tolerance) if abs(amount) > tolerance else at[late][0]
+    reached = max(measured, fitted) - wake
+    if reached > limit:
+        raise waves.WaveformError(f"the restart would take {reached * 1e6:.1f} us")
+    return float(reached), float(final)
+
+
 # runs
+
+def run_restart(corner):
+    log = spice.run(restart_deck(corner), corner["folder"], "osc_restart")
+    return log, _table(corner["folder"] / "restart.txt", 2)
+
 
 def run_sweep(corner):
     steps, stop = schedule()
@@ -381,9 +487,15 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(run_sweep, corner)
         mode = pool.submit(run_mode, corner)
+        restart = pool.submit(run_restart, corner)
         steps, log, table = sweep.result()
         _, mode_table = mode.result()
+        _, restart_table = restart.result()
     figures, found = sweep_figures(steps, log, table)
+    restart_s, final = restart_time(restart_table[:, 0], restart_table[:, 1], WAKE,
+                                    SETTLED_SHARE * figures["kv_mhz"] * 1e6)
+    figures.update(restart_ns=restart_s * 1e9, restart_final_ghz=final / 1e9,
+                   restart_kick_uv=thermal_level(corner["temp"])[0] * 1e6)
     figures["osc_mw"] = -spice.measures(log, ["sweep_iosc"])["sweep_iosc"] * corner["vdd"] * 1e3
     figures.update(mode_figures(mode_table))
     figures["tank_q"], figures["tank_q_share"] = run_tank(corner)

@@ -110,6 +110,28 @@ Bias does not start within the first cycles
    instead of 0.99 V), so the original sizes were kept. The start-up is well inside the 1 us bias
    wait of the sequencer. The loop bench presets the bias nodes to their operating point.
 
+Core switch cost the ss amplitude
+   The tail DAC's standby switches in series with the tail's drains were first 100 um wide, which
+   dropped 52 mV at tt. The osc bench at ss (861bba7) then read 0.3996 V with every bank on, against
+   0.413 V before the switch, and the cores drew 12.77 mW against 13.02. The switches are now 400 um
+   wide.
+
+Restart from standby held up by the gate bias
+   With the tail switched off for standby (the tail DAC's series switches), the oscillator started from
+   the standby operating point with a kick of the tank's thermal level reaches its amplitude within 10
+   ns at tt and 30 ns at ss and -40 C, but its frequency then comes back to its final value as one
+   exponential of about 95 ns at tt from 17 MHz away. The osc bench reads it within a quarter of a fine
+   step only after 456 ns at tt (861bba7, 100 um switches) 571 ns at ss and 389 ns at ff (d012458); the
+   restart deck alone gave 0.58 to 0.65 us at ss_cold for K_v of 0.30 to 0.42 MHz a code (06cb3ac,
+   outside the bench). In standby the tail node floats up to 1.36 V, where the cores stop conducting.
+   At the wake it falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down by about 40
+   mV through the pairs' gate-source capacitance, and the gate bias then recovers through Rb and the
+   beta multiplier's vb output. The wake wait's placeholder of 200 ns was therefore too short, and it
+   is now 80 edges. With it the logic cases' standby relock takes up to 190 edges of the 200 that 2 us
+   allow, and with 70 edges one case took 202, so the relock sits near its limit either way. Not fixed:
+   a tail node held near its running level in standby, or a stiffer vb, would shorten the restart and
+   the relock.
+
 TDC
 ---
 
@@ -594,6 +616,25 @@ Whole deck to the stop rule slipped cycles
    while the fine code crept from 35 to 45, so the stop rule was not met within 74 cycles. It took
    97.9 min of CPU (whole deck 5169 s at 6.6 s/ns). Not fixed: a start nearer 100 ps, on the side
    that the drift shortens, would stay inside half a cycle.
+
+Whole deck's standby exit without a reset
+   make loop-whole at tt (06cb3ac, schematic) ran the whole deck as a standby exit with the wake wait
+   at 60 edges, but its logic waited about one edge. Verilator's registers power up at zero and out of
+   reset, and the deck never reset the logic, so the register block held a wake wait of 0 where the
+   logic's Python copy, which starts from a reset, held 60; the bench stopped when the copy's fine code
+   (43) left the run's (40) at the first planned loop edge. Replayed with a wake wait of 0, the copy
+   gives the run's fine code at every edge. The deck's tank also grew from the operating point during
+   the first preset edges, so standby lasted one reference cycle after a run. The loop therefore took
+   its first sample one or two reference cycles after the enables rose, while the restart drift was
+   still a few MHz: the phase error went from 184 to 239 ps, then fell without a slip to 53 ps at the
+   run's end (about 73 loop cycles), the fine code from 43 to 38 and back to 41, and the divider
+   counted 32 in every period. It took 116 min of CPU (whole deck 6195 s, 7.8 s a simulated ns). The
+   standby deck now pulses rst_n low for 100 ps after the first edge, runs its presets after the
+   reset's release and holds standby for five edges, and the copy follows the same edges. On a deck of
+   the logic alone (the logic's enable and code bridges into resistors, tt) the enables then fall for
+   those five edges, the logic waits 80 edges and its fine code first moves after the planned edge; the
+   pulse also drops the bias enable for about 90 ps, since a preset needs rst_n high. Not yet run on
+   the whole deck.
 
 Windowed calibration stopped on repeated time points
    The first ss run of the loop bench after the TDC's new bench reference stopped after its windowed
