@@ -395,11 +395,9 @@ schematics.
        loop rows run in CI at every corner with tt first, and one whole-deck locked run at tt
        outside CI stands as the locked ngspice run.
      - Loop rows in CI; CI prints its CPU time.
-     - Open. The loop bench meets its rows at tt and ff (84e116e) and misses at ss, and it takes 58
-       to 76 min of CPU a corner on a shared machine (47 to 69 on a quiet one) against about 33, so
-       it stays a long target outside CI (pending). Cuts of the windowed drive that kept the TDC's
-       reads saved at most 14 % at tt, and a single whole-deck short run missed the model at ss and
-       ff; neither was adopted. CI prints its wall and CPU time.
+     - Built. The loop rows run in CI at tt, ss and ff (see T1). A single whole-deck short run missed
+       the model at ss and ff and was not adopted, so the presets and the ten cycles stay two runs.
+       CI prints its wall time, CPU and core count.
    * - S4
      - The body junction is modelled 3.5 times too large. ``diode_pw2nd_05v5``, an n+ to p-well
        junction of 1.35 fF/um², stands for the p-well to deep n-well junction of about 0.39 fF/um²
@@ -504,8 +502,10 @@ fixed.
      - Only the TDC's two converters are windowed and its internal buffers stay on. The power bench
        checks the divider's count.
      - Power bench; osc and loop rows.
-     - Not built on this branch. No TDC block is windowed, and the power bench does not count the
-       divider's edges.
+     - Not built on the chip. Only the loop's settling run and calibration window the converters,
+       and the power bench does not count the divider's edges. Windowed at a 10 ns reference a TDC
+       read costs 1.6 times a read of the bench's packed ramp, so the window does not cut the
+       benches' TDC ramps (failure notes).
    * - W2
      - Clock gating cannot move the estimated logic power. The estimate gives every net a toggle
        share of 0.2, and a gated register is still costed at the clock rate times a default enable
@@ -554,3 +554,150 @@ fixed.
        as a labelled estimate, and a test holds the extracted total within 10 % of the schematic's.
      - osc rows on the extracted oscillator.
      - Not built. The oscillator is not drawn yet (pending).
+
+Review of the third landing
+---------------------------
+
+The loop bench, the dither in the loop, the arbiters' latch and the true body junction were read at
+96c7638, and a clean clone's ``.ci/run`` ran with and without the loop bench in the sign-off
+configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU and met
+``lock_typical`` at 3.60 ps, and the loop bench at ss exited 1 on its stop rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - T1
+     - The loop rows stayed out of CI for a budget that CI did not need. The loop bench met the
+       stop rule at tt and ff outside CI at 47 to 76 min of CPU a corner, against 33 in the plan,
+       while CI without it took 29.0 min of wall time and 117 of CPU against a limit of 120 min.
+     - high
+     - The loop bench runs in CI at its three corners. CI stays under 60 min of wall time and
+       320 of CPU on a quiet 8-core machine, with no chain at one corner over 35 min, runs side by
+       side within a bench and guards at about 2.5 times a bench's wall time.
+     - Loop rows in CI. ``.ci/run`` prints its wall time, CPU and core count.
+     - Built. The loop bench runs in CI at tt, ss and ff, its windowed calibration in three runs
+       side by side beside the probes (6.0 min of wall time at tt against 17.6 in one run). CI's
+       wall time, CPU and core count are in the README.
+   * - T2
+     - The logic's quadrant and the vernier's stop came from two observers of one decision. At ss
+       the settling run read quadrant 1 and quadrant 2 in turn at vernier counts of 9 to 11, the
+       logic's error swung between +30 and -55 ps and the stop rule failed within 103 cycles. At ff
+       the tdc bench read monotonic 0 on a seam fall of 1.5 codes.
+     - high
+     - The stop latch is the quadrant record. The first of four set latches to set locks out the
+       others and their OR stops the vernier, the logic decodes the one-hot record, and a read with
+       no gate or two gates is invalid and holds the last error.
+     - Row ``tdc_monotonic`` at every corner, lock rows at ss, logic bench case with an invalid read.
+     - Not built. A quadrant record was drawn and decoded (commits up to 46856da, merged as notes),
+       but the tdc bench read monotonic 0 at ss and ff with it and the settling deck stopped on a
+       time step too small, so the TDC keeps its stop latch (failure notes). ``tdc_monotonic`` and
+       the loop rows at ss stay pending.
+   * - T3
+     - A lost lock gave no figure, so the vernier fault was not caught. On the patched copy the
+       model bench at ss exited 1, the jitter row had no value and the fault read as not caught.
+     - high
+     - A bench exits non-zero only when a simulation failed. The model bench prints the jitter of
+       the run it made and the cold lock as the run's length when its loop does not lock, and the
+       loop bench prints its figures whether or not the stop rule was met.
+     - The vernier fault, caught by the jitter row.
+     - Built. The model bench at ss reads 2.33 ps on the patched copy against 1.30 ps clean
+       (5312a1f), so the jitter row catches the fault, and the loop bench prints its figures with
+       ``stop_rule_met`` whether or not the stop rule was met.
+   * - T4
+     - The whole transistor loop started in a state that the chip never has. Started from kicks at
+       0 V, the oscillator rose 5.1 MHz over ten cycles while the buffers' coupling capacitors
+       charged, and the phase slipped a cycle about every 35 cycles. The wake wait was a 200 ns
+       placeholder.
+     - high
+     - The whole-deck run is the chip's standby exit. The osc bench measures the restart time from
+       the standby operating point with a kick near the tank's thermal level, and the wake wait
+       takes the worst.
+     - Whole-deck run at tt outside CI, osc bench restart figure, relock row.
+     - Partly built. The osc bench prints the restart from the standby operating point (571 ns at
+       ss, 389 ns at ff, d012458), the wake wait's reset value is 80 edges and the model's relock
+       waits it. The whole-deck standby exit ran once at tt with the logic unreset, so its wake wait
+       was not tested, and it was not run to the stop rule (pending, ``standby_exit``).
+   * - T5
+     - The oscillator barely starts at ss and -40 °C. With every bank on the tank reaches 0.149 V
+       (0.307 V with every bank off) and the cores draw 5.3 mW against 13.0 mW at ss, because the
+       beta multiplier gives the tail less current cold with high-resistance passives.
+     - high
+     - The tank holds at least 0.4 V at the four crossings, either by a bias that holds the tail
+       current over temperature or by a binary tail DAC with about three times of range and an
+       amplitude detector that lets the sequencer choose the code.
+     - osc bench at the four crossings.
+     - Not built. It comes with the standby sequence of the integration package (pending,
+       ``crossings``).
+
+Review of the fourth version of the plan
+----------------------------------------
+
+The changed sections of the plan were read against the netlists at 96c7638, the kit and the
+recorded figures by a reviewer with no part in them. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - X1
+     - A tail code cannot mend the cold amplitude. The tail DAC is a fixed 43 um device beside four
+       equal 5.75 um units, so its 16 codes give five currents and a range of 1.53 times, where the
+       ss -40 °C crossing needs about 2.7 times the current to reach 0.4 V.
+     - high
+     - The bias holds the tail current over temperature, or the DAC becomes binary with about three
+       times of range above its lowest code and an amplitude detector with its own budget.
+     - osc bench at the four crossings.
+     - Not built. It comes with the standby sequence of the integration package (pending,
+       ``crossings``).
+   * - X2
+     - The CI budget left no room for a slower machine. 350 CPU-min and a 45 min chain on a quiet
+       machine become a 117 min chain on a machine 2.6 times slower.
+     - high
+     - 320 CPU-min and a 35 min chain, guards at about 2.5 times a bench's wall time and never over
+       100 min, the loop bench at all three corners of its rows.
+     - ``.ci/run`` prints its wall time, CPU and core count.
+     - Built. Each bench's minutes is about 2.5 times its quiet wall time at one corner and at most
+       100, and ``.ci/run`` prints its wall time, CPU and core count. The loop's chain at a corner
+       is over 35 min (pending, ``loop_cpu``).
+   * - X3
+     - A latch on the gate outputs would be a third observer. The stop window stays open up to a
+       quadrant after the sampler clock, so after a late reversal the next quadrant's gate fires
+       too, and a separate latch on the four gate outputs can hold two gates or the later one.
+     - high
+     - The stop latch itself records the quadrant, and the tdc bench counts reads in which a second
+       gate pulsed.
+     - Row ``tdc_monotonic``.
+     - Not built, with T2. The attempt's record counted no read with a second gate at ss and ff.
+   * - X4
+     - The restart time was measured once, from a kick the chip never has. The whole deck's 10 mA
+       kicks put about 0.5 V on the tank at once and leave out the growth from the thermal level,
+       which is slowest where the excess gain is least.
+     - medium
+     - The osc bench measures the restart at every corner from the standby operating point with a
+       kick near 60 uV, and the wake wait takes the worst.
+     - osc bench, relock row.
+     - Built at the sign-off corners. Each restart starts from a kick of sqrt(kT/C) on the I tank (51
+       to 67 uV) and the restart is fitted over 200 ns. The crossings are not run as a bench
+       (pending, ``crossings``).
+   * - X5
+     - A record built like ``edge_latch`` would clear before the logic reads it, because
+       ``edge_latch`` precharges its node about 0.3 ns after the reference falls while the logic
+       captures on its own clock tree after the falling edge.
+     - medium
+     - The record holds until the next sampler clock, and the flow's TDC input delays include it.
+     - Logic bench, flow.
+     - Not built, with T2. The attempt's record cleared at the next sampler clock, and its input
+       delays were written for the flow, which is not built.
