@@ -85,9 +85,13 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.52 ps and
 oscillator thermal noise 0.15 ps as linear sources (0.88 ps together), while the quantisers alone in
 the cycle-by-cycle loop give 1.27 ps. The vernier fault (the start lines' resistors at twice their
-length, a patch applied to a copy) is planted against this row; since the arbiters' nor latch the
-model at ss on the patched copy no longer locks, so the row gives no value and the fault is listed
-(before the latch the patched copy read 2.25 ps against 1.96 clean). `doc/phase_noise.png` (made by
+length, a patch applied to a copy) is planted against this row: the model bench at ss reads 2.33 ps on
+the patched copy against 1.30 ps clean (`signoff sim` at 5312a1f). A loop that does not lock is a
+result of the model bench, not a failure: it then prints the rms phase error over its run's last
+window as its jitter (`jitter_locked = 0`) and the run's length as its cold lock or relock
+(`cold_lock_settled`, `relock_settled`), and it exits non-zero only when a simulation failed or its
+inputs are missing. Its TDC calibration runs its continuous ramp in three pieces side by side, which
+read every read as one whole ramp at tt, ss and ff. `doc/phase_noise.png` (made by
 `make model-plot`) shows the phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
@@ -121,12 +125,28 @@ stop rule. At ss the run sits where the TDC reads two quadrants at one vernier c
 `doc/loop_lock_tt.png` shows the tt run. The loop rows stay on the pending list while the bench is
 outside CI and ss misses.
 
-Whole transistor loop (`make loop-whole CORNER=tt` at f50b508, schematic, every analog block on
-transistors, the logic through d_cosim): not locked. It started 119 ps from its set point. While the
-logic waited its presets, the oscillator, still settling from its start kicks, carried the phase past
-half a cycle, and then slipped a cycle about every 35 cycles while the fine code crept from 35 to 45,
-so the stop rule was not met within 74 cycles. It took 97.9 min of CPU (the 78-cycle deck 5169 s at 6.6
-s a simulated ns). `doc/loop_whole_tt.png` shows its transient.
+Oscillator restart (osc bench, schematic, d012458 at ss and ff, 861bba7 at tt with the earlier 100 um
+core switch): from the standby operating point (bias on, tail and buffers off, every coupling node at
+its common mode, coarse 16 and fine 32), with the core enable raised through a kit buffer and a kick
+of sqrt(kT/C) on the I tank (58, 67 and 51 uV at tt, ss and ff), the frequency comes within a quarter
+of a fine step of its final value in 456, 571 and 389 ns. The run lasts 200 ns and the rest is
+extrapolated from a single-exponential fit (within about 3 % of 300 to 400 ns runs). The restart is
+slow because the tail node floats to 1.36 V in standby and its fall at the wake pulls the gate bias
+down by about 40 mV, which recovers with a time constant of about 95 ns at tt. The wake wait's reset
+value is 80 reference edges (0.8 us), the worst restart with 0.23 us of margin, and the model's
+standby relock waits it.
+
+Whole transistor loop as the standby exit (`make loop-whole CORNER=tt` at 06cb3ac, schematic, every
+analog block on transistors, the logic through d_cosim): not a valid check of the wake wait, and not
+run to the stop rule. The deck never reset the logic, whose Verilator registers power up out of reset,
+so the logic waited about one edge where its wake wait asked for 60 (the reset value then). The loop
+started during the restart's drift, its delay error went from 184 to 239 ps and then fell without a
+slip to 53 ps over about 73 cycles, the logic's own error came from 135 ps to about 10 ps near cycle
+50, and the divider counted 32 in every period. The bench then stopped where the logic's Python copy,
+which waits its wake wait, left the run's fine code. It took 116 min of CPU (the whole deck 6195 s at
+7.8 s a simulated ns). The deck now pulses the logic's reset and holds standby for five edges before
+the exit, but that deck has not been run on the whole chip. The earlier run from start kicks at 0 V
+(f50b508), which slipped a cycle about every 35 cycles, is shown in `doc/loop_whole_tt.png`.
 
 CI (`.ci/run` on a clean clone at 819aca4, 8 cores, 23 December 2026): 35.1 min of wall time and
 142.8 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list).
@@ -191,7 +211,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | oscillator core | `qvco_core` ×2 | class-C `nfet_g5v0d10v5` pair in deep n-well, gates through Cb and Rb, bodies driven from the other tank through a lag resistor; the p-well to deep n-well junction as a 136 fF kit MIM estimate (the kit's `pw2dn` at the body's tt bias) |
 | banks | `bank_coarse_bit`, `bank_fine_bit` | binary banks of one unit MIM cell, a code of 1 closes the switch and lowers the frequency |
 | oscillator level | `spice/qvco.spice` | both cores, both coils, banks and the body coupling with its 180° twist |
-| bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail |
+| bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail with a 400 um core switch in series with each tail, opened by `en_core` in standby |
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
 | dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14): an inverter drives the vernier start line's kit resistor, whose far node carries 0.52 µm nmos gate units switched by the inverted code, so that δ follows the resistor as the vernier step does; driven by the logic's dither code through kit buffers |
@@ -226,6 +246,7 @@ Verilator shim handles ports of up to 32 bits.
 | d_in0 | 0, 1, 2, 3 | reference clock, reset (low), preset load, divider output |
 | d_in0 | 7:4, 31:8 | TDC quadrant samples, vernier thermometer (24 codes) |
 | d_in1 | 4:0, 10:5, 20:11, 24:21 | preset coarse, fine, integrator (four fraction bits), tail |
+| d_in1 | 25 | standby request: the mode register is written every edge, standby while high and run while low (its reset value) |
 | d_in2 | 8:0, 10:9, 15:11, 25:16 | Nq (four fraction bits, up to 31.94 codes), set quadrant, set count, preset dither gain |
 | d_in3 | 15:0, 31:16 | proportional and integral gains (14 fraction bits) |
 | d_out | 4:0, 10:5, 14:11 | coarse, fine and tail codes |
