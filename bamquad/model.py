@@ -519,6 +519,7 @@ def corner_parameters(corner, quality):
 def main():
     from bamquad import spice
 
+    spice.yield_to_loop()
     corner = spice.corner()
     quality = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
     if not np.isfinite(quality):
