@@ -21,23 +21,25 @@ controller clocked by the reference searches the band, normalises the TDC's gain
 
 No block is drawn yet: every figure below is from the schematic, or from the phase-domain model with
 parameters from schematic runs, and says which. `signoff run signoff/bamquad.toml` makes them at each
-corner in CI; the figures typed here are from CI's run of 23 December 2026 on a clean clone at 819aca4.
+corner in CI. The oscillator and model figures typed here are from a clean clone's `.ci/run` at b67e404
+(24 December 2026, on 8 cores); the TDC's are from CI's run at 819aca4, whose TDC and bench are the same.
 Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
 Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-valued MIM estimate):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest frequency, every bank on (GHz) | 2.860 | 2.636 | 3.093 | ≤ 3.12 |
-| highest frequency, every bank off (GHz) | 3.561 | 3.387 | 3.736 | ≥ 3.28 |
-| least coarse band overlap (band) | 0.389 | 0.363 | 0.401 | ≥ 0.2 |
+| lowest frequency, every bank on (GHz) | 2.859 | 2.635 | 3.091 | ≤ 3.12 |
+| highest frequency, every bank off (GHz) | 3.559 | 3.386 | 3.734 | ≥ 3.28 |
+| least coarse band overlap (band) | 0.388 | 0.362 | 0.399 | ≥ 0.2 |
 | least fine span (coarse steps) | 1.62 | 1.56 | 1.65 | ≥ 1.2 |
 | I-to-Q lag, started with Q leading (deg) | 90.0 | 90.0 | 90.0 | 80 to 100 |
-| tank amplitude, every bank on (V) | 0.503 | 0.413 | 0.572 | ≥ 0.4 |
-| loaded tank Q, share of the coil's | 0.567 | 0.621 | 0.507 | 0.8 (design review) |
+| tank amplitude, every bank on (V) | 0.503 | 0.410 | 0.573 | ≥ 0.4 |
+| loaded tank Q, share of the coil's | 0.567 | 0.621 | 0.506 | 0.8 (design review) |
 | largest voltage across a core device (V) | 1.55 | 1.38 | 1.83 | |
-| oscillator power, both cores (mW) | 11.23 | 13.02 | 10.63 | 9 (budget, tt) |
-| CPU of the run (s) | 459 | 474 | 446 | |
+| oscillator power, both cores (mW) | 11.22 | 12.95 | 10.63 | 9 (budget, tt) |
+| restart from standby to a quarter of a fine step (ns) | 454 | 571 | 389 | wake wait 800 |
+| CPU of the run (s) | 832 | 865 | 815 | |
 
 At the crossings (`make crossings`, schematic) the oscillator meets every row at ff_hot_low and
 ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
@@ -72,15 +74,15 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.49 | 4.47, 17.49 | |
-| dither step δ (vernier steps) | 0.173 | 0.162 | 0.208 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.910 | 1.921 | 1.913 | 1.5 to 2.5 |
-| peaking (dB) | 1.71 | 1.54 | 1.56 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 31.69 | 30.91 | 30.77 | ≤ 50 |
-| standby relock after a 100 ps step, worst of 32 restart phases (µs) | 1.02 | 1.01 | 0.97 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.02 | 1.30 | 0.83 | ≤ 2 at ss |
-| phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.8 | −115.0 | −113.9 | |
-| CPU of the run (s) | 820 | 835 | 882 | |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.48 | 4.48, 17.45 | |
+| dither step δ (vernier steps) | 0.173 | 0.166 | 0.204 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.916 | 1.989 | 1.928 | 1.5 to 2.5 |
+| peaking (dB) | 1.69 | 1.73 | 1.53 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 31.61 | 31.69 | 31.73 | ≤ 50 |
+| standby relock after the 80-edge wake wait and a 100 ps step, worst of 32 restart phases (µs) | 1.79 | 1.81 | 1.75 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.06 | 1.34 | 0.85 | ≤ 2 at ss |
+| phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.7 | −114.9 | −113.7 | |
+| CPU of the run (s) | 1090 | 1460 | 1186 | |
 
 At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.52 ps and
 oscillator thermal noise 0.15 ps as linear sources (0.88 ps together), while the quantisers alone in
