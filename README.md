@@ -108,24 +108,25 @@ against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the
 toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
 over their budgets; see the pending list.
 
-Closed transistor loop (loop bench, a long target outside CI, schematic and d_cosim, windowed settling
-run with the logic's dither code reaching `ref_dtc`, `make loop` at 84e116e on a machine shared with
-other runs):
+Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
+windowed settling run with the logic's dither code reaching `ref_dtc`; each column from one
+`signoff sim` run at one corner on a machine shared with other runs: tt at 9fc57c3 with the
+calibration in pieces, ss at b646455, ff at 84e116e):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| start of the settling run from the lock phase (ps) | 128.0 | no lock | 125.5 | ≥ 100 |
-| largest error about the lock phase over the 30 hold cycles (ps) | 3.60 | **missed** | 3.46 | ≤ 10 |
-| halves of the hold window, logic's own mean, logic's largest (ps) | 1.91, 0.99, 5.92 | | 2.00, -2.30, 7.08 | 2, 3, 10 |
-| cycle where the hold window starts | 52 | | 56 | |
-| ten whole-transistor cycles against the model (%), divider count | 8.1, 32 | 4.9, 32 | 15.1, 32 | ≤ 20 |
-| CPU of the bench (min) | 68.4 | 58.4 | 76.2 | about 33 (budget) |
+| stop rule met, cycle where the hold window starts | 1, 52 | 0, 73 (last 30 of 103) | 1, 56 | |
+| start of the settling run (ps) | 128.0 | 119.8 (against the first read's set point) | 125.5 | ≥ 100 |
+| lock error over the 30 hold cycles (ps) | 3.60 | **64.4** (the logic's largest; phase within 8.76) | 3.46 | ≤ 10 |
+| halves of the hold window, logic's own mean, logic's largest (ps) | 1.91, 0.99, 5.92 | 0.74, -5.49, 64.4 | 2.00, -2.30, 7.08 | 2, 3, 10 |
+| runs against the model (%), divider count | 8.14, 32 | **101.3** (ten whole-deck cycles 4.90), 32 | 15.1, 32 | ≤ 20 |
+| CPU of the bench (min) | 74.8 | 82.3 | 76.2 | about 50 (budget) |
 
-The vernier's arbiters had remembered their last decision, which had scattered the logic's error by
-4.2 to 5.2 ps rms at 1eba766 (see the failure notes); with their nor latch the tt and ff runs meet the
-stop rule. At ss the run sits where the TDC reads two quadrants at one vernier count and misses.
-`doc/loop_lock_tt.png` shows the tt run. The loop rows stay on the pending list while the bench is
-outside CI and ss misses.
+At tt the calibration in three pieces took 6.0 min of wall time and the settling stage 34.0, a
+40.0-minute chain. At ss the run sits where the TDC reads a quadrant off in about every other cycle,
+because the quadrant samplers and the vernier's stop gate disagree near a seam, so the logic's error
+swings while the phase stays 100 to 124 ps from its set point (listed). `doc/loop_lock_tt.png` shows
+the tt run at 84e116e.
 
 Oscillator restart (osc bench, schematic, d012458 at ss and ff, 861bba7 at tt with the earlier 100 um
 core switch): from the standby operating point (bias on, tail and buffers off, every coupling node at
