@@ -269,8 +269,8 @@ make test
 which runs the project's pytest suite (measurement code, the decks the benches write, the model, and
 the logic in Icarus against its Python copy). The Verilator build of the logic is exercised by the
 loop decks, not by the suite. `.ci/run` installs the Python packages, builds everything, runs `make test`,
-then `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending` and its own wall
-and CPU time. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off; SIGNOFF
+then `signoff run` whole on each configuration in `signoff/`, prints `signoff/pending`, its own wall
+and CPU time and the machine's core count. The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 Further targets, each at one corner (`CORNER=tt`, `ss` or `ff`):
