@@ -434,6 +434,14 @@ Adders mapped as ripple chains, and a shared adder
 Loop
 ----
 
+Loop chain slowed by the benches beside it in CI
+   A clean clone's ``.ci/run`` at b67e404 started every bench at once, each with two to four ngspice
+   runs of its own, so about 20 runs shared 8 cores. The loop bench's calibration in three pieces,
+   6.0 min of wall time at tt beside other designers' runs, took 21 min, and its settling run advanced
+   13 to 23 ns of simulated time a minute, so the whole run was on course for about 110 min. The osc,
+   tdc, model and power benches now lower their own priority, so that the loop's chain takes the cores
+   first (c7cf6e6). That has not been measured in a whole run.
+
 Unsettled hold window
    With alpha 22 and rho 0.48 a 110 ps phase step took about 77 reference cycles to settle under
    10 ps, so a 60-cycle run ended with 10.9 ps of error while the error less its mean read 2.7 ps.
