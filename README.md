@@ -151,8 +151,17 @@ which waits its wake wait, left the run's fine code. It took 116 min of CPU (the
 the exit, but that deck has not been run on the whole chip. The earlier run from start kicks at 0 V
 (f50b508), which slipped a cycle about every 35 cycles, is shown in `doc/loop_whole_tt.png`.
 
-CI (`.ci/run` on a clean clone at 819aca4, 8 cores, 23 December 2026): 35.1 min of wall time and
-142.8 min of CPU in all, with SIGNOFF OPEN (every failed row on the pending list).
+CI cost. With the loop bench at its three corners, a clean clone's `.ci/run` at 96c7638 took 93.3
+min of wall time and 477 of CPU on 8 cores, the loop 282 of it, against a budget of 60 min and 320.
+Three cuts were tried. The windowed calibration in three pieces side by side took 476 s of wall time
+at tt against 1055 s in one run and is adopted, although its pieces read two seam reads at ss and one
+at ff otherwise than one whole ramp (listed, `loop_cpu`). The converters' window costs 19.8 s of CPU
+a TDC read at a 10 ns reference against 12.6 s on the benches' packed ramp, so it does not cut their
+ramps. A single whole-deck run for the presets and the ten cycles (71ac3e4) saved 175 s at tt but
+missed the model at ss and ff, and was not adopted. A clean clone's `.ci/run` at b67e404, with every
+bench started at once, had about 20 ngspice runs on 8 cores, and the loop bench's calibration took 21
+min of wall time at tt where it took 6 beside fewer runs. That run had not ended when these figures were typed, and its settling runs advanced 18 to 29 ns of simulated time a minute, so its whole run was on course for about 90 min. The osc, tdc, model and power
+benches now run below the loop's priority (c7cf6e6), which no whole run has measured yet.
 
 ## The loop bench
 
