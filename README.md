@@ -109,21 +109,20 @@ toggle share of 0.2. The lane converters, the TDC's converters, the oscillator c
 over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
-windowed settling run with the logic's dither code reaching `ref_dtc`; each column from one
-`signoff sim` run at one corner on a machine shared with other runs: tt at 9fc57c3 with the
-calibration in pieces, ss at b646455, ff at 84e116e):
+windowed settling run with the logic's dither code reaching `ref_dtc`; tt and ss from the clean
+clone's `.ci/run` at b67e404, ff from `signoff sim` at 84e116e, before the calibration in pieces):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| stop rule met, cycle where the hold window starts | 1, 52 | 0, 73 (last 30 of 103) | 1, 56 | |
-| start of the settling run (ps) | 128.0 | 119.8 (against the first read's set point) | 125.5 | ≥ 100 |
-| lock error over the 30 hold cycles (ps) | 3.60 | **64.4** (the logic's largest; phase within 8.76) | 3.46 | ≤ 10 |
-| halves of the hold window, logic's own mean, logic's largest (ps) | 1.91, 0.99, 5.92 | 0.74, -5.49, 64.4 | 2.00, -2.30, 7.08 | 2, 3, 10 |
-| runs against the model (%), divider count | 8.14, 32 | **101.3** (ten whole-deck cycles 4.90), 32 | 15.1, 32 | ≤ 20 |
-| CPU of the bench (min) | 74.8 | 82.3 | 76.2 | about 50 (budget) |
+| stop rule met, cycle where the hold window starts | 1, 53 | 0, 69 (the last 30 cycles) | 1, 56 | |
+| start of the settling run (ps) | 129.1 | 120.3 (against the first read's set point) | 125.5 | ≥ 100 |
+| lock error over the 30 hold cycles (ps) | 3.65 | **63.8** (the logic's largest) | 3.46 | ≤ 10 |
+| settling run and ten whole-deck cycles against the model (%) | 4.11, 9.08 | **94.9**, 15.0 | 7.5, 15.1 | ≤ 20 |
+| CPU of the bench (min), its chain of calibration and settling run (min of wall time) | 90.3, 61.6 | 84.1, 44.7 | 76.2, | about 50, 35 (budget) |
 
-At tt the calibration in three pieces took 6.0 min of wall time and the settling stage 34.0, a
-40.0-minute chain. At ss the run sits where the TDC reads a quadrant off in about every other cycle,
+In that run the calibration in three pieces took 16.9 min of wall time at tt (6.0 min at 9fc57c3
+beside fewer runs) and the settling stage 44.7, because about 20 ngspice runs shared the 8 cores.
+At ss the run sits where the TDC reads a quadrant off in about every other cycle,
 because the quadrant samplers and the vernier's stop gate disagree near a seam, so the logic's error
 swings while the phase stays 100 to 124 ps from its set point (listed). `doc/loop_lock_tt.png` shows
 the tt run at 84e116e.
