@@ -109,16 +109,16 @@ toggle share of 0.2. The lane converters, the TDC's converters, the oscillator c
 over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
-windowed settling run with the logic's dither code reaching `ref_dtc`; tt and ss from the clean
-clone's `.ci/run` at b67e404, ff from `signoff sim` at 84e116e, before the calibration in pieces):
+windowed settling run with the logic's dither code reaching `ref_dtc`; from the clean clone's
+`.ci/run` at b67e404):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| stop rule met, cycle where the hold window starts | 1, 53 | 0, 69 (the last 30 cycles) | 1, 56 | |
-| start of the settling run (ps) | 129.1 | 120.3 (against the first read's set point) | 125.5 | ≥ 100 |
-| lock error over the 30 hold cycles (ps) | 3.65 | **63.8** (the logic's largest) | 3.46 | ≤ 10 |
-| settling run and ten whole-deck cycles against the model (%) | 4.11, 9.08 | **94.9**, 15.0 | 7.5, 15.1 | ≤ 20 |
-| CPU of the bench (min), its chain of calibration and settling run (min of wall time) | 90.3, 61.6 | 84.1, 44.7 | 76.2, | about 50, 35 (budget) |
+| stop rule met, cycle where the hold window starts | 1, 53 | 0, 69 (the last 30 cycles) | 1 | |
+| start of the settling run (ps) | 129.1 | 120.3 (against the first read's set point) | 128.1 | ≥ 100 |
+| lock error over the 30 hold cycles (ps) | 3.65 | **63.8** (the logic's largest) | 3.40 | ≤ 10 |
+| settling run and ten whole-deck cycles against the model (%) | 4.11, 9.08 | **94.9**, 15.0 | worse of the two 5.98 | ≤ 20 |
+| CPU of the bench (min), its chain of calibration and settling run (min of wall time) | 90.3, 61.6 | 84.1, 44.7 | 114.1, 61.0 | about 50, 35 (budget) |
 
 In that run the calibration in three pieces took 16.9 min of wall time at tt (6.0 min at 9fc57c3
 beside fewer runs) and the settling stage 44.7, because about 20 ngspice runs shared the 8 cores.
