@@ -55,10 +55,12 @@ KICK_AT = 2e-9
 
 # the whole deck as the chip's standby exit: one preset edge loads the retained codes, the deck asks
 # for standby on cosim_top's request bit over STANDBY_EDGES more edges and then leaves it, and the
-# logic raises the enables, waits its wake wait and relocks; STANDBY_CYCLES loop cycles follow
+# logic raises the enables, waits its wake wait and relocks; STANDBY_CYCLES loop cycles follow, as
+# many as one run of about 2.7 h of CPU holds at the whole deck's 6.6 s a simulated ns (reset,
+# preset, standby and the 80-edge wake wait take 89 edges of the 150)
 STANDBY_PRESETS = 1
 STANDBY_EDGES = 5
-STANDBY_CYCLES = 12
+STANDBY_CYCLES = 61
 STANDBY_BIT = ("standby", 25, 1)
 # Verilator's registers power up at zero and out of reset, which leaves the wake wait at 0, so the
 # standby exit pulses rst_n low after the first edge; the reset releases on the second edge after
