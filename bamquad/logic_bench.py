@@ -6,6 +6,7 @@ figure, not an error.
 """
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bamquad import logic_cases, reset_check
@@ -13,6 +14,9 @@ from bamquad import logic_cases, reset_check
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "logic_bench"
 TOP = "bamquad_ctrl"
+# the cases run in this many Icarus simulations side by side, each in a build folder of its own,
+# so that the bench's wall time stays within its minutes on a machine loaded with the other benches
+GROUPS = 4
 
 
 class BenchError(RuntimeError):
@@ -77,10 +81,26 @@ def all_names():
     return [case.name for case in logic_cases.cases()]
 
 
+def run_groups(names, groups=GROUPS, rtl=ROOT / "rtl", build=BUILD, runner=None):
+    """run_cases() over the names dealt into groups run side by side; the count run and the failed
+    names in the order given."""
+    runner = runner or run_cases
+    parts = [part for part in (names[k::groups] for k in range(groups)) if part]
+    if not parts:
+        raise BenchError("no case to run")
+    with ThreadPoolExecutor(len(parts)) as pool:
+        jobs = [pool.submit(runner, part, rtl, Path(build) / f"group{k}") for k, part in enumerate(parts)]
+        found = [job.result() for job in jobs]
+    failed = {name for _, names_failed in found for name in names_failed}
+    return sum(count for count, _ in found), [name for name in names if name in failed]
+
+
 def main():
     try:
-        cases, failed = run_cases(all_names())
-        reset = reset_figures()
+        with ThreadPoolExecutor(1) as pool:
+            reset_job = pool.submit(reset_figures)
+            cases, failed = run_groups(all_names())
+            reset = reset_job.result()
     except Exception as error:  # any failure to run is an error of the bench
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

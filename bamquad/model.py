@@ -10,15 +10,15 @@ from scipy import signal
 
 from bamquad import control, logic_cases, zloop
 from bamquad.phase_domain import (FOSC, FREF, KV_NOMINAL, N, TOSC, TREF, ModelError, Noise, NoLock,  # noqa: F401
-                                  Parameters, decoded, dither_weights, lock_phase, set_point, tdc_count, tdc_read,
-                                  wrapped)
+                                  Parameters, band_of, decoded, dither_weights, frequency_of, lock_code_of,
+                                  lock_phase, set_point, tdc_count, tdc_read, wrapped)
 
 FINE_TOP = 63
 COARSE_MID = 16
 LOCK_LIMIT = 10e-12
 HOLD = 30
 SEED = 20260
-WORKERS = 2
+WORKERS = 3
 
 
 # loop
@@ -450,19 +450,19 @@ def corner_parameters(corner, quality):
     from bamquad import model_blocks as blocks, osc
 
     figures = {}
+    # the band and isf runs need the tank alone, so they start beside the tdc calibration
     with ThreadPoolExecutor(WORKERS) as pool:
         tdc_job = pool.submit(blocks.tdc_parameters, corner)
         edges_job = pool.submit(blocks.probe, corner, blocks.kv_codes(0) + blocks.kv_codes(31), "model_edges")
         edges, table, figures["edges_cpu_s"] = edges_job.result()
-        step, offset, delta, figures["tdc_cpu_s"] = tdc_job.result()
         tank, _ = blocks.tank_fit(edges)
-        guess = Parameters(name=corner["name"], tank=tank, step=step, offset=offset, delta=delta)
-        band = guess.band()
-        code = int(np.clip(round(float(guess.lock_code(band))), 0, FINE_TOP))
+        band = band_of(tank)
+        code = int(np.clip(round(float(lock_code_of(tank, band))), 0, FINE_TOP))
         neighbours = [(neighbour, 32) for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 31]
         band_job = pool.submit(blocks.probe, corner, blocks.kv_codes(band) + neighbours, "model_band",
                                blocks.BAND_START, osc.KICK)
-        isf_job = pool.submit(blocks.isf_run, corner, band, code, float(guess.frequency(band, code)))
+        isf_job = pool.submit(blocks.isf_run, corner, band, code, float(frequency_of(tank, band, code)))
+        step, offset, delta, figures["tdc_cpu_s"] = tdc_job.result()
         local, _, figures["band_cpu_s"] = band_job.result()
         times, record, figures["isf_cpu_s"] = isf_job.result()
 
@@ -519,7 +519,6 @@ def corner_parameters(corner, quality):
 def main():
     from bamquad import spice
 
-    spice.yield_to_loop()
     corner = spice.corner()
     quality = float(os.environ.get("SIGNOFF_COIL_Q", "nan"))
     if not np.isfinite(quality):

@@ -483,7 +483,6 @@ def mode_figures(table):
 
 
 def main():
-    spice.yield_to_loop()
     corner = spice.corner()
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweep = pool.submit(run_sweep, corner)

@@ -38,6 +38,24 @@ class Noise:
         return Noise(**{key: (getattr(self, key) if key == name else 0.0) for key in self.__dataclass_fields__})
 
 
+def frequency_of(tank, coarse, fine):
+    """Oscillator frequency (Hz) of the tank fit a, b, c of f^-2 at the codes."""
+    a, b, c = tank
+    return (a + b * np.asarray(coarse, float) + c * np.asarray(fine, float)) ** -0.5
+
+
+def lock_code_of(tank, coarse):
+    """Fractional fine code that puts the band on FOSC."""
+    a, b, c = tank
+    return (FOSC ** -2 - a - b * coarse) / c
+
+
+def band_of(tank):
+    """Coarse code whose lock code lies nearest mid-scale."""
+    codes = np.arange(32)
+    return int(codes[np.argmin(np.abs(lock_code_of(tank, codes) - 32))])
+
+
 @dataclass(frozen=True)
 class Parameters:
     """A corner's loop, in seconds and hertz.
@@ -76,8 +94,7 @@ class Parameters:
         return round(self.nq * 16) / 16
 
     def frequency(self, coarse, fine):
-        a, b, c = self.tank
-        return (a + b * np.asarray(coarse, float) + c * np.asarray(fine, float)) ** -0.5
+        return frequency_of(self.tank, coarse, fine)
 
     def kv(self, coarse, fine=32):
         """Fine step in Hz a code (positive: a higher code lowers the frequency)."""
@@ -86,13 +103,11 @@ class Parameters:
 
     def lock_code(self, coarse):
         """Fractional fine code that puts the band on FOSC."""
-        a, b, c = self.tank
-        return (FOSC ** -2 - a - b * coarse) / c
+        return lock_code_of(self.tank, coarse)
 
     def band(self):
         """Coarse code whose lock code lies nearest mid-scale."""
-        codes = np.arange(32)
-        return int(codes[np.argmin(np.abs(self.lock_code(codes) - 32))])
+        return band_of(self.tank)
 
     def gains(self):
         """alpha and rho as normalised by the logic's K_v."""

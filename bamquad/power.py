@@ -102,7 +102,6 @@ def logic_mw(folder):
 
 
 def main():
-    spice.yield_to_loop()
     corner = spice.corner()
     whole, whole_cpu = analog_mw(corner, True, "power")
     without, without_cpu = analog_mw(corner, False, "power_no_lanes")

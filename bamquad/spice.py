@@ -15,17 +15,8 @@ FAILURE = re.compile(
 CPU_LINE = "ngspice cpu seconds"
 
 
-# the loop bench's chain of runs sets CI's wall time, so the benches beside it take the cores after it
-BESIDE_THE_LOOP = 10
-
-
 class SimulationError(RuntimeError):
     pass
-
-
-def yield_to_loop():
-    """Lower this bench's priority, and its ngspice runs' with it, below the loop bench's."""
-    os.nice(BESIDE_THE_LOOP)
 
 
 def corner():

@@ -672,7 +672,6 @@ def calibration_settings(runs, vdd, cycles=CALIBRATION_CYCLES, walk=CALIBRATION_
 
 
 def main():
-    spice.yield_to_loop()
     corner = spice.corner()
     result, cpu = ramp(corner, CYCLES, WALK, "tdc")
     result["seam_codes"] = -result["offset_codes"]

@@ -84,6 +84,34 @@ def test_results_reader(tmp_path):
             logic_bench.results(path)
 
 
+def test_groups_deal_the_cases_and_keep_their_order(tmp_path):
+    seen = []
+
+    def runner(names, rtl, build):
+        seen.append((tuple(names), Path(build).name))
+        return len(names), [name for name in names if name in ("b", "e")]
+
+    names = ["a", "b", "c", "d", "e"]
+    assert logic_bench.run_groups(names, groups=2, build=tmp_path, runner=runner) == (5, ["b", "e"])
+    assert sorted(seen) == [(("a", "c", "e"), "group0"), (("b", "d"), "group1")]
+    # more groups than cases leave no empty group
+    seen.clear()
+    assert logic_bench.run_groups(["e", "b"], groups=4, build=tmp_path, runner=runner) == (2, ["e", "b"])
+    assert len(seen) == 2
+
+
+def test_groups_fail_on_a_group_that_cannot_run(tmp_path):
+    def runner(names, rtl, build):
+        if "c" in names:
+            raise logic_bench.BenchError("no readable results")
+        return len(names), []
+
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run_groups(["a", "b", "c"], groups=3, build=tmp_path, runner=runner)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run_groups([], build=tmp_path, runner=runner)
+
+
 def test_integrator_sign_fault_fails_the_bench(tmp_path):
     # the deliberate test bug on a copy of the RTL: the cold lock case that passes on the
     # clean RTL fails on the patched one
