@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bamquad import loop, osc, spice
@@ -95,17 +96,20 @@ def logic_mw(folder):
     environment.update(NETLIST=str(folder / "bamquad_ctrl.v"), ACTIVITY=str(ACTIVITY))
     power = subprocess.run(["sta", "-no_splash", "-exit", "flow/logic_power.tcl"], cwd=ROOT, env=environment,
                            capture_output=True, text=True)
-    (folder / "power.log").write_text(power.stdout + power.stderr)
+    (folder / "logic_power.log").write_text(power.stdout + power.stderr)
     if power.returncode != 0:
-        raise PowerError(f"OpenSTA failed; see {folder / 'power.log'}")
+        raise PowerError(f"OpenSTA failed; see {folder / 'logic_power.log'}")
     return total_power(power.stdout) * 1e3
 
 
 def main():
     corner = spice.corner()
-    whole, whole_cpu = analog_mw(corner, True, "power")
-    without, without_cpu = analog_mw(corner, False, "power_no_lanes")
-    logic = logic_mw(corner["folder"])
+    with ThreadPoolExecutor(3) as pool:
+        whole_job = pool.submit(analog_mw, corner, True, "power")
+        without_job = pool.submit(analog_mw, corner, False, "power_no_lanes")
+        logic_job = pool.submit(logic_mw, corner["folder"])
+        (whole, whole_cpu), (without, without_cpu), logic = (whole_job.result(), without_job.result(),
+                                                            logic_job.result())
     figures = {
         "total_mw": whole + logic,
         "analog_mw": whole,
