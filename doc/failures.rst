@@ -439,8 +439,15 @@ Loop chain slowed by the benches beside it in CI
    runs of its own, so about 20 runs shared 8 cores. The loop bench's calibration in three pieces,
    6.0 min of wall time at tt beside other designers' runs, took 21 min, and its settling run advanced
    13 to 23 ns of simulated time a minute, so the whole run was on course for about 110 min. The osc,
-   tdc, model and power benches now lower their own priority, so that the loop's chain takes the cores
-   first (c7cf6e6). That has not been measured in a whole run.
+   tdc, model and power benches then lowered their own priority to niceness 10, so that the loop's
+   chain would take the cores first (c7cf6e6). CI at 1b7289e failed on it after 103.3 min of wall
+   time and 495.5 min of CPU on 8 cores: the power bench, at a tenth of the loop's share, ran out of
+   its 20 minutes, and the logic bench, a single Icarus run of about 2.6 min on a quiet machine, ran
+   out of its 5 among about 20 ngspice runs. Every bench now runs at its own priority again, and the
+   benches that wait on one long run split it where the runs are independent: the logic bench deals
+   its cases into four Icarus runs side by side (65 s of wall time with other runs on the machine),
+   the power bench runs its two analog decks and the logic's estimate side by side, and the model
+   bench starts its band and isf runs, which need the tank alone, beside its tdc calibration.
 
 Unsettled hold window
    With alpha 22 and rho 0.48 a 110 ps phase step took about 77 reference cycles to settle under
