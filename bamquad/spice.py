@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,8 @@ FAILURE = re.compile(
 
 
 CPU_LINE = "ngspice cpu seconds"
+
+START_UP = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class SimulationError(RuntimeError):
@@ -34,6 +37,22 @@ def corner():
         raise SimulationError(f"run by signoff only: {missing} is not set") from None
 
 
+def start_up(folder):
+    """Write ngspice's start-up file into folder, where runs side by side start.
+
+    An ngspice run that starts while another thread rewrites the file can read it empty and then
+    runs without ngbehavior=hsa, which moved an oscillator's start and its measured frequencies,
+    so the file is written whole under another name and renamed over the old one.
+    """
+    target = Path(folder) / ".spiceinit"
+    if target.exists() and target.read_text() == START_UP:
+        return target
+    spare = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(START_UP)
+    os.replace(spare, target)
+    return target
+
+
 def run(deck, folder, name):
     """Run one ngspice deck in batch mode, one thread, and return its log.
 
@@ -44,7 +63,7 @@ def run(deck, folder, name):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    start_up(folder)
     output = folder / f"{name}.out"
     with open(output, "w") as sink:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=sink, stderr=subprocess.STDOUT)

@@ -1,3 +1,4 @@
+import threading
 import numpy as np
 import pytest
 
@@ -54,3 +55,35 @@ def test_run_reports_its_own_cpu_time_and_a_failed_deck_fails(tmp_path):
         spice.run("broken\nx1 a 0 nosuchcell\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", tmp_path, "broken")
     with pytest.raises(spice.SimulationError):
         spice.cpu_seconds("no cpu line here")
+
+
+def test_start_up_file_written_whole(tmp_path):
+    target = spice.start_up(tmp_path)
+    assert target.read_text() == spice.START_UP
+    assert "ngbehavior=hsa" in spice.START_UP and "num_threads=1" in spice.START_UP
+    stamp = target.stat().st_mtime_ns
+    spice.start_up(tmp_path)
+    assert target.stat().st_mtime_ns == stamp
+    target.write_text("set num_threads=1\n")
+    spice.start_up(tmp_path)
+    assert target.read_text() == spice.START_UP
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_start_up_file_never_read_empty_while_rewritten(tmp_path):
+    # a run starting beside threads that rewrite the file must read it whole
+    old = "set num_threads=1\nset ng_nomodcheck\n"
+    target = tmp_path / ".spiceinit"
+    seen = set()
+    for _ in range(20):
+        target.write_text(old)
+        writers = [threading.Thread(target=spice.start_up, args=(tmp_path,)) for _ in range(4)]
+        for writer in writers:
+            writer.start()
+        while any(writer.is_alive() for writer in writers):
+            seen.add(target.read_text())
+        for writer in writers:
+            writer.join()
+        seen.add(target.read_text())
+    assert seen <= {old, spice.START_UP}
+    assert spice.START_UP in seen
