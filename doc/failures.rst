@@ -449,6 +449,19 @@ Loop chain slowed by the benches beside it in CI
    the power bench runs its two analog decks and the logic's estimate side by side, and the model
    bench starts its band and isf runs, which need the tank alone, beside its tdc calibration.
 
+Runs side by side read an empty start-up file
+   Every ngspice run rewrote the folder's start-up file just before it started, so a run that
+   started while a thread beside it truncated the file read it empty and ran without
+   ``ngbehavior=hsa``, which changed how the kit's models were read. The model bench at tt moved on
+   it between two runs of the same deck (tank misfit 0.34 against 4.09 MHz, peaking 1.69 against 1.80
+   dB), and in the clean clone's CI run at b67e404 six runs had no compatibility mode: the model
+   bench's edges run and first calibration piece at ss, the loop bench's second calibration piece at
+   ss and ff and its coarse probe at ss. Those are the pieces whose seam reads had been put down to
+   ngspice's time points following a deck's stop time, and the ss loop started from that calibration.
+   The file is now written whole under another name and renamed into place, and a test reads it
+   while threads rewrite it. Every run's log names its compatibility mode (``Compatibility modes
+   selected: hs a``).
+
 Unsettled hold window
    With alpha 22 and rho 0.48 a 110 ps phase step took about 77 reference cycles to settle under
    10 ps, so a 60-cycle run ended with 10.9 ps of error while the error less its mean read 2.7 ps.
