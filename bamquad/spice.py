@@ -16,6 +16,7 @@ FAILURE = re.compile(
 CPU_LINE = "ngspice cpu seconds"
 
 START_UP = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+COMPATIBILITY = "Compatibility modes selected: hs a"
 
 
 class SimulationError(RuntimeError):
@@ -77,7 +78,14 @@ def run(deck, folder, name):
     failed = FAILURE.findall(log)
     if failed:
         raise SimulationError(f"{name}: {failed[0].strip()}; see {folder / name}.log")
+    check_start_up(log, name)
     return log
+
+
+def check_start_up(log, name):
+    """A run whose log does not name the hsa compatibility mode did not read the start-up file."""
+    if COMPATIBILITY not in log:
+        raise SimulationError(f"{name}: ngspice ran without its start-up file ({COMPATIBILITY!r} missing)")
 
 
 def cpu_seconds(log):

@@ -87,3 +87,10 @@ def test_start_up_file_never_read_empty_while_rewritten(tmp_path):
         seen.add(target.read_text())
     assert seen <= {old, spice.START_UP}
     assert spice.START_UP in seen
+
+
+def test_run_without_the_start_up_file_fails():
+    spice.check_start_up("Note: Compatibility modes selected: hs a\n", "deck")
+    for log in ("Note: No compatibility mode selected!\n", ""):
+        with pytest.raises(spice.SimulationError):
+            spice.check_start_up(log, "deck")
