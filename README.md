@@ -74,21 +74,23 @@ the corner; jitter and phase noise are estimates from simulated sensitivities an
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.48 | 4.48, 17.45 | |
-| dither step δ (vernier steps) | 0.173 | 0.166 | 0.204 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.916 | 1.989 | 1.928 | 1.5 to 2.5 |
-| peaking (dB) | 1.69 | 1.73 | 1.53 | ≤ 2 |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.49 | 4.48, 17.45 | |
+| dither step δ (vernier steps) | 0.173 | 0.162 | 0.204 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.916 | 1.920 | 1.928 | 1.5 to 2.5 |
+| peaking (dB) | 1.69 | 1.89 | 1.53 | ≤ 2 |
 | cold lock, reset release to under 10 ps (µs) | 31.61 | 31.69 | 31.73 | ≤ 50 |
 | standby relock after the 80-edge wake wait and a 100 ps step, worst of 32 restart phases (µs) | 1.79 | 1.81 | 1.75 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.06 | 1.34 | 0.85 | ≤ 2 at ss |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.06 | 1.29 | 0.85 | ≤ 2 at ss |
 | phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.7 | −114.9 | −113.7 | |
-| CPU of the run (s) | 1090 | 1460 | 1186 | |
+| CPU of the run (s) | 1090 | 1173 | 1186 | |
 
+The ss column is from `signoff sim` at 5129c49, since two of that CI run's ss runs read an empty
+ngspice start-up file (failure notes); tt and ff are from CI at b67e404, whose runs there were whole.
 At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.52 ps and
 oscillator thermal noise 0.15 ps as linear sources (0.88 ps together), while the quantisers alone in
-the cycle-by-cycle loop give 1.27 ps. The vernier fault (the start lines' resistors at twice their
-length, a patch applied to a copy) is planted against this row: the model bench at ss reads 2.33 ps on
-the patched copy against 1.30 ps clean (`signoff sim` at 5312a1f). A loop that does not lock is a
+the cycle-by-cycle loop give 1.28 ps. The vernier fault (the start lines' resistors at twice their
+length, a patch applied to a copy) is planted against this row: the model bench at ss reads 2.37 ps on
+the patched copy (step 15.54 ps, peaking 2.34 dB) against 1.29 ps clean (`signoff sim` at 5129c49). A loop that does not lock is a
 result of the model bench, not a failure: it then prints the rms phase error over its run's last
 window as its jitter (`jitter_locked = 0`) and the run's length as its cold lock or relock
 (`cold_lock_settled`, `relock_settled`), and it exits non-zero only when a simulation failed or its
