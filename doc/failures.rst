@@ -454,7 +454,7 @@ Runs side by side read an empty start-up file
    started while a thread beside it truncated the file read it empty and ran without
    ``ngbehavior=hsa``, which changed how the kit's models were read. The model bench at tt moved on
    it between two runs of the same deck (tank misfit 0.34 against 4.09 MHz, peaking 1.69 against 1.80
-   dB), and in the clean clone's CI run at b67e404 six runs had no compatibility mode: the model
+   dB), and in the clean clone's CI run at b67e404 five runs had no compatibility mode: the model
    bench's edges run and first calibration piece at ss, the loop bench's second calibration piece at
    ss and ff and its coarse probe at ss. Those are the pieces whose seam reads had been put down to
    ngspice's time points following a deck's stop time, and the ss loop started from that calibration.
@@ -740,6 +740,20 @@ Calibration split into pieces read otherwise at ss and ff
    read as its single run at tt, ss and ff (Nq 12.6875, 10.5 and 17.4375, seams -2.4375, -1.0625
    and -1.9375) in 295, 256 and 297 s of wall time against 738, 596 and 733 s, and it keeps the
    split.
+
+   Those runs went side by side in one folder before the start-up file was renamed into place, so
+   some may have run without it, and they were not run again. With the file written whole, six
+   runs (edges 0 to 10, 9 to 19, 18 to 28, 27 to 37, 36 to 45 and 44 to 53) read every read as
+   three at tt under both drives and at ss and ff under the continuous one. Under the window one
+   read moved by a code at ss (edge 43, quadrant 3, count 1 against 2), which moved Nq from 10.8125
+   to 10.9375, and one at ff (edge 49, quadrant 2, count 8 against 9), with Nq 17.3125 unchanged.
+   Reads of two runs that start at the same edge agree to a femtosecond, while the others part by up
+   to 0.16 ps, so the split moves a read on a code boundary through the time points that each
+   run's first edge sets. Six runs took 1620, 1423 and 2180 s of CPU under the window at tt, ss and
+   ff against 1338, 1215 and 2056 s for three, and 336, 350 and 689 s of wall time against 1014, 460
+   and 796 s, on a machine shared with other runs (schematic, tdc.calibrate outside sign-off at
+   77932a1 and 907ac0f). The model bench's continuous calibration now runs in six pieces, and the
+   loop bench's windowed one stays at three.
 
 Calibration read the ramp's first edge at ff
    At ff the buffered reference of the continuous ramp crosses half the supply 0.3 ps into the run,

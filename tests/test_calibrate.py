@@ -210,11 +210,12 @@ def fake_spice(monkeypatch, missing=()):
 @pytest.mark.parametrize("window", [True, False])
 def test_split_calibration_reads_as_the_whole_ramp(monkeypatch, window):
     decks = fake_spice(monkeypatch)
+    pieces = tdc.CALIBRATION_PIECES if window else tdc.CONTINUOUS_PIECES
     whole = tdc.calibrate(WINDOW_CORNER, window)
-    split = tdc.calibrate(WINDOW_CORNER, window, pieces=tdc.CALIBRATION_PIECES)
+    split = tdc.calibrate(WINDOW_CORNER, window, pieces=pieces)
     name = "tdc_calibrate_window" if window else "tdc_calibrate"
-    assert sorted(decks) == [name] + [f"{name}_{k}" for k in range(3)]
-    assert whole["cpu_s"] == 10.0 and split["cpu_s"] == 30.0
+    assert sorted(decks) == [name] + [f"{name}_{k}" for k in range(pieces)]
+    assert whole["cpu_s"] == 10.0 and split["cpu_s"] == 10.0 * pieces
     for key in ("nq", "seam", "reads"):
         assert split[key] == whole[key]
     # the runs sample their sines on grids of their own, which moves crossings by under a femtosecond
@@ -222,7 +223,7 @@ def test_split_calibration_reads_as_the_whole_ramp(monkeypatch, window):
     assert split["delta_codes"] == pytest.approx(whole["delta_codes"], abs=1e-5)
     assert whole["nq"] == pytest.approx(QUAD / 6.5e-12, abs=0.5)
 
-    runs = [(ideal_waves(decks[f"{name}_{k}"]), edges) for k, edges in enumerate(tdc.calibration_pieces())]
+    runs = [(ideal_waves(decks[f"{name}_{k}"]), edges) for k, edges in enumerate(tdc.calibration_pieces(pieces=pieces))]
     found, edge_times, _ = tdc.joined_reads(runs, 1.8, window=window)
     single, single_times, _ = tdc.joined_reads(ideal_waves(decks[name]), 1.8, window=window)
     assert found["quadrant"].tolist() == single["quadrant"].tolist()
