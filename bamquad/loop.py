@@ -1030,8 +1030,8 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     began = time.monotonic()
     # the calibration's pieces beside the probes, then the settling run beside the whole deck's runs.
-    # ngspice's time points depend on a deck's stop time, so a read at a quadrant seam can resolve
-    # otherwise in a piece than in one whole ramp (two of 52 reads at ss, one at ff, none at tt)
+    # ngspice's time points depend on a deck's first edge and stop time, so a read on a code boundary
+    # can resolve otherwise with the split (one of 52 reads at ss and at ff from three to six pieces)
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner, True, tdc.CALIBRATION_PIECES)
         start = find_start(corner)

@@ -369,6 +369,6 @@ def phase_noise_dbc(offset, white_fm, flicker_fm, carrier=3.2e9):
 def tdc_parameters(corner):
     """Vernier step (s), code offset at the quadrant end, dither step delta (s) and the CPU time of
     the TDC's calibration runs at the corner."""
-    result = tdc.calibrate(corner, pieces=tdc.CONTINUOUS_PIECES)
+    result = tdc.calibrate(corner, pieces=tdc.CALIBRATION_PIECES)
     step = result["step_ps"] * 1e-12
     return step, -result["seam"], result["delta_codes"] * step, result["cpu_s"]

@@ -152,7 +152,8 @@ def ideal_waves(text, vdd=1.8, step=6.5e-12, margin=3, delta=0.9e-12, lag=251.3e
 
 def test_pieces_read_every_edge_once_after_the_warm_up():
     pieces = tdc.calibration_pieces()
-    assert [(edges.start, edges.stop) for edges in pieces] == [(0, 20), (18, 37), (35, 54)]
+    assert [(edges.start, edges.stop) for edges in pieces] == [(0, 11), (9, 20), (18, 29), (27, 38), (36, 46),
+                                                                (44, 54)]
     reads = list(range(tdc.SKIP, pieces[0].stop))
     for before, edges in zip(pieces, pieces[1:]):
         assert edges.start == before.stop - tdc.SKIP
@@ -210,7 +211,7 @@ def fake_spice(monkeypatch, missing=()):
 @pytest.mark.parametrize("window", [True, False])
 def test_split_calibration_reads_as_the_whole_ramp(monkeypatch, window):
     decks = fake_spice(monkeypatch)
-    pieces = tdc.CALIBRATION_PIECES if window else tdc.CONTINUOUS_PIECES
+    pieces = tdc.CALIBRATION_PIECES
     whole = tdc.calibrate(WINDOW_CORNER, window)
     split = tdc.calibrate(WINDOW_CORNER, window, pieces=pieces)
     name = "tdc_calibrate_window" if window else "tdc_calibrate"
@@ -239,7 +240,7 @@ def test_split_calibration_fails_without_a_piece(monkeypatch):
     decks = fake_spice(monkeypatch)
     tdc.calibrate(WINDOW_CORNER, True, pieces=3)
     runs = [(ideal_waves(decks[f"tdc_calibrate_window_{k}"]), edges)
-            for k, edges in enumerate(tdc.calibration_pieces())]
+            for k, edges in enumerate(tdc.calibration_pieces(pieces=3))]
     with pytest.raises(tdc.TdcError, match="once"):
         tdc.joined_reads(runs[:1] + runs[2:], 1.8, window=True)
     with pytest.raises(tdc.TdcError, match="once"):

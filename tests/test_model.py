@@ -399,7 +399,7 @@ def test_tdc_parameters_from_calibrate(monkeypatch):
     assert (step, offset, cpu) == (6.5e-12, 3.0, 90.0)
     assert delta == pytest.approx(0.16 * 6.5e-12)
     # the continuous ramp, its reads split as the loop's windowed one
-    assert asked == [(False, blocks.tdc.CONTINUOUS_PIECES)]
+    assert asked == [(False, blocks.tdc.CALIBRATION_PIECES)]
     monkeypatch.setattr(blocks.tdc, "calibrate", lambda corner, pieces=1: {"nq": 12.0, "seam": 0.0})
     with pytest.raises(KeyError):
         blocks.tdc_parameters(corner)
