@@ -938,6 +938,13 @@ Settling run at ss across a quadrant disagreement
    samplers and the stop gates decide differently there at ss. Not mended: the quadrant samplers'
    decision against the stop gates' delay at ss is the next measurement.
 
+   The clean clone's CI run at b67e404 read the ss calibration with one piece that had lost its
+   start-up file, so the loop bench at ss ran again with every run reading it (signoff sim at
+   f84256a, three pieces, Nq 10.8125, seam -0.4375, g_d 0.181). It missed again in the same way:
+   over its last 30 cycles the phase stayed within 3.33 ps of its mean while the logic's own error
+   reached 87.6 ps with a mean of 10.8 ps, from a start of 120.6 ps. The quadrant record that was
+   to mend it read monotonic 0 at ss and ff (see the design review's T2).
+
 Missed stop rule gave no lock figures
    The loop bench at ss (84e116e) stopped on "the stop rule was not met within 103 cycles", so
    lock_corners, loop_start_step and model_agreement read no value, although the ten whole-deck
