@@ -36,10 +36,10 @@ CALIBRATION_WALK = 1.1 * T_OSC / (CALIBRATION_CYCLES - 2)
 
 # a calibration's reads can be split among runs side by side; every run starts with the ramp's own
 # warm-up edges before its first read (under the window one before any window opens and one in the
-# first window), so that each read follows the same previous read as in the whole ramp. Six runs read
-# every read as three at tt under both drives and at ss and ff under the continuous one; under the
-# window they moved one read by a code at ss (Nq 10.8125 to 10.9375) and one at ff
-CALIBRATION_PIECES = 6
+# first window), so that each read follows the same previous read as in the whole ramp. Each run of
+# the tdc deck holds about 1.1 GB whatever its length, and six runs a calibration put CI's machine
+# out of memory, so the calibrations keep three
+CALIBRATION_PIECES = 3
 
 # dither codes change while the reference is low
 DITHER_BITS = 4

@@ -752,9 +752,11 @@ Calibration split into pieces read otherwise at ss and ff
    run's first edge sets. Six runs took 1620, 1423 and 2180 s of CPU under the window at tt, ss and
    ff against 1338, 1215 and 2056 s for three, and 336, 350 and 689 s of wall time against 1014, 460
    and 796 s, on a machine shared with other runs (schematic, tdc.calibrate outside sign-off at
-   77932a1 with the start-up file written whole). Both calibrations now run in six pieces, since the
-   loop's chain at a corner is over its budget, and the ss and ff loop rows, which the moved reads
-   feed, are pending.
+   77932a1 with the start-up file written whole). In a clean clone's CI run at ced2eca the six
+   pieces of every calibration put the machine out of memory: each run of the tdc deck holds about
+   1.1 GB whatever its length, and the kernel killed ten runs 3 to 16 minutes in, failing the model
+   and power benches and ending a whole-deck run beside them. Both calibrations went back to three
+   pieces.
 
 Calibration read the ramp's first edge at ff
    At ff the buffered reference of the continuous ramp crosses half the supply 0.3 ps into the run,

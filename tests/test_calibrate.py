@@ -152,8 +152,7 @@ def ideal_waves(text, vdd=1.8, step=6.5e-12, margin=3, delta=0.9e-12, lag=251.3e
 
 def test_pieces_read_every_edge_once_after_the_warm_up():
     pieces = tdc.calibration_pieces()
-    assert [(edges.start, edges.stop) for edges in pieces] == [(0, 11), (9, 20), (18, 29), (27, 38), (36, 46),
-                                                                (44, 54)]
+    assert [(edges.start, edges.stop) for edges in pieces] == [(0, 20), (18, 37), (35, 54)]
     reads = list(range(tdc.SKIP, pieces[0].stop))
     for before, edges in zip(pieces, pieces[1:]):
         assert edges.start == before.stop - tdc.SKIP

@@ -94,8 +94,8 @@ the patched copy (step 15.54 ps, peaking 2.34 dB) against 1.29 ps clean (`signof
 result of the model bench, not a failure: it then prints the rms phase error over its run's last
 window as its jitter (`jitter_locked = 0`) and the run's length as its cold lock or relock
 (`cold_lock_settled`, `relock_settled`), and it exits non-zero only when a simulation failed or its
-inputs are missing. Its TDC calibration runs its continuous ramp in six pieces side by side, which
-read every read as three pieces at tt, ss and ff, and three as one whole ramp. `doc/phase_noise.png` (made by
+inputs are missing. Its TDC calibration runs its continuous ramp in three pieces side by side, which
+read every read as one whole ramp at tt, ss and ff. `doc/phase_noise.png` (made by
 `make model-plot`) shows the phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
@@ -168,8 +168,8 @@ benches now run below the loop's priority (c7cf6e6), which no whole run has meas
 
 The `loop` bench of `signoff/bamquad.toml` runs in CI at tt, ss and ff (`make loop CORNER=tt` runs it
 at one corner). It calibrates the TDC at the corner under the settling run's windowed drive (Nq, the
-seam and the dither delay, fitting the count on the simulated delay) in six runs side by side, each
-a contiguous sixth of the ramp's reads with the ramp's two warm-up edges before it and its reference
+seam and the dither delay, fitting the count on the simulated delay) in three runs side by side, each
+a contiguous third of the ramp's reads with the ramp's two warm-up edges before it and its reference
 shifted so that every read meets the oscillator at the phase, dither code and previous read that it
 meets in the whole ramp. Beside them it finds the band and the fine code with its own oscillator
 probes. It then runs two runs side by side, as the architecture's Benches section allows where the
