@@ -104,12 +104,13 @@ def logic_mw(folder):
 
 def main():
     corner = spice.corner()
-    with ThreadPoolExecutor(3) as pool:
-        whole_job = pool.submit(analog_mw, corner, True, "power")
-        without_job = pool.submit(analog_mw, corner, False, "power_no_lanes")
+    # the two analog runs go one after the other, since each holds about 1.5 GB beside the
+    # calibrations of the benches that start with it
+    with ThreadPoolExecutor(1) as pool:
         logic_job = pool.submit(logic_mw, corner["folder"])
-        (whole, whole_cpu), (without, without_cpu), logic = (whole_job.result(), without_job.result(),
-                                                            logic_job.result())
+        whole, whole_cpu = analog_mw(corner, True, "power")
+        without, without_cpu = analog_mw(corner, False, "power_no_lanes")
+        logic = logic_job.result()
     figures = {
         "total_mw": whole + logic,
         "analog_mw": whole,
