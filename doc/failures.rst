@@ -664,6 +664,13 @@ Whole deck's standby exit without a reset
    pulse also drops the bias enable for about 90 ps, since a preset needs rst_n high. Not yet run on
    the whole deck.
 
+Whole deck's standby exit ended by the machine's memory
+   make loop-whole at tt (77932a1, schematic, 61 loop cycles after the 80-edge wake wait) ran its
+   calibration and probes and then the whole deck for 2 h of its planned 2.7 h of CPU, until a clean
+   clone's CI run started beside it with six pieces a calibration. The kernel ran out of memory and
+   killed the whole deck with ten of the CI run's decks, so it left no figures. It has not been run
+   again.
+
 Windowed calibration stopped on repeated time points
    The first ss run of the loop bench after the TDC's new bench reference stopped after its windowed
    calibration with "time must increase": ngspice writes a breakpoint's time twice, and the window
@@ -756,7 +763,10 @@ Calibration split into pieces read otherwise at ss and ff
    pieces of every calibration put the machine out of memory: each run of the tdc deck holds about
    1.1 GB whatever its length, and the kernel killed ten runs 3 to 16 minutes in, failing the model
    and power benches and ending a whole-deck run beside them. Both calibrations went back to three
-   pieces.
+   pieces. With three, the next clean clone's CI run (1c92068) still came within 0.5 GB of the 24
+   GB, since the runs grow to about 1.5 GB as they store their vectors, and the development machine
+   was given swap during that run. The power bench's two analog runs, about 1.5 GB each, go one after
+   the other again (242f094), as in the CI runs that held.
 
 Calibration read the ramp's first edge at ff
    At ff the buffered reference of the continuous ramp crosses half the supply 0.3 ps into the run,
