@@ -149,7 +149,9 @@ slip to 53 ps over about 73 cycles, the logic's own error came from 135 ps to ab
 50, and the divider counted 32 in every period. The bench then stopped where the logic's Python copy,
 which waits its wake wait, left the run's fine code. It took 116 min of CPU (the whole deck 6195 s at
 7.8 s a simulated ns). The deck now pulses the logic's reset and holds standby for five edges before
-the exit, but that deck has not been run on the whole chip. The earlier run from start kicks at 0 V
+the exit. Its run of 61 loop cycles after the 80-edge wake wait (`make loop-whole CORNER=tt` at
+77932a1) was killed by the kernel for memory after 2 h of its 2.7 h of CPU, when a CI run started
+beside it, and left no figures, so the standby exit on the whole chip is still unmeasured (listed). The earlier run from start kicks at 0 V
 (f50b508), which slipped a cycle about every 35 cycles, is shown in `doc/loop_whole_tt.png`.
 
 CI cost. With the loop bench at its three corners, a clean clone's `.ci/run` at 96c7638 took 93.3
