@@ -620,10 +620,11 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
        the standby operating point with a kick near the tank's thermal level, and the wake wait
        takes the worst.
      - Whole-deck run at tt outside CI, osc bench restart figure, relock row.
-     - Partly built. The osc bench prints the restart from the standby operating point (571 ns at
-       ss, 389 ns at ff, d012458), the wake wait's reset value is 80 edges and the model's relock
-       waits it. The whole-deck standby exit ran once at tt with the logic unreset, so its wake wait
-       was not tested, and it was not run to the stop rule (pending, ``standby_exit``).
+     - Partly built. The osc bench prints the restart from the standby operating point (454, 571 and
+       389 ns at tt, ss and ff in CI at b67e404), the wake wait's reset value is 80 edges and the
+       model's relock waits it. The whole-deck standby exit ran once at tt with the logic unreset, so
+       its wake wait was not tested. Its run with the reset and 61 loop cycles (77932a1) was killed by
+       the kernel for memory after 2 h of CPU and left no figures (pending, ``standby_exit``).
    * - T5
      - The oscillator barely starts at ss and -40 °C. With every bank on the tank reaches 0.149 V
        (0.307 V with every bank off) and the cores draw 5.3 mW against 13.0 mW at ss, because the
