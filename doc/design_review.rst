@@ -582,9 +582,11 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
        320 of CPU on a quiet 8-core machine, with no chain at one corner over 35 min, runs side by
        side within a bench and guards at about 2.5 times a bench's wall time.
      - Loop rows in CI. ``.ci/run`` prints its wall time, CPU and core count.
-     - Built. The loop bench runs in CI at tt, ss and ff, its windowed calibration in three runs
-       side by side beside the probes (6.0 min of wall time at tt against 17.6 in one run). CI's
-       wall time, CPU and core count are in the README.
+     - Partly built. The loop bench runs in CI at tt, ss and ff, its windowed calibration in three
+       runs side by side beside the probes (6.0 min of wall time at tt against 17.6 in one run), and
+       ``.ci/run`` prints its wall time, CPU and core count. CI stays over 60 min of wall time (103.3
+       min at 1b7289e, about 95 expected at 38602c0) and the loop's chain over 35 min (pending,
+       ``loop_cpu``).
    * - T2
      - The logic's quadrant and the vernier's stop came from two observers of one decision. At ss
        the settling run read quadrant 1 and quadrant 2 in turn at vernier counts of 9 to 11, the

@@ -157,14 +157,20 @@ beside it, and left no figures, so the standby exit on the whole chip is still u
 CI cost. With the loop bench at its three corners, a clean clone's `.ci/run` at 96c7638 took 93.3
 min of wall time and 477 of CPU on 8 cores, the loop 282 of it, against a budget of 60 min and 320.
 Three cuts were tried. The windowed calibration in three pieces side by side took 476 s of wall time
-at tt against 1055 s in one run and is adopted, although its pieces read two seam reads at ss and one
-at ff otherwise than one whole ramp (listed, `loop_cpu`). The converters' window costs 19.8 s of CPU
-a TDC read at a 10 ns reference against 12.6 s on the benches' packed ramp, so it does not cut their
-ramps. A single whole-deck run for the presets and the ten cycles (71ac3e4) saved 175 s at tt but
-missed the model at ss and ff, and was not adopted. A clean clone's `.ci/run` at b67e404, with every
-bench started at once, had about 20 ngspice runs on 8 cores, and the loop bench's calibration took 21
-min of wall time at tt where it took 6 beside fewer runs. That run had not ended when these figures were typed, and its settling runs advanced 18 to 29 ns of simulated time a minute, so its whole run was on course for about 90 min. The osc, tdc, model and power
-benches now run below the loop's priority (c7cf6e6), which no whole run has measured yet.
+at tt against 1055 s in one run and is adopted (listed, `loop_cpu`); six pieces read every read alike
+at tt but put the machine out of memory, since each run of the tdc deck holds 1.1 to 1.5 GB. The
+converters' window costs 19.8 s of CPU a TDC read at a 10 ns reference against 12.6 s on the benches'
+packed ramp, so it does not cut their ramps. A single whole-deck run for the presets and the ten
+cycles (71ac3e4) saved 175 s at tt but missed the model at ss and ff, and was not adopted. Lowering the
+other benches' priority (c7cf6e6) made CI at 1b7289e fail after 103.3 min of wall time and 495.5 of
+CPU, with the power and logic benches out of their minutes; it is undone, the logic bench runs its
+cases in four Icarus runs side by side, and every bench's minutes is about 2.5 times its wall time in
+a loaded CI run. A clean clone's `.ci/run` at 38602c0 (environment emptied, 8 cores, 24 GB with swap
+added) had not ended when these figures were typed: its tests took 3.6 min, the osc benches 29 to 30
+min of wall time (1136 to 1204 s of CPU), the model benches 18 to 21 min, the power bench 33 min, the
+tdc benches 35 to 38 min, and the loop benches at ss and ff started 19 min into sign-off, so its
+whole run is on course for about 95 min, over the 60 asked. Its wall time, CPU and verdict are not
+recorded here.
 
 ## The loop bench
 
