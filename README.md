@@ -169,8 +169,10 @@ a loaded CI run. A clean clone's `.ci/run` at 38602c0 (environment emptied, 8 co
 added) had not ended when these figures were typed: its tests took 3.6 min, the osc benches 29 to 30
 min of wall time (1136 to 1204 s of CPU), the model benches 18 to 21 min, the power bench 33 min, the
 tdc benches 35 to 38 min, and the loop benches at ss and ff started 19 min into sign-off, so its
-whole run is on course for about 95 min, over the 60 asked. Its wall time, CPU and verdict are not
-recorded here.
+whole run is on course for about 95 min, over the 60 asked. In it the loop bench met the stop rule at
+tt with a lock error of 3.65 ps from a start of 129.1 ps, the model within 9.08 % (103.2 min of CPU,
+79.3 min of wall time), and missed at ss as before (87.6 ps, start 120.6 ps, 86.7 min of CPU). Its ff
+loop, faults, wall time, CPU and verdict are not recorded here, since the run had not ended.
 
 ## The loop bench
 
