@@ -1031,7 +1031,7 @@ def main():
     began = time.monotonic()
     # the calibration's pieces beside the probes, then the settling run beside the whole deck's runs.
     # ngspice's time points depend on a deck's first edge and stop time, so a read on a code boundary
-    # can resolve otherwise with the split (one of 52 reads at ss and at ff from three to six pieces)
+    # can resolve otherwise in a piece than in one whole ramp
     with ThreadPoolExecutor(2) as pool:
         calibration_job = pool.submit(tdc.calibrate, corner, True, tdc.CALIBRATION_PIECES)
         start = find_start(corner)
