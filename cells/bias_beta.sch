@@ -187,9 +187,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l36 lab=pg}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l37 lab=st}
-C {devices/lab_pin.sym} 1220 -220 0 1 {name=l38 lab=na}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l39 lab=vss}
-T {start-up kick into na} 1260 -300 0 0 0.2 0.2 {}
+T {start-up: pulls pg low, so M4 lifts na to its working level} 1260 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=M10
 W=1
 L=0.15

@@ -104,11 +104,31 @@ Fine span too small at ss
    shunt units give 1.42 steps and 0.30.
 
 Bias does not start within the first cycles
-   Enabled from the off state, the beta multiplier takes 40 to 80 ns to start at tt and about
+   Enabled from the off state, the beta multiplier took 40 to 80 ns to start at tt and about
    150 ns at ff, because its start-up device is released as soon as the mirror node moves. A
    stronger start-up device left the multiplier stuck at a second operating point (vbn 0.70 V
-   instead of 0.99 V), so the original sizes were kept. The start-up is well inside the 1 us bias
-   wait of the sequencer. The loop bench presets the bias nodes to their operating point.
+   instead of 0.99 V), so the original sizes were kept. That second point is the one in the next
+   entry, and the start-up there took up to 1.13 us at ss, -40 °C and 1.71 V. The loop bench
+   presets the bias nodes to their operating point.
+
+Bias stuck after a supply ramp when cold
+   After a supply ramp at -40 °C and 1.71 V the beta multiplier stayed at its second operating
+   point, with 32 to 71 nA of core tail current 40 us after the enable (bias_start bench at
+   8285bf2, schematic: tt and ss with a 10 us ramp, ff in three of its four starts; sf and ss with
+   low-resistance passives also stuck in runs outside sign-off). The start-up device tied pg to
+   na, so the mirror diodes and the multiplier's thick-oxide diodes formed one stack across the
+   supply, whose two thresholds nearly fill 1.71 V cold. The stack carried about 0.1 uA and held
+   na at 0.68 to 0.73 V, under the release device's threshold, so st stayed high and kept the stack
+   in place. The benches had all started from an operating point or from preset bias nodes, and
+   a DC operating point of the whole top level at ss, -40 °C and 1.71 V, run outside sign-off, was
+   this state.
+   The start-up device now pulls pg to ground. M4 then drives its current into M5, na rises to its
+   working level of about 1 V and the release device lets go. The bias_start bench starts at every
+   crossing of supply and temperature at tt, ss and ff, and so do runs outside sign-off at sf, fs
+   and ss and ff with either passive corner. vbn is within 90 % of its final value 11 to 26 ns after
+   en_bias, well inside the sequencer's 1 us bias wait, the tail currents are those of before, and
+   an operating point of the bias and tail DAC at ss, -40 °C and 1.71 V is the working one. A low-Vt release device also started every case, but it lets go of the stack at a
+   smaller current, and vbn then took up to 4.2 us cold.
 
 Core switch cost the ss amplitude
    The tail DAC's standby switches in series with the tail's drains were first 100 um wide, which
