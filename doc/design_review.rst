@@ -704,3 +704,24 @@ recorded figures by a reviewer with no part in them. Nothing was simulated for i
      - Logic bench, flow.
      - Not built, with T2. The attempt's record cleared at the next sampler clock, and its input
        delays were written for the flow, which is not built.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 26 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - L1
+     - After a cold 1.71 V supply ramp the bias stuck at 32 to 71 nA, its start-up holding a diode
+       stack below the release threshold.
+     - high
+     - The start-up device pulls pg to ground.
+     - Rows ``bias_start``, ``bias_start_time``.
+     - Met at tt, ss and ff.

@@ -45,6 +45,17 @@ At the crossings (`make crossings`, schematic) the oscillator meets every row at
 ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
 ff_passives_high, where the bias gives the tail too little current (listed).
 
+Bias start (bias_start bench, schematic, `signoff sim` at e2719f8): the beta
+multiplier and tail DAC with their top-level loads start from four supply ramps, a 1 ns and a 10 µs
+ramp with both enables rising with the supply, and a 100 µs ramp followed 10 µs later by both
+enables or by `en_bias` with `en_core` 1 µs on. The figures are the worst of −40 and 125 °C and 1.71
+and 1.89 V at each corner.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| least core tail current 40 µs after `en_bias`, tail code 8 (mA) | 1.48 | 1.27 | 1.81 | ≥ 0.5 |
+| `en_bias` to vbn at 90 % of its final value (ns) | 22.5 | 24.7 | 20.7 | ≤ 1000 (bias wait) |
+
 TDC (tdc bench, schematic; the reference walks 3.8 ps a read over 11 oscillator periods, and the
 outputs are read at the falling reference edge, where the logic captures them):
 
@@ -234,7 +245,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | oscillator core | `qvco_core` ×2 | class-C `nfet_g5v0d10v5` pair in deep n-well, gates through Cb and Rb, bodies driven from the other tank through a lag resistor; the p-well to deep n-well junction as a 136 fF kit MIM estimate (the kit's `pw2dn` at the body's tt bias) |
 | banks | `bank_coarse_bit`, `bank_fine_bit` | binary banks of one unit MIM cell, a code of 1 closes the switch and lowers the frequency |
 | oscillator level | `spice/qvco.spice` | both cores, both coils, banks and the body coupling with its 180° twist |
-| bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier with start-up, 4-bit tail with a 400 um core switch in series with each tail, opened by `en_core` in standby |
+| bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier whose start-up device pulls the mirror gate low until the multiplier node is up, 4-bit tail with a 400 um core switch in series with each tail, opened by `en_core` in standby |
 | buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
 | dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14): an inverter drives the vernier start line's kit resistor, whose far node carries 0.52 µm nmos gate units switched by the inverted code, so that δ follows the resistor as the vernier step does; driven by the logic's dither code through kit buffers |
