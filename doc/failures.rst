@@ -127,8 +127,9 @@ Bias stuck after a supply ramp when cold
    crossing of supply and temperature at tt, ss and ff, and so do runs outside sign-off at sf, fs
    and ss and ff with either passive corner. vbn is within 90 % of its final value 11 to 26 ns after
    en_bias, well inside the sequencer's 1 us bias wait, the tail currents are those of before, and
-   an operating point of the bias and tail DAC at ss, -40 °C and 1.71 V is the working one. A low-Vt release device also started every case, but it lets go of the stack at a
-   smaller current, and vbn then took up to 4.2 us cold.
+   an operating point of the bias and tail DAC at ss, -40 °C and 1.71 V is the working one. A
+   low-Vt release device also started every case, but it lets go of the stack at a smaller current,
+   and vbn then took up to 4.2 us cold.
 
 Core switch cost the ss amplitude
    The tail DAC's standby switches in series with the tail's drains were first 100 um wide, which
