@@ -391,9 +391,10 @@ def relock(parameters, restart_phase, step=RELOCK_STEP, seed=SEED):
     when it does not get there.
 
     The oscillator restarts at restart_phase (cycles) from its lock phase and the reference has
-    moved by step; the codes and integrator are those held at lock. The logic waits its wake
-    wait at its reset value, set from the osc bench's worst restart, takes the retained codes as a
-    preset and waits its settling edges before its first sample.
+    moved by step; the codes and integrator are those held at lock, and its frequency is already
+    settled, so the restart's slower drift is left out. The logic waits its wake wait at its reset
+    value, set over the osc bench's restart fit, takes the retained codes as a preset and waits its
+    settling edges before its first sample.
     """
     band, code, lock = lock_state(parameters)
     loop, _ = locked_loop(parameters, parameters.noise, seed=seed)

@@ -24,9 +24,9 @@ EDGE = 100e-12
 KICK = 10e-3
 # standby exit: the enable rises at WAKE and the I tank gets its thermal charge KICK_DELAY later,
 # once the tail has pulled its node down. The frequency, read over windows of RESTART_WINDOW, comes
-# back to its final value as one exponential of about 95 ns at tt, set by the gate bias recovering
-# from the tail node's fall, so the run stops at RESTART_STOP and the final value and the time to
-# SETTLED_SHARE of a fine step come from a fit of that exponential from FIT_FROM on
+# back as the gate bias recovers from the tail node's fall, first with about 95 ns at tt and then
+# with a slower part of about 480 ns. The run stops at RESTART_STOP and fits one exponential from
+# FIT_FROM on, so its final value and its time to SETTLED_SHARE of a fine step miss the slower part
 WAKE = 2e-9
 KICK_DELAY = 1e-9
 KICK_WIDTH = 60e-12

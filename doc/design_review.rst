@@ -622,9 +622,10 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
        the standby operating point with a kick near the tank's thermal level, and the wake wait
        takes the worst.
      - Whole-deck run at tt outside CI, osc bench restart figure, relock row.
-     - Partly built. The osc bench prints the restart from the standby operating point (454, 571 and
-       389 ns at tt, ss and ff in CI at b67e404), the wake wait's reset value is 80 edges and the
-       model's relock waits it. The whole-deck standby exit ran once at tt with the logic unreset, so
+     - Partly built. The osc bench's one-exponential fit of its 200 ns restart run from the standby
+       operating point reads 454, 571 and 389 ns at tt, ss and ff (CI at b67e404) but misses a slower
+       part of the recovery, so at tt the frequency settles only after the 80-edge wake wait. The
+       model's relock waits it from a settled oscillator. The whole-deck standby exit ran once at tt with the logic unreset, so
        its wake wait was not tested. Its run with the reset and 61 loop cycles (77932a1) was killed by
        the kernel for memory after 2 h of CPU and left no figures (pending, ``standby_exit``).
    * - T5

@@ -140,9 +140,11 @@ Core switch cost the ss amplitude
 Restart from standby held up by the gate bias
    With the tail switched off for standby (the tail DAC's series switches), the oscillator started from
    the standby operating point with a kick of the tank's thermal level reaches its amplitude within 10
-   ns at tt and 30 ns at ss and -40 C, but its frequency then comes back to its final value as one
-   exponential of about 95 ns at tt from 17 MHz away. The osc bench reads it within a quarter of a fine
-   step only after 456 ns at tt (861bba7, 100 um switches) 571 ns at ss and 389 ns at ff (d012458); the
+   ns at tt and 30 ns at ss and -40 C, but its frequency then comes back from 17 MHz away, first with
+   about 95 ns at tt and then with a slower part of about 480 ns. The osc bench's one-exponential fit
+   over 200 ns reads a quarter of a fine step after 456 ns at tt (861bba7, 100 um switches), 571 ns at
+   ss and 389 ns at ff (d012458), and misses the slower part: in a 1.5 us run of the restart deck at
+   tt the frequency comes within a quarter of a fine step only after the 80-edge wake wait. The
    restart deck alone gave 0.58 to 0.65 us at ss_cold for K_v of 0.30 to 0.42 MHz a code (06cb3ac,
    outside the bench). In standby the tail node floats up to 1.36 V, where the cores stop conducting.
    At the wake it falls by 0.9 V within a nanosecond and pulls vb and the cores' gates down by about 40

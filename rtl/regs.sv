@@ -29,11 +29,12 @@ module regs (
 );
 
     // Writable: 0 mode (0 run, 1 hold, 2 standby, 3 as run), 3 tail (taken by the
-    // sequencer), 9 the lock threshold in sixteenths of a code, 10 the wake wait in
-    // reference edges. The rest read back codes and calibration results, each field's
-    // top eight bits where it is wider; the read is combinational from the address.
+    // sequencer; it resets to 8, and the oscillator figures need 11 written to it), 9 the
+    // lock threshold in sixteenths of a code, 10 the wake wait in reference edges. The rest
+    // read back codes and calibration results, each field's top eight bits where it is
+    // wider; the read is combinational from the address.
     localparam logic [7:0] THRESHOLD_RESET = 8'd32;   // two vernier codes, 13 ps at tt
-    localparam logic [7:0] WAKE_RESET      = 8'd80;   // the osc bench's worst restart, 0.57 us at ss, and 0.23 us of margin
+    localparam logic [7:0] WAKE_RESET      = 8'd80;   // over the osc bench's restart fit, 0.57 us at ss; a slower part of the recovery runs past it at tt
 
     always_ff @(posedge clk_ref or posedge reset) begin
         if (reset) begin

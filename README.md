@@ -25,7 +25,8 @@ corner in CI. The oscillator and model figures typed here are from a clean clone
 (24 December 2026, on 8 cores); the TDC's are from CI's run at 819aca4, whose TDC and bench are the same.
 Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
-Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-valued MIM estimate):
+Oscillator (osc bench, schematic, at tail code 11; the p-well to deep n-well junction as its kit-valued
+MIM estimate):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -38,7 +39,7 @@ Oscillator (osc bench, schematic; the p-well to deep n-well junction as its kit-
 | loaded tank Q, share of the coil's | 0.567 | 0.621 | 0.506 | 0.8 (design review) |
 | largest voltage across a core device (V) | 1.55 | 1.38 | 1.83 | |
 | oscillator power, both cores (mW) | 11.22 | 12.95 | 10.63 | 9 (budget, tt) |
-| restart from standby to a quarter of a fine step (ns) | 454 | 571 | 389 | wake wait 800 |
+| one-exponential fit of the 200 ns restart run, to a quarter of a fine step (ns); misses a slower part of the recovery | 454 | 571 | 389 | |
 | CPU of the run (s) | 832 | 865 | 815 | |
 
 At the crossings (`make crossings`, schematic) the oscillator meets every row at ff_hot_low and
@@ -79,9 +80,9 @@ earlier pmos units read 2.70 and 0.66. Both crossings then read monotonic 0 with
 the arbiters' nor latch (84e116e) ff_passives_high reads 1 and ss_passives_low 0 on undecided reads
 (listed). The bench costs about three times its CPU budget (listed).
 
-Loop in the model (model bench: the phase-domain model with a bit-exact copy of the logic, its
-parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and `.noise` runs at
-the corner; jitter and phase noise are estimates from simulated sensitivities and device noise):
+Loop in the model (model bench at tail code 11: the phase-domain model with a bit-exact copy of the
+logic, its parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and
+`.noise` runs at the corner; jitter and phase noise are estimates from simulated sensitivities and device noise):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -116,9 +117,9 @@ copy) is caught by the logic bench row; the bench on a patched copy at the same 
 the 20 cases. The unplaced timing estimate (`make logic-timing` at a1c2016, 24 vernier codes, resized netlist)
 misses at ss by 2.40 ns on the full cycle and 2.26 ns on the sample path, and passes at ff (sample path 4.81 ns, full cycle 6.11 ns).
 
-Power (power bench, tt, schematic plus the logic's unplaced estimate at 24 vernier codes): 64.4 mW
-against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic 8.8 mW at a
-toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
+Power (power bench, tt, at tail code 11, schematic plus the logic's unplaced estimate at 24 vernier
+codes): 64.4 mW against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic
+8.8 mW at a toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
 over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
@@ -143,13 +144,16 @@ the tt run at 84e116e.
 Oscillator restart (osc bench, schematic, d012458 at ss and ff, 861bba7 at tt with the earlier 100 um
 core switch): from the standby operating point (bias on, tail and buffers off, every coupling node at
 its common mode, coarse 16 and fine 32), with the core enable raised through a kit buffer and a kick
-of sqrt(kT/C) on the I tank (58, 67 and 51 uV at tt, ss and ff), the frequency comes within a quarter
-of a fine step of its final value in 456, 571 and 389 ns. The run lasts 200 ns and the rest is
-extrapolated from a single-exponential fit (within about 3 % of 300 to 400 ns runs). The restart is
-slow because the tail node floats to 1.36 V in standby and its fall at the wake pulls the gate bias
-down by about 40 mV, which recovers with a time constant of about 95 ns at tt. The wake wait's reset
-value is 80 reference edges (0.8 us), the worst restart with 0.23 us of margin, and the model's
-standby relock waits it.
+of sqrt(kT/C) on the I tank (58, 67 and 51 uV at tt, ss and ff), the one-exponential fit that the
+bench makes over its 200 ns run puts the frequency within a quarter of a fine step of its final value
+after 456, 571 and 389 ns. That fit misses a slower part of the recovery. In a 1.5 us run of the same
+deck at tt (outside sign-off), the frequency keeps falling below the fit's final value with a time
+constant of about 480 ns, is still falling at the end of the 80-edge wake wait, and comes within a
+quarter of a fine step of its final value only after it. The restart is slow because the tail node
+floats to 1.36 V in standby and its fall at the wake pulls the gate bias down by about 40 mV, whose
+first recovery has a time constant of about 95 ns at tt. The wake wait's reset value is 80 reference
+edges (0.8 us), and the model's standby relock waits it, starting the relock from a settled
+oscillator.
 
 Whole transistor loop as the standby exit (`make loop-whole CORNER=tt` at 06cb3ac, schematic, every
 analog block on transistors, the logic through d_cosim): not a valid check of the wake wait, and not
@@ -267,9 +271,9 @@ a coarse hop that shifts the integrator by the measured coarse step in the same 
 two LFSR codes into the dither delay's code, subtracts d·g_d with seven fraction bits and adapts g_d
 by sign-sign LMS. `lock_detect` asks for 64 cycles under its threshold and a 4 µs divider count of
 400 ± 1. The sequencer has run, hold, standby and standby exit with retained codes; `regs` holds the
-register block (addr[3:0], wdata[7:0], we, rdata[7:0]). A preset load (used by the loop bench) loads
-codes, integrator, Nq, set point and dither gain and goes straight to acquisition, never dropping the
-bias or core enables. `bamquad/control.py` is a bit-exact copy of the logic, which the tests compare
+register block (addr[3:0], wdata[7:0], we, rdata[7:0]). The tail register resets to 8; the oscillator
+figures need 11 written to it. A preset load (used by the loop bench) loads codes, integrator, Nq, set
+point and dither gain and goes straight to acquisition, never dropping the bias or core enables. `bamquad/control.py` is a bit-exact copy of the logic, which the tests compare
 with the RTL edge by edge, and which the model and the logic bench use.
 
 For d_cosim, `cosim_top` has four 32-bit input vectors and one 32-bit output vector, because the
