@@ -585,7 +585,7 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
      - Partly built. The loop bench runs in CI at tt, ss and ff, its windowed calibration in three
        runs side by side beside the probes (6.0 min of wall time at tt against 17.6 in one run), and
        ``.ci/run`` prints its wall time, CPU and core count. CI stays over 60 min of wall time (103.3
-       min at 1b7289e, about 95 expected at 38602c0) and the loop's chain over 35 min (pending,
+       min at 1b7289e, 84.0 at b2ecb1c) and the loop's chain over 35 min (pending,
        ``loop_cpu``).
    * - T2
      - The logic's quadrant and the vernier's stop came from two observers of one decision. At ss

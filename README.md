@@ -180,14 +180,11 @@ cycles (71ac3e4) saved 175 s at tt but missed the model at ss and ff, and was no
 other benches' priority (c7cf6e6) made CI at 1b7289e fail after 103.3 min of wall time and 495.5 of
 CPU, with the power and logic benches out of their minutes; it is undone, the logic bench runs its
 cases in four Icarus runs side by side, and every bench's minutes is about 2.5 times its wall time in
-a loaded CI run. A clean clone's `.ci/run` at 38602c0 (environment emptied, 8 cores, 24 GB with swap
-added) had not ended when these figures were typed: its tests took 3.6 min, the osc benches 29 to 30
-min of wall time (1136 to 1204 s of CPU), the model benches 18 to 21 min, the power bench 33 min, the
-tdc benches 35 to 38 min, and the loop benches at ss and ff started 19 min into sign-off, so its
-whole run is on course for about 95 min, over the 60 asked. In it the loop bench met the stop rule at
-tt with a lock error of 3.65 ps from a start of 129.1 ps, the model within 9.08 % (103.2 min of CPU,
-79.3 min of wall time), and missed at ss as before (87.6 ps, start 120.6 ps, 86.7 min of CPU). Its ff
-loop, faults, wall time, CPU and verdict are not recorded here, since the run had not ended.
+a loaded CI run. A clean clone's `.ci/run` at b2ecb1c (environment emptied, 8 cores, 24 GB without
+swap) exited 0 with SIGNOFF OPEN in 84.0 min of wall time and 473.3 of CPU, over the 60 and 320
+asked. In it the loop bench met the stop rule at tt with a lock error of 3.65 ps from a start of
+129.1 ps, the model within 9.09 %, and at ff with 3.50 ps from 128.3 ps, the model within 5.27 %, and
+missed at ss as before (87.6 ps, start 120.6 ps, listed).
 
 ## The loop bench
 
