@@ -625,8 +625,8 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
      - Partly built. The osc bench's one-exponential fit of its 200 ns restart run from the standby
        operating point reads 454, 571 and 389 ns at tt, ss and ff (CI at b67e404) but misses a slower
        part of the recovery, so at tt the frequency settles only after the 80-edge wake wait. The
-       model's relock waits it from a settled oscillator. The whole-deck standby exit ran once at tt with the logic unreset, so
-       its wake wait was not tested. Its run with the reset and 61 loop cycles (77932a1) was killed by
+       model's relock waits it from a settled oscillator. The whole-deck standby exit ran once at tt
+       with the logic unreset, so its wake wait was not tested. Its run with the reset and 61 loop cycles (77932a1) was killed by
        the kernel for memory after 2 h of CPU and left no figures (pending, ``standby_exit``).
    * - T5
      - The oscillator barely starts at ss and -40 °C. With every bank on the tank reaches 0.149 V

@@ -46,11 +46,10 @@ At the crossings (`make crossings`, schematic) the oscillator meets every row at
 ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
 ff_passives_high, where the bias gives the tail too little current (listed).
 
-Bias start (bias_start bench, schematic, `signoff sim` at e2719f8): the beta
-multiplier and tail DAC with their top-level loads start from four supply ramps, a 1 ns and a 10 µs
-ramp with both enables rising with the supply, and a 100 µs ramp followed 10 µs later by both
-enables or by `en_bias` with `en_core` 1 µs on. The figures are the worst of −40 and 125 °C and 1.71
-and 1.89 V at each corner.
+Bias start (bias_start bench, schematic, `signoff sim` at e2719f8): the beta multiplier and tail DAC
+with their top-level loads start from four supply ramps, a 1 ns and a 10 µs ramp with both enables
+rising with the supply, and a 100 µs ramp followed 10 µs later by both enables or by `en_bias` with
+`en_core` 1 µs on. The figures are the worst of −40 and 125 °C and 1.71 and 1.89 V at each corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -82,7 +81,8 @@ the arbiters' nor latch (84e116e) ff_passives_high reads 1 and ss_passives_low 0
 
 Loop in the model (model bench at tail code 11: the phase-domain model with a bit-exact copy of the
 logic, its parameters from the bench's own oscillator, TDC calibration, impulse-sensitivity and
-`.noise` runs at the corner; jitter and phase noise are estimates from simulated sensitivities and device noise):
+`.noise` runs at the corner; jitter and phase noise are estimates from simulated sensitivities and
+device noise):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -119,8 +119,8 @@ misses at ss by 2.40 ns on the full cycle and 2.26 ns on the sample path, and pa
 
 Power (power bench, tt, at tail code 11, schematic plus the logic's unplaced estimate at 24 vernier
 codes): 64.4 mW against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic
-8.8 mW at a toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and the logic are
-over their budgets; see the pending list.
+8.8 mW at a toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and
+the logic are over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
 windowed settling run with the logic's dither code reaching `ref_dtc`; from the clean clone's
@@ -270,8 +270,9 @@ by sign-sign LMS. `lock_detect` asks for 64 cycles under its threshold and a 4 �
 400 ± 1. The sequencer has run, hold, standby and standby exit with retained codes; `regs` holds the
 register block (addr[3:0], wdata[7:0], we, rdata[7:0]). The tail register resets to 8; the oscillator
 figures need 11 written to it. A preset load (used by the loop bench) loads codes, integrator, Nq, set
-point and dither gain and goes straight to acquisition, never dropping the bias or core enables. `bamquad/control.py` is a bit-exact copy of the logic, which the tests compare
-with the RTL edge by edge, and which the model and the logic bench use.
+point and dither gain and goes straight to acquisition, never dropping the bias or core enables.
+`bamquad/control.py` is a bit-exact copy of the logic, which the tests compare with the RTL edge by
+edge, and which the model and the logic bench use.
 
 For d_cosim, `cosim_top` has four 32-bit input vectors and one 32-bit output vector, because the
 Verilator shim handles ports of up to 32 bits.
