@@ -726,3 +726,10 @@ Later findings
      - The start-up device pulls pg to ground.
      - Rows ``bias_start``, ``bias_start_time``.
      - Met at tt, ss and ff.
+   * - L2
+     - At ss, -40 °C, 1.71 V the converters gave no clock from the oscillator; the first stage's
+       mirror left its pair in triode.
+     - high
+     - Low-Vt 8/0.35 um mirror.
+     - Rows ``lane_clocks``, ``lane_swing``, ``lane_duty``, ``tdc_clocks``, ``tdc_swing``.
+     - Met at tt, ss and ff.
