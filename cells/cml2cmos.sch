@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l8 lab=tp}
 T {pair, switches on the crossing, rejects the cml common mode} 360 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mp3
-W=8
+W=6
 L=0.35
 nf=1
 mult=1
@@ -67,9 +67,9 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=mp}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l12 lab=mp}
-T {low vt mirror, leaves 0.35 v across the pair at ss cold 1.71 v} 760 45 0 0 0.2 0.2 {}
+T {low vt mirror, leaves 0.3 v across the pair at ss cold 1.71 v} 760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mp4
-W=8
+W=6
 L=0.35
 nf=1
 mult=1
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=mp}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l16 lab=ap}
-T {low vt mirror, leaves 0.35 v across the pair at ss cold 1.71 v} 1160 45 0 0 0.2 0.2 {}
+T {low vt mirror, leaves 0.3 v across the pair at ss cold 1.71 v} 1160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 0 0 0 {name=Rp1
 L=5.5
 model=res_high_po_0p69
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 2020 750 0 1 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 2020 780 0 1 {name=l89 lab=tn}
 T {pair, switches on the crossing, rejects the cml common mode} 1960 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=Mn3
-W=8
+W=6
 L=0.35
 nf=1
 mult=1
@@ -425,9 +425,9 @@ C {devices/lab_pin.sym} -20 1000 0 0 {name=l90 lab=mn}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l93 lab=mn}
-T {low vt mirror, leaves 0.35 v across the pair at ss cold 1.71 v} -40 1045 0 0 0.2 0.2 {}
+T {low vt mirror, leaves 0.3 v across the pair at ss cold 1.71 v} -40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=Mn4
-W=8
+W=6
 L=0.35
 nf=1
 mult=1
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 380 1000 0 0 {name=l94 lab=mn}
 C {devices/lab_pin.sym} 420 970 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 420 1000 0 1 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 420 1030 0 1 {name=l97 lab=an}
-T {low vt mirror, leaves 0.35 v across the pair at ss cold 1.71 v} 360 1045 0 0 0.2 0.2 {}
+T {low vt mirror, leaves 0.3 v across the pair at ss cold 1.71 v} 360 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 1000 0 0 {name=Rn1
 L=5.5
 model=res_high_po_0p69

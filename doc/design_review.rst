@@ -730,6 +730,6 @@ Later findings
      - At ss, -40 °C, 1.71 V the converters gave no clock from the oscillator; the first stage's
        mirror left its pair in triode.
      - high
-     - Low-Vt 8/0.35 um mirror.
+     - Low-Vt 6/0.35 um mirror.
      - Rows ``lane_clocks``, ``lane_swing``, ``lane_duty``, ``tdc_clocks``, ``tdc_swing``.
      - Met at tt, ss and ff.

@@ -370,11 +370,14 @@ Converters without a clock at ss cold
    At ss, -40 C and 1.71 V the lane and TDC converters gave no edge from the oscillator itself
    (tank 0.21 V at tail code 8), where the block benches drive them from ideal tanks of 2 V. The
    first stage's standard-Vt pmos mirror dropped 1.16 V, leaving its input pair 0.07 V from drain
-   to source, in triode. The mirror is now low-Vt, 8/0.35 um, which leaves 0.35 V across the pair;
+   to source, in triode. The mirror is now low-Vt, 6/0.35 um, which leaves 0.32 V across the pair;
    the converters bench reads full-swing clocks at every crossing at tt, ss and ff. A deck of one
-   buffer and converter from an ideal tank at ss cold still gave 0.18 to 1.63 V at 0.14 V of tank,
-   and lost the clock at 0.10 V. A 6 um mirror, a 6 um pair or a shorter tail resistor moved that
-   least tank little, and a 12 um mirror put the lane duty error at ss, 125 C, 1.71 V at 3.19 %.
+   buffer and converter from an ideal tank at ss cold still gives 0.14 to 1.67 V at 0.14 V of tank,
+   and loses the clock at 0.10 V. The converter is 19 ps slower at tt (254 ps, make blocks). An 8 um
+   mirror worked as well, 24 ps slower, but the tdc bench then read monotonic 0 at tt on one read
+   two codes off next to the seam from quadrant 0 to 1, where 6 and 7 um read 1: the TDC's reads
+   near a seam move with the delay of its phases. A 12 um mirror put the lane duty error at ss,
+   125 C, 1.71 V at 3.19 %; a wider pair or a shorter tail resistor gained little.
 
 Divider would not divide at ss
    Clocking the CML tails through coupling capacitors left 0.07 V of clock at the tail gates with a

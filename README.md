@@ -56,6 +56,27 @@ rising with the supply, and a 100 µs ramp followed 10 µs later by both enables
 | least core tail current 40 µs after `en_bias`, tail code 8 (mA) | 1.48 | 1.27 | 1.81 | ≥ 0.5 |
 | `en_bias` to vbn at 90 % of its final value (ns) | 22.5 | 24.7 | 20.7 | ≤ 1000 (bias wait) |
 
+Converters (converters bench, schematic, `signoff sim` at bbb371d): the analog top with its own lane
+loads and the TDC's input stages, at tail code 8, fine 32 and a coarse code near 3.2 GHz at the corner
+(13, 5 and 25; 3.17 to 3.23 GHz), the tanks kicked at 1 ns and read from 10 to 20 ns. The figures are
+the worst of −40 and 125 °C and 1.71 and 1.89 V at each corner; an edge is a rise from 20 % to 80 % of
+the supply.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| least tank amplitude, differential peak (V) | 0.291 | 0.211 | 0.408 | |
+| least full-swing edges of a lane clock, of 32 tank periods | 31 | 31 | 31 | |
+| longest time without an edge on a lane clock (periods) | 1.093 | 1.093 | 1.050 | ≤ 1.5 |
+| least lane clock swing (% of the supply) | 103.7 | 102.5 | 103.3 | ≥ 90 |
+| largest lane clock duty error (%) | 1.631 | 2.359 | 1.680 | ≤ 3 |
+| longest time without an edge on a TDC phase (periods) | 1.023 | 1.001 | 1.036 | ≤ 1.5 |
+| least TDC phase swing (% of the supply) | 105.6 | 105.9 | 104.6 | ≥ 90 |
+| largest TDC phase duty error (%) | 1.874 | 3.438 | 1.375 | |
+| CPU of a run (s), twelve runs side by side | 118 to 140 | 113 to 129 | 118 to 161 | |
+
+A read window holds one edge fewer than tank periods where its first edge starts before the window.
+Swings over 100 % are overshoot past the rails.
+
 TDC (tdc bench, schematic; the reference walks 3.8 ps a read over 11 oscillator periods, and the
 outputs are read at the falling reference edge, where the logic captures them):
 
@@ -247,7 +268,7 @@ at ss, so no deck with a transistor oscillator uses it.
 | banks | `bank_coarse_bit`, `bank_fine_bit` | binary banks of one unit MIM cell, a code of 1 closes the switch and lowers the frequency |
 | oscillator level | `spice/qvco.spice` | both cores, both coils, banks and the body coupling with its 180° twist |
 | bias | `bias_beta`, `tail_dac` | thick-oxide beta multiplier whose start-up device pulls the mirror gate low until the multiplier node is up, 4-bit tail with a 400 um core switch in series with each tail, opened by `en_core` in standby |
-| buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load |
+| buffers | `cmlbuf`, `cml2cmos`, `cml2cmos_lite`, `spice/lanes.spice` | AC-coupled CML buffers and CML-to-CMOS converters into the lane load; a converter decides on the crossing with a pair into a low-Vt mirror, then restores full swing with AC-coupled self-biased stages |
 | divider | `div2_cml`, `tspc_div2`, `spice/divider.spice` | CML /2, then four TSPC /2 |
 | dither delay | `ref_dtc` | 4-bit delay of the TDC's reference (codes 0 to 14): an inverter drives the vernier start line's kit resistor, whose far node carries 0.52 µm nmos gate units switched by the inverted code, so that δ follows the resistor as the vernier step does; driven by the logic's dither code through kit buffers |
 | TDC | `quad_sampler`, `saff`, `vern_stage`, `edge_gate`, `edge_latch`, `ref_gate`, `spice/tdc.spice` | quadrant samplers and a 24-stage vernier with sense-amplifier arbiters, each buffered by inverters into a nor latch so that its decision does not depend on the last one |
