@@ -56,7 +56,7 @@ rising with the supply, and a 100 µs ramp followed 10 µs later by both enables
 | least core tail current 40 µs after `en_bias`, tail code 8 (mA) | 1.48 | 1.27 | 1.81 | ≥ 0.5 |
 | `en_bias` to vbn at 90 % of its final value (ns) | 22.5 | 24.7 | 20.7 | ≤ 1000 (bias wait) |
 
-Converters (converters bench, schematic, `signoff sim` at bbb371d): the analog top with its own lane
+Converters (converters bench, schematic, `signoff sim` at 33a4f1b): the analog top with its own lane
 loads and the TDC's input stages, at tail code 8, fine 32 and a coarse code near 3.2 GHz at the corner
 (13, 5 and 25; 3.17 to 3.23 GHz), the tanks kicked at 1 ns and read from 10 to 20 ns. The figures are
 the worst of −40 and 125 °C and 1.71 and 1.89 V at each corner; an edge is a rise from 20 % to 80 % of
