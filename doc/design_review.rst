@@ -98,7 +98,7 @@ First review
      - medium
      - 17 mW for the lane converters, total budget 41 mW.
      - Power row at tt.
-     - Power bench built and in CI. The lanes take 24.9 mW at tt, each converter 11.2 mW, and
+     - Power bench built and in CI. The lanes take 25.3 mW at tt, each converter 11.3 mW, and
        the converters cannot reach their budget with 50 ps edges at ss and cold (pending).
    * - 11
      - Back-gate coupling strength unset. 0.2 % tank mismatch gives 6 degrees of quadrature error
@@ -585,8 +585,8 @@ configuration. With it, CI exited 0 in 93.3 min of wall time and 477 min of CPU 
      - Partly built. The loop bench runs in CI at tt, ss and ff, its windowed calibration in three
        runs side by side beside the probes (6.0 min of wall time at tt against 17.6 in one run), and
        ``.ci/run`` prints its wall time, CPU and core count. CI stays over 60 min of wall time (103.3
-       min at 1b7289e, 84.0 at b2ecb1c) and the loop's chain over 35 min (pending,
-       ``loop_cpu``).
+       min at 1b7289e, 84.0 at b2ecb1c, 101.6 at 5be6da4 with the converters bench) and the
+       loop's chain over 35 min (pending, ``loop_cpu``).
    * - T2
      - The logic's quadrant and the vernier's stop came from two observers of one decision. At ss
        the settling run read quadrant 1 and quadrant 2 in turn at vernier counts of 9 to 11, the

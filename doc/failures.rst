@@ -342,8 +342,8 @@ Lane converter over its budget
    A 50 ps rise at ss and cold (1.71 V) into four inv_4 inputs and 200 fF needs an output pmos of at
    least 60 um; its gate charge and the lane load's own 5.09 mW already make 8.0 mW a converter at
    tt before any predriver. Resized drivers, a lighter input stage, a low-Vt predriver and a scaled
-   chain gave 8.8 to 10.7 mW but rose in 50 to 61 ps at ss and cold. Not fixed; the converter stays
-   at 11.2 mW and the power row is listed.
+   chain gave 8.8 to 10.7 mW but rose in 50 to 61 ps at ss and cold. Not fixed; the converter takes
+   11.3 mW and the power row is listed.
 
 Light converter ahead of the TDC
    cml2cmos_lite ahead of the TDC takes about 3 mW for both instead of 12.8 and held tt, but moved

@@ -21,8 +21,8 @@ controller clocked by the reference searches the band, normalises the TDC's gain
 
 No block is drawn yet: every figure below is from the schematic, or from the phase-domain model with
 parameters from schematic runs, and says which. `signoff run signoff/bamquad.toml` makes them at each
-corner in CI. The oscillator and model figures typed here are from a clean clone's `.ci/run` at b67e404
-(24 December 2026, on 8 cores); the TDC's are from CI's run at 819aca4, whose TDC and bench are the same.
+corner in CI. The oscillator, TDC, model, power, converters and loop figures typed here are from a
+clean clone's `.ci/run` at 5be6da4 (25 December 2026, on 8 cores).
 Rows not met or not built are in `signoff/pending`, which CI prints, each with its best figure.
 
 Oscillator (osc bench, schematic, at tail code 11; the p-well to deep n-well junction as its kit-valued
@@ -40,7 +40,7 @@ MIM estimate):
 | largest voltage across a core device (V) | 1.55 | 1.38 | 1.83 | |
 | oscillator power, both cores (mW) | 11.22 | 12.95 | 10.63 | 9 (budget, tt) |
 | one-exponential fit of the 200 ns restart run, to a quarter of a fine step (ns); misses a slower part of the recovery | 454 | 571 | 389 | |
-| CPU of the run (s) | 832 | 865 | 815 | |
+| CPU of the run (s) | 1301 | 1334 | 1313 | |
 
 At the crossings (`make crossings`, schematic) the oscillator meets every row at ff_hot_low and
 ss_passives_low, but its amplitude with every bank on falls to 0.149 V at ss_cold and 0.236 V at
@@ -56,11 +56,11 @@ rising with the supply, and a 100 µs ramp followed 10 µs later by both enables
 | least core tail current 40 µs after `en_bias`, tail code 8 (mA) | 1.48 | 1.27 | 1.81 | ≥ 0.5 |
 | `en_bias` to vbn at 90 % of its final value (ns) | 22.5 | 24.7 | 20.7 | ≤ 1000 (bias wait) |
 
-Converters (converters bench, schematic, `signoff sim` at 33a4f1b): the analog top with its own lane
-loads and the TDC's input stages, at tail code 8, fine 32 and a coarse code near 3.2 GHz at the corner
-(13, 5 and 25; 3.17 to 3.23 GHz), the tanks kicked at 1 ns and read from 10 to 20 ns. The figures are
-the worst of −40 and 125 °C and 1.71 and 1.89 V at each corner; an edge is a rise from 20 % to 80 % of
-the supply.
+Converters (converters bench, schematic; `signoff sim` at 33a4f1b read the same): the analog top with
+its own lane loads and the TDC's input stages, at tail code 8, fine 32 and a coarse code near 3.2 GHz
+at the corner (13, 5 and 25; 3.17 to 3.23 GHz), the tanks kicked at 1 ns and read from 10 to 20 ns.
+The figures are the worst of −40 and 125 °C and 1.71 and 1.89 V at each corner; an edge is a rise from
+20 % to 80 % of the supply.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ the supply.
 | longest time without an edge on a TDC phase (periods) | 1.023 | 1.001 | 1.036 | ≤ 1.5 |
 | least TDC phase swing (% of the supply) | 105.6 | 105.9 | 104.6 | ≥ 90 |
 | largest TDC phase duty error (%) | 1.874 | 3.438 | 1.375 | |
-| CPU of a run (s), twelve runs side by side | 118 to 140 | 113 to 129 | 118 to 161 | |
+| CPU of a run (s) | 93 to 121 | 115 to 138 | 127 to 183 | |
 
 A read window holds one edge fewer than tank periods where its first edge starts before the window.
 Swings over 100 % are overshoot past the rails.
@@ -82,16 +82,16 @@ outputs are read at the falling reference edge, where the logic captures them):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| mean vernier step (ps) | 6.25 | 7.19 | 4.50 | ≤ 12 (stretch) |
-| Nq from the fit, quadrant widths (codes) | 12.50, 12.20 to 12.69 | 10.87, 10.43 to 11.08 | 17.35, 17.25 to 17.46 | |
-| ramp spacing (vernier steps) | 0.63 | 0.59 | 0.97 | under 1 |
-| monotonic as the logic decodes it | 1 | 1 | **0** (a seam fall of 1.5 codes) | 1 |
-| outliers, illegal quadrants, undecided reads, ties | 0 | 0, 0, 0, 1 | 1, 0, 0, 0 | |
-| 7δ of the dither delay, read at the delayed reference (steps) | 1.17 | 1.10 | 1.40 | 1.0 to 1.5 |
-| 7δ, from the bench's ramp fit (steps) | 1.16 | 1.14 | 1.44 | 1.0 to 1.5 |
-| outputs settled after the reference edge (ns) | **2.04** | **2.75** | 1.76 | 2 (budget) |
-| TDC power (mW) | 0.54 | 0.54 | 0.61 | 1 (budget) |
-| CPU of the run (s) | 932 | 890 | 954 | about 240 (budget) |
+| mean vernier step (ps) | 6.13 | 7.20 | 4.56 | ≤ 12 (stretch) |
+| Nq from the fit, quadrant widths (codes) | 12.74, 12.53 to 13.08 | 10.86, 10.64 to 11.40 | 17.14, 16.91 to 17.40 | |
+| ramp spacing (vernier steps) | 0.66 | 0.58 | 0.95 | under 1 |
+| monotonic as the logic decodes it | 1 | 1 | **0** (a seam fall of 1.81 codes) | 1 |
+| outliers, illegal quadrants, undecided reads, ties | 0, 0, 0, 0 | 0, 0, 0, 0 | 2, 0, 0, 0 | |
+| 7δ of the dither delay, read at the delayed reference (steps) | 1.19 | 1.10 | 1.38 | 1.0 to 1.5 |
+| 7δ, from the bench's ramp fit (steps) | 1.21 | 1.12 | 1.46 | 1.0 to 1.5 |
+| outputs settled after the reference edge (ns) | **2.05** | **2.57** | 1.76 | 2 (budget) |
+| TDC power (mW) | 0.55 | 0.55 | 0.61 | 1 (budget) |
+| CPU of the run (s) | 1172 | 1179 | 1319 | about 240 (budget) |
 
 The dither delay's unit is a gate load on the far node of the start line's own kit resistor, so that
 δ follows the resistor as the vernier step does. At the passive crossings (`make crossings BENCH=tdc`
@@ -107,29 +107,28 @@ device noise):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| TDC step and Nq from the calibration ramp (ps, codes) | 6.15, 12.69 | 7.45, 10.49 | 4.48, 17.45 | |
-| dither step δ (vernier steps) | 0.173 | 0.162 | 0.204 | 7δ of 1.0 to 1.5 |
-| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.916 | 1.920 | 1.928 | 1.5 to 2.5 |
-| peaking (dB) | 1.69 | 1.89 | 1.53 | ≤ 2 |
-| cold lock, reset release to under 10 ps (µs) | 31.61 | 31.69 | 31.73 | ≤ 50 |
-| standby relock after the 80-edge wake wait and a 100 ps step, worst of 32 restart phases (µs) | 1.79 | 1.81 | 1.75 | ≤ 2 |
-| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.06 | 1.29 | 0.85 | ≤ 2 at ss |
+| TDC step and Nq from the calibration ramp (ps, codes) | 6.16, 12.68 | 7.52, 10.39 | 4.52, 17.28 | |
+| dither step δ (vernier steps) | 0.186 | 0.149 | 0.215 | 7δ of 1.0 to 1.5 |
+| bandwidth (MHz), 5 ps phase modulation, noise, quantisers, ΣΔ and dither on | 1.935 | 1.928 | 1.922 | 1.5 to 2.5 |
+| peaking (dB) | 1.61 | 1.60 | 1.53 | ≤ 2 |
+| cold lock, reset release to under 10 ps (µs) | 31.56 | 31.67 | 31.73 | ≤ 50 |
+| standby relock after the 80-edge wake wait and a 100 ps step, worst of 32 restart phases (µs) | 1.78 | 1.81 | 1.75 | ≤ 2 |
+| integrated jitter 10 kHz to 50 MHz, estimate (ps) | 1.10 | 1.52 | 0.93 | ≤ 2 at ss |
 | phase noise at 1 MHz, free-running oscillator, estimate (dBc/Hz) | −114.7 | −114.9 | −113.7 | |
-| CPU of the run (s) | 1090 | 1173 | 1186 | |
+| CPU of the run (s) | 1346 | 1359 | 1506 | |
 
-The ss column is from `signoff sim` at 5129c49, since two of that CI run's ss runs read an empty
-ngspice start-up file (failure notes); tt and ff are from CI at b67e404, whose runs there were whole.
-At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.52 ps and
-oscillator thermal noise 0.15 ps as linear sources (0.88 ps together), while the quantisers alone in
-the cycle-by-cycle loop give 1.28 ps. The vernier fault (the start lines' resistors at twice their
-length, a patch applied to a copy) is planted against this row: the model bench at ss reads 2.37 ps on
-the patched copy (step 15.54 ps, peaking 2.34 dB) against 1.29 ps clean (`signoff sim` at 5129c49). A loop that does not lock is a
-result of the model bench, not a failure: it then prints the rms phase error over its run's last
-window as its jitter (`jitter_locked = 0`) and the run's length as its cold lock or relock
-(`cold_lock_settled`, `relock_settled`), and it exits non-zero only when a simulation failed or its
-inputs are missing. Its TDC calibration runs its continuous ramp in three pieces side by side, which
-read every read as one whole ramp at tt, ss and ff. `doc/phase_noise.png` (made by
-`make model-plot`) shows the phase noise by source at tt, from an earlier run. The model's cold lock is noiseless.
+At ss the jitter estimate splits into fine-step quantisation 0.68 ps, TDC quantisation 0.53 ps and
+oscillator thermal noise 0.15 ps as linear sources (0.89 ps together), while the quantisers alone in
+the cycle-by-cycle loop give 1.49 ps. The vernier fault (the start lines' resistors at twice their
+length, a patch applied to a copy) is planted against this row: in the same CI run the model bench at
+ss read 2.84 ps on the patched copy (step 15.28 ps, peaking 2.21 dB) against 1.52 ps clean. A loop
+that does not lock is a result of the model bench, not a failure: it then prints the rms phase error
+over its run's last window as its jitter (`jitter_locked = 0`) and the run's length as its cold lock
+or relock (`cold_lock_settled`, `relock_settled`), and it exits non-zero only when a simulation failed
+or its inputs are missing. Its TDC calibration runs its continuous ramp in three pieces side by side,
+which read every read as one whole ramp at tt, ss and ff. `doc/phase_noise.png` (made by
+`make model-plot`) shows the phase noise by source at tt, from an earlier run. The model's cold lock
+is noiseless.
 
 Logic (logic bench, the RTL at the chip's 24 vernier codes in Icarus through cocotb around the
 phase-domain model, a separate `signoff sim` run at 9bf7f81): 20 cases, 0 failures, 101 s of CPU;
@@ -139,24 +138,24 @@ the 20 cases. The unplaced timing estimate (`make logic-timing` at a1c2016, 24 v
 misses at ss by 2.40 ns on the full cycle and 2.26 ns on the sample path, and passes at ff (sample path 4.81 ns, full cycle 6.11 ns).
 
 Power (power bench, tt, at tail code 11, schematic plus the logic's unplaced estimate at 24 vernier
-codes): 64.4 mW against 50, with the analog blocks taking 55.6 mW (the lanes 25.2 of it) and the logic
+codes): 64.6 mW against 50, with the analog blocks taking 55.8 mW (the lanes 25.3 of it) and the logic
 8.8 mW at a toggle share of 0.2. The lane converters, the TDC's converters, the oscillator cores and
 the logic are over their budgets; see the pending list.
 
 Closed transistor loop (loop bench, in CI at tt, ss and ff since 5b1cfda; schematic and d_cosim,
 windowed settling run with the logic's dither code reaching `ref_dtc`; from the clean clone's
-`.ci/run` at b67e404):
+`.ci/run` at 5be6da4):
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| stop rule met, cycle where the hold window starts | 1, 53 | 0, 69 (the last 30 cycles) | 1 | |
-| start of the settling run (ps) | 129.1 | 120.3 (against the first read's set point) | 128.1 | ≥ 100 |
-| lock error over the 30 hold cycles (ps) | 3.65 | **63.8** (the logic's largest) | 3.40 | ≤ 10 |
-| settling run and ten whole-deck cycles against the model (%) | 4.11, 9.08 | **94.9**, 15.0 | worse of the two 5.98 | ≤ 20 |
-| CPU of the bench (min), its chain of calibration and settling run (min of wall time) | 90.3, 61.6 | 84.1, 44.7 | 114.1, 61.0 | about 50, 35 (budget) |
+| stop rule met, cycle where the hold window starts | 1, 66 | 0, 64 (the last 30 cycles) | 1, 55 | |
+| start of the settling run (ps) | 144.2 | 119.5 (against the first read's set point) | 130.4 | ≥ 100 |
+| lock error over the 30 hold cycles (ps) | 2.60 | **81.3** (the logic's largest) | 4.07 | ≤ 10 |
+| settling run and ten whole-deck cycles against the model (%) | 2.59, 12.8 | **197.7**, 15.4 | 4.30, 9.70 | ≤ 20 |
+| CPU of the bench (min), its chain of calibration and settling run (min of wall time) | 104.7, 79.4 | 91.4, 58.8 | 123.9, 76.9 | about 50, 35 (budget) |
 
-In that run the calibration in three pieces took 16.9 min of wall time at tt (6.0 min at 9fc57c3
-beside fewer runs) and the settling stage 44.7, because about 20 ngspice runs shared the 8 cores.
+In that run the calibration in three pieces took 22.9 min of wall time at tt (6.0 min at 9fc57c3
+beside fewer runs) and the settling stage 56.5, because up to 26 ngspice runs shared the 8 cores.
 At ss the run sits where the TDC reads a quadrant off in about every other cycle,
 because the quadrant samplers and the vernier's stop gate disagree near a seam, so the logic's error
 swings while the phase stays 100 to 124 ps from its set point (listed). `doc/loop_lock_tt.png` shows
@@ -201,11 +200,12 @@ cycles (71ac3e4) saved 175 s at tt but missed the model at ss and ff, and was no
 other benches' priority (c7cf6e6) made CI at 1b7289e fail after 103.3 min of wall time and 495.5 of
 CPU, with the power and logic benches out of their minutes; it is undone, the logic bench runs its
 cases in four Icarus runs side by side, and every bench's minutes is about 2.5 times its wall time in
-a loaded CI run. A clean clone's `.ci/run` at b2ecb1c (environment emptied, 8 cores, 24 GB without
-swap) exited 0 with SIGNOFF OPEN in 84.0 min of wall time and 473.3 of CPU, over the 60 and 320
-asked. In it the loop bench met the stop rule at tt with a lock error of 3.65 ps from a start of
-129.1 ps, the model within 9.09 %, and at ff with 3.50 ps from 128.3 ps, the model within 5.27 %, and
-missed at ss as before (87.6 ps, start 120.6 ps, listed).
+a loaded CI run. A clean clone's `.ci/run` at 5be6da4 (environment emptied, 8 cores, 24 GB without
+swap) exited 0 with SIGNOFF OPEN in 101.6 min of wall time and 594.1 of CPU, over the 60 and 320
+asked; at b2ecb1c, before the converters bench, it took 84.0 and 473.3. The converters bench's twelve
+runs took 26.1 min of CPU, and the same osc runs took 1301 to 1334 s a corner against 815 to 865 s at
+b67e404, with more runs side by side. The loop's figures are in the table above; at b2ecb1c it met
+the stop rule at tt (3.65 ps) and ff (3.50 ps) and missed at ss (87.6 ps).
 
 ## The loop bench
 
