@@ -3,7 +3,7 @@
 The deck (benches/converters.sp) is the analog top with its own lane loads and the TDC's input
 stages, at tail code 8 (the logic's reset value) and a coarse code near 3.2 GHz, kicked from rest.
 Over the read window it prints, for the four lane clocks and the four TDC phases, the full-swing
-rising edges, the longest time without one, the swing and the duty cycle.
+rising edges, the longest time without one, the swing and the duty error.
 """
 import string
 import sys
@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "converters.sp"
 
 # the coarse code nearest 3.2 GHz at fine 32, from the loop bench's band search at each corner
-# (a clean clone's CI run at b2ecb1c, schematic); the crossings move it by under a band
+# (a clean clone's CI run at b2ecb1c, schematic); at the crossings the tanks run at 3.17 to
+# 3.23 GHz there (converters bench at 33a4f1b)
 BAND = {"tt": 13, "ss": 5, "ff": 25}
 # the tank settles within 8 ns of its kick at ss, -40 C, 1.71 V; 32 periods are read after it
 READ_START = 10e-9

@@ -11,7 +11,7 @@
 
 * the tdc's phase inputs as the top level loads them: both quadrant samplers and the four stop
 * gates, with the sampler clock and the window low as between reference edges; the dither delay,
-* the start and stop latches, the vernier and its arbiters are left out
+* the reference gate, the start gate, both latches, the vernier and its arbiters are left out
 .subckt tdc ref i ib q qb q3 q2 q1 q0 v23 v22 v21 v20 v19 v18 v17 v16 v15 v14 v13 v12 v11 v10 v9 v8
 + v7 v6 v5 v4 v3 v2 v1 v0 dither3 dither2 dither1 dither0 en vdd vss
 vsclk sclk vss 0
